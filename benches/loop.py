@@ -5,28 +5,29 @@ design review R4, R5, R6, R10, R11, R12).
 Run by `signoff` once per corner and N (SIGNOFF_NMUL) from the project's root (command bench).
 It reads SIGNOFF_HEADER (models, temperature, .param vdd rscale cscale cwire cwire_osc),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its only working folder), SIGNOFF_VDD,
-SIGNOFF_CORNER and SIGNOFF_NMUL, and includes the parents cells/ring.sp, cells/divider.sp and
-cells/saatick.sp from the repository. It shares no results with other benches and keeps no cache:
+SIGNOFF_CORNER and SIGNOFF_NMUL, and includes the parents cells/ring.sp, cells/osc.sp,
+cells/divider.sp and cells/saatick.sp from the repository. It shares no results with other benches and keeps no cache:
 it finds its own preset codes, builds the logic for d_cosim in its run folder, and simulates.
 
 What is simulated (ngspice, one thread, one process at a time, at the corner, no mismatch):
-  P1 Transients of the ring with its loads (retention stage, outbuf, the PHY's first buffer, the
-     transistor divider) driven by an ideal current into its ictrl port: the current I_t that
+  P1 Transients of the oscillator (cells/osc.sp: ring, retention path, outbuf) with its loads (the
+     PHY's first buffer, the transistor divider) driven by an ideal current into its ictrl port: the current I_t that
      gives N x 300 MHz (secant search in log f against log I, to 0.05 %).
-  P2 DC sweeps of bias + banddac + tdac into the ring's bias head: ictrl against the band code
-     for each range at thermometer count 8; the range and band whose count-8 current lies nearest
-     I_t from below, with the landing count kept inside 3..12 where the bands allow.
-  P3 A DC sweep of the thermometer count 0..15 at that range and band: the count (with its
-     fraction) at which ictrl = I_t.
-  P4 Two direct transients of the whole oscillator chain at the counts around that fraction: the
-     preset integral word (4.8) from the measured frequencies, linear between the two counts.
-  P5 The whole IP with constant codes from the ring's release: the time from the release of
-     ring_rst and div_rst to div's first rising edge, and the ref_clk edges.
+  P2 Operating points of bias + banddac + tdac into the ring's bias head (ringbias): ictrl against
+     the band code (every 16th, then each code of the bracket) for each range at thermometer count
+     8; the range whose bracket lies nearest mid-scale, and its band whose count-8 current lies
+     nearest I_t from below.
+  P3 Operating points at thermometer counts 0..15 at that range and band: the count (with its
+     fraction) at which ictrl = I_t, moved by a band where it falls outside 4..11.
+     The preset integral word (4.8) is that count: the ring's current there is I_t.
+  P5 The whole IP with constant codes, the ring and the divider released after 6 ns (the DACs
+     settle from power-up meanwhile): the time from the release of ring_rst and div_rst to div's
+     first rising edge, and the ref_clk edges.
   P6 The whole transistor IP (refbuf, StrongARM, retiming flop, bias, DACs, ring, retention stage,
      outbuf, divider; the PHY's first buffer and 2 fF as the load) with the logic (rtl/, Verilator
      through d_cosim): preset codes through the logic's preset path, the ring and the divider
      released so that div's first edge lands 100 ps after ref_clk's (div late), the acquisition
-     gear from that edge (cycle 0), 64 reference cycles.
+     gear from that edge (cycle 0), 64 reference cycles; the release comes after 6 ns as in P5.
 What is measured from P6 (python, benches/lib/loopmeas.py, as specification.md defines them):
   lock_cycle  first cycle from which lock = 1 in the tracking gear and the ref_clk-to-div phase
               error stays within +-10 ps of its mean over the last 10 cycles;
@@ -62,6 +63,7 @@ TOL = 10e-12                # lock: phase error within +-10 ps of its final mean
 TMAX = 2e-12                # trap, max step 2 ps (>= 100 steps a period at 4.5 GHz)
 REF_EDGE = 50e-12           # reference driver: 0 to vdd trapezoid, 50 ps edges
 REF_DELAY = 0.5e-9          # first reference rising edge at the pin
+T_HOLD = 6e-9               # the ring and divider stay held while the DACs settle from power-up
 
 
 def fail(msg):
@@ -93,7 +95,7 @@ NMUL = int(NMUL)
 PCODE = NMUL - 8
 F_T = NMUL * F_REF
 KIT = os.path.join(RUN, "kit.sp")
-PARENTS = [os.path.join(ROOT, "cells", c + ".sp") for c in ("ring", "divider", "saatick")]
+PARENTS = [os.path.join(ROOT, "cells", c + ".sp") for c in ("ring", "osc", "divider", "saatick")]
 for f in [HEADER, NETLIST] + PARENTS:
     if not os.path.isfile(f):
         fail("missing file %s" % f)
@@ -186,7 +188,7 @@ TOP_PORTS = ("ref_in clk_out rng1 rng0 " + " ".join("band%d" % b for b in range(
              " prop_s prop_l ring_rst clk_dis clk_retain div_rst p2 p1 p0 ref_clk bb div fb")
 
 LOAD = """* the PHY's first buffer and 2 fF at clk_out, supplied apart from the IP
-Vphy vphy 0 {vdd}
+Vphy vphy 0 pwl(0 0 0.2n {vdd})
 Xphy 0 vphy clk_out phy_y BUFx12f_ASAP7_75t_R
 Cphy clk_out 0 {2f*cscale}
 """
@@ -200,35 +202,34 @@ Cref ref_in 0 {10f*cscale}
 
 def ring_only(current):
     """P1: the ring and its loads, driven by an ideal current sunk from ictrl."""
-    return """Vip vdd 0 {vdd}
+    return """Vip vdd 0 pwl(0 0 0.2n {vdd})
 Vrst rst 0 pwl(0 {vdd} 20p {vdd} 25p 0)
 Vdis clk_dis 0 0
 Vret clk_retain 0 0
 """ + "\n".join(
         "Vp%d p%d 0 %s" % (2 - i, 2 - i, "{vdd}" if b else 0) for i, b in enumerate(bits(PCODE, 3))) + """
 Iict ictrl 0 %g
-Xring vdd 0 ictrl rst clk_dis fb ictrl_n ictrl_p ring
+Xosc vdd 0 ictrl rst clk_dis clk_retain fb clk_out osc
 Xdiv vdd 0 fb p2 p1 p0 rst div divb divider
-Xret vdd 0 fb clko clk_retain 0 ret_nc ictrl_n ictrl_p cgate
-Xob vdd 0 clko clk_out outbuf
 """ % current + LOAD
 
 
 def chain_dc(rng, band, therm):
-    """P2/P3: bias + DACs into the ring's bias head (ring held in reset), ictrl through a meter."""
-    return "Vip vdd 0 {vdd}\nVrst rst 0 {vdd}\nVdis clk_dis 0 0\n" + code_sources(rng, band, therm) + """
+    """P2/P3: bias + DACs into the ring's bias head (the ring's stages draw no DC current from
+    its bias lines), ictrl through a meter."""
+    return "Vip vdd 0 {vdd}\n" + code_sources(rng, band, therm) + """
 Xbias vdd 0 rng1 rng0 iref bias
 Xband vdd 0 iref band7 band6 band5 band4 band3 band2 band1 band0 icomp banddac
 Xtdac vdd 0 icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl_d tdac
 Vim ictrl ictrl_d 0
-Xring vdd 0 ictrl rst clk_dis fb ictrl_n ictrl_p ring
+Xrb vdd 0 ictrl ictrl_n ictrl_p ringbias
 """
 
 
 def top_const(rng, band, therm, t_rel, tstop):
-    """P4/P5: the whole IP with constant codes; ring and divider released at t_rel."""
-    return ("Vip vip 0 {vdd}\n" + code_sources(rng, band, therm) + """
+    """P5/P6: the whole IP with constant codes; ring and divider released at t_rel."""
+    return ("Vip vip 0 pwl(0 0 0.2n {vdd})\n" + code_sources(rng, band, therm) + """
 Vrst ring_rst 0 pwl(0 {vdd} %g {vdd} %g 0)
 Vdrst div_rst 0 pwl(0 {vdd} %g {vdd} %g 0)
 Vdis clk_dis 0 0
@@ -239,14 +240,14 @@ Xip vip 0 %s saatick
 
 # ---------------------------------------------------------------- P1: ring frequency against ictrl
 def ring_freq(current, tag):
-    tstop = 3.0e-9
+    tstop = 4.0e-9
     run_spice(tag, deck("ring at %.3g A" % current, ring_only(current),
-                        "tran 1p %g 0 %g\nwrdata %s.txt v(fb)" % (tstop, TMAX, tag)))
+                        "tran 1p %g 0 %g uic\nwrdata %s.txt v(fb)" % (tstop, TMAX, tag)))
     a = load(tag, 2, tstop)
     e = loopmeas.crossings(a[:, 0], a[:, 1], VDD / 2)
-    e = e[e > 0.6e-9]
+    e = e[e > 1.2e-9]
     if len(e) < 5:
-        fail("%s: the ring gave %d rising edges after 0.6 ns at %.3g A" % (tag, len(e), current))
+        fail("%s: the ring gave %d rising edges after 1.2 ns at %.3g A" % (tag, len(e), current))
     return (len(e) - 1) / (e[-1] - e[0])
 
 
@@ -255,7 +256,7 @@ def find_current():
     i0, i1 = 20e-6, 45e-6
     f0, f1 = ring_freq(i0, "p1_0"), ring_freq(i1, "p1_1")
     pts += [(i0, f0), (i1, f1)]
-    for k in range(2, 8):
+    for k in range(2, 9):
         (ia, fa), (ib, fb) = sorted(pts, key=lambda p: abs(math.log(p[1] / F_T)))[:2]
         if ia == ib or fa == fb:
             break
@@ -266,86 +267,81 @@ def find_current():
         inew = min(max(inew, 2e-6), 300e-6)
         fnew = ring_freq(inew, "p1_%d" % k)
         pts.append((inew, fnew))
-        if abs(fnew / F_T - 1) < 5e-4:
+        if abs(fnew / F_T - 1) < 5e-5:
             return inew, pts
     best = min(pts, key=lambda p: abs(math.log(p[1] / F_T)))
-    if abs(best[1] / F_T - 1) > 2e-3:
+    if abs(best[1] / F_T - 1) > 2e-4:
         fail("no ictrl gives %.4g GHz on the ring (best %.4g GHz at %.3g A)" % (F_T / 1e9, best[1] / 1e9, best[0]))
     return best[0], pts
 
 
 # ---------------------------------------------------------------- P2, P3: DAC currents
-def dc_sweep(tag, rng, band, therm, src, lo, hi):
-    """Sweep one code source (band or therm count) by steps of 1 with B-sources decoding it."""
-    body = chain_dc(rng, band, therm)
-    if src == "band":
-        body = "\n".join(l for l in body.splitlines() if not l.startswith("Vband"))
-        body += "\nVcode code 0 0\n" + "\n".join(
-            "Bb%d band%d 0 V = {vdd} * (floor(V(code)/%d+1e-3) - 2*floor(V(code)/%d+1e-3))"
-            % (b, b, 2 ** b, 2 ** (b + 1)) for b in range(8))
-    else:
-        body = "\n".join(l for l in body.splitlines() if not l.startswith("Vtherm"))
-        body += "\nVcode code 0 0\n" + "\n".join(
-            "Bt%d therm%d 0 V = {vdd} * (V(code) > %d.5)" % (j, j, j) for j in range(15))
-    run_spice(tag, deck("DC sweep of %s" % src, body + "\n",
-                        "dc Vcode %d %d 1\nwrdata %s.txt i(Vim)" % (lo, hi, tag)))
-    a = load(tag, 2)
-    if len(a) != hi - lo + 1:
-        fail("%s: %d of %d DC points" % (tag, len(a), hi - lo + 1))
-    return a[:, 1]
+def op_codes(tag, codes):
+    """Operating points of bias + DACs into ringbias at each (rng, band, count): ictrl for each."""
+    ctl = []
+    for n, (rng, band, therm) in enumerate(codes):
+        for i, b in enumerate(bits(rng, 2)):
+            ctl.append("alter Vrng%d = %g" % (1 - i, VDD * b))
+        for i, b in enumerate(bits(band, 8)):
+            ctl.append("alter Vband%d = %g" % (7 - i, VDD * b))
+        for j in range(15):
+            ctl.append("alter Vtherm%d = %g" % (j, VDD if j < therm else 0))
+        ctl.append("op")
+        ctl.append("echo opcode %d $&i(Vim)" % n)
+    log = run_spice(tag, deck("operating points of the DACs", chain_dc(0, 0, 0), "\n".join(ctl)))
+    vals = {}
+    for line in log.splitlines():
+        p = line.split()
+        if len(p) == 3 and p[0] == "opcode":
+            vals[int(p[1])] = float(p[2])
+    if len(vals) != len(codes):
+        fail("%s: %d of %d operating points converged" % (tag, len(vals), len(codes)))
+    cur = np.array([vals[n] for n in range(len(codes))])
+    if cur.min() <= 0:
+        fail("%s: ictrl not positive" % tag)
+    return cur
 
 
 def choose_codes(i_t):
+    coarse = list(range(0, 256, 16)) + [255]
+    cur = op_codes("p2_coarse", [(r, b, 8) for r in range(4) for b in coarse]).reshape(4, len(coarse))
     best = None
     for rng in range(4):
-        cur = dc_sweep("p2_rng%d" % rng, rng, 0, 8, "band", 0, 255)
-        if cur.min() <= 0:
-            fail("p2_rng%d: ictrl not positive" % rng)
-        below = np.nonzero(cur <= i_t)[0]
-        if len(below) == 0 or below[-1] == 255:
+        below = np.nonzero(cur[rng] <= i_t)[0]
+        if len(below) == 0 or below[-1] == len(coarse) - 1:
             continue
-        b = int(below[-1])
-        score = abs(b - 128)
-        if best is None or score < best[0]:
-            best = (score, rng, b)
+        b = coarse[int(below[-1])]
+        if best is None or abs(b + 8 - 128) < abs(best[1] + 8 - 128):
+            best = (rng, b)
     if best is None:
         fail("no range and band bracket ictrl = %.3g A at count 8" % i_t)
-    _, rng, band = best
-    for _ in range(4):
-        cur = dc_sweep("p3_r%d_b%d" % (rng, band), rng, band, 0, "therm", 0, 15)
+    rng, b0 = best
+    fine = list(range(b0, min(b0 + 17, 256)))
+    cf = op_codes("p2_fine", [(rng, b, 8) for b in fine])
+    band = fine[int(np.nonzero(cf <= i_t)[0][-1])]
+    for it in range(4):
+        cur = op_codes("p3_%d" % it, [(rng, band, k) for k in range(16)])
         if not np.all(np.diff(cur) > 0):
             fail("p3: ictrl is not monotonic in the thermometer count at rng %d band %d" % (rng, band))
         k = float(np.interp(i_t, cur, np.arange(16), left=-1, right=16))
-        if k < 3 and band > 0:
+        if k < 4 and band > 0:
             band -= 1
-        elif k > 12 and band < 255:
+        elif k > 11 and band < 255:
             band += 1
         else:
-            return rng, band, k, cur
+            break
     return rng, band, k, cur
 
 
-# ---------------------------------------------------------------- P4, P5
-def chain_freq(rng, band, therm, tag):
-    tstop = 3.5e-9
-    run_spice(tag, deck("chain at count %d" % therm, top_const(rng, band, therm, 20e-12, tstop),
-                        "tran 1p %g 0 %g\nwrdata %s.txt v(fb)" % (tstop, TMAX, tag)))
-    a = load(tag, 2, tstop)
-    e = loopmeas.crossings(a[:, 0], a[:, 1], VDD / 2)
-    e = e[e > 1.0e-9]
-    if len(e) < 5:
-        fail("%s: the ring gave %d rising edges" % (tag, len(e)))
-    return (len(e) - 1) / (e[-1] - e[0])
-
-
+# ---------------------------------------------------------------- P5
 def release_latency(rng, band, therm):
-    t_rel, tstop = 1.0e-9, 1.0e-9 + 2.5 * NMUL / F_T + 2 * T_REF
+    t_rel, tstop = T_HOLD, T_HOLD + 1.5e-9
     run_spice("p5", deck("release latency", top_const(rng, band, therm, t_rel, tstop),
-                         "tran 1p %g 0 %g\nwrdata p5.txt v(div) v(ref_clk)" % (tstop, TMAX)))
-    a = load("p5", 4, tstop)
+                         "tran 1p %g 0 %g uic\nwrdata p5.txt v(div) v(ref_clk)" % (tstop, TMAX)))
+    a = load("p5", 3, tstop)  # wr_singlescale: time, v(div), v(ref_clk)
     d = loopmeas.crossings(a[:, 0], a[:, 1], VDD / 2)
     d = d[d > t_rel]
-    r = loopmeas.crossings(a[:, 0], a[:, 3], VDD / 2)
+    r = loopmeas.crossings(a[:, 0], a[:, 2], VDD / 2)
     if len(d) < 1 or len(r) < 2:
         fail("p5: no div edge after the release, or no ref_clk edges")
     return d[0] - t_rel, r
@@ -356,7 +352,7 @@ def loop_deck(rng, band, int_word, t_rel, t_go, tstop):
     model = os.path.join(RUN, "saatick_cosim.so")
     din_const = bits(rng, 2) + bits(band, 8) + bits(PCODE, 3) + bits(int_word, 12)
     cnames = ["c_%d" % i for i in range(len(din_const))]
-    s = ["Vip vip 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    s = ["Vip vip 0 pwl(0 0 0.2n {vdd})", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
     s.append("Vrst ring_rst 0 pwl(0 {vdd} %g {vdd} %g 0)" % (t_rel, t_rel + 5e-12))
     s.append("Vdrst div_rst 0 pwl(0 {vdd} %g {vdd} %g 0)" % (t_rel, t_rel + 5e-12))
     s.append("Vdis clk_dis 0 0")
@@ -394,21 +390,21 @@ def main():
     print("loop_target_ghz = %.4f" % (F_T / 1e9))
     i_t, pts = find_current()
     print("preset_ictrl_ua = %.3f" % (i_t * 1e6))
-    rng, band, k_dc, cur = choose_codes(i_t)
-    kf = int(min(max(math.floor(k_dc), 0), 14))
-    fa, fb = chain_freq(rng, band, kf, "p4_a"), chain_freq(rng, band, kf + 1, "p4_b")
-    k = kf + (F_T - fa) / (fb - fa)
-    if not 0 <= k <= 15:
-        fail("preset: the landing count %.3f at rng %d band %d lies outside 0..15" % (k, rng, band))
+    rng, band, k, cur = choose_codes(i_t)
+    if not 0.5 <= k <= 14.5:
+        fail("preset: the landing count %.3f at rng %d band %d lies outside 0.5..14.5" % (k, rng, band))
+    kf = int(math.floor(k))
+    (ia, fa), (ib, fb_) = sorted(pts)[0], sorted(pts)[-1]
+    kgain = math.log(fb_ / fa) / math.log(ib / ia)
     int_word = int(round(k * 256))
     print("preset_rng = %d" % rng)
     print("preset_band = %d" % band)
     print("preset_count = %.3f" % k)
-    print("preset_unit_pct = %.4f" % (100 * (fb / fa - 1)))
+    print("unit_pct_of_f = %.4f" % (100 * kgain * (cur[kf + 1] / cur[kf] - 1)))
     lat, ref_edges = release_latency(rng, band, kf)
     print("release_to_div_ps = %.1f" % (lat * 1e12))
     # cycle 0: the first ref_clk edge at least 3 ns after the start that the release can precede
-    j = int(np.nonzero(ref_edges - PHASE0 - lat > 1.5e-9)[0][0])
+    j = int(np.nonzero(ref_edges - PHASE0 - lat > T_HOLD)[0][0])
     t0 = ref_edges[j]
     t_rel = t0 + PHASE0 - lat
     t_go = t0 - T_REF / 4
@@ -416,9 +412,9 @@ def main():
     body = loop_deck(rng, band, int_word, t_rel, t_go, tstop)
     cols = "v(ref_clk) v(div) v(clk_out) v(a_lock) v(a_gear) v(a_cnt) v(a_int) v(prop_s) v(prop_l) i(Vip)"
     run_spice("p6", deck("the loop", body, "tran 1p %g 0 %g uic\nwrdata p6.txt %s" % (tstop, TMAX, cols)))
-    a = load("p6", 20, tstop)
+    a = load("p6", 11, tstop)  # wr_singlescale: time and the 10 vectors
     t = a[:, 0]
-    ref_clk, div, clk, lk, gr, cnt, integ, ps, pl, iip = (a[:, 2 * c + 1] for c in range(10))
+    ref_clk, div, clk, lk, gr, cnt, integ, ps, pl, iip = (a[:, c + 1] for c in range(10))
     r = loopmeas.crossings(t, ref_clk, VDD / 2)
     r = r[r > t0 - T_REF / 2][:CYCLES + 1]
     if len(r) < CYCLES + 1:

@@ -8,34 +8,40 @@ leaf cells), SIGNOFF_DIR (its only working folder), SIGNOFF_VDD and SIGNOFF_CORN
 parents cells/ring.sp and cells/divider.sp from the repository.
 
 What is simulated (ngspice, single-threaded, one process at a time, at the corner), for the nominal
-netlist (vtmis = 0) and 8 named mismatch seeds s101..s108 (vtmis = 0.01, .option seed = 101..108):
-  S1 DC sweeps (dc with continuation) of bias + banddac + tdac into the ring's bias head, the ring
-     held in reset: ictrl at every (rng, band) at the therm counts the search uses, at therm 0 and 15.
-  S2 Transients of the ring with its real loads (the transistor divider and the retention stage
-     with outbuf and the PHY's first buffer on fb) driven by an ideal current sunk from ictrl:
-     f at 5 log-spaced currents from the lowest to the highest DAC current, then at the current of
-     each N's search threshold (8 more points). f from 4 periods after 3 settling periods.
-  S3 DC sweeps of the thermometer (0..15) at each N's landing (rng, band) and at the fixed code.
+netlist (vtmis = 0) and 8 named mismatch seeds s101..s108 (vtmis = 0.01, .option seed = 101..108,
+written before the header's own seed, which ngspice would otherwise keep):
+  S1 .op of bias + banddac + tdac into the ring's bias head (ringbias, first instance, so a seed
+     draws the same offsets for it as in the ring): ictrl at the lowest and highest codes, at the
+     fixed code, and at each code the search visits (one run per search step; a failed .op is redone
+     as a 24 ns settling transient from zero and accepted only when settled).
+  S2 Transients of the ring with its real loads (transistor divider, retention stage released,
+     outbuf, PHY buffer) driven by an ideal current sunk from ictrl; f from 8 periods (one divider
+     cycle) after the first. Nominal: 5 currents over the whole DAC range (+-10 %) and one at each
+     N's search threshold. Seeds: 4 currents (the seed's two ends, the thresholds of N = 8 and 15).
+  S3 dc sweeps of the thermometer (0..15) at each N's landing (rng, band).
   Nominal netlist only:
-  S4 Per N, one transient of ring and divider released from reset together (ring_rst = div_rst,
-     one 5 ps edge), under retention as in the search, at the current of the search threshold:
-     delta(N) = t(2nd div rising edge after release) - 2 N T_vco, T_vco measured in the same run.
-     One run to the W = 16th div edge (N = 8) checks that extrapolation.
-  S5 Per N, a direct transient of the whole chain (DACs at the landing code, ring, divider,
-     retention released) against the interpolated f at that code (interp_err).
+  S4 N = 8, 11, 15: ring and divider released from reset together (ring_rst = div_rst, one 5 ps
+     edge), under retention as in the search: delta = t(W-th div rise after the restart edge) -
+     W N T_vco, with t taken at the 1st counted edge and T_vco in the same run; and f under
+     retention against S2's released f at the same current (f_retain_shift).
+  S5 N = 8, 11, 15: the whole chain (DACs at the landing code, ring, loads) against the interpolated f.
 What is computed from those measurements (python, no simulation):
-  f(code) = f(ictrl(code)), monotone cubic interpolation of S2 in log f against log ictrl;
-  the search rule of architecture.md 'bandsearch' (below) on f(code) and delta(N); the landing code
-  (thermometer count with its fraction at which the chosen rng and band give N x 300 MHz, linear
-  between the integer counts of S3); the worst over the 9 samples.
+  f(code) = f(ictrl(code)), monotone cubic interpolation of S2 in log f against log ictrl (seeds:
+  the nominal curve times the seed's measured ratio, linear in log ictrl between its 4 points);
+  delta(N) and the retention shift, linear in T_vco through N = 8 and 15 (residual printed at 11);
+  the search rule of architecture.md 'bandsearch' (below) on f under retention and delta(N); the
+  landing code (thermometer count with its fraction at which the chosen rng and band give
+  N x 300 MHz with retention released, linear between counts, extended past 0 and 15); the worst
+  over the 9 samples (f_min_ghz: highest f at the lowest codes, f_max_ghz: lowest at the highest).
 
 Band search rule (the logic's, design review R1): 10 steps, rng1, rng0, then band7..band0, each bit
 set tentatively and cleared when `reached`; during the two range steps band = 128 (mid-scale); the
-thermometer is held at the preset count k_s(N) and prop_s = prop_l = 0. Each step releases ring_rst
-and div_rst on one reference edge; `reached` is raised at the W = 16th div rising edge, and the
-decision is whether it was there at reference edge 16: reached <=> delta(N) + W N / f < W T_ref.
-Preset rule, from delta's nominal value 0.5 T_vco + 30 ps and u = 0.095 % of f per unit:
-  k_s(N) = ceil(3.25 + (0.5 / (N f_ref) + 30 ps) / (W T_ref u))  -> landing in about [k_s - e, k_s - e + 8].
+thermometer is held at the preset count k_s(N), prop_s = prop_l = 0, retention holding. Each step
+releases ring_rst and div_rst on one reference edge; the divider's first rise after release is its
+restart edge (edge 0); `reached` is raised at the W = 16th div rise after it (the 17th from release),
+and the decision is whether it was there at reference edge 16: reached <=> delta(N) + W N / f < W T_ref.
+Preset rule, from delta's nominal value (170 ps, measured at tt) and u = 0.095 % of f per unit:
+  k_s(N) = ceil(3.25 + delta_nom / (W T_ref u)) = 7 for every N -> landing in about [3.6, 3.6 + band step].
 
 Prints `name = number` lines (f_min_ghz, f_max_ghz, code_min, code_max are judged; the rest informs)
 and writes tuning_sweep.json in SIGNOFF_DIR for benches/plot_tuning.py. Exits non-zero with the
@@ -61,13 +67,19 @@ T_EDGE = 5e-12
 T0 = T_REL + T_EDGE / 2      # release instant, 50 % of the edge
 RELEASE = "pwl(0 {vdd} %g {vdd} %g 0)" % (T_REL, T_REL + T_EDGE)  # ring_rst = div_rst
 TSTEP, TMAX = 1e-12, 2e-12   # trap, max step 2 ps (>= 100 steps a cycle at 5 GHz)
-SETTLE, PER = 3, 4           # periods skipped after release, periods measured
-N_COARSE = 5
+SETTLE, PER = 1, 8           # periods skipped after release; periods averaged (one divider cycle at p = 0)
+T_HOLD = 24e-9               # DAC settling time of the uic fallbacks (settled to < 5e-5 by 18 ns at tt)
+PER_END = 4                  # periods averaged at the range ends (f_min, f_max; the divider pattern is +-0.1 ps)
+DC_OPTS = "klu"              # DC decks: KLU gives up on a non-converging .op in 0.5 s, not 25 s
+N_DELTA = (8, 11, 15)        # N of the restart-latency runs (S4) and the direct checks (S5)
 T_START = time.time()
 
 
 def delta_nom(n):
-    return 0.5 / (n * F_REF) + 30e-12
+    """delta's nominal value, the rule the logic carries (one constant table for all corners): the
+    restart latency measured by this bench at tt on the nominal netlist, 167 to 172 ps at every N
+    (the ring restarts with a full high pulse on fb at once, so no 0.5 T_vco term)."""
+    return 170e-12
 
 
 def k_s(n):
@@ -94,32 +106,41 @@ RUN = os.path.abspath(env("SIGNOFF_DIR"))
 CORNER = env("SIGNOFF_CORNER")
 VDD = float(env("SIGNOFF_VDD"))
 KIT = os.path.join(RUN, "kit.sp")
-for f in (HEADER, NETLIST, os.path.join(ROOT, "cells/ring.sp"), os.path.join(ROOT, "cells/divider.sp")):
+for f in (HEADER, NETLIST, os.path.join(ROOT, "cells/ring.sp"), os.path.join(ROOT, "cells/osc.sp"),
+          os.path.join(ROOT, "cells/divider.sp")):
     if not os.path.isfile(f):
         fail("missing file %s" % f)
 
 
 # ---------------------------------------------------------------- decks
 def ring_first(rst):
-    """The ring (with its bias head), first in every deck: a seed then gives its devices the same
-    offsets in every deck (ngspice draws agauss in instance order)."""
+    """The oscillator (cells/osc.sp: the ring with its bias head first, then the retention path and
+    outbuf), first in every deck: a seed then gives the ring's devices the same offsets in every
+    deck (ngspice draws agauss in instance order)."""
     return """Vvdd vdd 0 {vdd}
 Vrst rst 0 %s
 Vdis clk_dis 0 0
-Xring vdd 0 ictrl rst clk_dis fb ictrl_n ictrl_p ring
+Xosc vdd 0 ictrl rst clk_dis clk_retain fb clk_out osc
 """ % rst
 
 
+def bias_head_first():
+    """For the DC decks: the ring's bias head alone, first. It is the first instance of cells/ring.sp
+    (checked in main), so a seed draws the same offsets for it here as for the ring's own; the ring's
+    stages carry no DC current of ictrl and are left out (the held ring's .op does not converge reliably)."""
+    return """Vvdd vdd 0 {vdd}
+Xrb vdd 0 ictrl ictrl_n ictrl_p ringbias
+"""
+
+
 def ring_loads(retain):
-    """The ring's loads: the transistor divider and the retention stage with outbuf and the PHY's first
-    buffer (kit BUFx12f_ASAP7_75t_R and 2 fF). Placed after the DAC chain where both are present."""
+    """The oscillator's loads: the transistor divider and the PHY's first buffer (kit
+    BUFx12f_ASAP7_75t_R and 2 fF); the retention stage and outbuf are inside osc."""
     return """Vret clk_retain 0 %s
 Vp2 p2 0 0
 Vp1 p1 0 0
 Vp0 p0 0 0
 Xdiv vdd 0 fb p2 p1 p0 rst div divb divider
-Xret vdd 0 fb ret clk_retain 0 ret_nc ictrl_n ictrl_p cgate
-Xob vdd 0 ret clk_out outbuf
 Xphy 0 vdd clk_out phy_y BUFx12f_ASAP7_75t_R
 Cphy clk_out 0 {2f*cscale}
 """ % retain
@@ -145,16 +166,17 @@ def dac_chain():
     return "\n".join(s) + "\n"
 
 
-def deck(title, seed, body, control):
+def deck(title, seed, body, control, opts=""):
     s = ["* tuning: %s (corner %s, %s)" % (title, CORNER, "nominal" if seed is None else "seed %d" % seed)]
     if seed is not None:
         s.append(".option seed=%d" % seed)  # before the header: ngspice keeps the first seed option
     s += [".include %s" % HEADER,
           ".param vtmis=%s" % ("0" if seed is None else "0.01"),
-          ".option method=trap",
+          ".option method=trap noopiter %s" % opts,
           ".include %s" % NETLIST,
           ".include %s" % KIT,
           ".include %s" % os.path.join(ROOT, "cells/ring.sp"),
+          ".include %s" % os.path.join(ROOT, "cells/osc.sp"),
           ".include %s" % os.path.join(ROOT, "cells/divider.sp"),
           body,
           ".control", "set noaskquit", "set wr_singlescale", control, "quit", ".endc", ".end", ""]
@@ -187,8 +209,10 @@ def read_rows(path, ncol):
     return rows
 
 
-def dc_values(path, n):
-    rows = read_rows(path, 2)
+def dc_values(path, n, soft=False):
+    rows = read_rows(path, 2) if os.path.isfile(path) or not soft else []
+    if len(rows) != n and soft:
+        return None
     if len(rows) != n:
         fail("%s holds %d of %d DC points (sweep did not finish)" % (os.path.basename(path), len(rows), n))
     v = [r[1] for r in rows]
@@ -213,17 +237,21 @@ def tran_data(path, tstop):
     return [r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows]
 
 
-def period(t, fb, path):
+def period(t, fb, path, per=PER):
     r = rises(t, fb, T0)
-    if len(r) < SETTLE + PER + 1:
+    if len(r) < SETTLE + per + 1:
         return None
-    return (r[SETTLE + PER] - r[SETTLE]) / PER
+    return (r[SETTLE + per] - r[SETTLE]) / per
 
 
 # ---------------------------------------------------------------- interpolation (log-log PCHIP)
 class Curve:
     def __init__(self, pts):
-        pts = sorted(pts)
+        kept = []
+        for p in sorted(pts):  # a point within 0.2 % of current of the one before adds nothing: drop it
+            if not kept or math.log(p[0] / kept[-1][0]) > 2e-3:
+                kept.append(p)
+        pts = kept
         self.x = [math.log(p[0]) for p in pts]
         self.y = [math.log(p[1]) for p in pts]
         for i in range(1, len(self.x)):
@@ -265,52 +293,126 @@ class Curve:
 
 
 # ---------------------------------------------------------------- stages
-def s1_grid(tag, seed, klist):
-    ctl = []
-    for k in klist:
-        ctl += ["alter vctherm dc = %d" % k, "dc vcband 0 255 1 vcrng 0 3 1",
-                "wrdata %s_g%d.txt vim#branch" % (tag, k), "destroy all"]
-    run_spice(tag + "_s1", deck("DC grid of ictrl", seed, ring_first("{vdd}") + dac_chain(), "\n".join(ctl)))
-    return {k: dc_values(os.path.join(RUN, "%s_g%d.txt" % (tag, k)), 1024) for k in klist}
+def s1_ops(tag, codes):
+    """ictrl (A, sunk by tdac) at each (rng, band, therm count): one .op each from scratch (noopiter:
+    gmin stepping), since continuation across band carries does not converge reliably."""
+    ctl = ["set numdgt=12"]
+    for j, (r, b, k) in enumerate(codes):
+        ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k, "op",
+                "let ic = vim#branch", 'echo "ICTRL %d $&ic"' % j, "destroy all"]
+    return ctl
 
 
-def s2_freq(tag, seed, currents, label):
-    """f at each ideal current (ring running, retention released)."""
-    ctl, stops = [], []
-    for j, (i, fest) in enumerate(currents):
-        tstop = T0 + (SETTLE + PER + 2.5) / fest
+def parse_ictrl(log):
+    """ICTRL lines of a log; an index whose .op reported a failure before it is left out."""
+    got, bad = {}, False
+    with open(log) as f:
+        for line in f:
+            if "could not be simulated" in line or "DC solution failed" in line or "Error" in line:
+                bad = True
+            p = line.split()
+            if len(p) >= 3 and p[0] == "ICTRL":
+                try:
+                    vals = [float(x) for x in p[2:]]
+                    if not bad:
+                        got[int(p[1])] = vals
+                except ValueError:
+                    pass
+                bad = False
+    return got
+
+
+def ops(tag, seed, name, codes):
+    body = bias_head_first() + dac_chain()
+    run_spice("%s_%s" % (tag, name), deck("DC operating points of the DAC chain", seed, body,
+                                          "\n".join(s1_ops(tag, codes)), DC_OPTS))
+    got = {j: v[0] for j, v in parse_ictrl(os.path.join(RUN, "%s_%s.log" % (tag, name))).items() if v[0] > 0}
+    miss = [j for j in range(len(codes)) if j not in got]
+    if miss:
+        # fallback for an .op that does not converge: settle the same circuit in a transient from zero
+        # (uic, 24 ns) and take ictrl at its end, after checking that it moved < 5e-5 since 18 ns
+        ctl = ["set numdgt=12"]
+        for j in miss:
+            r, b, k = codes[j]
+            ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k,
+                    "tran 20p 24n 0 50p uic", "meas tran ia%d find vim#branch at=23.9n" % j,
+                    "meas tran ib%d find vim#branch at=18n" % j, 'echo "ICTRL %d $&ia%d $&ib%d"' % (j, j, j),
+                    "destroy all"]
+        run_spice("%s_%s_uic" % (tag, name), deck("settling transients of the DAC chain", seed, body, "\n".join(ctl), DC_OPTS))
+        g2 = parse_ictrl(os.path.join(RUN, "%s_%s_uic.log" % (tag, name)))
+        for j in miss:
+            if j in g2 and len(g2[j]) == 2 and g2[j][0] > 0 and abs(g2[j][0] / g2[j][1] - 1) < 5e-5:
+                got[j] = g2[j][0]
+                print("# %s_%s: .op failed at rng %d band %d therm %d; settled transient used" % ((tag, name) + tuple(codes[j])))
+            else:
+                fail("%s_%s: no operating point at rng %d band %d therm %d (.op failed and the settling transient did not settle)"
+                     % ((tag, name) + tuple(codes[j])))
+    return [got[j] for j in range(len(codes))]
+
+
+def s2_freq(tag, seed, currents, label, retry=True):
+    """f at each ideal current (ring running, retention released). currents: (ictrl, f expected[, periods]);
+    the expected f sizes the run; a run too short for its periods is redone once, 2.5 times longer."""
+    ctl, stops, items = [], [], []
+    for j, c in enumerate(currents):
+        i, fest, per = c if len(c) == 3 else (c[0], c[1], PER)
+        items.append((i, fest, per))
+        tstop = float("%.5g" % (T0 + (SETTLE + per + 2.5) / fest))
         stops.append(tstop)
         ctl += ["alter iring dc = %.6e" % i, "tran %g %.5g 0 %g" % (TSTEP, tstop, TMAX),
                 "wrdata %s_%s%d.txt v(fb) v(div)" % (tag, label, j), "destroy all"]
     body = ring_first(RELEASE) + ring_loads("0") + "Iring ictrl 0 dc 0\n"
     run_spice("%s_s2%s" % (tag, label), deck("f(ictrl) transients", seed, body, "\n".join(ctl)))
-    out = []
-    for j, (i, fest) in enumerate(currents):
+    out, short = {}, []
+    for j, (i, fest, per) in enumerate(items):
         path = os.path.join(RUN, "%s_%s%d.txt" % (tag, label, j))
         t, fb, _ = tran_data(path, stops[j])
-        p = period(t, fb, path)
+        p = period(t, fb, path, per)
         if p is None:
-            fail("%s: fewer than %d ring periods at ictrl = %.4g A (expected about %.3g GHz)"
-                 % (os.path.basename(path), SETTLE + PER, i, fest / 1e9))
-        out.append((i, 1.0 / p))
-    return out
+            if not retry:
+                fail("%s: fewer than %d ring periods at ictrl = %.4g A (expected about %.3g GHz)"
+                     % (os.path.basename(path), SETTLE + per, i, fest / 1e9))
+            short.append(j)
+        else:
+            out[j] = (i, 1.0 / p)
+    if short:
+        again = s2_freq(tag, seed, [(items[j][0], items[j][1] / 2.5, items[j][2]) for j in short], label + "r", False)
+        out.update(zip(short, again))
+    return [out[j] for j in range(len(items))]
 
 
-def s3_therm(tag, seed, codes):
+def s3_therm(tag, seed, codes, extra):
+    """Thermometer sweeps 0..15 (dc, continuation, which converges for therm) at each (rng, band) of
+    codes, after an .op at therm 0; then .op at each code of extra."""
     ctl = []
     for j, (r, b) in enumerate(codes):
-        ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "dc vctherm 0 15 1",
-                "wrdata %s_th%d.txt vim#branch" % (tag, j), "destroy all"]
-    run_spice(tag + "_s3", deck("DC thermometer sweeps", seed, ring_first("{vdd}") + dac_chain(), "\n".join(ctl)))
-    return [dc_values(os.path.join(RUN, "%s_th%d.txt" % (tag, j)), 16) for j in range(len(codes))]
+        ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "dc vctherm 0 15 1", "wrdata %s_th%d.txt vim#branch" % (tag, j), "destroy all"]
+    ctl += s1_ops(tag, extra)
+    run_spice(tag + "_s3", deck("DC thermometer sweeps", seed, bias_head_first() + dac_chain(), "\n".join(ctl), DC_OPTS))
+    th = []
+    for j, (r, b) in enumerate(codes):
+        v = dc_values(os.path.join(RUN, "%s_th%d.txt" % (tag, j)), 16, soft=True)
+        if v is None:  # the sweep did not finish: one .op a count instead
+            print("# %s_s3: thermometer sweep at rng %d band %d incomplete; .op points used" % (tag, r, b))
+            v = ops(tag, seed, "s3t%d" % j, [(r, b, k) for k in range(16)])
+        th.append(v)
+    got = {j: v[0] for j, v in parse_ictrl(os.path.join(RUN, "%s_s3.log" % tag)).items() if v[0] > 0}
+    miss = [c for j, c in enumerate(extra) if j not in got]
+    fixed = dict(zip([j for j, c in enumerate(extra) if j not in got], ops(tag, seed, "s3x", miss))) if miss else {}
+    got.update(fixed)
+    return th, [got[j] for j in range(len(extra))]
 
 
 def s4_delta(runs):
-    """runs: list of (n, ictrl, fest, n_div_edges). Returns per run (delta_2 or delta_W, T_vco, delta_1)."""
+    """runs: list of (n, ictrl, fest, ne). The divider's first rising edge after release is its restart
+    edge (cells/divider.sp: on the first ring edge); the search counts edges after it, so the W-th
+    counted edge is the (W+1)-th rise. Returns per run (delta from the ne-th counted edge, T_vco,
+    delta from the 1st counted edge, restart-edge latency)."""
     ctl, stops = [], []
     for j, (n, i, fest, ne) in enumerate(runs):
         p = n - 8
         tstop = T0 + (ne * n + 3) / fest
+        tstop = float("%.5g" % tstop)
         stops.append(tstop)
         ctl += ["alter vp2 dc = %g" % (VDD * (p >> 2 & 1)), "alter vp1 dc = %g" % (VDD * (p >> 1 & 1)),
                 "alter vp0 dc = %g" % (VDD * (p & 1)), "alter iring dc = %.6e" % i,
@@ -322,51 +424,82 @@ def s4_delta(runs):
         path = os.path.join(RUN, "nom_d%d.txt" % j)
         t, fb, dv = tran_data(path, stops[j])
         rd, rf = rises(t, dv, T0), rises(t, fb, T0)
-        if len(rd) < ne:
-            fail("%s: %d div edges after release, %d needed (N = %d)" % (os.path.basename(path), len(rd), ne, n))
-        steady = [x for x in rf if x <= rd[ne - 1]][SETTLE:]
+        if len(rd) < ne + 1:
+            fail("%s: %d div edges after release, %d needed (N = %d)" % (os.path.basename(path), len(rd), ne + 1, n))
+        steady = [x for x in rf if x <= rd[ne]][SETTLE:]
         if len(steady) < 3:
             fail("%s: too few ring periods to measure T_vco" % os.path.basename(path))
         tv = (steady[-1] - steady[0]) / (len(steady) - 1)
-        out.append((rd[ne - 1] - T0 - ne * n * tv, tv, rd[0] - T0 - n * tv))
+        if rd[0] - T0 > 0.5 * n * tv:
+            fail("%s: the divider's first edge comes %.0f ps after release, not at the restart: the edge "
+                 "count of the search no longer matches the divider" % (os.path.basename(path), (rd[0] - T0) * 1e12))
+        out.append((rd[ne] - T0 - ne * n * tv, tv, rd[1] - T0 - n * tv, rd[0] - T0))
     return out
 
 
 def s5_direct(codes):
-    ctl, stops = [], []
-    for j, (r, b, k, fest) in enumerate(codes):
-        tstop = T0 + (SETTLE + PER + 2.5) / fest
-        stops.append(tstop)
-        ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k,
-                "tran %g %.5g 0 %g" % (TSTEP, tstop, TMAX), "wrdata nom_x%d.txt v(fb) v(div)" % j, "destroy all"]
-    body = ring_first(RELEASE) + dac_chain() + ring_loads("0")
-    run_spice("nom_s5", deck("direct transients of the whole chain", None, body, "\n".join(ctl)))
-    out = []
-    for j in range(len(codes)):
-        path = os.path.join(RUN, "nom_x%d.txt" % j)
-        t, fb, _ = tran_data(path, stops[j])
-        p = period(t, fb, path)
-        if p is None:
-            fail("%s: too few ring periods in the direct transient" % os.path.basename(path))
-        out.append(1.0 / p)
-    return out
+    """f of the whole chain at each code. When the chain's initial .op fails, that code is rerun from
+    zero (uic) with the ring held for T_HOLD while the DACs settle (the settling-transient fallback)."""
+    def run(name, todo, t_rel, uic):
+        ctl, stops = [], {}
+        for j in todo:
+            r, b, k, fest = codes[j]
+            tstop = float("%.5g" % (t_rel + T_EDGE / 2 + (SETTLE + PER + 2.5) / fest))
+            stops[j] = tstop
+            ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k,
+                    "tran %g %.5g 0 %g%s" % (TSTEP, tstop, TMAX, " uic" if uic else ""),
+                    "wrdata %s_x%d.txt v(fb) v(div)" % (name, j), "destroy all"]
+        rel = "pwl(0 {vdd} %g {vdd} %g 0)" % (t_rel, t_rel + T_EDGE)
+        body = ring_first(rel) + dac_chain() + ring_loads("0")
+        run_spice(name + "_s5", deck("direct transients of the whole chain", None, body, "\n".join(ctl)))
+        got = {}
+        for j in todo:
+            path = os.path.join(RUN, "%s_x%d.txt" % (name, j))
+            if not os.path.isfile(path):
+                continue
+            t, fb, _ = tran_data(path, stops[j])
+            r = [x for x in rises(t, fb, t_rel + T_EDGE / 2)]
+            if len(r) < SETTLE + PER + 1:
+                fail("%s: too few ring periods in the direct transient" % os.path.basename(path))
+            got[j] = PER / (r[SETTLE + PER] - r[SETTLE])
+        return got
+    out = run("nom", list(range(len(codes))), T_REL, False)
+    miss = [j for j in range(len(codes)) if j not in out]
+    if miss:
+        print("# nom_s5: initial .op failed at %d code(s); rerun from zero with the ring held %g ns" % (len(miss), T_HOLD * 1e9))
+        out.update(run("nomu", miss, T_HOLD, True))
+    if len(out) != len(codes):
+        fail("nom_s5: the direct transient failed at a landing code, with and without its .op")
+    return [out[j] for j in range(len(codes))]
 
 
-def search(n, fcode, delta):
-    """The logic's band search. fcode(rng, band) -> f with therm at k_s(n). Returns (rng, band)."""
-    def reached(r, b):
-        return delta + W * n / fcode(r, b) < W * T_REF
-    rng, band = 0, 128
-    for bit in (1, 0):
-        rng |= 1 << bit
-        if reached(rng, band):
-            rng &= ~(1 << bit)
-    band = 0
-    for bit in range(7, -1, -1):
-        band |= 1 << bit
-        if reached(rng, band):
-            band &= ~(1 << bit)
-    return rng, band
+def search(tag, seed, ks, fcode, delta):
+    """The logic's band search for every N at once, one ngspice run of .op points per step (the codes
+    a step visits depend on the previous decisions). fcode(n, ictrl) -> f under retention."""
+    steps = [("rng", 1), ("rng", 0)] + [("band", bit) for bit in range(7, -1, -1)]
+    state = {n: (0, 128) for n in NS}  # band = 128 (mid-scale) during the two range steps
+    memo = {}
+    for si, (kind, bit) in enumerate(steps):
+        trial = {}
+        for n in NS:
+            r, b = state[n]
+            if kind == "rng":
+                r |= 1 << bit
+            else:
+                b = (0 if bit == 7 else b) | 1 << bit
+            trial[n] = (r, b, ks[n])
+        need = sorted(set(c for c in trial.values() if c not in memo))
+        if need:
+            memo.update(zip(need, ops(tag, seed, "q%d" % si, need)))
+        for n in NS:
+            r, b, _ = trial[n]
+            if delta[n] + W * n / fcode(n, memo[trial[n]]) < W * T_REF:  # reached: ring fast, clear the bit
+                if kind == "rng":
+                    r &= ~(1 << bit)
+                else:
+                    b &= ~(1 << bit)
+            state[n] = (r, b)
+    return state
 
 
 def landing(fk, target):
@@ -391,77 +524,123 @@ def main():
         fail("kitcells.py could not extract the kit cells")
 
     ks = {n: k_s(n) for n in NS}
-    klist = sorted(set(ks.values()) | {0, 15})
-    print("# tuning at corner %s: simulated = DC sweeps of the DACs into ringbias (S1, S3), ring+divider+"
-          "retention transients on an ideal ictrl (S2), restart-latency runs (S4, nominal), direct whole-chain "
-          "transients at the landing codes (S5, nominal); computed = f(code) by log-log interpolation of S2 at the "
-          "S1/S3 currents, the band search rule, the landing codes." % CORNER)
-    print("# preset rule k_s(N) = ceil(%.2f + (0.5/(N f_ref) + 30 ps)/(W T_ref u)), u = %.3f %%, W = %d"
-          % (K0, U_NOM * 100, W))
+    for parent, child in (("ring", "ringbias"), ("osc", "ring")):
+        with open(os.path.join(ROOT, "cells/%s.sp" % parent)) as f:
+            inst = [l.split() for l in f if l[:1].upper() in ("X", "N", "M")]
+        if not inst or inst[0][0][:1].upper() != "X" or inst[0][-1].lower() != child:
+            fail("cells/%s.sp must instantiate %s first (the DC decks reproduce the bias head's mismatch draws)"
+                 % (parent, child))
+    print("# tuning at corner %s: simulated = .op/dc of the DACs into ringbias (S1, S3), ring+divider+"
+          "retention+outbuf transients on an ideal ictrl (S2), restart-latency runs N=8,11,15 (S4, nominal), "
+          "whole-chain transients at the landing codes N=8,11,15 (S5, nominal); computed = f(code) by log-log "
+          "interpolation of S2 at the S1/S3 currents, delta(N) linear in T_vco, the band search rule, the "
+          "landing codes (see the header of benches/tuning.py)." % CORNER)
+    print("# preset rule k_s(N) = ceil(%.2f + delta_nom/(W T_ref u)), delta_nom = %.0f ps, u = %.3f %%, W = %d"
+          % (K0, delta_nom(8) * 1e12, U_NOM * 100, W))
     for n in NS:
         print("ks_N%d = %d" % (n, ks[n]))
 
     results, delta, shift, json_nom = {}, {}, {}, {}
+    fstar = {n: W * n / (W * T_REF - delta_nom(n)) for n in NS}  # search threshold with delta's nominal value
+    nom_curve = None
     for name, seed in SEEDS:
         tag = name
-        grid = s1_grid(tag, seed, klist)
-        i_all = [x for k in klist for x in grid[k]]
-        i_lo, i_hi = min(i_all), max(i_all)
-        coarse = [i_lo * (i_hi / i_lo) ** (j / (N_COARSE - 1)) for j in range(N_COARSE)]
-        # expected f only sizes the run length: assume 1.6 GHz at the lowest current, f ~ ictrl^0.6
-        pts = s2_freq(tag, seed, [(i, 1.6e9 * (i / i_lo) ** 0.6) for i in coarse], "c")
-        curve = Curve(pts)
-        fstar = {n: W * n / (W * T_REF - delta_nom(n)) for n in NS}
-        local = [(curve.inv(fstar[n]), fstar[n]) for n in NS]
-        pts += s2_freq(tag, seed, local, "l")
-        curve = Curve(pts)
+        i_min, i_max, i_fixed = ops(tag, seed, "s1", [(0, 0, 0), (3, 255, 15), FIXED])
+        if not i_max > i_min:
+            fail("%s: ictrl at the highest codes (%.4g A) is not above the lowest (%.4g A)" % (name, i_max, i_min))
         if seed is None:
-            # S4 at the nominal netlist: delta(N) under retention, at the current of the search threshold
-            runs = [(n, curve.inv(fstar[n]), fstar[n], 2) for n in NS] + [(8, curve.inv(fstar[8]), fstar[8], W)]
+            # S2, nominal: the whole f(ictrl) curve, 10 % beyond both ends (the seeds' DACs spread)
+            lo, hi = 0.9 * i_min, 1.1 * i_max
+            nom_lo, nom_hi = lo, hi
+            coarse = [lo, i_min, math.sqrt(i_min * i_max), i_max, hi]
+            # the expected f only sizes the run length: 1.2 GHz at the lowest current, f ~ ictrl^0.6
+            pts = s2_freq(tag, seed, [(i, 1.2e9 * (i / lo) ** 0.6, PER_END) for i in coarse], "c")
+            curve = Curve(pts)
+            pts += s2_freq(tag, seed, [(curve.inv(fstar[n]), fstar[n]) for n in NS], "l")
+            curve = nom_curve = Curve(pts)
+            # S4: delta(N) under retention at the current of the search threshold, N = 8, 11, 15;
+            # delta and the retention shift are then taken linear in T_vco (checked at N = 11)
+            w16 = os.environ.get("TUNING_W16_CHECK") == "1"
+            runs = [(n, curve.inv(fstar[n]), fstar[n], 1) for n in N_DELTA]
+            if w16:
+                runs.append((8, curve.inv(fstar[8]), fstar[8], W))
             d = s4_delta(runs)
-            for j, n in enumerate(NS):
-                delta[n] = d[j][0]
-                shift[n] = (1.0 / d[j][1]) / curve.f(runs[j][1]) - 1.0  # f under retention vs released
+            meas = {n: (d[j][1], d[j][0], (1.0 / d[j][1]) / curve.f(runs[j][1]) - 1.0, d[j][3])
+                    for j, n in enumerate(N_DELTA)}
+            (ta, da, sa, _), (tb, db, sb, _) = meas[N_DELTA[0]], meas[N_DELTA[-1]]
+            for n in NS:
+                tv = 1.0 / fstar[n]  # the ring's period under retention near the decision
+                delta[n] = da + (db - da) * (tv - ta) / (tb - ta)
+                shift[n] = sa + (sb - sa) * (tv - ta) / (tb - ta)
+            for n in N_DELTA:
+                print("delta_meas_N%d_ps = %.2f" % (n, meas[n][1] * 1e12))
+                print("restart_edge_N%d_ps = %.2f" % (n, meas[n][3] * 1e12))
+                print("f_retain_shift_N%d_pct = %.4f" % (n, 100 * meas[n][2]))
+            mid, tm = N_DELTA[1], meas[N_DELTA[1]][0]
+            print("delta_fit_err_N%d_ps = %.3f" % (mid, (da + (db - da) * (tm - ta) / (tb - ta) - meas[mid][1]) * 1e12))
+            for n in NS:
                 print("delta_N%d_ps = %.2f" % (n, delta[n] * 1e12))
-                print("delta1_N%d_ps = %.2f" % (n, d[j][2] * 1e12))
-            print("delta_W16_check_N8_ps = %.2f" % (d[-1][0] * 1e12))
-            print("delta_extrapolation_err_ps = %.3f" % ((d[-1][0] - delta[8]) * 1e12))
-            print("f_retain_shift_max_pct = %.4f" % (100 * max(abs(x) for x in shift.values())))
-        f_at = lambda i: curve.f(i)
-        lands = {}
-        for n in NS:
-            g = grid[ks[n]]
-            lands[n] = search(n, lambda r, b: f_at(g[r * 256 + b]) * (1 + shift[n]), delta[n])
-        codes = [lands[n] for n in NS] + [FIXED[:2]]
-        th = s3_therm(tag, seed, codes)
+            if w16:
+                print("delta_W16_check_N8_ps = %.2f" % (d[-1][0] * 1e12))
+        else:
+            # S2, seed: f at the seed's two end currents and at the nominal thresholds of N = 8 and 15.
+            # The seed's curve passes through these 4 points; inside, it takes the nominal points times
+            # the seed's ratio to nominal (linear in log ictrl between the two threshold points).
+            cur = [i_min, nom_curve.inv(fstar[8]), nom_curve.inv(fstar[15]), i_max]
+            clamp = lambda i: min(max(i, nom_lo * 1.01), nom_hi / 1.01)  # run length only
+            sp = s2_freq(tag, seed, [(i, nom_curve.f(clamp(i)), PER_END if i in (i_min, i_max) else PER)
+                                     for i in cur], "c")
+            (xa, ra), (xb, rb) = [(math.log(i), f / nom_curve.f(i)) for i, f in sp[1:3]]
+            print("# %s: f ratio to nominal at the thresholds of N = 8 and 15: %.5f %.5f" % (name, ra, rb))
+
+            def ratio(i):
+                x = min(max(math.log(i), min(xa, xb)), max(xa, xb))
+                return ra + (rb - ra) * (x - xa) / (xb - xa)
+            inner = [(i, f * ratio(i)) for i, f in pts if i_min * 1.002 < i < i_max / 1.002
+                     and all(abs(math.log(i / c)) > 2e-3 for c in cur)]
+            curve = Curve(sp + inner)
+        lands = search(tag, seed, ks, lambda n, i: curve.f(i) * (1 + shift[n]), delta)
+        band_plot = sorted(set(list(range(0, 256, 32)) + [255]))
+        extra = [(rg, b, 0) for rg in range(4) for b in band_plot] if seed is None else []
+        th, ex = s3_therm(tag, seed, [lands[n] for n in NS], extra)
         res = {}
         for j, n in enumerate(NS):
-            fk = [f_at(i) for i in th[j]]
-            res[n] = dict(rng=lands[n][0], band=lands[n][1], code=landing(fk, n * F_REF), fk=fk, ik=th[j])
-        f_fixed = f_at(th[-1][FIXED[2]])
-        f_min, f_max = f_at(grid[0][0]), f_at(grid[15][3 * 256 + 255])
+            fk = [curve.f(i) for i in th[j]]
+            res[n] = dict(rng=lands[n][0], band=lands[n][1], code=landing(fk, n * F_REF), fk=fk)
+        f_min, f_max, f_fixed = curve.f(i_min), curve.f(i_max), curve.f(i_fixed)
         results[name] = dict(res=res, f_fixed=f_fixed, f_min=f_min, f_max=f_max)
-        print("# %s: f_min %.4f GHz, f_max %.4f GHz, landing %s" % (
+        print("# %s: f_min %.4f GHz, f_max %.4f GHz, landing (rng/band/code) %s, at %.0f s" % (
             name, f_min / 1e9, f_max / 1e9,
-            " ".join("N%d:%d/%d/%.2f" % (n, res[n]["rng"], res[n]["band"], res[n]["code"]) for n in NS)))
+            " ".join("N%d:%d/%d/%.2f" % (n, res[n]["rng"], res[n]["band"], res[n]["code"]) for n in NS),
+            time.time() - T_START))
         sys.stdout.flush()
         if seed is None:
             json_nom = dict(
-                band_sweep={str(rg): [f_at(grid[0][rg * 256 + b]) for b in range(256)] for rg in range(4)},
+                band_plot=band_plot,
+                band_sweep={str(rg): [curve.f(ex[rg * len(band_plot) + j]) for j in range(len(band_plot))]
+                            for rg in range(4)},
                 landing={str(n): dict(rng=res[n]["rng"], band=res[n]["band"], code=res[n]["code"],
                                       f_therm=res[n]["fk"]) for n in NS},
                 f_ictrl=sorted(pts))
-            # S5: direct whole-chain check at each N's landing code
-            direct_codes = [(res[n]["rng"], res[n]["band"], min(15, max(0, round(res[n]["code"]))), n * F_REF) for n in NS]
-            fd = s5_direct(direct_codes)
+            json_nom.update(corner=CORNER, vdd=VDD, ks={str(n): ks[n] for n in NS},
+                            delta_ps={str(n): delta[n] * 1e12 for n in NS},
+                            seeds={"nominal": {str(n): res[n]["code"] for n in NS}})
+            with open(os.path.join(RUN, "tuning_sweep.json"), "w") as f:  # rewritten with the seeds at the end
+                json.dump(json_nom, f, indent=1)
+            for n in NS:
+                u = (res[n]["fk"][15] - res[n]["fk"][0]) / 15 / (n * F_REF)
+                print("u_N%d_pct = %.4f" % (n, 100 * u))
+            # S5: direct whole-chain check at the landing code of N = 8, 11, 15
+            kk = {n: min(15, max(0, round(res[n]["code"]))) for n in N_DELTA}
+            dc_ = [(res[n]["rng"], res[n]["band"], kk[n], 0.8 * res[n]["fk"][kk[n]]) for n in N_DELTA]
+            fd = s5_direct(dc_)
             errs = []
-            for j, n in enumerate(NS):
-                k = direct_codes[j][2]
-                fi = res[n]["fk"][k]
+            for j, n in enumerate(N_DELTA):
+                fi = res[n]["fk"][dc_[j][2]]
                 u = (res[n]["fk"][15] - res[n]["fk"][0]) / 15 / (n * F_REF)
                 errs.append((fi / fd[j] - 1, (fi / fd[j] - 1) / u))
-                print("u_N%d_pct = %.4f" % (n, 100 * u))
                 print("f_direct_N%d_ghz = %.5f" % (n, fd[j] / 1e9))
+                print("f_interp_N%d_ghz = %.5f" % (n, fi / 1e9))
             e = max(errs, key=lambda x: abs(x[0]))
             print("interp_err_max_pct = %.4f" % (100 * e[0]))
             print("interp_err_max_units = %.3f" % e[1])

@@ -16,10 +16,8 @@ Xbias vdd vss rng1 rng0 iref bias
 Xband vdd vss iref band7 band6 band5 band4 band3 band2 band1 band0 icomp banddac
 Xtdac vdd vss icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl tdac
-Xring vdd vss ictrl ring_rst clk_dis fb ictrl_n ictrl_p ring
-* retention stage: identical to the ring's gating stage; hold tied low (only clk_retain stops it)
-Xret vdd vss fb clko clk_retain vss ret_nc ictrl_n ictrl_p cgate
-Xout vdd vss clko clk_out outbuf
+* oscillator: ring, retention stage (fed through a buffer) and output buffer
+Xosc vdd vss ictrl ring_rst clk_dis clk_retain fb clk_out osc
 * feedback divider N = 8 + p
 Xdiv vdd vss fb p2 p1 p0 div_rst div divb divider
 * reference receiver, bang-bang detector and its falling-edge retiming flop (bb = 1: up)
@@ -27,10 +25,9 @@ Xref vdd vss ref_in ref_clk refbuf
 Xsa vdd vss ref_clk div divb sa_p sa_n strongarm
 Xrt vdd vss ref_clk sa_p bb retime
 * wire loads of the nets between blocks (the ring's and the retention stage's own nets carry
-* cwire_osc inside their cells; the ring carries fb and ictrl, the retention stage's output is clko)
+* cwire_osc inside their cells and in osc; the ring carries fb and ictrl)
 Cw_iref iref vss {cwire*cscale}
 Cw_icomp icomp vss {cwire*cscale}
-Cw_clko clko vss {cwire_osc*cscale}
 Cw_div div vss {cwire*cscale}
 Cw_divb divb vss {cwire*cscale}
 Cw_refclk ref_clk vss {cwire*cscale}

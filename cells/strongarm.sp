@@ -10,6 +10,8 @@
 Ntail tail clk vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtmis,1)} ; tail: strong, so the input pair's integration window is short
 Ninp xn inp tail vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtmis,1)} ; input pair, div side
 Ninn xp inn tail vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtmis,1)} ; input pair, divb side
+Nkn xn vdd tail vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; keeps a path to tail on the div side when div is low: regeneration never stalls (bbpd-strongarm-stall)
+Nkp xp vdd tail vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; the same on the divb side when divb is low
 Nlnn sa_n sa_p xn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; cross-coupled n, regeneration
 Nlnp sa_p sa_n xp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; cross-coupled n, regeneration
 Nlpn sa_n sa_p vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; cross-coupled p, restores the winning side high

@@ -11,7 +11,7 @@ MAKEFLAGS += --no-print-directory
 .PHONY: test lint yosys clean
 test: $(BUILD)/vl.log $(BUILD)/iv.log
 	@cat $(BUILD)/vl.log $(BUILD)/iv.log | grep -v " passed, " || true
-	@awk '/ passed, .* failed/ {sub(/^[a-z]+: /, ""); p += $$1; f += $$3} END {printf "%d passed, %d failed\n", p, f}' \
+	@awk '/ passed, .* failed/ {sub(/^[a-z]+: /, ""); p += $$1; f += $$3} END {printf "%d passed, %d failed\n", p, f; exit (f > 0 || p == 0)}' \
 	    $(BUILD)/vl.log $(BUILD)/iv.log
 
 $(BUILD)/vl.log: tb_ctrl.sv $(RTL)

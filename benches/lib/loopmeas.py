@@ -1,17 +1,9 @@
 """Measurements of the loop bench, as specification.md defines them.
 
-Edge times come from ngspice's waveforms (wrdata text: time value pairs), interpolated linearly
-between the simulator's points at the 50% level of vdd.
+Edge times come from ngspice's waveforms (wrdata text with one time column), interpolated
+linearly between the simulator's points at the 50% level of vdd.
 """
 import numpy as np
-
-
-def read_wrdata(path, ncols):
-    """ngspice wrdata writes 'time v1 time v2 ...'; return time and the value columns."""
-    a = np.loadtxt(path)
-    if a.ndim != 2 or a.shape[1] != 2 * ncols:
-        raise ValueError(f"{path}: expected {2 * ncols} columns, got {a.shape}")
-    return a[:, 0], [a[:, 2 * k + 1] for k in range(ncols)]
 
 
 def crossings(t, v, level, rising=True):

@@ -1,0 +1,42 @@
+* bias: reference current for the band DAC, from an ideal resistor to vdd (f at fixed codes tracks vdd).
+* Ports: vdd vss rng1 rng0 iref
+*   iref: sunk from banddac's input diode. Range rng[1:0] scales it 1 : 1.33 : 1.78 : 2.44
+*   (9 : 12 : 16 : 22 parts = 9 + 3*rng0 + 7*rng1 + 3*rng1*rng0; the top range is
+*   slightly above 64/27 for margin at the slow corner). Gate-switched banks: a bank's gate goes to the
+*   bias line through an NMOS pass gate, or to vss through a pull-down. The AND bank passes bank 1's
+*   gate (already 0 when rng1 = 0) on rng0. All banks share the always-on bank's middle node sb, so no
+*   node floats (a floating stack node stalls the operating point at -40 C).
+*   The diode (3 cells, slvt) runs near moderate inversion: a small Vgs, and a diode Vds well above
+*   4 kT/q at 125 C (a lower density put the diode in triode at hot and widened the corner spread).
+*   I_R = (vdd - Vgs)/R: about 2.7 uA at tt; iref 7.8 uA (range 0) to 19 uA (range 3) at tt.
+.subckt bias vdd vss rng1 rng0 iref
+R1 vdd nd {200k*rscale}
+Nd1 nd nd nd2 vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; input diode 3 cells, top of 2L stack: near moderate inversion, Vgs 0.23 to 0.28 V
+Nd2 nd2 nd vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; input diode, bottom of 2L stack
+Nb1 iref nd sb vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)} ; always-on bank (range 0 = x1)
+Nb2 sb nd vss vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)}
+Ni0p r0b rng0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter rng0
+Ni0n r0b rng0 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Ni1p r1b rng1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter rng1
+Ni1n r1b rng1 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Np0 nd rng0 g0 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: bank 0 gate to the bias line on rng0
+Nq0 g0 r0b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: bank 0 off
+N01 iref g0 sb vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bank on rng0 (x4/3)
+N02 sb g0 vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)}
+Np1 nd rng1 g1 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: bank 1 gate on rng1
+Nq1 g1 r1b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: bank 1 off
+N11 iref g1 sb vss nmos_slvt l=20n nfin=1 m=7 delvtrand={agauss(0,vtmis/sqrt(7),1)} ; bank on rng1 (x16/9)
+N12 sb g1 vss vss nmos_slvt l=20n nfin=1 m=7 delvtrand={agauss(0,vtmis/sqrt(7),1)}
+Np2 g1 rng0 g2 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass from bank 1 gate on rng0: rng1 AND rng0
+Nq2 g2 r0b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: bank 2 off
+N21 iref g2 sb vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bank on rng1*rng0 (top range)
+N22 sb g2 vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)}
+Cnd nd vss {cwire*cscale}
+Cnd2 nd2 vss {cwire*cscale}
+Csb sb vss {cwire*cscale}
+Cr0b r0b vss {cwire*cscale}
+Cr1b r1b vss {cwire*cscale}
+Cg0 g0 vss {cwire*cscale}
+Cg1 g1 vss {cwire*cscale}
+Cg2 g2 vss {cwire*cscale}
+.ends bias

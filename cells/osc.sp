@@ -1,0 +1,21 @@
+* osc: the oscillator with its output path (parent): ring, the retention stage and the output buffer.
+* Ports: vdd vss ictrl ring_rst clk_dis clk_retain fb clk_out
+*   ictrl        current sunk by the tdac (more current, higher frequency)
+*   ring_rst     1 = forced hold of the ring (fb low); moves only under retention
+*   clk_dis      1 = stop request of the ring (stage 5 freezes fb low at any phase)
+*   clk_retain   1 = the retention stage holds clk_out low; the ring keeps running
+*   fb           the ring's output: stage 1, the divider and the retention path
+*   clk_out      to the PHY's first buffer (clk_out = NOT fb while released)
+* The retention stage is fed through a copy of the output buffer, not from fb directly: its TG1
+* loads its input only while released, and on fb that made the ring run 17 to 18 % faster under
+* retention (docs/failures/tuning-retention-load-shift.md), so the band search, which runs under
+* retention, chose bands for a different ring. Behind the buffer, fb's load is the same held or
+* released.
+.subckt osc vdd vss ictrl ring_rst clk_dis clk_retain fb clk_out
+Xring vdd vss ictrl ring_rst clk_dis fb ictrl_n ictrl_p ring
+Xfbb vdd vss fb fbx outbuf
+Xret vdd vss fbx clko clk_retain vss ret_nc ictrl_n ictrl_p cgate
+Xout vdd vss clko clk_out outbuf
+Cw_fbx fbx vss {cwire_osc*cscale}
+Cw_clko clko vss {cwire_osc*cscale}
+.ends osc

@@ -23,6 +23,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | strongarm | clk inp inn outp outn | StrongARM + SR latch |
 | retime | clk d qn | kit DFFLQNx1_ASAP7_75t_R, falling edge |
 | tspc23 | in out mod_in mod_out p rst | TSPC 2/3 cell |
+| divbuf | in div divb | the divider's output buffer: full-swing div and its complement |
 | divider (parent) | in p2 p1 p0 rst div divb | three tspc23 |
 | saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches) |
 

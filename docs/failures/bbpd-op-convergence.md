@@ -6,18 +6,21 @@ source stepping all failed; ngspice names node `pin`). It came and went with the
 (Schmitt stacks 3/3, output 6/5 failed; 2/2, 4/3 passed) and with the mismatch seed; one deck
 (tt, vtmis 0.01, seed 102) did not finish its operating point in 10 minutes and was stopped.
 
-**Cause.** Latches with no defined DC state at t = 0. The kit flop DFFLQNx1_ASAP7_75t_R on its own
-(CLK held low, D low) fails its operating point; with CLK held high it converges. Removing the
-StrongARM (whose SR latch and, with clk high, cross-coupled core are bistable at DC) also made the
-deck converge. The sizes of the other cells only moved Newton's path in and out of the failure.
+**Cause.** Latches with no defined DC state. The kit flop DFFLQNx1_ASAP7_75t_R alone (CLK held low,
+D low) fails its operating point; with CLK held high it converges. Removing the StrongARM (SR latch
+bistable at DC, cross-coupled core bistable with clk high) also made the deck converge. The other
+cells' sizes only moved Newton's path in and out of the failure.
 
-**Fix.** The benches set `.options rshunt=1e12` (1 Tohm from every node to ground: 0.7 pA, far
-below any current of these cells) and start the reference source high, so the flop's operating point
-is the one that converges on its own. With both, every deck of the campaign below converged. The
-cells are unchanged. The whole-loop deck that instantiates retime and strongarm needs the same
-option (or .nodeset / .ic on the latches).
+**Fixes tried.** (1) `.options rshunt=1e12` and the reference starting high: the vtmis 0 decks
+converged, but tt seed 101 with vtmis 0.01 failed again (f_tt_101_0.01_0). Not enough.
+(2) Kept: no operating point at all. The benches run `tran ... uic` with every supply (and the
+reference and div sources) ramping from 0 to vdd in 0.2 ns; the first sampled reference edge is at
+2 ns. Every deck after this change started. The cells are unchanged.
 
-**Runs that showed it.** /work/scratch/bbpd/e2.sp (tt, seed 102, vtmis 0.01, refbuf 3/3/2/6/5),
-/work/scratch/bbpd/op2c.sp (kit flop alone, CLK low: fails; CLK high or rshunt=1e12: converges),
-/work/scratch/bbpd/coarse_tt.sp (tt, vtmis 0: failed before rshunt, passed after), all with
-`ngspice -b` in /work/scratch/bbpd.
+**For the integration.** A deck that instantiates strongarm and retime should expect the same: use
+uic with a supply ramp (or .ic/.nodeset on the latches), and check that the run reached its stop
+time.
+
+**Runs that showed it.** In /work/scratch/bbpd with `ngspice -b`: e2.sp (tt, seed 102, vtmis 0.01,
+refbuf 3/3/2/6/5), op2c.sp (kit flop alone, CLK low fails, CLK high converges), coarse_tt.sp,
+f_tt_101_0.01_0.sp (rshunt, failed), uictest.sp (uic and ramp, runs).
