@@ -11,23 +11,25 @@ it finds its own preset codes, builds the logic for d_cosim in its run folder, a
 
 What is simulated (ngspice, one thread, one process at a time, at the corner, no mismatch):
   P1 Transients of the oscillator (cells/osc.sp: ring, retention path, outbuf) with its loads (the
-     PHY's first buffer, the transistor divider) driven by an ideal current into its ictrl port: the current I_t that
-     gives N x 300 MHz (secant search in log f against log I, to 0.05 %).
+     PHY's first buffer, the transistor divider) driven by an ideal current into its ictrl port: the
+     current I_t that gives N x 300 MHz (secant search in log f against log I, to 0.02 %).
   P2 Operating points of bias + banddac + tdac into the ring's bias head (ringbias): ictrl against
      the band code (every 16th, then each code of the bracket) for each range at thermometer count
      8; the range whose bracket lies nearest mid-scale, and its band whose count-8 current lies
      nearest I_t from below.
   P3 Operating points at thermometer counts 0..15 at that range and band: the count (with its
      fraction) at which ictrl = I_t, moved by a band where it falls outside 4..11.
-     The preset integral word (4.8) is that count: the ring's current there is I_t.
-  P5 The whole IP with constant codes, the ring and the divider released after 6 ns (the DACs
-     settle from power-up meanwhile): the time from the release of ring_rst and div_rst to div's
-     first rising edge, and the ref_clk edges.
+  P4 The whole IP with constant codes at the two counts around that fraction, the ring and the
+     divider released after 6 ns (the DACs settle from power-up meanwhile): the oscillator's
+     frequency at each count, so the preset integral word (4.8) is the count (with its fraction,
+     linear between the two) that gives N x 300 MHz on the whole chain; and the time from the
+     release of ring_rst and div_rst to div's first rising edge, and the ref_clk edges. (P1 and P3
+     alone missed the loop's own landing by about one unit, 0.1 %, at tt.) Max step 4 ps, as P6.
   P6 The whole transistor IP (refbuf, StrongARM, retiming flop, bias, DACs, ring, retention stage,
      outbuf, divider; the PHY's first buffer and 2 fF as the load) with the logic (rtl/, Verilator
      through d_cosim): preset codes through the logic's preset path, the ring and the divider
-     released so that div's first edge lands 100 ps after ref_clk's (div late), the acquisition
-     gear from that edge (cycle 0), 64 reference cycles; the release comes after 6 ns as in P5.
+     released after 6 ns so that div's first edge lands 100 ps after ref_clk's (div late), the
+     acquisition gear from that edge (cycle 0), 64 reference cycles, max step 4 ps.
 What is measured from P6 (python, benches/lib/loopmeas.py, as specification.md defines them):
   lock_cycle  first cycle from which lock = 1 in the tracking gear and the ref_clk-to-div phase
               error stays within +-10 ps of its mean over the last 10 cycles;
@@ -60,7 +62,11 @@ T_REF = 1.0 / F_REF
 CYCLES = 64                 # reference cycles of the run (R6)
 PHASE0 = 100e-12            # initial phase error, div late
 TOL = 10e-12                # lock: phase error within +-10 ps of its final mean
-TMAX = 2e-12                # trap, max step 2 ps (>= 100 steps a period at 4.5 GHz)
+TMAX = 2e-12                # trap, max step 2 ps in the short runs (>= 100 steps a period at 4.5 GHz)
+TMAX_LOOP = 4e-12           # max step 4 ps in the 64-cycle run (55 steps a period at 4.5 GHz, above
+                            # architecture.md's 50 for frequency; the bench's 12-minute cap, R10),
+                            # and in P4, whose preset must match it: at tt the ring runs 0.06 %
+                            # slower at 4 ps than at 2 ps (0.5 unit), a step effect, not the circuit
 REF_EDGE = 50e-12           # reference driver: 0 to vdd trapezoid, 50 ps edges
 REF_DELAY = 0.5e-9          # first reference rising edge at the pin
 T_HOLD = 6e-9               # the ring and divider stay held while the DACs settle from power-up
@@ -161,14 +167,14 @@ def load(name, ncols, tstop=None):
         fail("%s.txt is not readable: %s" % (name, e))
     if a.shape[1] != ncols:
         fail("%s.txt has %d columns, expected %d" % (name, a.shape[1], ncols))
-    if tstop is not None and a[-1, 0] < tstop * (1 - 1e-6):
+    if tstop is not None and a[-1, 0] < tstop - 1e-12:
         fail("%s stopped at %.4g s before its stop time %.4g s" % (name, a[-1, 0], tstop))
     return a
 
 
 # ---------------------------------------------------------------- fixtures
 def code_sources(rng, band, therm, prop_s=0, prop_l=0):
-    """Constant codes as voltage sources on the top's code nets (P2..P5)."""
+    """Constant codes as voltage sources on the top's code nets (P2..P4)."""
     s = []
     for i, b in enumerate(bits(rng, 2)):
         s.append("Vrng%d rng%d 0 %s" % (1 - i, 1 - i, "{vdd}" if b else 0))
@@ -228,7 +234,7 @@ Xrb vdd 0 ictrl ictrl_n ictrl_p ringbias
 
 
 def top_const(rng, band, therm, t_rel, tstop):
-    """P5/P6: the whole IP with constant codes; ring and divider released at t_rel."""
+    """P4: the whole IP with constant codes; ring and divider released at t_rel."""
     return ("Vip vip 0 pwl(0 0 0.2n {vdd})\n" + code_sources(rng, band, therm) + """
 Vrst ring_rst 0 pwl(0 {vdd} %g {vdd} %g 0)
 Vdrst div_rst 0 pwl(0 {vdd} %g {vdd} %g 0)
@@ -267,10 +273,10 @@ def find_current():
         inew = min(max(inew, 2e-6), 300e-6)
         fnew = ring_freq(inew, "p1_%d" % k)
         pts.append((inew, fnew))
-        if abs(fnew / F_T - 1) < 5e-5:
+        if abs(fnew / F_T - 1) < 2e-4:
             return inew, pts
     best = min(pts, key=lambda p: abs(math.log(p[1] / F_T)))
-    if abs(best[1] / F_T - 1) > 2e-4:
+    if abs(best[1] / F_T - 1) > 1e-3:
         fail("no ictrl gives %.4g GHz on the ring (best %.4g GHz at %.3g A)" % (F_T / 1e9, best[1] / 1e9, best[0]))
     return best[0], pts
 
@@ -333,18 +339,24 @@ def choose_codes(i_t):
     return rng, band, k, cur
 
 
-# ---------------------------------------------------------------- P5
-def release_latency(rng, band, therm):
-    t_rel, tstop = T_HOLD, T_HOLD + 1.5e-9
-    run_spice("p5", deck("release latency", top_const(rng, band, therm, t_rel, tstop),
-                         "tran 1p %g 0 %g uic\nwrdata p5.txt v(div) v(ref_clk)" % (tstop, TMAX)))
-    a = load("p5", 3, tstop)  # wr_singlescale: time, v(div), v(ref_clk)
-    d = loopmeas.crossings(a[:, 0], a[:, 1], VDD / 2)
+# ---------------------------------------------------------------- P4
+def chain_run(rng, band, therm, tag):
+    """P4: the whole IP with constant codes, released after T_HOLD: the oscillator's frequency
+    (fb's rising edges from 1 ns after the release), the time from the release to div's first
+    rising edge, and the ref_clk edges."""
+    t_rel, tstop = T_HOLD, T_HOLD + 1.0e-9 + 14 / F_T + 0.3e-9
+    tstop = max(tstop, 3 * T_REF)
+    run_spice(tag, deck("the chain at count %d" % therm, top_const(rng, band, therm, t_rel, tstop),
+                        "tran 1p %g 0 %g uic\nwrdata %s.txt v(fb) v(div) v(ref_clk)" % (tstop, TMAX_LOOP, tag)))
+    a = load(tag, 4, tstop)  # wr_singlescale: time, v(fb), v(div), v(ref_clk)
+    e = loopmeas.crossings(a[:, 0], a[:, 1], VDD / 2)
+    e = e[e > t_rel + 1.0e-9]
+    d = loopmeas.crossings(a[:, 0], a[:, 2], VDD / 2)
     d = d[d > t_rel]
-    r = loopmeas.crossings(a[:, 0], a[:, 2], VDD / 2)
-    if len(d) < 1 or len(r) < 2:
-        fail("p5: no div edge after the release, or no ref_clk edges")
-    return d[0] - t_rel, r
+    r = loopmeas.crossings(a[:, 0], a[:, 3], VDD / 2)
+    if len(e) < 8 or len(d) < 1 or len(r) < 2:
+        fail("%s: too few fb, div or ref_clk edges (%d, %d, %d)" % (tag, len(e), len(d), len(r)))
+    return (len(e) - 1) / (e[-1] - e[0]), d[0] - t_rel, r
 
 
 # ---------------------------------------------------------------- P6: the loop
@@ -390,18 +402,26 @@ def main():
     print("loop_target_ghz = %.4f" % (F_T / 1e9))
     i_t, pts = find_current()
     print("preset_ictrl_ua = %.3f" % (i_t * 1e6))
-    rng, band, k, cur = choose_codes(i_t)
+    rng, band, k_dc, cur = choose_codes(i_t)
+    k = k_dc
+    kf = int(min(max(math.floor(k), 0), 14))
+    for it in range(3):
+        fa, lat, ref_edges = chain_run(rng, band, kf, "p4_%d_a" % it)
+        fb_, _, _ = chain_run(rng, band, kf + 1, "p4_%d_b" % it)
+        if fb_ <= fa:
+            fail("p4: the oscillator does not speed up from count %d to %d (%.6g, %.6g Hz)" % (kf, kf + 1, fa, fb_))
+        k = kf + (F_T - fa) / (fb_ - fa)
+        if kf - 0.5 <= k <= kf + 1.5 or not 0 <= math.floor(k) <= 14:
+            break
+        kf = int(math.floor(k))
     if not 0.5 <= k <= 14.5:
         fail("preset: the landing count %.3f at rng %d band %d lies outside 0.5..14.5" % (k, rng, band))
-    kf = int(math.floor(k))
-    (ia, fa), (ib, fb_) = sorted(pts)[0], sorted(pts)[-1]
-    kgain = math.log(fb_ / fa) / math.log(ib / ia)
     int_word = int(round(k * 256))
     print("preset_rng = %d" % rng)
     print("preset_band = %d" % band)
+    print("preset_count_dc = %.3f" % k_dc)
     print("preset_count = %.3f" % k)
-    print("unit_pct_of_f = %.4f" % (100 * kgain * (cur[kf + 1] / cur[kf] - 1)))
-    lat, ref_edges = release_latency(rng, band, kf)
+    print("unit_pct_of_f = %.4f" % (100 * (fb_ / fa - 1)))
     print("release_to_div_ps = %.1f" % (lat * 1e12))
     # cycle 0: the first ref_clk edge at least 3 ns after the start that the release can precede
     j = int(np.nonzero(ref_edges - PHASE0 - lat > T_HOLD)[0][0])
@@ -411,7 +431,7 @@ def main():
     tstop = t0 + CYCLES * T_REF + 0.2e-9
     body = loop_deck(rng, band, int_word, t_rel, t_go, tstop)
     cols = "v(ref_clk) v(div) v(clk_out) v(a_lock) v(a_gear) v(a_cnt) v(a_int) v(prop_s) v(prop_l) i(Vip)"
-    run_spice("p6", deck("the loop", body, "tran 1p %g 0 %g uic\nwrdata p6.txt %s" % (tstop, TMAX, cols)))
+    run_spice("p6", deck("the loop", body, "tran 1p %g 0 %g uic\nwrdata p6.txt %s" % (tstop, TMAX_LOOP, cols)))
     a = load("p6", 11, tstop)  # wr_singlescale: time and the 10 vectors
     t = a[:, 0]
     ref_clk, div, clk, lk, gr, cnt, integ, ps, pl, iip = (a[:, c + 1] for c in range(10))
@@ -457,7 +477,9 @@ def main():
     figures["spur_dbc"] = sp
     if shift is not None:
         m = (t >= r[shift]) & (t < r[64])
-        figures["power_mw"] = float(-np.trapz(iip[m], t[m]) / (t[m][-1] - t[m][0]) * VDD * 1e3)
+        tm_, im_ = t[m], iip[m]
+        charge = float(np.sum(0.5 * (im_[1:] + im_[:-1]) * np.diff(tm_)))
+        figures["power_mw"] = -charge / (tm_[-1] - tm_[0]) * VDD * 1e3
     else:
         print("# power: no tracking cycles, not measured")
     hi, lo = loopmeas.pulses(t, clk, VDD / 2, r[32], r[64])

@@ -5,7 +5,8 @@ usage: plot_tuning.py SWEEP.json OUT.png
 
 Left: f against band code for each range at thermometer count 0 (nominal netlist), with the targets
 N x 300 MHz. Right: f against thermometer count at each N's landing (rng, band), the landing codes
-(nominal: dots; the 8 mismatch seeds: their span) and the allowed window 3..12.
+(nominal: dots; the 8 mismatch seeds: their span, nominal included) and the allowed window 3..12; the
+legend gives each N's landing rng/band and its search preset k_s. A footer names the run.
 Needs matplotlib (the make target installs it with pip when it is missing); tuning.py does not.
 """
 import json
@@ -35,7 +36,7 @@ def main():
         L = d["landing"][str(n)]
         ft = [f / 1e9 for f in L["f_therm"]]
         line, = b.plot(range(16), [f / (n * 0.3) - 1 for f in ft], lw=0.9,
-                       label="N=%d (%d/%d)" % (n, L["rng"], L["band"]))
+                       label="N=%d (%d/%d, k_s %s)" % (n, L["rng"], L["band"], d.get("ks", {}).get(str(n), "?")))
         codes = [d["seeds"][s][str(n)] for s in d["seeds"]]
         b.plot([L["code"]], [0], "o", color=line.get_color(), ms=4)
         b.plot([min(codes), max(codes)], [0.0005 * (n - 11.5)] * 2, color=line.get_color(), lw=2.5, alpha=0.6)
@@ -44,7 +45,9 @@ def main():
     b.set_ylabel("f / (N x 300 MHz) - 1")
     b.set_title("landing after band search (window 3..12)", fontsize=9)
     b.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
+    fig.text(0.005, 0.005, "benches/tuning.py, corner %s, nominal + %d seeds: signoff sim signoff/saatick.toml "
+             "tuning --corner %s" % (d["corner"], len(d["seeds"]) - 1, d["corner"]), fontsize=6, color="0.4")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(sys.argv[2])
 
 

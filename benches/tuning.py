@@ -11,23 +11,33 @@ What is simulated (ngspice, single-threaded, one process at a time, at the corne
 netlist (vtmis = 0) and 8 named mismatch seeds s101..s108 (vtmis = 0.01, .option seed = 101..108,
 written before the header's own seed, which ngspice would otherwise keep):
   S1 .op of bias + banddac + tdac into the ring's bias head (ringbias, first instance, so a seed
-     draws the same offsets for it as in the ring): ictrl at the lowest and highest codes, at the
-     fixed code, and at each code the search visits (one run per search step; a failed .op is redone
-     as a 24 ns settling transient from zero and accepted only when settled).
+     draws the same offsets for it as in the ring): ictrl (and icomp) at the lowest and highest codes,
+     at the fixed code, and at each code the search visits. One ngspice run per search step, every
+     code by `alter` of its bit sources and one `.op` (gmin stepping at once, 0.15 to 0.3 s); a failed
+     .op is redone as a 24 ns settling transient from zero, accepted only when settled, and counted
+     (dc_ops_fallback).
   S2 Transients of the ring with its real loads (transistor divider, retention stage released,
-     outbuf, PHY buffer) driven by an ideal current sunk from ictrl; f from 8 periods (one divider
-     cycle) after the first. Nominal: 5 currents over the whole DAC range (+-10 %) and one at each
-     N's search threshold. Seeds: 4 currents (the seed's two ends, the thresholds of N = 8 and 15).
-  S3 dc sweeps of the thermometer (0..15) at each N's landing (rng, band).
+     outbuf, PHY buffer), ictrl sunk by a replica of tdac at count 8 fed with an ideal icomp (the
+     DAC's output load on ictrl: an ideal current source there read f 0.05 to 0.11 % high against
+     the whole chain), ictrl read at the DC point before release; f from 4 periods after the first 2
+     (range ends: 2 after the first). Runs end 1.5 periods (1 where a measured curve predicts f)
+     after the last period needed; a run too short is redone, sized by its own periods.
+     Nominal: the two range ends, one point between the highest threshold and the top, one at each
+     N's search threshold. Seeds: the seed's top end first (its ratio to nominal sizes the other
+     runs), then its bottom end and the thresholds of N = 8 and 15.
+  S3 .op of the DACs at the thermometer counts of each N's landing (rng, band): nominal all 16
+     counts and (rng, band + 1, k_s) (the band step); seeds the four counts around the landing that
+     the search's last point predicts.
   Nominal netlist only:
   S4 N = 8, 11, 15: ring and divider released from reset together (ring_rst = div_rst, one 5 ps
-     edge), under retention as in the search: delta = t(W-th div rise after the restart edge) -
-     W N T_vco, with t taken at the 1st counted edge and T_vco in the same run; and f under
-     retention against S2's released f at the same current (f_retain_shift).
+     edge), under retention as in the search, ictrl from the replica as in S2: delta = t(W-th div
+     rise after the restart edge) - W N T_vco, with t taken at the 1st counted edge and T_vco in the
+     same run; and f under retention against S2's released f at the same current (f_retain_shift).
   S5 N = 8, 11, 15: the whole chain (DACs at the landing code, ring, loads) against the interpolated f.
 What is computed from those measurements (python, no simulation):
   f(code) = f(ictrl(code)), monotone cubic interpolation of S2 in log f against log ictrl (seeds:
-  the nominal curve times the seed's measured ratio, linear in log ictrl between its 4 points);
+  the seed's 4 points, and between them the nominal points times the seed's ratio to nominal, linear
+  in log ictrl between the seed's 4 points);
   delta(N) and the retention shift, linear in T_vco through N = 8 and 15 (residual printed at 11);
   the search rule of architecture.md 'bandsearch' (below) on f under retention and delta(N); the
   landing code (thermometer count with its fraction at which the chosen rng and band give
@@ -40,8 +50,11 @@ thermometer is held at the preset count k_s(N), prop_s = prop_l = 0, retention h
 releases ring_rst and div_rst on one reference edge; the divider's first rise after release is its
 restart edge (edge 0); `reached` is raised at the W = 16th div rise after it (the 17th from release),
 and the decision is whether it was there at reference edge 16: reached <=> delta(N) + W N / f < W T_ref.
-Preset rule, from delta's nominal value (170 ps, measured at tt) and u = 0.095 % of f per unit:
-  k_s(N) = ceil(3.25 + delta_nom / (W T_ref u)) = 7 for every N -> landing in about [3.6, 3.6 + band step].
+Preset rule (the table PRESET_TT below, measured at tt on the nominal netlist and printed):
+  k_s(N) = ceil(K0 + D(N)), D(N) = (delta(N) / (W T_ref) - s(N)) / u(N), K0 = 4.5: the landing lies in
+  [k_s - D, k_s - D + band step] (the search leaves f under retention, which is f released times
+  1 + s, just below W N / (W T_ref - delta)). Printed per N: preset_offset (D from this run's own
+  delta, s and u), landing_floor (k_s - D) and band_step (units).
 
 Prints `name = number` lines (f_min_ghz, f_max_ghz, code_min, code_max are judged; the rest informs)
 and writes tuning_sweep.json in SIGNOFF_DIR for benches/plot_tuning.py. Exits non-zero with the
@@ -59,31 +72,52 @@ T_REF = 1.0 / F_REF
 W = 16                       # div edges counted by the search window
 NS = list(range(8, 16))      # N = 8 + p[2:0]
 SEEDS = [("nominal", None)] + [("s%d" % n, n) for n in range(101, 109)]
-U_NOM = 0.00095              # thermometer unit, share of f (architecture.md: 0.09 to 0.10 %)
-K0 = 3.25                    # lowest landing the preset aims at
+K0 = 4.5                     # lowest landing the preset aims at: landing in [K0, K0 + 1) + the band step
+                             # (<= 3.3 units nominal, <= 5 with the seeds at tt): about [4.5, 10.5]
 FIXED = (1, 128, 8)          # code at which the spread of f over corners is printed
 T_REL = 20e-12               # reset release (start of the 5 ps edge)
 T_EDGE = 5e-12
 T0 = T_REL + T_EDGE / 2      # release instant, 50 % of the edge
 RELEASE = "pwl(0 {vdd} %g {vdd} %g 0)" % (T_REL, T_REL + T_EDGE)  # ring_rst = div_rst
 TSTEP, TMAX = 1e-12, 2e-12   # trap, max step 2 ps (>= 100 steps a cycle at 5 GHz)
-SETTLE, PER = 1, 8           # periods skipped after release; periods averaged (one divider cycle at p = 0)
+SETTLE, PER = 2, 4           # periods skipped after release (the 1st is 0.6 % short, the 2nd 0.05 %; from the
+                             # 3rd on within 0.1 ps); periods averaged (the divider's load pattern: < 0.03 %)
+MARGIN = 1.5                 # periods a run goes on past the last one needed (with the expected f)
+MARGIN_FIT = 1.0             # the same where the expected f comes from a measured curve (S2 at the
+                             # thresholds, S4, S5); a run still too short is redone (said in the output)
 T_HOLD = 24e-9               # DAC settling time of the uic fallbacks (settled to < 5e-5 by 18 ns at tt)
-PER_END = 4                  # periods averaged at the range ends (f_min, f_max; the divider pattern is +-0.1 ps)
-DC_OPTS = "klu"              # DC decks: KLU gives up on a non-converging .op in 0.5 s, not 25 s
+PER_END = 2                  # periods averaged at the range ends (f_min, f_max: far from their limits),
+                             # after the 1st
+DC_OPTS = "noopiter rshunt=1e12"  # DC decks: each .op by gmin stepping at once (Newton from the previous
+                             # code does not converge at a bank switch), 1 TOhm shunts (3e-8 of ictrl)
 N_DELTA = (8, 11, 15)        # N of the restart-latency runs (S4) and the direct checks (S5)
+K_REP = 8                    # thermometer count of the tdac replica in S2/S4 (ictrl's real output load)
 T_START = time.time()
 
 
-def delta_nom(n):
-    """delta's nominal value, the rule the logic carries (one constant table for all corners): the
-    restart latency measured by this bench at tt on the nominal netlist, 167 to 172 ps at every N
-    (the ring restarts with a full high pulse on fb at once, so no 0.5 T_vco term)."""
-    return 170e-12
+# The preset rule the logic carries (one constant table for all corners): per N the restart latency
+# delta (ps), the retention shift s (f under retention / f released - 1, %) and the thermometer unit u
+# (% of f), measured by this bench at tt on the nominal netlist (PRESET_RUN). The search leaves
+# f(band, k_s) under retention just below W N / (W T_ref - delta), so the landing lies in
+# [k_s - D, k_s - D + band step] with D = (delta / (W T_ref) - s) / u thermometer units.
+PRESET_RUN = "tt nominal netlist, benches/tuning.py of this revision (S2 with the tdac replica)"
+PRESET_TT = {8: (230.9, -0.242, 0.1232), 9: (220.6, -0.177, 0.1188), 10: (212.3, -0.125, 0.1149),
+             11: (205.6, -0.082, 0.1113), 12: (199.9, -0.047, 0.1078), 13: (195.2, -0.017, 0.1047),
+             14: (191.1, 0.009, 0.1006), 15: (187.6, 0.031, 0.0944)}
+
+
+def preset_offset(n):
+    d, s, u = PRESET_TT[n]
+    return (d * 1e-12 / (W * T_REF) - s / 100) / (u / 100)
 
 
 def k_s(n):
-    return math.ceil(K0 + delta_nom(n) / (W * T_REF) / U_NOM)
+    return math.ceil(K0 + preset_offset(n))
+
+
+def delta_nom(n):
+    """delta's nominal value (places the S2 points at the search thresholds and the S4 runs)."""
+    return PRESET_TT[n][0] * 1e-12
 
 
 def fail(msg):
@@ -147,23 +181,44 @@ Cphy clk_out 0 {2f*cscale}
 
 
 def dac_chain():
-    """bias + banddac + tdac sinking ictrl through a 0 V meter; codes from three control voltages."""
+    """bias + banddac + tdac sinking ictrl through a 0 V meter (Vim); icomp through a second one (Vic).
+    One source a code bit (rng1..0, band7..0, therm14..0), set by code_alters()."""
     s = ["Xbias vdd 0 rng1 rng0 iref bias",
-         "Xband vdd 0 iref " + " ".join("band%d" % b for b in range(7, -1, -1)) + " icomp banddac",
+         "Xband vdd 0 iref " + " ".join("band%d" % b for b in range(7, -1, -1)) + " icomp_b banddac",
+         "Vic icomp_b icomp 0",
          "Xtdac vdd 0 icomp " + " ".join("therm%d" % b for b in range(14, -1, -1)) +
          " prop_s prop_l ictrl_d tdac",
          "Vim ictrl ictrl_d 0",
-         "Vprs prop_s 0 0", "Vprl prop_l 0 0",
-         "Vcrng crng 0 0", "Vcband cband 0 0", "Vctherm ctherm 0 0"]
-    for b in range(2):
-        s.append("Brng%d rng%d 0 V = {vdd} * (floor(V(crng)/%d+1e-3) - 2*floor(V(crng)/%d+1e-3))"
-                 % (b, b, 2 ** b, 2 ** (b + 1)))
-    for b in range(8):
-        s.append("Bband%d band%d 0 V = {vdd} * (floor(V(cband)/%d+1e-3) - 2*floor(V(cband)/%d+1e-3))"
-                 % (b, b, 2 ** b, 2 ** (b + 1)))
-    for j in range(15):  # count k turns on units 0..k-1
-        s.append("Btherm%d therm%d 0 V = {vdd} * (V(ctherm) > %d.5)" % (j, j, j))
+         "Vprs prop_s 0 0", "Vprl prop_l 0 0"]
+    s += ["Vrng%d rng%d 0 0" % (b, b) for b in range(2)]
+    s += ["Vband%d band%d 0 0" % (b, b) for b in range(8)]
+    s += ["Vtherm%d therm%d 0 0" % (j, j) for j in range(15)]
     return "\n".join(s) + "\n"
+
+
+def code_levels(code):
+    r, b, k = code
+    lv = {"vrng%d" % j: VDD * (r >> j & 1) for j in range(2)}
+    lv.update({"vband%d" % j: VDD * (b >> j & 1) for j in range(8)})
+    lv.update({"vtherm%d" % j: VDD * (j < k) for j in range(15)})  # count k turns on units 0..k-1
+    return lv
+
+
+def code_alters(code, prev=None):
+    """alter lines that move the code sources from code prev (None: all at 0 V) to code."""
+    old = code_levels(prev) if prev is not None else {}
+    return ["alter %s = %g" % (n, v) for n, v in sorted(code_levels(code).items()) if old.get(n, 0.0) != v]
+
+
+def tdac_replica(icomp):
+    """S2/S4: an ideal icomp into a tdac at count K_REP sinks ictrl, so that ictrl carries the DAC's real
+    output load (600+ cells of drain on the node that filters the bias head's ripple; an ideal current
+    source there gave f 0.05 to 0.11 % too high against the whole chain). ictrl is read at the DC point."""
+    return "\n".join(["Iic vdd icomp dc %.6e" % icomp,
+                      "Xtdac vdd 0 icomp " + " ".join("therm%d" % b for b in range(14, -1, -1)) +
+                      " prop_s prop_l ictrl_d tdac",
+                      "Vim ictrl ictrl_d 0", "Vprs prop_s 0 0", "Vprl prop_l 0 0"] +
+                     ["Vtherm%d therm%d 0 %s" % (j, j, "{vdd}" if j < K_REP else "0") for j in range(15)]) + "\n"
 
 
 def deck(title, seed, body, control, opts=""):
@@ -239,9 +294,15 @@ def tran_data(path, tstop):
 
 def period(t, fb, path, per=PER):
     r = rises(t, fb, T0)
-    if len(r) < SETTLE + per + 1:
+    sk = settle(per)
+    if len(r) < sk + per + 1:
         return None
-    return (r[SETTLE + per] - r[SETTLE]) / per
+    return (r[sk + per] - r[sk]) / per
+
+
+def settle(per):
+    """periods skipped: SETTLE, and 1 at the range ends (PER_END; the 2nd period's 0.05 % is nothing there)."""
+    return 1 if per == PER_END else SETTLE
 
 
 # ---------------------------------------------------------------- interpolation (log-log PCHIP)
@@ -269,14 +330,14 @@ class Curve:
 
     def f(self, i):
         x = math.log(i)
-        if x < self.x[0] - 0.02 or x > self.x[-1] + 0.02:
+        if x < self.x[0] - 0.05 or x > self.x[-1] + 0.05:
             fail("ictrl %.4g A lies outside the measured f(ictrl) range" % i)
         k = 0
         while k < len(self.x) - 2 and x > self.x[k + 1]:
             k += 1
-        if x < self.x[0] or x > self.x[-1]:  # within 2 %: extend with the end slope
+        if x < self.x[0] or x > self.x[-1]:  # within 5 %: extend with the end slope
             j = 0 if x < self.x[0] else len(self.x) - 1
-            return math.exp(self.y[j] + self.m[j] * (x - self.x[j]))
+            return math.exp(self.y[j] + self.m[j] * (x - self.x[j]))  # (seeds' ends: the replica's offsets)
         hk, s = self.h[k], (x - self.x[k]) / self.h[k]
         h00, h10, h01, h11 = 2 * s**3 - 3 * s**2 + 1, s**3 - 2 * s**2 + s, -2 * s**3 + 3 * s**2, s**3 - s**2
         return math.exp(h00 * self.y[k] + h10 * hk * self.m[k] + h01 * self.y[k + 1] + h11 * hk * self.m[k + 1])
@@ -293,13 +354,14 @@ class Curve:
 
 
 # ---------------------------------------------------------------- stages
-def s1_ops(tag, codes):
-    """ictrl (A, sunk by tdac) at each (rng, band, therm count): one .op each from scratch (noopiter:
-    gmin stepping), since continuation across band carries does not converge reliably."""
-    ctl = ["set numdgt=12"]
-    for j, (r, b, k) in enumerate(codes):
-        ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k, "op",
-                "let ic = vim#branch", 'echo "ICTRL %d $&ic"' % j, "destroy all"]
+def s1_ops(codes):
+    """ictrl and icomp (A) at each (rng, band, therm count), one .op each in one run: the code sources
+    move by alter from the previous code (codes in ascending order, so neighbours are close)."""
+    ctl, prev = ["set numdgt=12"], None
+    for j in sorted(range(len(codes)), key=lambda j: codes[j]):
+        ctl += code_alters(codes[j], prev) + ["op", "let ic = vim#branch", "let icp = vic#branch",
+                                              'echo "ICTRL %d $&ic $&icp"' % j, "destroy all"]
+        prev = codes[j]
     return ctl
 
 
@@ -322,103 +384,144 @@ def parse_ictrl(log):
     return got
 
 
-def ops(tag, seed, name, codes):
+N_OPS, N_FALLBACK = [0], [0]
+
+
+def ops(tag, seed, name, codes, with_icomp=False):
+    """ictrl (A, sunk by tdac) at each code (and icomp with with_icomp); a failed .op is redone as a
+    settling transient from zero and accepted only when settled (said in the output)."""
     body = bias_head_first() + dac_chain()
     run_spice("%s_%s" % (tag, name), deck("DC operating points of the DAC chain", seed, body,
-                                          "\n".join(s1_ops(tag, codes)), DC_OPTS))
-    got = {j: v[0] for j, v in parse_ictrl(os.path.join(RUN, "%s_%s.log" % (tag, name))).items() if v[0] > 0}
+                                          "\n".join(s1_ops(codes)), DC_OPTS))
+    N_OPS[0] += len(codes)
+    got = {j: v for j, v in parse_ictrl(os.path.join(RUN, "%s_%s.log" % (tag, name))).items()
+           if len(v) == 2 and v[0] > 0 and v[1] > 0}
     miss = [j for j in range(len(codes)) if j not in got]
     if miss:
         # fallback for an .op that does not converge: settle the same circuit in a transient from zero
         # (uic, 24 ns) and take ictrl at its end, after checking that it moved < 5e-5 since 18 ns
         ctl = ["set numdgt=12"]
         for j in miss:
-            r, b, k = codes[j]
-            ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k,
-                    "tran 20p 24n 0 50p uic", "meas tran ia%d find vim#branch at=23.9n" % j,
-                    "meas tran ib%d find vim#branch at=18n" % j, 'echo "ICTRL %d $&ia%d $&ib%d"' % (j, j, j),
-                    "destroy all"]
+            ctl += code_alters(codes[j]) + [
+                "tran 20p 24n 0 50p uic", "meas tran ia%d find vim#branch at=23.9n" % j,
+                "meas tran ib%d find vim#branch at=18n" % j, "meas tran ic%d find vic#branch at=23.9n" % j,
+                'echo "ICTRL %d $&ia%d $&ib%d $&ic%d"' % (j, j, j, j), "destroy all"]
+            ctl += ["alter %s = 0" % n for n, v in code_levels(codes[j]).items() if v != 0]
         run_spice("%s_%s_uic" % (tag, name), deck("settling transients of the DAC chain", seed, body, "\n".join(ctl), DC_OPTS))
         g2 = parse_ictrl(os.path.join(RUN, "%s_%s_uic.log" % (tag, name)))
         for j in miss:
-            if j in g2 and len(g2[j]) == 2 and g2[j][0] > 0 and abs(g2[j][0] / g2[j][1] - 1) < 5e-5:
-                got[j] = g2[j][0]
+            if j in g2 and len(g2[j]) == 3 and g2[j][0] > 0 and abs(g2[j][0] / g2[j][1] - 1) < 5e-5:
+                got[j] = [g2[j][0], g2[j][2]]
+                N_FALLBACK[0] += 1
                 print("# %s_%s: .op failed at rng %d band %d therm %d; settled transient used" % ((tag, name) + tuple(codes[j])))
             else:
                 fail("%s_%s: no operating point at rng %d band %d therm %d (.op failed and the settling transient did not settle)"
                      % ((tag, name) + tuple(codes[j])))
-    return [got[j] for j in range(len(codes))]
+    return [got[j] if with_icomp else got[j][0] for j in range(len(codes))]
 
 
-def s2_freq(tag, seed, currents, label, retry=True):
-    """f at each ideal current (ring running, retention released). currents: (ictrl, f expected[, periods]);
-    the expected f sizes the run; a run too short for its periods is redone once, 2.5 times longer."""
-    ctl, stops, items = [], [], []
+def s2_freq(tag, seed, currents, label, ratio, retry=True, fit=False):
+    """f at each current (ring running, retention released), the current sunk by the tdac replica
+    (icomp = target / ratio, ratio = ictrl/icomp at count K_REP from S1, or the count and icomp of a code
+    from S1: the range ends) and read at the DC point before the release. currents: (ictrl target,
+    f expected[, periods[, (count, icomp)]]); the expected f sizes the run; a run too short for its
+    periods is redone once, sized by its own periods. Returns (ictrl read, f)."""
+    ctl, stops, items, prev = ["set numdgt=12"], [], [], K_REP
     for j, c in enumerate(currents):
-        i, fest, per = c if len(c) == 3 else (c[0], c[1], PER)
-        items.append((i, fest, per))
-        tstop = float("%.5g" % (T0 + (SETTLE + per + 2.5) / fest))
+        i, fest, per, code = tuple(c) + ((PER, None), (None,), ())[len(c) - 2]
+        items.append((i, fest, per, code))
+        tstop = float("%.5g" % (T0 + (settle(per) + per + (MARGIN_FIT if fit else MARGIN)) / fest))
         stops.append(tstop)
-        ctl += ["alter iring dc = %.6e" % i, "tran %g %.5g 0 %g" % (TSTEP, tstop, TMAX),
+        k, ic = code if code is not None else (K_REP, i / ratio)
+        ctl += ["alter vtherm%d = %g" % (m, VDD * (m < k)) for m in range(15) if (m < k) != (m < prev)]
+        prev = k
+        ctl += ["alter iic dc = %.6e" % ic, "tran %g %.5g 0 %g" % (TSTEP, tstop, TMAX),
+                "meas tran ix find vim#branch at=%g" % (T_REL / 2), 'echo "ICTRL %d $&ix"' % j,
                 "wrdata %s_%s%d.txt v(fb) v(div)" % (tag, label, j), "destroy all"]
-    body = ring_first(RELEASE) + ring_loads("0") + "Iring ictrl 0 dc 0\n"
+    body = ring_first(RELEASE) + ring_loads("0") + tdac_replica(currents[0][0] / ratio)
     run_spice("%s_s2%s" % (tag, label), deck("f(ictrl) transients", seed, body, "\n".join(ctl)))
+    cur = parse_ictrl(os.path.join(RUN, "%s_s2%s.log" % (tag, label)))
     out, short = {}, []
-    for j, (i, fest, per) in enumerate(items):
+    for j, (i, fest, per, _) in enumerate(items):
         path = os.path.join(RUN, "%s_%s%d.txt" % (tag, label, j))
         t, fb, _ = tran_data(path, stops[j])
+        if j not in cur or not cur[j][0] > 0:
+            fail("%s_s2%s: no DC ictrl before release in run %d" % (tag, label, j))
         p = period(t, fb, path, per)
         if p is None:
             if not retry:
                 fail("%s: fewer than %d ring periods at ictrl = %.4g A (expected about %.3g GHz)"
-                     % (os.path.basename(path), SETTLE + per, i, fest / 1e9))
-            short.append(j)
+                     % (os.path.basename(path), settle(per) + per, i, fest / 1e9))
+            r = rises(t, fb, T0)[1:]  # the run was too short: its own periods size the rerun
+            short.append((j, 0.97 * (len(r) - 1) / (r[-1] - r[0]) if len(r) >= 3 else fest / 2.5))
         else:
-            out[j] = (i, 1.0 / p)
+            out[j] = (cur[j][0], 1.0 / p)
     if short:
-        again = s2_freq(tag, seed, [(items[j][0], items[j][1] / 2.5, items[j][2]) for j in short], label + "r", False)
-        out.update(zip(short, again))
+        print("# %s_s2%s: %d run(s) too short for their periods; rerun" % (tag, label, len(short)))
+        again = s2_freq(tag, seed, [(items[j][0], fr, items[j][2], items[j][3]) for j, fr in short], label + "r", ratio, False, False)
+        out.update(zip([j for j, _ in short], again))
     return [out[j] for j in range(len(items))]
 
 
-def s3_therm(tag, seed, codes, extra):
-    """Thermometer sweeps 0..15 (dc, continuation, which converges for therm) at each (rng, band) of
-    codes, after an .op at therm 0; then .op at each code of extra."""
-    ctl = []
-    for j, (r, b) in enumerate(codes):
-        ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "dc vctherm 0 15 1", "wrdata %s_th%d.txt vim#branch" % (tag, j), "destroy all"]
-    ctl += s1_ops(tag, extra)
-    run_spice(tag + "_s3", deck("DC thermometer sweeps", seed, bias_head_first() + dac_chain(), "\n".join(ctl), DC_OPTS))
-    th = []
-    for j, (r, b) in enumerate(codes):
-        v = dc_values(os.path.join(RUN, "%s_th%d.txt" % (tag, j)), 16, soft=True)
-        if v is None:  # the sweep did not finish: one .op a count instead
-            print("# %s_s3: thermometer sweep at rng %d band %d incomplete; .op points used" % (tag, r, b))
-            v = ops(tag, seed, "s3t%d" % j, [(r, b, k) for k in range(16)])
-        th.append(v)
-    got = {j: v[0] for j, v in parse_ictrl(os.path.join(RUN, "%s_s3.log" % tag)).items() if v[0] > 0}
-    miss = [c for j, c in enumerate(extra) if j not in got]
-    fixed = dict(zip([j for j, c in enumerate(extra) if j not in got], ops(tag, seed, "s3x", miss))) if miss else {}
-    got.update(fixed)
-    return th, [got[j] for j in range(len(extra))]
+def s3_therm(tag, seed, lands, ks, extra, u_est, fc, memo):
+    """ictrl at the thermometer counts of each N's landing (lands: {n: (rng, band)}), one .op each.
+    u_est None (nominal): all 16 counts (the plot and u), with (rng, band + 1, k_s) (the band step at
+    the landing) and the codes of extra. Else (seeds): the four counts around the landing L0 that
+    the search's own point at (rng, band, k_s) (memo; the search visited it unless band = 0) predicts
+    with u_est[n] (the nominal unit; a seed's differs by a few %), then, where these still miss the
+    target, every count (said in the output). fc(ictrl) -> f released.
+    Returns ({count: ictrl} per N, {n: ictrl at band + 1}, ictrl at extra)."""
+    th = {n: {} for n in NS}
+    for n in NS:
+        if (lands[n][0], lands[n][1], ks[n]) in memo:
+            th[n][ks[n]] = memo[(lands[n][0], lands[n][1], ks[n])]
+    first = [(n, (lands[n][0], lands[n][1], k)) for n in NS for k in range(16) if u_est is None or
+             (k == ks[n] and k not in th[n])]
+    up = [(n, (lands[n][0], lands[n][1] + 1, ks[n])) for n in NS if lands[n][1] < 255 and u_est is None]
+    step, ex = {}, []
+    if first or up or extra:
+        vals = ops(tag, seed, "s3", [c for _, c in first + up] + list(extra))
+        for (n, c), v in zip(first, vals):
+            th[n][c[2]] = v
+        step = {n: v for (n, _), v in zip(up, vals[len(first):])}
+        ex = vals[len(first) + len(up):]
+    for rnd in range(2):  # 2nd run: the predicted bracket; 3rd: every count left where it still misses
+        need = []
+        for n in NS:
+            if landing(th[n], n * F_REF, fc) is not None:
+                continue
+            if rnd == 0:
+                k0 = int(math.floor(ks[n] - (fc(th[n][ks[n]]) / (n * F_REF) - 1) / u_est[n]))
+                need += [(n, k) for k in range(k0 - 1, k0 + 3) if 0 <= k <= 15 and k not in th[n]]
+            else:
+                print("# %s_s3: the predicted counts miss the landing of N = %d; all 16 counts taken" % (tag, n))
+                need += [(n, k) for k in range(16) if k not in th[n]]
+        if not need:
+            break
+        vals = ops(tag, seed, "s3%s" % "tu"[rnd], [(lands[n][0], lands[n][1], k) for n, k in need])
+        for (n, k), v in zip(need, vals):
+            th[n][k] = v
+    return th, step, ex
 
 
-def s4_delta(runs):
-    """runs: list of (n, ictrl, fest, ne). The divider's first rising edge after release is its restart
+def s4_delta(runs, ratio):
+    """runs: list of (n, ictrl target, fest, ne), the current sunk by the tdac replica (as S2). The divider's first rising edge after release is its restart
     edge (cells/divider.sp: on the first ring edge); the search counts edges after it, so the W-th
     counted edge is the (W+1)-th rise. Returns per run (delta from the ne-th counted edge, T_vco,
-    delta from the 1st counted edge, restart-edge latency)."""
-    ctl, stops = [], []
+    delta from the 1st counted edge, restart-edge latency, ictrl read at the DC point)."""
+    ctl, stops = ["set numdgt=12"], []
     for j, (n, i, fest, ne) in enumerate(runs):
         p = n - 8
-        tstop = T0 + (ne * n + 3) / fest
+        tstop = T0 + (ne * n + SETTLE + MARGIN_FIT) / fest
         tstop = float("%.5g" % tstop)
         stops.append(tstop)
         ctl += ["alter vp2 dc = %g" % (VDD * (p >> 2 & 1)), "alter vp1 dc = %g" % (VDD * (p >> 1 & 1)),
-                "alter vp0 dc = %g" % (VDD * (p & 1)), "alter iring dc = %.6e" % i,
-                "tran %g %.5g 0 %g" % (TSTEP, tstop, TMAX), "wrdata nom_d%d.txt v(fb) v(div)" % j, "destroy all"]
-    body = ring_first(RELEASE) + ring_loads("{vdd}") + "Iring ictrl 0 dc 0\n"
+                "alter vp0 dc = %g" % (VDD * (p & 1)), "alter iic dc = %.6e" % (i / ratio),
+                "tran %g %.5g 0 %g" % (TSTEP, tstop, TMAX), "meas tran ix find vim#branch at=%g" % (T_REL / 2),
+                'echo "ICTRL %d $&ix"' % j, "wrdata nom_d%d.txt v(fb) v(div)" % j, "destroy all"]
+    body = ring_first(RELEASE) + ring_loads("{vdd}") + tdac_replica(runs[0][1] / ratio)
     run_spice("nom_s4", deck("restart latency delta(N)", None, body, "\n".join(ctl)))
+    cur = parse_ictrl(os.path.join(RUN, "nom_s4.log"))
     out = []
     for j, (n, i, fest, ne) in enumerate(runs):
         path = os.path.join(RUN, "nom_d%d.txt" % j)
@@ -433,7 +536,9 @@ def s4_delta(runs):
         if rd[0] - T0 > 0.5 * n * tv:
             fail("%s: the divider's first edge comes %.0f ps after release, not at the restart: the edge "
                  "count of the search no longer matches the divider" % (os.path.basename(path), (rd[0] - T0) * 1e12))
-        out.append((rd[ne] - T0 - ne * n * tv, tv, rd[1] - T0 - n * tv, rd[0] - T0))
+        if j not in cur or not cur[j][0] > 0:
+            fail("nom_s4: no DC ictrl before release in run %d" % j)
+        out.append((rd[ne] - T0 - ne * n * tv, tv, rd[1] - T0 - n * tv, rd[0] - T0, cur[j][0]))
     return out
 
 
@@ -441,17 +546,18 @@ def s5_direct(codes):
     """f of the whole chain at each code. When the chain's initial .op fails, that code is rerun from
     zero (uic) with the ring held for T_HOLD while the DACs settle (the settling-transient fallback)."""
     def run(name, todo, t_rel, uic):
-        ctl, stops = [], {}
+        ctl, stops, prev = [], {}, None
         for j in todo:
             r, b, k, fest = codes[j]
-            tstop = float("%.5g" % (t_rel + T_EDGE / 2 + (SETTLE + PER + 2.5) / fest))
+            tstop = float("%.5g" % (t_rel + T_EDGE / 2 + (SETTLE + PER + MARGIN_FIT) / fest))
             stops[j] = tstop
-            ctl += ["alter vcrng dc = %d" % r, "alter vcband dc = %d" % b, "alter vctherm dc = %d" % k,
-                    "tran %g %.5g 0 %g%s" % (TSTEP, tstop, TMAX, " uic" if uic else ""),
+            ctl += code_alters((r, b, k), prev)
+            prev = (r, b, k)
+            ctl += ["tran %g %.5g 0 %g%s" % (TSTEP, tstop, TMAX, " uic" if uic else ""),
                     "wrdata %s_x%d.txt v(fb) v(div)" % (name, j), "destroy all"]
         rel = "pwl(0 {vdd} %g {vdd} %g 0)" % (t_rel, t_rel + T_EDGE)
         body = ring_first(rel) + dac_chain() + ring_loads("0")
-        run_spice(name + "_s5", deck("direct transients of the whole chain", None, body, "\n".join(ctl)))
+        run_spice(name + "_s5", deck("direct transients of the whole chain", None, body, "\n".join(ctl), "rshunt=1e12"))
         got = {}
         for j in todo:
             path = os.path.join(RUN, "%s_x%d.txt" % (name, j))
@@ -499,18 +605,22 @@ def search(tag, seed, ks, fcode, delta):
                 else:
                     b &= ~(1 << bit)
             state[n] = (r, b)
-    return state
+    return state, memo
 
 
-def landing(fk, target):
-    """Thermometer count with its fraction at which f = target, linear between counts (extended
-    linearly beyond 0 and 15 with the end steps)."""
+def landing(th, target, fc):
+    """Thermometer count with its fraction at which f = target, linear between adjacent counts (extended
+    linearly beyond 0 and 15 with the end steps). th: {count: ictrl}; None when the counts in th do
+    not bracket the target."""
+    fk = {k: fc(i) for k, i in th.items()}
     for k in range(15):
-        if fk[k] <= target <= fk[k + 1]:
+        if k in fk and k + 1 in fk and fk[k] <= target <= fk[k + 1]:
             return k + (target - fk[k]) / (fk[k + 1] - fk[k])
-    if target < fk[0]:
+    if 0 in fk and 1 in fk and target < fk[0]:
         return (target - fk[0]) / (fk[1] - fk[0])
-    return 15 + (target - fk[15]) / (fk[15] - fk[14])
+    if 14 in fk and 15 in fk and target > fk[15]:
+        return 15 + (target - fk[15]) / (fk[15] - fk[14])
+    return None
 
 
 # ---------------------------------------------------------------- main
@@ -531,12 +641,14 @@ def main():
             fail("cells/%s.sp must instantiate %s first (the DC decks reproduce the bias head's mismatch draws)"
                  % (parent, child))
     print("# tuning at corner %s: simulated = .op/dc of the DACs into ringbias (S1, S3), ring+divider+"
-          "retention+outbuf transients on an ideal ictrl (S2), restart-latency runs N=8,11,15 (S4, nominal), "
+          "retention+outbuf transients on ictrl sunk by a tdac replica (S2), restart-latency runs N=8,11,15 (S4, nominal), "
           "whole-chain transients at the landing codes N=8,11,15 (S5, nominal); computed = f(code) by log-log "
           "interpolation of S2 at the S1/S3 currents, delta(N) linear in T_vco, the band search rule, the "
           "landing codes (see the header of benches/tuning.py)." % CORNER)
-    print("# preset rule k_s(N) = ceil(%.2f + delta_nom/(W T_ref u)), delta_nom = %.0f ps, u = %.3f %%, W = %d"
-          % (K0, delta_nom(8) * 1e12, U_NOM * 100, W))
+    print("# preset rule k_s(N) = ceil(%.2f + (delta/(W T_ref) - s)/u), W = %d, table from %s:" % (K0, W, PRESET_RUN))
+    for n in NS:
+        print("# N = %2d: delta %.1f ps, s %+.3f %%, u %.4f %% -> D = %.3f units, k_s = %d"
+              % ((n,) + PRESET_TT[n] + (preset_offset(n), ks[n])))
     for n in NS:
         print("ks_N%d = %d" % (n, ks[n]))
 
@@ -545,18 +657,21 @@ def main():
     nom_curve = None
     for name, seed in SEEDS:
         tag = name
-        i_min, i_max, i_fixed = ops(tag, seed, "s1", [(0, 0, 0), (3, 255, 15), FIXED])
+        (i_min, ic_min), (i_max, ic_max), (i_fixed, ic_fixed) = ops(tag, seed, "s1", [(0, 0, 0), (3, 255, 15), FIXED], True)
+        end = {i_min: (0, ic_min), i_max: (15, ic_max)}  # the replica at the ends' own count and icomp
+        rep = i_fixed / ic_fixed  # ictrl/icomp of the tdac at count K_REP (FIXED's count): sizes the replica
         if not i_max > i_min:
             fail("%s: ictrl at the highest codes (%.4g A) is not above the lowest (%.4g A)" % (name, i_max, i_min))
         if seed is None:
-            # S2, nominal: the whole f(ictrl) curve, 10 % beyond both ends (the seeds' DACs spread)
-            lo, hi = 0.9 * i_min, 1.1 * i_max
-            nom_lo, nom_hi = lo, hi
-            coarse = [lo, i_min, math.sqrt(i_min * i_max), i_max, hi]
-            # the expected f only sizes the run length: 1.2 GHz at the lowest current, f ~ ictrl^0.6
-            pts = s2_freq(tag, seed, [(i, 1.2e9 * (i / lo) ** 0.6, PER_END) for i in coarse], "c")
+            # S2, nominal: the range ends, one point between the highest threshold and the top (the
+            # plot's upper bands), and below, one point at each N's threshold
+            coarse = [i_min, i_min ** 0.25 * i_max ** 0.75, i_max]
+            # the expected f only sizes the run length: 1.5 GHz at the lowest current, f ~ ictrl^0.75
+            pts = s2_freq(tag, seed, [(i, 1.5e9 * (i / i_min) ** 0.75, PER_END if i != coarse[1] else PER,
+                                       end.get(i)) for i in coarse], "c", rep)
+            nom_lo, nom_hi = pts[0][0], pts[-1][0]
             curve = Curve(pts)
-            pts += s2_freq(tag, seed, [(curve.inv(fstar[n]), fstar[n]) for n in NS], "l")
+            pts += s2_freq(tag, seed, [(curve.inv(fstar[n]), fstar[n]) for n in NS], "l", rep, fit=True)
             curve = nom_curve = Curve(pts)
             # S4: delta(N) under retention at the current of the search threshold, N = 8, 11, 15;
             # delta and the retention shift are then taken linear in T_vco (checked at N = 11)
@@ -564,8 +679,8 @@ def main():
             runs = [(n, curve.inv(fstar[n]), fstar[n], 1) for n in N_DELTA]
             if w16:
                 runs.append((8, curve.inv(fstar[8]), fstar[8], W))
-            d = s4_delta(runs)
-            meas = {n: (d[j][1], d[j][0], (1.0 / d[j][1]) / curve.f(runs[j][1]) - 1.0, d[j][3])
+            d = s4_delta(runs, rep)
+            meas = {n: (d[j][1], d[j][0], (1.0 / d[j][1]) / curve.f(d[j][4]) - 1.0, d[j][3])
                     for j, n in enumerate(N_DELTA)}
             (ta, da, sa, _), (tb, db, sb, _) = meas[N_DELTA[0]], meas[N_DELTA[-1]]
             for n in NS:
@@ -580,33 +695,57 @@ def main():
             print("delta_fit_err_N%d_ps = %.3f" % (mid, (da + (db - da) * (tm - ta) / (tb - ta) - meas[mid][1]) * 1e12))
             for n in NS:
                 print("delta_N%d_ps = %.2f" % (n, delta[n] * 1e12))
+                print("f_retain_shift_fit_N%d_pct = %.4f" % (n, 100 * shift[n]))
             if w16:
                 print("delta_W16_check_N8_ps = %.2f" % (d[-1][0] * 1e12))
         else:
             # S2, seed: f at the seed's two end currents and at the nominal thresholds of N = 8 and 15.
             # The seed's curve passes through these 4 points; inside, it takes the nominal points times
             # the seed's ratio to nominal (linear in log ictrl between the two threshold points).
-            cur = [i_min, nom_curve.inv(fstar[8]), nom_curve.inv(fstar[15]), i_max]
-            clamp = lambda i: min(max(i, nom_lo * 1.01), nom_hi / 1.01)  # run length only
-            sp = s2_freq(tag, seed, [(i, nom_curve.f(clamp(i)), PER_END if i in (i_min, i_max) else PER)
-                                     for i in cur], "c")
+            # Run lengths: the nominal f times the seed's ratio at the top (its first, short run), less 7 %.
+            def fnom(i):  # nominal f, extended beyond the nominal ends (run lengths only)
+                if i < nom_lo:
+                    return nom_curve.f(nom_lo) * (i / nom_lo) ** 0.9
+                return nom_curve.f(nom_hi) * (i / nom_hi) ** 0.7 if i > nom_hi else nom_curve.f(i)
+            top = s2_freq(tag, seed, [(i_max, 0.9 * fnom(i_max), PER_END, end[i_max])], "t", rep)
+            r_top = top[0][1] / fnom(top[0][0])
+            cur = [i_min, nom_curve.inv(fstar[8]), nom_curve.inv(fstar[15])]
+            sp = s2_freq(tag, seed, [(i, 0.93 * r_top * fnom(i), PER_END if i == i_min else PER, end.get(i))
+                                     for i in cur], "c", rep) + top
+            cur = [p[0] for p in sp]  # the currents as read (the replica's offsets move them by < 2 %)
             (xa, ra), (xb, rb) = [(math.log(i), f / nom_curve.f(i)) for i, f in sp[1:3]]
             print("# %s: f ratio to nominal at the thresholds of N = 8 and 15: %.5f %.5f" % (name, ra, rb))
+            rpts = sorted((math.log(i), f / fnom(i)) for i, f in sp)  # the ratio at all 4 of the seed's points
 
-            def ratio(i):
-                x = min(max(math.log(i), min(xa, xb)), max(xa, xb))
-                return ra + (rb - ra) * (x - xa) / (xb - xa)
+            def ratio(i):  # linear in log ictrl between the seed's points, constant beyond them
+                x = min(max(math.log(i), rpts[0][0]), rpts[-1][0])
+                k = 0
+                while k < len(rpts) - 2 and x > rpts[k + 1][0]:
+                    k += 1
+                (x0, r0), (x1, r1) = rpts[k], rpts[k + 1]
+                return r0 + (r1 - r0) * (x - x0) / (x1 - x0)
             inner = [(i, f * ratio(i)) for i, f in pts if i_min * 1.002 < i < i_max / 1.002
                      and all(abs(math.log(i / c)) > 2e-3 for c in cur)]
             curve = Curve(sp + inner)
-        lands = search(tag, seed, ks, lambda n, i: curve.f(i) * (1 + shift[n]), delta)
+        lands, memo = search(tag, seed, ks, lambda n, i: curve.f(i) * (1 + shift[n]), delta)
         band_plot = sorted(set(list(range(0, 256, 32)) + [255]))
         extra = [(rg, b, 0) for rg in range(4) for b in band_plot] if seed is None else []
-        th, ex = s3_therm(tag, seed, [lands[n] for n in NS], extra)
+        u_est = None if seed is None else {n: results["nominal"]["res"][n]["u"] for n in NS}
+        th, up, ex = s3_therm(tag, seed, lands, ks, extra, u_est, curve.f, memo)
         res = {}
-        for j, n in enumerate(NS):
-            fk = [curve.f(i) for i in th[j]]
-            res[n] = dict(rng=lands[n][0], band=lands[n][1], code=landing(fk, n * F_REF), fk=fk)
+        for n in NS:
+            code = landing(th[n], n * F_REF, curve.f)
+            if code is None:
+                fail("%s: no landing code for N = %d" % (name, n))
+            if 0 in th[n] and 15 in th[n]:
+                u = (curve.f(th[n][15]) - curve.f(th[n][0])) / 15 / (n * F_REF)
+            else:  # seeds: the unit from the counts taken
+                k1, k2 = min(th[n]), max(th[n])
+                u = (curve.f(th[n][k2]) - curve.f(th[n][k1])) / (k2 - k1) / (n * F_REF)
+            # band step at the landing, in thermometer units: f(band + 1) / f(band) at count k_s
+            stp = (curve.f(up[n]) / curve.f(th[n][ks[n]]) - 1) / u if n in up else float("nan")
+            res[n] = dict(rng=lands[n][0], band=lands[n][1], code=code, u=u, step=stp,
+                          fk=[curve.f(th[n][k]) for k in range(16)] if seed is None else None)
         f_min, f_max, f_fixed = curve.f(i_min), curve.f(i_max), curve.f(i_fixed)
         results[name] = dict(res=res, f_fixed=f_fixed, f_min=f_min, f_max=f_max)
         print("# %s: f_min %.4f GHz, f_max %.4f GHz, landing (rng/band/code) %s, at %.0f s" % (
@@ -628,11 +767,17 @@ def main():
             with open(os.path.join(RUN, "tuning_sweep.json"), "w") as f:  # rewritten with the seeds at the end
                 json.dump(json_nom, f, indent=1)
             for n in NS:
-                u = (res[n]["fk"][15] - res[n]["fk"][0]) / 15 / (n * F_REF)
+                u = res[n]["u"]
                 print("u_N%d_pct = %.4f" % (n, 100 * u))
+                print("band_step_N%d_units = %.2f" % (n, res[n]["step"]))
+                # the search leaves f(band, k_s) under retention just below the threshold, so the landing
+                # lies in [floor, floor + band step]: floor = k_s - (delta/(W T_ref) - shift)/u
+                d_u = (delta[n] / (W * T_REF) - shift[n]) / u
+                print("preset_offset_N%d_units = %.3f" % (n, d_u))
+                print("landing_floor_N%d = %.3f" % (n, ks[n] - d_u))
             # S5: direct whole-chain check at the landing code of N = 8, 11, 15
             kk = {n: min(15, max(0, round(res[n]["code"]))) for n in N_DELTA}
-            dc_ = [(res[n]["rng"], res[n]["band"], kk[n], 0.8 * res[n]["fk"][kk[n]]) for n in N_DELTA]
+            dc_ = [(res[n]["rng"], res[n]["band"], kk[n], 0.97 * res[n]["fk"][kk[n]]) for n in N_DELTA]
             fd = s5_direct(dc_)
             errs = []
             for j, n in enumerate(N_DELTA):
@@ -667,6 +812,10 @@ def main():
     print("f_max_ghz = %.5f" % (min(results[s]["f_max"] for s, _ in SEEDS) / 1e9))
     print("code_min = %.3f" % min(all_codes))
     print("code_max = %.3f" % max(all_codes))
+    steps = [results[s]["res"][n]["step"] for s, _ in SEEDS for n in NS if results[s]["res"][n]["step"] == results[s]["res"][n]["step"]]
+    print("band_step_nominal_max_units = %.2f" % max(steps))
+    print("dc_ops = %d" % N_OPS[0])
+    print("dc_ops_fallback = %d" % N_FALLBACK[0])
     json_nom.update(corner=CORNER, vdd=VDD, ks={str(n): ks[n] for n in NS},
                     delta_ps={str(n): delta[n] * 1e12 for n in NS},
                     seeds={s: {str(n): results[s]["res"][n]["code"] for n in NS} for s, _ in SEEDS})

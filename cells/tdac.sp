@@ -11,6 +11,11 @@
 *   (the units' drains sit higher than the unit-line diode's). The same share at every band: all mirror icomp.
 *   Gate switching: a unit's mirror gate goes to the unit line through an NMOS pass gate, or to vss
 *   through a pull-down (inverter for its complement): 6 devices a unit, glitch-free.
+* Requirement from the second review (case 2-1; docs/failures/review4-thermometer-drift-range.md):
+*   the 15 units span about 1.5 % of f, while f at fixed codes moves 1.16 units per mV of supply and
+*   0.91 units per degree C at tt, so after lock the loop follows only a few mV or degrees. The next
+*   issue adds a slow bank of gate-switched units of at most 1 u each, stepped singly in tracking to
+*   recentre the integral, sized for the full supply and temperature drift after lock.
 .subckt tdac vdd vss icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl
 Nd1 icomp icomp nd vss nmos_rvt l=20n nfin=1 m=214 delvtrand={agauss(0,vtmis/sqrt(214),1)} ; input diode 214 cells, top of 2L stack; sets ictrl/icomp
 Nd2 nd icomp vss vss nmos_rvt l=20n nfin=1 m=214 delvtrand={agauss(0,vtmis/sqrt(214),1)} ; input diode, bottom of 2L stack

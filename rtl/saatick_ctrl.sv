@@ -7,6 +7,18 @@
 //   seq        (ref domain)  reset sequence, clk_retain, ring_rst/div_rst; drives
 //                            loop_en and the search codes below.
 //   bandsearch (ref domain)  2 range + 8 band steps; drives srch_rng/srch_band.
+//                            Requirement from the second review (case 2-4): the decision
+//                            lags the divider's edges by the logic's own delays too (release
+//                            flop clock-to-output and buffers, the div clock tree, the counter's
+//                            clock-to-output, the first synchroniser flop's setup); at 53 ps a
+//                            unit, 100 ps of them move the landing by about 2 units. Constrain
+//                            the release and `reached` paths in the flow, carry their routed
+//                            delays per corner into `tuning`, and their nominal value into the
+//                            preset k_s(N); use W = 32 if their spread exceeds the slack.
+//   clock stop               Requirement from the second review (case 2-3): stop_req OR seq's
+//                            retain must reach the retention stage's en_n only at a safe phase
+//                            (for instance through flops clocked by fb, set asynchronously at
+//                            reset); a release at a random phase gave a 2.5 % first pulse at tt.
 //   div domain               window counter and reference monitor (lol_cnt_err,
 //                            ref_lost into lockdet).
 //   regs                     CTRL, STATUS, BAND, THERM, GAINS (KI_*, shift_adj),

@@ -1,0 +1,100 @@
+# saatick datasheet (first closed loop, first-cut transistors)
+
+Every figure names the run that made it. "Block run" figures come from the block designers' own
+decks during this issue (not in the repository: they were scratch decks; the figure, corner and
+conditions are stated); "bench" figures come from the committed sign-off benches
+(`benches/tuning.py`, `benches/loop.py`) and are reproduced by the commands given.
+
+## Whole loop (bench `loop`, tt)
+
+@LOOP@
+
+## Tuning (bench `tuning`, tt)
+
+@TUNING@
+
+## Blocks
+
+### Oscillator (`ringbias`, `csi`, `cgate`, `ring`, `osc`, `outbuf`)
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| ictrl for 2.4 GHz (µA) | 18.5 | 16.2 | 17.2 | 21.2 | 22.9 | block run, ring with retention, outbuf, BUFx12f + 2 fF and divider-like load on fb, ideal ictrl, vtmis 0 |
+| ictrl for 4.5 GHz (µA) | 37.6 | 35.4 | 37.6 | 41.6 | 43.7 | same |
+| K = dln f / dln ictrl at 4.5 GHz | 0.80 | 0.71 | 0.64 | 0.89 | 0.92 | same |
+| ring + bias head + retention supply at 4.5 GHz | 61 µW | | | | | same, tt |
+| duty at the PHY buffer input, 4.5 GHz | 49.2 % | | | | | same, tt, final outbuf |
+| clk_out edges (20-80 %) | 11.5 / 10.6 ps | | | | | same, tt |
+
+- Stop by clk_dis at 16 phases (tt, 4.5 GHz): every stop held fb low, every restart began with a
+  rise, shortest fb high pulse 104.1 ps (its normal 46.8 % duty). Forced hold (ring_rst) at 16
+  phases: fb always low, but it can cut a high pulse (8.9 ps), so ring_rst moves only under
+  retention (block runs, tt, vtmis 0).
+- The retention stage is fed through a copy of outbuf (`cells/osc.sp`): fed from fb directly it
+  made the ring 17 to 18 % faster under retention (docs/failures/tuning-retention-load-shift.md);
+  with the buffer the `tuning` bench measures -0.31 / -0.09 / +0.03 % at N = 8 / 11 / 15 (tt).
+- Retention release at a random phase cuts the first high pulse: 2.5 % of 222.2 ps at phase 0.871
+  (tt, 4.5 GHz, fine sweep in 1.4 ps steps); stops land low at all 64 phases at tt without
+  mismatch, 42.8 % of its own period on one of 3 seeds (second-review runs, docs/review.md).
+
+### Current DACs (`bias`, `banddac`, `tdac`)
+
+| Figure | Value | Run |
+|---|---|---|
+| range factors (bias) | x1, 1.33, 1.78, 2.44 | block run, op points, tt |
+| band DAC | 8 bits of unit cells, banks 2, 4, 8, 16, 31, 62, 124, 248 cells (MSB sub-binary), always-on 180 LSB | cell |
+| largest band step, nominal | 5.14 u (ss_cold), 4.52 (tt), 4.24 (ss_hot), 4.50 (ff_cold), 3.74 (ff_hot), at code 0 -> 1 | block run, op points, vtmis 0 |
+| largest band step over 8 seeds, tt | 11.08 u (seed 102), 8.46 u (seed 101); the others 5.2 to 7.1 u | block run, vtmis 0.01, seeds 101..108; the 8 u budget is missed on two seeds (docs/failures/dacs-banddac-mismatch-steps.md) |
+| thermometer unit u | 0.089 (ss_cold), 0.108 (tt), 0.103 (ss_hot), 0.109 (ff_cold), 0.127 (ff_hot) % of f | block run, op points x ring K |
+| prop_s, prop_l | 0.32-0.34 u, 0.66-0.67 u | block run, op points, vtmis 0 |
+| unit switch settle (10 % of step) | 1.0-1.2 ns at 13.6 µA, 0.38-0.44 ns at 52 µA | block run, tt |
+| power (range 3, band 255) | bias 1.7 µW, banddac 28.7 µW, tdac 11.9 µW at tt | block run |
+
+### Divider (`tspc23`, `divbuf`, `divider`)
+
+| Figure | Value | Run |
+|---|---|---|
+| ratio N = 8..15 at N x 300 MHz | correct, 40 of 40 runs (8 N x 5 corners) | block run, ring-like input (16-37 ps edges) |
+| highest input frequency tried, all passing | 13.5 GHz (tt, ff_hot), 12 GHz (ff_cold), 10.5 GHz (ss) | block run |
+| input edge to div rising | 126 ps (tt), 159 (ss_cold), 185 (ss_hot), 89 (ff_cold), 104 (ff_hot) | block run |
+| duty of div | 50.0 % (N = 8) to 73.2 % (N = 15); high and low at least 4 input cycles | block run, tt |
+| power at 4.5 GHz | 8.8 to 10.3 µW | block run, tt |
+| after div_rst falls | first div rise on the first rising ring edge + 126 ps (tt), then every N | block run, tt, N = 8 and 15 |
+
+### Phase detector (`refbuf`, `strongarm`, `retime`)
+
+| Figure | Value | Run |
+|---|---|---|
+| sampling instant | div 50 % crossing 7.67 ps after ref_clk's 50 %, 36.34 ps after the pin's | block run, tt, vtmis 0 |
+| spread over 8 seeds (from ref_clk) | sd 0.38 ps, peak-to-peak 1.14 ps | block run, tt, seeds 101..108 |
+| resolution | decided right down to +-0.003 ps | block run, tt |
+| refbuf delay | 28.7 ps rising, 33.2 ps falling | block run, tt |
+| ref_clk fall to bb | 54.7 / 60.6 ps (tt), 71.5 / 80.3 (ss_cold), 42.8 / 46.7 (ff_hot) | block run |
+| power at 300 MHz | 1.66 µW (refbuf 0.59, StrongARM 0.38, retime 0.69) | block run, tt |
+| polarity | bb = QN of the falling-edge flop = NOT outp = 1 when div was late (up) | cell, block run |
+
+### Logic (`rtl/`)
+
+| Figure | Value | Run |
+|---|---|---|
+| self-check | 34 passed, 0 failed (Verilator and Icarus) | `make -C rtl test` |
+| behavioural loop, N = 8 and 15 | shift 17, lock flag 26, lock cycle 26, phase p-p 2.94 ps over 54..63 | `python3 benches/behav/run.py DIR --n N` (Verilator; Icarus the same) |
+| synthesis read | 414 cells, 48 flops (Yosys read_slang + synth, no ORFS flow) | `make -C rtl yosys` |
+
+Deviation from architecture.md's acquisition rule (R4 allows it): the planned gear rule never
+reached lock by cycle 30 in a cycle model; the logic uses a phase-only acquisition (slew with +-2
+units and both proportional units, integral held at the preset, until the first bb sign change;
+5 cycles of +-1 unit; then tracking with prop_s and Ki_trk = 4/256). See
+docs/failures/rtl-acquisition-shift-rule.md. It needs the preset within about +-0.1 unit of the
+landing, which the `loop` bench finds from its own whole-chain runs (P4).
+
+## Modelling choices
+
+- A bank of k identical unit cells is one instance with `m=k`, its threshold offset drawn with
+  sigma 10 mV / sqrt(k): the distribution of the mean of k independent 10 mV offsets
+  (cells/README.md). Every other transistor of the project's cells has its own 10 mV offset.
+- Kit cells (the retiming flop DFFLQNx1_ASAP7_75t_R and the PHY's BUFx12f_ASAP7_75t_R) are the kit's
+  extracted netlists, copied into each run folder at run time; they carry no mismatch offset.
+- The band-search window of 16 reference cycles is not simulated step by step in `tuning`: the
+  decision uses the transistor ring's frequency and the divider's measured restart latency
+  (benches/tuning.py, header).
