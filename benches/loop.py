@@ -54,6 +54,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import benchenv  # noqa: E402
 import loopmeas  # noqa: E402
 
 T_START = time.time()
@@ -72,25 +73,9 @@ REF_DELAY = 0.5e-9          # first reference rising edge at the pin
 T_HOLD = 6e-9               # the ring and divider stay held while the DACs settle from power-up
 
 
-def fail(msg):
-    print("# FAIL: %s" % msg)
-    print("loop: FAIL: %s" % msg, file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail("environment variable %s is not set" % name)
-    return v
-
-
-ROOT = os.getcwd()
-HEADER = os.path.abspath(env("SIGNOFF_HEADER"))
-NETLIST = os.path.abspath(env("SIGNOFF_NETLIST"))
-RUN = os.path.abspath(env("SIGNOFF_DIR"))
-CORNER = env("SIGNOFF_CORNER")
-VDD = float(env("SIGNOFF_VDD"))
+B = benchenv.Bench("loop")
+fail, env = B.fail, B.env
+ROOT, HEADER, NETLIST, RUN, CORNER, VDD = B.root, B.header, B.netlist, B.run, B.corner, B.vdd
 try:
     NMUL = float(env("SIGNOFF_NMUL"))
 except ValueError:

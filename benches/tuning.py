@@ -67,6 +67,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import benchenv  # noqa: E402
+
 F_REF = 300e6
 T_REF = 1.0 / F_REF
 W = 16                       # div edges counted by the search window
@@ -120,25 +123,9 @@ def delta_nom(n):
     return PRESET_TT[n][0] * 1e-12
 
 
-def fail(msg):
-    print("# FAIL: %s" % msg)
-    print("tuning: FAIL: %s" % msg, file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail("environment variable %s is not set" % name)
-    return v
-
-
-ROOT = os.getcwd()
-HEADER = os.path.abspath(env("SIGNOFF_HEADER"))
-NETLIST = os.path.abspath(env("SIGNOFF_NETLIST"))
-RUN = os.path.abspath(env("SIGNOFF_DIR"))
-CORNER = env("SIGNOFF_CORNER")
-VDD = float(env("SIGNOFF_VDD"))
+B = benchenv.Bench("tuning")
+fail, env = B.fail, B.env
+ROOT, HEADER, NETLIST, RUN, CORNER, VDD = B.root, B.header, B.netlist, B.run, B.corner, B.vdd
 KIT = os.path.join(RUN, "kit.sp")
 for f in (HEADER, NETLIST, os.path.join(ROOT, "cells/ring.sp"), os.path.join(ROOT, "cells/osc.sp"),
           os.path.join(ROOT, "cells/divider.sp")):
