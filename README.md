@@ -24,7 +24,29 @@ typical corner. Only `SIGNOFF PASS` from the sign-off command is signed off; tod
 
 ## Results
 
-@RESULTS@
+Typical corner (tt: TT models, 0.70 V, 25 C), first-cut transistors. Limits are the locked
+specification's (`signoff/saatick.limits.toml`). Runs: `loop` N = 15 by `make lock` and N = 8 by
+the same bench, `tuning` by `signoff sim signoff/saatick.toml tuning --corner tt`, all on
+2026-12-22; the CI run of `signoff run` repeats them at every corner (its report is
+`build/signoff/saatick/report.json`).
+
+| Row | Figure | Limit | tt, N = 8 | tt, N = 15 | State |
+|---|---|---|---|---|---|
+| lock_typical | loop.lock_cycle | <= 30 | 23 | 24 | met |
+| power | loop.power_mw | <= 30 mW | (0.064) | 0.110 | met |
+| tie | loop.tie_pp_ps | <= 8 ps (5 stretch) | 3.17 | 2.28 | met at tt; other corners open |
+| spur | loop.spur_dbc | <= -35 dBc | -67.7 | -62.1 | met at tt; other corners open |
+| range_low | tuning.f_min_ghz | <= 2.4 GHz | 2.798 (worst of 8 seeds: s104; nominal 1.884) | | open |
+| range_high | tuning.f_max_ghz | >= 4.5 GHz | 7.117 (worst of 8 seeds; nominal 7.704) | | met at tt |
+| landing_low | tuning.code_min | >= 3 | -118.1 (s104 cannot reach N = 8, 9; the other samples 4.73 and up) | | open |
+| landing_high | tuning.code_max | <= 12 | 10.25 | | met at tt |
+| others | model, match, glitch, logic, flow rows | | not built yet | | open (signoff/pending) |
+
+Also from the same `loop` runs: output duty 50.6 % (both N), narrowest output pulse 109.3 ps at
+4.5 GHz (49.2 % of 222.2 ps) over cycles 32..63, gear shift at cycle 15 / 16, lock flag at 23 /
+24, bench run time 773 / 791 s (over the 12-minute cap of design review R10: open).
+`docs/lock_tt.png` is the N = 15 lock transient; `docs/tuning_tt.png` the range, band and landing
+sweeps at tt.
 
 ## Commands
 
@@ -67,7 +89,19 @@ as not measured.
 
 ## Key parameters
 
-@PARAMS@
+| Parameter | Min | Typ | Max | Unit | Where measured |
+|---|---|---|---|---|---|
+| reference | | 300 | | MHz | specification |
+| output frequency | 2.4 | | 4.5 | GHz | N = 8..15; tuning range 1.884 to 7.704 GHz at tt, nominal (`tuning`) |
+| thermometer unit | 0.097 | | 0.123 | % of f | `tuning` tt, N = 15 to N = 8 |
+| band step at the landing bands | | | 3.30 | units | `tuning` tt, nominal |
+| start latency delta(N) | 187.6 | | 230.8 | ps | `tuning` tt, N = 15 to 8 |
+| tracking lock cycle | | 23 / 24 | 30 | cycles | `loop` tt, N = 8 / 15 |
+| TIE, last 10 cycles | | 3.17 / 2.28 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
+| reference spur | | -67.7 / -62.1 | -35 | dBc | `loop` tt, N = 8 / 15 |
+| supply power (IP transistors) | | 0.064 / 0.110 | 30 | mW | `loop` tt, N = 8 / 15 |
+| output duty | | 50.6 | | % | `loop` tt |
+| BBPD sampling offset (8 seeds) | | 0.38 | | ps sd | block run, tt (docs/datasheet.md) |
 
 ## Status of views
 

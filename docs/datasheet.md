@@ -7,11 +7,50 @@ conditions are stated); "bench" figures come from the committed sign-off benches
 
 ## Whole loop (bench `loop`, tt)
 
-@LOOP@
+| Figure | N = 8 | N = 15 | Limit |
+|---|---|---|---|
+| preset (range / band / count with fraction) | 0 / 52 / 9.590 | 2 / 93 / 11.198 | |
+| unit at the preset, % of f | 0.1227 | 0.1059 | |
+| phase error at cycle 0 (div late) | 100.0 ps | 100.0 ps | 100 ps |
+| gear shift, lock flag | 15, 23 | 16, 24 | |
+| lock_cycle | 23 | 24 | <= 30 |
+| phase error: final mean, p-p over the last 10 cycles | 6.38, 3.72 ps | 8.18, 4.34 ps | |
+| f_out over the TIE window | 2.39991 GHz | 4.50070 GHz | |
+| tie_pp_ps | 3.17 | 2.28 | <= 8 (5 stretch) |
+| spur_dbc | -67.65 | -62.08 | <= -35 |
+| power_mw (tracking cycles) | 0.0636 | 0.1099 | <= 30 (N = 15) |
+| duty, narrowest pulse (cycles 32..63) | 50.6 %, 205.7 ps | 50.6 %, 109.3 ps (49.2 % of 222.2 ps) | |
+| bench run time | 773 s | 791 s | 12 min (R10) |
+
+Runs: N = 15 `make lock` (signoff sim ... loop --corner tt --at nmul=15), 05:27-05:40; N = 8 the
+same bench through a local driver with the sign-off's header and netlist, 05:11-05:24. The
+64-cycle run uses a 4 ps maximum step; at that step the ring runs 0.06 % (2.4 GHz) to 0.26 %
+(4.5 GHz) slower than at 2 ps, which is why the preset counts differ from the 2 ps figures of
+`tuning` (docs/failures/loop-preset-timestep.md).
 
 ## Tuning (bench `tuning`, tt)
 
-@TUNING@
+Run: `signoff sim signoff/saatick.toml tuning --corner tt`, nominal netlist and seeds s101..s108,
+612.9 s.
+
+| Figure | Value | Limit |
+|---|---|---|
+| f_min_ghz (worst sample) | 2.798 (s104); nominal 1.884 | <= 2.4 |
+| f_max_ghz (worst sample) | 7.117; nominal 7.704 | >= 4.5 |
+| code_min | -118.1 (s104 cannot reach N = 8 and 9; N = 9 -29.1); every other sample >= 4.73 | >= 3 |
+| code_max | 10.25 | <= 12 |
+| f at rng 1, band 128, count 8 (spread over corners) | 3.918 GHz nominal; 3.158 to 5.353 GHz over the seeds | |
+| search preset k_s(N), N = 8..15 | 10, 10, 10, 9, 9, 9, 8, 8 | |
+| delta(N), N = 8..15 | 230.8, 220.5, 212.3, 205.6, 200.0, 195.2, 191.1, 187.6 ps | |
+| unit u, N = 8..15 | 0.123 to 0.097 % of f | |
+| landing, nominal (N = 8..15) | 5.79, 5.71, 5.73, 5.61, 5.88, 6.43, 5.48, 4.97 | 3..12 |
+| largest band step at the landing bands | 3.30 units, nominal | |
+| interpolation check against the whole chain | -0.110 units | |
+
+The seed spread of the ring's frequency at a fixed ictrl (0.74x to 1.17x of nominal) comes from
+the ring and its bias head: the starving devices run near weak inversion, where a 10 mV offset
+moves their current by tens of percent (docs/failures/tuning-seed-ring-mismatch-range.md). That is
+the next change to the oscillator cells.
 
 ## Blocks
 

@@ -8,18 +8,18 @@ state. "tt" means the typical corner only; a figure names the run that made it.
 
 | Finding | Test or run | Figure | State |
 |---|---|---|---|
-| R1 band search cannot resolve a band step | `tuning`: ring and divider restarted together (ring_rst and div_rst on one edge), the start latency delta(N) measured per N, the search rule of architecture.md applied to the transistor ring's frequency and that latency; W = 16 | @R1@ | @R1S@ |
-| R2 linear band DAC cannot span the corners | `bias` carries the 2-bit range (x1, 1.33, 1.78, 2.44); `tuning` prints the spread of f at a fixed code and the range rows at every corner | @R2@ | @R2S@ |
-| R3 untrimmed mismatch opens band steps | `banddac` of unit cells with sub-binary upper bits; `tuning` landing over 8 named seeds (s101..s108, 10 mV sigma) | @R3@ | @R3S@ |
-| R4 acquisition misses lock by cycle 30 | `loop` at tt, N = 8 and 15 (rows lock_typical); acquisition replaced by the phase-only scheme of docs/failures/rtl-acquisition-shift-rule.md, units as specified; `make -C rtl test` closed-loop cases | @R4@ | @R4S@ |
-| R5 TIE budget | `loop` TIE over cycles 54..63 at tt | @R5@ | @R5S@ |
-| R6 retention released only at lock | `loop` releases retention 1 ns after the ring starts (the search's end), runs 64 cycles, TIE over 54..63 and spur over 32..63 | @R6@ | @R6S@ |
+| R1 band search cannot resolve a band step | `tuning`: ring and divider restarted together (ring_rst and div_rst on one edge), the start latency delta(N) measured per N, the search rule of architecture.md applied to the transistor ring's frequency and that latency; W = 16 | delta(N) 187.6 to 230.8 ps (N = 15 to 8); k_s(N) 10, 10, 10, 9, 9, 9, 8, 8; nominal landing 4.97 to 6.43 (tuning, tt, 612.9 s run) | covered here at tt by `tuning`'s rule on measured edges; the logic's own band search and its routed delays come later (case 2-4) |
+| R2 linear band DAC cannot span the corners | `bias` carries the 2-bit range (x1, 1.33, 1.78, 2.44); `tuning` prints the spread of f at a fixed code and the range rows at every corner | range factors x1, 1.33, 1.78, 2.44; f at rng 1, band 128, count 8: 3.918 GHz at tt (tuning); f_max 7.117 GHz (met at tt) | range_high met at tt; the spread over the five corners is printed by every `tuning` run in CI; range and landing rows open at the other corners |
+| R3 untrimmed mismatch opens band steps | `banddac` of unit cells with sub-binary upper bits; `tuning` landing over 8 named seeds (s101..s108, 10 mV sigma) | tt, 8 seeds: band step 5.2 to 11.1 units in the DAC's own run (two seeds over 8); landing fails on s104, whose ring runs 1.17x nominal at the same current | covered here at tt; not met (landing_low, range_low pending); the ring's starving devices need more overdrive |
+| R4 acquisition misses lock by cycle 30 | `loop` at tt, N = 8 and 15 (rows lock_typical); acquisition replaced by the phase-only scheme of docs/failures/rtl-acquisition-shift-rule.md, units as specified; `make -C rtl test` closed-loop cases | lock_cycle 23 (N = 8) and 24 (N = 15), shift 15 and 16 (loop, tt) | covered here at tt, met; other corners open |
+| R5 TIE budget | `loop` TIE over cycles 54..63 at tt | TIE 3.17 ps (N = 8), 2.28 ps (N = 15), p-p over cycles 54..63 (loop, tt) | covered here at tt, met (and the 5 ps stretch); other corners open |
+| R6 retention released only at lock | `loop` releases retention 1 ns after the ring starts (the search's end), runs 64 cycles, TIE over 54..63 and spur over 32..63 | spur -67.7 dBc (N = 8), -62.1 dBc (N = 15) over cycles 32..63 (loop, tt) | covered here at tt, met |
 | R7 loss of lock fires in normal tracking | loss of lock is the next issue's; the lock detector of this issue only falls back to acquisition on a 24-run (rtl/tb_ctrl.sv) | - | not built yet (logic bench, match bench); listed in signoff/pending |
 | R8 reference stop blinds the lock detector | reference monitor and stop path are the next issue's | - | not built yet; listed |
 | R9 glitch bench at the wrong N and phases | glitch bench is the next issue's; a first tt sweep of the retention stage found a runt on release (docs/failures/osc-retention-release-runt.md) | 31 % of 222.2 ps on release, tt, no mismatch (osc helper's st_ret_tt.sp) | not built yet; listed |
-| R10 CI budget | each bench prints run_time_s; `.ci/run` prints its total | @R10@ | @R10S@ |
-| R11 minimum-pulse margin | `loop` prints duty_pct and min_pulse_ps of clk_out over cycles 32..63 | @R11@ | @R11S@ |
-| R12 retiming flop edge and polarity | `retime` is the kit's DFFLQNx1_ASAP7_75t_R (falling edge, QN), d = StrongARM outp, bb = QN = up; `loop` locks; the planted fault tests/faults/bb_polarity_swap.patch must fail lock_typical | @R12@ | @R12S@ |
+| R10 CI budget | each bench prints run_time_s; `.ci/run` prints its total | loop 773 s (N = 8) and 791 s (N = 15) at tt with two runs sharing the machine; tuning 612.9 s; CI total in the datasheet | covered; the loop bench is over its 12-minute cap (listed as review-R10) |
+| R11 minimum-pulse margin | `loop` prints duty_pct and min_pulse_ps of clk_out over cycles 32..63 | duty 50.6 %, narrowest pulse 109.3 ps (49.2 % of 222.2 ps) at N = 15 (loop, tt) | covered here at tt, met (duty within 50 +- 2 %); seeds and corners come with the glitch bench |
+| R12 retiming flop edge and polarity | `retime` is the kit's DFFLQNx1_ASAP7_75t_R (falling edge, QN), d = StrongARM outp, bb = QN = up; `loop` locks; the planted fault tests/faults/bb_polarity_swap.patch must fail lock_typical | the loop locks with bb = QN (above); the planted swap is run by `signoff run` (faults check) | covered here at tt; the fault's result is in the CI report |
 
 ## Second review (issue 4)
 
