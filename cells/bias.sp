@@ -14,23 +14,23 @@ R1 vdd nd {200k*rscale}
 Nd1 nd nd nd2 vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; input diode 3 cells, top of 2L stack: near moderate inversion, Vgs 0.23 to 0.28 V
 Nd2 nd2 nd vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; input diode, bottom of 2L stack
 Nb1 iref nd sb vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)} ; always-on bank (range 0 = x1)
-Nb2 sb nd vss vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)}
+Nb2 sb nd vss vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Ni0p r0b rng0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter rng0
-Ni0n r0b rng0 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Ni0n r0b rng0 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Ni1p r1b rng1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter rng1
-Ni1n r1b rng1 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Ni1n r1b rng1 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Np0 nd rng0 g0 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: bank 0 gate to the bias line on rng0
 Nq0 g0 r0b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: bank 0 off
 N01 iref g0 sb vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bank on rng0 (x4/3)
-N02 sb g0 vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)}
+N02 sb g0 vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Np1 nd rng1 g1 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: bank 1 gate on rng1
 Nq1 g1 r1b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: bank 1 off
 N11 iref g1 sb vss nmos_slvt l=20n nfin=1 m=7 delvtrand={agauss(0,vtmis/sqrt(7),1)} ; bank on rng1 (x16/9)
-N12 sb g1 vss vss nmos_slvt l=20n nfin=1 m=7 delvtrand={agauss(0,vtmis/sqrt(7),1)}
+N12 sb g1 vss vss nmos_slvt l=20n nfin=1 m=7 delvtrand={agauss(0,vtmis/sqrt(7),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Np2 g1 rng0 g2 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass from bank 1 gate on rng0: rng1 AND rng0
 Nq2 g2 r0b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: bank 2 off
 N21 iref g2 sb vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bank on rng1*rng0 (top range)
-N22 sb g2 vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)}
+N22 sb g2 vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Cnd nd vss {cwire*cscale}
 Cnd2 nd2 vss {cwire*cscale}
 Csb sb vss {cwire*cscale}

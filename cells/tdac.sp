@@ -20,113 +20,113 @@
 Nd1 icomp icomp nd vss nmos_rvt l=20n nfin=1 m=214 delvtrand={agauss(0,vtmis/sqrt(214),1)} ; input diode 214 cells, top of 2L stack; sets ictrl/icomp
 Nd2 nd icomp vss vss nmos_rvt l=20n nfin=1 m=214 delvtrand={agauss(0,vtmis/sqrt(214),1)} ; input diode, bottom of 2L stack
 Na1 ictrl icomp na vss nmos_rvt l=20n nfin=1 m=600 delvtrand={agauss(0,vtmis/sqrt(600),1)} ; always-on mirror 600 cells
-Na2 na icomp vss vss nmos_rvt l=20n nfin=1 m=600 delvtrand={agauss(0,vtmis/sqrt(600),1)}
+Na2 na icomp vss vss nmos_rvt l=20n nfin=1 m=600 delvtrand={agauss(0,vtmis/sqrt(600),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Nc1 pc icomp nc vss nmos_rvt l=20n nfin=1 m=75 delvtrand={agauss(0,vtmis/sqrt(75),1)} ; copy of icomp for the unit line, 75 cells
-Nc2 nc icomp vss vss nmos_rvt l=20n nfin=1 m=75 delvtrand={agauss(0,vtmis/sqrt(75),1)}
+Nc2 nc icomp vss vss nmos_rvt l=20n nfin=1 m=75 delvtrand={agauss(0,vtmis/sqrt(75),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Np1 pc pc pp vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)} ; PMOS diode of the copy, 2L stack
-Np2 pp pc vdd vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)}
+Np2 pp pc vdd vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Np3 ul pc pq vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)} ; 1:1 PMOS mirror into the unit-line diode
-Np4 pq pc vdd vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)}
+Np4 pq pc vdd vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Nu1 ul ul nu vss nmos_rvt l=20n nfin=1 m=408 delvtrand={agauss(0,vtmis/sqrt(408),1)} ; unit-line diode 408 cells: low impedance against the switching charge
-Nu2 nu ul vss vss nmos_rvt l=20n nfin=1 m=408 delvtrand={agauss(0,vtmis/sqrt(408),1)}
+Nu2 nu ul vss vss nmos_rvt l=20n nfin=1 m=408 delvtrand={agauss(0,vtmis/sqrt(408),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Nt0ip t0b therm0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt0in t0b therm0 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt0in t0b therm0 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt0p ul therm0 t0g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt0q t0g t0b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt0a ictrl t0g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt0b nu t0g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt1ip t1b therm1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt1in t1b therm1 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt1in t1b therm1 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt1p ul therm1 t1g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt1q t1g t1b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt1a ictrl t1g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt1b nu t1g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt2ip t2b therm2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt2in t2b therm2 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt2in t2b therm2 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt2p ul therm2 t2g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt2q t2g t2b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt2a ictrl t2g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt2b nu t2g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt3ip t3b therm3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt3in t3b therm3 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt3in t3b therm3 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt3p ul therm3 t3g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt3q t3g t3b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt3a ictrl t3g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt3b nu t3g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt4ip t4b therm4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt4in t4b therm4 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt4in t4b therm4 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt4p ul therm4 t4g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt4q t4g t4b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt4a ictrl t4g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt4b nu t4g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt5ip t5b therm5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt5in t5b therm5 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt5in t5b therm5 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt5p ul therm5 t5g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt5q t5g t5b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt5a ictrl t5g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt5b nu t5g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt6ip t6b therm6 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt6in t6b therm6 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt6in t6b therm6 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt6p ul therm6 t6g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt6q t6g t6b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt6a ictrl t6g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt6b nu t6g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt7ip t7b therm7 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt7in t7b therm7 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt7in t7b therm7 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt7p ul therm7 t7g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt7q t7g t7b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt7a ictrl t7g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt7b nu t7g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt8ip t8b therm8 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt8in t8b therm8 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt8in t8b therm8 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt8p ul therm8 t8g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt8q t8g t8b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt8a ictrl t8g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt8b nu t8g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt9ip t9b therm9 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt9in t9b therm9 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt9in t9b therm9 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt9p ul therm9 t9g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt9q t9g t9b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt9a ictrl t9g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt9b nu t9g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt10ip t10b therm10 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt10in t10b therm10 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt10in t10b therm10 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt10p ul therm10 t10g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt10q t10g t10b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt10a ictrl t10g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt10b nu t10g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt11ip t11b therm11 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt11in t11b therm11 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt11in t11b therm11 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt11p ul therm11 t11g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt11q t11g t11b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt11a ictrl t11g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt11b nu t11g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt12ip t12b therm12 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt12in t12b therm12 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt12in t12b therm12 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt12p ul therm12 t12g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt12q t12g t12b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt12a ictrl t12g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt12b nu t12g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt13ip t13b therm13 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt13in t13b therm13 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt13in t13b therm13 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt13p ul therm13 t13g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt13q t13g t13b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt13a ictrl t13g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt13b nu t13g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nt14ip t14b therm14 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nt14in t14b therm14 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nt14in t14b therm14 vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nt14p ul therm14 t14g vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nt14q t14g t14b vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Nt14a ictrl t14g nu vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; 3 cells, top of 2L stack
 Nt14b nu t14g vss vss nmos_rvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Nplip plb prop_l vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Nplin plb prop_l vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Nplin plb prop_l vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Nplp ul prop_l plg vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Nplq plg plb vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Npla ictrl plg nu vss nmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; 2 cells, top of 2L stack
 Nplb nu plg vss vss nmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; bottom of 2L stack; middle node nu shared with the unit-line diode (never floats)
 Npsip psb prop_s vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter for the pull-down
-Npsin psb prop_s vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
+Npsin psb prop_s vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter NMOS, minimum: drives one switch gate
 Npsp ul prop_s psg vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pass: gate to the unit line when on
 Npsq psg psb vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; pull-down: gate to vss when off
 Npsa ictrl psg nu vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; 1 cells, top of 2L stack
