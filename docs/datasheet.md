@@ -28,6 +28,12 @@ same bench through a local driver with the sign-off's header and netlist, 05:11-
 (4.5 GHz) slower than at 2 ps, which is why the preset counts differ from the 2 ps figures of
 `tuning` (docs/failures/loop-preset-timestep.md).
 
+Other corners, from the CI run of `signoff run` (2026-12-22, eight runs sharing the machine):
+lock_cycle 26 (ss_cold N = 15), 34 (ss_cold N = 8, over 30), 22 and 25 (ss_hot N = 8, 15), 22
+(ff_hot N = 15); TIE 1.9 to 4.9 ps and spur -61.6 to -79.1 dBc where the runs finished; ff_cold
+(both N) and ff_hot N = 8 ended in the bench's preset search (listed in signoff/pending). The
+spec check of that run took 1633 s on 8 cores (loop runs 817 to 978 s each, tuning 591 to 696 s).
+
 ## Tuning (bench `tuning`, tt)
 
 Run: `signoff sim signoff/saatick.toml tuning --corner tt`, nominal netlist and seeds s101..s108,
