@@ -41,8 +41,9 @@ What is measured from P6 (python, benches/lib/loopmeas.py, as specification.md d
   duty_pct, min_pulse_ps   clk_out's duty and narrowest pulse over cycles 32..63 (R11);
   run_time_s  this bench's wall time (R10).
 It writes lock.json (per-cycle phase error, codes, flags) for benches/plot_lock.py. It exits non-zero
-with the reason when a simulation fails or a measurement is missing; a figure it cannot measure is
-not printed.
+with the reason when a simulation fails or its output is missing. A run that simulated but did not
+lock prints lock_cycle = 64 (the run's length: no cycle of it qualifies) and says which other
+figures it could not measure; those are not printed.
 """
 import json
 import math
@@ -418,6 +419,14 @@ def main():
     cols = "v(ref_clk) v(div) v(clk_out) v(a_lock) v(a_gear) v(a_cnt) v(a_int) v(prop_s) v(prop_l) i(Vip)"
     run_spice("p6", deck("the loop", body, "tran 1p %g 0 %g uic\nwrdata p6.txt %s" % (tstop, TMAX_LOOP, cols)))
     a = load("p6", 11, tstop)  # wr_singlescale: time and the 10 vectors
+    analyse(a, t0, {"rng": rng, "band": band, "count": k})
+    print("run_time_s = %.0f" % (time.time() - T_START))
+
+
+def analyse(a, t0, preset):
+    """P6's figures from its waveforms. A run that simulated but did not lock still gives its
+    figures: a cycle without a single div edge near its ref_clk edge has no phase error (not
+    locked), and a figure whose window holds too few edges is said not measured."""
     t = a[:, 0]
     ref_clk, div, clk, lk, gr, cnt, integ, ps, pl, iip = (a[:, c + 1] for c in range(10))
     r = loopmeas.crossings(t, ref_clk, VDD / 2)
@@ -425,41 +434,54 @@ def main():
     if len(r) < CYCLES + 1:
         fail("p6: %d ref_clk edges from cycle 0, %d needed" % (len(r), CYCLES + 1))
     d = loopmeas.crossings(t, div, VDD / 2)
-    pe, lock, trk, cnt_c, int_c = [], [], [], [], []
+    pe, lock, trk, cnt_c, int_c, lost = [], [], [], [], [], 0
     for c in range(CYCLES):
         near = d[np.abs(d - r[c]) < T_REF / 2]
-        if len(near) != 1:
-            fail("p6: cycle %d has %d div edges within half a reference period" % (c, len(near)))
-        pe.append(near[0] - r[c])
+        if len(near) == 1:
+            pe.append(near[0] - r[c])
+        else:
+            pe.append(float("nan"))
+            lost += 1
         tm = r[c] + T_REF / 2
         lock.append(float(np.interp(tm, t, lk)) > VDD / 2)
         trk.append(float(np.interp(tm, t, gr)) > VDD / 2)
         cnt_c.append(float(np.interp(tm, t, cnt)))
         int_c.append(float(np.interp(tm, t, integ)))
     pe = np.array(pe)
-    print("phase_error_cycle0_ps = %.1f" % (pe[0] * 1e12))
+    if lost:
+        print("# %d of %d cycles had no single div edge within half a reference period" % (lost, CYCLES))
     lc, pe_mean = loopmeas.lock_cycle(pe, lock, trk, TOL, 10)
     shift = next((c for c in range(CYCLES) if trk[c]), None)
     first_lock = next((c for c in range(CYCLES) if lock[c]), None)
     print("shift_cycle = %s" % (shift if shift is not None else "none"))
     print("lock_flag_cycle = %s" % (first_lock if first_lock is not None else "none"))
-    print("phase_error_final_mean_ps = %.2f" % (pe_mean * 1e12))
-    print("phase_error_last10_pp_ps = %.2f" % ((pe[-10:].max() - pe[-10:].min()) * 1e12))
+    for name, v in (("phase_error_cycle0_ps", pe[0]), ("phase_error_final_mean_ps", pe_mean),
+                    ("phase_error_last10_pp_ps", pe[-10:].max() - pe[-10:].min())):
+        if np.isfinite(v):  # informative lines; a cycle without its div edge leaves them out
+            print("%s = %.2f" % (name, v * 1e12))
     figures = {}
     if lc is not None:
         figures["lock_cycle"] = lc
     else:
-        # no figure: the row reads 'not measured', which fails it
-        print("# lock: not reached within %d cycles (lock flag, tracking gear and +-10 ps all at the end)" % CYCLES)
+        # no cycle of the run qualifies: the earliest cycle a lock could count from is past its
+        # end, so the figure is the run's length, which the row (<= 30) reads as unmet
+        print("# lock: not reached within the %d cycles of the run (lock flag, tracking gear and "
+              "+-10 ps do not all hold at its end); lock_cycle is printed as %d" % (CYCLES, CYCLES))
+        figures["lock_cycle"] = CYCLES
     e = loopmeas.crossings(t, clk, VDD / 2)
     e_tie = e[(e >= r[54]) & (e < r[64])]
-    if len(e_tie) < 10 * NMUL - 2:
-        fail("p6: %d clk_out rising edges over cycles 54..63, %d expected" % (len(e_tie), 10 * NMUL))
-    tie, per = loopmeas.tie_pp(e_tie)
-    figures["tie_pp_ps"] = tie * 1e12
-    print("f_out_ghz = %.5f" % (1e-9 / per))
-    sp, fc = loopmeas.spur_dbc(t, clk, r[32], r[64], F_REF, F_T)
-    figures["spur_dbc"] = sp
+    if len(e_tie) >= 10 * NMUL - 2:
+        tie, per = loopmeas.tie_pp(e_tie)
+        figures["tie_pp_ps"] = tie * 1e12
+        print("f_out_ghz = %.5f" % (1e-9 / per))
+    else:
+        print("# tie: %d clk_out rising edges over cycles 54..63 against %d expected: not measured"
+              % (len(e_tie), 10 * NMUL))
+    if len(e[(e >= r[32]) & (e < r[64])]) >= 32 * NMUL - 2:
+        sp, fc = loopmeas.spur_dbc(t, clk, r[32], r[64], F_REF, F_T)
+        figures["spur_dbc"] = sp
+    else:
+        print("# spur: clk_out is off N x 300 MHz over cycles 32..63: not measured")
     if shift is not None:
         m = (t >= r[shift]) & (t < r[64])
         tm_, im_ = t[m], iip[m]
@@ -468,21 +490,21 @@ def main():
     else:
         print("# power: no tracking cycles, not measured")
     hi, lo = loopmeas.pulses(t, clk, VDD / 2, r[32], r[64])
-    if len(hi) < 10 or len(lo) < 10:
-        fail("p6: too few clk_out pulses over cycles 32..63")
-    duty = hi.sum() / (hi.sum() + lo.sum())
-    print("duty_pct = %.2f" % (100 * duty))
-    print("min_pulse_ps = %.2f" % (1e12 * min(hi.min(), lo.min())))
-    print("min_pulse_pct = %.2f" % (100 * min(hi.min(), lo.min()) / (1 / 4.5e9)))
+    if len(hi) >= 10 and len(lo) >= 10:
+        duty = hi.sum() / (hi.sum() + lo.sum())
+        print("duty_pct = %.2f" % (100 * duty))
+        print("min_pulse_ps = %.2f" % (1e12 * min(hi.min(), lo.min())))
+        print("min_pulse_pct = %.2f" % (100 * min(hi.min(), lo.min()) / (1 / 4.5e9)))
+    else:
+        print("# duty: too few clk_out pulses over cycles 32..63, not measured")
     for k2, v in figures.items():
         print("%s = %.4g" % (k2, v))
     with open(os.path.join(RUN, "lock.json"), "w") as f:
-        json.dump({"corner": CORNER, "nmul": NMUL, "cycles": CYCLES, "phase_error_ps": list(pe * 1e12),
+        json.dump({"corner": CORNER, "nmul": NMUL, "cycles": CYCLES,
+                   "phase_error_ps": [None if np.isnan(x) else x * 1e12 for x in pe],
                    "lock": lock, "tracking": trk, "therm_count": cnt_c, "integral": int_c,
-                   "preset": {"rng": rng, "band": band, "count": k}, "figures": figures,
+                   "preset": preset, "figures": figures,
                    "shift_cycle": shift, "lock_flag_cycle": first_lock}, f, indent=1)
-    print("run_time_s = %.0f" % (time.time() - T_START))
-
 
 if __name__ == "__main__":
     main()

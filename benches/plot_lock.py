@@ -21,8 +21,8 @@ def main():
     c = list(range(len(pe)))
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True, dpi=100)
     a1.plot(c, pe, "o-", ms=3, lw=1, color="C0", label="ref_clk to div phase error")
-    tail = pe[-10:]
-    m = sum(tail) / len(tail)
+    tail = [x for x in pe[-10:] if x is not None]
+    m = sum(tail) / len(tail) if tail else 0.0
     a1.axhspan(m - 10, m + 10, color="C2", alpha=0.15, label="final mean +-10 ps")
     lc = d["figures"].get("lock_cycle")
     if lc is not None:
