@@ -32,7 +32,9 @@ Other corners, from the CI run of `signoff run` (2026-12-22, eight runs sharing 
 lock_cycle 26 (ss_cold N = 15), 34 (ss_cold N = 8, over 30), 22 and 25 (ss_hot N = 8, 15), 22
 (ff_hot N = 15); TIE 1.9 to 4.9 ps and spur -61.6 to -79.1 dBc where the runs finished; ff_cold
 (both N) and ff_hot N = 8 ended in the bench's preset search (listed in signoff/pending). The
-spec check of that run took 1633 s on 8 cores (loop runs 817 to 978 s each, tuning 591 to 696 s).
+spec check of that run took 1633 s on 8 cores (loop runs 817 to 978 s each, tuning 591 to 696 s). The
+next full `.ci/run` on a clean clone (commit 913a2d0) took 2425 s in all: spec 1566 s, the R12
+fault 847 s; verdict SIGNOFF OPEN, lock_typical and power met, the planted polarity swap caught.
 
 ## Tuning (bench `tuning`, tt)
 
