@@ -1,6 +1,6 @@
 # saatick: the two commands of the README, and the pieces they are made of.
 #   make lock [N=15]   main job: the typical-corner loop (whole transistor IP, logic in d_cosim),
-#                      its figures, and docs/lock_tt.png
+#                      its figures, and doc/lock_tt.png
 #   make check         the tests: signoff run signoff/saatick.toml (only SIGNOFF PASS is signed off)
 SHELL := /bin/bash
 N ?= 15
@@ -23,13 +23,13 @@ lock:
 	@$(MAKE) --no-print-directory plotdeps
 	mkdir -p build
 	signoff sim $(CFG) loop --corner tt --at nmul=$(N) | tee build/lock_tt_N$(N).txt
-	$(PY) benches/plot_lock.py build/signoff/saatick.sim.loop/spec/loop/tt_nmul_$(N).0/lock.json docs/lock_tt.png
+	$(PY) benches/plot_lock.py build/signoff/saatick.sim.loop/spec/loop/tt_nmul_$(N).0/lock.json doc/lock_tt.png
 
 tuning:
 	@$(MAKE) --no-print-directory plotdeps
 	mkdir -p build
 	signoff sim $(CFG) tuning --corner tt | tee build/tuning_tt.txt
-	$(PY) benches/plot_tuning.py build/signoff/saatick.sim.tuning/spec/tuning/tt/tuning.json docs/tuning_tt.png
+	$(PY) benches/plot_tuning.py build/signoff/saatick.sim.tuning/spec/tuning/tt/tuning.json doc/tuning_tt.png
 
 rtl-test:
 	$(MAKE) -C rtl test

@@ -2,7 +2,7 @@
 """Plot the loop bench's lock transient: phase error and codes against reference cycle.
 
 usage: plot_lock.py RUN/lock.json OUT.png
-Reads the lock.json that benches/loop.py writes in its run folder; makes docs/lock_tt.png.
+Reads the lock.json that benches/loop.py writes in its run folder; makes doc/lock_tt.png.
 """
 import json
 import sys

@@ -8,10 +8,10 @@
 *   clk_out      to the PHY's first buffer (clk_out = NOT fb while released)
 * The retention stage is fed through a copy of the output buffer, not from fb directly: its TG1
 * loads its input only while released, and on fb that made the ring run 17 to 18 % faster under
-* retention (docs/failures/tuning-retention-load-shift.md), so the band search, which runs under
+* retention (doc/failures/tuning-retention-load-shift.md), so the band search, which runs under
 * retention, chose bands for a different ring. Behind the buffer, fb's load is the same held or
 * released.
-* Requirement on the driver of clk_retain (second review, case 2-3; docs/failures/
+* Requirement on the driver of clk_retain (second review, case 2-3; doc/failures/
 * osc-retention-release-runt.md): the retention stage freezes cleanly at any phase, but a release
 * while its input is about to fall cuts the first high pulse (2.5 % of 222.2 ps at tt, phase 0.871).
 * clk_retain must therefore change only at a safe phase of fb, e.g. through flops clocked by fb, in

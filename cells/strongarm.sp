@@ -21,7 +21,7 @@ Nrsp sa_p clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; prec
 Nrxn xn clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; precharge of the input pair's drain: no memory of the last decision
 Nrxp xp clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; precharge of the input pair's drain
 * buffers: every cycle each sa node sees the same load whatever the last decision was (an SR latch
-* gate straight on sa_n/sa_p gave ~1 ps of hysteresis: docs/failures/bbpd-strongarm-history.md)
+* gate straight on sa_n/sa_p gave ~1 ps of hysteresis: doc/failures/bbpd-strongarm-history.md)
 Nsip set sa_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; set = NOT sa_n, low in precharge; 1 fin keeps sa_n light
 Nsin set sa_n vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; minimum
 Nrip rst sa_p vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; rst = NOT sa_p, the mirror

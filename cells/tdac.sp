@@ -11,7 +11,7 @@
 *   (the units' drains sit higher than the unit-line diode's). The same share at every band: all mirror icomp.
 *   Gate switching: a unit's mirror gate goes to the unit line through an NMOS pass gate, or to vss
 *   through a pull-down (inverter for its complement): 6 devices a unit, glitch-free.
-* Requirement from the second review (case 2-1; docs/failures/review4-thermometer-drift-range.md):
+* Requirement from the second review (case 2-1; doc/failures/review4-thermometer-drift-range.md):
 *   the 15 units span about 1.5 % of f, while f at fixed codes moves 1.16 units per mV of supply and
 *   0.91 units per degree C at tt, so after lock the loop follows only a few mV or degrees. The next
 *   issue adds a slow bank of gate-switched units of at most 1 u each, stepped singly in tracking to

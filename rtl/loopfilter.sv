@@ -25,7 +25,7 @@
 //   the target frequency, so only prop_s's mean (+p_s/2 in tracking) is taken out;
 //   default -p_s/2 = -0.16 u. The rule of the first plan (shift on the 3rd sign change in
 //   8 cycles, Ki_acq = 1/16, absorb p_l/2 and the +-2 term's window mean) missed lock by
-//   cycle 30 in the cycle model: docs/failures/rtl-acquisition-shift-rule.md.
+//   cycle 30 in the cycle model: doc/failures/rtl-acquisition-shift-rule.md.
 //   fallback (from lockdet: a run of >= 24 equal signs in tracking) returns to the slew.
 //
 // Proportional outputs are combinational from the bb input (half-cycle latency, design

@@ -5,7 +5,7 @@
 // Why two outputs: both d_cosim shims of ngspice 45 move at most 32 bits per port
 // (Verilator: `1 << bit` on an int in verilator_shim.cpp, so bits 32..43 of a 44-bit
 // port land on bits 0..11; Icarus: the 32-bit aval of vpi vecval). A single 44-bit
-// output was run and corrupted therm (docs/failures/rtl-cosim-port-width.md). Verilator
+// output was run and corrupted therm (doc/failures/rtl-cosim-port-width.md). Verilator
 // orders the ports of its model class by C type (8, 16, 32, 64 bits) before vlnggen
 // reads them, Icarus by declaration: dout_a and dout_b are both 22 bits (one C type)
 // and declared in alphabetical order, so d_cosim's output list is dout_a then dout_b

@@ -45,7 +45,7 @@ the same bench, `tuning` by `signoff sim signoff/saatick.toml tuning --corner tt
 Also from the same `loop` runs: output duty 50.6 % (both N), narrowest output pulse 109.3 ps at
 4.5 GHz (49.2 % of 222.2 ps) over cycles 32..63, gear shift at cycle 15 / 16, lock flag at 23 /
 24, bench run time 773 / 791 s (over the 12-minute cap of design review R10: open).
-`docs/lock_tt.png` is the N = 15 lock transient; `docs/tuning_tt.png` the range, band and landing
+`doc/lock_tt.png` is the N = 15 lock transient; `doc/tuning_tt.png` the range, band and landing
 sweeps at tt.
 
 ## Commands
@@ -55,10 +55,10 @@ the ASAP7 kit under `$PDK_ROOT` and the `signoff` command are part of the machin
 
 | Command | What it does |
 |---|---|
-| `make lock` (`N=8..15`, default 15) | the main job: the `loop` bench at the typical corner (the whole transistor IP with the logic in d_cosim, preset codes, 100 ps initial phase error, 64 reference cycles), its figures on the terminal and in `build/lock_tt_N15.txt`, and `docs/lock_tt.png`. It installs matplotlib with pip if it is missing. `make lock N=16` (any N outside 8..15) stops with a message and writes nothing. |
+| `make lock` (`N=8..15`, default 15) | the main job: the `loop` bench at the typical corner (the whole transistor IP with the logic in d_cosim, preset codes, 100 ps initial phase error, 64 reference cycles), its figures on the terminal and in `build/lock_tt_N15.txt`, and `doc/lock_tt.png`. It installs matplotlib with pip if it is missing. `make lock N=16` (any N outside 8..15) stops with a message and writes nothing. |
 | `make check` | the tests: `make -C rtl test` (the logic's self-check in Verilator and Icarus) and `signoff run signoff/saatick.toml`, every row of the specification at every corner. |
 
-Also: `make tuning` (the `tuning` bench at tt and `docs/tuning_tt.png`), `make rtl-test`.
+Also: `make tuning` (the `tuning` bench at tt and `doc/tuning_tt.png`), `make rtl-test`.
 A bench whose simulation fails exits non-zero with the reason; the sign-off then reports the row
 as not measured.
 
@@ -101,7 +101,7 @@ as not measured.
 | reference spur | | -67.7 / -62.1 | -35 | dBc | `loop` tt, N = 8 / 15 |
 | supply power (IP transistors) | | 0.064 / 0.110 | 30 | mW | `loop` tt, N = 8 / 15 |
 | output duty | | 50.6 | | % | `loop` tt |
-| BBPD sampling offset (8 seeds) | | 0.38 | | ps sd | block run, tt (docs/datasheet.md) |
+| BBPD sampling offset (8 seeds) | | 0.38 | | ps sd | block run, tt (doc/datasheet.md) |
 
 ## Status of views
 
@@ -114,6 +114,6 @@ as not measured.
 | Real-number models, jitter budget | not built yet |
 | Layout | none (pre-layout on ASAP7; the doubled wire-load study stands in for layout, not run yet) |
 
-More: `docs/datasheet.md` (figures with their runs), `docs/review.md` (design-review findings and
-their tests), `docs/failures/` (each design failure, cause and fix), `cells/README.md` (cell
+More: `doc/datasheet.md` (figures with their runs), `doc/design_review.rst` (design-review findings and
+their tests), `doc/failures/` (each design failure, cause and fix), `cells/README.md` (cell
 conventions), `signoff/pending` (what is open and why).

@@ -26,7 +26,7 @@ Runs: N = 15 `make lock` (signoff sim ... loop --corner tt --at nmul=15), 05:27-
 same bench through a local driver with the sign-off's header and netlist, 05:11-05:24. The
 64-cycle run uses a 4 ps maximum step; at that step the ring runs 0.06 % (2.4 GHz) to 0.26 %
 (4.5 GHz) slower than at 2 ps, which is why the preset counts differ from the 2 ps figures of
-`tuning` (docs/failures/loop-preset-timestep.md).
+`tuning` (doc/failures/loop-preset-timestep.md).
 
 Other corners, from the CI run of `signoff run` (2026-12-22, eight runs sharing the machine):
 lock_cycle 26 (ss_cold N = 15), 34 (ss_cold N = 8, over 30), 22 and 25 (ss_hot N = 8, 15), 22
@@ -57,7 +57,7 @@ Run: `signoff sim signoff/saatick.toml tuning --corner tt`, nominal netlist and 
 
 The seed spread of the ring's frequency at a fixed ictrl (0.74x to 1.17x of nominal) comes from
 the ring and its bias head: the starving devices run near weak inversion, where a 10 mV offset
-moves their current by tens of percent (docs/failures/tuning-seed-ring-mismatch-range.md). That is
+moves their current by tens of percent (doc/failures/tuning-seed-ring-mismatch-range.md). That is
 the next change to the oscillator cells.
 
 ## Blocks
@@ -78,11 +78,11 @@ the next change to the oscillator cells.
   phases: fb always low, but it can cut a high pulse (8.9 ps), so ring_rst moves only under
   retention (block runs, tt, vtmis 0).
 - The retention stage is fed through a copy of outbuf (`cells/osc.sp`): fed from fb directly it
-  made the ring 17 to 18 % faster under retention (docs/failures/tuning-retention-load-shift.md);
+  made the ring 17 to 18 % faster under retention (doc/failures/tuning-retention-load-shift.md);
   with the buffer the `tuning` bench measures -0.31 / -0.09 / +0.03 % at N = 8 / 11 / 15 (tt).
 - Retention release at a random phase cuts the first high pulse: 2.5 % of 222.2 ps at phase 0.871
   (tt, 4.5 GHz, fine sweep in 1.4 ps steps); stops land low at all 64 phases at tt without
-  mismatch, 42.8 % of its own period on one of 3 seeds (second-review runs, docs/review.md).
+  mismatch, 42.8 % of its own period on one of 3 seeds (second-review runs, doc/design_review.rst).
 
 ### Current DACs (`bias`, `banddac`, `tdac`)
 
@@ -91,7 +91,7 @@ the next change to the oscillator cells.
 | range factors (bias) | x1, 1.33, 1.78, 2.44 | block run, op points, tt |
 | band DAC | 8 bits of unit cells, banks 2, 4, 8, 16, 31, 62, 124, 248 cells (MSB sub-binary), always-on 180 LSB | cell |
 | largest band step, nominal | 5.14 u (ss_cold), 4.52 (tt), 4.24 (ss_hot), 4.50 (ff_cold), 3.74 (ff_hot), at code 0 -> 1 | block run, op points, vtmis 0 |
-| largest band step over 8 seeds, tt | 11.08 u (seed 102), 8.46 u (seed 101); the others 5.2 to 7.1 u | block run, vtmis 0.01, seeds 101..108; the 8 u budget is missed on two seeds (docs/failures/dacs-banddac-mismatch-steps.md) |
+| largest band step over 8 seeds, tt | 11.08 u (seed 102), 8.46 u (seed 101); the others 5.2 to 7.1 u | block run, vtmis 0.01, seeds 101..108; the 8 u budget is missed on two seeds (doc/failures/dacs-banddac-mismatch-steps.md) |
 | thermometer unit u | 0.089 (ss_cold), 0.108 (tt), 0.103 (ss_hot), 0.109 (ff_cold), 0.127 (ff_hot) % of f | block run, op points x ring K |
 | prop_s, prop_l | 0.32-0.34 u, 0.66-0.67 u | block run, op points, vtmis 0 |
 | unit switch settle (10 % of step) | 1.0-1.2 ns at 13.6 µA, 0.38-0.44 ns at 52 µA | block run, tt |
@@ -132,7 +132,7 @@ Deviation from architecture.md's acquisition rule (R4 allows it): the planned ge
 reached lock by cycle 30 in a cycle model; the logic uses a phase-only acquisition (slew with +-2
 units and both proportional units, integral held at the preset, until the first bb sign change;
 5 cycles of +-1 unit; then tracking with prop_s and Ki_trk = 4/256). See
-docs/failures/rtl-acquisition-shift-rule.md. It needs the preset within about +-0.1 unit of the
+doc/failures/rtl-acquisition-shift-rule.md. It needs the preset within about +-0.1 unit of the
 landing, which the `loop` bench finds from its own whole-chain runs (P4).
 
 ## Modelling choices

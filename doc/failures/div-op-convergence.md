@@ -7,7 +7,7 @@ converged. `.options rshunt=1e12` did not help. The same deck without the divide
 
 **Cause.** The TSPC cells' stage-3 nodes have no DC drive while the clock is high (only the reset
 pmos holds them) and their stacks' inner nodes float: Newton at -40 C on SS models does not find a
-point (the same class of failure as docs/failures/bbpd-op-convergence.md).
+point (the same class of failure as doc/failures/bbpd-op-convergence.md).
 
 **Fix.** No operating point: the benches run `.tran 1p T 0 1p uic` with rst = 1 from t = 0, which
 sets every cell's state within the first 0.5 ns. Every deck at every corner then ran to its stop time.

@@ -9,7 +9,7 @@ acquisition; N = 15 ended 0.09 % fast. The acquisition slopes put the real landi
 tt, run folders /tmp/lt2/run8 and run15, 04:36.)
 
 **Cause.** The logic's acquisition scheme needs the preset within about +-0.1 unit
-(docs/failures/rtl-acquisition-shift-rule.md). The ring behind the real DACs and the ring behind an
+(doc/failures/rtl-acquisition-shift-rule.md). The ring behind the real DACs and the ring behind an
 ideal current do not run at the same frequency for the same DC current to that accuracy.
 
 **Fix.** P4 in benches/loop.py: two short runs of the whole IP with constant codes at the counts

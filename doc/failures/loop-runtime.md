@@ -8,5 +8,5 @@ step: 2.2 ms an iteration, about 115,000 time points for 225 ns (`rusage all` on
 
 **Fix.** Maximum step 4 ps in the 64-cycle run (55 steps a period at 4.5 GHz, above the
 architecture's 50 for frequency) and the held start kept to 6 ns; the N = 8 run then took 12 min
-in all with a 2 ps P4, and P4 now also runs at 4 ps (docs/failures/loop-preset-timestep.md).
+in all with a 2 ps P4, and P4 now also runs at 4 ps (doc/failures/loop-preset-timestep.md).
 Fewer devices in the divider (116) and the thermometer DAC (114) are the lasting fix.
