@@ -1,13 +1,14 @@
 # saatick: the two commands of the README, and the pieces they are made of.
 #   make lock [N=15]   main job: the typical-corner loop (whole transistor IP, logic in d_cosim),
 #                      its figures, and doc/lock_tt.png
-#   make check         the tests: signoff run signoff/saatick.toml (only SIGNOFF PASS is signed off)
+#   make check         the tests: the logic's self-check, the measurement tests and
+#                      signoff run signoff/saatick.toml (only SIGNOFF PASS is signed off)
 SHELL := /bin/bash
 N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock check tuning rtl-test plotdeps deps help
+.PHONY: lock lock-step check tuning rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -17,23 +18,51 @@ deps:
 plotdeps: deps
 	@$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install --quiet matplotlib
 
+# The loop bench runs past its 12-minute cap at tt today (design review R10, signoff/pending):
+# the main job runs it under a configuration in build/ that adds only patience = 2 (a 24-minute
+# time-out); `make check` (signoff run) keeps the cap.
 lock:
 	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || (( $(N) < 8 || $(N) > 15 )); then \
 	  echo "make lock: N=$(N) is outside 8..15 (saatick multiplies the 300 MHz reference by N = 8 to 15); nothing was run or written" >&2; exit 2; fi
 	@$(MAKE) --no-print-directory plotdeps
-	mkdir -p build
-	signoff sim $(CFG) loop --corner tt --at nmul=$(N) | tee build/lock_tt_N$(N).txt
-	$(PY) benches/plot_lock.py build/signoff/saatick.sim.loop/spec/loop/tt_nmul_$(N).0/lock.json doc/lock_tt.png
+	mkdir -p build/lock
+	printf 'include = "$(CFG)"\npatience = 2\n' > build/lock/cfg.toml
+	signoff sim build/lock/cfg.toml loop --corner tt --at nmul=$(N) --out build/lock/N$(N) | tee build/lock_tt_N$(N).txt
+	$(PY) benches/plot_lock.py build/lock/N$(N)/spec/loop/tt_nmul_$(N).0/lock.json doc/lock_tt.png
 
+# review 3-2: the typical loop at max step 4, 2 and 1 ps; the landing (the integral's mean over the
+# last 10 cycles) must move by under 0.1 unit. The smaller steps run past the bench's 12-minute cap:
+# a configuration in build/ adds only patience to signoff/saatick.toml. `make -j2 lock-step`.
+STEPS_PS ?= 4 2 1
+LS := build/lock_step
+lock-step: $(foreach s,$(STEPS_PS),$(LS)/N$(N)_$(s)ps.json)
+	$(PY) benches/loop.py --steps $^ | tee $(LS)/N$(N)_result.txt
+
+$(LS)/N$(N)_%ps.json:
+	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || (( $(N) < 8 || $(N) > 15 )); then \
+	  echo "make lock-step: N=$(N) is outside 8..15" >&2; exit 2; fi
+	mkdir -p $(LS)
+	printf 'include = "$(CFG)"\npatience = 8\n' > $(LS)/cfg.toml
+	LOOP_TMAX=$*e-12 signoff sim $(LS)/cfg.toml loop --corner tt --at nmul=$(N) \
+	  --out $(LS)/N$(N)_$*ps | tee $(LS)/N$(N)_$*ps.txt
+	cp $(LS)/N$(N)_$*ps/spec/loop/tt_nmul_$(N).0/lock.json $@   # no lock.json: the run failed
+
+# the tuning bench at tt (about 12.5 minutes, over its cap: patience = 2, as in lock)
 tuning:
 	@$(MAKE) --no-print-directory plotdeps
-	mkdir -p build
-	signoff sim $(CFG) tuning --corner tt | tee build/tuning_tt.txt
-	$(PY) benches/plot_tuning.py build/signoff/saatick.sim.tuning/spec/tuning/tt/tuning.json doc/tuning_tt.png
+	mkdir -p build/tuning
+	printf 'include = "$(CFG)"\npatience = 2\n' > build/tuning/cfg.toml
+	signoff sim build/tuning/cfg.toml tuning --corner tt --out build/tuning/tt | tee build/tuning_tt.txt
+	$(PY) benches/plot_tuning.py build/tuning/tt/spec/tuning/tt/tuning.json doc/tuning_tt.png
 
 rtl-test:
 	$(MAKE) -C rtl test
 
+# the measurement tests of review 3-4 (tests/meas, unittest)
+meas-test: deps
+	$(PY) tests/run_meas.py
+
 check: deps
 	$(MAKE) --no-print-directory rtl-test
+	$(MAKE) --no-print-directory meas-test
 	signoff run $(CFG)

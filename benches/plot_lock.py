@@ -25,7 +25,7 @@ def main():
     m = sum(tail) / len(tail) if tail else 0.0
     a1.axhspan(m - 10, m + 10, color="C2", alpha=0.15, label="final mean +-10 ps")
     lc = d["figures"].get("lock_cycle")
-    if lc is not None:
+    if lc is not None and lc < d["cycles"]:
         a1.axvline(lc, color="C3", ls="--", lw=1, label="tracking lock, cycle %d" % lc)
     if d.get("shift_cycle") is not None:
         a1.axvline(d["shift_cycle"], color="C1", ls=":", lw=1, label="gear shift, cycle %d" % d["shift_cycle"])
@@ -41,9 +41,11 @@ def main():
     a2.grid(alpha=0.3)
     a2.legend(fontsize=7, loc="lower right")
     f = d["figures"]
-    fig.suptitle("saatick loop, corner %s, N = %d: lock %s, TIE %.2f ps p-p, spur %.1f dBc" % (
-        d["corner"], d["nmul"], lc if lc is not None else "not reached",
-        f.get("tie_pp_ps", float("nan")), f.get("spur_dbc", float("nan"))), fontsize=9)
+    tie = "TIE %.2f ps p-p" % f["tie_pp_ps"] if "tie_pp_ps" in f else "TIE not measured"
+    spur = "spur %.1f dBc" % f["spur_dbc"] if "spur_dbc" in f else "spur not measured"
+    locked = lc is not None and lc < d["cycles"]
+    fig.suptitle("saatick loop, corner %s, N = %d: lock %s, %s, %s" % (
+        d["corner"], d["nmul"], "cycle %d" % lc if locked else "not reached", tie, spur), fontsize=9)
     fig.text(0.01, 0.005, "made by benches/plot_lock.py from the loop bench's lock.json (make lock)",
              fontsize=6, color="gray")
     fig.tight_layout(rect=(0, 0.02, 1, 0.96))

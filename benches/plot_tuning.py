@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-"""Plot the tuning bench's sweep (tuning_sweep.json, written by benches/tuning.py in its run folder).
+"""Plot the tuning bench's sweep (tuning.json, written by benches/tuning.py in its run folder).
 
 usage: plot_tuning.py SWEEP.json OUT.png
 
 Left: f against band code for each range at thermometer count 0 (nominal netlist), with the targets
 N x 300 MHz. Right: f against thermometer count at each N's landing (rng, band), the landing codes
 (nominal: dots; the 8 mismatch seeds: their span, nominal included) and the allowed window 3..12; the
-legend gives each N's landing rng/band and its search preset k_s; a seed landing beyond -1.5 or 16.5 (no
-band reaches it) ends its bar at the edge with a < or > mark. A footer names the run.
+legend gives each N's landing rng/band and its search preset k_s; a sample with no landing (unreachable
+or not measured) is an x at the left edge. A footer names the run.
 Needs matplotlib (the make target installs it with pip when it is missing); tuning.py does not.
 """
 import json
@@ -38,13 +38,14 @@ def main():
         ft = [f / 1e9 for f in L["f_therm"]]
         line, = b.plot(range(16), [f / (n * 0.3) - 1 for f in ft], lw=0.9,
                        label="N=%d (%d/%d, k_s %s)" % (n, L["rng"], L["band"], d.get("ks", {}).get(str(n), "?")))
-        codes = [d["seeds"][s][str(n)] for s in d["seeds"]]
-        b.plot([L["code"]], [0], "o", color=line.get_color(), ms=4)
-        lo, hi = max(min(codes), -1.5), min(max(codes), 16.5)  # a landing off the axis: bar to the edge, marked
-        b.plot([lo, hi], [0.0005 * (n - 11.5)] * 2, color=line.get_color(), lw=2.5, alpha=0.6)
-        for x, off, mk in ((lo, min(codes) < -1.5, "<"), (hi, max(codes) > 16.5, ">")):
-            if off:
-                b.plot([x], [0.0005 * (n - 11.5)], mk, color=line.get_color(), ms=5)
+        codes = [d["seeds"][s][str(n)] for s in d["seeds"] if d["seeds"][s][str(n)] is not None]
+        if L["code"] is not None:
+            b.plot([L["code"]], [0], "o", color=line.get_color(), ms=4)
+        if codes:
+            b.plot([min(codes), max(codes)], [0.0005 * (n - 11.5)] * 2, color=line.get_color(), lw=2.5, alpha=0.6)
+        bad = [s for s in d["seeds"] if d["seeds"][s][str(n)] is None]
+        if bad:  # a sample with no landing (unreachable or not measured): an x at the axis's left end
+            b.plot([-1.5], [0.0005 * (n - 11.5)], "x", color=line.get_color(), ms=5)
     b.axhline(0, color="k", lw=0.5)
     b.set_xlim(-2, 17)
     b.set_xlabel("thermometer count (landing: dot nominal, bar seeds)")

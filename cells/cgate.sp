@@ -11,37 +11,39 @@
 *   it to na, so the held state is the same stopped state (na 1, out 0, nb 1) with no fight left.
 *   Releasing en_n (or hold) closes TG1: na takes in; in the ring in is low, so out starts with a
 *   full-width high pulse from low.
+* Sizes: every device is 8x the first cut's (review 3-6: the starved stage carries 8x the current),
+* so the latch's races keep their ratios against I5.
 .subckt cgate vdd vss in out en_n hold nc ictrl_n ictrl_p
 * TG1: ring path in -> na, on while nc = 1
-Nt1n in nc na vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtmis,1)} ; TG1 NMOS: low series R into I5 (nfin=4 pair)
-Nt1p in ncb na vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtmis,1)} ; TG1 PMOS
+Nt1n in nc na vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtmis,1)} ; TG1 NMOS: low series R into I5's 32-fin pair
+Nt1p in ncb na vdd pmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtmis,1)} ; TG1 PMOS
 * I5: current-starved inverter na -> out, the same devices as csi
-Npsa sp1 ictrl_p vdd vdd pmos_slvt l=20n nfin=6 delvtrand={agauss(0,vtmis,1)} ; starving source as csi (ictrl/2), 2L stack top
-Npsb sp ictrl_p sp1 vdd pmos_slvt l=20n nfin=6 delvtrand={agauss(0,vtmis,1)} ; 2L stack bottom
-Npi out na sp vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtmis,1)} ; switch as csi
-Nni out na sn vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtmis,1)} ; switch as csi
-Nnsb sn ictrl_n sn1 vss nmos_slvt l=20n nfin=6 delvtrand={agauss(0,vtmis,1)} ; starving sink as csi (ictrl/2), 2L stack top
-Nnsa sn1 ictrl_n vss vss nmos_slvt l=20n nfin=6 delvtrand={agauss(0,vtmis,1)} ; 2L stack bottom
-* hold: pull out low directly; beats the starved I5 source (tens of uA) by far
-Nh out hold vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; forced hold: strong against the starved pull-up
+Npsa sp1 ictrl_p vdd vdd pmos_slvt l=20n nfin=1 m=20 delvtrand={agauss(0,vtmis/sqrt(20),1)} ; starving source as csi (20 cells, ictrl/2), 2L stack top
+Npsb sp ictrl_p sp1 vdd pmos_slvt l=20n nfin=1 m=20 delvtrand={agauss(0,vtmis/sqrt(20),1)} ; 2L stack bottom
+Nnsb sn ictrl_n sn1 vss nmos_slvt l=20n nfin=1 m=20 delvtrand={agauss(0,vtmis/sqrt(20),1)} ; starving sink as csi (20 cells, ictrl/2), 2L stack top
+Nnsa sn1 ictrl_n vss vss nmos_slvt l=20n nfin=1 m=20 delvtrand={agauss(0,vtmis/sqrt(20),1)} ; 2L stack bottom
+Npi out na sp vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,vtmis,1)} ; switch as csi
+Nni out na sn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,vtmis,1)} ; switch as csi
+* hold: pull out low directly; beats the starved I5 source (about 100 uA) by far
+Nh out hold vss vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; forced hold: strong against the starved pull-up
 * I6: high-drive inverter out -> nb (holds na through TG2 and wins the race of a late request)
-Np6 nb out vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtmis,1)} ; high drive: restores na through TG2 within a few ps
-Nn6 nb out vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; pulls nb low fast so a running stage never freezes
+Np6 nb out vdd vdd pmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtmis,1)} ; high drive: restores na through TG2 within a few ps
+Nn6 nb out vss vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; pulls nb low fast so a running stage never freezes
 * TG2: hold loop nb -> na, on while nc = 0
-Nt2n nb ncb na vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; TG2 NMOS
-Nt2p nb nc na vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; TG2 PMOS: carries the held 1 to na at full level
+Nt2n nb ncb na vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; TG2 NMOS
+Nt2p nb nc na vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; TG2 PMOS: carries the held 1 to na at full level
 * AOI21 (the NAND of the paper, plus hold): nc = NOT(en_n*na*nb + hold)
-Nah x1 hold vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; series hold PMOS
-Nae nc en_n x1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; parallel PMOS, en_n
-Naa nc na x1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; parallel PMOS, na (minimum: light load on na)
-Nab nc nb x1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; parallel PMOS, nb
-Nbe nc en_n y1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; series NMOS, en_n (top: a late request acts last)
-Nba y1 na y2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; series NMOS, na
-Nbb y2 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtmis,1)} ; series NMOS, nb
-Nbh nc hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; parallel NMOS, hold
+Nah x1 hold vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; series hold PMOS
+Nae nc en_n x1 vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtmis,1)} ; parallel PMOS, en_n
+Naa nc na x1 vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtmis,1)} ; parallel PMOS, na (light load on na against I5's 64 fins)
+Nab nc nb x1 vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtmis,1)} ; parallel PMOS, nb
+Nbe nc en_n y1 vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; series NMOS, en_n (top: a late request acts last)
+Nba y1 na y2 vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; series NMOS, na
+Nbb y2 nb vss vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtmis,1)} ; series NMOS, nb
+Nbh nc hold vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtmis,1)} ; parallel NMOS, hold
 * ncb = NOT nc for the TG gates
-Npc ncb nc vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; TG gate driver, minimum
-Nnc ncb nc vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; TG gate driver, minimum
+Npc ncb nc vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtmis,1)} ; TG gate driver: 24-fin TG1 gates
+Nnc ncb nc vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtmis,1)} ; TG gate driver: 24-fin TG1 gates
 Cna na vss {cwire_osc*cscale}
 Cnb nb vss {cwire_osc*cscale}
 Cnc nc vss {cwire_osc*cscale}

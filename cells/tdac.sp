@@ -1,26 +1,23 @@
 * tdac: thermometer DAC of gate-switched NMOS mirrors of icomp; sinks ictrl from the ring's bias head.
 * Ports: vdd vss icomp therm14 .. therm0 prop_s prop_l ictrl
 *   Cell = nmos_rvt, 1 fin, two stacked 20 nm gates (twice the minimum length).
-*   Main line (icomp's diode, 214 cells) biases the always-on mirror (600 cells): ictrl/icomp = 600/214
-*   is the one ratio that sets the absolute level.
+*   Main line (icomp's diode, 36 cells) biases the always-on mirror (522 cells, plus rcdac's bank at its
+*   mid-code 128, which stands for about 78 more): this ratio (about 17) sets the absolute level.
 *   Unit line: a copy of icomp (75 cells -> 1:1 PMOS mirror of 96 cells -> NMOS diode of 408 cells) biases
 *   the switched mirrors: 15 units of 3 cells, prop_l 2 cells, prop_s 1 cell. The switched gates
 *   take their charge from this line only, whose diode carries several times the current of all units
 *   together, so a unit turning on disturbs neither the always-on current nor its own step for long.
-*   Unit share of ictrl = 3*75/(408*600) by cell count (0.092%); 0.10 to 0.14% measured over the corners
-*   (the units' drains sit higher than the unit-line diode's). The same share at every band: all mirror icomp.
+*   Unit share of ictrl = 3*75/(408*600) by cell count (0.092%); 0.100 % (220 uA) to 0.108 % (110 uA) of
+*   ictrl measured at tt, about 0.08 to 0.10 % of f. The same share at every band: all mirror icomp.
 *   Gate switching: a unit's mirror gate goes to the unit line through an NMOS pass gate, or to vss
 *   through a pull-down (inverter for its complement): 6 devices a unit, glitch-free.
-* Requirement from the second review (case 2-1; doc/failures/review4-thermometer-drift-range.md):
-*   the 15 units span about 1.5 % of f, while f at fixed codes moves 1.16 units per mV of supply and
-*   0.91 units per degree C at tt, so after lock the loop follows only a few mV or degrees. The next
-*   issue adds a slow bank of gate-switched units of at most 1 u each, stepped singly in tracking to
-*   recentre the integral, sized for the full supply and temperature drift after lock.
+* Drift after lock (case 2-1, review 3-7): the 15 units span about 1.5 % of f; rcdac (cells/rcdac.sp),
+*   beside this cell on icomp and ictrl, recentres the integral in single steps of about one unit.
 .subckt tdac vdd vss icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl
-Nd1 icomp icomp nd vss nmos_rvt l=20n nfin=1 m=214 delvtrand={agauss(0,vtmis/sqrt(214),1)} ; input diode 214 cells, top of 2L stack; sets ictrl/icomp
-Nd2 nd icomp vss vss nmos_rvt l=20n nfin=1 m=214 delvtrand={agauss(0,vtmis/sqrt(214),1)} ; input diode, bottom of 2L stack
-Na1 ictrl icomp na vss nmos_rvt l=20n nfin=1 m=600 delvtrand={agauss(0,vtmis/sqrt(600),1)} ; always-on mirror 600 cells
-Na2 na icomp vss vss nmos_rvt l=20n nfin=1 m=600 delvtrand={agauss(0,vtmis/sqrt(600),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
+Nd1 icomp icomp nd vss nmos_rvt l=20n nfin=1 m=36 delvtrand={agauss(0,vtmis/sqrt(36),1)} ; input diode 36 cells (6x the first cut's density: ictrl x6 for review 3-6, ~0.3 V at icomp), top of 2L stack; sets ictrl/icomp
+Nd2 nd icomp vss vss nmos_rvt l=20n nfin=1 m=36 delvtrand={agauss(0,vtmis/sqrt(36),1)} ; input diode, bottom of 2L stack
+Na1 ictrl icomp na vss nmos_rvt l=20n nfin=1 m=522 delvtrand={agauss(0,vtmis/sqrt(522),1)} ; always-on mirror: 600 cells less the 78 that rcdac stands for at its mid-code 128 (tt, 145 uA)
+Na2 na icomp vss vss nmos_rvt l=20n nfin=1 m=522 delvtrand={agauss(0,vtmis/sqrt(522),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Nc1 pc icomp nc vss nmos_rvt l=20n nfin=1 m=75 delvtrand={agauss(0,vtmis/sqrt(75),1)} ; copy of icomp for the unit line, 75 cells
 Nc2 nc icomp vss vss nmos_rvt l=20n nfin=1 m=75 delvtrand={agauss(0,vtmis/sqrt(75),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Np1 pc pc pp vdd pmos_rvt l=20n nfin=1 m=96 delvtrand={agauss(0,vtmis/sqrt(96),1)} ; PMOS diode of the copy, 2L stack

@@ -1,34 +1,191 @@
-# saatick review table
+saatick review table
+====================
 
-Each finding of the design review of the plan (shared `design-review.md`, R1 to R12) and of the
-second review (issue 4, cases 2-1 to 2-4), with the test or run that covers it, its figure, and its
-state. "tt" means the typical corner only; a figure names the run that made it.
+Every finding of the design reviews: the review of the plan (R1 to R12), the second review (2-1 to
+2-4) and the review of the first loop (3-1 to 3-10), from *saatick design review of the plan*
+(``design-review.md``). Severity: **high** breaks a row of the specification, **medium** breaks it at
+some corners or seeds or hides a miss, **low** costs margin or time. A figure names its run; "issue-6
+runs" are the runs of this issue through ``signoff sim`` on copies of the tree, listed with their
+figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
 
-## Design review R1 to R12
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 6 30 38
 
-| Finding | Test or run | Figure | State |
-|---|---|---|---|
-| R1 band search cannot resolve a band step | `tuning`: ring and divider restarted together (ring_rst and div_rst on one edge), the start latency delta(N) measured per N, the search rule of architecture.md applied to the transistor ring's frequency and that latency; W = 16 | delta(N) 187.6 to 230.8 ps (N = 15 to 8); k_s(N) 10, 10, 10, 9, 9, 9, 8, 8; nominal landing 4.97 to 6.43 (tuning, tt, 612.9 s run) | covered here at tt by `tuning`'s rule on measured edges; the logic's own band search and its routed delays come later (case 2-4) |
-| R2 linear band DAC cannot span the corners | `bias` carries the 2-bit range (x1, 1.33, 1.78, 2.44); `tuning` prints the spread of f at a fixed code and the range rows at every corner | range factors x1, 1.33, 1.78, 2.44; f at rng 1, band 128, count 8: 3.918 GHz at tt (tuning); f_max 7.117 GHz (met at tt) | range_high met at tt; the spread over the five corners is printed by every `tuning` run in CI; range and landing rows open at the other corners |
-| R3 untrimmed mismatch opens band steps | `banddac` of unit cells with sub-binary upper bits; `tuning` landing over 8 named seeds (s101..s108, 10 mV sigma) | tt, 8 seeds: band step 5.2 to 11.1 units in the DAC's own run (two seeds over 8); landing fails on s104, whose ring runs 1.17x nominal at the same current | covered here at tt; not met (landing_low, range_low pending); the ring's starving devices need more overdrive |
-| R4 acquisition misses lock by cycle 30 | `loop` at tt, N = 8 and 15 (rows lock_typical); acquisition replaced by the phase-only scheme of doc/failures/rtl-acquisition-shift-rule.md, units as specified; `make -C rtl test` closed-loop cases | lock_cycle 23 (N = 8) and 24 (N = 15), shift 15 and 16 (loop, tt) | covered here at tt, met; other corners open |
-| R5 TIE budget | `loop` TIE over cycles 54..63 at tt | TIE 3.17 ps (N = 8), 2.28 ps (N = 15), p-p over cycles 54..63 (loop, tt) | covered here at tt, met (and the 5 ps stretch); other corners open |
-| R6 retention released only at lock | `loop` releases retention 1 ns after the ring starts (the search's end), runs 64 cycles, TIE over 54..63 and spur over 32..63 | spur -67.7 dBc (N = 8), -62.1 dBc (N = 15) over cycles 32..63 (loop, tt) | covered here at tt, met |
-| R7 loss of lock fires in normal tracking | loss of lock is the next issue's; the lock detector of this issue only falls back to acquisition on a 24-run (rtl/tb_ctrl.sv) | - | not built yet (logic bench, match bench); listed in signoff/pending |
-| R8 reference stop blinds the lock detector | reference monitor and stop path are the next issue's | - | not built yet; listed |
-| R9 glitch bench at the wrong N and phases | glitch bench is the next issue's; a first tt sweep of the retention stage found a runt on release (doc/failures/osc-retention-release-runt.md) | 31 % of 222.2 ps on release, tt, no mismatch (osc helper's st_ret_tt.sp) | not built yet; listed |
-| R10 CI budget | each bench prints run_time_s; `.ci/run` prints its total | loop 773 s (N = 8) and 791 s (N = 15) at tt with two runs sharing the machine; tuning 612.9 s; CI total in the datasheet | covered; the loop bench is over its 12-minute cap (listed as review-R10) |
-| R11 minimum-pulse margin | `loop` prints duty_pct and min_pulse_ps of clk_out over cycles 32..63 | duty 50.6 %, narrowest pulse 109.3 ps (49.2 % of 222.2 ps) at N = 15 (loop, tt) | covered here at tt, met (duty within 50 +- 2 %); seeds and corners come with the glitch bench |
-| R12 retiming flop edge and polarity | `retime` is the kit's DFFLQNx1_ASAP7_75t_R (falling edge, QN), d = StrongARM outp, bb = QN = up; `loop` locks; the planted fault tests/faults/bb_polarity_swap.patch must fail lock_typical | the loop locks with bb = QN (above); the planted swap is run by `signoff run` (faults check) | covered here at tt; the fault's result is in the CI report |
-
-## Second review (issue 4)
-
-A second review read the plan and the specification (nothing simulated then). Each case was
-taken to the shortest simulation that shows it, at tt; the project's review table keeps them here.
-
-| Case | Shortest run | Figure | Held for the plan? | State |
-|---|---|---|---|---|
-| 2-1 the loop cannot follow supply or temperature drift after lock | oscillator chain at fixed codes (rng 2, band 93, count 8, 4.5 GHz), operating points for ictrl and ring transients at 0.700, 0.693 and 0.707 V, and at 25 and 35 C (second-review runs, tt) | 1.16 units per mV of sag, 0.91 units per C; from count 12 the thermometer follows 2.6 mV of sag, from 7.5 about 6.5 mV; 0.665 V needs 43 units, 0.735 V 37, of 15 | yes | still open: the rule (a slow recentring bank, drift runs in `model`) is in cells/tdac.sp and rtl/lockdet.sv; listed as `review2-1` in signoff/pending; doc/failures/review4-thermometer-drift-range.md |
-| 2-2 the lock flag stays high with the output about 4 % off | none needed: the lock detector of this issue has no loss of lock at all (only a 24-run falls back to acquisition), so a frequency error that keeps bb toggling leaves lock high by construction | - | yes | not built yet: loss of lock comes with the next issue; the rule (a div-domain count over 256 reference cycles, error >= 2 drops lock) is in rtl/lockdet.sv; listed as `review2-2` |
-| 2-3 an asynchronous stop request reaches the gating latch unsynchronised | retention stage in `osc` at 4.5 GHz, stop and release each at 64 phases, then 1.4 ps steps around the worst phase, then 3 seeds (second-review runs, tt) | stops land low at all phases without mismatch (narrowest 49.4 %); a release at phase 0.871 leaves a 2.5 % first high pulse (5.7 ps); with 3 seeds 9.0 to 11.2 ps, and one seed's stop shortens a high pulse to 42.8 % of its period | yes | still open: the clock-stop path is not built; the rule (change clk_retain only at a safe phase of fb, through flops clocked by fb) is in cells/osc.sp and rtl/saatick_ctrl.sv; listed as `review2-3` |
-| 2-4 the band search ignores the logic's own delays | `tuning` measures delta(N) from the divider's edges only (187 to 231 ps at tt); the logic's delays need the routed flow, which is not built | one unit is 53 ps of the 53.3 ns window | yes, by reading the bench: nothing of the logic's delay is in it | not built yet: band search and flow come later; the rule (constrain the release and `reached` paths, carry their routed delays into `tuning` and k_s(N), W = 32 if needed) is in rtl/saatick_ctrl.sv; listed as `review2-4` |
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its result
+   * - R1
+     - band search cannot resolve a band step; a restarted divider starts anywhere in a VCO period
+     - high
+     - ring and divider released on one reference edge; a div-clocked counter raises ``reached`` at
+       its W-th edge, sampled through a synchroniser (``rtl/divmon.sv``, ``rtl/bandsearch.sv``);
+       W = 32 (case 2-4)
+     - ``tuning`` drives the RTL's own search (``benches/lib/searchrtl.py``) on the transistor ring's
+       measured frequency and start latency; ``make -C rtl test`` checks 17 decisions a search against
+       the ring's edges; ``logic`` searches at every N and corner (105 runs, 0 failures)
+   * - R2
+     - a linear band DAC cannot span the corners
+     - high
+     - 2-bit range in ``bias``
+     - ``tuning`` range rows at five corners: f_min 1.917..2.351 GHz, f_max 5.378..6.926 GHz (met
+       where the bench finishes; over its 12-minute cap at tt, ff_cold, ss_cold)
+   * - R3
+     - untrimmed mismatch opens band steps
+     - high
+     - unit-cell band DAC with sub-binary upper bits; ring redesign of 3-6
+     - ``tuning`` over seeds s101..s108: the ring's seed spread is 0.969..1.023 of nominal at tt (was
+       0.79..1.17); landing rows open at the slow corners (3-6 below)
+   * - R4
+     - one-sided proportional units and the old gear rule miss cycle 30
+     - high
+     - acquisition redesigned (3-1): slew of +-4 units, steps of +-2, +-1, 0 with the integral learning
+       frequency; the slew term is +-4, not the plan's +-2 (a +-2 slew from 115 ps takes 9 of the 30
+       cycles)
+     - ``make -C rtl acq`` (cycle model); ``loop``: lock_cycle 28 / 24 at tt (N = 15 / 8), 26 / 28 at
+       ff_hot; not locked at ss_hot N = 15 (start 7.27 units off); ``lock`` pending
+   * - R5
+     - TIE budget left little margin
+     - medium
+     - u about 0.08..0.10 % of f, prop_s from a flop-gated unit
+     - ``loop``: TIE 2.8..4.6 ps where the run locked (tt, ff_hot), under 5 ps
+   * - R6
+     - retention released only at lock leaves no clean TIE or spur window
+     - medium
+     - retention released when the search ends, through the fb-synchronised stop path
+     - ``loop`` (retention released by the logic at cycle 0.2..0.4, spur over 32..63): -55.3..-87.3 dBc
+   * - R7
+     - loss of lock fires in normal tracking and on the match steps
+     - medium
+     - a long run falls back to acquisition (32 equal signs, not 24: 7 of 765 cycle-model runs dropped
+       lock at 24 in the normal transient after the shift); loss of lock only from a pinned integral,
+       the 256-cycle count or the reference monitor
+     - cycle model: 2 drops in 765 runs; ``logic`` R7 cases pass. Open: a 30 ps phase step or a +0.1 %
+       frequency step still falls back for about 30 cycles (``review-R7`` in ``signoff/pending``)
+   * - R8
+     - a stopped reference blinds the lock detector and the stop path
+     - high
+     - div-domain reference monitor drops lock, sets loss of lock, holds the codes (holdover);
+       the stop path runs on fb, not on the reference
+     - ``make -C rtl test`` reference-stop case; ``logic`` reference loss and return; ``model``:
+       holdover +118 ppm (tt), +57 (ss_hot), -787 ppm (ff_hot)
+   * - R9
+     - the glitch bench tests where the runt row has the most margin
+     - high
+     - 16 stop and 16 restart phases at N = 15 and 8, power-up under retention, ordering assertion
+     - ordering assertion in ``rtl/saatick_ctrl.sv`` and the model's ``inv_am`` counter (``logic``,
+       ``model``); the transistor ``glitch`` bench is issue 7's (pending)
+   * - R10
+     - verification exceeded its CI budget
+     - medium
+     - caps: each bench 12 minutes (``minutes = 12``), glitch 5
+     - open: loop 662..871 s, tuning 640..1789 s, match about 40 minutes; model 268 s at tt without
+       the jitter budget (``review-R10``); each bench prints its run time, ``.ci/run`` its total
+   * - R11
+     - minimum-pulse margin was 2.2 ps
+     - medium
+     - duty 50 +- 2 % after outbuf
+     - ``loop``: duty 50.3..50.7 %, narrowest pulse 109.5 ps at N = 15 (tt); the analog helper's runs:
+       48.7..51.5 % over 4 seeds at tt, 49.5..51.1 % at the five corners
+   * - R12
+     - the retiming flop named was the wrong edge and its polarity unstated
+     - high
+     - DFFLQNx1_ASAP7_75t_R, bb = QN
+     - planted swap ``tests/faults/bb_polarity_swap.patch`` on ``lock_typical``; open in CI while the
+       clean loop runs past its cap (``saatick:faults:bb_polarity_swap``)
+   * - 2-1
+     - the loop cannot follow supply or temperature drift after lock (1.16 units/mV, 0.91 units/C)
+     - high
+     - see 3-7
+     - see 3-7
+   * - 2-2
+     - the lock flag stays high with the output 2..6 % off
+     - high
+     - loss of lock when the div-edge count over 256 reference cycles differs from 256 by 2 or more
+       (0.78 %; counting ring periods, N x 256, would need a 4.5 GHz counter)
+     - ``make -C rtl test``: 258 and 254 flagged, 257 and 255 not, 3 % off gives loss of lock;
+       ``model``: a 4 % jump drops lock after 261 (tt), 249 (ss_hot), 260 (ff_hot) cycles
+   * - 2-3
+     - an asynchronous stop request reaches the gating latch unsynchronised
+     - high
+     - stop_req OR the sequencer's retain through three fb-clocked flops set at reset
+       (``rtl/clkstop.sv``)
+     - ``make -C rtl test``: clk_retain moves only just after an fb rise, also without a reference;
+       ``model``: 0 invariant failures at tt and ff_hot, 88 at ss_hot (a 29.5 ps pulse at each
+       retention release in the model: pending ``invariants``); transistor ``glitch`` bench in issue 7
+   * - 2-4
+     - the band search ignores the logic's own delays
+     - medium
+     - W = 32; the logic's delay (release flop to the synchroniser's setup) estimated from the flow's
+       ASAP7 Liberty, 219 ps tt, 310 ss, 165 ff (``rtl/logic_delay.py``), carried into k_s(N) and the
+       search's offset D(N); the routed figures come with the flow (issue 8)
+     - ``make -C rtl delay`` checks the package value against the Liberty estimate; ``tuning`` and
+       ``logic`` use it; planted fault ``logic_window_first_edge`` (``logic``: 100 failures against 0)
+   * - 3-1
+     - no frequency acquisition: a landing 3.3 units off never locks in 900 cycles
+     - high
+     - seven fine steps of the integral word after the band search (to 1/8 unit, W = 32) and an
+       acquisition that learns frequency (``rtl/loopfilter.sv``, ``doc/failures/rtl-acquisition-frequency.md``)
+     - ``make -C rtl acq``: every landing error of +-5 units locks within 180 cycles; by cycle 30 for
+       -1.25..+0.5 units at 100 ps; ``model`` cold start 2.27 us (within 3 us)
+   * - 3-2
+     - the lock row started from an oracle preset
+     - high
+     - ``loop`` starts from the search's codes (``benches/lib/searchcodes.py``, the RTL's search)
+     - ``loop``: start errors +0.43 (tt N = 15), -0.08 (tt N = 8), up to 7.27 units (ss_hot); the
+       step-size check failed: the landing moves 0.74 unit from 2 to 1 ps (``make lock-step``;
+       ``review-3-2``)
+   * - 3-3
+     - TIE, spur and power measured on runs that never locked
+     - medium
+     - measured only on a run that locked and holds tracking and lock over the window with the
+       output within 1e-4 of N x 300 MHz (``benches/lib/loopmeas.py``)
+     - ``tests/meas/test_loop_analyse.py``: the synthetic unlocked 2.394 GHz run gives lock_cycle 64
+       and no TIE, spur or power; ``loop`` at ss_hot N = 15 printed them as not measured
+   * - 3-4
+     - no measurement had a test
+     - medium
+     - known-answer, both-order and garbled-input tests of every measurement
+     - ``python3 tests/run_meas.py`` (in ``make check``): 158 passed, 0 failed
+   * - 3-5
+     - tuning aborted whole corners on one transient; the loop's preset search failed
+     - high
+     - held starts for every transient, shunt and from-zero retries, an unmeasurable sample or
+       unreachable N printed as such (``benches/tuning.py``)
+     - ``tuning`` finishes at all five corners; ``loop`` still aborts at ss_cold (cycle 0, "Timestep
+       too small") and in ff_cold's search transient (``lock`` pending)
+   * - 3-6
+     - the ring's starving devices sit near weak inversion: one seed of eight runs 1.17 x
+     - high
+     - starving banks of 20 one-fin cells at 5..6 uA a fin, the switch pair and cgate 8x, the tdac's
+       input diode 36 cells (ictrl 6x), 0.55 mW at 4.5 GHz tt (``doc/failures/ring-starving-weak-inversion.md``)
+     - ``tuning``: seed spread 0.969..1.023 at tt; landing rows met at tt and ff_hot, open at ss_hot,
+       ss_cold, ff_cold (``doc/attempts/landing_*``)
+   * - 3-7
+     - drift after lock: 1.16 units/mV, 0.91 units/C against 15 units
+     - high
+     - bias with a self-biased Vgs/R2 branch (drift at fixed codes 6.5..9.4 % over the window, was
+       about 23 %); recentring bank ``rcdac`` of 8 bits, LSB 0.95..0.97 unit, +-122 units; the logic
+       steps rc by +-1 and the integral by -+1 unit on one edge (``rtl/recenter.sv``)
+     - ``model`` drift ramps over 0.665..0.735 V and -40..125 C: lock held at tt (rc 111..150), lost
+       for about 11,000 of 36,000 cycles at ss_hot and ff_hot; carry 127 to 128 moves the edges 7.1 ps
+       (``review-3-7``)
+   * - 3-8
+     - CI time: the fault reran the longest bench; ``minutes = 30`` hid the cap
+     - medium
+     - ``minutes = 12`` on every bench; new faults aimed at ``logic`` and ``model``
+     - the benches over their cap are listed (R10); ``.ci/run`` prints its total
+   * - 3-9
+     - a combinational thermometer decode can glitch lower units
+     - medium
+     - thermometer from 15 flops; prop_s and prop_l an AND of the retiming flop and a rising-edge
+       enable flop, which never change in the same half cycle
+     - ``make -C rtl test`` thermometer-edge case
+   * - 3-10
+     - the band search in tuning was a Python reading of the plan
+     - medium
+     - ``tuning`` and ``loop`` drive the RTL's own search in Icarus with a decision oracle
+       (``benches/lib/searchrtl.py``)
+     - ``tuning`` at five corners through the harness; ``make -C rtl search``

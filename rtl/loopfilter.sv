@@ -1,153 +1,149 @@
+// loopfilter: integral 4.8 with a first-order delta-sigma to the thermometer, and the gears.
 `timescale 1ps/1ps
-// loopfilter: saatick's accumulator loop filter, thermometer delta-sigma and gear control.
-//
-// Reference domain: ref_clk rising edge, asynchronous active-low reset.
-// bb = 1 means "up": the divider edge came late, the oscillator must speed up
-// (integral up, proportional units on). bb arrives from the retiming flop (kit
-// DFFLQNx1, falling edge) half a reference cycle after the StrongARM sampled it;
-// this block registers it at the next rising edge.
-//
-// Integral word integ[11:0] is 4.8, unsigned: integ[11:8] goes to the thermometer,
-// integ[7:0] through a first-order delta-sigma whose carry adds one unit:
-//   count = integ[11:8] + carry (+ acquisition term), clamped to 0..15,
-//   therm[i] = (count > i): count k turns on units 0..k-1, so under dither only the
-//   top unit toggles. The integral clamps at 0 and 4095 (15.996 units).
-//
-// Gears (gear = 1 is tracking):
-//   acquisition, slew    therm = integral +-2 units (registered bb), prop_l and prop_s on
-//                        bb; integral held (KI_ACQ, default 0). Ends at the first bb sign
-//                        change.
-//   acquisition, settle  therm = integral +-1 unit, prop_l and prop_s on bb, for SETTLE
-//                        cycles; then the shift.
-//   tracking             prop_s only, integral steps +-KI_TRK (<= 1/64 unit) a cycle.
-//   At the shift the integral takes shift_adj (signed, 4.8), the mean of the dropped
-//   terms as seen by tracking: the integral was held at the preset, which is the code of
-//   the target frequency, so only prop_s's mean (+p_s/2 in tracking) is taken out;
-//   default -p_s/2 = -0.16 u. The rule of the first plan (shift on the 3rd sign change in
-//   8 cycles, Ki_acq = 1/16, absorb p_l/2 and the +-2 term's window mean) missed lock by
-//   cycle 30 in the cycle model: doc/failures/rtl-acquisition-shift-rule.md.
-//   fallback (from lockdet: a run of >= 24 equal signs in tracking) returns to the slew.
-//
-// Proportional outputs are combinational from the bb input (half-cycle latency, design
-// review R4): prop_s = bb & run, prop_l = bb & run & acquisition.
-//
-// While loop_en = 0 the integral loads the preset preset_int, the gear is acquisition
-// and the proportional outputs are 0; the loop runs from the first rising edge with
-// loop_en = 1 (run).
 module loopfilter #(
-    parameter logic [11:0] KI_ACQ = 12'd0,   // integral step in acquisition, 4.8
-    parameter logic [11:0] KI_TRK = 12'd4,   // integral step in tracking, 4.8 (1/64 u)
-    parameter int unsigned SETTLE = 5        // cycles of the +-1 settle step, 2..8
+    // acquisition steps g = 3..0 (g0, the slew, at the LSB end), each left after G_N sign
+    // changes of bb: thermometer term toward bb (units), prop_l on, integral step (1/256 unit)
+    parameter logic [11:0] G_A   = {3'd0, 3'd1, 3'd2, 3'd4},
+    parameter logic [3:0]  G_L   = 4'b1111,
+    parameter logic [31:0] G_KI  = {8'd8, 8'd32, 8'd96, 8'd0},
+    parameter logic [7:0]  G_N   = {2'd2, 2'd1, 2'd1, 2'd1},
+    // frequency acquisition: a further step toward bb once bb kept its sign over HRUN cycles
+    parameter int unsigned HRUN  = 6,
+    parameter logic [7:0]  KRUN  = 8'd16,
+    // prop_l's mean (p_l / 2), handed to the integral when prop_l turns off
+    parameter logic [7:0]  ADJ_L = 8'd84
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        bb,          // from the retiming flop, 1 = up
-    input  logic        loop_en,     // 0: hold the preset; 1: run
-    input  logic [11:0] preset_int,  // integral preset, 4.8 (OVERRIDE register)
-    input  logic signed [9:0] shift_adj, // integral change at the shift, signed 4.8 (GAINS)
-    input  logic        fallback,    // from lockdet: back to acquisition
+    input  logic        bb,
+    input  logic        run,
+    input  logic        load,
+    input  logic [11:0] load_val,
+    input  logic        fallback,
+    input  logic [2:0]  ki_trk,
+    input  logic        step_up,
+    input  logic        step_dn,
+    input  logic signed [12:0] ff_adj,
     output logic [14:0] therm,
     output logic        prop_s,
     output logic        prop_l,
-    output logic        gear,        // 1 = tracking
-    output logic [11:0] integ,
-    output logic        run
+    output logic        gear,
+    output logic        gear_d,
+    output logic        quiet_d,
+    output logic [11:0] integ
 );
-    // registered state
-    logic [7:0]  acc;        // delta-sigma accumulator
-    logic [3:0]  count;      // thermometer count, registered
-    logic        bb_q;       // previous bb sample
-    logic        stg;        // acquisition step: 0 = slew (+-2), 1 = settle (+-1)
-    logic [2:0]  scnt;       // cycles in the settle step
-
-    // next state
-    logic [11:0] integ_d;
-    logic        gear_d, stg_d;
-    logic [2:0]  scnt_d;
+    logic [7:0]  acc;
+    logic        bb_q, run_q;
+    logic [1:0]  g, g_d;
+    logic [1:0]  nc, nc_d;
+    logic [4:0]  runlen, runlen_d;
+    logic        en_s, en_l;
     logic        chg;
-    logic signed [13:0] isum; // integral before clamp, two extra bits (signed)
+    logic signed [14:0] isum;
+    logic [11:0] integ_d;
     logic [8:0]  dsum;
-    logic [5:0]  csum;       // signed count before clamp, offset by 2
+    logic signed [6:0] csum;
     logic [3:0]  count_d;
+    logic [2:0]  a_d;
+    logic        l_d;
 
-    // a sign change counts from the second loop edge on (bb_q then holds a loop sample)
-    assign chg = (bb ^ bb_q) & run;
+    assign chg      = (bb ^ bb_q) & run_q;
+    assign runlen_d = !run ? 5'd0 : chg ? 5'd1 : (runlen == 5'd31) ? runlen : runlen + 5'd1;
+
+    function automatic logic signed [14:0] toward(input logic [7:0] k, input logic up);
+        return up ? $signed({7'd0, k}) : -$signed({7'd0, k});
+    endfunction
 
     always_comb begin
-        gear_d  = gear;
-        stg_d   = stg;
-        scnt_d  = scnt;
-        // integral step
-        if (bb) isum = $signed({2'b00, integ}) + $signed({2'b00, (gear ? KI_TRK : KI_ACQ)});
-        else    isum = $signed({2'b00, integ}) - $signed({2'b00, (gear ? KI_TRK : KI_ACQ)});
-        if (!gear) begin
-            if (!stg) begin
-                if (chg) begin
-                    stg_d  = 1'b1;
-                    scnt_d = 3'd0;
-                end
-            end else begin
-                scnt_d = scnt + 3'd1;
-                if (scnt == 3'(SETTLE - 1)) begin
-                    gear_d = 1'b1;
-                    stg_d  = 1'b0;
-                    isum   = isum + 14'(shift_adj);
+        gear_d = gear;
+        g_d    = g;
+        nc_d   = nc;
+        isum   = $signed({3'b000, integ});
+        if (!run) begin
+            gear_d = 1'b0;
+            g_d    = 2'd0;
+            nc_d   = 2'd0;
+        end else if (gear) begin
+            isum = isum + toward({5'd0, ki_trk}, bb);
+            if (fallback) begin
+                gear_d = 1'b0;
+                g_d    = 2'd0;
+                nc_d   = 2'd0;
+            end
+        end else begin
+            isum = isum + toward(G_KI[8 * g +: 8], bb);
+            if (runlen_d > 5'(HRUN)) isum = isum + toward(KRUN, bb);
+            if (fallback) begin
+                g_d  = 2'd0;
+                nc_d = 2'd0;
+            end else if (chg) begin
+                if (nc + 2'd1 >= G_N[2 * g +: 2]) begin
+                    nc_d = 2'd0;
+                    if (g == 2'd3) begin
+                        gear_d = 1'b1;
+                        if (G_L[g]) isum = isum + $signed({7'd0, ADJ_L});
+                    end else begin
+                        g_d = g + 2'd1;
+                        if (G_L[g] && !G_L[g + 2'd1]) isum = isum + $signed({7'd0, ADJ_L});
+                    end
+                end else begin
+                    nc_d = nc + 2'd1;
                 end
             end
-        end else if (fallback) begin
-            gear_d = 1'b0;
-            stg_d  = 1'b0;
         end
-        // clamp 0 .. 15.996
-        if (isum < 0)                  integ_d = 12'h000;
-        else if (isum > 14'sd4095)     integ_d = 12'hFFF;
-        else                           integ_d = isum[11:0];
-        if (!loop_en) begin
-            integ_d = preset_int;
-            gear_d  = 1'b0;
-            stg_d   = 1'b0;
-            scnt_d  = 3'd0;
-        end
-        // delta-sigma on the fraction, then the acquisition term, clamp 0..15
-        dsum = {1'b0, acc} + {1'b0, integ_d[7:0]};
-        csum = 6'd2 + {2'b00, integ_d[11:8]} + {5'd0, dsum[8]};
-        if (loop_en && !gear_d) begin
-            if (stg_d) csum = bb ? csum + 6'd1 : csum - 6'd1;
-            else       csum = bb ? csum + 6'd2 : csum - 6'd2;
-        end
-        if (csum < 6'd2)       count_d = 4'd0;
-        else if (csum > 6'd17) count_d = 4'd15;
-        else                   count_d = 4'(csum - 6'd2);
+        // retention's frequency shift, fed forward at a stop and a release
+        if (run) isum = isum + 15'(ff_adj);
+        // recentring: the rc bank takes one unit, the integral gives it back on the same edge
+        if (step_up) isum = isum - 15'sd256;
+        if (step_dn) isum = isum + 15'sd256;
+        if (isum < 0)                 integ_d = 12'h000;
+        else if (isum > 15'sd4095)    integ_d = 12'hFFF;
+        else                          integ_d = isum[11:0];
+        if (load) integ_d = load_val;
+        quiet_d = run && !gear_d && g_d == 2'd3 && G_A[9 +: 3] == 3'd0;
+        a_d     = (run && !gear_d) ? G_A[3 * g_d +: 3] : 3'd0;
+        l_d     = run && !gear_d && G_L[g_d];
+        // delta-sigma on the fraction, then the acquisition term, clamped to 0..15
+        dsum = load ? 9'd0 : {1'b0, acc} + {1'b0, integ_d[7:0]};
+        csum = $signed({3'b000, integ_d[11:8]}) + $signed({6'd0, dsum[8]});
+        csum = bb ? csum + $signed({4'd0, a_d}) : csum - $signed({4'd0, a_d});
+        if (csum < 0)              count_d = 4'd0;
+        else if (csum > 7'sd15)    count_d = 4'd15;
+        else                       count_d = csum[3:0];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ <= 12'd0;
-            acc   <= 8'd0;
-            count <= 4'd0;
-            bb_q  <= 1'b0;
-            gear  <= 1'b0;
-            stg   <= 1'b0;
-            scnt  <= 3'd0;
-            run   <= 1'b0;
+            integ  <= 12'hF00;
+            acc    <= 8'd0;
+            therm  <= 15'h7FFF;
+            bb_q   <= 1'b0;
+            run_q  <= 1'b0;
+            gear   <= 1'b0;
+            g      <= 2'd0;
+            nc     <= 2'd0;
+            runlen <= 5'd0;
+            en_s   <= 1'b0;
+            en_l   <= 1'b0;
         end else begin
-            integ <= integ_d;
-            acc   <= dsum[7:0];
-            count <= count_d;
-            bb_q  <= bb;
-            gear  <= gear_d;
-            stg   <= stg_d;
-            scnt  <= scnt_d;
-            run   <= loop_en;
+            integ  <= integ_d;
+            acc    <= dsum[7:0];
+            // thermometer from flops: count k turns on units 0..k-1 (review 3-9)
+            for (int i = 0; i < 15; i++) therm[i] <= (count_d > 4'(i));
+            bb_q   <= bb;
+            run_q  <= run;
+            gear   <= gear_d;
+            g      <= g_d;
+            nc     <= nc_d;
+            runlen <= runlen_d;
+            en_s   <= run;
+            en_l   <= l_d;
         end
     end
 
-    // thermometer decode: count k turns on units 0..k-1
-    always_comb begin
-        for (int i = 0; i < 15; i++) therm[i] = (count > 4'(i));
-    end
-
-    // proportional path, combinational from the bb input
-    assign prop_s = bb & run;
-    assign prop_l = bb & run & ~gear;
+    // proportional units: bb is the kit retiming flop's output (falling edge of ref_clk), the
+    // enables are flops of the rising edge; the AND sees one input move at a time, so no
+    // glitch, and bb reaches the units half a cycle after the sample (R4)
+    assign prop_s = bb & en_s;
+    assign prop_l = bb & en_l;
 endmodule

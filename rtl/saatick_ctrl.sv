@@ -1,98 +1,160 @@
+// saatick_ctrl: saatick's logic, reference domain at ref_clk plus the div and fb domains.
+// verilator lint_off SYNCASYNCNET
 `timescale 1ps/1ps
-// saatick_ctrl: top of saatick's logic (reference domain, ref_clk rising edge,
-// asynchronous active-low reset rst_n).
-//
-// This issue: loop filter, lock detector and the preset path that benches use (the
-// future OVERRIDE register, address 6). Boundaries left for the next issue:
-//   seq        (ref domain)  reset sequence, clk_retain, ring_rst/div_rst; drives
-//                            loop_en and the search codes below.
-//   bandsearch (ref domain)  2 range + 8 band steps; drives srch_rng/srch_band.
-//                            Requirement from the second review (case 2-4): the decision
-//                            lags the divider's edges by the logic's own delays too (release
-//                            flop clock-to-output and buffers, the div clock tree, the counter's
-//                            clock-to-output, the first synchroniser flop's setup); at 53 ps a
-//                            unit, 100 ps of them move the landing by about 2 units. Constrain
-//                            the release and `reached` paths in the flow, carry their routed
-//                            delays per corner into `tuning`, and their nominal value into the
-//                            preset k_s(N); use W = 32 if their spread exceeds the slack.
-//   clock stop               Requirement from the second review (case 2-3): stop_req OR seq's
-//                            retain must reach the retention stage's en_n only at a safe phase
-//                            (for instance through flops clocked by fb, set asynchronously at
-//                            reset); a release at a random phase gave a 2.5 % first pulse at tt.
-//   div domain               window counter and reference monitor (lol_cnt_err,
-//                            ref_lost into lockdet).
-//   regs                     CTRL, STATUS, BAND, THERM, GAINS (KI_*, shift_adj),
-//                            LOCKCFG (RUN_MAX, MIN_CHG), OVERRIDE (the ovr_* inputs).
-//
-// Ports:
-//   bb        from the retiming flop (kit DFFLQNx1, falling edge): 1 = up (divider
-//             late, oscillator must speed up). Half a cycle after the StrongARM sample.
-//   loop_en   0: integral held at ovr_int, acquisition gear, lock 0, prop outputs 0.
-//             1: the loop runs from the next rising edge (acquisition first).
-//   ovr_en    1: rng/band/p are ovr_rng/ovr_band/ovr_p (combinational mux; the codes
-//             must move only under retention, which the bench or seq guarantees).
-//             0: the search codes (seq/bandsearch, next issue; until then the reset
-//             values: full codes rng = 3, band = 255, p = 0).
-//   ovr_int   integral preset, 4.8 (code of the target frequency, with its fraction).
-//   therm     thermometer, registered; prop_s/prop_l combinational from bb:
-//             prop_s = bb & run, prop_l = bb & run & (gear == acquisition).
-//   gear      1 = tracking.  integ: the integral word, 4.8 (observation).
-module saatick_ctrl #(
-    parameter logic [11:0]       KI_ACQ    = 12'd0,
-    parameter logic [11:0]       KI_TRK    = 12'd4,
-    parameter int unsigned       SETTLE    = 5,
-    parameter logic signed [9:0] SHIFT_ADJ = -10'sd41   // -p_s/2 = -0.16 u in 4.8
-) (
+module saatick_ctrl
+    import saatick_pkg::*;
+(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        bb,
-    input  logic        loop_en,
-    input  logic        ovr_en,
-    input  logic [1:0]  ovr_rng,
-    input  logic [7:0]  ovr_band,
-    input  logic [2:0]  ovr_p,
-    input  logic [11:0] ovr_int,
+    input  logic        div,
+    input  logic        fb,
+    input  logic        stop_req,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    output logic [7:0]  reg_rdata,
     output logic [14:0] therm,
     output logic        prop_s,
     output logic        prop_l,
+    output logic [7:0]  rc,
     output logic [1:0]  rng,
     output logic [7:0]  band,
     output logic [2:0]  p,
+    output logic        ring_rst,
+    output logic        clk_dis,
+    output logic        clk_retain,
+    output logic        div_rst,
     output logic        lock,
     output logic        gear,
-    output logic [11:0] integ
+    output logic [11:0] integ,
+    output logic [3:0]  state
 );
-    logic run, fallback;
+    // registers
+    logic [3:0]  n;
+    logic        enable, sleep, auto_relock;
+    logic [7:0]  band_preset, therm_preset;
+    logic [2:0]  ki_trk;
+    logic [5:0]  run_max;
+    logic [1:0]  min_chg;
+    logic        ovr, ovr_hold;
+    logic [1:0]  ovr_rng;
+    logic        ctrl_wr, ovr_wr;
+    // sequencer and search
+    logic        retain_req, retain_ack, stopped;
+    logic        srch_start, srch_abort, srch_done, srch_err, srch_busy, hold_ring, full_codes, ovr_load;
+    logic [11:0] srch_preset, srch_load;
+    logic        srch_loading;
+    logic        lf_load, lf_run, lf_ld;
+    logic [11:0] lf_load_val, lf_ld_val;
+    logic        rc_mid;
+    // loop
+    logic        gear_d, quiet_d, fallback, tracking;
+    logic        step_up, step_dn;
+    logic        lol_evt, research_req, ref_lost, ref_lost_s, cnt_err_evt, win_edge;
+    logic        reached;
+    logic [5:0]  wlen;
 
-    // search codes: placeholders for seq/bandsearch (next issue), held at full codes
-    logic [1:0] srch_rng;
-    logic [7:0] srch_band;
-    logic [2:0] srch_p;
+    regs u_regs (
+        .clk(ref_clk), .rst_n, .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
+        .n, .enable, .sleep, .auto_relock, .band_preset, .therm_preset, .ki_trk, .run_max,
+        .min_chg, .ovr, .ovr_hold, .ovr_rng, .ctrl_wr, .ovr_wr,
+        .lock, .lol_evt, .ref_lost(ref_lost_s), .ref_lost_now(ref_lost), .stopped, .srch_err, .gear, .busy(srch_busy)
+    );
+
+    seq u_seq (
+        .clk(ref_clk), .rst_n, .n(n[2:0]), .enable, .sleep, .ovr, .ovr_hold, .ctrl_wr, .ovr_wr,
+        .research_req, .retain_ack, .srch_done, .srch_err, .srch_preset,
+        .therm_preset,
+        .retain_req, .clk_dis, .p, .hold_ring, .full_codes, .ovr_load, .srch_start, .srch_abort,
+        .lf_load, .lf_load_val, .lf_run, .rc_mid, .state
+    );
+
+    bandsearch u_bs (
+        .clk(ref_clk), .rst_n, .n, .start(srch_start), .abort(srch_abort), .hold_ring, .full_codes, .ovr_load,
+        .ovr_rng, .ovr_band(band_preset), .reached, .rng, .band, .ring_rst, .div_rst, .wlen,
+        .busy(srch_busy), .done(srch_done), .err(srch_err), .loading(srch_loading),
+        .load_val(srch_load), .preset(srch_preset)
+    );
+
+    divmon u_dm (
+        .ref_clk, .div, .rst_n, .div_rst, .wlen, .reached, .ref_lost, .ref_lost_s, .cnt_err_evt, .win_edge
+    );
+
+    clkstop u_cs (
+        .fb, .ref_clk, .rst_n, .stop_req, .retain_req, .clk_retain, .retain_ack, .stopped
+    );
+
+    // the search loads the loop filter's integral at each step (k_s(N) or the trial word)
+    assign lf_ld     = srch_busy ? srch_loading : lf_load;
+    assign lf_ld_val = srch_busy ? srch_load : lf_load_val;
+
+    // clock stop in a running loop: the integral takes the retention shift -s/u at the stop
+    // (clk_retain seen high through its synchroniser) and gives it back at the release; the
+    // release that ends the search or the override is not one (its preset is the released code)
+    logic               stopped_q, comp_on;
+    logic signed [12:0] ff_adj;
+    logic [11:0]        sret;
+    assign sret = SRET_TAB[12 * p +: 12];
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            srch_rng  <= 2'd3;
-            srch_band <= 8'hFF;
-            srch_p    <= 3'd0;
+            stopped_q <= 1'b1;
+            comp_on   <= 1'b0;
         end else begin
-            srch_rng  <= srch_rng;
-            srch_band <= srch_band;
-            srch_p    <= srch_p;
+            stopped_q <= stopped;
+            if (!lf_run) comp_on <= 1'b0;
+            else if (stopped && !stopped_q) comp_on <= 1'b1;
+            else if (!stopped && stopped_q) comp_on <= 1'b0;
         end
     end
+    always_comb begin
+        ff_adj = 13'sd0;
+        if (lf_run && stopped && !stopped_q) ff_adj = $signed({sret[11], sret});
+        if (lf_run && !stopped && stopped_q && comp_on) ff_adj = -$signed({sret[11], sret});
+    end
 
-    assign rng  = ovr_en ? ovr_rng  : srch_rng;
-    assign band = ovr_en ? ovr_band : srch_band;
-    assign p    = ovr_en ? ovr_p    : srch_p;
-
-    loopfilter #(.KI_ACQ(KI_ACQ), .KI_TRK(KI_TRK), .SETTLE(SETTLE)) u_lf (
-        .clk(ref_clk), .rst_n(rst_n), .bb(bb), .loop_en(loop_en),
-        .preset_int(ovr_int), .shift_adj(SHIFT_ADJ), .fallback(fallback),
-        .therm(therm), .prop_s(prop_s), .prop_l(prop_l), .gear(gear),
-        .integ(integ), .run(run)
+    loopfilter u_lf (
+        .clk(ref_clk), .rst_n, .bb, .run(lf_run), .load(lf_ld), .load_val(lf_ld_val),
+        .fallback, .ki_trk, .step_up, .step_dn, .ff_adj, .therm, .prop_s, .prop_l, .gear, .gear_d,
+        .quiet_d, .integ
     );
 
     lockdet u_ld (
-        .clk(ref_clk), .rst_n(rst_n), .bb(bb), .run(run), .gear(gear),
-        .lock(lock), .fallback(fallback)
+        .clk(ref_clk), .rst_n, .bb, .run(lf_run), .gear, .gear_d, .quiet_d, .integ,
+        .run_max, .min_chg, .ref_lost(ref_lost_s), .ref_lost_now(ref_lost),
+        .cnt_err_evt, .win_edge, .auto_relock, .lock, .fallback, .lol_evt, .research_req
     );
+
+    // recentring only in a settled loop: tracking with the lock flag up
+    assign tracking = gear & lf_run & lock;
+    recenter u_rc (
+        .clk(ref_clk), .rst_n, .mid(rc_mid), .track(tracking), .integ_hi(integ[11:8]), .rc, .step_up, .step_dn
+    );
+
+`ifndef SYNTHESIS
+    // ordering: rng, band, p, ring_rst, div_rst and clk_dis move only >= 1 cycle after
+    // clk_retain rose and >= 1 cycle before it falls (sampled at ref_clk: a move seen at
+    // sample k was made at edge k-1; clk_retain must be high at samples k-2, k-1 and k)
+    logic [15:0] codes_q;
+    logic [1:0]  ret_q;
+    logic        order_armed;
+    int unsigned order_errors;
+    always @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            codes_q     <= {rng, band, p, ring_rst, div_rst, clk_dis};
+            ret_q       <= 2'b11;
+            order_armed <= 1'b0;
+            order_errors <= 0;
+        end else begin
+            order_armed <= 1'b1;
+            if (order_armed && ({rng, band, p, ring_rst, div_rst, clk_dis} != codes_q)
+                && !(ret_q == 2'b11 && clk_retain)) begin
+                order_errors <= order_errors + 1;
+                $error("saatick_ctrl: codes moved outside retention (t = %0t)", $time);
+            end
+            codes_q <= {rng, band, p, ring_rst, div_rst, clk_dis};
+            ret_q   <= {ret_q[0], clk_retain};
+        end
+    end
+`endif
 endmodule

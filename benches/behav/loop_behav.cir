@@ -6,7 +6,7 @@
 * The BBPD samples "divider late" (div still low, sin(2 pi err/T) > 0) at the ref rising
 * edge, the retiming flop presents it on the falling edge: bb = 1 means up.
 * run.py fills the @NAME@ fields: N, CCODE (landing code), E0 (ns), TDEL, TGO, TSTOP (s),
-* the preset code levels (@I11@ .. as hi/lo), the d_cosim model line and the output file.
+* the preset code levels (@I7@ .. as hi/lo, integral 4.4), the d_cosim model line and the output file.
 .param N=@N@ ccode=@CCODE@ e0=@E0@ tdel=@TDEL@ tgo=@TGO@
 .param vdd=0.7 tref=3.333333333e-9 fref={1/tref}
 .param u=0.00095 ps=0.0003 pl=0.0006
@@ -14,10 +14,11 @@
 
 * reference: rising edges at tdel + k tref (10 ps edges)
 vref ref 0 pulse(0 {vdd} {tdel} 10p 10p {tref/2-10p} {tref})
-* reset released before the first edge; loop_en rises between edge 1 and edge 2, so the
-* loop runs from edge 2 (cycle 0, at tgo)
-vrst rst 0 pwl(0 0 {tdel/2} 0 {tdel/2+10p} {vdd})
-ven en 0 pwl(0 0 {tdel+1.5*tref} 0 {tdel+1.5*tref+10p} {vdd})
+* reset: falls after time 0, released before the first edge (edge 1 at tdel); go rises a
+* quarter cycle before edge 8, so the loop runs from edge 11 (cycle 0, at tgo = tdel + 10 tref;
+* rtl/saatick_cosim.sv)
+vrst rst 0 pwl(0 {vdd} 10p {vdd} 20p 0 {tdel/2} 0 {tdel/2+10p} {vdd})
+ven en 0 pwl(0 0 {tdel+6.75*tref} 0 {tdel+6.75*tref+10p} {vdd})
 vgo go 0 pwl(0 0 {tgo} 0 {tgo+1p} 1)
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -38,15 +39,19 @@ asa  dlate dref NULL NULL q1 q1n dffm
 aret q1 ~dref NULL NULL dbb dbbn dffm
 .model dffm d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0
 
-* preset codes (ovr_*) as constant digital levels
-aadc [hi @R1@ @R0@ @B7@ @B6@ @B5@ @B4@ @B3@ @B2@ @B1@ @B0@ @P2@ @P1@ @P0@
-+ @I11@ @I10@ @I9@ @I8@ @I7@ @I6@ @I5@ @I4@ @I3@ @I2@ @I1@ @I0@]
-+ [dhi r1 r0 b7 b6 b5 b4 b3 b2 b1 b0 p2 p1 p0 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0] adch
+* preset codes as constant digital levels; div and fb carry no edges here (the stand-in has no
+* divider), so clk_retain stays high and the reference monitor and count check stay quiet
+aadc [lo lo lo lo @R1@ @R0@ @B7@ @B6@ @B5@ @B4@ @B3@ @B2@ @B1@ @B0@ @P2@ @P1@ @P0@
++ @I7@ @I6@ @I5@ @I4@ @I3@ @I2@ @I1@ @I0@]
++ [ddiv dfb dstop dsrch r1 r0 b7 b6 b5 b4 b3 b2 b1 b0 p2 p1 p0 i7 i6 i5 i4 i3 i2 i1 i0] adch
 
-* the logic: din[29:0] MSB first; dout_a[21:0] then dout_b[21:0] (rtl/saatick_cosim.sv)
-adut [dref drst dbb den dhi r1 r0 b7 b6 b5 b4 b3 b2 b1 b0 p2 p1 p0 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0]
+* the logic: din[28:0] MSB first; dout_a[29:0] then dout_b[29:0] (rtl/saatick_cosim.sv)
+adut [dref drst dbb ddiv dfb dstop den dsrch r1 r0 b7 b6 b5 b4 b3 b2 b1 b0 p2 p1 p0
++  i7 i6 i5 i4 i3 i2 i1 i0]
 + [t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 dps dpl or1 or0 op2 op1 op0
-+  ob7 ob6 ob5 ob4 ob3 ob2 ob1 ob0 dlk dgr n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0] ctrl
++  orr odr ort ocd os3 os2 os1 os0
++  ob7 ob6 ob5 ob4 ob3 ob2 ob1 ob0 oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0
++  dlk dgr n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0] ctrl
 .model ctrl d_cosim @MODEL@ delay=1p
 
 adac [t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 dps dpl dlk dgr dbb n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0]

@@ -4,8 +4,8 @@
 usage: run.py RUN_DIR [--n 8] [--ccode 7.4] [--preset 7.4] [--e0-ps 100] [--sim verilator|icarus]
 
 Builds the logic into RUN_DIR (benches/lib/cosim.sh), runs ngspice once (single-threaded)
-and prints, for reference cycles 0..64 after the loop starts (cycle 0 = the first rising
-edge with loop_en = 1, phase error e0, divider late):
+and prints, for reference cycles 0..64 after the loop starts (cycle 0 = the loop filter's first
+running edge, edge G + 3 after the wrapper reads go at edge G; phase error e0, divider late):
   shift_cycle  first cycle in the tracking gear
   lock_flag_cycle  cycle from which the lock flag stays high
   lock_cycle   tracking lock: from this cycle on lock = 1, gear = tracking and the phase
@@ -38,16 +38,16 @@ def main():
     if not a.no_build:
         subprocess.run(["bash", os.path.join(HERE, "..", "lib", "cosim.sh"), rd], check=True)
     preset = a.ccode if a.preset is None else a.preset
-    pint = int(round(preset * 256))
-    assert 0 <= pint <= 4095 and 8 <= a.n <= 15
+    pint = int(round(preset * 16))      # the wrapper's integral preset is 4.4
+    assert 0 <= pint <= 255 and 8 <= a.n <= 15
     tdel = 1e-9
-    tgo = tdel + 2 * TREF
+    tgo = tdel + 10 * TREF               # go read at edge 8, cycle 0 at edge 11
     tstop = tgo + 64.6 * TREF
     sub = {"N": str(a.n), "CCODE": repr(a.ccode), "E0": repr(a.e0_ps * 1e-3),
            "TDEL": repr(tdel), "TGO": repr(tgo), "TSTOP": "%.6e" % tstop,
            "TMAX": "%gp" % a.tmax_ps, "OUT": os.path.join(rd, "loop_behav.dat")}
     lvl = lambda v, b: "hi" if (v >> b) & 1 else "lo"
-    for b in range(12):
+    for b in range(8):
         sub["I%d" % b] = lvl(pint, b)
     for b in range(8):
         sub["B%d" % b] = "lo"          # band: not used by the stand-in oscillator
@@ -112,7 +112,7 @@ def main():
     print("N = %d" % a.n)
     print("sim = %s" % a.sim)
     print("ccode = %.3f" % a.ccode)
-    print("preset = %.4f" % (pint / 256))
+    print("preset = %.4f" % (pint / 16))
     print("shift_cycle = %s" % shift_cycle)
     print("lock_flag_cycle = %s" % lock_flag)
     print("lock_cycle = %s" % (lock_cycle if lock_cycle is not None else 999))

@@ -13,7 +13,7 @@ rtl="$(cd "$here/../../rtl" && pwd)"
 mkdir -p "$1"
 dir="$(cd "$1" && pwd)"
 vlnggen="${VLNGGEN:-/usr/local/share/ngspice/scripts/vlnggen}"
-srcs=(saatick_ctrl.sv loopfilter.sv lockdet.sv)
+srcs=(saatick_pkg.sv saatick_ctrl.sv regs.sv seq.sv bandsearch.sv divmon.sv clkstop.sv loopfilter.sv lockdet.sv recenter.sv)
 t0=$(date +%s%N)
 
 # vlnggen names the object after the first *.v argument: give it the wrapper as a .v

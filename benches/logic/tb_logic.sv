@@ -1,0 +1,654 @@
+`timescale 1ps/1fs
+`include "am_delay.svh"
+module tb_logic;
+    import am_params::*;
+
+    localparam real T_REF = 1.0e6 / 300.0;
+
+    // reference source
+    logic ref_in = 1'b0;
+    real  ref_half = T_REF / 2.0;
+    real  ref_step = 0.0;
+    bit   ref_on = 1;
+
+    // logic
+    logic        rst_n;
+    logic        stop_req = 1'b0;
+    logic        reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [7:0]  reg_wdata = 8'd0;
+    logic [7:0]  reg_rdata;
+    logic [14:0] therm;
+    logic        prop_s, prop_l;
+    logic [7:0]  rc;
+    logic [1:0]  rng;
+    logic [7:0]  band;
+    logic [2:0]  p;
+    logic        ring_rst, clk_dis, clk_retain, div_rst, lock, gear;
+    logic [11:0] integ;
+    logic [3:0]  state;
+
+    // analog model
+    logic clk_out, ref_clk, bb, div, fb;
+    real  vdd, vss = 0.0, temp;
+
+    // the logic's own delays (second review, case 2-4): every output a clock-to-output after its
+    // edge, div reaching the logic late by the rest of the search decision's lag (saatick_pkg)
+    localparam real T_CQ  = 50.0;
+    localparam real T_DIV = real'(saatick_pkg::LOGIC_DELAY_PS) - T_CQ;
+    logic [14:0] therm_a = '1;
+    logic        prop_s_a = 1'b0, prop_l_a = 1'b0;
+    logic [7:0]  rc_a = 8'd128;
+    logic [1:0]  rng_a = 2'd3;
+    logic [7:0]  band_a = 8'hFF;
+    logic [2:0]  p_a = 3'd0;
+    logic        ring_rst_a = 1'b1, clk_dis_a = 1'b0, clk_retain_a = 1'b1, div_rst_a = 1'b1;
+    logic        div_l = 1'b0;
+
+    `AM_DELAY(d_therm, therm_a)
+    `AM_DELAY(d_ps, prop_s_a)
+    `AM_DELAY(d_pl, prop_l_a)
+    `AM_DELAY(d_rc, rc_a)
+    `AM_DELAY(d_rng, rng_a)
+    `AM_DELAY(d_band, band_a)
+    `AM_DELAY(d_p, p_a)
+    `AM_DELAY(d_rr, ring_rst_a)
+    `AM_DELAY(d_cd, clk_dis_a)
+    `AM_DELAY(d_cr, clk_retain_a)
+    `AM_DELAY(d_dr, div_rst_a)
+    `AM_DELAY(d_div, div_l)
+    always @(therm)      `AM_SCHED(d_therm, therm, T_CQ)
+    always @(prop_s)     `AM_SCHED(d_ps, prop_s, T_CQ)
+    always @(prop_l)     `AM_SCHED(d_pl, prop_l, T_CQ)
+    always @(rc)         `AM_SCHED(d_rc, rc, T_CQ)
+    always @(rng)        `AM_SCHED(d_rng, rng, T_CQ)
+    always @(band)       `AM_SCHED(d_band, band, T_CQ)
+    always @(p)          `AM_SCHED(d_p, p, T_CQ)
+    always @(ring_rst)   `AM_SCHED(d_rr, ring_rst, T_CQ)
+    always @(clk_dis)    `AM_SCHED(d_cd, clk_dis, T_CQ)
+    always @(clk_retain) `AM_SCHED(d_cr, clk_retain, T_CQ)
+    always @(div_rst)    `AM_SCHED(d_dr, div_rst, T_CQ)
+    always @(div)        `AM_SCHED(d_div, div, T_DIV)
+
+    saatick_ctrl u_ctrl (
+        .ref_clk, .rst_n, .bb, .div(div_l), .fb, .stop_req, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .therm, .prop_s, .prop_l, .rc, .rng, .band, .p, .ring_rst, .clk_dis, .clk_retain, .div_rst,
+        .lock, .gear, .integ, .state
+    );
+
+    saatick_am u_am (
+        .vdd, .vss, .ref_in, .clk_out, .rng(rng_a), .band(band_a), .therm(therm_a), .prop_s(prop_s_a),
+        .prop_l(prop_l_a), .rc(rc_a), .ring_rst(ring_rst_a), .clk_dis(clk_dis_a), .clk_retain(clk_retain_a),
+        .div_rst(div_rst_a), .p(p_a), .ref_clk, .bb, .div, .fb, .temp
+    );
+
+    // register map (rtl/regs.sv)
+    localparam logic [3:0] A_CTRL = 4'd0, A_STATUS = 4'd1, A_BAND = 4'd2, A_THERM = 4'd3,
+                           A_GAINS = 4'd4, A_LOCKCFG = 4'd5, A_OVR = 4'd6;
+    localparam int ST_LOCK = 0, ST_LOL = 1, ST_REFLOST = 2, ST_STOPPED = 3, ST_REGERR = 4,
+                   ST_SRCHERR = 5, ST_GEAR = 6, ST_BUSY = 7;
+    localparam logic [7:0] EN = 8'h10, SLEEP = 8'h20, AUTO = 8'h40;
+
+    string case_name;
+    int    n_mul, fails = 0, checks = 0;
+    real   unit_pct, rc_lsb_u, t_rst;
+    int unsigned rs;
+
+    // ------------------------------------------------------------------ reference
+    initial begin
+        real t_next;
+        t_next = ref_half;
+        forever begin
+            #(t_next - $realtime);
+            if (ref_in === 1'b0 && ref_step != 0.0) begin
+                t_next += ref_step;
+                ref_step = 0.0;
+                #(t_next - $realtime);
+            end
+            if (ref_on) ref_in = ~ref_in;
+            else        ref_in = 1'b0;
+            t_next += ref_half;
+        end
+    end
+
+    // ------------------------------------------------------------------ checks
+    function automatic void check(bit ok, string what);
+        checks++;
+        if (!ok) begin
+            fails++;
+            $display("CHECK FAIL %s: %s at %0.1f ns", case_name, what, $realtime / 1000.0);
+        end
+    endfunction
+
+    task automatic finish_case();
+        #1000;
+        if (fails == 0) $display("CASE %s: PASS (%0d checks)", case_name, checks);
+        else            $display("CASE %s: FAIL (%0d of %0d checks failed)", case_name, fails, checks);
+        $finish;
+    endtask
+
+    // ------------------------------------------------------------------ register port
+    task automatic reg_write(input logic [3:0] a, input logic [7:0] d);
+        @(negedge ref_clk);
+        reg_addr  = a;
+        reg_wdata = d;
+        reg_we    = 1'b1;
+        @(negedge ref_clk);
+        reg_we    = 1'b0;
+    endtask
+
+    // read without a reference edge (rdata is combinational)
+    task automatic peek(input logic [3:0] a, output logic [7:0] d);
+        reg_addr = a;
+        #1;
+        d = reg_rdata;
+    endtask
+
+    task automatic reg_read(input logic [3:0] a, output logic [7:0] d);
+        @(negedge ref_clk);
+        reg_addr = a;
+        #1;
+        d = reg_rdata;
+    endtask
+
+    task automatic cycles(input int k);
+        repeat (k) @(posedge ref_clk);
+    endtask
+
+    // ------------------------------------------------------------------ measurements
+    // first rise of lock within k reference cycles; 0 when it never came
+    task automatic wait_lock(input int k, output bit got);
+        got = 0;
+        for (int i = 0; i < k; i++) begin
+            @(posedge ref_clk);
+            if (lock === 1'b1) begin
+                got = 1;
+                break;
+            end
+        end
+    endtask
+
+    // lock held through k reference cycles
+    task automatic hold_lock(input int k, output bit held);
+        held = 1;
+        for (int i = 0; i < k; i++) begin
+            @(posedge ref_clk);
+            if (lock !== 1'b1) held = 0;
+        end
+    endtask
+
+    // mean clk_out frequency over k reference periods of the bench's clock, GHz
+    int  n_out = 0;
+    real t_out = 0.0;
+    always @(posedge clk_out) begin
+        n_out++;
+        t_out = $realtime;
+    end
+    task automatic f_out(input real t_win, output real f_ghz, output int edges);
+        int n0;
+        real t0;
+        @(posedge clk_out);
+        n0 = n_out;
+        t0 = t_out;
+        #(t_win);
+        @(posedge clk_out);
+        edges = n_out - n0;
+        f_ghz = real'(edges) / (t_out - t0) * 1000.0;
+    endtask
+
+    int n_fb = 0;
+    always @(posedge fb) n_fb++;
+
+    // clk_out edges within a window (a stopped clock has none)
+    task automatic out_edges(input real t_win, output int edges);
+        int n0;
+        n0 = n_out;
+        #(t_win);
+        edges = n_out - n0;
+    endtask
+
+    // the loop's own code: integral + recentring bank, in units
+    function automatic real landing();
+        return real'(integ) / 256.0 + (real'(rc) - 128.0) * rc_lsb_u;
+    endfunction
+
+    // the specification's landing: the count (with its fraction) at which the present range
+    // and band give N x 300 MHz, retention released, rc at 128, from the model's own tables
+    function automatic real ring_f(real i_ua);
+        int j, n;
+        real s;
+        n = u_am.u_ring.npts;
+        if (i_ua >= u_am.u_ring.pi[n-1])
+            return u_am.u_ring.pf[n-1] * $exp(u_am.u_ring.k_hi * $ln(i_ua / u_am.u_ring.pi[n-1]));
+        j = 0;
+        while (j < n - 2 && i_ua >= u_am.u_ring.pi[j+1]) j++;
+        s = $ln(u_am.u_ring.pf[j+1] / u_am.u_ring.pf[j]) / $ln(u_am.u_ring.pi[j+1] / u_am.u_ring.pi[j]);
+        return u_am.u_ring.pf[j] * $exp(s * $ln(i_ua / u_am.u_ring.pi[j]));
+    endfunction
+
+    function automatic real code_landing(int nm);
+        real ft, f0, f1;
+        int k;
+        ft = nm * 0.3;
+        k = 0;
+        while (k < 14 && ring_f(u_am.ibase * (1.0 + u_am.u_tdac.c_pct[k+1] / 100.0)) < ft) k++;
+        f0 = ring_f(u_am.ibase * (1.0 + u_am.u_tdac.c_pct[k] / 100.0));
+        f1 = ring_f(u_am.ibase * (1.0 + u_am.u_tdac.c_pct[k+1] / 100.0));
+        return real'(k) + (ft - f0) / (f1 - f0);
+    endfunction
+
+    // reset release, N written on the first edge, lock, landing and output frequency
+    task automatic cold_start(input int nm, input int k_lock, output bit ok);
+        bit got, held;
+        real f, t_lock, land;
+        int e;
+        logic [7:0] st;
+        ok = 0;
+        rst_n = 1'b0;
+        #(5.0 * T_REF);
+        rst_n = 1'b1;
+        t_rst = $realtime;
+        reg_write(A_CTRL, EN | 8'(nm));
+        wait_lock(k_lock, got);
+        t_lock = $realtime;
+        peek(A_STATUS, st);
+        check(got, $sformatf("N = %0d: no lock within %0d reference cycles (state %0d, STATUS 0x%02h)",
+              nm, k_lock, state, st));
+        if (!got) return;
+        land = code_landing(nm);
+        $display("INFO %s: N = %0d lock at %0.3f us after reset, rng %0d band %0d landing %0.3f units (loop: integral %0.3f, rc %0d)",
+                 case_name, nm, (t_lock - t_rst) / 1.0e6, rng, band, land, real'(integ) / 256.0, rc);
+        if (case_name == "search")
+            check(land >= 3.0 && land <= 12.0, $sformatf("N = %0d: landing %0.3f outside 3..12", nm, land));
+        hold_lock(200, held);
+        check(held, $sformatf("N = %0d: lock dropped within 200 cycles of its rise", nm));
+        $display("INFO %s: N = %0d loop code 200 cycles after lock %0.3f units", case_name, nm, landing());
+        f_out(64.0 * T_REF, f, e);
+        check(f > nm * 0.3 * (1.0 - 2.0e-4) && f < nm * 0.3 * (1.0 + 2.0e-4),
+              $sformatf("N = %0d: clk_out %0.6f GHz over 64 reference cycles, want %0.4f", nm, f, nm * 0.3));
+        $display("INFO %s: N = %0d clk_out %0.6f GHz (%0d edges)", case_name, nm, f, e);
+        ok = got && held;
+    endtask
+
+    // ------------------------------------------------------------------ cases
+    initial begin
+        bit ok, got, held;
+        logic [7:0] st, v;
+        real f;
+        int e;
+        if (!$value$plusargs("case=%s", case_name)) case_name = "none";
+        if (!$value$plusargs("n=%d", n_mul)) n_mul = 8;
+        vdd  = get("vdd_v");
+        temp = get("temp_c");
+        unit_pct = get("therm_c15_pct") / 15.0;
+        rc_lsb_u = get("rc_c255_pct") / 127.0 / unit_pct;
+        rs = seed(77);
+        // reset from power-up: a falling edge for every asynchronous reset
+        rst_n = 1'b1;
+        #1;
+        rst_n = 1'b0;
+
+        if (case_name == "search") begin
+            // band search and lock from reset at one N
+            cold_start(n_mul, 3000, ok);
+            peek(A_STATUS, st);
+            check(st[ST_SRCHERR] == 1'b0 && st[ST_REGERR] == 1'b0 && st[ST_LOL] == 1'b0,
+                  $sformatf("STATUS 0x%02h after lock", st));
+        end
+
+        else if (case_name == "exhaust") begin
+            // a ring that cannot reach N x 300 MHz at either end of the codes (+params scaled)
+            rst_n = 1'b0;
+            #(5.0 * T_REF);
+            rst_n = 1'b1;
+            reg_write(A_CTRL, EN | 8'(n_mul));
+            for (int i = 0; i < 3000; i++) begin
+                @(posedge ref_clk);
+                peek(A_STATUS, st);
+                if (st[ST_SRCHERR] === 1'b1) break;
+            end
+            cycles(4);
+            peek(A_STATUS, st);
+            check(st[ST_SRCHERR] == 1'b1, $sformatf("no search error in STATUS (0x%02h)", st));
+            check(st[ST_LOCK] == 1'b0 && lock === 1'b0, "lock set after a failed search");
+            begin
+                logic [1:0] r0;
+                logic [7:0] b0;
+                logic [2:0] p0;
+                r0 = rng; b0 = band; p0 = p;
+                out_edges(200.0 * T_REF, e);
+                check(e == 0, $sformatf("clk_out ran %0d edges after the failed search", e));
+                check(clk_out === 1'b0 && clk_retain === 1'b1, "output not held low under retention");
+                check(ring_rst === 1'b1 && div_rst === 1'b1, "ring or divider not held after the failed search");
+                check(rng === r0 && band === b0 && p === p0, "codes moved after the failed search");
+                check((rng === 2'd0 && band === 8'd0) || (rng === 2'd3 && band === 8'hFF),
+                      $sformatf("codes left between the ends of the search: rng %0d band %0d", rng, band));
+            end
+        end
+
+        else if (case_name == "gears") begin
+            // acquisition, tracking; a long run of one sign falls back, then tracking and lock again
+            cold_start(n_mul, 3000, ok);
+            check(gear === 1'b1, "not in tracking at lock");
+            if (ok) begin
+                // a 600 ps reference phase step: bb keeps one sign for more than the run limit
+                ref_step = 600.0;
+                got = 0;
+                for (int i = 0; i < 200; i++) begin
+                    @(posedge ref_clk);
+                    if (gear === 1'b0) begin
+                        got = 1;
+                        break;
+                    end
+                end
+                check(got, "no fallback to acquisition after a 600 ps phase step");
+                wait_lock(1000, got);
+                check(got && gear === 1'b1, "no tracking lock after the fallback");
+                peek(A_STATUS, st);
+                check(st[ST_LOL] == 1'b0, "loss of lock set by a fallback");
+            end
+        end
+
+        else if (case_name == "steps") begin
+            // design review R7: the match bench's steps (30 ps phase, +0.1 % frequency) in tracking
+            // lock: no loss of lock, no re-search; a fallback may drop the flag, which must return
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                int low;
+                ref_step = 30.0;
+                low = 0;
+                for (int i = 0; i < 300; i++) begin
+                    @(posedge ref_clk);
+                    if (lock !== 1'b1) low++;
+                end
+                $display("INFO %s: 30 ps phase step: lock low for %0d of 300 cycles", case_name, low);
+                check(lock === 1'b1, "no lock 300 cycles after a 30 ps reference phase step");
+                ref_half = T_REF / 2.0 / 1.001;
+                low = 0;
+                for (int i = 0; i < 600; i++) begin
+                    @(posedge ref_clk);
+                    if (lock !== 1'b1) low++;
+                end
+                $display("INFO %s: +0.1 %% frequency step: lock low for %0d of 600 cycles", case_name, low);
+                check(lock === 1'b1, "no lock 600 cycles after a +0.1 % reference frequency step");
+                peek(A_STATUS, st);
+                check(st[ST_LOL] == 1'b0, $sformatf("loss of lock set by the steps (STATUS 0x%02h)", st));
+                check(state == 4'd3, $sformatf("left the loop state (state %0d)", state));
+            end
+        end
+
+        else if (case_name == "lol") begin
+            // second review 2-2: a 4 % frequency jump; lock drops by the count or a pinned integral
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                int pin_run, pin_max;
+                ref_half = T_REF / 2.0 / 1.04;
+                got = 0;
+                pin_run = 0;
+                pin_max = 0;
+                for (int i = 0; i < 600; i++) begin
+                    @(posedge ref_clk);
+                    if (lock !== 1'b1) begin
+                        got = 1;
+                        break;
+                    end
+                end
+                check(got, "lock held 600 cycles after a 4 % frequency jump");
+                for (int i = 0; i < 600; i++) begin
+                    @(posedge ref_clk);
+                    pin_run = (integ === 12'hFFF || integ === 12'h000) ? pin_run + 1 : 0;
+                    if (pin_run > pin_max) pin_max = pin_run;
+                    peek(A_STATUS, st);
+                    if (st[ST_LOL]) break;
+                end
+                $display("INFO %s: longest pinned run before loss of lock %0d cycles (%s)", case_name, pin_max,
+                         (pin_max >= 16) ? "pinned integral" : "256-cycle count");
+                peek(A_STATUS, st);
+                check(st[ST_LOL] == 1'b1, $sformatf("loss of lock not set (STATUS 0x%02h)", st));
+                $display("INFO %s: integral %0.3f units, lock %b, STATUS 0x%02h", case_name,
+                         real'(integ) / 256.0, lock, st);
+                hold_lock(300, held);
+                check(lock === 1'b0, "lock flag back while 4 % off");
+                // sticky: clear it once the reference is back, after a re-search by CTRL
+                ref_half = T_REF / 2.0;
+                reg_write(A_CTRL, EN | AUTO | 8'(n_mul));
+                reg_write(A_STATUS, 8'h02);
+                wait_lock(3000, got);
+                check(got, "no lock after the reference came back");
+            end
+        end
+
+        else if (case_name == "pin") begin
+            // a +1.5 % jump the thermometer cannot follow: the integral pins at an end, loss of lock
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                bit pinned;
+                pinned = 0;
+                ref_half = T_REF / 2.0 / 1.015;
+                for (int i = 0; i < 600; i++) begin
+                    @(posedge ref_clk);
+                    if (integ === 12'hFFF || integ === 12'h000) pinned = 1;
+                    peek(A_STATUS, st);
+                    if (st[ST_LOL]) break;
+                end
+                peek(A_STATUS, st);
+                check(pinned, "the integral never pinned at 0 or 15.996 units after a +1.5 % jump");
+                check(st[ST_LOL] == 1'b1, $sformatf("loss of lock not set (STATUS 0x%02h)", st));
+                check(lock === 1'b0, "lock flag high with the integral pinned");
+                $display("INFO %s: integral %0.3f units, rc %0d, STATUS 0x%02h", case_name, real'(integ) / 256.0, rc, st);
+            end
+        end
+
+        else if (case_name == "refloss") begin
+            // design review R8: the reference stops in lock, holdover, a stop without the reference
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                real f0;
+                f_out(32.0 * T_REF, f0, e);
+                ref_on = 0;
+                #(40.0 * T_REF);
+                check(lock === 1'b0, "lock held with the reference stopped");
+                peek(A_STATUS, st);
+                check(st[ST_LOL] == 1'b1 && st[ST_REFLOST] == 1'b1,
+                      $sformatf("loss of lock or reference lost not in STATUS (0x%02h)", st));
+                begin
+                    logic [14:0] th0;
+                    logic [7:0]  rc0;
+                    logic [11:0] in0;
+                    logic        ps0, pl0;
+                    th0 = therm; rc0 = rc; in0 = integ; ps0 = prop_s; pl0 = prop_l;
+                    f_out(32.0 * T_REF, f, e);
+                    check(therm === th0 && rc === rc0 && integ === in0 && prop_s === ps0 && prop_l === pl0,
+                          "codes moved in holdover");
+                end
+                check(e > 0 && f > f0 * 0.995 && f < f0 * 1.005,
+                      $sformatf("holdover: clk_out %0.5f GHz against %0.5f before", f, f0));
+                $display("INFO %s: holdover clk_out %0.5f GHz against %0.5f GHz before", case_name, f, f0);
+                stop_req = 1'b1;
+                #(4000.0);
+                out_edges(10.0 * T_REF, e);
+                check(e == 0 && clk_out === 1'b0, "stop request not honoured without the reference");
+                stop_req = 1'b0;
+                #(4000.0);
+                out_edges(10.0 * T_REF, e);
+                check(e > 0, "no restart without the reference");
+                ref_on = 1;
+                wait_lock(4000, got);
+                check(got, "no lock after the reference came back");
+                if (got) begin
+                    f_out(64.0 * T_REF, f, e);
+                    check(f > n_mul * 0.3 * (1.0 - 2.0e-4) && f < n_mul * 0.3 * (1.0 + 2.0e-4),
+                          $sformatf("clk_out %0.6f GHz after the reference came back", f));
+                end
+            end
+        end
+
+        else if (case_name == "stop") begin
+            // clock stop and restart at random phases (seeded); the invariants count in the model
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                for (int k = 0; k < 16; k++) begin
+                    real u;
+                    uniform(rs, u);
+                    #(u * 1000.0 / (n_mul * 0.3));
+                    stop_req = 1'b1;
+                    uniform(rs, u);
+                    #(3000.0 + u * 3.0 * T_REF);
+                    out_edges(4.0 * T_REF, e);
+                    check(e == 0 && clk_out === 1'b0, $sformatf("stop %0d: clk_out not stopped low", k));
+                    peek(A_STATUS, st);
+                    check(st[ST_STOPPED] == 1'b1, $sformatf("stop %0d: STATUS stopped bit not set", k));
+                    uniform(rs, u);
+                    #(u * 1000.0 / (n_mul * 0.3));
+                    stop_req = 1'b0;
+                    uniform(rs, u);
+                    #(3000.0 + u * 3.0 * T_REF);
+                    out_edges(4.0 * T_REF, e);
+                    check(e > 0, $sformatf("restart %0d: clk_out not running", k));
+                end
+                check(lock === 1'b1, "lock lost over the stops");
+                f_out(64.0 * T_REF, f, e);
+                check(f > n_mul * 0.3 * (1.0 - 2.0e-4) && f < n_mul * 0.3 * (1.0 + 2.0e-4),
+                      $sformatf("clk_out %0.6f GHz after the stops", f));
+            end
+        end
+
+        else if (case_name == "nchange") begin
+            // N change through the register: retention, search, lock at the new N
+            cold_start(8, 3000, ok);
+            if (ok) begin
+                int ns[3];
+                ns[0] = 15;
+                ns[1] = 11;
+                ns[2] = 8;
+                for (int i = 0; i < 3; i++) begin
+                    reg_write(A_CTRL, EN | 8'(ns[i]));
+                    cycles(2);
+                    wait_lock(3000, got);
+                    check(got, $sformatf("no lock after the change to N = %0d", ns[i]));
+                    if (got) begin
+                        hold_lock(100, held);
+                        f_out(64.0 * T_REF, f, e);
+                        check(f > ns[i] * 0.3 * (1.0 - 2.0e-4) && f < ns[i] * 0.3 * (1.0 + 2.0e-4),
+                              $sformatf("N = %0d: clk_out %0.6f GHz", ns[i], f));
+                        $display("INFO %s: N = %0d landing %0.3f (loop code %0.3f) clk_out %0.6f GHz", case_name, ns[i],
+                                 code_landing(ns[i]), landing(), f);
+                    end
+                end
+            end
+        end
+
+        else if (case_name == "sleep") begin
+            // sleep stops the clock low and the ring; wake searches and locks again
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                reg_write(A_CTRL, EN | SLEEP | 8'(n_mul));
+                cycles(20);
+                out_edges(20.0 * T_REF, e);
+                check(e == 0 && clk_out === 1'b0, "clk_out not stopped low in sleep");
+                begin
+                    int nfb0;
+                    nfb0 = n_fb;
+                    #(20.0 * T_REF);
+                    check(n_fb == nfb0, $sformatf("ring ran in sleep (%0d fb edges)", n_fb - nfb0));
+                end
+                check(lock === 1'b0, "lock set in sleep");
+                reg_write(A_CTRL, EN | 8'(n_mul));
+                wait_lock(3000, got);
+                check(got, "no lock after wake");
+                if (got) begin
+                    f_out(64.0 * T_REF, f, e);
+                    check(f > n_mul * 0.3 * (1.0 - 2.0e-4) && f < n_mul * 0.3 * (1.0 + 2.0e-4),
+                          $sformatf("clk_out %0.6f GHz after wake", f));
+                end
+            end
+        end
+
+        else if (case_name == "regerr") begin
+            // refused writes: N = 7, N = 16, unknown addresses; STATUS error, nothing else changed
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                logic [7:0] regs_b[7], regs_a[7];
+                logic [1:0] r0;
+                logic [7:0] b0;
+                logic [2:0] p0;
+                int s0;
+                hold_lock(20, held);
+                for (int a = 0; a < 7; a++) peek(4'(a), regs_b[a]);
+                r0 = rng; b0 = band; p0 = p; s0 = state;
+                reg_write(A_CTRL, EN | 8'd7);
+                peek(A_STATUS, st);
+                check(st[ST_REGERR] == 1'b1, "N = 7 not refused");
+                reg_write(A_STATUS, 8'h10);
+                peek(A_STATUS, st);
+                check(st[ST_REGERR] == 1'b0, "error bit not cleared");
+                reg_write(A_CTRL, 8'd16 | EN);
+                peek(A_STATUS, st);
+                check(st[ST_REGERR] == 1'b1, "N = 16 not refused");
+                reg_write(A_STATUS, 8'h10);
+                for (int a = 7; a < 16; a++) begin
+                    reg_write(4'(a), 8'h5A);
+                    peek(A_STATUS, st);
+                    check(st[ST_REGERR] == 1'b1, $sformatf("address %0d not refused", a));
+                    reg_write(A_STATUS, 8'h10);
+                end
+                cycles(4);
+                for (int a = 0; a < 7; a++) peek(4'(a), regs_a[a]);
+                for (int a = 0; a < 7; a++)
+                    if (a != A_STATUS)
+                        check(regs_a[a] == regs_b[a], $sformatf("register %0d changed: 0x%02h -> 0x%02h", a, regs_b[a], regs_a[a]));
+                check(rng === r0 && band === b0 && p === p0 && state == s0, "codes or state moved");
+                check(lock === 1'b1, "lock lost over the refused writes");
+                peek(A_STATUS, st);
+                check(st[ST_REGERR] == 1'b0 && st[ST_LOL] == 1'b0, $sformatf("STATUS 0x%02h at the end", st));
+            end
+        end
+
+        else if (case_name == "reset") begin
+            // no unknown output after reset (Icarus: four-state)
+            int unk;
+            unk = 0;
+            rst_n = 1'b0;
+            #(5.0 * T_REF);
+            rst_n = 1'b1;
+            for (int i = 0; i < 400; i++) begin
+                @(negedge ref_clk);
+                if ($isunknown(reg_rdata) || $isunknown(therm) || $isunknown(prop_s) || $isunknown(prop_l)
+                    || $isunknown(rc) || $isunknown(rng) || $isunknown(band) || $isunknown(p)
+                    || $isunknown(ring_rst) || $isunknown(clk_dis) || $isunknown(clk_retain)
+                    || $isunknown(div_rst) || $isunknown(lock) || $isunknown(gear) || $isunknown(integ)
+                    || $isunknown(state)) begin
+                    if (unk < 5) $display("CHECK %s: unknown output at cycle %0d: rdata %b therm %b prop %b%b rc %b rng %b band %b p %b ctl %b%b%b%b lock %b gear %b integ %b state %b",
+                                          case_name, i, reg_rdata, therm, prop_s, prop_l, rc, rng, band, p,
+                                          ring_rst, clk_dis, clk_retain, div_rst, lock, gear, integ, state);
+                    unk++;
+                end
+                reg_addr = 4'(i % 16);
+            end
+            check(unk == 0, $sformatf("%0d cycles with an unknown output after reset", unk));
+        end
+
+        else begin
+            check(0, $sformatf("unknown case '%s'", case_name));
+        end
+        finish_case();
+    end
+
+    // +trace: one line a reference cycle
+    initial begin
+        if ($test$plusargs("trace")) begin
+            forever begin
+                @(posedge ref_clk);
+                $display("TRACE %0.1f st %0d rng %0d band %0d therm %h ps %b pl %b rc %0d gear %b lock %b integ %0d bb %b ret %b",
+                         $realtime / 1000.0, state, rng, band, therm, prop_s, prop_l, rc, gear, lock, integ, bb, clk_retain);
+            end
+        end
+    end
+
+    // a run that never ends fails
+    initial begin
+        #(60.0e6);
+        check(0, "time-out at 60 us");
+        finish_case();
+    end
+endmodule

@@ -1,0 +1,1160 @@
+#!/usr/bin/env python3
+"""model and match: saatick's blocks characterised at the corner, then the real-number loop."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "lib"))
+
+F_REF = 300e6
+T_REF = 1.0 / F_REF
+T_REF_PS = 1e12 / F_REF
+DECKS = os.path.join(HERE, "model")
+NPROC = 2
+FIX_CODE = (1, 128, 8)          # rng, band, count of the drift runs
+DV, DT = 0.010, 10.0            # drift runs: supply and temperature steps either side
+DIV_REL = 25e-12               # the divider's release before a clock rise (its setup is below)
+RING_PTS = 6                    # ring runs spread over the DACs' ictrl range
+F_RET = (2.4e9, 4.5e9)          # retention-shift runs (and two more ring points)
+
+
+# ---------------------------------------------------------------- measurements
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling, linearly interpolated."""
+    t = np.asarray(t, float)
+    s = np.asarray(v, float) - level
+    if len(t) != len(s) or len(t) < 2 or not np.all(np.isfinite(s)) or not np.all(np.isfinite(t)):
+        raise ValueError("waveform empty, of unequal length or not finite")
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    f = s[idx] / (s[idx] - s[idx + 1])
+    return t[idx] + f * (t[idx + 1] - t[idx])
+
+
+def period_from_edges(edges, skip, count):
+    """Mean period of `count` periods after the first `skip` (rising edges)."""
+    e = np.asarray(edges, float)
+    if len(e) < skip + count + 1:
+        raise ValueError("%d edges, %d needed" % (len(e), skip + count + 1))
+    p = (e[skip + count] - e[skip]) / count
+    if not p > 0:
+        raise ValueError("edges not ascending")
+    return float(p)
+
+
+def delay_after(a_edges, b_edges, limit):
+    """For each edge of a, the first edge of b after it, within limit: the delays (a to b)."""
+    b = np.asarray(b_edges, float)
+    out = []
+    for x in a_edges:
+        later = b[(b > x) & (b <= x + limit)]
+        if len(later):
+            out.append(later[0] - x)
+    if not out:
+        raise ValueError("no edge of b within %g s after an edge of a" % limit)
+    return np.array(out)
+
+
+def flip_point(delta, decision, mixed_max=1.0):
+    """The phase at which a bang-bang decision flips from 1 (early side: small delta) to 0, along
+    ascending delta: (flip, resolution, half-width of the mixed region). Where decisions are mixed
+    near the flip (a 0 below a 1), the flip is the middle of the mixed region and its half-width is
+    returned; a mixed region wider than mixed_max, or decisions that do not start at 1 and end at
+    0, fail."""
+    d = np.asarray(delta, float)
+    q = np.asarray(decision, int)
+    if len(d) < 2 or len(d) != len(q) or not np.all(np.isfinite(d)) or not np.all((q == 0) | (q == 1)):
+        raise ValueError("too few or garbled decisions")
+    o = np.argsort(d)
+    d, q = d[o], q[o]
+    if q[0] != 1 or q[-1] != 0:
+        raise ValueError("the decisions do not span the flip (first %d, last %d)" % (q[0], q[-1]))
+    k1 = int(np.nonzero(q == 0)[0][0])           # first 0
+    k2 = int(np.nonzero(q == 1)[0][-1])          # last 1
+    if k2 < k1:
+        return float(0.5 * (d[k1 - 1] + d[k1])), float(d[k1] - d[k1 - 1]), 0.0
+    if d[k2] - d[k1] > mixed_max:
+        raise ValueError("decisions mixed over %.3g ps around the flip" % (d[k2] - d[k1]))
+    return float(0.5 * (d[k1] + d[k2])), float(d[k2 + 1] - d[k1 - 1]), float(0.5 * (d[k2] - d[k1]))
+
+
+def tau_first_order(t, y, t_step):
+    """Time constant of a first-order step response: time from t_step to 63.2 % of the move
+    (final value: the mean of the last 10 % of the record)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if len(t) < 10 or not np.all(np.isfinite(y)):
+        raise ValueError("step record empty or not finite")
+    y0 = float(np.interp(t_step, t, y))
+    y1 = float(np.mean(y[int(0.9 * len(y)):]))
+    if abs(y1 - y0) <= 1e-6 * max(abs(y0), abs(y1), 1e-30):
+        raise ValueError("the step does not move")
+    m = t > t_step
+    frac = (y[m] - y0) / (y1 - y0)
+    hit = np.nonzero(frac >= 1 - math.exp(-1))[0]
+    if not len(hit):
+        raise ValueError("63 % never reached")
+    i = hit[0]
+    tm, fm = t[m], frac
+    if i == 0:
+        return float(tm[0] - t_step)
+    x = tm[i - 1] + (1 - math.exp(-1) - fm[i - 1]) / (fm[i] - fm[i - 1]) * (tm[i] - tm[i - 1])
+    return float(x - t_step)
+
+
+def transfer_complex(phi_in, phi_out, t, fm):
+    """Jitter transfer at fm as a complex ratio (output over input, lock-in on whole periods)."""
+    t = np.asarray(t, float)
+    a = np.asarray(phi_in, float)
+    b = np.asarray(phi_out, float)
+    if len(t) < 8 or len(a) != len(t) or len(b) != len(t) or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("transfer record empty, unequal or not finite")
+    n_per = math.floor((t[-1] - t[0]) * fm)
+    if n_per < 1:
+        raise ValueError("record shorter than one period of fm")
+    m = t < t[0] + n_per / fm
+    e = np.exp(-2j * math.pi * fm * t[m])
+    ai = np.dot(a[m] - a[m].mean(), e)
+    bo = np.dot(b[m] - b[m].mean(), e)
+    if not abs(ai) > 0:
+        raise ValueError("no input modulation at fm")
+    return complex(bo / ai)
+
+
+def transfer_db(phi_in, phi_out, t, fm):
+    """Jitter transfer at fm: the output phase's component at fm against the input's (lock-in on
+    sin and cos over whole periods of fm), in dB."""
+    t = np.asarray(t, float)
+    a = np.asarray(phi_in, float)
+    b = np.asarray(phi_out, float)
+    if len(t) < 8 or len(a) != len(t) or len(b) != len(t) or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("transfer record empty, unequal or not finite")
+    n_per = math.floor((t[-1] - t[0]) * fm)
+    if n_per < 1:
+        raise ValueError("record shorter than one period of fm")
+    m = t < t[0] + n_per / fm
+    c, s = np.cos(2 * math.pi * fm * t[m]), np.sin(2 * math.pi * fm * t[m])
+    ai = np.hypot(np.dot(a[m] - a[m].mean(), c), np.dot(a[m] - a[m].mean(), s))
+    bo = np.hypot(np.dot(b[m] - b[m].mean(), c), np.dot(b[m] - b[m].mean(), s))
+    if not ai > 0:
+        raise ValueError("no input modulation at fm")
+    return float(20 * math.log10(bo / ai)) if bo > 0 else -300.0
+
+
+def bandwidth_3db(freqs, h_db):
+    """-3 dB frequency of a low-pass transfer: the first crossing of 3 dB below the lowest
+    frequency's level, interpolated in log f. Fails when the transfer never falls below
+    it, when it starts below it, or on a garbled input."""
+    f = np.asarray(freqs, float)
+    h = np.asarray(h_db, float)
+    if len(f) < 2 or len(f) != len(h) or not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))) or np.any(f <= 0):
+        raise ValueError("transfer empty, unequal or not finite")
+    o = np.argsort(f)
+    f, h = f[o], h[o]
+    lvl = h[0] - 3.0
+    below = np.nonzero(h < lvl)[0]
+    if not len(below):
+        raise ValueError("the transfer stays above -3 dB up to %g Hz" % f[-1])
+    k = int(below[0])
+    if k == 0:
+        raise ValueError("the transfer is below -3 dB at the lowest frequency")
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    return float(math.exp(x0 + (lvl - h[k - 1]) / (h[k] - h[k - 1]) * (x1 - x0)))
+
+
+def cold_start_time(t_lock, n_values):
+    """Worst (largest) time to lock over the N runs; fails on a missing or non-finite run."""
+    if not t_lock:
+        raise ValueError("no cold-start runs")
+    worst, which = None, None
+    for n in n_values:
+        if n not in t_lock or t_lock[n] is None or not math.isfinite(t_lock[n]) or t_lock[n] < 0:
+            raise ValueError("N = %s: no lock time" % n)
+        if worst is None or t_lock[n] > worst:
+            worst, which = t_lock[n], n
+    return worst, which
+
+
+def sliding_mean(x, w):
+    x = np.asarray(x, float)
+    if len(x) < w or w < 1 or not np.all(np.isfinite(x)):
+        raise ValueError("record shorter than the window or not finite")
+    c = np.convolve(x, np.ones(w) / w, mode="valid")
+    return c
+
+
+def match_error_pct(model, trans, step, window=4, cycles=64):
+    """Largest gap between the model's and the transistors' per-cycle responses over `cycles`
+    cycles after the step, each averaged over a sliding window of `window` cycles, as a share
+    of the step (percent)."""
+    a = np.asarray(model, float)[:cycles]
+    b = np.asarray(trans, float)[:cycles]
+    if len(a) < cycles or len(b) < cycles:
+        raise ValueError("responses shorter than %d cycles (%d, %d)" % (cycles, len(a), len(b)))
+    if not step or not math.isfinite(step):
+        raise ValueError("step is zero or not finite")
+    g = np.abs(sliding_mean(a, window) - sliding_mean(b, window))
+    return float(100 * g.max() / abs(step))
+
+
+# ---------------------------------------------------------------- bench
+class Run:
+    def __init__(self, bench_name):
+        import benchenv
+        self.B = benchenv.Bench(bench_name)
+        B = self.B
+        self.root, self.header, self.netlist, self.run = B.root, B.header, B.netlist, B.run
+        self.corner, self.vdd = B.corner, B.vdd
+        try:
+            self.temp = float(B.env("SIGNOFF_TEMP"))
+        except ValueError:
+            B.fail("SIGNOFF_TEMP=%r is not a number" % os.environ.get("SIGNOFF_TEMP"))
+        self.fail = B.fail
+
+    def setup(self):
+        os.makedirs(self.run, exist_ok=True)
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        with open(os.path.join(self.run, ".spiceinit"), "w") as f:
+            f.write("set ngbehavior=hsa\nset num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
+        kit = os.path.join(self.run, "kit.sp")
+        r = subprocess.run([sys.executable, os.path.join(self.root, "benches/lib/kitcells.py"), kit,
+                            "DFFLQNx1_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], capture_output=True, text=True)
+        if r.returncode != 0:
+            self.fail("kit cells: %s" % r.stderr.strip())
+        parents = [os.path.join(self.root, "cells", c + ".sp") for c in ("ring", "osc", "divider")]
+        for f in [self.header, self.netlist] + parents:
+            if not os.path.isfile(f):
+                self.fail("missing file %s" % f)
+        with open(self.netlist) as f:
+            self.has_rcdac = re.search(r"^\s*\.subckt\s+rcdac\s", f.read(), re.M | re.I) is not None
+        with open(os.path.join(self.run, "env.inc"), "w") as f:
+            f.write(".include %s\n.param vtmis=0\n.option method=trap\n.include %s\n.include %s\n" %
+                    (self.header, self.netlist, kit))
+            for p in parents:
+                f.write(".include %s\n" % p)
+        shutil.copy(os.path.join(DECKS, "rcdac.inc" if self.has_rcdac else "norcdac.inc"),
+                    os.path.join(self.run, "rc.inc"))
+
+    def spice(self, jobs, soft=()):
+        """Runs the decks of jobs [(name, deck, {param: value})], NPROC at a time, each in its own
+        folder under the run folder with its par.inc; returns {name: log text}."""
+        pending, running, logs = list(jobs), [], {}
+        while pending or running:
+            while pending and len(running) < NPROC:
+                name, deck, par = pending.pop(0)
+                d = os.path.join(self.run, name)
+                os.makedirs(d, exist_ok=True)
+                for inc in ("env.inc", "rc.inc", ".spiceinit"):
+                    shutil.copy(os.path.join(self.run, inc), os.path.join(d, inc))
+                with open(os.path.join(d, "par.inc"), "w") as f:
+                    f.write(".param %s\n" % " ".join("%s=%.9g" % kv for kv in par.items()) if par else "* none\n")
+                log = open(os.path.join(d, "ngspice.log"), "w")
+                p = subprocess.Popen(["ngspice", "-b", os.path.join(DECKS, deck)], cwd=d, stdout=log,
+                                     stderr=subprocess.STDOUT)
+                running.append((name, p, log, par))
+            time.sleep(0.2)
+            for item in list(running):
+                name, p, log, par = item
+                if p.poll() is None:
+                    continue
+                running.remove(item)
+                log.close()
+                with open(os.path.join(self.run, name, "ngspice.log")) as f:
+                    text = f.read()
+                if p.returncode != 0:
+                    self.fail("ngspice exited %d on %s (see %s/ngspice.log)" % (p.returncode, name, name))
+                bad = [b for b in ("Error", "error:", "Timestep too small", "simulation(s) aborted") if b in text]
+                # a stop at the stop time itself (the waveform complete): not a failure
+                mt = re.search(r"Timestep too small; time = (\S+),", text)
+                if mt and set(bad) <= {"Timestep too small", "simulation(s) aborted"} and par and "tstop" in par \
+                        and float(mt.group(1)) >= par["tstop"] * (1 - 1e-9):
+                    print("# %s: ngspice stopped with 'timestep too small' at its stop time; the run is complete" % name)
+                    bad = []
+                if bad and name in soft:
+                    logs[name] = None
+                    continue
+                if bad:
+                    self.fail("%s/ngspice.log says '%s'" % (name, bad[0]))
+                logs[name] = text
+        return logs
+
+    def wave(self, name, fname, ncols, tstop=None):
+        path = os.path.join(self.run, name, fname)
+        if not os.path.isfile(path):
+            self.fail("%s wrote no %s" % (name, fname))
+        try:
+            a = np.loadtxt(path, ndmin=2)
+        except ValueError as e:
+            self.fail("%s/%s is not readable: %s" % (name, fname, e))
+        if a.shape[1] != ncols:
+            self.fail("%s/%s has %d columns, expected %d" % (name, fname, a.shape[1], ncols))
+        if tstop is not None and a[-1, 0] < tstop * (1 - 1e-6):
+            self.fail("%s stopped at %.4g s before its stop time %.4g s" % (name, a[-1, 0], tstop))
+        return a
+
+
+def dc_points(R, log):
+    pts = {}
+    for line in log.splitlines():
+        p = line.split()
+        if len(p) == 6 and p[0] == "dcpt":
+            pts[(p[1], int(p[2]))] = tuple(float(x) for x in p[3:])
+    return pts
+
+
+def characterise(R):
+    """The blocks' parameters at the corner (model/README.md), measured by the decks of
+    benches/model; returns ({name: value}, {informative name: value})."""
+    P, info = {"vdd_v": R.vdd, "temp_c": R.temp}, {}
+    fail = R.fail
+    vdd = R.vdd
+    # batch 1: operating points, BBPD coarse walk, divider, unit settling
+    logs = R.spice([
+        ("dc", "dc.sp", {}),
+        ("div", "div.sp", {"tin": 200e-12, "rel": DIV_REL}),
+        ("bbrt_up", "bbpd.sp", {"tref": T_REF, "d0": -60e-12, "walk": 40e-12, "ncyc": 4}),
+        ("bbrt_dn", "bbpd.sp", {"tref": T_REF, "d0": 60e-12, "walk": -40e-12, "ncyc": 4}),
+        ("tau_lo", "tau.sp", {"rngc": 0, "bandc": 0}),
+        ("tau_hi", "tau.sp", {"rngc": 3, "bandc": 255}),
+    ])
+    pts = dc_points(R, logs["dc"])
+    need = [("rng", r) for r in range(4)] + [("cnt", k) for k in range(16)] + [("prs", 1), ("prl", 1)]
+    need += [("rc", c) for c in (0, 128, 255)] + [("bandr%d" % r, b) for r in range(4) for b in [0] + [1 << i for i in range(8)]]
+    missing = [k for k in need if k not in pts]
+    if missing:
+        fail("dc: operating points missing: %s" % ", ".join("%s %d" % k for k in missing[:6]))
+    for r in range(4):
+        base = pts[("bandr%d" % r, 0)][2]
+        if not base > 0:
+            fail("dc: ictrl at range %d band 0 is not positive" % r)
+        P["band_r%d_base_ua" % r] = base * 1e6
+        for i in range(8):
+            P["band_r%d_b%d_ua" % (r, i)] = (pts[("bandr%d" % r, 1 << i)][2] - base) * 1e6
+    ic = np.array([pts[("cnt", k)][2] for k in range(16)])
+    if not np.all(np.diff(ic) > 0):
+        fail("dc: ictrl is not monotonic in the thermometer count")
+    for k in range(16):
+        P["therm_c%d_pct" % k] = 100 * (ic[k] / ic[0] - 1)
+    P["prop_s_pct"] = 100 * (pts[("prs", 1)][2] - ic[8]) / ic[0]
+    P["prop_l_pct"] = 100 * (pts[("prl", 1)][2] - ic[8]) / ic[0]
+    i128 = pts[("rc", 128)][2]
+    P["rc_c0_pct"] = 100 * (pts[("rc", 0)][2] / i128 - 1)
+    P["rc_c255_pct"] = 100 * (pts[("rc", 255)][2] / i128 - 1)
+    info["rcdac_in_netlist"] = 1 if R.has_rcdac else 0
+    # band code linearity: whole codes against the sum of bits (range 1)
+    worst = 0.0
+    for b in (85, 170, 127, 129, 63, 191):
+        if ("bandr1", b) in pts:
+            pred = P["band_r1_base_ua"] + sum(P["band_r1_b%d_ua" % i] for i in range(8) if b >> i & 1)
+            u = P["band_r1_base_ua"] * P["therm_c15_pct"] / 1500
+            worst = max(worst, abs(pts[("bandr1", b)][2] * 1e6 - pred) / u)
+    info["band_sum_of_bits_err_units"] = worst
+
+    # unit settling: count 7 -> 8 at the lowest and highest base currents
+    taus = []
+    for name in ("tau_lo", "tau_hi"):
+        a = R.wave(name, "tau.txt", 2)
+        m = re.search(r"^tstep\s+(\S+)", logs[name], re.M)
+        if not m:
+            fail("%s: no step time in its log" % name)
+        try:
+            tau = tau_first_order(a[:, 0], a[:, 1], float(m.group(1)))
+        except ValueError as e:
+            fail("%s: %s" % (name, e))
+        i_end = float(np.mean(a[int(0.9 * len(a)):, 1]))
+        taus.append((abs(i_end) * 1e6, tau * 1e12))
+    (i0, t0), (i1, t1) = taus
+    if not (t0 > 0 and t1 > 0 and i1 > i0):
+        fail("unit settling: tau %.3g ps at %.3g uA, %.3g ps at %.3g uA" % (t0, i0, t1, i1))
+    P["unit_tau_ua"] = i0
+    P["unit_tau_ps"] = t0
+    P["unit_tau_exp"] = math.log(t0 / t1) / math.log(i1 / i0)
+
+    # BBPD: the decision's flip by a search over the div phase, two runs a step
+    bb = bbpd_search(R)
+    try:
+        bb["retime_rise_ps"] = bbpd_run(R, "bbrt_up", 4)["retime_rise_ps"]
+        bb["retime_fall_ps"] = bbpd_run(R, "bbrt_dn", 4)["retime_fall_ps"]
+    except ValueError as e:
+        fail(str(e))
+    if bb["retime_rise_ps"] is None or bb["retime_fall_ps"] is None:
+        fail("bbpd: bb did not rise in bbrt_up or fall in bbrt_dn")
+    for k in ("refbuf_rise_ps", "refbuf_fall_ps", "retime_rise_ps", "retime_fall_ps"):
+        P[k] = bb[k]
+    P["bbpd_offset_ps"] = bb["flip_ps"]
+    P["bbpd_meta_ps"] = bb["meta_ps"]
+    info["bbpd_flip_resolution_ps"] = bb["step_ps"]
+    info["bbpd_runs_stopped_at_balance"] = bb["stopped"]
+    info["bbpd_mixed_halfwidth_ps"] = bb["mixed_ps"]
+
+    # divider
+    dv = divider_figures(R, 200e-12)
+    P.update(dv)
+
+    # ictrl range of the DACs, and icomp per ictrl at count 8 (the ring deck's replica)
+    i_lo = P["band_r0_base_ua"]
+    i_hi = (P["band_r3_base_ua"] + sum(P["band_r3_b%d_ua" % i] for i in range(8))) * \
+        (1 + (P["therm_c15_pct"] + P["prop_s_pct"] + P["prop_l_pct"]) / 100)
+    ratio8 = pts[("cnt", 8)][2] / pts[("cnt", 8)][1]
+    info["ictrl_min_ua"], info["ictrl_max_ua"] = i_lo, i_hi
+
+    # batch 2: the ring at the ends of the DACs' range (long enough for 1.2 GHz), then the points
+    # between and the whole-chain drift runs, sized by the ends
+    ring_i = np.exp(np.linspace(math.log(i_lo * 0.98), math.log(i_hi * 1.02), RING_PTS))
+    ends = [0, RING_PTS - 1]
+    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0, f_est=1.2e9)) for j in ends]
+    logs, holds = spice_held(R, jobs)
+    rp = {}
+    for j in ends:
+        rp[j] = ring_figures(R, "ring_%d" % j, logs["ring_%d" % j], hold=holds["ring_%d" % j])
+    k_end = math.log(rp[ends[1]]["f"] / rp[0]["f"]) / math.log(rp[ends[1]]["ictrl_ua"] / rp[0]["ictrl_ua"])
+    f_of = lambda i: rp[0]["f"] * (i / rp[0]["ictrl_ua"]) ** k_end
+    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0, f_est=0.8 * f_of(ring_i[j])))
+            for j in range(1, RING_PTS - 1)]
+    chain = [("chain_0", vdd, R.temp), ("chain_vp", vdd + DV, R.temp), ("chain_vm", vdd - DV, R.temp),
+             ("chain_tp", vdd, R.temp + DT), ("chain_tm", vdd, R.temp - DT)]
+    r_, b_, k_ = FIX_CODE
+    i_fix = (P["band_r%d_base_ua" % r_] + sum(P["band_r%d_b%d_ua" % (r_, i)] for i in range(8) if b_ >> i & 1)) * \
+        (1 + P["therm_c%d_pct" % k_] / 100)
+    t_chain = 30e-12 + 10.5 / (0.8 * f_of(i_fix))
+    for name, v, tc in chain:
+        jobs.append((name, "chain.sp", {"rngc": r_, "bandc": b_, "cnt": k_, "rcc": 128, "vddrun": v,
+                                        "temprun": tc, "tstop": t_chain, "tmax": 2e-12, "thold": 0.0}))
+    logs2, holds2 = spice_held(R, jobs)
+    logs.update(logs2)
+    holds.update(holds2)
+    for j in range(1, RING_PTS - 1):
+        rp[j] = ring_figures(R, "ring_%d" % j, logs["ring_%d" % j], hold=holds["ring_%d" % j])
+    rp = [rp[j] for j in range(RING_PTS)]
+    fch = {}
+    for name, v, tc in chain:
+        a = R.wave(name, "chain.txt", 2, t_chain + holds[name])
+        a = a[a[:, 0] > holds[name]]
+        e = crossings(a[:, 0], a[:, 1], v / 2)
+        try:
+            fch[name] = 1.0 / period_from_edges(e, 2, len(e) - 3)
+        except ValueError as ex:
+            fail("%s: %s" % (name, ex))
+    P["drift_vdd_pct_mv"] = 100 * (fch["chain_vp"] - fch["chain_vm"]) / fch["chain_0"] / (2 * DV * 1000)
+    P["drift_temp_pct_c"] = 100 * (fch["chain_tp"] - fch["chain_tm"]) / fch["chain_0"] / (2 * DT)
+    info["chain_f_ghz"] = fch["chain_0"] / 1e9
+
+    # batch 3: ring at the currents of 2.4 and 4.5 GHz, released and retained
+    xs = np.log([p["ictrl_ua"] for p in rp])
+    ys = np.log([p["f"] for p in rp])
+    if not np.all(np.diff(xs) > 0) or not np.all(np.diff(ys) > 0):
+        fail("ring: f(ictrl) is not monotone over the runs")
+    jobs = []
+    f_ret = []
+    for ft in F_RET:
+        # inside the DACs' range (where 2.4 or 4.5 GHz lies outside it, the nearest end; said below)
+        f_in = min(max(ft, math.exp(ys[0]) * 1.02), math.exp(ys[-1]) / 1.02)
+        if f_in != ft:
+            print("# ring: %.2f GHz lies outside the DACs' range (%.3f..%.3f GHz): retention shift taken at %.3f GHz"
+                  % (ft / 1e9, math.exp(ys[0]) / 1e9, math.exp(ys[-1]) / 1e9, f_in / 1e9))
+        f_ret.append(f_in)
+    for k, ft in enumerate(f_ret):
+        i = math.exp(np.interp(math.log(ft), ys, xs))
+        jobs.append(("ring_r%d" % k, "ring.sp", ring_par(i * 1e-6 / ratio8, i, 0, f_est=0.8 * ft)))
+        jobs.append(("ring_h%d" % k, "ring.sp", ring_par(i * 1e-6 / ratio8, i, 1, f_est=0.8 * ft)))
+    logs, holds = spice_held(R, jobs)
+    for k, ft in enumerate(f_ret):
+        rel = ring_figures(R, "ring_r%d" % k, logs["ring_r%d" % k], hold=holds["ring_r%d" % k])
+        hld = ring_figures(R, "ring_h%d" % k, logs["ring_h%d" % k], released=False, hold=holds["ring_h%d" % k])
+        rp.append(rel)
+        P["ring_retain_f%d_ghz" % k] = rel["f"] / 1e9
+        P["ring_retain_pct%d" % k] = 100 * (hld["f"] / rel["f"] - 1)
+    rp.sort(key=lambda p: p["ictrl_ua"])
+    P["ring_npts"] = len(rp)
+    for j, p in enumerate(rp):
+        P["ring_i%d_ua" % j] = p["ictrl_ua"]
+        P["ring_f%d_ghz" % j] = p["f"] / 1e9
+    P["ring_k"] = math.log(rp[-1]["f"] / rp[-2]["f"]) / math.log(rp[-1]["ictrl_ua"] / rp[-2]["ictrl_ua"])
+    near = min(rp, key=lambda p: abs(p["f"] - 4.5e9))
+    P["ring_duty"] = near["duty"]
+    tper = np.array([1e12 / p["f"] for p in rp])
+    tst = np.array([p["start_ps"] for p in rp])
+    P["ring_start_per"], P["ring_start_ps"] = (float(v) for v in np.polyfit(tper, tst, 1))
+    info["ring_start_fit_resid_ps"] = float(np.max(np.abs(np.polyval([P["ring_start_per"], P["ring_start_ps"]], tper) - tst)))
+    P["div_first_ps"] = float(np.mean([p["div_first_ps"] for p in rp]))
+    ob = np.mean([p["obuf_rise_ps"] for p in rp]), np.mean([p["obuf_fall_ps"] for p in rp])
+    P["outbuf_rise_ps"], P["outbuf_fall_ps"] = float(ob[0]), float(ob[1])
+    P["ret_rise_ps"] = float(np.mean([p["clk_rise_ps"] for p in rp])) - ob[0] - ob[1]
+    P["ret_fall_ps"] = float(np.mean([p["clk_fall_ps"] for p in rp])) - ob[0] - ob[1]
+    # the model's f at the drift runs' code against the chain's own
+    f_mod = model_f(P, FIX_CODE)
+    info["chain_model_err_pct"] = 100 * (f_mod / fch["chain_0"] - 1)
+    return P, info
+
+
+T_HOLD_UIC = 16e-9              # held start from zero where the held ring's operating point fails
+
+
+def ring_par(icomp, ictrl_ua, ret, thold=0.0, f_est=1.2e9):
+    return {"icomp": icomp, "ret": ret, "tstop": thold + 30e-12 + 10.5 / f_est, "thold": thold}
+
+
+HELD = [False]
+
+
+def spice_held(R, jobs):
+    """R.spice, and each run whose operating point failed again from zero with a held start; after
+    one such failure every later run starts held (a failed operating point costs a minute)."""
+    if HELD[0]:
+        jobs = [(n, d, dict(p, thold=T_HOLD_UIC, tstop=p["tstop"] - p.get("thold", 0.0) + T_HOLD_UIC))
+                for n, d, p in jobs]
+    logs = R.spice(jobs, soft=[j[0] for j in jobs])
+    again = [(n, d, dict(p, thold=T_HOLD_UIC, tstop=p["tstop"] + T_HOLD_UIC)) for n, d, p in jobs if logs[n] is None]
+    if again:
+        HELD[0] = True
+        print("# held start from zero (operating point failed): %s" % ", ".join(j[0] for j in again))
+        logs.update(R.spice(again))
+    holds = {n: p.get("thold", 0.0) for n, d, p in jobs}
+    holds.update({n: p["thold"] for n, d, p in again})
+    return logs, holds
+
+
+def ring_figures(R, name, log, released=True, hold=0.0):
+    a = R.wave(name, "ring.txt", 7)
+    t, fb, div, clk, fbx, clko, im = (a[:, c] for c in range(7))
+    v2 = R.vdd / 2
+    t_rel = hold + 22.5e-12
+    if hold > 0:
+        # ictrl at the release, settled under the hold
+        i1, i0 = np.interp(hold, t, im), np.interp(hold - 2e-9, t, im)
+        if not abs(i1 / i0 - 1) < 5e-5:
+            R.fail("%s: ictrl still moving at the release of the held start (%.2g in 2 ns)" % (name, i1 / i0 - 1))
+        ictrl = abs(i1) * 1e6
+    else:
+        m = re.search(r"^ictrl_dc\s+(\S+)", log, re.M)
+        if not m:
+            R.fail("%s: no DC ictrl in its log" % name)
+        ictrl = abs(float(m.group(1))) * 1e6
+    try:
+        r = crossings(t, fb, v2)
+        fl = crossings(t, fb, v2, False)
+        r = r[r > t_rel]
+        per = period_from_edges(r, 2, min(len(r) - 3, 6))
+        out = {"ictrl_ua": ictrl, "f": 1 / per, "start_ps": (r[0] - t_rel) * 1e12}
+        fl2 = fl[(fl > r[2]) & (fl < r[-1])]
+        out["duty"] = float(np.mean(delay_after(r[2:-1], fl2, per))) / per
+        if released:
+            d = crossings(t, div, v2)
+            out["div_first_ps"] = float(d[0] - r[r < d[0]][-1]) * 1e12
+            xr, xf = crossings(t, fbx, v2), crossings(t, fbx, v2, False)
+            cr, cf = crossings(t, clk, v2), crossings(t, clk, v2, False)
+            kr, kf = crossings(t, clko, v2), crossings(t, clko, v2, False)
+            rs = r[2:-2]
+            fs = fl[(fl > r[2]) & (fl < r[-2])]
+            out["obuf_rise_ps"] = 0.5e12 * (np.mean(delay_after(rs, xr, per / 2)) + np.mean(delay_after(kr, cr, per / 2)))
+            out["obuf_fall_ps"] = 0.5e12 * (np.mean(delay_after(fs, xf, per / 2)) + np.mean(delay_after(kf, cf, per / 2)))
+            out["clk_rise_ps"] = 1e12 * np.mean(delay_after(fs, cr, per))
+            out["clk_fall_ps"] = 1e12 * np.mean(delay_after(rs, cf, per))
+    except (ValueError, IndexError) as e:
+        R.fail("%s: %s" % (name, e))
+    return out
+
+
+def bbpd_run(R, name, ncyc=2):
+    """One BBPD run at a fixed div phase (two reference cycles; the second decides): the phase at
+    the StrongARM's inputs, the decision, its time, and the buffers' delays."""
+    a = R.wave(name, "bbpd.txt", 7)
+    t, rin, rck, div, sap, san, bb = (a[:, c] for c in range(7))
+    v2 = R.vdd / 2
+    ri, rif = crossings(t, rin, v2), crossings(t, rin, v2, False)
+    rc, rcf = crossings(t, rck, v2), crossings(t, rck, v2, False)
+    dv = crossings(t, div, v2)
+    if len(rc) < ncyc:
+        raise ValueError("%s: %d ref_clk rises, %d expected" % (name, len(rc), ncyc))
+    x = rc[1]
+    near = dv[np.abs(dv - x) < T_REF / 2]
+    if len(near) != 1:
+        raise ValueError("%s: no single div edge around ref_clk's second rise" % name)
+    out = {"delta_ps": (near[0] - x) * 1e12,
+           "dec": 1 if np.interp(x + T_REF / 4, t, sap) > v2 else 0,
+           "refbuf_rise_ps": 1e12 * float(np.mean(delay_after(ri, rc, T_REF / 2))),
+           "refbuf_fall_ps": 1e12 * float(np.mean(delay_after(rif, rcf, T_REF / 2)))}
+    w = sap if out["dec"] else san
+    up = crossings(t, w, v2)
+    up = up[(up > x) & (up < x + T_REF / 2)]
+    out["tdec_ps"] = (up[0] - x) * 1e12 if len(up) else float("nan")
+    bbr, bbf = crossings(t, bb, v2), crossings(t, bb, v2, False)
+    try:
+        out["retime_rise_ps"] = 1e12 * float(np.mean(delay_after(rcf, bbr, T_REF / 2)))
+    except ValueError:
+        out["retime_rise_ps"] = None
+    try:
+        out["retime_fall_ps"] = 1e12 * float(np.mean(delay_after(rcf, bbf, T_REF / 2)))
+    except ValueError:
+        out["retime_fall_ps"] = None
+    return out
+
+
+def bbpd_search(R):
+    """The div phase at which the StrongARM's decision flips, by a search of two runs a step
+    (thirds of the bracket) down to 0.05 ps; a run that stops at balance (ngspice: timestep too
+    small) is moved by 0.01 ps and rerun. The metastable window: the decision time's growth
+    tau ln(1/|delta - flip|) extrapolated to the half period the retiming flop leaves."""
+    res = []
+    n = [0]
+    stopped = [0]
+
+    def runs(d0s):
+        jobs = []
+        for d in d0s:
+            n[0] += 1
+            jobs.append(("bbpd_%02d" % n[0], "bbpd.sp", {"tref": T_REF, "d0": d * 1e-12, "walk": 0, "ncyc": 2}))
+        logs = R.spice(jobs, soft=[j[0] for j in jobs])
+        out = []
+        for (name, _, par), d in zip(jobs, d0s):
+            if logs[name] is None:
+                stopped[0] += 1
+                n[0] += 1
+                nm = "bbpd_%02d" % n[0]
+                par = dict(par, d0=(d + 0.01) * 1e-12)
+                R.spice([(nm, "bbpd.sp", par)])
+                name = nm
+            try:
+                r = bbpd_run(R, name)
+            except ValueError as e:
+                R.fail(str(e))
+            r["src_ps"] = par["d0"] * 1e12
+            out.append(r)
+            res.append(r)
+        return out
+
+    lo, hi = runs([-20.0, 40.0])
+    if not (lo["dec"] == 1 and hi["dec"] == 0):
+        R.fail("bbpd: the decision does not flip between div phases %.1f and %.1f ps at the StrongARM"
+               % (lo["delta_ps"], hi["delta_ps"]))
+    a, b = lo["src_ps"], hi["src_ps"]
+    while b - a > 0.05:
+        m1, m2 = a + (b - a) / 3, a + 2 * (b - a) / 3
+        r1, r2 = runs([m1, m2])
+        if r1["dec"] == 0:
+            b = m1
+        elif r2["dec"] == 0:
+            a, b = m1, m2
+        else:
+            a = m2
+    ds = np.array([r["delta_ps"] for r in res])
+    qs = np.array([r["dec"] for r in res])
+    try:
+        flip, step, mixed = flip_point(ds, qs)
+    except ValueError as e:
+        R.fail("bbpd: %s" % e)
+    out = {"flip_ps": flip, "step_ps": step, "stopped": stopped[0], "mixed_ps": mixed}
+    for k in ("refbuf_rise_ps", "refbuf_fall_ps"):
+        v = [r[k] for r in res if r[k] is not None]
+        if not v:
+            R.fail("bbpd: no %s measured" % k)
+        out[k] = float(np.mean(v))
+    td = np.array([r["tdec_ps"] for r in res])
+    ok = np.isfinite(td) & (np.abs(ds - flip) > 1e-4) & (np.abs(ds - flip) < 5)
+    out["meta_ps"] = 0.0
+    if ok.sum() >= 4:
+        x = -np.log(np.abs(ds[ok] - flip))
+        tau, c0 = np.polyfit(x, td[ok], 1)
+        avail = T_REF_PS / 2 - 60.0     # the retiming flop's clock-to-output, about
+        if tau > 0:
+            out["meta_ps"] = float(math.exp(-(avail - c0) / tau))
+    else:
+        R.fail("bbpd: too few decision times near the flip for the metastable window")
+    # decisions mixed near the flip (the StrongARM's kickback on div): the window is at least that
+    out["meta_ps"] = max(out["meta_ps"], mixed)
+    return out
+
+
+def divider_figures(R, tin):
+    a = R.wave("div", "div.txt", 4)
+    t, fb, div, rst = (a[:, c] for c in range(4))
+    v2 = R.vdd / 2
+    out = {}
+    try:
+        r = crossings(t, fb, v2)
+        d, df = crossings(t, div, v2), crossings(t, div, v2, False)
+        rel = crossings(t, rst, v2, False)[0]
+        if len(d) < 3 or len(df) < 2:
+            raise ValueError("%d div rises, %d falls: too few" % (len(d), len(df)))
+        first_fb = r[r > rel][0]
+        src = r[r < d[0]][-1]
+        if abs(src - first_fb) > 1e-15:
+            raise ValueError("the first fb rise %.1f ps after the release was not counted" % ((first_fb - rel) * 1e12))
+        out["div_setup_ps"] = (first_fb - rel) * 1e12
+        out["div_dly_ps"] = float(np.mean([(y - r[r < y][-1]) * 1e12 for y in d[1:]]))
+        fd = df[df > d[0]]
+        out["div_low_cycles"] = int(round((d[1] - fd[0]) / tin))
+        if not 1 <= out["div_low_cycles"] <= 7:
+            raise ValueError("div low for %d cycles" % out["div_low_cycles"])
+        if abs((d[2] - d[1]) / tin - 8) > 0.01:
+            raise ValueError("div period %.3f input cycles at N = 8" % ((d[2] - d[1]) / tin))
+    except (ValueError, IndexError) as e:
+        R.fail("div: %s" % e)
+    return out
+
+
+def model_f(P, code):
+    """The model's f (Hz) at (rng, band, count), props off, rc 128, as model/ring_am.sv computes it."""
+    r, b, k = code
+    i = P["band_r%d_base_ua" % r] + sum(P["band_r%d_b%d_ua" % (r, j)] for j in range(8) if b >> j & 1)
+    i *= 1 + P["therm_c%d_pct" % k] / 100
+    n = int(P["ring_npts"])
+    xi = [P["ring_i%d_ua" % j] for j in range(n)]
+    yf = [P["ring_f%d_ghz" % j] for j in range(n)]
+    if i >= xi[-1]:
+        return 1e9 * yf[-1] * (i / xi[-1]) ** P["ring_k"]
+    j = 0
+    while j < n - 2 and i >= xi[j + 1]:
+        j += 1
+    s = math.log(yf[j + 1] / yf[j]) / math.log(xi[j + 1] / xi[j])
+    return 1e9 * yf[j] * (i / xi[j]) ** s
+
+
+def edge_segments(path):
+    """The transfer run's edge log: per modulation frequency, (fm, ncyc, ref edges [actual,
+    nominal], div edges)."""
+    segs, cur = [], None
+    with open(path) as f:
+        for line in f:
+            p = line.split()
+            if not p:
+                continue
+            if p[0] == "f":
+                cur = [float(p[1]), int(p[2]), [], []]
+            elif p[0] == "r" and cur is not None:
+                cur[2].append((float(p[1]), float(p[2])))
+            elif p[0] == "d" and cur is not None:
+                cur[3].append(float(p[1]))
+            elif p[0] == "e" and cur is not None:
+                segs.append(cur)
+                cur = None
+            elif p[0] not in ("r", "d"):
+                raise ValueError("unparsed line in %s: %r" % (path, line[:40]))
+    return segs
+
+
+def transfer_from_edges(seg):
+    """Input phase (reference edge against its nominal time) and output phase (nearest div rise
+    against the same nominal time) over the last ncyc cycles; the complex transfer at fm."""
+    fm, ncyc, refs, divs = seg
+    refs = np.array(refs[-(ncyc + 1):-1], float)     # the last one's div edge falls after the log
+    d = np.array(divs, float)
+    if len(refs) < ncyc or len(d) < ncyc // 2:
+        raise ValueError("%.3g Hz: %d reference and %d div edges for %d cycles" % (fm, len(refs), len(d), ncyc))
+    k = np.searchsorted(d, refs[:, 0])
+    k = np.clip(k, 1, len(d) - 1)
+    near = np.where(np.abs(d[k] - refs[:, 0]) < np.abs(d[k - 1] - refs[:, 0]), d[k], d[k - 1])
+    if np.max(np.abs(near - refs[:, 0])) > T_REF_PS / 4:
+        raise ValueError("%.3g Hz: a div edge more than a quarter period from its reference edge" % fm)
+    phi_in = refs[:, 0] - refs[:, 1]
+    phi_out = near - refs[:, 1]
+    return transfer_complex(phi_in, phi_out, refs[:, 1] * 1e-12, fm)
+
+
+def write_params(path, P, corner, note):
+    with open(path, "w") as f:
+        f.write("# saatick model parameters, %s: generated by benches/model.py (%s)\n" % (corner, note))
+        for k in sorted(P):
+            v = P[k]
+            if isinstance(v, int) or k in ("ring_npts", "div_low_cycles"):
+                f.write("%s %d\n" % (k, int(v)))
+            else:
+                f.write("%s %.6g\n" % (k, v))
+
+
+def readme_names(root):
+    """The required parameter names of model/README.md (patterns <r>, <i>, <k>, <j> expanded)."""
+    path = os.path.join(root, "model", "README.md")
+    if not os.path.isfile(path):
+        return None
+    names = []
+    with open(path) as f:
+        for line in f:
+            if not line.startswith("| `"):
+                continue
+            if "optional" in line:
+                continue
+            for nm in re.findall(r"`([a-z0-9_<>]+)`", line.split("|")[1]):
+                names.append(nm)
+    return names
+
+
+MODEL_FILES = ["params.sv", "banddac_am.sv", "tdac_am.sv", "rcdac_am.sv", "ring_am.sv", "cgate_am.sv",
+               "divider_am.sv", "outbuf_am.sv", "refbuf_am.sv", "strongarm_am.sv", "retime_am.sv",
+               "inv_am.sv", "saatick_am.sv"]
+RTL_FILES = ["saatick_pkg.sv", "regs.sv", "seq.sv", "bandsearch.sv", "loopfilter.sv", "lockdet.sv",
+             "recenter.sv", "divmon.sv", "clkstop.sv", "saatick_ctrl.sv"]
+N_ALL = list(range(8, 16))
+N_TRANSFER = (8, 15)
+PM_AMP_PS = 2.0
+# Icarus runs at about 0.3 us of loop a second: the 122 us drift run (and the transfer runs) take
+# Verilator only, inside the bench's time
+ICARUS_SKIP = ("drift",)
+
+
+def build(R):
+    srcs = [os.path.join(R.root, "model", f) for f in MODEL_FILES] + \
+        [os.path.join(R.root, "rtl", f) for f in RTL_FILES] + [os.path.join(DECKS, "tb_model.sv")]
+    for f in srcs:
+        if not os.path.isfile(f):
+            R.fail("missing source %s" % f)
+    inc = "-I" + os.path.join(R.root, "model")
+    d = os.path.join(R.run, "sim")
+    os.makedirs(d, exist_ok=True)
+    env = dict(os.environ, HOME=d, TMPDIR="/tmp")
+    r = subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                        inc, "--top-module", "tb_model", "--Mdir", os.path.join(d, "vl"), "-o", "tb_model"] + srcs,
+                       capture_output=True, text=True, env=env)
+    with open(os.path.join(d, "verilator_build.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or not os.path.isfile(os.path.join(d, "vl", "tb_model")):
+        R.fail("Verilator build failed (sim/verilator_build.log)")
+    r = subprocess.run(["iverilog", "-g2012", inc, "-s", "tb_model", "-o", os.path.join(d, "tb_model.vvp")] + srcs,
+                       capture_output=True, text=True, env=env)
+    with open(os.path.join(d, "icarus_build.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or not os.path.isfile(os.path.join(d, "tb_model.vvp")):
+        R.fail("Icarus build failed (sim/icarus_build.log)")
+    return d
+
+
+def simulate(R, d, sim, case, n, pf, extra=()):
+    """One scenario run; returns its RESULT lines and the invariant failures its monitors printed."""
+    name = "%s_%s_n%d" % (sim, case, n)
+    if sim == "verilator":
+        cmd = [os.path.join(d, "vl", "tb_model")]
+    else:
+        cmd = ["vvp", "-n", os.path.join(d, "tb_model.vvp")]
+    cmd += ["+params=%s" % pf, "+case=%s" % case, "+n=%d" % n] + list(extra)
+    t0 = time.time()
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=d)
+    out = r.stdout + r.stderr + "\n# wall %.1f s\n" % (time.time() - t0)
+    with open(os.path.join(d, name + ".log"), "w") as f:
+        f.write(out)
+    if r.returncode != 0:
+        R.fail("%s exited %d (sim/%s.log)" % (name, r.returncode, name))
+    res = {}
+    for line in out.splitlines():
+        p = line.split()
+        if p[:1] == ["RESULT"] and len(p) >= 3:
+            res.setdefault(p[1], []).append(p[2:])
+    inv = [int(m) for m in re.findall(r"^inv_am: \S+ invariant_failures = (\d+)", out, re.M)]
+    if "case_failures" not in res or "param_errors" not in res:
+        R.fail("%s ended without its result lines (sim/%s.log)" % (name, name))
+    if int(res["param_errors"][0][0]) != 0:
+        R.fail("%s: %s parameter errors (sim/%s.log)" % (name, res["param_errors"][0][0], name))
+    if len(inv) != 1:
+        R.fail("%s: %d invariant monitor lines, 1 expected (sim/%s.log)" % (name, len(inv), name))
+    res["_inv"] = inv[0]
+    res["_fails"] = int(res["case_failures"][0][0])
+    res["_name"] = name
+    return res
+
+
+def model_loop(R, pf):
+    d = build(R)
+    fig, notes = {}, []
+    inv_total = 0
+    cold = {"verilator": {}, "icarus": {}}
+    scen = [("drift", 15), ("jump", 15), ("refloss", 8), ("stop", 15), ("nchange", 8), ("sleep", 15)]
+    for sim in ("verilator", "icarus"):
+        for n in N_ALL:
+            res = simulate(R, d, sim, "cold", n, pf)
+            inv_total += res["_inv"]
+            v = res["cold_us"][0][1]
+            cold[sim][n] = float(v) if v != "nan" else None
+            if res["_fails"]:
+                notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
+        for case, n in scen:
+            if sim == "icarus" and case in ICARUS_SKIP:
+                continue
+            res = simulate(R, d, sim, case, n, pf)
+            inv_total += res["_inv"]
+            if res["_fails"]:
+                notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
+            if case == "drift":
+                fig["%s_drift_rc_min" % sim] = int(res["drift_rc_min"][0][0])
+                fig["%s_drift_rc_max" % sim] = int(res["drift_rc_max"][0][0])
+                fig["%s_drift_lost_cycles" % sim] = int(res["drift_lost_cycles"][0][0])
+            if case == "jump" and "jump_drop_cycles" in res:
+                fig["%s_jump_drop_cycles" % sim] = int(res["jump_drop_cycles"][0][0])
+            if case == "refloss" and "holdover_ppm" in res:
+                fig["%s_holdover_ppm" % sim] = float(res["holdover_ppm"][0][0])
+    # cold start: the worst N, each simulator
+    worst = {}
+    for sim in cold:
+        try:
+            worst[sim] = cold_start_time(cold[sim], N_ALL)
+        except ValueError as e:
+            worst[sim] = None
+            notes.append("cold start (%s): %s" % (sim, e))
+        for n in N_ALL:
+            if cold[sim].get(n) is not None:
+                fig["%s_cold_start_us_n%d" % (sim, n)] = cold[sim][n]
+    # jitter transfer (Verilator): sinusoidal reference phase modulation with the model's noise
+    bw, h_all = {}, {}
+    for n in N_TRANSFER:
+        ef = os.path.join(d, "edges_n%d.txt" % n)
+        res = simulate(R, d, "verilator", "transfer", n, pf, ["+edges=%s" % ef, "+amp=%g" % PM_AMP_PS])
+        inv_total += res["_inv"]
+        if res["_fails"]:
+            notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
+        try:
+            segs = edge_segments(ef)
+            fm = [sg[0] for sg in segs]
+            h = [transfer_from_edges(sg) for sg in segs]
+            hdb = [20 * math.log10(abs(x)) if abs(x) > 0 else -300.0 for x in h]
+            for f_, v in zip(fm, hdb):
+                fig["transfer_n%d_%gmhz_db" % (n, f_ / 1e6)] = v
+            bw[n] = bandwidth_3db(fm, hdb)
+            h_all[n] = (fm, h)
+            fig["bandwidth_mhz_n%d" % n] = bw[n] / 1e6
+        except (ValueError, OSError) as e:
+            notes.append("transfer N = %d: %s" % (n, e))
+            bw[n] = None
+    fig["_inv_total"] = inv_total
+    fig["_cold"] = worst
+    fig["_bw"] = bw
+    fig["_h"] = h_all
+    return fig, notes
+
+
+MATCH_AT = 40              # the step's loop cycle: the lock row's 30 cycles, then tracking lock
+MATCH_N = 8                 # the slower carrier: fewer time points a reference cycle
+MATCH_PRE = 8               # tracking-lock cycles before the step (the responses' origin)
+MATCH_CYCLES = 64
+MATCH_STEPS = (("phase", 30e-12), ("freq", 1e-3))
+
+
+def model_step_response(path):
+    """From the model's match log: per reference cycle (ref_clk rising edges) the phase error
+    (nearest div rise minus ref_clk, ps) and the integral (units); index 0 = the first shifted
+    reference edge (the first ref_clk rise after the step's mark)."""
+    c, d, s = [], [], None
+    with open(path) as f:
+        for line in f:
+            p = line.split()
+            if not p:
+                continue
+            if p[0] == "c":
+                c.append((float(p[1]), int(p[2]) / 256.0, int(p[3]), int(p[4])))
+            elif p[0] == "d":
+                d.append(float(p[1]))
+            elif p[0] == "s":
+                s = float(p[1])
+            elif p[0] != "r":
+                raise ValueError("unparsed line in %s: %r" % (path, line[:40]))
+    if s is None or not c or not d:
+        raise ValueError("%s: no step mark, ref_clk or div edges" % path)
+    c = np.array(c)
+    d = np.array(d)
+    k0 = int(np.nonzero(c[:, 0] > s)[0][0])
+    pe = []
+    for x in c[:, 0]:
+        near = d[np.abs(d - x) < T_REF_PS / 2]
+        pe.append(near[0] - x if len(near) == 1 else float("nan"))
+    return np.array(pe), c[:, 1], c[:, 2], c[:, 3], k0
+
+
+def responses(pe, integ, k0, pre=MATCH_PRE, cycles=MATCH_CYCLES):
+    """Phase error and integral after the step against their means over the `pre` cycles before it."""
+    if k0 < pre or len(pe) < k0 + cycles or len(integ) < k0 + cycles:
+        raise ValueError("record too short around the step (%d before, %d after)" % (k0, len(pe) - k0))
+    p0 = np.mean(pe[k0 - pre:k0])
+    i0 = np.mean(integ[k0 - pre:k0])
+    return np.asarray(pe[k0:k0 + cycles]) - p0, np.asarray(integ[k0:k0 + cycles]) - i0
+
+
+def match_bench(R, P, pf, d):
+    """The corner's whole transistor deck (benches/lib/transloop.py) in tracking lock at N = 8: a
+    30 ps reference phase step and a +0.1 % frequency step, against the model on the same steps."""
+    import transloop
+    import loopmeas
+    out, t0 = {}, time.time()
+    n = MATCH_N
+    f_t = n * F_REF
+    # the preset: the model's codes at N x 300 MHz, then two whole-chain runs at the loop's step
+    tl = transloop.TransLoop(R.root, R.header, R.netlist, os.path.join(R.run, "trans"), R.corner, R.vdd, n)
+    print(tl.setup())
+    best = None
+    for r in range(4):
+        for b in range(256):
+            f0, f15 = model_f(P, (r, b, 0)), model_f(P, (r, b, 15))
+            if f0 <= f_t <= f15:
+                k = 15 * math.log(f_t / f0) / math.log(f15 / f0)
+                if best is None or abs(k - 7.5) < abs(best[2] - 7.5):
+                    best = (r, b, k)
+    if best is None:
+        R.fail("match: no model code gives %.2f GHz" % (f_t / 1e9))
+    rng, band, k = best
+    kf = int(min(max(math.floor(k), 0), 14))
+    jobs = [("mchain_%d" % c, "chain.sp", {"rngc": rng, "bandc": band, "cnt": c, "rcc": 128, "vddrun": R.vdd,
+                                           "temprun": R.temp, "tstop": 30e-12 + 12 / f_t, "tmax": tl.tmax, "thold": 0.0})
+            for c in (kf, kf + 1)]
+    _, holds = spice_held(R, jobs)
+    fk = []
+    for name, _, par in jobs:
+        a = R.wave(name, "chain.txt", 2, par["tstop"] + holds[name])
+        a = a[a[:, 0] > holds[name]]
+        e = crossings(a[:, 0], a[:, 1], R.vdd / 2)
+        try:
+            fk.append(1.0 / period_from_edges(e, 2, len(e) - 3))
+        except ValueError as ex:
+            R.fail("%s: %s" % (name, ex))
+    k_chain = kf + (f_t - fk[0]) / (fk[1] - fk[0])
+    if not 0 <= k_chain <= 15:
+        R.fail("match: the whole chain lands at count %.2f at rng %d band %d" % (k_chain, rng, band))
+    codes = {"rng": rng, "band": band, "therm": round(k_chain * 16) / 16.0}
+    out["match_preset_count"] = k_chain
+    out["match_model_count"] = k
+    try:
+        lat = tl.latency(dict(codes, therm=int(math.floor(codes["therm"]))), tag="mlat")
+    except (transloop.SimError, loopmeas.MeasError) as e:
+        R.fail("match latency: %s" % e)
+    errs = {}
+    for kind, size in MATCH_STEPS:
+        # model
+        ef = os.path.join(d, "match_%s.txt" % kind)
+        res = simulate(R, d, "verilator", "match", n, pf, ["+step=%s" % kind, "+edges=%s" % ef])
+        if res["_fails"]:
+            R.fail("match: the model's %s-step run failed its checks (sim/%s.log)" % (kind, res["_name"]))
+        try:
+            pe_m, int_m, gear_m, lock_m, k0 = model_step_response(ef)
+            rp_m, ri_m = responses(pe_m, int_m, k0)
+        except ValueError as e:
+            R.fail("match (model, %s): %s" % (kind, e))
+        # transistors: the lock row's start (preset, 100 ps, acquisition gear), the step at loop
+        # cycle MATCH_AT (tracking lock over the MATCH_PRE cycles before it checked), 64 cycles on
+        try:
+            sr = transloop.step_response(tl, codes, lat, kind, size, MATCH_AT, after=MATCH_CYCLES,
+                                         tag="match_%s" % kind)
+        except (transloop.SimError, loopmeas.MeasError) as e:
+            R.fail("match (transistors, %s): %s" % (kind, e))
+        pre = slice(MATCH_AT - MATCH_PRE, MATCH_AT)
+        if not (np.all(sr["lock"][pre]) and np.all(sr["tracking"][pre])):
+            R.fail("match (transistors, %s): not in tracking lock over the %d cycles before the step at "
+                   "cycle %d" % (kind, MATCH_PRE, MATCH_AT))
+        pe_t, int_t, lead = np.asarray(sr["phase_error"]), np.asarray(sr["integral"]), MATCH_AT
+        print("# match: transistor %s-step run done, %.0f s into the match part" % (kind, time.time() - t0))
+        try:
+            rp_t, ri_t = responses(np.asarray(pe_t) * 1e12, int_t, lead)
+            if kind == "phase":
+                errs[kind] = match_error_pct(rp_m, rp_t, size * 1e12)
+            else:
+                move = float(np.mean(ri_t[-4:]))
+                errs[kind] = match_error_pct(ri_m, ri_t, move)
+                out["freq_step_integral_move_units"] = move
+        except ValueError as e:
+            R.fail("match (%s): %s" % (kind, e))
+        out["match_%s_run_s" % kind] = time.time() - t0
+    out["phase_step_err_pct"] = errs["phase"]
+    out["freq_step_err_pct"] = errs["freq"]
+    out["match_tmax_ps"] = tl.tmax * 1e12
+    out["match_transistor_sim_s"] = tl.sim_s
+    return out
+
+
+def jitter_estimate(R, h_all):
+    """rj_ps from model/jitter_budget.py (an estimate), with the loop's transfer measured here.
+    One N only (the bench's 12-minute cap): N = 8, where the budget's tt runs gave the larger
+    figure (33.9 ps against 23.8 at N = 15, jitter helper's runs of issue 6)."""
+    sys.path.insert(0, os.path.join(R.root, "model"))
+    try:
+        import jitter_budget
+    except Exception as e:   # noqa: BLE001
+        return None, "model/jitter_budget.py does not import: %s" % e
+    n = 8
+    if n not in h_all:
+        return None, "no jitter transfer measured at N = %d" % n
+    fm, h = h_all[n]
+    fm, h = list(fm), list(h)
+    if not fm or fm[-1] >= 1.5e8:
+        return None, "jitter transfer at N = %d has no points or reaches past 150 MHz" % n
+    # measured 0.5 to 128 MHz; at 10 kHz the loop's integrator makes H = 1 (not simulated); at
+    # 150 MHz the last measured point rolled off as 1/f (first order, not simulated)
+    lt = {"f": [1e4] + fm + [1.5e8], "H": [1 + 0j] + h + [h[-1] * fm[-1] / 1.5e8]}
+    print("# jitter transfer for the budget: measured %.3g..%.3g MHz, H = 1 assumed at 10 kHz, "
+          "1/f roll-off assumed to 150 MHz" % (fm[0] / 1e6, fm[-1] / 1e6))
+    try:
+        res = jitter_budget.estimate(os.path.join(R.run, "jitter_n%d" % n), R.header, R.netlist, R.vdd, n,
+                                     loop_transfer=lt, log=lambda m: print("# jitter: %s" % m))
+    except Exception as e:   # noqa: BLE001
+        return None, "jitter budget at N = %d: %s" % (n, e)
+    rj = res.get("rj_ps") if isinstance(res, dict) else None
+    if rj is None or not math.isfinite(rj):
+        return None, "jitter budget at N = %d gave no rj_ps" % n
+    for k, v in sorted(res.get("sources", {}).items()):
+        print("rj_%s_ps = %.4g" % (k, v["rms_ps"]))
+    return rj, None
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--match", action="store_true")
+    ap.add_argument("--params-only", metavar="FILE")
+    args = ap.parse_args()
+    t0 = time.time()
+    R = Run("match" if args.match else "model")
+    R.setup()
+    P, info = characterise(R)
+    for k in sorted(info):
+        print("%s = %.6g" % (k, info[k]))
+    pf = os.path.join(R.run, "params.txt")
+    write_params(pf, P, R.corner, "corner %s, SIGNOFF_DIR %s" % (R.corner, R.run))
+    print("characterisation_s = %.0f" % (time.time() - t0))
+    if args.params_only:
+        shutil.copy(pf, args.params_only)
+        return
+    t1 = time.time()
+    fig, notes = model_loop(R, pf)
+    problems = list(notes)
+    for k in sorted(fig):
+        if not k.startswith("_"):
+            v = fig[k]
+            print("%s = %s" % (k, ("%d" % v) if isinstance(v, int) else ("%.5g" % v)))
+    w = fig["_cold"]
+    if all(w.get(s_) for s_ in ("verilator", "icarus")):
+        t_c = max(w["verilator"][0], w["icarus"][0])
+        print("cold_start_worst_n = %d" % (w["verilator"][1] if w["verilator"][0] >= w["icarus"][0] else w["icarus"][1]))
+        print("cold_start_us = %.4f" % t_c)
+    else:
+        problems.append("cold_start_us not measured: a cold start did not lock")
+    bws = [b for b in fig["_bw"].values()]
+    if bws and all(b is not None for b in bws):
+        print("bandwidth_mhz = %.4f" % (max(bws) / 1e6))
+    else:
+        problems.append("bandwidth_mhz not measured")
+    print("# model loop: Verilator and Icarus: cold start N = 8..15, jump, refloss, stop, nchange, sleep; "
+          "Verilator only: drift and the jitter transfer (N = %s, %g ps of reference phase modulation)"
+          % (", ".join(str(n) for n in N_TRANSFER), PM_AMP_PS))
+    print("invariant_failures = %d" % fig["_inv_total"])
+    print("model_loop_s = %.0f" % (time.time() - t1))
+    rj, why = jitter_estimate(R, fig["_h"])
+    if rj is not None:
+        print("# rj_ps: an ESTIMATE (model/jitter_budget.py with the loop's measured transfer)")
+        print("rj_ps = %.4g" % rj)
+    else:
+        problems.append("rj_ps not measured: %s" % why)
+    print("run_time_s = %.0f" % (time.time() - t0))
+    if args.match:
+        mo = match_bench(R, P, pf, os.path.join(R.run, "sim"))
+        for k_ in sorted(mo):
+            print("%s = %.5g" % (k_, mo[k_]))
+        print("run_time_s = %.0f" % (time.time() - t0))
+    if problems:
+        R.fail("; ".join(problems))
+
+
+if __name__ == "__main__":
+    main()

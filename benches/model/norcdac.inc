@@ -1,0 +1,1 @@
+* no rcdac in this netlist: rc has no circuit

@@ -1,0 +1,177 @@
+// bandsearch: binary search of range, band and thermometer count by frequency counting.
+`timescale 1ps/1ps
+module bandsearch
+    import saatick_pkg::*;
+(
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic        hold_ring,
+    input  logic        full_codes,
+    input  logic        ovr_load,
+    input  logic [1:0]  ovr_rng,
+    input  logic [7:0]  ovr_band,
+    input  logic        reached,
+    output logic [1:0]  rng,
+    output logic [7:0]  band,
+    output logic        ring_rst,
+    output logic        div_rst,
+    output logic [5:0]  wlen,
+    output logic        busy,
+    output logic        done,
+    output logic        err,
+    output logic        loading,
+    output logic [11:0] load_val,
+    output logic [11:0] preset
+);
+    // steps: 0-1 range bits 1, 0 (band 128); 2-9 band bits 7..0; 10 check of band 0;
+    // 11-17 fine steps, the integral word's bits 11..5 (thermometer count with its fraction
+    // to 1/8 unit, through the delta-sigma), window W_FINE
+    localparam logic [4:0] S_CHECK = 5'd10, S_FINE = 5'd11, S_LAST = 5'd17;
+
+    logic [4:0]  step;
+    logic [5:0]  t;
+    logic [6:0]  cnt;        // fine steps: integral word bits 11..5
+    logic [1:0]  sync;       // sync[0]: the decision flop, sampled at release + W
+    logic        dec;        // reached: the ring was fast, clear the trial bit
+    logic [3:0]  ks;
+    logic [11:0] doff;
+    logic        step_end;
+
+    assign ks   = KS_TAB[4 * (n - 4'd8) +: 4];
+    assign doff = DOFF_TAB[12 * (n - 4'd8) +: 12];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) sync <= 2'b00;
+        else        sync <= {sync[0], reached};
+    end
+    assign dec = sync[1];
+
+    // t counts the step: 0..SETTLE-1 settle under reset, release at t = SETTLE, decision flop
+    // at t = SETTLE + wlen, reset again at SETTLE + wlen + 1, decision used at SETTLE + wlen + 1
+    assign wlen     = (step >= S_FINE) ? 6'(W_FINE) : 6'(W);
+    assign step_end = busy && (t == 6'(SETTLE) + wlen + 6'd1);
+
+    function automatic logic [4:0] next_step(input logic [4:0] s, input logic [7:0] b_after);
+        if (s == 5'd9) return (b_after == 8'd0) ? S_CHECK : S_FINE;
+        return s + 5'd1;
+    endfunction
+
+    logic [7:0] b_after;
+    logic [1:0] r_after;
+    logic [6:0] c_after;
+    logic [4:0] nstep;
+    always_comb begin
+        r_after = rng;
+        b_after = band;
+        c_after = cnt;
+        if (dec) begin
+            if (step == 5'd0)                        r_after[1] = 1'b0;
+            if (step == 5'd1)                        r_after[0] = 1'b0;
+            if (step >= 5'd2 && step <= 5'd9)        b_after[3'(5'd9 - step)] = 1'b0;
+            if (step >= S_FINE && step <= S_LAST)    c_after[3'(S_LAST - step)] = 1'b0;
+        end
+        nstep = next_step(step, b_after);
+    end
+
+    logic search_fail;
+    assign search_fail = (step == 5'd9 && b_after == 8'hFF) || (step == S_CHECK && dec);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rng      <= 2'd3;
+            band     <= 8'hFF;
+            ring_rst <= 1'b1;
+            div_rst  <= 1'b1;
+            busy     <= 1'b0;
+            done     <= 1'b0;
+            err      <= 1'b0;
+            step     <= 5'd0;
+            t        <= 6'd0;
+            cnt      <= 7'd0;
+            preset   <= 12'd0;
+            loading  <= 1'b0;
+        end else begin
+            done    <= 1'b0;
+            loading <= 1'b0;
+            if (abort) begin
+                busy     <= 1'b0;
+                ring_rst <= 1'b1;
+                div_rst  <= 1'b1;
+            end else if (start) begin
+                busy     <= 1'b1;
+                err      <= 1'b0;
+                step     <= 5'd0;
+                t        <= 6'd0;
+                rng      <= 2'b10;
+                band     <= 8'h80;
+                cnt      <= 7'd0;
+                loading  <= 1'b1;
+                ring_rst <= 1'b1;
+                div_rst  <= 1'b1;
+            end else if (busy) begin
+                t <= t + 6'd1;
+                if (t == 6'(SETTLE - 1)) begin
+                    ring_rst <= 1'b0;
+                    div_rst  <= 1'b0;
+                end
+                if (t == 6'(SETTLE) + wlen) begin
+                    ring_rst <= 1'b1;
+                    div_rst  <= 1'b1;
+                end
+                if (step_end) begin
+                    t <= 6'd0;
+                    if (search_fail) begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                        err  <= 1'b1;
+                        rng  <= r_after;
+                        band <= b_after;
+                    end else if (step == S_LAST) begin
+                        busy   <= 1'b0;
+                        done   <= 1'b1;
+                        cnt    <= c_after;
+                        preset <= psat({1'b0, c_after, 5'h10} + {1'b0, ACQ_BIAS}, doff);
+                    end else begin
+                        step    <= nstep;
+                        loading <= 1'b1;
+                        rng     <= r_after;
+                        band <= b_after;
+                        cnt  <= c_after;
+                        // next trial bit
+                        if (nstep == 5'd1)                   rng[0] <= 1'b1;
+                        if (nstep == 5'd2)                   band <= 8'h80;
+                        if (nstep >= 5'd3 && nstep <= 5'd9)  band[3'(5'd9 - nstep)] <= 1'b1;
+                        if (nstep == S_FINE)                 cnt <= 7'h40;
+                        if (nstep > S_FINE)                  cnt[3'(S_LAST - nstep)] <= 1'b1;
+                    end
+                end
+            end else begin
+                if (full_codes) begin
+                    rng  <= 2'd3;
+                    band <= 8'hFF;
+                end else if (ovr_load) begin
+                    rng  <= ovr_rng;
+                    band <= ovr_band;
+                end
+                ring_rst <= hold_ring;
+                div_rst  <= hold_ring;
+            end
+        end
+    end
+
+    // word + 1/16 + bias - D(N), saturated to 0 .. 4095
+    function automatic logic [11:0] psat(input logic [12:0] a, input logic [11:0] b);
+        logic [12:0] d;
+        d = a - {1'b0, b};
+        if (a <= {1'b0, b}) return 12'd0;
+        if (d > 13'd4095)   return 12'hFFF;
+        return d[11:0];
+    endfunction
+
+    // the integral the search loads at each step: k_s(N) in the range and band steps, the
+    // trial word in the fine steps (the delta-sigma then runs from zero)
+    assign load_val = (step >= S_FINE) ? {cnt, 5'h00} : {ks, 8'h00};
+endmodule

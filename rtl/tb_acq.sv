@@ -1,0 +1,144 @@
+// tb_acq: cycle model of the loop around loopfilter and lockdet, swept over landing error.
+`timescale 1ps/1ps
+module tb_acq;
+    localparam real T = 3333.333;
+    localparam int  LMAX = 1000;
+    localparam int  LHOLD = 300;     // the flag must hold to here once it rose
+
+    logic        clk = 1'b0, rst_n = 1'b1, bb = 1'b0, run = 1'b0, load = 1'b0;
+    logic [11:0] load_val = 12'h800;
+    logic [14:0] therm;
+    logic        prop_s, prop_l, gear, gear_d, quiet_d, lock, fallback, lol_evt, research_req;
+    logic [11:0] integ;
+
+    loopfilter u_lf (.clk, .rst_n, .bb, .run, .load, .load_val, .fallback, .ki_trk(3'd4),
+        .step_up(1'b0), .step_dn(1'b0), .ff_adj(13'sd0), .therm, .prop_s, .prop_l, .gear, .gear_d, .quiet_d, .integ);
+    lockdet u_ld (.clk, .rst_n, .bb, .run, .gear, .gear_d, .quiet_d, .integ, .run_max(6'd32),
+        .min_chg(2'd2), .ref_lost(1'b0), .ref_lost_now(1'b0), .cnt_err_evt(1'b0),
+        .win_edge(1'b0), .auto_relock(1'b0), .lock, .fallback, .lol_evt, .research_req);
+
+    function automatic int count_of(input logic [14:0] t);
+        int c = 0;
+        for (int i = 0; i < 15; i++) c += int'(t[i]);
+        return c;
+    endfunction
+
+    real ek[0:LMAX];
+    bit  trace = 1'b0;
+    bit  ok[0:LMAX];
+
+    // one run: landing cstar (units), unit u (fraction of f), prop_s and prop_l in units,
+    // preset word, initial error e0 (ps, div late > 0), L cycles; returns the lock cycle
+    // (L + 1 if none): lock flag and tracking from there on, phase within +-10 ps of the mean
+    // of the last 11 cycles
+    task automatic loop_run(input real cstar, input real u, input real ps, input real pl,
+                            input logic [11:0] preset, input real e0, input int L,
+                            output int lc, output bit dropped);
+        real e, fm, uf;
+        bit  s;
+        load = 1'b1; load_val = preset; run = 1'b0;
+        bb = (e0 > 0.0);
+        repeat (2) begin
+            clk = 1'b1; #(T/2); clk = 1'b0; #(T/2);
+        end
+        load = 1'b0;
+        clk = 1'b1; #(T/2); clk = 1'b0; #(T/2);
+        run = 1'b1;                 // the loop filter's first running edge is cycle 0
+        e = e0;
+        for (int k = 0; k <= (L == 64 ? LHOLD : L); k++) begin
+            s = (e > 0.0);          // the StrongARM samples at the rising edge
+            clk = 1'b1; #1;
+            ek[k] = e;
+            ok[k] = lock && gear;
+            uf = u * T / 2.0;
+            if (trace) $display("trace: %3d e %7.2f cnt %2d ps %0d pl %0d int %6.3f gear %0d g %0d lock %0d",
+                k, e, count_of(therm), prop_s, prop_l, real'(integ) / 256.0, gear, u_lf.g, lock);
+            e -= uf * (real'(count_of(therm)) - cstar + ps * real'(prop_s) + pl * real'(prop_l));
+            #(T/2 - 1);
+            clk = 1'b0; bb = s; #1; // the retiming flop, half a cycle later
+            e -= uf * (real'(count_of(therm)) - cstar + ps * real'(prop_s) + pl * real'(prop_l));
+            #(T/2 - 1);
+        end
+        run = 1'b0;
+        // the flag, once up, holds to the end of the run
+        dropped = 1'b0;
+        begin
+            bit up = 1'b0;
+            for (int k = 0; k <= (L == 64 ? LHOLD : L); k++) begin
+                if (ok[k]) up = 1'b1;
+                else if (up) dropped = 1'b1;
+            end
+        end
+        fm = 0.0;
+        for (int k = L - 10; k <= L; k++) fm += ek[k] / 11.0;
+        lc = L + 1;
+        for (int k = L; k >= 0; k--) begin
+            if (!(ok[k] && ek[k] - fm <= 10.0 && fm - ek[k] <= 10.0)) break;
+            lc = k;
+        end
+    endtask
+
+    initial begin
+        real us[5] = '{0.00089, 0.00100, 0.00108, 0.00118, 0.00127};
+        real e0s[3] = '{85.0, 100.0, 115.0};
+        real fr[3] = '{0.0, 0.33, 0.71};
+        int  lc, w30, wb, nrun, n30, nbud, nfail, nrow, ndrop;
+        bit  dr;
+        string rowline;
+        real d, r;
+        string line;
+        #10 rst_n = 1'b0; #100 rst_n = 1'b1;
+        nrun = 0; n30 = 0; nbud = 0; nfail = 0; nrow = 0; ndrop = 0;
+        r = 5.0;
+        if ($value$plusargs("range=%f", r)) ;
+        if ($value$plusargs("d=%f", d)) begin
+            real uu, ee, ff;
+            trace = 1'b1;
+            if (!$value$plusargs("u=%f", uu)) uu = 0.00108;
+            if (!$value$plusargs("e0=%f", ee)) ee = 100.0;
+            if (!$value$plusargs("fr=%f", ff)) ff = 0.0;
+            loop_run(8.0 + ff + d, uu, 0.33, 0.66, 12'(int'((8.0 + ff) * 256.0)), ee, 64, lc, dr);
+            $display("lock cycle %0d", lc);
+            $finish;
+        end
+        $display("acq: worst lock cycle over e0 = 85, 100, 115 ps and preset fractions 0, 0.33, 0.71;");
+        $display("acq: '>64' rows give the lock cycle of a 1000-cycle run (cold-start budget 900)");
+        $display("acq: landing error d = landing - preset (units); columns u = 0.089 0.100 0.108 0.118 0.127 %% of f;");
+        $display("acq: after '|': the row's own case, e0 = 100 ps, preset fraction 0, lock cycle of the 64-cycle run");
+        for (int i = 0; i <= int'(r * 8.0); i++) begin
+            d = -r + 0.25 * i;
+            line = $sformatf("acq: d %5.2f", d);
+            rowline = "  | row case:";
+            for (int j = 0; j < 5; j++) begin
+                w30 = 0; wb = 0;
+                foreach (e0s[m]) foreach (fr[q]) begin
+                    logic [11:0] pw;
+                    pw = 12'(int'((8.0 + fr[q]) * 256.0));
+                    loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], 64, lc, dr);
+                    nrun++;
+                    if (dr && d > -2.01 && d < 2.01) ndrop++;
+                    if (lc > w30) w30 = lc;
+                    if (m == 1 && q == 0) begin
+                        rowline = {rowline, $sformatf(" %2d", lc > 64 ? 99 : lc)};
+                        if (lc <= 30) nrow++;
+                    end
+                    if (lc > 30) begin
+                        loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], LMAX, lc, dr);
+                        if (lc > wb) wb = lc;
+                    end
+                end
+                if (w30 <= 30)       begin line = {line, $sformatf(" %5d", w30)}; n30++; end
+                else if (wb <= 900)  begin line = {line, $sformatf("  >64:%0d", wb)}; nbud++; end
+                else                 begin line = {line, "  never"}; nfail++; end
+            end
+            $display("%s%s", line, rowline);
+        end
+        $display("acq: cells by cycle 30: %0d, within 900 only: %0d, not in 900: %0d (%0d runs)",
+                 n30, nbud, nfail, nrun);
+        $display("acq: row case (e0 = 100 ps, preset fraction 0, 99 = over 64) by cycle 30: %0d of %0d",
+                 nrow, 5 * (int'(r * 8.0) + 1));
+        $display("acq: runs of d within +-2 units whose lock flag, once up, fell within %0d cycles: %0d",
+                 LHOLD, ndrop);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,73 @@
+import os
+import tempfile
+import unittest
+
+import logic
+
+INV0 = "inv_am: tb_logic.u_am.u_inv invariant_failures = 0 runt = 0 stop_low = 0 order = 0\n"
+
+
+class Judge(unittest.TestCase):
+    def test_a_clean_pass(self):
+        self.assertEqual(logic.judge("search", "INFO search: x\nCASE search: PASS (5 checks)\n" + INV0), [])
+
+    def test_a_failed_case(self):
+        why = logic.judge("search", "CHECK FAIL search: landing 2.5 outside 3..12\n"
+                          "CASE search: FAIL (1 of 5 checks failed)\n" + INV0)
+        self.assertIn("case failed", why)
+        self.assertTrue(any("landing 2.5" in w for w in why))
+
+    def test_no_case_line(self):
+        self.assertTrue(logic.judge("search", INV0))
+
+    def test_a_pass_of_another_case(self):
+        self.assertTrue(logic.judge("lol", "CASE search: PASS (5 checks)\n" + INV0))
+
+    def test_two_pass_lines(self):
+        self.assertTrue(logic.judge("search", "CASE search: PASS (1 checks)\nCASE search: PASS (1 checks)\n" + INV0))
+
+    def test_invariants_counted(self):
+        bad = INV0.replace("invariant_failures = 0 runt = 0", "invariant_failures = 1 runt = 1")
+        self.assertTrue(logic.judge("stop", "CASE stop: PASS (3 checks)\n" + bad))
+
+    def test_invariant_line_missing(self):
+        self.assertTrue(logic.judge("stop", "CASE stop: PASS (3 checks)\n"))
+
+    def test_parameter_errors(self):
+        self.assertTrue(logic.judge("search", "am_params: ERROR missing ring_k in x.txt\n"
+                                    "CASE search: PASS (5 checks)\n" + INV0))
+
+    def test_ordering_assertion_of_the_logic(self):
+        self.assertTrue(logic.judge("search", "ERROR: saatick_ctrl: codes moved outside retention (t = 5)\n"
+                                    "CASE search: PASS (5 checks)\n" + INV0))
+
+    def test_garbled_output(self):
+        self.assertTrue(logic.judge("search", "\x00\x01 CASE search PASS\n"))
+
+
+class ScaledParams(unittest.TestCase):
+    def test_ring_frequencies_scaled_and_nothing_else(self):
+        with tempfile.TemporaryDirectory() as d:
+            src, dst = os.path.join(d, "a.txt"), os.path.join(d, "b.txt")
+            with open(src, "w") as f:
+                f.write("# source\nring_i0_ua 10\nring_f0_ghz 2.0\nring_i1_ua 20\nring_f1_ghz 3.5\nring_k 0.7\n")
+            logic.scaled_params(src, dst, 0.3)
+            lines = open(dst).read().splitlines()
+            self.assertTrue(lines[0].startswith("#"))
+            vals = dict(l.split() for l in lines[1:])
+            self.assertAlmostEqual(float(vals["ring_f0_ghz"]), 0.6)
+            self.assertAlmostEqual(float(vals["ring_f1_ghz"]), 1.05)
+            self.assertEqual(vals["ring_i1_ua"], "20")
+            self.assertEqual(vals["ring_k"], "0.7")
+
+    def test_a_file_without_ring_points_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            src, dst = os.path.join(d, "a.txt"), os.path.join(d, "b.txt")
+            with open(src, "w") as f:
+                f.write("# source\nring_k 0.7\n")
+            with self.assertRaises(ValueError):
+                logic.scaled_params(src, dst, 3.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,287 @@
+import importlib.util
+import math
+import os
+import random
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+mb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(mb)
+
+
+def first_order(f, fc):
+    return 1.0 / (1.0 + 1j * f / fc)
+
+
+class Edges(unittest.TestCase):
+    def test_crossings_known(self):
+        t = np.linspace(0, 10e-9, 20001)
+        v = 0.35 + 0.35 * np.sin(2 * math.pi * 1e9 * t)
+        r = mb.crossings(t, v, 0.35, True)
+        f = mb.crossings(t, v, 0.35, False)
+        self.assertAlmostEqual(r[1] - r[0], 1e-9, delta=1e-13)
+        self.assertAlmostEqual(f[0], 0.5e-9, delta=1e-13)    # falling at half a period, not rising
+        self.assertAlmostEqual(r[0], 1e-9, delta=1e-13)       # v starts on the level: not an edge
+
+    def test_crossings_garbled(self):
+        t = np.linspace(0, 1e-9, 11)
+        v = np.full(11, 0.1)
+        v[3] = float("nan")
+        with self.assertRaises(ValueError):
+            mb.crossings(t, v, 0.35)
+        with self.assertRaises(ValueError):
+            mb.crossings([], [], 0.35)
+
+    def test_period(self):
+        e = 1e-9 + np.arange(12) * 222.2e-12
+        self.assertAlmostEqual(mb.period_from_edges(e, 2, 6), 222.2e-12, delta=1e-16)
+        with self.assertRaises(ValueError):
+            mb.period_from_edges(e[:1], 0, 1)
+        with self.assertRaises(ValueError):
+            mb.period_from_edges(e[::-1], 0, 4)
+
+    def test_delay_after(self):
+        a = np.array([1.0, 2.0, 3.0])
+        b = np.array([1.25, 2.25, 3.25])
+        self.assertTrue(np.allclose(mb.delay_after(a, b, 0.5), 0.25))
+        self.assertTrue(np.allclose(mb.delay_after(b, a, 1.0), 0.75))   # the other way round
+        with self.assertRaises(ValueError):
+            mb.delay_after(a, b, 0.1)
+
+
+class Bbpd(unittest.TestCase):
+    def test_flip_known_any_order(self):
+        d = list(np.arange(-3, 3.01, 0.5) + 7.6)
+        q = [1 if x < 7.6 else 0 for x in d]
+        flip, step, mixed = mb.flip_point(d, q)
+        self.assertAlmostEqual(flip, 7.35, delta=1e-9)
+        self.assertEqual(mixed, 0.0)
+        z = list(zip(d, q))
+        random.Random(3).shuffle(z)
+        self.assertAlmostEqual(mb.flip_point([a for a, _ in z], [b for _, b in z])[0], 7.35, delta=1e-9)
+
+    def test_flip_sign(self):
+        # decisions the other way round (a swapped output) do not give a flip
+        d = [0, 1, 2, 3]
+        with self.assertRaises(ValueError):
+            mb.flip_point(d, [0, 0, 1, 1])
+
+    def test_flip_mixed(self):
+        # decisions mixed within 0.2 ps of the flip: its middle, and the half-width
+        d = [4.0, 5.0, 5.2, 5.3, 5.4, 6.0]
+        q = [1, 1, 0, 1, 0, 0]
+        flip, step, mixed = mb.flip_point(d, q)
+        self.assertAlmostEqual(flip, 5.25, delta=1e-9)
+        self.assertAlmostEqual(mixed, 0.05, delta=1e-9)
+        self.assertAlmostEqual(step, 0.4, delta=1e-9)
+
+    def test_flip_garbled(self):
+        with self.assertRaises(ValueError):
+            mb.flip_point([0, 1, 3, 4], [1, 0, 1, 0])          # mixed over 2 ps
+        with self.assertRaises(ValueError):
+            mb.flip_point([0, 1, 2], [1, 2, 0])
+        with self.assertRaises(ValueError):
+            mb.flip_point([0, float("nan")], [1, 0])
+        with self.assertRaises(ValueError):
+            mb.flip_point([1.0], [1])
+        with self.assertRaises(ValueError):
+            mb.flip_point([0, 1, 2], [1, 1, 1])
+
+
+class Settling(unittest.TestCase):
+    def step(self, tau, t_step=0.3e-9, up=True):
+        t = np.linspace(0, 6e-9, 1201)
+        y0, y1 = (12e-6, 12.05e-6) if up else (12.05e-6, 12e-6)
+        y = np.where(t < t_step, y0, y1 + (y0 - y1) * np.exp(-(t - t_step) / tau))
+        return t, y
+
+    def test_tau_known(self):
+        for tau in (300e-12, 600e-12):
+            t, y = self.step(tau)
+            self.assertAlmostEqual(mb.tau_first_order(t, y, 0.3e-9), tau, delta=0.02 * tau)
+
+    def test_tau_falling(self):
+        t, y = self.step(400e-12, up=False)
+        self.assertAlmostEqual(mb.tau_first_order(t, y, 0.3e-9), 400e-12, delta=8e-12)
+
+    def test_tau_garbled(self):
+        t, y = self.step(400e-12)
+        with self.assertRaises(ValueError):
+            mb.tau_first_order(t, np.full(len(t), 1e-5), 0.3e-9)
+        y[50] = float("nan")
+        with self.assertRaises(ValueError):
+            mb.tau_first_order(t, y, 0.3e-9)
+        with self.assertRaises(ValueError):
+            mb.tau_first_order([], [], 0.0)
+
+
+class Transfer(unittest.TestCase):
+    def test_lockin_known(self):
+        fm, fc = 8e6, 10e6
+        t = np.arange(6000) / 300e6
+        h = first_order(fm, fc)
+        a = 2.0 * np.sin(2 * math.pi * fm * t)
+        b = 2.0 * abs(h) * np.sin(2 * math.pi * fm * t + np.angle(h)) + 33.0
+        got = mb.transfer_complex(a, b, t, fm)
+        self.assertAlmostEqual(abs(got), abs(h), delta=1e-3)
+        self.assertAlmostEqual(np.angle(got), np.angle(h), delta=1e-3)   # lag, not lead
+        self.assertAlmostEqual(mb.transfer_db(a, b, t, fm), 20 * math.log10(abs(h)), delta=0.01)
+
+    def test_lockin_garbled(self):
+        t = np.arange(100) / 300e6
+        with self.assertRaises(ValueError):
+            mb.transfer_complex(np.zeros(100), np.zeros(100), t, 8e6)     # no input modulation
+        with self.assertRaises(ValueError):
+            mb.transfer_complex(np.ones(10), np.ones(9), t[:10], 8e6)
+        with self.assertRaises(ValueError):
+            mb.transfer_complex(np.ones(100), np.ones(100), t, 1e3)       # shorter than a period
+
+    def test_bandwidth_known(self):
+        f = [0.5e6, 1e6, 2e6, 4e6, 8e6, 16e6, 32e6, 64e6]
+        for fc in (10e6, 20e6):
+            h = [20 * math.log10(abs(first_order(x, fc))) for x in f]
+            # octave spacing, linear in log f: within 6 %
+            self.assertAlmostEqual(mb.bandwidth_3db(f, h) / fc, 1.0, delta=0.06)
+            o = list(range(len(f)))[::-1]
+            self.assertAlmostEqual(mb.bandwidth_3db([f[i] for i in o], [h[i] for i in o]) / fc, 1.0, delta=0.06)
+
+    def test_bandwidth_peaking(self):
+        # peaking above 0 dB before the fall: the crossing below the low-frequency level
+        f = [1e6, 4e6, 8e6, 16e6, 32e6]
+        h = [0.0, 1.0, 1.8, -1.0, -7.0]
+        bw = mb.bandwidth_3db(f, h)
+        self.assertTrue(16e6 < bw < 32e6)
+
+    def test_bandwidth_garbled(self):
+        with self.assertRaises(ValueError):
+            mb.bandwidth_3db([1e6, 2e6], [0.0, -1.0])           # never below -3 dB
+        with self.assertRaises(ValueError):
+            mb.bandwidth_3db([1e6, 2e6], [0.0, float("nan")])
+        with self.assertRaises(ValueError):
+            mb.bandwidth_3db([], [])
+        with self.assertRaises(ValueError):
+            mb.bandwidth_3db([1e6], [0.0])
+
+    def test_edge_log(self):
+        fm, fc, ncyc, T = 4e6, 10e6, 900, 1e6 / 300.0
+        h = first_order(fm, fc)
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "edges.txt")
+            with open(p, "w") as f:
+                f.write("f %.1f %d\n" % (fm, ncyc))
+                for k in range(ncyc + 201):
+                    tn = 1e6 + k * T
+                    phi = 2.0 * math.sin(2 * math.pi * fm * tn * 1e-12)
+                    po = 2.0 * abs(h) * math.sin(2 * math.pi * fm * tn * 1e-12 + np.angle(h))
+                    f.write("r %.4f %.4f\n" % (tn + phi, tn))
+                    if k < ncyc + 200:
+                        f.write("d %.4f\n" % (tn + 35.0 + po))
+                f.write("e\n")
+            segs = mb.edge_segments(p)
+            self.assertEqual(len(segs), 1)
+            got = mb.transfer_from_edges(segs[0])
+            self.assertAlmostEqual(abs(got), abs(h), delta=2e-3)
+            # div edges missing: fails
+            segs[0][3] = segs[0][3][:10]
+            with self.assertRaises(ValueError):
+                mb.transfer_from_edges(segs[0])
+            with open(p, "a") as f:
+                f.write("x garbled\n")
+            with self.assertRaises(ValueError):
+                mb.edge_segments(p)
+
+
+class ColdStart(unittest.TestCase):
+    def test_worst_both_orders(self):
+        a = {n: 1.0 + 0.01 * n for n in range(8, 16)}
+        a[11] = 2.5
+        self.assertEqual(mb.cold_start_time(a, list(range(8, 16))), (2.5, 11))
+        self.assertEqual(mb.cold_start_time(a, list(range(15, 7, -1))), (2.5, 11))
+        b = dict(a)
+        b[11], b[8] = 1.0, 2.5
+        self.assertEqual(mb.cold_start_time(b, list(range(8, 16))), (2.5, 8))
+
+    def test_missing(self):
+        a = {n: 1.0 for n in range(8, 15)}
+        with self.assertRaises(ValueError):
+            mb.cold_start_time(a, list(range(8, 16)))
+        a[15] = float("nan")
+        with self.assertRaises(ValueError):
+            mb.cold_start_time(a, list(range(8, 16)))
+        a[15] = None
+        with self.assertRaises(ValueError):
+            mb.cold_start_time(a, list(range(8, 16)))
+        with self.assertRaises(ValueError):
+            mb.cold_start_time({}, [8])
+
+
+class Match(unittest.TestCase):
+    def resp(self):
+        k = np.arange(64)
+        return 30.0 * np.exp(-k / 8.0)
+
+    def test_known_gap(self):
+        a = self.resp()
+        b = a.copy()
+        b[20:24] += 3.0                     # a 3 ps gap over exactly one window
+        self.assertAlmostEqual(mb.match_error_pct(a, b, 30.0), 10.0, delta=1e-9)
+        self.assertAlmostEqual(mb.match_error_pct(b, a, 30.0), 10.0, delta=1e-9)   # both orders
+        c = a.copy()
+        c[20:24] -= 3.0                     # the other sign
+        self.assertAlmostEqual(mb.match_error_pct(a, c, 30.0), 10.0, delta=1e-9)
+        d = a.copy()
+        d[20:22] += 3.0                     # half a window: averaged to half
+        self.assertAlmostEqual(mb.match_error_pct(a, d, 30.0), 5.0, delta=1e-9)
+        self.assertAlmostEqual(mb.match_error_pct(a, b, -30.0), 10.0, delta=1e-9)
+
+    def test_window_and_length(self):
+        a = self.resp()
+        b = a.copy()
+        b[63] += 12.0                       # the last cycle counts
+        self.assertAlmostEqual(mb.match_error_pct(a, b, 30.0), 10.0, delta=1e-9)
+        e = np.concatenate([a, np.full(10, 99.0)])
+        self.assertAlmostEqual(mb.match_error_pct(e, np.concatenate([a, np.zeros(10)]), 30.0), 0.0, delta=1e-9)
+
+    def test_garbled(self):
+        a = self.resp()
+        with self.assertRaises(ValueError):
+            mb.match_error_pct(a[:63], a[:63], 30.0)
+        b = a.copy()
+        b[5] = float("nan")
+        with self.assertRaises(ValueError):
+            mb.match_error_pct(a, b, 30.0)
+        with self.assertRaises(ValueError):
+            mb.match_error_pct(a, a, 0.0)
+        with self.assertRaises(ValueError):
+            mb.match_error_pct([], [], 30.0)
+
+
+class ModelF(unittest.TestCase):
+    def params(self):
+        P = {"ring_npts": 3, "ring_i0_ua": 10.0, "ring_f0_ghz": 2.0, "ring_i1_ua": 20.0, "ring_f1_ghz": 3.5,
+             "ring_i2_ua": 40.0, "ring_f2_ghz": 6.0, "ring_k": 0.7}
+        for r in range(4):
+            P["band_r%d_base_ua" % r] = 10.0 + r
+            for i in range(8):
+                P["band_r%d_b%d_ua" % (r, i)] = 0.1 * (1 << i)
+        for k in range(16):
+            P["therm_c%d_pct" % k] = 0.1 * k
+        return P
+
+    def test_points_and_slope(self):
+        P = self.params()
+        self.assertAlmostEqual(mb.model_f(P, (0, 0, 0)), 2.0e9, delta=1)
+        i = (10.0 + 0.1 * 100) * 1.0                    # band 100 = bits 2, 5, 6: 0.4 + 3.2 + 6.4
+        self.assertAlmostEqual(mb.model_f(P, (0, 100, 0)), 3.5e9, delta=1)
+        f8 = mb.model_f(P, (0, 100, 10))               # +1 % of ictrl, slope ln(6/3.5)/ln 2
+        s = math.log(6 / 3.5) / math.log(2)
+        self.assertAlmostEqual(f8 / 3.5e9, 1.01 ** s, delta=1e-9)
+        self.assertGreater(mb.model_f(P, (3, 0, 0)), mb.model_f(P, (0, 0, 0)))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -14,6 +14,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | bias | rng1 rng0 iref | iref: bias sinks the reference current from banddac's input diode |
 | banddac | iref band7..band0 icomp | icomp: sourced into tdac's input diode |
 | tdac | icomp therm14..therm0 prop_s prop_l ictrl | ictrl: sunk from the ring's bias head |
+| rcdac | icomp rc7..rc0 ictrl | recentring bank: mirrors icomp (tdac's input node), sinks into ictrl beside the tdac; LSB about one thermometer unit; mid-code 128 (rc7 = 1) during the search and at lock |
 | ringbias | ictrl ictrl_n ictrl_p | the ring's bias head: ictrl current to the two starving gate biases |
 | csi | in out ictrl_n ictrl_p | current-starved inverter |
 | cgate | in out en_n hold nc ictrl_n ictrl_p | gating latch; en_n = stop request, hold = forced hold (reset) |
@@ -43,3 +44,26 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 - Kit cells (`retime`'s DFFLQNx1_ASAP7_75t_R, the BUFx12f_ASAP7_75t_R load) are instantiated by name
   (kit port order: VSS VDD then pins); benches extract them at run time from the kit's netlist with
   `benches/lib/kitcells.py` into their run folder. Nothing of the kit is copied into the repository.
+
+## Current path
+bias -> banddac -> icomp -> tdac and rcdac, both sinking into ictrl -> ringbias -> the ring's
+starving devices (every stage carries ictrl/2). In `saatick.sp`:
+
+    Xtdac vdd vss icomp therm14 .. therm0 prop_s prop_l ictrl tdac
+    Xrc   vdd vss icomp rc7 rc6 rc5 rc4 rc3 rc2 rc1 rc0 ictrl rcdac
+
+A DAC-chain deck adds rcdac on the same two nodes as the tdac (inside any ictrl meter) and holds
+rc at 128 (rc7 = vdd, rc6..rc0 = 0); the tdac's always-on mirror (522 cells) counts on rcdac's 128
+codes for the rest of the old 600 cells. Without rcdac, ictrl is about 13 % low.
+
+## Key figures (nominal netlist, vtmis = 0; block runs are scratch decks of the analog designer, not in the repository)
+| figure | min | typ | max | unit | where measured |
+|---|---|---|---|---|---|
+| ictrl for 2.2 GHz (ring with its loads, ideal sink) | 80 (ss_cold) | 97 (tt) | 126 (ff_hot) | uA | block run ringf.py, 5 corners |
+| ictrl for 5.0 GHz | 221 (ss_cold) | 250 (tt) | 304 (ff_hot) | uA | same |
+| chain ictrl, lowest code (rng 0, band 0, count 0, rc 128) | 55 (ss_cold) | 74 (tt) | 106 (ff_hot) | uA | block run biasdc.py, 5 corners |
+| ring f over seeds s101..s108 at fixed ictrl | 0.969 | 1 | 1.023 | x nominal | tuning bench, tt (seed ratio lines) |
+| rcdac LSB | 0.95 | | 0.97 | thermometer units | block run dcchain.py, tt |
+| f at fixed codes over 0.665..0.735 V, -40..125 C | 5.7 | 6.5 | 9.4 | % of f | block run chainf.py, tt/ss/ff process |
+| rc 127 -> 128 phase hit at 4.5 GHz | | 7.1 | | ps (late) | block run rchit.py, tt |
+| ring + DACs + divider + outbuf at 4.5 GHz | | 0.55 | | mW | block run chainf.py, tt |

@@ -1,4 +1,29 @@
-# saatick datasheet (first closed loop, first-cut transistors)
+# saatick datasheet
+
+## Issue 6: logic, models, ring redesign (figures of this revision)
+
+Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, on a
+machine shared by several runs (so run times are loaded ones). "Final" is the committed code.
+
+| Bench, corner | Figures | Run |
+|---|---|---|
+| loop tt N = 15 (final) | search rng 2, band 151, fine word 12.375, preset 9.10, landing 5.14 (start 3.96 units high); shift and lock flag 44; lock_cycle 44; TIE 2.84 ps; spur not measured (lock after cycle 32); power 0.524 mW; duty 50.18 %; narrowest pulse 110.4 ps (49.7 %); retention released at cycle 0.19 | `make lock` (patience 2), 20:04 UTC, 722 s (loop run 661 s) |
+| loop tt N = 15, 8 (code of 17:46, 17:57) | lock_cycle 28, 24; TIE 4.29, 2.90 ps; spur -55.3, -75.1 dBc; power 0.121, 0.277 mW | loop helper, 867 s, 871 s |
+| loop ff_hot N = 15, 8 (code of 18:58) | lock_cycle 26, 28; TIE 2.82, 4.60 ps; spur -68.8, -87.3 dBc | loop helper, 793 s, 662 s |
+| loop ss_hot N = 15 (18:58) | not locked in 64 cycles (start 7.27 units high); TIE, spur, power not measured | loop helper, 723 s |
+| loop ss_cold N = 15, ff_cold | aborted ("Timestep too small" at cycle 0; the search's transient at ff_cold) | loop helper |
+| loop step check tt N = 15 | landing 3.683 / 3.205 / 2.467 units at 4 / 2 / 1 ps (loop runs 728 / 1042 / 1898 s) | `make -j2 lock-step`, loop helper |
+| tuning, five corners | f_min 2.118 (tt), 2.039 (ss_cold), 1.917 (ss_hot), 2.351 (ff_cold), 2.242 GHz (ff_hot); f_max 6.285, 5.548, 5.378, 6.926, 6.873 GHz; code_min 3.79 (tt), 5.33 (ff_cold), 5.63 (ff_hot), N = 15 unreachable at ss; code_max 12.000, 14.43, -, 12.027, 11.69; run 743, 1789, 640, 1122, 688 s | tuning helper, final cells |
+| tuning tt preset table | delta(N) 216.7..177.2 ps, retention shift -0.078..-0.121 %, unit 0.1011..0.0793 % of f (N = 8..15) | the same tt run |
+| model tt (final) | cold_start 2.268 us (N = 8), bandwidth 17.13 MHz (N = 8; 16.57 at N = 15), invariant_failures 0, rj 28.19 ps estimate (DACs 27.9, ring 4.03, divider 0.27, BBPD + refbuf 0.06), drift ramps: lock held, rc 111..150; 4 % jump: lock dropped after 261 cycles; holdover +117.8 ppm; model f against the whole chain -0.23 % | 20:10 UTC, 428 s |
+| model ss_hot, ff_hot | cold_start 2.272, 2.265 us; bandwidth 16.98, 22.27 MHz; invariant_failures 88 (ss_hot: a 29.5 ps clk_out pulse at each retention release in the model), 0; drift: lock lost for about 11,000 of 36,000 cycles at both | model-bench helper, 282 s, 303 s |
+| match tt N = 8 | phase_step_err_pct 62.0, freq_step_err_pct 85.3; two transistor runs of about 17 minutes each | model-bench helper's dev run, not through signoff |
+| logic | failures 0 over 105 runs (Verilator and Icarus, five corner parameter sets); landings 4.08..8.77 units; with tests/faults/logic_window_first_edge.patch: failures 100 | `python3 benches/logic.py`, 185 s |
+| rtl | `make -C rtl test` 158 passed, 0 failed; `make -C rtl yosys` 2024 cells, 268 flops, no latches; `make -C rtl acq`: every landing error of +-5 units locks within 180 cycles, by cycle 30 for -1.25..+0.5 units at 100 ps | rtl helper |
+| ring (analog helper) | 4.5 GHz at about 217 uA of ictrl (tt); seed spread 0.969..1.023 of nominal; ring + DACs + divider + outbuf 0.55 mW at 4.5 GHz; f at fixed codes drifts 6.5 % (tt) to 9.4 % (ff) over the supply and temperature window; rcdac LSB 0.95..0.97 unit, +-12.5 % of ictrl; rc carry 127 to 128: edges 7.1 ps late, no runt | analog helper's block runs (/work/runs/analog/w, scratch) |
+| jitter, ring alone, tt (before the redesign) | 4.5 GHz: 0.98 ps rms cycle jitter, L(1 MHz) -66.7 dBc/Hz | jitter helper |
+
+## First closed loop (issue 2, first-cut transistors; cells before the ring redesign)
 
 Every figure names the run that made it. "Block run" figures come from the block designers' own
 decks during this issue (not in the repository: they were scratch decks; the figure, corner and

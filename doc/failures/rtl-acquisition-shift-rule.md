@@ -32,3 +32,6 @@ identical cycles. Limit: preset 0.15 u low (7.25) gives lock_cycle 33; 0.15 u hi
 gives 25. The cycle model puts the margin at about +-0.1 u of preset error; the transistor
 `loop` bench must preset from its tuning runs to that accuracy, or the next issue adds a
 frequency-learning step (for instance the div-domain count it needs for loss of lock).
+
+**Issue 6.** Superseded: the search's fine steps and a frequency-learning acquisition replace the
+oracle preset (rtl-acquisition-frequency.md).

@@ -1,0 +1,228 @@
+# model: saatick's real-number SystemVerilog models
+
+One block a file, each reading like its equations, run in Verilator 5.046 (`--binary --timing`)
+and Icarus 13 (`-g2012`) with identical results. `saatick_am` is the analog top with the ports of
+`cells/saatick.sp`; the logic (`rtl/saatick_ctrl.sv`) closes the loop around it in the benches
+(`benches/logic.py`, `benches/model.py`). Every figure of a block comes from a parameter file read
+at time 0 (`+params=FILE`), so one build serves every corner.
+
+## Files
+
+| file | block of `cells/` | what it models |
+|---|---|---|
+| `params.sv` | (none) | package `am_params`: reads `+params=FILE`, counts missing names; seeded normal deviates |
+| `am_delay.svh` | (none) | the inertial delay element every block uses (one pending edge, replaced by a newer one) |
+| `refbuf_am.sv` | refbuf | ref_in to ref_clk, rise and fall delay, optional random jitter |
+| `strongarm_am.sv` | strongarm | samples div's level at ref_clk's rise + offset; random decision inside the metastable window |
+| `retime_am.sv` | retime | falling-edge flop of ref_clk, bb = NOT d, rise and fall delay |
+| `banddac_am.sv` | bias + banddac | range and band code to the base ictrl (count 0, props off, rc 128) |
+| `tdac_am.sv` | tdac | thermometer count and proportional units, relative to the base |
+| `rcdac_am.sv` | rcdac | recentring bank, relative to the base |
+| `ring_am.sv` | ringbias + 4 csi + cgate | f(ictrl) through the unit-settling lag, supply and temperature drift, retention shift, jitter; stage 5 is a `cgate_am` |
+| `cgate_am.sv` | cgate | stops low at any phase, holds, restarts from low; stage 5 and the retention stage |
+| `divider_am.sv` | divider (3 tspc23, divbuf) | N = 8 + p, reset, first edge after reset, div high for N - 4 input cycles |
+| `outbuf_am.sv` | outbuf | non-inverting buffer, rise and fall delay |
+| `inv_am.sv` | (monitor) | counts the three invariants on clk_out and the codes; prints one line at the end |
+| `saatick_am.sv` | saatick (+ osc) | the analog top |
+
+## Signal interface of `saatick_am`
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| vdd, vss | input real | supply | volts; f moves by `drift_vdd_pct_mv` per mV of (vdd - vss) away from `vdd_v` |
+| temp | input real | (model only) | junction temperature, degrees C; f moves by `drift_temp_pct_c` per degree from `temp_c` |
+| ref_in | input | reference pin | 300 MHz reference edge stream |
+| clk_out | output | ring | clock to the PHY's first buffer; low while retained |
+| rng[1:0] | input | ref, under retention | bias range |
+| band[7:0] | input | ref, under retention | band DAC code |
+| therm[14:0] | input | ref | thermometer units (any pattern; the model counts ones) |
+| prop_s, prop_l | input | bb | proportional units |
+| rc[7:0] | input | ref | recentring bank code, 128 at mid |
+| ring_rst | input | ref, under retention | 1: ring held, fb low |
+| clk_dis | input | fb-synchronised | 1: ring's stage 5 stops fb low |
+| clk_retain | input | fb-synchronised | 1: retention stage stops clk_out low; the ring runs on |
+| div_rst | input | ref, under retention | 1: divider held, div low |
+| p[2:0] | input | ref, under retention | N = 8 + p |
+| ref_clk | output | reference | refbuf's output |
+| bb | output | ref_clk falling | 1 = up (div late) |
+| div | output | ring / N | divider output |
+| fb | output | ring | ring output (stage 5) |
+
+## Parameter file
+
+Plain text, one `name value` pair a line, separated by blanks; `value` is a number (`%g`: `1.5`,
+`-2e-3`); a line starting with `#` and a blank line are skipped; the first line says where the
+figures come from. A name not listed below is ignored; a listed name that is missing (and has no
+default) is printed as `am_params: ERROR missing NAME in FILE` and counted: every bench treats a
+count above 0 as a failure. Run-time plusargs: `+params=FILE` (required), `+seed=N` (random
+decisions and jitter; default 1).
+
+Units are in the names: `_ps` picoseconds, `_ua` microamps, `_ghz` GHz, `_pct` percent, `_v`
+volts, `_c` degrees C, `_mv` per millivolt.
+
+### Corner
+| name | unit | meaning |
+|---|---|---|
+| `vdd_v` | V | supply at which the file was measured (the drift slopes' origin) |
+| `temp_c` | C | temperature at which it was measured |
+
+### refbuf, strongarm, retime
+| name | unit | meaning |
+|---|---|---|
+| `refbuf_rise_ps` | ps | ref_in 50 % rising to ref_clk 50 % rising |
+| `refbuf_fall_ps` | ps | ref_in falling to ref_clk falling |
+| `bbpd_offset_ps` | ps | sampling instant after ref_clk's 50 % rise: div already high there (div early) gives outp = 1, bb = 0 |
+| `bbpd_meta_ps` | ps | half-width of the metastable window: a div edge within it of the sampling instant gives a random decision (seeded) |
+| `retime_rise_ps` | ps | ref_clk 50 % falling to bb 50 % rising |
+| `retime_fall_ps` | ps | ref_clk falling to bb falling |
+| `ref_rj_ps` | ps rms | optional, default 0: random jitter added to each ref_clk edge (refbuf and StrongARM input noise) |
+
+### bias + banddac (the base current)
+The base current is ictrl at thermometer count 0, prop_s = prop_l = 0, rc = 128, at range r and
+band code b, as a sum of bit currents (the banks are parallel unit cells):
+
+    ibase(r, b) = band_r<r>_base_ua + sum over i of b[i] * band_r<r>_b<i>_ua
+
+| name | unit | meaning |
+|---|---|---|
+| `band_r<r>_base_ua` (r = 0..3) | uA | ictrl at band 0 in range r |
+| `band_r<r>_b<i>_ua` (r = 0..3, i = 0..7) | uA | ictrl added by band bit i alone in range r (measured as ictrl(2^i) - ictrl(0)) |
+
+### tdac and rcdac (relative to the base: all units mirror icomp)
+    ictrl = ibase * (1 + (therm_c<k>_pct + prop_s * prop_s_pct + prop_l * prop_l_pct + rc_pct(rc)) / 100)
+    k = number of ones in therm[14:0]
+    rc_pct(rc) = rc_c0_pct * (128 - rc) / 128      for rc <= 128
+               = rc_c255_pct * (rc - 128) / 127    for rc >  128
+
+| name | unit | meaning |
+|---|---|---|
+| `therm_c<k>_pct` (k = 0..15) | % of ibase | ictrl at count k over ictrl at count 0, minus 1 (`therm_c0_pct` = 0): the unit table |
+| `prop_s_pct` | % of ibase | ictrl step of prop_s |
+| `prop_l_pct` | % of ibase | ictrl step of prop_l |
+| `rc_c0_pct` | % of ibase | ictrl at rc = 0 against rc = 128 (negative) |
+| `rc_c255_pct` | % of ibase | ictrl at rc = 255 against rc = 128 (positive); LSB = rc_c255_pct / 127 |
+| `unit_tau_ps` | ps | time constant with which ictrl follows a code change (first order), at `unit_tau_ua` |
+| `unit_tau_ua` | uA | ictrl at which `unit_tau_ps` was measured |
+| `unit_tau_exp` | 1 | tau = unit_tau_ps * (unit_tau_ua / ictrl)^unit_tau_exp |
+
+### ring (ringbias + 4 csi + cgate, with the osc loads)
+    ictrl_eff: ictrl through the first-order lag above
+    f = ring_f(ictrl_eff) * (1 + drift_vdd_pct_mv/100 * 1000 (vdd - vss - vdd_v)
+                              + drift_temp_pct_c/100 * (temp - temp_c))
+                          * (1 + retain_pct(f)/100 while clk_retain = 1)
+    ring_f: log-log interpolation between the points (ring_i<j>_ua, ring_f<j>_ghz), j = 0..ring_npts-1,
+            slope ring_k beyond the last point, the first segment's slope below the first point
+    fb high for ring_duty * T, low for (1 - ring_duty) * T, T = 1/f; each of the five stages takes a
+    fifth of the half period, evaluated when its edge starts (so a code change acts within a stage delay)
+    first fb rise after ring_rst or clk_dis falls: ring_start_ps + ring_start_per * T
+    retain_pct(f): linear in f between (ring_retain_f0_ghz, ring_retain_pct0) and
+                   (ring_retain_f1_ghz, ring_retain_pct1), held beyond
+
+| name | unit | meaning |
+|---|---|---|
+| `ring_npts` | count | number of (ictrl, f) points, 2 to 8 |
+| `ring_i<j>_ua` | uA | ictrl of point j (ascending) |
+| `ring_f<j>_ghz` | GHz | fb frequency of point j, retention released |
+| `ring_k` | 1 | d ln f / d ln ictrl above the last point |
+| `ring_duty` | 1 | fb high share of the period |
+| `ring_start_ps` | ps | fixed part of the start latency (release of ring_rst or clk_dis to fb's first 50 % rise) |
+| `ring_start_per` | 1 | part of the start latency proportional to the period |
+| `ring_retain_f0_ghz`, `ring_retain_pct0` | GHz, % | f under retention against released, at f0 |
+| `ring_retain_f1_ghz`, `ring_retain_pct1` | GHz, % | the same at f1 |
+| `drift_vdd_pct_mv` | % of f per mV | whole chain at fixed codes (bias, DACs, ring) |
+| `drift_temp_pct_c` | % of f per C | whole chain at fixed codes |
+| `ring_rj_ps` | ps rms | optional, default 0: random period jitter of fb, per period (independent per half period, each rms / sqrt 2) |
+
+### retention stage (cgate) and outbuf
+    clk_out rises: fb falls + outbuf_fall_ps + ret_rise_ps + outbuf_rise_ps
+    clk_out falls: fb rises + outbuf_rise_ps + ret_fall_ps + outbuf_fall_ps
+    (osc: fb -> outbuf copy -> retention cgate (inverting) -> outbuf -> clk_out)
+
+| name | unit | meaning |
+|---|---|---|
+| `ret_rise_ps` | ps | retention stage input 50 % falling to output 50 % rising (released) |
+| `ret_fall_ps` | ps | input rising to output falling |
+| `outbuf_rise_ps` | ps | outbuf input rising to output rising |
+| `outbuf_fall_ps` | ps | input falling to output falling |
+
+### divider
+| name | unit | meaning |
+|---|---|---|
+| `div_dly_ps` | ps | fb 50 % rising to div 50 % rising (and falling), in steady counting |
+| `div_first_ps` | ps | fb rising to div rising for the first div edge after div_rst falls |
+| `div_setup_ps` | ps | an fb rise sooner than this after div_rst falls is not counted (the next one is the first edge) |
+| `div_low_cycles` | count | div low for this many fb periods, high for N - div_low_cycles (4 in cells/divider.sp) |
+| `div_rj_ps` | ps rms | optional, default 0: random jitter added to each div edge |
+
+## Invariants (inv_am, counted, never fatal)
+- (a) runt: every high and low clk_out pulse at least 45 % of 222.2 ps (100.0 ps).
+- (b) stop low: clk_out never high for more than 1000 ps; no clk_out rise once clk_retain has
+  been high for 150 ps; clk_out low whenever clk_retain falls (every restart begins low).
+- (c) order: rng, band, p, ring_rst and div_rst change (between known values) only while
+  clk_retain has been high for at least one reference period (the last measured ref_clk period,
+  3333.3 ps before the first), and clk_retain falls at least one reference period after the last
+  such change.
+At the end (`final`) each instance prints one line:
+`inv_am: <instance> invariant_failures = N runt = A stop_low = B order = C`.
+
+## Key parameters (the committed files)
+
+The files in `params/` are written from the block runs and the tuning bench named in their own
+comments (tt measured; the other corners partly estimated, each estimate labelled there), until
+the characterisation bench generates them. Figures below are read from those files (f from the
+models' equations at the code).
+
+| parameter | min | typ (tt) | max | unit | where measured |
+|---|---|---|---|---|---|
+| f at range 0, band 0, count 0 | 1.607 | 1.884 | 2.044 | GHz | tt: tuning bench nominal; others: ring block run x bias estimate |
+| f at range 3, band 255, count 15 | 6.155 | 7.704 | 8.971 | GHz | same |
+| base ictrl, range 0 band 0 | 7.03 | 9.97 | 13.68 | uA | cell ratios, bias.sp header (tt); estimate elsewhere |
+| thermometer unit | 0.113 | 0.125 | 0.149 | % of ictrl | tuning bench (tt), block run ratios |
+| prop_s / prop_l | 0.037 / 0.075 | 0.041 / 0.083 | 0.049 / 0.099 | % of ictrl | block run, op points |
+| div delay (fb to div) | 89 | 126 | 185 | ps | block run, each corner |
+| ref_clk fall to bb (rise) | 42.8 | 54.7 | 71.5 | ps | block run (tt, ss_cold, ff_hot) |
+| BBPD sampling offset | 7.67 | 7.67 | 7.67 | ps | block run, tt |
+| ring start latency | 13 ps + 0.22 T | | | | fitted to tuning's delta(N), tt |
+| drift at fixed codes | 0.111 %/mV, 0.089 %/C | | | | review 4 runs, tt |
+
+## Status of views
+
+| view | status |
+|---|---|
+| models of every block (`*_am.sv`), `am_delay.svh`, `params.sv` | written; build and run in Verilator 5.046 and Icarus 13 with the same results (the logic bench compares them) |
+| parameter files `params/{tt,ss_cold,ss_hot,ff_cold,ff_hot}.txt` | written from cited block runs and labelled estimates; to be replaced by the characterisation bench's files |
+| logic bench `benches/logic.py`, `benches/logic/tb_logic.sv` | the logic's loops closed around these models in both simulators; `failures = N` |
+| rcdac | model only: the cell is not in `cells/` yet; its parameters are the contract's LSB of 1 unit |
+| jitter | `ring_rj_ps`, `ref_rj_ps`, `div_rj_ps` optional, 0 in the committed files |
+
+## Logic bench
+
+`python3 benches/logic.py` (signoff bench `logic`, no corners; by hand `--dir DIR`). One build of
+`benches/logic/tb_logic.sv` + `rtl/` + `model/` per simulator, one run per case and parameter set:
+
+| case | what it checks |
+|---|---|
+| search (N = 8..15, five corners) | lock from reset, landing 3..12 units (integral at lock + rc), lock held 200 cycles, clk_out within 2e-4 of N x 300 MHz over 64 cycles, STATUS clean |
+| exhaust (slow, fast) | the tt file with the ring's f times 0.3 or 3: search error in STATUS, no lock, clk_out held low under retention for 200 cycles, ring and divider held, codes still and at an end of the search |
+| gears | tracking at lock; a 600 ps reference phase step falls back to acquisition and locks again; no loss of lock |
+| steps | design review R7: 30 ps phase and +0.1 % frequency steps: lock back within 300 / 600 cycles, no loss of lock, no re-search |
+| lol | second review 2-2: +4 % reference jump: lock drops and loss of lock is set within 600 cycles; relock after the reference returns |
+| pin | +1.5 % jump: the integral pins at an end, loss of lock, lock flag low |
+| refloss | design review R8: reference stopped in lock: lock low, loss of lock and reference lost in STATUS, holdover within 0.5 % of the frequency before, stop and restart without a reference, relock on return |
+| stop (two seeds) | 16 stops and restarts at seeded random phases: clk_out low while stopped, running after, STATUS stopped bit, lock kept |
+| nchange | N 8 -> 15 -> 11 -> 8 through CTRL: lock and frequency at each |
+| sleep | clk_out low and the ring still in sleep; wake, search, lock |
+| regerr | N = 7, N = 16, addresses 7..15 refused: STATUS error bit, no register, code or state changed, lock kept |
+| reset (Icarus) | no unknown output of saatick_ctrl for 400 cycles after reset |
+
+Every run also fails on a counted invariant (inv_am), a parameter-file error, the logic's own
+ordering assertion, a crash or its time-out (240 s); a simulator that does not build fails every one
+of its runs; a case whose INFO lines (lock time, codes, landing, frequencies) differ between the
+simulators counts one failure more. The bench prints a line a run, `landing_min` and `landing_max`
+(search case, informative), `runs`, `run_time_s` and
+`failures = N`, and exits non-zero (with the reason) when a simulator cannot build or a run cannot
+complete. The tb delays every logic output by a clock-to-output of 50 ps and div into the logic by
+the rest of `saatick_pkg::LOGIC_DELAY_PS` (the search decision's lag, second review case 2-4).
+The landing it checks is the specification's: the count (with its fraction) at which the range and
+band at lock give N x 300 MHz, from the model's own tables; the loop's own code (integral + rc) is
+printed beside it.
