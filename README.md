@@ -59,6 +59,17 @@ ff_hot (model-bench helper's runs). `doc/lock_tt.png` is the N = 15 lock
 transient, `doc/tuning_tt.png` the range, band and landing sweeps at tt, `doc/phase_noise_tt.png`
 the phase-noise estimate by source (before the ring redesign, fallback loop transfer).
 
+The full `.ci/run` on a clean clone (20:16 UTC, 2874 s): rtl self-check 158 passed; measurement
+tests 158 passed; `signoff run`: spec OPEN, 1 of 21 items passed (logic_bench); every other row
+on `signoff/pending`. Within the 12-minute caps it measured: loop tt N = 8 lock_cycle 31, TIE
+3.63 ps, spur -80.8 dBc (692 s); ss_cold N = 8 lock_cycle 45 (718 s); tuning ss_hot and ff_hot as
+above (585 s, 630 s); model tt, ss_hot, ff_hot as above (593, 592, 556 s; rj 28.19, 35.25,
+28.16 ps); the other runs stopped at the cap or ended in a failed simulation. Faults:
+logic_window_first_edge caught; bb_polarity_swap and circuit_prop_s_size have no passing clean
+item to fail (their rows fail without them), so they stand on the pending list. That run ended
+SIGNOFF FAIL on the circuit fault's missing pending row, which was then added (the committed
+state); the full run was not repeated after that change.
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Verilator, Icarus,
