@@ -18,16 +18,14 @@ deps:
 plotdeps: deps
 	@$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install --quiet matplotlib
 
-# The loop bench runs past its 12-minute cap at tt today (design review R10, signoff/pending):
-# the main job runs it under a configuration in build/ that adds only patience = 2 (a 24-minute
-# time-out); `make check` (signoff run) keeps the cap.
+# the typical-corner loop under the project's configuration (its 12-minute cap: 522 to 571 s at tt
+# with six to eight other simulations on the machine, second session of issue 6)
 lock:
 	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || (( $(N) < 8 || $(N) > 15 )); then \
 	  echo "make lock: N=$(N) is outside 8..15 (saatick multiplies the 300 MHz reference by N = 8 to 15); nothing was run or written" >&2; exit 2; fi
 	@$(MAKE) --no-print-directory plotdeps
 	mkdir -p build/lock
-	printf 'include = "$(CFG)"\npatience = 2\n' > build/lock/cfg.toml
-	signoff sim build/lock/cfg.toml loop --corner tt --at nmul=$(N) --out build/lock/N$(N) | tee build/lock_tt_N$(N).txt
+	signoff sim $(CFG) loop --corner tt --at nmul=$(N) --out build/lock/N$(N) | tee build/lock_tt_N$(N).txt
 	$(PY) benches/plot_lock.py build/lock/N$(N)/spec/loop/tt_nmul_$(N).0/lock.json doc/lock_tt.png
 
 # review 3-2: the typical loop at max step 4, 2 and 1 ps; the landing (the integral's mean over the
@@ -47,7 +45,7 @@ $(LS)/N$(N)_%ps.json:
 	  --out $(LS)/N$(N)_$*ps | tee $(LS)/N$(N)_$*ps.txt
 	cp $(LS)/N$(N)_$*ps/spec/loop/tt_nmul_$(N).0/lock.json $@   # no lock.json: the run failed
 
-# the tuning bench at tt (about 12.5 minutes, over its cap: patience = 2, as in lock)
+# the tuning bench at tt (about 12 minutes, at or over its cap: patience = 2 in a configuration in build/)
 tuning:
 	@$(MAKE) --no-print-directory plotdeps
 	mkdir -p build/tuning

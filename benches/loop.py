@@ -13,7 +13,9 @@ import benchenv  # noqa: E402
 import loopmeas  # noqa: E402
 import transloop  # noqa: E402
 
-CYCLES = 64
+# lock by 30, then TIE over the last 10 cycles and spur over 32 to the end: 48 cycles (architecture.md
+# plans 64; 48 keeps the bench inside its 12-minute cap, doc/failures/loop-preroll-runtime.md)
+CYCLES = 48
 
 
 def nmul_from_env(B):
@@ -117,6 +119,7 @@ def main():
     print("loop_nmul = %d" % n)
     print("loop_target_ghz = %.4f" % (tl.f_t / 1e9))
     print("loop_tmax_ps = %.3f" % (tl.tmax * 1e12))
+    print("# solver: %s" % (tl.solver or "sparse (ngspice's own)"))
     print("# rc: %s" % ("rc7..rc0 from the logic" if tl.has_rc else "no rc ports in cells/saatick.sp"))
 
     # the start: the band search's codes at this corner and N (review 3-2)
@@ -151,7 +154,10 @@ def main():
         t_r = time.time()
         t, w, t0, sched = tl.loop(codes, lat, CYCLES)
         print("loop_cycle0_edge = %d" % sched["edge0"])
+        print("loop_cycle0_ns = %.3f" % (t0 * 1e9))
         print("loop_run_s = %.0f" % (time.time() - t_r))
+        for k, v in sorted(tl.stats.items()):
+            print("loop_%s = %d" % (k, v))
         figures, info, notes, pc = loopmeas.analyse(t, w, t0, n, transloop.F_REF, B.vdd, CYCLES)
     except (transloop.SimError, loopmeas.MeasError, OSError) as e:
         B.fail(str(e))

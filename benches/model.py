@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""model and match: saatick's blocks characterised at the corner, then the real-number loop."""
+"""model: saatick's blocks characterised at the corner, then the real-number loop."""
 import argparse
 import math
 import os
@@ -185,29 +185,11 @@ def cold_start_time(t_lock, n_values):
     return worst, which
 
 
-def sliding_mean(x, w):
-    x = np.asarray(x, float)
-    if len(x) < w or w < 1 or not np.all(np.isfinite(x)):
-        raise ValueError("record shorter than the window or not finite")
-    c = np.convolve(x, np.ones(w) / w, mode="valid")
-    return c
-
-
-def match_error_pct(model, trans, step, window=4, cycles=64):
-    """Largest gap between the model's and the transistors' per-cycle responses over `cycles`
-    cycles after the step, each averaged over a sliding window of `window` cycles, as a share
-    of the step (percent)."""
-    a = np.asarray(model, float)[:cycles]
-    b = np.asarray(trans, float)[:cycles]
-    if len(a) < cycles or len(b) < cycles:
-        raise ValueError("responses shorter than %d cycles (%d, %d)" % (cycles, len(a), len(b)))
-    if not step or not math.isfinite(step):
-        raise ValueError("step is zero or not finite")
-    g = np.abs(sliding_mean(a, window) - sliding_mean(b, window))
-    return float(100 * g.max() / abs(step))
-
-
 # ---------------------------------------------------------------- bench
+RETRY_MSGS = ("Transient op failed", "operating point could not be simulated", "op simulation(s) aborted",
+              'RHS "length(i(vim))" invalid')
+
+
 class Run:
     def __init__(self, bench_name):
         import benchenv
@@ -245,7 +227,7 @@ class Run:
         shutil.copy(os.path.join(DECKS, "rcdac.inc" if self.has_rcdac else "norcdac.inc"),
                     os.path.join(self.run, "rc.inc"))
 
-    def spice(self, jobs, soft=()):
+    def spice(self, jobs, soft=(), retried=()):
         """Runs the decks of jobs [(name, deck, {param: value})], NPROC at a time, each in its own
         folder under the run folder with its par.inc; returns {name: log text}."""
         pending, running, logs = list(jobs), [], {}
@@ -256,8 +238,11 @@ class Run:
                 os.makedirs(d, exist_ok=True)
                 for inc in ("env.inc", "rc.inc", ".spiceinit"):
                     shutil.copy(os.path.join(self.run, inc), os.path.join(d, inc))
+                num = {k: v for k, v in par.items() if k != "opt"}
                 with open(os.path.join(d, "par.inc"), "w") as f:
-                    f.write(".param %s\n" % " ".join("%s=%.9g" % kv for kv in par.items()) if par else "* none\n")
+                    f.write(".param %s\n" % " ".join("%s=%.9g" % kv for kv in num.items()) if num else "* none\n")
+                with open(os.path.join(d, "opt.inc"), "w") as f:
+                    f.write((par.get("opt") or "* default options") + "\n")
                 log = open(os.path.join(d, "ngspice.log"), "w")
                 p = subprocess.Popen(["ngspice", "-b", os.path.join(DECKS, deck)], cwd=d, stdout=log,
                                      stderr=subprocess.STDOUT)
@@ -274,10 +259,20 @@ class Run:
                 if p.returncode != 0:
                     self.fail("ngspice exited %d on %s (see %s/ngspice.log)" % (p.returncode, name, name))
                 bad = [b for b in ("Error", "error:", "Timestep too small", "simulation(s) aborted") if b in text]
+                if bad and name in retried:
+                    # operating points that failed and were taken again (the deck's dcretry)
+                    lines = text.splitlines()
+                    nfail = sum("operating point could not be simulated" in ln for ln in lines)
+                    nretry = sum(ln.startswith("dcretry") for ln in lines)
+                    other = [ln for ln in lines if ("Error" in ln or "error:" in ln or "aborted" in ln)
+                             and not any(k in ln for k in RETRY_MSGS)]
+                    if nretry and nfail == nretry and not other:
+                        print("# %s: %d operating points failed and were taken again with noopiter" % (name, nretry))
+                        bad = []
                 # a stop at the stop time itself (the waveform complete): not a failure
                 mt = re.search(r"Timestep too small; time = (\S+),", text)
                 if mt and set(bad) <= {"Timestep too small", "simulation(s) aborted"} and par and "tstop" in par \
-                        and float(mt.group(1)) >= par["tstop"] * (1 - 1e-9):
+                        and float(mt.group(1)) >= par["tstop"] * (1 - 1e-5):
                     print("# %s: ngspice stopped with 'timestep too small' at its stop time; the run is complete" % name)
                     bad = []
                 if bad and name in soft:
@@ -298,7 +293,8 @@ class Run:
             self.fail("%s/%s is not readable: %s" % (name, fname, e))
         if a.shape[1] != ncols:
             self.fail("%s/%s has %d columns, expected %d" % (name, fname, a.shape[1], ncols))
-        if tstop is not None and a[-1, 0] < tstop * (1 - 1e-6):
+        # the deck's stop time passes through a control variable (6 significant digits)
+        if tstop is not None and a[-1, 0] < tstop * (1 - 1e-5):
             self.fail("%s stopped at %.4g s before its stop time %.4g s" % (name, a[-1, 0], tstop))
         return a
 
@@ -322,11 +318,11 @@ def characterise(R):
     logs = R.spice([
         ("dc", "dc.sp", {}),
         ("div", "div.sp", {"tin": 200e-12, "rel": DIV_REL}),
-        ("bbrt_up", "bbpd.sp", {"tref": T_REF, "d0": -60e-12, "walk": 40e-12, "ncyc": 4}),
-        ("bbrt_dn", "bbpd.sp", {"tref": T_REF, "d0": 60e-12, "walk": -40e-12, "ncyc": 4}),
         ("tau_lo", "tau.sp", {"rngc": 0, "bandc": 0}),
         ("tau_hi", "tau.sp", {"rngc": 3, "bandc": 255}),
-    ])
+    ], retried=("dc",))
+    bbrt = bbpd_robust(R, [("bbrt_up", {"tref": T_REF, "d0": -60e-12, "walk": 40e-12, "ncyc": 4}),
+                           ("bbrt_dn", {"tref": T_REF, "d0": 60e-12, "walk": -40e-12, "ncyc": 4})])
     pts = dc_points(R, logs["dc"])
     need = [("rng", r) for r in range(4)] + [("cnt", k) for k in range(16)] + [("prs", 1), ("prl", 1)]
     need += [("rc", c) for c in (0, 128, 255)] + [("bandr%d" % r, b) for r in range(4) for b in [0] + [1 << i for i in range(8)]]
@@ -383,8 +379,8 @@ def characterise(R):
     # BBPD: the decision's flip by a search over the div phase, two runs a step
     bb = bbpd_search(R)
     try:
-        bb["retime_rise_ps"] = bbpd_run(R, "bbrt_up", 4)["retime_rise_ps"]
-        bb["retime_fall_ps"] = bbpd_run(R, "bbrt_dn", 4)["retime_fall_ps"]
+        bb["retime_rise_ps"] = bbpd_run(R, bbrt["bbrt_up"][0], 4)["retime_rise_ps"]
+        bb["retime_fall_ps"] = bbpd_run(R, bbrt["bbrt_dn"][0], 4)["retime_fall_ps"]
     except ValueError as e:
         fail(str(e))
     if bb["retime_rise_ps"] is None or bb["retime_fall_ps"] is None:
@@ -394,7 +390,7 @@ def characterise(R):
     P["bbpd_offset_ps"] = bb["flip_ps"]
     P["bbpd_meta_ps"] = bb["meta_ps"]
     info["bbpd_flip_resolution_ps"] = bb["step_ps"]
-    info["bbpd_runs_stopped_at_balance"] = bb["stopped"]
+    info["bbpd_runs_taken_again"] = BB_AGAIN[0]
     info["bbpd_mixed_halfwidth_ps"] = bb["mixed_ps"]
 
     # divider
@@ -412,7 +408,10 @@ def characterise(R):
     # between and the whole-chain drift runs, sized by the ends
     ring_i = np.exp(np.linspace(math.log(i_lo * 0.98), math.log(i_hi * 1.02), RING_PTS))
     ends = [0, RING_PTS - 1]
-    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0, f_est=1.2e9)) for j in ends]
+    # long enough for 1.2 GHz at the lowest current, and for f rising at least as ictrl^0.5 above it
+    # (d ln f / d ln ictrl 0.79 to 0.86 end to end, segments 0.55 or more: CI run of 20:16)
+    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0,
+                                                f_est=1.2e9 * math.sqrt(ring_i[j] / ring_i[0]))) for j in ends]
     logs, holds = spice_held(R, jobs)
     rp = {}
     for j in ends:
@@ -429,7 +428,7 @@ def characterise(R):
     t_chain = 30e-12 + 10.5 / (0.8 * f_of(i_fix))
     for name, v, tc in chain:
         jobs.append((name, "chain.sp", {"rngc": r_, "bandc": b_, "cnt": k_, "rcc": 128, "vddrun": v,
-                                        "temprun": tc, "tstop": t_chain, "tmax": 2e-12, "thold": 0.0}))
+                                        "temprun": tc, "tstop": t_chain, "tmax": 2e-12, "thold": 0.0, "iua": i_fix}))
     logs2, holds2 = spice_held(R, jobs)
     logs.update(logs2)
     holds.update(holds2)
@@ -497,11 +496,20 @@ def characterise(R):
     return P, info
 
 
-T_HOLD_UIC = 16e-9              # held start from zero where the held ring's operating point fails
+T_HOLD_UIC = 10e-9              # held start from zero where the held ring's operating point fails
+                                # (ictrl within 5e-5 in 2 ns: 6 ns at ff_cold, 8.5 ns at ss_cold; ring_figures checks it)
+
+
+def t_hold(iua):
+    """The held start's hold at an ictrl of iua: the DACs settle faster at a higher current (5e-5 in
+    2 ns reached after 8.5 ns at 55 uA (ss_cold), 6 ns at 92 uA (ff_cold), 5 ns at 290 to 470 uA)."""
+    if not iua or not iua > 0:
+        return T_HOLD_UIC
+    return min(T_HOLD_UIC, 4e-9 + 400e-9 / iua)
 
 
 def ring_par(icomp, ictrl_ua, ret, thold=0.0, f_est=1.2e9):
-    return {"icomp": icomp, "ret": ret, "tstop": thold + 30e-12 + 10.5 / f_est, "thold": thold}
+    return {"icomp": icomp, "ret": ret, "tstop": thold + 30e-12 + 10.5 / f_est, "thold": thold, "iua": ictrl_ua}
 
 
 HELD = [False]
@@ -511,10 +519,11 @@ def spice_held(R, jobs):
     """R.spice, and each run whose operating point failed again from zero with a held start; after
     one such failure every later run starts held (a failed operating point costs a minute)."""
     if HELD[0]:
-        jobs = [(n, d, dict(p, thold=T_HOLD_UIC, tstop=p["tstop"] - p.get("thold", 0.0) + T_HOLD_UIC))
+        jobs = [(n, d, dict(p, thold=t_hold(p.get("iua")), tstop=p["tstop"] - p.get("thold", 0.0) + t_hold(p.get("iua"))))
                 for n, d, p in jobs]
     logs = R.spice(jobs, soft=[j[0] for j in jobs])
-    again = [(n, d, dict(p, thold=T_HOLD_UIC, tstop=p["tstop"] + T_HOLD_UIC)) for n, d, p in jobs if logs[n] is None]
+    again = [(n, d, dict(p, thold=t_hold(p.get("iua")), tstop=p["tstop"] + t_hold(p.get("iua"))))
+             for n, d, p in jobs if logs[n] is None]
     if again:
         HELD[0] = True
         print("# held start from zero (operating point failed): %s" % ", ".join(j[0] for j in again))
@@ -550,6 +559,7 @@ def ring_figures(R, name, log, released=True, hold=0.0):
         out["duty"] = float(np.mean(delay_after(r[2:-1], fl2, per))) / per
         if released:
             d = crossings(t, div, v2)
+            d = d[d > t_rel]        # a held start from zero (uic) can leave a step of div at time 0
             out["div_first_ps"] = float(d[0] - r[r < d[0]][-1]) * 1e12
             xr, xf = crossings(t, fbx, v2), crossings(t, fbx, v2, False)
             cr, cf = crossings(t, clk, v2), crossings(t, clk, v2, False)
@@ -600,30 +610,55 @@ def bbpd_run(R, name, ncyc=2):
     return out
 
 
+# bbpd.sp's tries: trap at a 5 ps maximum step; gear at 2 ps; gear at 1 ps and 0.01 ps later
+BB_TRIES = (("", 5e-12, 0.0), (".option method=gear", 2e-12, 0.0), (".option method=gear", 1e-12, 0.01e-12))
+BB_AGAIN = [0]
+
+
+def bbpd_robust(R, jobs):
+    """Runs bbpd.sp for jobs [(name, par)]; a run that stops (ngspice: timestep too small, where
+    the reference receiver's Schmitt snaps beside a regenerating StrongARM, or at balance) is
+    taken again with the next of BB_TRIES; the last try must finish. Returns {name: (folder, par)}."""
+    out, todo = {}, list(jobs)
+    for k, (opt, tmax, shift) in enumerate(BB_TRIES):
+        sfx = "" if k == 0 else "_t%d" % k
+        run = [(name + sfx, "bbpd.sp", dict(par, tmax=tmax, d0=par["d0"] + shift, opt=opt)) for name, par in todo]
+        last = k == len(BB_TRIES) - 1
+        logs = R.spice(run, soft=() if last else [j[0] for j in run])
+        again = []
+        for (name, par), (folder, _, p) in zip(todo, run):
+            if logs[folder] is None:
+                again.append((name, par))
+            else:
+                out[name] = (folder, p)
+        if k:
+            BB_AGAIN[0] += len(todo)
+        if again:
+            print("# bbpd: %s stopped (timestep too small): taken again with '%s', tmax %g ps"
+                  % (", ".join(n_ for n_, _ in again), BB_TRIES[k + 1][0] or "trap", BB_TRIES[k + 1][1] * 1e12))
+        todo = again
+        if not todo:
+            break
+    return out
+
+
 def bbpd_search(R):
     """The div phase at which the StrongARM's decision flips, by a search of two runs a step
-    (thirds of the bracket) down to 0.05 ps; a run that stops at balance (ngspice: timestep too
-    small) is moved by 0.01 ps and rerun. The metastable window: the decision time's growth
-    tau ln(1/|delta - flip|) extrapolated to the half period the retiming flop leaves."""
+    (thirds of the bracket) down to 0.05 ps (bbpd_robust: a run that stops is taken again). The
+    metastable window: the decision time's growth tau ln(1/|delta - flip|) extrapolated to the
+    half period the retiming flop leaves."""
     res = []
     n = [0]
-    stopped = [0]
 
     def runs(d0s):
         jobs = []
         for d in d0s:
             n[0] += 1
-            jobs.append(("bbpd_%02d" % n[0], "bbpd.sp", {"tref": T_REF, "d0": d * 1e-12, "walk": 0, "ncyc": 2}))
-        logs = R.spice(jobs, soft=[j[0] for j in jobs])
+            jobs.append(("bbpd_%02d" % n[0], {"tref": T_REF, "d0": d * 1e-12, "walk": 0, "ncyc": 2}))
+        done = bbpd_robust(R, jobs)
         out = []
-        for (name, _, par), d in zip(jobs, d0s):
-            if logs[name] is None:
-                stopped[0] += 1
-                n[0] += 1
-                nm = "bbpd_%02d" % n[0]
-                par = dict(par, d0=(d + 0.01) * 1e-12)
-                R.spice([(nm, "bbpd.sp", par)])
-                name = nm
+        for name, _ in jobs:
+            name, par = done[name]
             try:
                 r = bbpd_run(R, name)
             except ValueError as e:
@@ -653,7 +688,7 @@ def bbpd_search(R):
         flip, step, mixed = flip_point(ds, qs)
     except ValueError as e:
         R.fail("bbpd: %s" % e)
-    out = {"flip_ps": flip, "step_ps": step, "stopped": stopped[0], "mixed_ps": mixed}
+    out = {"flip_ps": flip, "step_ps": step, "mixed_ps": mixed}
     for k in ("refbuf_rise_ps", "refbuf_fall_ps"):
         v = [r[k] for r in res if r[k] is not None]
         if not v:
@@ -796,7 +831,9 @@ RTL_FILES = ["saatick_pkg.sv", "regs.sv", "seq.sv", "bandsearch.sv", "loopfilter
              "recenter.sv", "divmon.sv", "clkstop.sv", "saatick_ctrl.sv"]
 N_ALL = list(range(8, 16))
 N_TRANSFER = (8, 15)
-PM_AMP_PS = 2.0
+PM_AMP_PS = 2.0            # noise sources at 0
+PM_AMP_NOISE_PS = 10.0     # noise sources on: within the loop's own phase wander, above its lock-in noise
+NOISE_FM = 10e6            # the white level of the frequency noise, taken near the loop's corner
 # Icarus runs at about 0.3 us of loop a second: the 122 us drift run (and the transfer runs) take
 # Verilator only, inside the bench's time
 ICARUS_SKIP = ("drift",)
@@ -828,9 +865,9 @@ def build(R):
     return d
 
 
-def simulate(R, d, sim, case, n, pf, extra=()):
+def simulate(R, d, sim, case, n, pf, extra=(), tag=""):
     """One scenario run; returns its RESULT lines and the invariant failures its monitors printed."""
-    name = "%s_%s_n%d" % (sim, case, n)
+    name = "%s_%s%s_n%d" % (sim, case, "_" + tag if tag else "", n)
     if sim == "verilator":
         cmd = [os.path.join(d, "vl", "tb_model")]
     else:
@@ -861,7 +898,9 @@ def simulate(R, d, sim, case, n, pf, extra=()):
     return res
 
 
-def model_loop(R, pf):
+def model_loop(R, pf, noisy):
+    """The scenarios on pf (noise sources at 0); the jitter transfer on each of noisy [(label,
+    file)], the model with the characterised noise sources on (jitter_sources)."""
     d = build(R)
     fig, notes = {}, []
     inv_total = 0
@@ -901,211 +940,133 @@ def model_loop(R, pf):
         for n in N_ALL:
             if cold[sim].get(n) is not None:
                 fig["%s_cold_start_us_n%d" % (sim, n)] = cold[sim][n]
-    # jitter transfer (Verilator): sinusoidal reference phase modulation with the model's noise
-    bw, h_all = {}, {}
-    for n in N_TRANSFER:
-        ef = os.path.join(d, "edges_n%d.txt" % n)
-        res = simulate(R, d, "verilator", "transfer", n, pf, ["+edges=%s" % ef, "+amp=%g" % PM_AMP_PS])
-        inv_total += res["_inv"]
-        if res["_fails"]:
-            notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
-        try:
-            segs = edge_segments(ef)
-            fm = [sg[0] for sg in segs]
-            h = [transfer_from_edges(sg) for sg in segs]
-            hdb = [20 * math.log10(abs(x)) if abs(x) > 0 else -300.0 for x in h]
-            for f_, v in zip(fm, hdb):
-                fig["transfer_n%d_%gmhz_db" % (n, f_ / 1e6)] = v
-            bw[n] = bandwidth_3db(fm, hdb)
-            h_all[n] = (fm, h)
-            fig["bandwidth_mhz_n%d" % n] = bw[n] / 1e6
-        except (ValueError, OSError) as e:
-            notes.append("transfer N = %d: %s" % (n, e))
-            bw[n] = None
+    # jitter transfer (Verilator): sinusoidal reference phase modulation, the noise sources on
+    # ("all": the row's figure) and, informative, off ("quiet") and without the DACs ("nodacs")
+    runs = [("quiet", pf, PM_AMP_PS)] + [(lab, f_, PM_AMP_NOISE_PS) for lab, f_ in noisy]
+    bw, h_all, tf_fails = {}, {}, {}
+    for lab, pfile, amp in runs:
+        for n in (N_TRANSFER if lab != "nodacs" else (8,)):
+            key = (lab, n)
+            ef = os.path.join(d, "edges_%s_n%d.txt" % (lab, n))
+            res = simulate(R, d, "verilator", "transfer", n, pfile, ["+edges=%s" % ef, "+amp=%g" % amp],
+                           tag=lab)
+            tf_fails[key] = res["_fails"]
+            if lab == "quiet":
+                inv_total += res["_inv"]
+            else:
+                # with the noise on: said apart (the runs are for the transfer; white jitter's tails
+                # reach the 45 % pulse bound at N = 15)
+                fig["invariant_failures_noise_%s_n%d" % (lab, n)] = res["_inv"]
+            if res["_fails"]:
+                print("# %s: %d failed checks (lock lost under modulation)" % (res["_name"], res["_fails"]))
+            fig["transfer_%s_n%d_case_failures" % (lab, n)] = res["_fails"]
+            try:
+                segs = edge_segments(ef)
+                fm = [sg[0] for sg in segs]
+                h = [transfer_from_edges(sg) for sg in segs]
+                hdb = [20 * math.log10(abs(x)) if abs(x) > 0 else -300.0 for x in h]
+                for f_, v in zip(fm, hdb):
+                    fig["transfer_%s_n%d_%gmhz_db" % (lab, n, f_ / 1e6)] = v
+                bw[key] = bandwidth_3db(fm, hdb)
+                h_all[key] = (fm, h)
+                fig["bandwidth_%s_mhz_n%d" % (lab, n)] = bw[key] / 1e6
+            except (ValueError, OSError) as e:
+                print("# transfer (%s) N = %d: %s" % (lab, n, e))
+                bw[key] = None
     fig["_inv_total"] = inv_total
     fig["_cold"] = worst
-    fig["_bw"] = bw
+    fig["_bw"] = {n: bw.get(("all", n)) for n in N_TRANSFER} if noisy else {n: None for n in N_TRANSFER}
     fig["_h"] = h_all
+    fig["_tf_fails"] = tf_fails
     return fig, notes
 
 
-MATCH_AT = 40              # the step's loop cycle: the lock row's 30 cycles, then tracking lock
-MATCH_N = 8                 # the slower carrier: fewer time points a reference cycle
-MATCH_PRE = 8               # tracking-lock cycles before the step (the responses' origin)
-MATCH_CYCLES = 64
-MATCH_STEPS = (("phase", 30e-12), ("freq", 1e-3))
-
-
-def model_step_response(path):
-    """From the model's match log: per reference cycle (ref_clk rising edges) the phase error
-    (nearest div rise minus ref_clk, ps) and the integral (units); index 0 = the first shifted
-    reference edge (the first ref_clk rise after the step's mark)."""
-    c, d, s = [], [], None
-    with open(path) as f:
-        for line in f:
-            p = line.split()
-            if not p:
-                continue
-            if p[0] == "c":
-                c.append((float(p[1]), int(p[2]) / 256.0, int(p[3]), int(p[4])))
-            elif p[0] == "d":
-                d.append(float(p[1]))
-            elif p[0] == "s":
-                s = float(p[1])
-            elif p[0] != "r":
-                raise ValueError("unparsed line in %s: %r" % (path, line[:40]))
-    if s is None or not c or not d:
-        raise ValueError("%s: no step mark, ref_clk or div edges" % path)
-    c = np.array(c)
-    d = np.array(d)
-    k0 = int(np.nonzero(c[:, 0] > s)[0][0])
-    pe = []
-    for x in c[:, 0]:
-        near = d[np.abs(d - x) < T_REF_PS / 2]
-        pe.append(near[0] - x if len(near) == 1 else float("nan"))
-    return np.array(pe), c[:, 1], c[:, 2], c[:, 3], k0
-
-
-def responses(pe, integ, k0, pre=MATCH_PRE, cycles=MATCH_CYCLES):
-    """Phase error and integral after the step against their means over the `pre` cycles before it."""
-    if k0 < pre or len(pe) < k0 + cycles or len(integ) < k0 + cycles:
-        raise ValueError("record too short around the step (%d before, %d after)" % (k0, len(pe) - k0))
-    p0 = np.mean(pe[k0 - pre:k0])
-    i0 = np.mean(integ[k0 - pre:k0])
-    return np.asarray(pe[k0:k0 + cycles]) - p0, np.asarray(integ[k0:k0 + cycles]) - i0
-
-
-def match_bench(R, P, pf, d):
-    """The corner's whole transistor deck (benches/lib/transloop.py) in tracking lock at N = 8: a
-    30 ps reference phase step and a +0.1 % frequency step, against the model on the same steps."""
-    import transloop
-    import loopmeas
-    out, t0 = {}, time.time()
-    n = MATCH_N
-    f_t = n * F_REF
-    # the preset: the model's codes at N x 300 MHz, then two whole-chain runs at the loop's step
-    tl = transloop.TransLoop(R.root, R.header, R.netlist, os.path.join(R.run, "trans"), R.corner, R.vdd, n)
-    print(tl.setup())
-    best = None
-    for r in range(4):
-        for b in range(256):
-            f0, f15 = model_f(P, (r, b, 0)), model_f(P, (r, b, 15))
-            if f0 <= f_t <= f15:
-                k = 15 * math.log(f_t / f0) / math.log(f15 / f0)
-                if best is None or abs(k - 7.5) < abs(best[2] - 7.5):
-                    best = (r, b, k)
-    if best is None:
-        R.fail("match: no model code gives %.2f GHz" % (f_t / 1e9))
-    rng, band, k = best
-    kf = int(min(max(math.floor(k), 0), 14))
-    jobs = [("mchain_%d" % c, "chain.sp", {"rngc": rng, "bandc": band, "cnt": c, "rcc": 128, "vddrun": R.vdd,
-                                           "temprun": R.temp, "tstop": 30e-12 + 12 / f_t, "tmax": tl.tmax, "thold": 0.0})
-            for c in (kf, kf + 1)]
-    _, holds = spice_held(R, jobs)
-    fk = []
-    for name, _, par in jobs:
-        a = R.wave(name, "chain.txt", 2, par["tstop"] + holds[name])
-        a = a[a[:, 0] > holds[name]]
-        e = crossings(a[:, 0], a[:, 1], R.vdd / 2)
-        try:
-            fk.append(1.0 / period_from_edges(e, 2, len(e) - 3))
-        except ValueError as ex:
-            R.fail("%s: %s" % (name, ex))
-    k_chain = kf + (f_t - fk[0]) / (fk[1] - fk[0])
-    if not 0 <= k_chain <= 15:
-        R.fail("match: the whole chain lands at count %.2f at rng %d band %d" % (k_chain, rng, band))
-    codes = {"rng": rng, "band": band, "therm": round(k_chain * 16) / 16.0}
-    out["match_preset_count"] = k_chain
-    out["match_model_count"] = k
-    try:
-        lat = tl.latency(dict(codes, therm=int(math.floor(codes["therm"]))), tag="mlat")
-    except (transloop.SimError, loopmeas.MeasError) as e:
-        R.fail("match latency: %s" % e)
-    errs = {}
-    for kind, size in MATCH_STEPS:
-        # model
-        ef = os.path.join(d, "match_%s.txt" % kind)
-        res = simulate(R, d, "verilator", "match", n, pf, ["+step=%s" % kind, "+edges=%s" % ef])
-        if res["_fails"]:
-            R.fail("match: the model's %s-step run failed its checks (sim/%s.log)" % (kind, res["_name"]))
-        try:
-            pe_m, int_m, gear_m, lock_m, k0 = model_step_response(ef)
-            rp_m, ri_m = responses(pe_m, int_m, k0)
-        except ValueError as e:
-            R.fail("match (model, %s): %s" % (kind, e))
-        # transistors: the lock row's start (preset, 100 ps, acquisition gear), the step at loop
-        # cycle MATCH_AT (tracking lock over the MATCH_PRE cycles before it checked), 64 cycles on
-        try:
-            sr = transloop.step_response(tl, codes, lat, kind, size, MATCH_AT, after=MATCH_CYCLES,
-                                         tag="match_%s" % kind)
-        except (transloop.SimError, loopmeas.MeasError) as e:
-            R.fail("match (transistors, %s): %s" % (kind, e))
-        pre = slice(MATCH_AT - MATCH_PRE, MATCH_AT)
-        if not (np.all(sr["lock"][pre]) and np.all(sr["tracking"][pre])):
-            R.fail("match (transistors, %s): not in tracking lock over the %d cycles before the step at "
-                   "cycle %d" % (kind, MATCH_PRE, MATCH_AT))
-        pe_t, int_t, lead = np.asarray(sr["phase_error"]), np.asarray(sr["integral"]), MATCH_AT
-        print("# match: transistor %s-step run done, %.0f s into the match part" % (kind, time.time() - t0))
-        try:
-            rp_t, ri_t = responses(np.asarray(pe_t) * 1e12, int_t, lead)
-            if kind == "phase":
-                errs[kind] = match_error_pct(rp_m, rp_t, size * 1e12)
-            else:
-                move = float(np.mean(ri_t[-4:]))
-                errs[kind] = match_error_pct(ri_m, ri_t, move)
-                out["freq_step_integral_move_units"] = move
-        except ValueError as e:
-            R.fail("match (%s): %s" % (kind, e))
-        out["match_%s_run_s" % kind] = time.time() - t0
-    out["phase_step_err_pct"] = errs["phase"]
-    out["freq_step_err_pct"] = errs["freq"]
-    out["match_tmax_ps"] = tl.tmax * 1e12
-    out["match_transistor_sim_s"] = tl.sim_s
-    return out
-
-
-def jitter_estimate(R, h_all):
-    """rj_ps from model/jitter_budget.py (an estimate), with the loop's transfer measured here.
+def jitter_sources(R):
+    """The noise sources of model/jitter_budget.py at N = 8 (an estimate; open loop, ngspice at
+    the corner), before the model loop: its spectra, and the model's noise parameters from them.
     One N only (the bench's 12-minute cap): N = 8, where the budget's tt runs gave the larger
     figure (33.9 ps against 23.8 at N = 15, jitter helper's runs of issue 6)."""
     sys.path.insert(0, os.path.join(R.root, "model"))
     try:
         import jitter_budget
     except Exception as e:   # noqa: BLE001
-        return None, "model/jitter_budget.py does not import: %s" % e
+        return None, None, "model/jitter_budget.py does not import: %s" % e
     n = 8
-    if n not in h_all:
-        return None, "no jitter transfer measured at N = %d" % n
-    fm, h = h_all[n]
+    try:
+        res = jitter_budget.estimate(os.path.join(R.run, "jitter_n%d" % n), R.header, R.netlist, R.vdd, n,
+                                     loop_transfer=None, log=lambda m: print("# jitter sources: %s" % m))
+    except Exception as e:   # noqa: BLE001
+        return None, None, "jitter budget at N = %d: %s" % (n, e)
+    try:
+        sp = res["spectra"]
+        f = np.asarray(sp["f"], float)
+        ring_y, dacs_y = np.asarray(sp["ring_y"], float), np.asarray(sp["dacs_y"], float)
+        ref_edge = res["ref_edge_rms_fs"]
+        f0 = res["f0_ghz"] * 1e9
+    except (KeyError, TypeError) as e:
+        return None, None, "jitter budget at N = %d: no %s in its result" % (n, e)
+    try:
+        par = noise_params(f, ring_y, dacs_y, ref_edge, f0)
+    except (ValueError, KeyError) as e:
+        return None, None, "noise parameters: %s" % e
+    return res, par, None
+
+
+def noise_params(f, ring_y, dacs_y, ref_edge_fs, f0, f_at=NOISE_FM):
+    """The model's noise parameters from the budget's sources: white frequency noise S_y [1/Hz]
+    at f_at -> rms period jitter sqrt(S_y T0 / 2) at f0 (ring_am scales it by sqrt(T / T0));
+    reference (refbuf, bbpd) and divider: rms per edge [fs]. {"all": ..., "nodacs": ...}"""
+    f = np.asarray(f, float)
+    ys = [np.asarray(y, float) for y in (ring_y, dacs_y)]
+    if len(f) < 2 or any(len(y) != len(f) for y in ys) or not np.all(f > 0) or not f[0] <= f_at <= f[-1] \
+            or not all(np.all(np.isfinite(y)) and np.all(y >= 0) for y in ys) or not f0 > 0:
+        raise ValueError("spectra garbled, or %.3g Hz outside them" % f_at)
+    at = lambda y: float(np.exp(np.interp(math.log(f_at), np.log(f), np.log(y + 1e-300))))
+    sig = [float(ref_edge_fs[k]) for k in ("refbuf", "bbpd", "divider")]
+    if not all(math.isfinite(x) and x >= 0 for x in sig):
+        raise ValueError("reference edge noise garbled: %r" % sig)
+    par = {"all": {"ring_rj_ps": 1e12 * math.sqrt((at(ys[0]) + at(ys[1])) / f0 / 2), "ring_rj_ghz": f0 / 1e9,
+                   "ref_rj_ps": 1e-3 * math.hypot(sig[0], sig[1]), "div_rj_ps": 1e-3 * sig[2]}}
+    par["nodacs"] = dict(par["all"], ring_rj_ps=1e12 * math.sqrt(at(ys[0]) / f0 / 2))
+    return par
+
+
+def jitter_combine(R, res, h_all, key):
+    """rj_ps: the budget's source spectra through the loop's transfer measured here (key)."""
+    sys.path.insert(0, os.path.join(R.root, "model"))
+    import jitter_budget
+    if key not in h_all:
+        return None, "no jitter transfer measured (%s, N = %d)" % key
+    fm, h = h_all[key]
     fm, h = list(fm), list(h)
     if not fm or fm[-1] >= 1.5e8:
-        return None, "jitter transfer at N = %d has no points or reaches past 150 MHz" % n
+        return None, "jitter transfer %s has no points or reaches past 150 MHz" % (key,)
     # measured 0.5 to 128 MHz; at 10 kHz the loop's integrator makes H = 1 (not simulated); at
     # 150 MHz the last measured point rolled off as 1/f (first order, not simulated)
     lt = {"f": [1e4] + fm + [1.5e8], "H": [1 + 0j] + h + [h[-1] * fm[-1] / 1.5e8]}
-    print("# jitter transfer for the budget: measured %.3g..%.3g MHz, H = 1 assumed at 10 kHz, "
-          "1/f roll-off assumed to 150 MHz" % (fm[0] / 1e6, fm[-1] / 1e6))
+    print("# jitter transfer for the budget (%s, N = %d): measured %.3g..%.3g MHz, H = 1 assumed at 10 kHz, "
+          "1/f roll-off assumed to 150 MHz" % (key[0], key[1], fm[0] / 1e6, fm[-1] / 1e6))
+    sp = res["spectra"]
+    f = np.asarray(sp["f"], float)
     try:
-        res = jitter_budget.estimate(os.path.join(R.run, "jitter_n%d" % n), R.header, R.netlist, R.vdd, n,
-                                     loop_transfer=lt, log=lambda m: print("# jitter: %s" % m))
+        hh, note = jitter_budget.loop_h(lt, f)
+        var = jitter_budget.output_variances(
+            f, {"ring": np.asarray(sp["ring_y"]), "dacs": np.asarray(sp["dacs_y"])},
+            {"bbpd_refbuf": np.asarray(sp["bbpd_refbuf_x"]), "divider": np.asarray(sp["divider_x"])}, hh)
     except Exception as e:   # noqa: BLE001
-        return None, "jitter budget at N = %d: %s" % (n, e)
-    rj = res.get("rj_ps") if isinstance(res, dict) else None
-    if rj is None or not math.isfinite(rj):
-        return None, "jitter budget at N = %d gave no rj_ps" % n
-    for k, v in sorted(res.get("sources", {}).items()):
-        print("rj_%s_ps = %.4g" % (k, v["rms_ps"]))
-    return rj, None
+        return None, "jitter budget: %s" % e
+    for k_ in sorted(var):
+        print("rj_%s_ps = %.4g" % (k_, math.sqrt(var[k_]) * 1e12))
+    return math.sqrt(sum(var.values())) * 1e12, None
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     ap = argparse.ArgumentParser()
-    ap.add_argument("--match", action="store_true")
     ap.add_argument("--params-only", metavar="FILE")
     args = ap.parse_args()
     t0 = time.time()
-    R = Run("match" if args.match else "model")
+    R = Run("model")
     R.setup()
     P, info = characterise(R)
     for k in sorted(info):
@@ -1117,8 +1078,22 @@ def main():
         shutil.copy(pf, args.params_only)
         return
     t1 = time.time()
-    fig, notes = model_loop(R, pf)
+    jres, jpar, why_j = jitter_sources(R)
+    noisy = []
+    if jres is not None:
+        for lab in ("all", "nodacs"):
+            for k_ in sorted(jpar[lab]):
+                print("noise_%s_%s = %.4g" % (lab, k_, jpar[lab][k_]))
+            f_ = os.path.join(R.run, "params_noise_%s.txt" % lab)
+            write_params(f_, dict(P, **jpar[lab]), R.corner, "corner %s, SIGNOFF_DIR %s, noise sources on (%s)"
+                         % (R.corner, R.run, lab))
+            noisy.append((lab, f_))
+    print("jitter_sources_s = %.0f" % (time.time() - t1))
+    t1 = time.time()
+    fig, notes = model_loop(R, pf, noisy)
     problems = list(notes)
+    if why_j:
+        problems.append("noise sources not characterised: %s" % why_j)
     for k in sorted(fig):
         if not k.startswith("_"):
             v = fig[k]
@@ -1130,28 +1105,37 @@ def main():
         print("cold_start_us = %.4f" % t_c)
     else:
         problems.append("cold_start_us not measured: a cold start did not lock")
+    # bandwidth_mhz: only where the loop held lock through every modulation with its noise on;
+    # otherwise not printed (the row then fails as not measured) and said here
     bws = [b for b in fig["_bw"].values()]
-    if bws and all(b is not None for b in bws):
+    held = all(fig["_tf_fails"].get(("all", n)) == 0 for n in N_TRANSFER)
+    if bws and all(b is not None for b in bws) and held:
         print("bandwidth_mhz = %.4f" % (max(bws) / 1e6))
+    elif not noisy:
+        problems.append("bandwidth_mhz not measured: no noise sources")
     else:
-        problems.append("bandwidth_mhz not measured")
+        print("# bandwidth_mhz NOT MEASURED: with its noise sources on the model loop %s (N = %s); "
+              "bandwidth_all_mhz_n* above are of runs that did not hold lock"
+              % ("lost lock under modulation" if not held else "gave no -3 dB point",
+                 ", ".join(str(n) for n in N_TRANSFER)))
     print("# model loop: Verilator and Icarus: cold start N = 8..15, jump, refloss, stop, nchange, sleep; "
-          "Verilator only: drift and the jitter transfer (N = %s, %g ps of reference phase modulation)"
-          % (", ".join(str(n) for n in N_TRANSFER), PM_AMP_PS))
+          "Verilator only: drift; all with the noise sources at 0. Jitter transfer (Verilator, N = %s): "
+          "noise sources on (all: ring and DACs, reference, divider; %g ps of reference phase modulation) for "
+          "bandwidth_mhz; informative: nodacs (without the DACs' noise), quiet (noise at 0, %g ps)"
+          % (", ".join(str(n) for n in N_TRANSFER), PM_AMP_NOISE_PS, PM_AMP_PS))
     print("invariant_failures = %d" % fig["_inv_total"])
     print("model_loop_s = %.0f" % (time.time() - t1))
-    rj, why = jitter_estimate(R, fig["_h"])
+    rj, why = None, why_j or "no noise sources"
+    if jres is not None:
+        key = ("all", 8) if held else ("quiet", 8)
+        rj, why = jitter_combine(R, jres, fig["_h"], key)
     if rj is not None:
-        print("# rj_ps: an ESTIMATE (model/jitter_budget.py with the loop's measured transfer)")
+        print("# rj_ps: an ESTIMATE (model/jitter_budget.py's sources with the loop's transfer measured here, %s)"
+              % ("noise sources on" if held else "noise sources at 0: the loop did not hold lock with them on"))
         print("rj_ps = %.4g" % rj)
     else:
         problems.append("rj_ps not measured: %s" % why)
     print("run_time_s = %.0f" % (time.time() - t0))
-    if args.match:
-        mo = match_bench(R, P, pf, os.path.join(R.run, "sim"))
-        for k_ in sorted(mo):
-            print("%s = %.5g" % (k_, mo[k_]))
-        print("run_time_s = %.0f" % (time.time() - t0))
     if problems:
         R.fail("; ".join(problems))
 

@@ -92,6 +92,7 @@ def main():
     nom = None
     for name, seed in SEEDS:
         t0 = time.time()
+        p0 = (sim.n_ops, sim.t_ops, sum(sim.tran_level), sim.t_tran, sim.t_search)
         try:
             if seed is None:
                 nom = results[name] = measure_nominal(sim, rule)
@@ -110,6 +111,9 @@ def main():
             name, r["f_min"] / 1e9, r["f_max"] / 1e9, " ".join(
                 "N%d:%s/%s/%s" % (n, x["rng"], x["band"], "%.2f" % x["code"] if x["code"] is not None else x["status"])
                 for n, x in sorted(r["res"].items())), time.time() - t0))
+        say("# %s: operating points %d in %.0f s, transients %d in %.0f s, search logic %.0f s" % (
+            name, sim.n_ops - p0[0], sim.t_ops - p0[1], sum(sim.tran_level) - p0[2], sim.t_tran - p0[3],
+            sim.t_search - p0[4]))
     report(sim, rule, results, failed)
     if failed:
         print("tuning: FAIL: %d sample(s) or N not measured: %s" % (len(failed), "; ".join(failed)), file=sys.stderr)
@@ -287,8 +291,10 @@ def _seed(sim, rule, name, seed, nom, ops):
     q = sum(p[0] / i for p, i in zip(thr, cur)) / len(cur)
     r8, r15 = thr[0][1] / fnom(thr[0][0]), thr[-1][1] / fnom(thr[-1][0])
     ends = need(sc.freq_runs(sim, seed, name + "_t", [
-        dict(icomp=ic_max / q, count=15, fest=0.9 * r15 * fnom(i_max), skip=sc.SETTLE_END, per=sc.PER_END),
-        dict(icomp=ic_min / q, count=0, fest=0.9 * r8 * fnom(i_min), skip=sc.SETTLE_END, per=sc.PER_END)]))
+        dict(icomp=ic_max / q, count=15, fest=0.9 * r15 * fnom(i_max), skip=sc.SETTLE_END, per=sc.PER_END,
+             margin=sc.MARGIN_FIT),
+        dict(icomp=ic_min / q, count=0, fest=0.9 * r8 * fnom(i_min), skip=sc.SETTLE_END, per=sc.PER_END,
+             margin=sc.MARGIN_FIT)]))
     sp = [ends[1]] + thr + [ends[0]]
     (xa, ra), (xm, rm), (xb, rb) = [(math.log(i), f / nc.f(i)) for i, f in sp[1:4]]
     dev = rm / (ra + (rb - ra) * (xm - xa) / (xb - xa)) - 1
@@ -397,8 +403,9 @@ def report(sim, rule, results, failed):
     say("dc_ops = %d" % sim.n_ops)
     say("dc_ops_fallback = %d" % sum(sim.op_fallback[1:]))
     say("tran_runs = %d" % sum(sim.tran_level))
-    say("tran_fallback_shunt = %d" % sim.tran_level[1])
-    say("tran_fallback_uic = %d" % sim.tran_level[2])
+    say("tran_fallback_shunt = %d" % sum(sim.tran_level[1:-1]))
+    say("tran_fallback_klu = %d" % sim.tran_level[-2])
+    say("tran_fallback_uic = %d" % sim.tran_level[-1])
     if nom and all("fk" in nom["res"][n] for n in NS):
         js = dict(corner=sim.corner, vdd=sim.vdd, ks={str(n): rule.ks[n] for n in NS}, band_plot=BAND_PLOT,
                   band_sweep={str(rg): nom["ex"][rg * len(BAND_PLOT):(rg + 1) * len(BAND_PLOT)] for rg in range(4)},

@@ -15,10 +15,15 @@
 *   f at fixed codes moves 6.5 to 8.3 % over 0.665..0.735 V and -40..125 C (about 80 to 105 units, inside
 *   rcdac's +-122). Start-up: with the loop off, z is high and Nsa/Nsb pull x up; at the operating point
 *   z sits below x and they are off (running within 3 ns of a 2 ns supply ramp at all five corners).
+* Noise (random_jitter): the relative current noise of the core reaches ictrl unchanged through the
+*   mirrors, and it goes as 1/current. The core (R1, R2, the diode, M1, M2, P1..P3 and the start-up
+*   pair) is 256 fins a cell with R1, R2 at 1/256 of 330k and 187k: the same voltages at 256x the
+*   current (the 1.46 and 1.06 uA above are a 1-fin cell's); the range banks, at the diode's density,
+*   carry the same iref as before.
 .subckt bias vdd vss rng1 rng0 iref
-R1 vdd nd {330k*rscale}
-Nd1 nd nd nd2 vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; input diode 3 cells, top of 2L stack: near moderate inversion, Vgs 0.23 to 0.28 V
-Nd2 nd2 nd vss vss nmos_slvt l=20n nfin=1 m=3 delvtrand={agauss(0,vtmis/sqrt(3),1)} ; input diode, bottom of 2L stack
+R1 vdd nd {1289.0625*rscale}
+Nd1 nd nd nd2 vss nmos_slvt l=20n nfin=256 m=3 delvtrand={agauss(0,vtmis/sqrt(768),1)} ; input diode 3 cells of 256 fins (noise), top of 2L stack: near moderate inversion, Vgs 0.23 to 0.28 V
+Nd2 nd2 nd vss vss nmos_slvt l=20n nfin=256 m=3 delvtrand={agauss(0,vtmis/sqrt(768),1)} ; input diode, bottom of 2L stack
 Nb1 iref nd sb vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)} ; always-on bank (range 0 = x1)
 Nb2 sb nd vss vss nmos_slvt l=20n nfin=1 m=9 delvtrand={agauss(0,vtmis/sqrt(9),1)} ; second gate of the two-gate stack above (twice the minimum length), same cells
 Ni0p r0b rng0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; inverter rng0
@@ -46,19 +51,19 @@ Cg0 g0 vss {cwire*cscale}
 Cg1 g1 vss {cwire*cscale}
 Cg2 g2 vss {cwire*cscale}
 * Vgs/R2 branch: M1's Vgs across R2 sets its own current through the M2 follower; a PMOS copy adds it into nd
-Nm1a x x1 ma vss nmos_slvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; M1: Vgs falls with T (CTAT current against R1's branch)
-Nm1b ma x1 vss vss nmos_slvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; M1, bottom of 2L stack
-R2 x1 vss {187k*rscale}
-Nm2a z x mb vss nmos_slvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; M2: follower, puts M1's Vgs across R2
-Nm2b mb x x1 vss nmos_slvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; M2, bottom of 2L stack
-Np1a z z p1 vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; P1: diode of the loop current
-Np1b p1 z vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; P1, 2L stack top
-Np2a x z p2 vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; P2: feeds M1 the same current
-Np2b p2 z vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; P2, 2L stack top
-Np3a nd z p3 vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; P3: adds the Vgs/R2 current into the input diode
-Np3b p3 z vdd vdd pmos_rvt l=20n nfin=1 m=2 delvtrand={agauss(0,vtmis/sqrt(2),1)} ; P3, 2L stack top
-Nsa vdd z s1 vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; start-up: z high (loop off) pulls x up; off once z falls
-Nsb s1 z x vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; start-up, 2L stack
+Nm1a x x1 ma vss nmos_slvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; M1: Vgs falls with T (CTAT current against R1's branch)
+Nm1b ma x1 vss vss nmos_slvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; M1, bottom of 2L stack
+R2 x1 vss {730.46875*rscale}
+Nm2a z x mb vss nmos_slvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; M2: follower, puts M1's Vgs across R2
+Nm2b mb x x1 vss nmos_slvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; M2, bottom of 2L stack
+Np1a z z p1 vdd pmos_rvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; P1: diode of the loop current
+Np1b p1 z vdd vdd pmos_rvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; P1, 2L stack top
+Np2a x z p2 vdd pmos_rvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; P2: feeds M1 the same current
+Np2b p2 z vdd vdd pmos_rvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; P2, 2L stack top
+Np3a nd z p3 vdd pmos_rvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; P3: adds the Vgs/R2 current into the input diode
+Np3b p3 z vdd vdd pmos_rvt l=20n nfin=256 m=2 delvtrand={agauss(0,vtmis/sqrt(512),1)} ; P3, 2L stack top
+Nsa vdd z s1 vss nmos_rvt l=20n nfin=256 delvtrand={agauss(0,vtmis/sqrt(256),1)} ; start-up: z high (loop off) pulls x up; off once z falls
+Nsb s1 z x vss nmos_rvt l=20n nfin=256 delvtrand={agauss(0,vtmis/sqrt(256),1)} ; start-up, 2L stack
 Cx x vss {cwire*cscale}
 Cx1 x1 vss {cwire*cscale}
 Cz z vss {cwire*cscale}

@@ -44,8 +44,8 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - acquisition redesigned (3-1): slew of +-4 units, steps of +-2, +-1, 0 with the integral learning
        frequency; the slew term is +-4, not the plan's +-2 (a +-2 slew from 115 ps takes 9 of the 30
        cycles)
-     - ``make -C rtl acq`` (cycle model); ``loop``: lock_cycle 28 / 24 at tt (N = 15 / 8), 26 / 28 at
-       ff_hot; not locked at ss_hot N = 15 (start 7.27 units off); ``lock`` pending
+     - ``make -C rtl acq`` (cycle model); ``loop`` (sparse solver, 48 cycles, 12-minute cap, second
+       session): lock_cycle 23 / 29 at tt (N = 15 / 8); the other corners in ``signoff/pending``
    * - R5
      - TIE budget left little margin
      - medium
@@ -63,7 +63,9 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        lock at 24 in the normal transient after the shift); loss of lock only from a pinned integral,
        the 256-cycle count or the reference monitor
      - cycle model: 2 drops in 765 runs; ``logic`` R7 cases pass. Open: a 30 ps phase step or a +0.1 %
-       frequency step still falls back for about 30 cycles (``review-R7`` in ``signoff/pending``)
+       frequency step still falls back (the tracking gear holds about 0.2 unit of residual error);
+       the same mechanism drops lock after a shift with the integral half a unit low
+       (``doc/failures/model-ff-hot-n13-lock-drop.md``); ``review-R7`` in ``signoff/pending``
    * - R8
      - a stopped reference blinds the lock detector and the stop path
      - high
@@ -80,9 +82,14 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
    * - R10
      - verification exceeded its CI budget
      - medium
-     - caps: each bench 12 minutes (``minutes = 12``), glitch 5
-     - open: loop 662..871 s, tuning 640..1789 s, match about 40 minutes; model 268 s at tt without
-       the jitter budget (``review-R10``); each bench prints its run time, ``.ci/run`` its total
+     - caps: each bench 12 minutes (``minutes = 12``), glitch 5; second session: the loop's held
+       pre-roll shortened, 1 TOhm shunts, its run ends after 48 reference cycles (TIE over the last
+       10, spur from cycle 32; architecture.md plans 64), match moved to ``benches/match.py`` with
+       only what it needs, the tuning bench's operating-point ladder without ngspice's transient
+       fallback (``doc/failures/loop-preroll-runtime.md``, ``tuning-op-fallback-cost.md``,
+       ``match-runtime.md``)
+     - loop 522 to 571 s at tt (fits), 642 to 922 s at the other corners; tuning 570 to 1018 s;
+       model 479 to 661 s; match 2777 s (``review-R10``); ``.ci/run`` prints its total
    * - R11
      - minimum-pulse margin was 2.2 ps
      - medium
@@ -93,8 +100,8 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - the retiming flop named was the wrong edge and its polarity unstated
      - high
      - DFFLQNx1_ASAP7_75t_R, bb = QN
-     - planted swap ``tests/faults/bb_polarity_swap.patch`` on ``lock_typical``; open in CI while the
-       clean loop runs past its cap (``saatick:faults:bb_polarity_swap``)
+     - planted swap ``tests/faults/bb_polarity_swap.patch`` on ``lock_typical``: the clean loop now
+       locks at tt within its cap (23 / 29 at N = 15 / 8), so the CI run judges the fault (README)
    * - 2-1
      - the loop cannot follow supply or temperature drift after lock (1.16 units/mV, 0.91 units/C)
      - high
@@ -127,9 +134,14 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - no frequency acquisition: a landing 3.3 units off never locks in 900 cycles
      - high
      - seven fine steps of the integral word after the band search (to 1/8 unit, W = 32) and an
-       acquisition that learns frequency (``rtl/loopfilter.sv``, ``doc/failures/rtl-acquisition-frequency.md``)
-     - ``make -C rtl acq``: every landing error of +-5 units locks within 180 cycles; by cycle 30 for
-       -1.25..+0.5 units at 100 ps; ``model`` cold start 2.27 us (within 3 us)
+       acquisition that learns frequency (``rtl/loopfilter.sv``, ``doc/failures/rtl-acquisition-frequency.md``);
+       second session: Ki of the acquisition steps 64, 32, 8 /256, the run-length step after 8 equal
+       signs (12 in the slew), the search's offset table DOFF_TAB for the redesigned cells and the
+       start 0.25 unit below the estimate (``doc/failures/rtl-acquisition-integral-overshoot.md``)
+     - ``make -C rtl acq``: every landing error of +-5 units locks within 183 cycles; ``logic`` 105
+       runs, 0 failures; ``loop`` at tt: lock 23 (N = 15) and 29 (N = 8; 26 before the bias core's
+       change) from starts 0.27 and 0.25 unit below the landing; ``model`` cold start within 3 us; the slow and fast corners start
+       up to several units off (``lock`` in ``signoff/pending``)
    * - 3-2
      - the lock row started from an oracle preset
      - high

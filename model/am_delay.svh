@@ -32,4 +32,16 @@
         N``_p = 0; \
         -> N``_e; \
     end
+// standard normal from the block's own stream ST (Irwin-Hall, as am_params::gauss; the stream is
+// advanced here: Verilator 5.046 left it unchanged through gauss's inout argument)
+`define AM_NORMAL(ST) \
+    function automatic real normal(); \
+        real g; \
+        g = -6.0; \
+        for (int i = 0; i < 12; i++) begin \
+            ST = next(ST); \
+            g += real'(ST) / 4294967296.0; \
+        end \
+        return g; \
+    endfunction
 `endif

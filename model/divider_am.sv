@@ -28,12 +28,10 @@ module divider_am
 
     `AM_DELAY(e, div)
 
+    `AM_NORMAL(st)
+
     task automatic edge_out(input logic v, input real d);
-        real g;
-        if (rj > 0.0) begin
-            gauss(st, g);
-            d += rj * g;
-        end
+        if (rj > 0.0) d += rj * normal();
         `AM_SCHED(e, v, d)
     endtask
 

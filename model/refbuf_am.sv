@@ -16,16 +16,15 @@ module refbuf_am
         st     = seed(1);
     end
 
+    `AM_NORMAL(st)
+
     `AM_DELAY(e, out)
 
     // in -> out, delay by edge, plus random jitter
     always @(in) begin
-        real d, g;
+        real d;
         d = (in === 1'b1) ? d_rise : d_fall;
-        if (rj > 0.0) begin
-            gauss(st, g);
-            d += rj * g;
-        end
+        if (rj > 0.0) d += rj * normal();
         `AM_SCHED(e, in, d)
     end
 endmodule

@@ -17,7 +17,7 @@ module ring_am
     real rf0, rp0, rf1, rp1;
     real dv, dt, vdd0, temp0;
     real tau0, tau_i, tau_exp;
-    real rj;
+    real rj, rj_f;
     int unsigned st;
     bit  ready = 0;
 
@@ -54,6 +54,7 @@ module ring_am
         tau_i     = get("unit_tau_ua");
         tau_exp   = get("unit_tau_exp");
         rj        = opt("ring_rj_ps", 0.0);
+        rj_f      = opt("ring_rj_ghz", 0.0);
         st        = seed(3);
         for (int j = 1; j < npts; j++)
             if (!(pi[j] > pi[j-1] && pf[j] > pf[j-1] && pi[0] > 0.0 && pf[0] > 0.0)) begin
@@ -106,22 +107,30 @@ module ring_am
         return 1000.0 / f;
     endfunction
 
-    // stage 5's delays for its next edges: a fifth of each half period, plus jitter per half period
+    `AM_NORMAL(st)
+
+    // jitter of stage 5's next edges, drawn once a half period (at stage 3's edge), so that every
+    // simulator draws the same sequence: white frequency noise, rms per period rj at rj_f,
+    // rj sqrt(T / T(rj_f)) at period T, half of the variance on each half period
+    real j_rise = 0.0, j_fall = 0.0;
+    task automatic draw();
+        real s;
+        if (!ready || !(rj > 0.0)) return;
+        s = (rj_f > 0.0) ? rj * $sqrt(period_ps() * rj_f / 1000.0) : rj;
+        j_rise = s / $sqrt(2.0) * normal();
+        j_fall = s / $sqrt(2.0) * normal();
+    endtask
+
+    // stage 5's delays for its next edges: a fifth of each half period, plus the jitter
     task automatic update();
-        real t, g;
+        real t;
         if (!ready) return;
         t = period_ps();
-        d5_rise  = (1.0 - duty) * t / 5.0;
-        d5_fall  = duty * t / 5.0;
+        d5_rise  = (1.0 - duty) * t / 5.0 + j_rise;
+        d5_fall  = duty * t / 5.0 + j_fall;
         d5_start = start_ps + start_per * t;
-        if (rj > 0.0) begin
-            gauss(st, g);
-            d5_rise += rj / $sqrt(2.0) * g;
-            gauss(st, g);
-            d5_fall += rj / $sqrt(2.0) * g;
-            if (d5_rise < 1.0) d5_rise = 1.0;
-            if (d5_fall < 1.0) d5_fall = 1.0;
-        end
+        if (d5_rise < 1.0) d5_rise = 1.0;
+        if (d5_fall < 1.0) d5_fall = 1.0;
     endtask
 
     always @(ictrl_ua) begin
@@ -163,6 +172,7 @@ module ring_am
     always @(n2) `AM_SCHED(s3, !n2, stage_dly(3, !n2))
     always @(n3) begin
         `AM_SCHED(s4, !n3, stage_dly(4, !n3))
+        draw();
         update();
     end
 

@@ -47,7 +47,9 @@ module strongarm_am
             if (t_e[i] > ts - meta && t_e[i] < ts + meta) near = 1;
         end
         if (near) begin
-            uniform(st, u);
+            // the stream advanced here (Verilator 5.046 left it unchanged through uniform's inout)
+            st  = next(st);
+            u   = real'(st) / 4294967296.0;
             lvl = (u >= 0.5);
         end
         outp = lvl;

@@ -133,7 +133,7 @@ module bandsearch
                         busy   <= 1'b0;
                         done   <= 1'b1;
                         cnt    <= c_after;
-                        preset <= psat({1'b0, c_after, 5'h10} + {1'b0, ACQ_BIAS}, doff);
+                        preset <= psat({1'b0, c_after, 5'h10}, doff + ACQ_BELOW);
                     end else begin
                         step    <= nstep;
                         loading <= 1'b1;
@@ -162,7 +162,7 @@ module bandsearch
         end
     end
 
-    // word + 1/16 + bias - D(N), saturated to 0 .. 4095
+    // word + 1/16 - (D(N) + the start offset), saturated to 0 .. 4095
     function automatic logic [11:0] psat(input logic [12:0] a, input logic [11:0] b);
         logic [12:0] d;
         d = a - {1'b0, b};

@@ -5,10 +5,12 @@ module loopfilter #(
     // changes of bb: thermometer term toward bb (units), prop_l on, integral step (1/256 unit)
     parameter logic [11:0] G_A   = {3'd0, 3'd1, 3'd2, 3'd4},
     parameter logic [3:0]  G_L   = 4'b1111,
-    parameter logic [31:0] G_KI  = {8'd8, 8'd32, 8'd96, 8'd0},
+    parameter logic [31:0] G_KI  = {8'd8, 8'd32, 8'd64, 8'd0},
     parameter logic [7:0]  G_N   = {2'd2, 2'd1, 2'd1, 2'd1},
     // frequency acquisition: a further step toward bb once bb kept its sign over HRUN cycles
-    parameter int unsigned HRUN  = 6,
+    // (HRUN0 in the slew, which a 115 ps start error at 4 units of 0.089 % keeps 10 cycles)
+    parameter int unsigned HRUN  = 8,
+    parameter int unsigned HRUN0 = 12,
     parameter logic [7:0]  KRUN  = 8'd16,
     // prop_l's mean (p_l / 2), handed to the integral when prop_l turns off
     parameter logic [7:0]  ADJ_L = 8'd84
@@ -72,7 +74,7 @@ module loopfilter #(
             end
         end else begin
             isum = isum + toward(G_KI[8 * g +: 8], bb);
-            if (runlen_d > 5'(HRUN)) isum = isum + toward(KRUN, bb);
+            if (runlen_d > ((g == 2'd0) ? 5'(HRUN0) : 5'(HRUN))) isum = isum + toward(KRUN, bb);
             if (fallback) begin
                 g_d  = 2'd0;
                 nc_d = 2'd0;

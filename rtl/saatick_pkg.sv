@@ -16,19 +16,24 @@ package saatick_pkg;
     // 4.5); delta, s, u: the tuning bench's tt table (benches/tuning.py PRESET_TT, before the
     // ring redesign), which it re-measures
     localparam logic [31:0] KS_TAB = 32'hAAAB_BBBC;
-    // D(N, W_FINE): the fine steps' threshold lies D above the landing; 4.8 units, N = 8..15
-    // (12 bits each, N = 8 at the LSB end), the same table
-    localparam logic [95:0] DOFF_TAB = {12'd950, 12'd955, 12'd991, 12'd1044,
-                                        12'd1104, 12'd1179, 12'd1269, 12'd1379};
+    // D(N, W_FINE): the fine steps' threshold lies D above the landing (1/256 unit, 12 bits each,
+    // N = 8 at the LSB end): the tuning bench's tt table for the redesigned cells (benches/tuning.py,
+    // the run of doc/datasheet.md: D 4.81 .. 6.21 units) plus the loop bench's own offset at tt,
+    // 0.13 unit at N = 8 and 1.11 at N = 15 (the search and loop of its runs at 4 ps steps: the
+    // thresholds 14.19 and 12.46 against the landings 9.24 and 5.14), linear in N between
+    localparam logic [95:0] DOFF_TAB = {12'd1874, 12'd1762, 12'd1645, 12'd1530,
+                                        12'd1416, 12'd1363, 12'd1317, 12'd1265};
     // -s(N)/u(N): the ring runs s slower under retention (the retention stage's load); the
     // integral takes this at every stop in a running loop and gives it back at the release
-    // (1/256 unit, signed, N = 8 at the LSB end; the tuning bench's tt table)
-    localparam logic [95:0] SRET_TAB = {12'hFAC, 12'hFE9, 12'd42, 12'd112,
-                                        12'd189, 12'd279, 12'd381, 12'd503};
-    // the loop starts this far above the search's estimate of the landing (1/256 unit): the
-    // acquisition locks by cycle 30 for a landing from 1.25 below to 0.5 above its start
-    // (make -C rtl acq, row case), so the estimate's own error is centred in +-0.875 unit
-    localparam logic [11:0] ACQ_BIAS = 12'd96;
+    // (1/256 unit, signed, N = 8 at the LSB end; the tuning bench's tt table, s -0.078 .. -0.121 %,
+    // u 0.1011 .. 0.0793 %)
+    localparam logic [95:0] SRET_TAB = {12'd391, 12'd343, 12'd295, 12'd241,
+                                        12'd188, 12'd190, 12'd192, 12'd198};
+    // the loop starts this far below the search's estimate of the landing (1/256 unit): the
+    // acquisition's prop_s and prop_l add half their size on average, so its integral settles
+    // below the landing; the cycle model (make -C rtl acq) locks fastest for a landing 0 to 0.5
+    // unit above the start
+    localparam logic [11:0] ACQ_BELOW = 12'd64;
     // the logic's own lag of the search decision, ps (case 2-4): an ESTIMATE from the flow's
     // ASAP7 RVT Liberty (rtl/logic_delay.py: release flop, inverter and buffer, div tree, counter
     // flop and inverter, synchroniser setup) at TT, SS and FF, until issue 8 routes the paths

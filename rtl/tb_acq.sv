@@ -25,6 +25,7 @@ module tb_acq;
 
     real ek[0:LMAX];
     bit  trace = 1'b0;
+    real off = 0.0;                  // the BBPD's offset (ps): bb = 1 above it
     bit  ok[0:LMAX];
 
     // one run: landing cstar (units), unit u (fraction of f), prop_s and prop_l in units,
@@ -37,7 +38,7 @@ module tb_acq;
         real e, fm, uf;
         bit  s;
         load = 1'b1; load_val = preset; run = 1'b0;
-        bb = (e0 > 0.0);
+        bb = (e0 > off);
         repeat (2) begin
             clk = 1'b1; #(T/2); clk = 1'b0; #(T/2);
         end
@@ -46,7 +47,7 @@ module tb_acq;
         run = 1'b1;                 // the loop filter's first running edge is cycle 0
         e = e0;
         for (int k = 0; k <= (L == 64 ? LHOLD : L); k++) begin
-            s = (e > 0.0);          // the StrongARM samples at the rising edge
+            s = (e > off);          // the StrongARM samples at the rising edge
             clk = 1'b1; #1;
             ek[k] = e;
             ok[k] = lock && gear;
@@ -91,6 +92,7 @@ module tb_acq;
         nrun = 0; n30 = 0; nbud = 0; nfail = 0; nrow = 0; ndrop = 0;
         r = 5.0;
         if ($value$plusargs("range=%f", r)) ;
+        if ($value$plusargs("off=%f", off)) ;
         if ($value$plusargs("d=%f", d)) begin
             real uu, ee, ff;
             trace = 1'b1;

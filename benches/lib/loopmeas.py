@@ -4,8 +4,8 @@ import os
 import numpy as np
 
 F_TOL = 1e-4        # output frequency within 1e-4 of N x f_ref for TIE, spur and power
-TIE_WINDOW = (54, 64)
-SPUR_WINDOW = (32, 64)
+TIE_LAST = 10       # TIE over the run's last 10 reference cycles
+SPUR_FROM = 32      # spur, duty and pulses from cycle 32 to the run's end
 
 
 # garbled or missing input: the bench fails with the reason (an unlocked run is not an error:
@@ -239,6 +239,10 @@ def analyse(t, w, t0, nmul, f_ref, vdd, cycles, tol=10e-12):
     reasons a figure was not measured."""
     t_ref = 1.0 / f_ref
     f_t = nmul * f_ref
+    if not cycles >= SPUR_FROM + TIE_LAST:
+        raise MeasError("a run of %r cycles leaves no spur window after cycle %d" % (cycles, SPUR_FROM))
+    TIE_WINDOW = (cycles - TIE_LAST, cycles)
+    SPUR_WINDOW = (SPUR_FROM, cycles)
     for k in ("ref_clk", "div", "clk_out", "lock", "gear", "cnt", "integ", "i_vdd"):
         if k not in w:
             raise MeasError("no %s waveform" % k)

@@ -47,11 +47,15 @@ def preset_offset(n, w=W_DEFAULT):
 def k_s_table(n):
     return math.ceil(K0 + preset_offset(n))
 # Tran ladder: rshunt 1 TOhm (0.7 pA a node); 10 GOhm where the held divider's operating point is singular
-# (cold corners: its stack nodes sit on leakage alone; f moves by 0.012 % at 1.3 GHz, tt); from zero
-TRAN_LADDER = (("rshunt=1e12", False), ("rshunt=1e10", False), ("rshunt=1e12", True))
-# DC ladder: gmin stepping at once (fastest); the same with 10 GOhm shunts (ictrl 3e-5 apart at ss_cold,
-# converges where the first does not: ss_cold); plain Newton first; then the settling transient
-OP_LADDER = ("noopiter rshunt=1e12", "noopiter rshunt=1e10", "rshunt=1e12")
+# (cold corners: its stack nodes sit on leakage alone; f moves by 0.012 % at 1.3 GHz, tt); the same with KLU
+# (its held operating point converges where Sparse's does not: ff_cold s107 at icomp 6.92 uA; f within 8e-7
+# of Sparse at tt); from zero
+TRAN_LADDER = (("rshunt=1e12", False), ("rshunt=1e10", False), ("rshunt=1e10 klu", False), ("rshunt=1e12", True))
+# DC ladder: gmin stepping at once with KLU (0.35 s a point against 0.48 with Sparse 1.3, ictrl within 2.5e-5 of
+# it at tt); the same with Sparse (fails at other points: ss_cold); with 10 GOhm shunts (ictrl 3e-5 apart at
+# ss_cold); plain Newton first; then the settling transient. No step runs ngspice's transient operating point
+# (optran): it failed after up to 30 s a point at ss_cold (doc/failures/tuning-op-fallback-cost.md)
+OP_LADDER = ("noopiter rshunt=1e12 klu", "noopiter rshunt=1e12", "noopiter rshunt=1e10", "rshunt=1e12")
 
 
 class Unmeasured(Exception):
@@ -265,6 +269,7 @@ class Sim:
         self.op_fallback = [0] * (len(OP_LADDER) + 1)
         self.tran_level = [0] * len(TRAN_LADDER)
         self.runs = 0
+        self.t_ops = self.t_tran = self.t_search = 0.0  # seconds in operating points, transients, the search
 
     def render(self, tpl, seed, title, opts, control, **subs):
         with open(os.path.join(self.tpl, tpl)) as f:
@@ -332,7 +337,9 @@ class OpServer:
                                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.logf[lv] = open(os.path.join(self.sim.run, name + ".log"), "ab")
         self.buf[lv], self.prev[lv] = b"", None
-        self._cmd(lv, ["set numdgt=12"])
+        # no operating point by transient (ngspice's last resort, 10 us in 100 ns steps): it fails here
+        # after up to 30 s; a point no step converges is settled by _settle, which checks it settled
+        self._cmd(lv, ["set numdgt=12", "optran %d 1 1 0 0 0" % (0 if "noopiter" in OP_LADDER[lv] else 1)])
 
     def _cmd(self, lv, lines):
         p = self.proc[lv]
@@ -397,27 +404,34 @@ class OpServer:
 
     def get(self, codes):
         """(ictrl, icomp) at each code; Unmeasured when a code has no operating point."""
+        t0 = time.time()
         need = [c for c in dict.fromkeys(codes) if c not in self.memo]
         miss = []
         for c in need:
             self.sim.n_ops += 1
-            for lv in range(self.start, len(OP_LADDER)):
+            # the ladder from this sample's first step, then the steps before it
+            order = list(range(self.start, len(OP_LADDER))) + list(range(self.start))
+            for lv in order:
                 v = self._one(lv, c)
-                if v is None and lv < len(OP_LADDER) - 1:
+                if v is None:
                     self.fails[lv] += 1
-                    if self.fails[lv] >= 2:  # a failed attempt costs seconds: this sample starts a step down
-                        self.start = max(self.start, lv + 1)
-                if v is not None:
-                    self.memo[c] = v
-                    self.sim.op_fallback[lv] += 1
-                    if lv > self.start or (lv and self.fails[lv - 1] < 2):
-                        self.sim.log("# %s: .op of rng %d band %d therm %d converged only by ladder step %d (%s)"
-                                     % ((self.tag,) + c + (lv, OP_LADDER[lv])))
-                    break
+                    if lv == self.start and self.fails[lv] >= 2 and lv < len(OP_LADDER) - 2:
+                        # a failed attempt costs seconds: this sample starts a step down (never at plain Newton)
+                        self.start = lv + 1
+                        self.sim.log("# %s: operating points from here on start at ladder step %d (%s)"
+                                     % (self.tag, self.start, OP_LADDER[self.start]))
+                    continue
+                self.memo[c] = v
+                self.sim.op_fallback[lv] += 1
+                if lv != order[0]:
+                    self.sim.log("# %s: .op of rng %d band %d therm %d converged only by ladder step %d (%s)"
+                                 % ((self.tag,) + c + (lv, OP_LADDER[lv])))
+                break
             else:
                 miss.append(c)
         if miss:
             self._settle(miss)
+        self.sim.t_ops += time.time() - t0
         return [self.memo[c] for c in codes]
 
     def _settle(self, miss):
@@ -452,6 +466,14 @@ class OpServer:
 
 
 def ring_runs(sim, seed, tag, items, retain=False, chain=False):
+    t0 = time.time()
+    try:
+        return _ring_runs(sim, seed, tag, items, retain, chain)
+    finally:
+        sim.t_tran += time.time() - t0
+
+
+def _ring_runs(sim, seed, tag, items, retain=False, chain=False):
     """Transients released from a held start. items: dicts with i (ictrl target), fest (expected f,
     sizes the run), skip, per, and either count/icomp (the replica) or code (chain); p (divider
     modulus), ne (div edges needed, restart runs). Returns per item (ictrl read before release, time
@@ -659,6 +681,13 @@ class Rule:
 
     def search(self, n, oracle):
         """One search at N; the decisions are the oracle's."""
+        t0, ops0 = time.time(), oracle.ops.sim.t_ops
+        try:
+            return self._search(n, oracle)
+        finally:
+            oracle.ops.sim.t_search += time.time() - t0 - (oracle.ops.sim.t_ops - ops0)
+
+    def _search(self, n, oracle):
         if self.rtl is None:
             s = python_search(n, self.ks[n], lambda c: oracle(n, c, self.w))
             last = s["trace"][-1][1]
@@ -695,7 +724,15 @@ def loop_codes(n, root, header, netlist, run, corner, vdd, log=print):
         items = [dict(icomp=c_lo, count=0, fest=1.2e9, skip=SETTLE_END, per=PER_END),
                  dict(icomp=coarse[1] / rep, count=K_REP, fest=2.0e9, skip=SETTLE, per=PER),
                  dict(icomp=c_hi, count=15, fest=3.0e9, skip=SETTLE_END, per=PER_END)]
-        pts = _need(freq_runs(sim, None, "lc_c", items))
+        pts = freq_runs(sim, None, "lc_c", items)
+        redo = [j for j, p in enumerate(pts) if isinstance(p, Unmeasured)]
+        if redo:
+            # the range ends only shape the curve away from N x 300 MHz: one that no ladder step runs
+            # at the loop's step is run at half of it (ff_cold, top code: doc/failures/loop-corner-aborts.md)
+            for j in redo:
+                log("# %s; rerun at half the step" % pts[j])
+            pts = [p for p in pts if not isinstance(p, Unmeasured)] + _need(
+                _half_step(freq_runs, sim, None, "lc_ch", [items[j] for j in redo]))
         curve = Curve(pts)
         i_t = curve.inv(fstar)
         pts += _need(freq_runs(sim, None, "lc_l", [dict(icomp=i_t / rep, fest=fstar, skip=SETTLE, per=PER,
@@ -719,6 +756,16 @@ def loop_codes(n, root, header, netlist, run, corner, vdd, log=print):
                     k_s=k_s, source=s["source"], run_s=time.time() - t_start)
     finally:
         ops.close()
+
+
+def _half_step(fn, *args):
+    global TMAX
+    keep = TMAX
+    TMAX = keep / 2
+    try:
+        return fn(*args)
+    finally:
+        TMAX = keep
 
 
 def _need(vals):

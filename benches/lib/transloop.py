@@ -17,9 +17,15 @@ F_REF = 300e6
 T_REF = 1.0 / F_REF
 REF_EDGE = 50e-12          # reference driver: 0 to vdd trapezoid, 50 ps edges
 REF_DELAY = 0.3e-9         # reference edge 0 (its start at the driver), with rst_n low
+T_CODES = 10e-9            # loop runs: edge EDGE_CODES (presets reach the DACs) 10 ns after power-up;
+                           # edges 0..EDGE_CODES evenly spaced, T_REF apart from there on
+                           # (doc/failures/loop-preroll-runtime.md)
 T_RSTN_FALL = 50e-12       # rst_n starts high and falls (the wrapper's reset, Icarus too)
-T_RSTN = REF_DELAY + T_REF / 2   # rst_n rises: edge 1 is the next reference edge
 T_EDGE = 5e-12             # ring_rst and div_rst fall in 5 ps
+# ngspice's own sparse solver at every corner: KLU took 14 % less time at tt with the same edges to
+# 0.1 ps, but stopped ss_cold N = 15 at cycle 0 where the sparse solver ran on, and stopped tt N = 15
+# there with singular-matrix warnings in the retiming flop (doc/failures/loop-corner-aborts.md)
+SOLVER = ""
 TMAX = 4e-12               # max step: 55 steps a period at 4.5 GHz (>= 50 for frequency); the
                            # search's decks fail to start at 7.6 ps, so every N runs at 4 ps
 PHASE0 = 100e-12           # initial phase error of the lock row, div late
@@ -43,6 +49,7 @@ GO_LEAD = 3
 GO_FIRST = 6
 CYCLE0_MIN = 9
 DAC_SETTLE = 3e-9          # from the codes' edge to the ring's release
+T_END = 0.3e-9             # a loop run ends this long after ref_clk's edge at its last cycle
 
 SAVE = ["v(ref_clk)", "v(div)", "v(clk_out)", "v(a_lock)", "v(a_gear)", "v(a_cnt)", "v(a_int)",
         "v(a_rc)", "v(clk_retain)", "i(Vip)"]
@@ -51,6 +58,10 @@ WAVES = ["ref_clk", "div", "clk_out", "lock", "gear", "cnt", "integ", "rc", "clk
 
 class SimError(RuntimeError):
     pass
+
+
+def solver_for(corner):
+    return SOLVER
 
 
 def bits(v, n):
@@ -101,6 +112,7 @@ class TransLoop:
         self.corner, self.vdd, self.nmul, self.log = corner, vdd, nmul, log
         self.f_t = nmul * F_REF
         self.tmax = tmax if tmax else TMAX
+        self.solver = solver_for(corner)
         self.kit = os.path.join(run, "kit.sp")
         self.cosim = os.path.join(run, "saatick_cosim.so")
         self.parents = [os.path.join(root, "cells", c + ".sp") for c in ("ring", "osc", "divider", "saatick")]
@@ -116,6 +128,7 @@ class TransLoop:
         self.has_rc = "rc7" in self.ports
         self.sim_s = 0.0
         self.ref_lag = None
+        self.stats = {}
 
     # ------------------------------------------------------------ set-up
     def setup(self):
@@ -137,7 +150,7 @@ class TransLoop:
     def render(self, tpl, **subs):
         with open(os.path.join(self.decks, tpl)) as f:
             text = f.read()
-        subs.update(HEADER=self.header, NETLIST=self.netlist, KIT=self.kit,
+        subs.update(HEADER=self.header, NETLIST=self.netlist, KIT=self.kit, SOLVER=self.solver,
                     PARENTS="\n".join(".include %s" % p for p in self.parents),
                     IP_PORTS=" ".join(self.ports))
         for k, v in subs.items():
@@ -158,7 +171,7 @@ class TransLoop:
             log = f.read()
         if r.returncode != 0:
             raise SimError("ngspice exited %d on %s.sp (see %s.log)" % (r.returncode, name, name))
-        for bad in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
+        for bad in ("Timestep too small", "simulation(s) aborted", "Error", "error:"):
             if bad in log:
                 raise SimError("%s.log says '%s'" % (name, bad))
         return log
@@ -175,10 +188,16 @@ class TransLoop:
             s += ["Vrc%d rc%d 0 %s" % (7 - i, 7 - i, lv(b)) for i, b in enumerate(bits(RC_MID, 8))]
         return "\n".join(s)
 
-    def ref_edges(self, n, step=None):
-        """Start times of reference edges 0..n-1; step = (edge, kind, size): from that edge on, a phase step (kind 'phase', size in s, later) or a frequency step (kind 'freq', size
+    def ref_edges(self, n, step=None, pre=False):
+        """Start times of reference edges 0..n-1, T_REF apart; pre: edges 0..EDGE_CODES evenly
+        spaced up to T_CODES (the held pre-roll of a loop run); step = (edge, kind, size): from that
+        edge on, a phase step (kind 'phase', size in s, later) or a frequency step (kind 'freq', size
         relative, e.g. 1e-3)."""
         e = REF_DELAY + np.arange(n) * T_REF
+        if pre:
+            k = np.arange(n)
+            t_pre = (T_CODES - REF_DELAY) / EDGE_CODES
+            e = np.where(k <= EDGE_CODES, REF_DELAY + k * t_pre, T_CODES + (k - EDGE_CODES) * T_REF)
         if step is not None:
             k, kind, size = step
             if kind == "phase":
@@ -222,10 +241,16 @@ class TransLoop:
         first edge at which the ring can be released so that div's first rising edge comes phase0
         after ref_clk's (div late), DAC_SETTLE after the codes reach the DACs."""
         j = max(CYCLE0_MIN, GO_FIRST + GO_LEAD)
-        t_codes = REF_DELAY + EDGE_CODES * T_REF
-        while REF_DELAY + j * T_REF + self.ref_lag + phase0 - lat < t_codes + DAC_SETTLE:
+        while T_CODES + (j - EDGE_CODES) * T_REF + self.ref_lag + phase0 - lat < T_CODES + DAC_SETTLE:
             j += 1
         return j, j - GO_LEAD
+
+    @staticmethod
+    def control_times(edges, g):
+        """rst_n's rise (before edge 1) and go's (before edge g): three quarters into the reference
+        interval, clear of the reference's falling edge at its middle; two breakpoints a rounding
+        apart collapse the time step (doc/failures/loop-corner-aborts.md)."""
+        return (edges[0] + 0.75 * (edges[1] - edges[0]), edges[g - 1] + 0.75 * (edges[g] - edges[g - 1]))
 
     def loop(self, codes, lat, cycles=64, step=None, phase0=PHASE0, tag="loop"):
         """The loop from the preset codes (rng, band, therm; the logic's preset writer applies
@@ -235,7 +260,7 @@ class TransLoop:
             raise SimError("loop before latency: ref_clk's lag is not measured")
         j, g = self.schedule(lat, phase0)
         n_edges = j + cycles + 2
-        edges = self.ref_edges(n_edges, None if step is None else (j + step[0],) + tuple(step[1:]))
+        edges = self.ref_edges(n_edges, None if step is None else (j + step[0],) + tuple(step[1:]), pre=True)
         with open(os.path.join(self.run, "refsrc.inc"), "w") as f:
             f.write(ref_pwl(edges, self.vdd))
         # the ref_clk edge lags the driver's start by the refbuf and the pin's RC; it is measured in
@@ -243,8 +268,9 @@ class TransLoop:
         # cycle 0's measured ref_clk edge (printed)
         t_drv = edges[j]
         t_rel = t_drv + self.ref_lag + phase0 - lat
-        t_go = edges[g] - T_REF / 2
-        tstop = edges[j + cycles] + T_REF / 2
+        t_rstn, t_go = self.control_times(edges, g)
+        # the last edge the figures read is ref_clk's at cycle `cycles`: the run ends just past it
+        tstop = edges[j + cycles] + self.ref_lag + T_END
         din_a = []
         for p in DIN:
             if p.startswith("pr_"):
@@ -274,7 +300,7 @@ class TransLoop:
         text = self.render(
             "loop.sp", RC_TIE=rc_tie, T_REL="%.6e" % t_rel, T_REL_END="%.6e" % (t_rel + T_EDGE),
             T_RSTN_FALL="%.6e" % T_RSTN_FALL, T_RSTN_FALL_END="%.6e" % (T_RSTN_FALL + 10e-12),
-            T_RSTN="%.6e" % T_RSTN, T_RSTN_END="%.6e" % (T_RSTN + 10e-12),
+            T_RSTN="%.6e" % t_rstn, T_RSTN_END="%.6e" % (t_rstn + 10e-12),
             T_GO="%.6e" % t_go, T_GO_END="%.6e" % (t_go + 10e-12),
             DIN_A=" ".join(din_a), DIN_D=" ".join("d_" + p for p in DIN), DOUT_D=" ".join("d_" + p for p in dout),
             DRIVE_D=" ".join("d_" + p for p in drive), DRIVE_A=" ".join(drive),
@@ -284,7 +310,11 @@ class TransLoop:
             INT_SUM="+".join("%d*V(a_integ%d)" % (2 ** b, b) for b in range(12)),
             RC_SUM="+".join("%d*V(%s)" % (2 ** int(p[2:]), rc_node(p)) for p in rc_src) if rc_src else "%d*{vdd}" % RC_MID,
             SAVE=" ".join(SAVE), TSTOP="%.6e" % tstop, TMAX="%.4g" % self.tmax, OUT=tag + ".txt")
-        self.spice(tag, text, tstop)
+        log = self.spice(tag, text, tstop)
+        self.stats = {k: int(m.group(1)) for k, m in
+                      (("timepoints", re.search(r"^Transient timepoints = (\d+)", log, re.M)),
+                       ("rejected", re.search(r"^Rejected timepoints = (\d+)", log, re.M)),
+                       ("iterations", re.search(r"^Transient iterations = (\d+)", log, re.M))) if m}
         a = loopmeas.read_wrdata(os.path.join(self.run, tag + ".txt"), len(SAVE) + 1, tstop)
         w = {k: a[:, i + 1] for i, k in enumerate(WAVES)}
         r = loopmeas.crossings(a[:, 0], w["ref_clk"], self.vdd / 2)

@@ -2,7 +2,7 @@
 * release to div's first rising edge
 .include @HEADER@
 .param vtmis=0
-.option method=trap
+.option method=trap rshunt=1e12 @SOLVER@
 .include @NETLIST@
 .include @KIT@
 @PARENTS@

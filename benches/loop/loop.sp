@@ -1,7 +1,7 @@
 * loop: the whole transistor IP in its loop, the logic (rtl/saatick_cosim.sv) in d_cosim
 .include @HEADER@
 .param vtmis=0
-.option method=trap
+.option method=trap rshunt=1e12 @SOLVER@
 .include @NETLIST@
 .include @KIT@
 @PARENTS@
@@ -30,15 +30,16 @@ Vphy vphy 0 pwl(0 0 0.2n {vdd})
 Xphy 0 vphy clk_out phy_y BUFx12f_ASAP7_75t_R
 Cphy clk_out 0 {2f*cscale}
 
-* the logic: inputs through 1 ps bridges, constant preset bits, outputs 5 ps after them (at 1 ps the
-* step collapsed at loop cycle 0, tt N = 15, 4 ps: doc/failures/loop-cosim-step-collapse.md), 10 ps edges
+* the logic: inputs through 1 ps bridges, constant preset bits, outputs 20 ps after them (the kit's
+* flops: 20 to 50 ps; at 1 ps and at 5 ps the step collapsed at loop cycle 0 as the codes moved:
+* doc/failures/loop-cosim-step-collapse.md, loop-corner-aborts.md), 10 ps edges
 abr_in [@DIN_A@] [@DIN_D@] adcb
 actrl [@DIN_D@] [@DOUT_D@] ctrl
 abr_out [@DRIVE_D@] [@DRIVE_A@] dacb
 abr_obs [@OBS_D@] [@OBS_A@] dacb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model dacb dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0.1f t_rise=10p t_fall=10p
-.model ctrl d_cosim simulation="@COSIM@" delay=5p
+.model ctrl d_cosim simulation="@COSIM@" delay=20p
 
 * observation: thermometer count, integral word (4.8) and recentring code as voltages in units
 Bcnt a_cnt 0 V = (@CNT_SUM@)/{vdd}
@@ -50,7 +51,7 @@ set noaskquit
 set wr_singlescale
 save @SAVE@
 tran 1p @TSTOP@ 0 @TMAX@ uic
-rusage totiter
+rusage traniter tranpoints accept rejected trantime
 wrdata @OUT@ @SAVE@
 quit
 .endc

@@ -3,7 +3,8 @@
 * frequency
 .include env.inc
 .include par.inc
-.option noopiter rshunt=1e12
+.option noopiter rshunt=1e12 klu
+* klu: a held-ring op that fails (ss_cold, ff_cold) fails in seconds, not a minute; same results
 
 .csparam thold_run={thold}
 .csparam tstop_run={tstop}

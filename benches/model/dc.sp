@@ -42,6 +42,8 @@ Vim ictrl ictrl_d 0
 Xrb vdd 0 ictrl ictrl_n ictrl_p ringbias
 * the recentring bank (rcdac), where the netlist has it
 .include rc.inc
+* a failed operating point (op from zero) is taken again with noopiter (gmin stepping first);
+* `reset` restores the default for the next point; dcretry marks it in the log
 .control
 set noaskquit
 * ranges at band 128, count 8
@@ -49,6 +51,13 @@ foreach r 0 1 2 3
   alterparam rngc=$r
   reset
   op
+  let nv = 0
+  let nv = length(i(Vim))
+  if nv = 0
+    echo dcretry
+    option noopiter
+    op
+  end
   echo dcpt rng $r $&i(Vir) $&i(Vic) $&i(Vim)
 end
 * band bits at count 0 in each range (the model's base currents)
@@ -59,6 +68,13 @@ foreach r 0 1 2 3
     alterparam bandc=$b
     reset
     op
+    let nv = 0
+    let nv = length(i(Vim))
+    if nv = 0
+      echo dcretry
+      option noopiter
+      op
+    end
     echo dcpt bandr$r $b $&i(Vir) $&i(Vic) $&i(Vim)
   end
 end
@@ -68,6 +84,13 @@ foreach b 85 170 127 129 63 191
   alterparam bandc=$b
   reset
   op
+  let nv = 0
+  let nv = length(i(Vim))
+  if nv = 0
+    echo dcretry
+    option noopiter
+    op
+  end
   echo dcpt bandr1 $b $&i(Vir) $&i(Vic) $&i(Vim)
 end
 * thermometer counts at range 1, band 128
@@ -76,6 +99,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam cnt=$k
   reset
   op
+  let nv = 0
+  let nv = length(i(Vim))
+  if nv = 0
+    echo dcretry
+    option noopiter
+    op
+  end
   echo dcpt cnt $k $&i(Vir) $&i(Vic) $&i(Vim)
 end
 * proportional units at count 8
@@ -83,11 +113,25 @@ alterparam cnt=8
 alterparam prs=1
 reset
 op
+let nv = 0
+let nv = length(i(Vim))
+if nv = 0
+  echo dcretry
+  option noopiter
+  op
+end
 echo dcpt prs 1 $&i(Vir) $&i(Vic) $&i(Vim)
 alterparam prs=0
 alterparam prl=1
 reset
 op
+let nv = 0
+let nv = length(i(Vim))
+if nv = 0
+  echo dcretry
+  option noopiter
+  op
+end
 echo dcpt prl 1 $&i(Vir) $&i(Vic) $&i(Vim)
 alterparam prl=0
 * recentring codes (rc.inc sets rcdac_present)
@@ -95,6 +139,13 @@ foreach c 128 0 64 127 129 192 255
   alterparam rcc=$c
   reset
   op
+  let nv = 0
+  let nv = length(i(Vim))
+  if nv = 0
+    echo dcretry
+    option noopiter
+    op
+  end
   echo dcpt rc $c $&i(Vir) $&i(Vic) $&i(Vim)
 end
 alterparam rcc=128

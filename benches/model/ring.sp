@@ -4,7 +4,8 @@
 * fb-to-clk_out delays. par.inc sets icomp, tstop and ret (1: retention stage holding).
 .include env.inc
 .include par.inc
-.option noopiter rshunt=1e12
+.option noopiter rshunt=1e12 klu
+* klu: a held-ring op that fails (ss_cold, ff_cold) fails in seconds, not a minute; same results
 
 .csparam thold_run={thold}
 Vvdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 `timescale 1ps/1fs
+`include "am_delay.svh"
 // tb_model: the model loop's scenarios (model bench); prints RESULT lines for benches/model.py.
 module tb_model;
     import am_params::*;
@@ -21,37 +22,8 @@ module tb_model;
         #0;
         rst_n = 1'b0;
     end
-    logic        stop_req = 1'b0;
-    logic        reg_we = 1'b0;
-    logic [3:0]  reg_addr = 4'd0;
-    logic [7:0]  reg_wdata = 8'd0;
-    logic [7:0]  reg_rdata;
-    logic [14:0] therm;
-    logic        prop_s, prop_l;
-    logic [7:0]  rc;
-    logic [1:0]  rng;
-    logic [7:0]  band;
-    logic [2:0]  p;
-    logic        ring_rst, clk_dis, clk_retain, div_rst, lock, gear;
-    logic [11:0] integ;
-    logic [3:0]  state;
-    logic        clk_out, ref_clk, bb, div, fb;
-    real         vdd, vss = 0.0, temp;
-
-    saatick_ctrl u_ctrl (
-        .ref_clk, .rst_n, .bb, .div, .fb, .stop_req, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-        .therm, .prop_s, .prop_l, .rc, .rng, .band, .p, .ring_rst, .clk_dis, .clk_retain, .div_rst,
-        .lock, .gear, .integ, .state
-    );
-
-    saatick_am u_am (
-        .vdd, .vss, .ref_in, .clk_out, .rng, .band, .therm, .prop_s, .prop_l, .rc, .ring_rst,
-        .clk_dis, .clk_retain, .div_rst, .p, .ref_clk, .bb, .div, .fb, .temp
-    );
-
-    localparam logic [3:0] A_CTRL = 4'd0, A_STATUS = 4'd1;
-    localparam int ST_LOCK = 0, ST_LOL = 1, ST_REFLOST = 2, ST_STOPPED = 3;
-    localparam logic [7:0] EN = 8'h10, SLEEP = 8'h20, AUTO = 8'h40;
+    // the logic around the analog models, its delays, the register tasks (shared with tb_logic)
+    `include "ctrl_am_tb.svh"
 
     string case_name;
     int    n_mul, fails = 0;
@@ -88,44 +60,6 @@ module tb_model;
         fails++;
         $display("CHECK FAIL %s: %s at %0.1f ns", case_name, what, $realtime / 1000.0);
     endfunction
-
-    task automatic reg_write(input logic [3:0] a, input logic [7:0] d);
-        @(negedge ref_clk);
-        reg_addr  = a;
-        reg_wdata = d;
-        reg_we    = 1'b1;
-        @(negedge ref_clk);
-        reg_we    = 1'b0;
-    endtask
-
-    task automatic peek(input logic [3:0] a, output logic [7:0] d);
-        reg_addr = a;
-        #1;
-        d = reg_rdata;
-    endtask
-
-    task automatic cycles(input int k);
-        repeat (k) @(posedge ref_clk);
-    endtask
-
-    task automatic wait_lock(input int k, output bit got);
-        got = 0;
-        for (int i = 0; i < k; i++) begin
-            @(posedge ref_clk);
-            if (lock === 1'b1) begin
-                got = 1;
-                break;
-            end
-        end
-    endtask
-
-    task automatic hold_lock(input int k, output bit held);
-        held = 1;
-        for (int i = 0; i < k; i++) begin
-            @(posedge ref_clk);
-            if (lock !== 1'b1) held = 0;
-        end
-    endtask
 
     int  n_out = 0;
     real t_out = 0.0;
@@ -244,7 +178,11 @@ module tb_model;
         else if (case_name == "drift") begin
             // case 2-1: supply and temperature ramps after lock, over their whole ranges
             real v0, t0;
-            int rc_min, rc_max, lost;
+            int rc_min, rc_max, lost, seg_cyc, trace;
+            // +drift_cycles=K: reference cycles a segment (default 6000); +trace=M: integral, rc,
+            // gear and lock every M cycles
+            if (!$value$plusargs("drift_cycles=%d", seg_cyc)) seg_cyc = 6000;
+            if (!$value$plusargs("trace=%d", trace)) trace = 0;
             cold_start(n_mul, got, t_us);
             if (!got) bad("no lock");
             cycles(200);
@@ -260,11 +198,14 @@ module tb_model;
                     4: begin va = v0;    vb = v0;    ta = 125.0; tb = -40.0; end
                     default: begin va = v0; vb = v0; ta = -40.0; tb = t0; end
                 endcase
-                for (int i = 0; i < 6000; i++) begin
+                for (int i = 0; i < seg_cyc; i++) begin
                     @(posedge ref_clk);
-                    vdd  = va + (vb - va) * real'(i + 1) / 6000.0;
-                    temp = ta + (tb - ta) * real'(i + 1) / 6000.0;
+                    vdd  = va + (vb - va) * real'(i + 1) / real'(seg_cyc);
+                    temp = ta + (tb - ta) * real'(i + 1) / real'(seg_cyc);
                     if (lock !== 1'b1) lost++;
+                    if (trace > 0 && i % trace == 0)
+                        $display("TRACE seg %0d i %0d vdd %0.4f temp %0.1f integ %0.3f rc %0d gear %0b lock %0b state %0d",
+                                 seg, i, vdd, temp, real'(integ) / 256.0, rc, gear, lock, state);
                     if (int'(rc) < rc_min) rc_min = rc;
                     if (int'(rc) > rc_max) rc_max = rc;
                 end
@@ -387,8 +328,10 @@ module tb_model;
     end
 
     initial begin
-        #(200.0e6);
-        bad("time-out at 200 us");
+        real t_out;
+        if (!$value$plusargs("timeout_us=%f", t_out)) t_out = 200.0;
+        #(t_out * 1.0e6);
+        bad($sformatf("time-out at %0.0f us", t_out));
         $display("RESULT case_failures %0d", fails);
         $finish;
     end

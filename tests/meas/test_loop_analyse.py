@@ -196,3 +196,25 @@ class Qualify(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RunLength(unittest.TestCase):
+    """The loop bench's 48-cycle run: TIE over cycles 38..47, spur from 32; a 1 ps bump at cycle
+    40 counts in TIE, one at 36 does not; a run too short for a spur window fails."""
+
+    def test_48_cycles(self):
+        t, w = run(8)
+        base = lm.analyse(t, w, T0, 8, FR, VDD, 48)[0]
+        self.assertEqual(base["lock_cycle"], 20)
+        t, w = run(8, bump=40)
+        inside = lm.analyse(t, w, T0, 8, FR, VDD, 48)[0]
+        t, w = run(8, bump=36)
+        outside = lm.analyse(t, w, T0, 8, FR, VDD, 48)[0]
+        self.assertGreater(inside["tie_pp_ps"], base["tie_pp_ps"] + 0.5)
+        self.assertAlmostEqual(outside["tie_pp_ps"], base["tie_pp_ps"], delta=0.05)
+        self.assertAlmostEqual(base["spur_dbc"], 20 * math.log10(math.pi * 8 * FR * 0.4e-12), delta=0.5)
+
+    def test_too_short(self):
+        t, w = run(8)
+        with self.assertRaises(MeasError):
+            lm.analyse(t, w, T0, 8, FR, VDD, 41)

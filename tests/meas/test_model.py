@@ -219,47 +219,6 @@ class ColdStart(unittest.TestCase):
             mb.cold_start_time({}, [8])
 
 
-class Match(unittest.TestCase):
-    def resp(self):
-        k = np.arange(64)
-        return 30.0 * np.exp(-k / 8.0)
-
-    def test_known_gap(self):
-        a = self.resp()
-        b = a.copy()
-        b[20:24] += 3.0                     # a 3 ps gap over exactly one window
-        self.assertAlmostEqual(mb.match_error_pct(a, b, 30.0), 10.0, delta=1e-9)
-        self.assertAlmostEqual(mb.match_error_pct(b, a, 30.0), 10.0, delta=1e-9)   # both orders
-        c = a.copy()
-        c[20:24] -= 3.0                     # the other sign
-        self.assertAlmostEqual(mb.match_error_pct(a, c, 30.0), 10.0, delta=1e-9)
-        d = a.copy()
-        d[20:22] += 3.0                     # half a window: averaged to half
-        self.assertAlmostEqual(mb.match_error_pct(a, d, 30.0), 5.0, delta=1e-9)
-        self.assertAlmostEqual(mb.match_error_pct(a, b, -30.0), 10.0, delta=1e-9)
-
-    def test_window_and_length(self):
-        a = self.resp()
-        b = a.copy()
-        b[63] += 12.0                       # the last cycle counts
-        self.assertAlmostEqual(mb.match_error_pct(a, b, 30.0), 10.0, delta=1e-9)
-        e = np.concatenate([a, np.full(10, 99.0)])
-        self.assertAlmostEqual(mb.match_error_pct(e, np.concatenate([a, np.zeros(10)]), 30.0), 0.0, delta=1e-9)
-
-    def test_garbled(self):
-        a = self.resp()
-        with self.assertRaises(ValueError):
-            mb.match_error_pct(a[:63], a[:63], 30.0)
-        b = a.copy()
-        b[5] = float("nan")
-        with self.assertRaises(ValueError):
-            mb.match_error_pct(a, b, 30.0)
-        with self.assertRaises(ValueError):
-            mb.match_error_pct(a, a, 0.0)
-        with self.assertRaises(ValueError):
-            mb.match_error_pct([], [], 30.0)
-
-
 class ModelF(unittest.TestCase):
     def params(self):
         P = {"ring_npts": 3, "ring_i0_ua": 10.0, "ring_f0_ghz": 2.0, "ring_i1_ua": 20.0, "ring_f1_ghz": 3.5,
@@ -281,6 +240,39 @@ class ModelF(unittest.TestCase):
         s = math.log(6 / 3.5) / math.log(2)
         self.assertAlmostEqual(f8 / 3.5e9, 1.01 ** s, delta=1e-9)
         self.assertGreater(mb.model_f(P, (3, 0, 0)), mb.model_f(P, (0, 0, 0)))
+
+
+
+class NoiseParams(unittest.TestCase):
+    def spectra(self):
+        f = np.logspace(4, math.log10(1.5e8), 61)
+        return f, np.full(f.shape, 4e-15), np.full(f.shape, 2.6e-13) * (1 + 1e9 / f ** 2)
+
+    def test_known(self):
+        f, ring, dacs = self.spectra()
+        p = mb.noise_params(f, ring, dacs, {"refbuf": 30.0, "bbpd": 40.0, "divider": 600.0}, 2.4e9)
+        s_y = 4e-15 + 2.6e-13 * (1 + 1e9 / 1e14)       # at 10 MHz
+        self.assertAlmostEqual(p["all"]["ring_rj_ps"], 1e12 * math.sqrt(s_y / 2.4e9 / 2), delta=1e-6)
+        self.assertAlmostEqual(p["nodacs"]["ring_rj_ps"], 1e12 * math.sqrt(4e-15 / 2.4e9 / 2), delta=1e-6)
+        self.assertAlmostEqual(p["all"]["ring_rj_ghz"], 2.4)
+        self.assertAlmostEqual(p["all"]["ref_rj_ps"], 0.05)
+        self.assertAlmostEqual(p["all"]["div_rj_ps"], 0.6)
+
+    def test_garbled(self):
+        f, ring, dacs = self.spectra()
+        edge = {"refbuf": 30.0, "bbpd": 40.0, "divider": 600.0}
+        with self.assertRaises(ValueError):
+            mb.noise_params(f[:-1], ring, dacs, edge, 2.4e9)
+        with self.assertRaises(ValueError):
+            mb.noise_params(f, ring * np.nan, dacs, edge, 2.4e9)
+        with self.assertRaises(ValueError):
+            mb.noise_params(f, -ring, dacs, edge, 2.4e9)
+        with self.assertRaises(ValueError):
+            mb.noise_params(f[f < 5e6], ring[f < 5e6], dacs[f < 5e6], edge, 2.4e9)
+        with self.assertRaises(ValueError):
+            mb.noise_params(f, ring, dacs, dict(edge, divider=float("nan")), 2.4e9)
+        with self.assertRaises(KeyError):
+            mb.noise_params(f, ring, dacs, {"refbuf": 30.0}, 2.4e9)
 
 
 if __name__ == "__main__":

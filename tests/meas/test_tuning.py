@@ -298,3 +298,78 @@ class Search(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FakeSim:
+    def __init__(self):
+        self.n_ops, self.t_ops, self.servers, self.logs, self.runs = 0, 0.0, [], [], 0
+        self.op_fallback = [0] * (len(sc.OP_LADDER) + 1)
+
+    def log(self, s):
+        self.logs.append(s)
+
+
+class OpLadder(unittest.TestCase):
+    """OpServer.get over the DC ladder with the simulator replaced: {code: set of steps that converge}."""
+
+    def server(self, good):
+        srv = sc.OpServer(FakeSim(), None, "t")
+        srv.tried, srv.settled = [], []
+
+        def one(lv, code):
+            srv.tried.append((code, lv))
+            return [1e-4 * (1 + code[1]), 1e-5] if lv in good.get(code, ()) else None
+
+        def settle(miss):
+            srv.settled += miss
+            for c in miss:
+                srv.memo[c] = [2e-4, 2e-5]
+        srv._one, srv._settle = one, settle
+        return srv
+
+    def test_first_step_first(self):
+        srv = self.server({(0, 1, 0): {0, 1}})
+        self.assertEqual(srv.get([(0, 1, 0)]), [[2e-4, 1e-5]])
+        self.assertEqual(srv.tried, [((0, 1, 0), 0)])
+
+    def test_escalated_sample_still_tries_the_first_step(self):
+        # two failures at step 0 move the sample's start to step 1; a point only step 0 converges
+        # is still measured by the operating point, not the settling transient
+        last = len(sc.OP_LADDER) - 1
+        good = {(0, 1, 0): {1}, (0, 2, 0): {1}, (0, 3, 0): {0}}
+        srv = self.server(good)
+        srv.get([(0, 1, 0), (0, 2, 0)])
+        self.assertEqual(srv.start, 1)
+        self.assertEqual(srv.get([(0, 3, 0)]), [[4e-4, 1e-5]])
+        self.assertEqual([lv for c, lv in srv.tried if c == (0, 3, 0)], list(range(1, last + 1)) + [0])
+        self.assertEqual(srv.settled, [])
+
+    def test_no_step_converges_settles(self):
+        srv = self.server({})
+        self.assertEqual(srv.get([(1, 5, 3)]), [[2e-4, 2e-5]])
+        self.assertEqual(srv.settled, [(1, 5, 3)])
+        self.assertEqual(sorted(lv for _, lv in srv.tried), list(range(len(sc.OP_LADDER))))
+
+    def test_start_never_moves_to_the_last_step(self):
+        srv = self.server({})
+        srv.get([(0, b, 0) for b in range(10)])
+        self.assertLess(srv.start, len(sc.OP_LADDER) - 1)
+
+    def test_servers_start_without_transient_op(self):
+        sent = []
+        srv = sc.OpServer(FakeSim(), None, "t")
+        srv.sim.render = lambda *a, **k: "* deck\n"
+        srv.sim.run = tempfile.mkdtemp()
+
+        class P:
+            stdin = stdout = None
+        orig = sc.subprocess.Popen
+        sc.subprocess.Popen = lambda *a, **k: P()
+        srv._cmd = lambda lv, lines: sent.append((lv, lines)) or []
+        try:
+            for lv in range(len(sc.OP_LADDER)):
+                srv._start(lv)
+        finally:
+            sc.subprocess.Popen = orig
+        for lv, lines in sent:
+            self.assertIn("optran %d 1 1 0 0 0" % (0 if "noopiter" in sc.OP_LADDER[lv] else 1), lines)

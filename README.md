@@ -27,48 +27,36 @@ a redesigned ring (review 3-6) and a recentring DAC (`rcdac`, review 3-7). Only 
 ## Results
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). Every figure below comes
-from a run of issue 6 through `signoff sim signoff/saatick.toml BENCH --corner C` on a copy of the
-tree (on a machine shared with other runs); `doc/datasheet.md` names each run. The CI run of
-`signoff run` repeats every bench at every corner under the 12-minute cap of each bench; what it
-cannot finish there is listed in `signoff/pending`.
+from a run through `signoff sim signoff/saatick.toml BENCH --corner C` on a copy of the tree, on a
+machine shared with other runs (issue 6, second session, 22:30 to 01:40 UTC, unless marked);
+`doc/datasheet.md` names each run. The CI run of `signoff run` repeats every bench at every corner
+under the 12-minute cap of each bench; what it cannot finish there is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| range_low (tuning.f_min_ghz) | <= 2.4 | 2.118 | 2.039 | 1.917 | 2.351 | 2.242 | met; tuning over its cap at tt, ss_cold, ff_cold |
+| range_low (tuning.f_min_ghz) | <= 2.4 | 2.118 | 2.039 | 1.917 | 2.351 | 2.242 | met; tuning over its cap at tt, ss_cold, ff_cold, ff_hot |
 | range_high (tuning.f_max_ghz) | >= 4.5 | 6.285 | 5.548 | 5.378 | 6.926 | 6.873 | met; the same runs |
-| landing_low (tuning.code_min) | >= 3 | 3.79 | N = 15 unreachable (s106) | N = 15 unreachable (6 of 9) | 5.33 | 5.63 | open at ss |
-| landing_high (tuning.code_max) | <= 12 | 12.000 | 14.43 | (not printed) | 12.027 | 11.69 | open at ss_cold, ff_cold |
-| lock_typical, lock (loop.lock_cycle) | <= 30 | 44 (N = 15, final code); 28 (N = 15) and 24 (N = 8) on earlier code | aborts at cycle 0 | 64, not locked (N = 15) | search transient aborts | 26, 28 | open |
-| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.84 (N = 15, final); 4.29, 2.90 earlier | - | not measured | - | 2.82, 4.60 | met where locked |
-| spur (loop.spur_dbc) | <= -35 | not measured (N = 15, final: lock after cycle 32); -55.3, -75.1 earlier | - | not measured | - | -68.8, -87.3 | met where locked by 32 |
-| power (loop.power_mw) | <= 30 | 0.524 (N = 15, final) | | | | | met, run at the cap |
-| cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.268 | not run | 2.272 | not run | 2.265 | met where run |
-| bandwidth (model.bandwidth_mhz) | <= 30 | 17.1 | not run | 17.0 | not run | 22.3 | met where run, without the model's noise |
-| random_jitter (model.rj_ps) | <= 5 | 28.19 (N = 8, estimate; DACs 27.9, ring 4.03) | | | | | open: DAC bias noise |
-| invariants (model.invariant_failures) | 0 | 0 | not run | 88 | not run | 0 | open at ss_hot |
-| match_phase_step, match_frequency_step | <= 20 % | 62.0, 85.3 (N = 8, dev run) | | | | | open, over the cap |
+| landing_low (tuning.code_min) | >= 3 | 3.795 | N = 15 unreachable (s106) | N = 15 unreachable (6 of 9) | 5.332 | 5.711 | open at ss (3 attempts) |
+| landing_high (tuning.code_max) | <= 12 | 11.995 | 14.43 | (not printed) | 12.022 | 11.698 | open at ss_cold, ff_cold |
+| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 29 (N = 8) | stops at cycle 0 (N = 15) | not run on this logic | search stops | not run on this logic | met at tt; open elsewhere |
+| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.39 (N = 8) | - | - | - | - | met at tt |
+| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -74.7 (N = 8) | - | - | - | - | met at tt |
+| power (loop.power_mw) | <= 30 | 1.358 (N = 15) | | | | | met |
+| cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.275 | 2.315 | 2.308 | 2.302 | 2.318 | met |
+| bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock |
+| random_jitter (model.rj_ps) | <= 5 | 22.16 (estimate; DACs 21.8) | 24.47 | 25.33 | 19.15 | 25.75 | open (2 attempts) |
+| invariants (model.invariant_failures) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| match_phase_step, match_frequency_step | <= 20 % | 25.7, 61.5 (N = 8, run outside signoff, 46 min) | | | | | open, over the cap |
 | logic_bench (logic.failures) | 0 | 0 (105 runs, Verilator and Icarus) | | | | | met |
 | runt_free, stops_low, flow_* | | not built yet (issues 7, 8) | | | | | open |
 
-Loop runs: tt N = 15 on the final code by `make lock` (20:04 UTC, 722 s); tt N = 15 and 8 on the
-code of 17:46 and 17:57, ff_hot and ss_hot on the code of 18:58 (loop helper's runs, max step
-4 ps); on the final code the search's offset table, still that of the cells before the ring
-redesign, starts the tt N = 15 loop 3.96 units above its landing. Tuning: all five corners on the
-final cells (tuning helper's runs). Model: tt on the final code (20:10 UTC, 428 s), ss_hot and
-ff_hot (model-bench helper's runs). `doc/lock_tt.png` is the N = 15 lock
-transient, `doc/tuning_tt.png` the range, band and landing sweeps at tt, `doc/phase_noise_tt.png`
-the phase-noise estimate by source (before the ring redesign, fallback loop transfer).
-
-The full `.ci/run` on a clean clone (20:16 UTC, 2874 s): rtl self-check 158 passed; measurement
-tests 158 passed; `signoff run`: spec OPEN, 1 of 21 items passed (logic_bench); every other row
-on `signoff/pending`. Within the 12-minute caps it measured: loop tt N = 8 lock_cycle 31, TIE
-3.63 ps, spur -80.8 dBc (692 s); ss_cold N = 8 lock_cycle 45 (718 s); tuning ss_hot and ff_hot as
-above (585 s, 630 s); model tt, ss_hot, ff_hot as above (593, 592, 556 s; rj 28.19, 35.25,
-28.16 ps); the other runs stopped at the cap or ended in a failed simulation. Faults:
-logic_window_first_edge caught; bb_polarity_swap and circuit_prop_s_size have no passing clean
-item to fail (their rows fail without them), so they stand on the pending list. That run ended
-SIGNOFF FAIL on the circuit fault's missing pending row, which was then added (the committed
-state); the full run was not repeated after that change.
+Loop: tt on the final tree (N = 15: 542 s; N = 8: 562 s; N = 8 locked at 26 before the bias core's
+change), 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; the
+other corners ran on earlier logic (loop helper, `signoff/pending`). Tuning: all five corners
+(tuning helper's runs, its cap raised on its copies). Model: all five corners on the final tree
+(479 to 661 s). Match: the match helper's run outside signoff at tt (tree of 22:33). `doc/lock_tt.png` is the N = 15 lock transient (final
+tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt, `doc/phase_noise_tt.png` the
+phase-noise estimate by source (before the ring redesign, fallback loop transfer).
 
 ## Commands
 
@@ -77,7 +65,7 @@ the ASAP7 kit under `$PDK_ROOT` and the `signoff` command are part of the machin
 
 | Command | What it does |
 |---|---|
-| `make lock` (`N=8..15`, default 15) | the main job: the `loop` bench at the typical corner (the band search's codes on the transistors, then the whole transistor IP with the logic in d_cosim, 100 ps initial phase error, 64 reference cycles), its figures on the terminal and in `build/lock_tt_N15.txt`, and `doc/lock_tt.png`. The bench runs past its 12-minute cap at tt (about 14 minutes), so this command runs it with `patience = 2` in a configuration under `build/`. It installs matplotlib with pip if it is missing. `make lock N=16` stops with a message and writes nothing. |
+| `make lock` (`N=8..15`, default 15) | the main job: the `loop` bench at the typical corner (the band search's codes on the transistors, then the whole transistor IP with the logic in d_cosim, 100 ps initial phase error, 48 reference cycles), its figures on the terminal and in `build/lock_tt_N15.txt`, and `doc/lock_tt.png`; about 9 to 10 minutes, under the bench's 12-minute cap. It installs matplotlib with pip if it is missing. `make lock N=16` stops with a message and writes nothing. |
 | `make check` | the tests: `make -C rtl test` (the logic's self-check in Verilator and Icarus), `python3 tests/run_meas.py` (the measurement tests, review 3-4) and `signoff run signoff/saatick.toml`, every row at every corner and the planted faults. |
 
 Also: `make tuning` (the `tuning` bench at tt and `doc/tuning_tt.png`; like `make lock`, it runs with `patience = 2`), `make lock-step` (the
@@ -129,13 +117,13 @@ and the error bit is set.
 | thermometer unit | 0.079 | | 0.101 | % of f | `tuning` tt, N = 15 to 8 |
 | start latency delta(N) | 177.2 | | 216.7 | ps | `tuning` tt, N = 15 to 8 |
 | logic delay in the search (estimate) | 165 | 219 | 310 | ps | ff, tt, ss; `rtl/logic_delay.py` from the flow's Liberty |
-| tracking lock cycle | | 24 / 28 (earlier code); 44 at N = 15 (final) | 30 | cycles | `loop` tt, N = 8 / 15 |
-| TIE, last 10 cycles | | 2.90 / 2.84 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
-| reference spur | | -75.1 / -55.3 | -35 | dBc | `loop` tt, N = 8 / 15 |
-| supply power (IP transistors) | | 0.524 | 30 | mW | `loop` tt, N = 15 (final) |
-| cold start (model) | | 2.27 | 3 | µs | `model` tt, ss_hot, ff_hot |
-| jitter-transfer bandwidth (model) | | 17.1 | 30 | MHz | `model` tt |
-| output duty | 50.2 | | 50.7 | % | `loop` tt, ff_hot |
+| tracking lock cycle | | 29 / 23 | 30 | cycles | `loop` tt, N = 8 / 15 |
+| TIE, last 10 cycles | | 3.39 / 2.72 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
+| reference spur | | -74.7 / -73.4 | -35 | dBc | `loop` tt, N = 8 / 15 |
+| supply power (IP transistors) | | 1.358 | 30 | mW | `loop` tt, N = 15 |
+| cold start (model) | 2.275 | | 2.318 | µs | `model`, five corners (limit 3) |
+| jitter-transfer bandwidth (model, noise-free, informative) | 13.5 | | 23.0 | MHz | `model`, five corners (model helper); with the noise on, not measured |
+| random jitter (estimate) | 19.15 | | 25.75 | ps rms | `model`, five corners (limit 5) |
 
 ## Status of views
 
@@ -145,8 +133,8 @@ and the error bit is set.
 | Parents (`ring`, `osc`, `divider`, `saatick`) | built |
 | Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 158 passed; Yosys synthesis clean; the flow is issue 8's |
 | Real-number models (`model/`) | every block, Verilator and Icarus, invariants counted |
-| Benches | `tuning`, `loop`, `model`, `logic` built; `match` runs but over its cap; `glitch`, `flow` not built yet |
-| Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (DAC bias noise) |
+| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `loop` fits its cap at tt; `tuning` and `match` run over theirs; `glitch`, `flow` not built yet |
+| Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain, 2 of 3 attempts) |
 | Layout | none (pre-layout on ASAP7; the doubled wire-load study stands in for layout, issue 7) |
 
 More: `doc/datasheet.md` (figures with their runs), `doc/design_review.rst` (every review finding

@@ -1,9 +1,33 @@
 # saatick datasheet
 
-## Issue 6: logic, models, ring redesign (figures of this revision)
+## Issue 6, second session (figures of this revision)
+
+Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 22:30 to
+01:40 UTC, on a machine shared by 6 to 9 simulations (run times are loaded ones). "Final" is the
+committed tree; "lead", "loop helper" etc. name whose run it was (run folders under /work/runs,
+not committed). All figures are from the schematic, except the model bench's, which come from
+the real-number model with parameters characterised on the schematic at that corner.
+
+| Bench, corner | Figures | Run |
+|---|---|---|
+| loop tt N = 15 (final) | search rng 2, band 151, preset 4.87, landing 5.14 (start 0.27 unit below); gear shift 20, lock flag 23; lock_cycle 23; TIE 2.72 ps; spur -73.4 dBc; power 1.358 mW | lead, 01:10, 542 s (48 cycles, sparse solver) |
+| loop tt N = 8 (final) | search rng 0, band 88, preset 9.00; lock_cycle 29; TIE 3.39 ps; spur -74.7 dBc; power 1.113 mW | lead, 01:37, 562 s |
+| loop tt N = 15, 8 (before the bias core's change) | lock_cycle 23, 26; start 0.27, 0.25 unit below the landing; TIE 2.83, 3.59 ps; spur -71.5, -73.9 dBc; power 0.524, 0.279 mW | lead, 00:59, 571 s, 522 s |
+| loop, other corners (logic of 00:31 and before) | ss_cold N = 15 stops at cycle 0; ff_cold: the search's 4.5 GHz transient stops at 4 ps; on the logic before the session: ss_hot 25 (N = 8, start 1.05 units off) and not locked (N = 15, 7.27 off), ff_hot 30 / 35, ss_cold 45 (N = 8); runs 642 to 922 s | loop helper (doc/failures/loop-corner-aborts.md) |
+| tuning, five corners | f_min 2.118 (tt), 2.039 (ss_cold), 1.917 (ss_hot), 2.351 (ff_cold), 2.242 GHz (ff_hot); f_max 6.285, 5.548, 5.378, 6.926, 6.873 GHz; code_min 3.795 (tt), 5.332 (ff_cold), 5.711 (ff_hot), N = 15 unreachable at ss; code_max 11.995, 14.43, -, 12.022, 11.698; runs 719, 1018, 570, 939, 751 s | tuning helper (cap raised on its copies) |
+| tuning, search windows at W = 48 (not kept) | code_min 5.372 (tt), 3.673 (ss_cold), 3.258 (ss_hot), 5.276 (ff_cold), 6.716 (ff_hot); code_max 13.546, 14.658, 8.882, 12.177, 12.321 | tuning helper, doc/attempts/landing_low-3.md |
+| model tt, ss_cold, ss_hot, ff_cold, ff_hot (final) | cold_start 2.275, 2.315, 2.308, 2.302, 2.318 us; invariant_failures 0 at each; rj 22.16, 24.47, 25.33, 19.15, 25.75 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on, the model loop does not hold lock under the transfer's modulation) | lead, 479, 661, 522, 650, 488 s |
+| model, noise-free transfer (informative) | bandwidth 21.39 / 15.57 (tt), 17.06 / 13.50 (ss_hot), 19.45 / 15.06 (ss_cold), 20.24 / 18.48 (ff_cold), 22.97 / 19.52 MHz (ff_hot), N = 8 / 15 | model helper, direct runs, logic of 00:10 |
+| model, drift ramps | lock lost for 0 (tt), 10,960 (ss_hot), 20,647 (ss_cold), 1,923 (ff_cold), 11,766 (ff_hot) of 36,000 cycles | model helper |
+| match tt N = 8 | phase_step_err_pct 25.7, freq_step_err_pct 61.5 (model ring calibrated on the whole chain; 55.6, 59.0 uncalibrated); 2777 s | match helper, outside signoff, tree of 22:33 |
+| logic | failures 0 over 105 runs | lead, 01:25, 187 s |
+| rtl | `make -C rtl test` 158 passed; `make -C rtl acq`: every landing error of +-5 units locks within 183 cycles | lead |
+
+## Issue 6, first session (superseded where the section above has the row)
 
 Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, on a
-machine shared by several runs (so run times are loaded ones). "Final" is the committed code.
+machine shared by several runs (so run times are loaded ones). "Final" is the code committed at
+the end of that session (011120b).
 
 | Bench, corner | Figures | Run |
 |---|---|---|

@@ -132,6 +132,7 @@ band code b, as a sum of bit currents (the banks are parallel unit cells):
 | `drift_vdd_pct_mv` | % of f per mV | whole chain at fixed codes (bias, DACs, ring) |
 | `drift_temp_pct_c` | % of f per C | whole chain at fixed codes |
 | `ring_rj_ps` | ps rms | optional, default 0: random period jitter of fb, per period (independent per half period, each rms / sqrt 2) |
+| `ring_rj_ghz` | GHz | optional, default 0 (no scaling): f at which `ring_rj_ps` holds; at f the rms is ring_rj_ps sqrt(ring_rj_ghz / f) (white frequency noise) |
 
 ### retention stage (cgate) and outbuf
     clk_out rises: fb falls + outbuf_fall_ps + ret_rise_ps + outbuf_rise_ps
@@ -153,6 +154,24 @@ band code b, as a sum of bit currents (the banks are parallel unit cells):
 | `div_setup_ps` | ps | an fb rise sooner than this after div_rst falls is not counted (the next one is the first edge) |
 | `div_low_cycles` | count | div low for this many fb periods, high for N - div_low_cycles (4 in cells/divider.sp) |
 | `div_rj_ps` | ps rms | optional, default 0: random jitter added to each div edge |
+
+### Noise sources (model bench)
+The model bench (`benches/model.py`) runs `model/jitter_budget.py` at N = 8 before the model loop
+and writes a second file with the noise on, from the budget's open-loop sources:
+
+    ring_rj_ps  = sqrt(S_y(10 MHz) T0 / 2),  S_y = ring (stages and bias head) + DACs, white FM
+    ring_rj_ghz = 2.4 (N = 8)
+    ref_rj_ps   = sqrt(sigma_refbuf^2 + sigma_bbpd^2)   (rms per reference edge)
+    div_rj_ps   = sigma_divider                        (rms per div edge)
+
+The scenarios (cold start, drift, jump, refloss, stop, N change, sleep) run with the noise at 0;
+the jitter transfer runs with it on (`bandwidth_mhz`), and, informative, without the DACs' part
+and with the noise at 0. The models carry no flicker noise. Each block draws from its own seeded
+stream (`+seed=N`): the ring once a half period, refbuf and divider once an edge, strongarm once a
+decision inside its window; with the noise on, Verilator and Icarus runs drift apart (the noise
+runs are Verilator's), with it at 0 they are identical. `invariant_failures` counts the scenarios
+and the noise-free transfer; the noise-on transfer runs' counts are printed apart
+(`invariant_failures_noise_<all|nodacs>_n<N>`).
 
 ## Invariants (inv_am, counted, never fatal)
 - (a) runt: every high and low clk_out pulse at least 45 % of 222.2 ps (100.0 ps).
@@ -193,7 +212,7 @@ models' equations at the code).
 | parameter files `params/{tt,ss_cold,ss_hot,ff_cold,ff_hot}.txt` | written from cited block runs and labelled estimates; to be replaced by the characterisation bench's files |
 | logic bench `benches/logic.py`, `benches/logic/tb_logic.sv` | the logic's loops closed around these models in both simulators; `failures = N` |
 | rcdac | model only: the cell is not in `cells/` yet; its parameters are the contract's LSB of 1 unit |
-| jitter | `ring_rj_ps`, `ref_rj_ps`, `div_rj_ps` optional, 0 in the committed files |
+| jitter | `ring_rj_ps`, `ring_rj_ghz`, `ref_rj_ps`, `div_rj_ps` optional, 0 in the committed files; the model bench writes them from the jitter budget's sources (below) for its jitter-transfer runs |
 
 ## Logic bench
 
