@@ -58,6 +58,15 @@ other corners ran on earlier logic (loop helper, `signoff/pending`). Tuning: all
 tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt, `doc/phase_noise_tt.png` the
 phase-noise estimate by source (before the ring redesign, fallback loop transfer).
 
+The full `.ci/run` on a clean clone of 1f06505 with an empty HOME (01:50 to 02:45 UTC, 3299 s):
+rtl self-check 158 passed; measurement tests 183 passed; `signoff run`: SIGNOFF OPEN, spec 5 of 21
+items passed (lock_typical, power, cold_start, invariants, logic_bench), faults 2 of 3 caught
+(bb_polarity_swap, logic_window_first_edge; circuit_prop_s_size is pending because bandwidth is not
+measured). Within the caps it measured: loop tt 23 / 29 (N = 15 / 8; 510, 473 s), ss_hot N = 8 29,
+ss_cold N = 8 32, ff_hot 48 (not locked, start 2.45 units off) / 30 (N = 15 / 8), ss_hot N = 15 not
+locked; ss_cold N = 15 stopped at cycle 0 and ff_cold's search failed; model at all five corners,
+ss_cold 714 s and ff_cold 710 s, close to the 720 s cap; tuning at tt (652 s) and ss_hot (558 s).
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Verilator, Icarus,
