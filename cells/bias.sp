@@ -19,7 +19,8 @@
 *   mirrors, and it goes as 1/current. The core (R1, R2, the diode, M1, M2, P1..P3 and the start-up
 *   pair) is 256 fins a cell with R1, R2 at 1/256 of 330k and 187k: the same voltages at 256x the
 *   current (the 1.46 and 1.06 uA above are a 1-fin cell's); the range banks, at the diode's density,
-*   carry the same iref as before.
+*   carry the same iref as before. The start-up figure above was measured on the 1-fin core; the
+*   256-fin core was not rerun on a supply ramp (the benches' 0.2 ns ramps start and lock at tt).
 .subckt bias vdd vss rng1 rng0 iref
 R1 vdd nd {1289.0625*rscale}
 Nd1 nd nd nd2 vss nmos_slvt l=20n nfin=256 m=3 delvtrand={agauss(0,vtmis/sqrt(768),1)} ; input diode 3 cells of 256 fins (noise), top of 2L stack: near moderate inversion, Vgs 0.23 to 0.28 V
