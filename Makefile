@@ -28,10 +28,12 @@ lock:
 	signoff sim $(CFG) loop --corner tt --at nmul=$(N) --out build/lock/N$(N) | tee build/lock_tt_N$(N).txt
 	$(PY) benches/plot_lock.py build/lock/N$(N)/spec/loop/tt_nmul_$(N).0/lock.json doc/lock_tt.png
 
-# review 3-2: the typical loop at max step 4, 2 and 1 ps; the landing (the integral's mean over the
-# last 10 cycles) must move by under 0.1 unit. The smaller steps run past the bench's 12-minute cap:
-# a configuration in build/ adds only patience to signoff/saatick.toml. `make -j2 lock-step`.
-STEPS_PS ?= 4 2 1
+# review 3-2: the loop's landing (the integral's mean over the last 10 cycles) at the bench's 4 ps step
+# against 1 ps and the 0.5 ps reference; it must lie within 0.1 unit of the 0.5 ps run's (about 0.8 ps
+# at N = 15 and 1.55 ps at N = 8 would: doc/failures/loop-deck-cost.md). The 0.5 ps leg takes about
+# an hour and stops at cycle 30 at N = 15 today (doc/failures/loop-fine-step-collapse.md): a missing
+# run fails the check. A configuration in build/ adds only patience. `make -j2 lock-step`.
+STEPS_PS ?= 4 1 0.5
 LS := build/lock_step
 lock-step: $(foreach s,$(STEPS_PS),$(LS)/N$(N)_$(s)ps.json)
 	$(PY) benches/loop.py --steps $^ | tee $(LS)/N$(N)_result.txt

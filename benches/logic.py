@@ -3,6 +3,7 @@ import argparse
 import glob
 import os
 import re
+import concurrent.futures
 import subprocess
 import sys
 import time
@@ -10,6 +11,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TIMEOUT_S = 240
+PARALLEL = 2            # simulator processes at a time, each single-threaded
 
 # (case, N, parameter set, seed, simulators)
 BOTH = ("verilator", "icarus")
@@ -17,6 +19,11 @@ RUNS = ([("search", n, c, 1, BOTH) for c in CORNERS for n in range(8, 16)] + [
     ("exhaust", 15, "slow", 1, BOTH),
     ("exhaust", 8, "fast", 1, BOTH),
     ("gears", 15, "tt", 1, BOTH),
+] + [("sweep", n, "tt", 1, ("verilator",)) for n in range(8, 16)] + [
+    ("sweep", 8, "ss_hot", 1, ("verilator",)),
+    ("sweep", 15, "ss_hot", 1, ("verilator",)),
+    ("sweep", 8, "ff_hot", 1, ("verilator",)),
+    ("sweep", 15, "ff_hot", 1, ("verilator",)),
     ("steps", 15, "tt", 1, BOTH),
     ("lol", 8, "tt", 1, BOTH),
     ("pin", 15, "tt", 1, BOTH),
@@ -87,6 +94,25 @@ def judge(case, text):
     for m in re.findall(r"^CHECK FAIL .*$", text, re.M)[:4]:
         why.append(m[len("CHECK FAIL "):])
     return why
+
+
+def sweep_summary(lines):
+    """(presets locked by cycle 30, presets, worst lock cycle) over the sweep case's summary lines
+    'N = n locked by cycle 30 from k of m presets, worst w cycles'; a line it cannot read fails."""
+    n30, tot, worst = 0, 0, None
+    for l in lines:
+        if "locked by cycle 30" not in l:
+            continue
+        m = re.match(r"^N = (\d+) locked by cycle 30 from (\d+) of (\d+) presets, worst (\d+) cycles$", l)
+        if not m:
+            raise ValueError("unreadable sweep line: %r" % l)
+        k, t, w = int(m.group(2)), int(m.group(3)), int(m.group(4))
+        if k > t:
+            raise ValueError("sweep line with %d of %d presets" % (k, t))
+        n30 += k
+        tot += t
+        worst = w if worst is None else max(worst, w)
+    return n30, tot, worst
 
 
 def build(sim, run, srcs):
@@ -171,33 +197,43 @@ def main():
     infos = {}
     logdir = os.path.join(run, "logs")
     os.makedirs(logdir, exist_ok=True)
-    for case, n, pname, seed, sims in RUNS:
-        if a.only and case != a.only:
+    # the runs, two simulator processes at a time (each single-threaded), reported in their order
+    jobs = [(case, n, pname, seed, sim) for case, n, pname, seed, sims in RUNS
+            if not (a.only and case != a.only) for sim in sims]
+
+    def timed(job):
+        case, n, pname, seed, sim = job
+        if exes[sim] is None or psets.get(pname) is None:
+            return None
+        t0 = time.time()
+        text, crash = run_one(sim, exes[sim], run, case, n, psets[pname], seed)
+        return text, crash, time.time() - t0
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        done = list(pool.map(timed, jobs))
+    for (case, n, pname, seed, sim), res in zip(jobs, done):
+        runs += 1
+        tag = "%s %s N=%d %s seed %d" % (sim, case, n, pname, seed)
+        if res is None:
+            failures += 1
+            print("logic: %s: FAIL (%s)" % (tag, "no build" if exes[sim] is None else "no parameter file"))
             continue
-        for sim in sims:
-            runs += 1
-            tag = "%s %s N=%d %s seed %d" % (sim, case, n, pname, seed)
-            if exes[sim] is None or psets.get(pname) is None:
-                failures += 1
-                print("logic: %s: FAIL (%s)" % (tag, "no build" if exes[sim] is None else "no parameter file"))
-                continue
-            t0 = time.time()
-            text, crash = run_one(sim, exes[sim], run, case, n, psets[pname], seed)
-            with open(os.path.join(logdir, "%s_%s_%d_%s_%d.log" % (sim, case, n, pname, seed)), "w") as f:
-                f.write(text)
-            why = judge(case, text)
-            if crash:
-                why.insert(0, crash)
-                hard.append("%s: %s" % (tag, crash))
-            info = [l[len("INFO %s: " % case):] for l in text.splitlines() if l.startswith("INFO %s: " % case)]
-            infos.setdefault((case, n, pname, seed), {})[sim] = info
-            if why:
-                failures += 1
-                print("logic: %s: FAIL (%.1f s): %s" % (tag, time.time() - t0, "; ".join(why)))
-            else:
-                print("logic: %s: PASS (%.1f s)" % (tag, time.time() - t0))
-            for l in info:
-                print("#   %s" % l)
+        text, crash, secs = res
+        with open(os.path.join(logdir, "%s_%s_%d_%s_%d.log" % (sim, case, n, pname, seed)), "w") as f:
+            f.write(text)
+        why = judge(case, text)
+        if crash:
+            why.insert(0, crash)
+            hard.append("%s: %s" % (tag, crash))
+        info = [l[len("INFO %s: " % case):] for l in text.splitlines() if l.startswith("INFO %s: " % case)]
+        infos.setdefault((case, n, pname, seed), {})[sim] = info
+        if why:
+            failures += 1
+            print("logic: %s: FAIL (%.1f s): %s" % (tag, secs, "; ".join(why)))
+        else:
+            print("logic: %s: PASS (%.1f s)" % (tag, secs))
+        for l in info:
+            print("#   %s" % l)
 
     # the two simulators must tell the same story
     for key, by in infos.items():
@@ -214,6 +250,17 @@ def main():
     if lands:
         print("landing_min = %.3f" % min(lands))
         print("landing_max = %.3f" % max(lands))
+    # review 3-1's sweep (informative; each run judged by its case): starts -5..+5 units off
+    sw = [l for (case, n, pname, seed), by in infos.items() if case == "sweep" for l in by.get("verilator", [])]
+    try:
+        n30, tot, worst = sweep_summary(sw)
+        if tot:
+            print("sweep_by_cycle_30 = %d" % n30)
+            print("sweep_presets = %d" % tot)
+            print("sweep_worst_cycles = %d" % worst)
+    except ValueError as e:
+        failures += 1
+        print("logic: sweep: FAIL: %s" % e)
     print("runs = %d" % runs)
     print("run_time_s = %.0f" % (time.time() - t_start))
     print("failures = %d" % failures)

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -18,7 +19,8 @@ F_REF = 300e6
 T_REF = 1.0 / F_REF
 T_REF_PS = 1e12 / F_REF
 DECKS = os.path.join(HERE, "model")
-NPROC = 2
+NPROC = 2       # two single-threaded ngspice side by side (on one thread the bench runs 557 to 668 s
+                # at a load of 5 to 9: doc/failures/modelbench-run-cap.md)
 FIX_CODE = (1, 128, 8)          # rng, band, count of the drift runs
 DV, DT = 0.010, 10.0            # drift runs: supply and temperature steps either side
 DIV_REL = 25e-12               # the divider's release before a clock rise (its setup is below)
@@ -238,16 +240,23 @@ class Run:
                 os.makedirs(d, exist_ok=True)
                 for inc in ("env.inc", "rc.inc", ".spiceinit"):
                     shutil.copy(os.path.join(self.run, inc), os.path.join(d, inc))
-                num = {k: v for k, v in par.items() if k != "opt"}
+                num = {k: v for k, v in par.items() if k not in ("opt", "pin")}
+                if deck in ("ring.sp", "chain.sp"):
+                    num.setdefault("redop", 0)
                 with open(os.path.join(d, "par.inc"), "w") as f:
                     f.write(".param %s\n" % " ".join("%s=%.9g" % kv for kv in num.items()) if num else "* none\n")
                 with open(os.path.join(d, "opt.inc"), "w") as f:
                     f.write((par.get("opt") or "* default options") + "\n")
+                with open(os.path.join(d, "pin.inc"), "w") as f:
+                    f.write((par.get("pin") or "* no pins") + "\n")
                 log = open(os.path.join(d, "ngspice.log"), "w")
                 p = subprocess.Popen(["ngspice", "-b", os.path.join(DECKS, deck)], cwd=d, stdout=log,
                                      stderr=subprocess.STDOUT)
                 running.append((name, p, log, par))
-            time.sleep(0.2)
+            if len(running) == 1 and (NPROC == 1 or not pending):
+                running[0][1].wait()
+            else:
+                time.sleep(0.05)
             for item in list(running):
                 name, p, log, par = item
                 if p.poll() is None:
@@ -404,40 +413,57 @@ def characterise(R):
     ratio8 = pts[("cnt", 8)][2] / pts[("cnt", 8)][1]
     info["ictrl_min_ua"], info["ictrl_max_ua"] = i_lo, i_hi
 
-    # batch 2: the ring at the ends of the DACs' range (long enough for 1.2 GHz), then the points
-    # between and the whole-chain drift runs, sized by the ends
+    # the ring at the ends of the DACs' range, then the points between and the whole-chain drift
+    # runs, each RING_PER periods of a lower estimate of its f: 1.45 GHz at the lowest current
+    # (1.56 to 1.92 GHz over the corners, CI run of 1f06505), f rising at least as ictrl^0.65 to the
+    # highest (0.79 to 0.86 end to end), the power law through the ends between them (f lies above
+    # it); a run that gives too few edges is taken again, twice as long
     ring_i = np.exp(np.linspace(math.log(i_lo * 0.98), math.log(i_hi * 1.02), RING_PTS))
-    ends = [0, RING_PTS - 1]
-    # long enough for 1.2 GHz at the lowest current, and for f rising at least as ictrl^0.5 above it
-    # (d ln f / d ln ictrl 0.79 to 0.86 end to end, segments 0.55 or more: CI run of 20:16)
-    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0,
-                                                f_est=1.2e9 * math.sqrt(ring_i[j] / ring_i[0]))) for j in ends]
-    logs, holds = spice_held(R, jobs)
+    top = RING_PTS - 1
     rp = {}
-    for j in ends:
-        rp[j] = ring_figures(R, "ring_%d" % j, logs["ring_%d" % j], hold=holds["ring_%d" % j])
-    k_end = math.log(rp[ends[1]]["f"] / rp[0]["f"]) / math.log(rp[ends[1]]["ictrl_ua"] / rp[0]["ictrl_ua"])
+    logs, holds = timed_runs(R, [("ring_0", "ring.sp", ring_par(ring_i[0] * 1e-6 / ratio8, ring_i[0], 0,
+                                                                  f_est=F_RING_LOW))])
+    rp[0] = ring_figures(R, "ring_0", logs["ring_0"], hold=holds["ring_0"], iop=IOP.get("ring_0"))
+    f_top = rp[0]["f"] * (ring_i[top] / rp[0]["ictrl_ua"]) ** 0.65
+    lg, hd = timed_runs(R, [("ring_%d" % top, "ring.sp", ring_par(ring_i[top] * 1e-6 / ratio8, ring_i[top], 0,
+                                                                    f_est=f_top))])
+    logs.update(lg)
+    holds.update(hd)
+    rp[top] = ring_figures(R, "ring_%d" % top, logs["ring_%d" % top], hold=holds["ring_%d" % top],
+                           iop=IOP.get("ring_%d" % top))
+    k_end = math.log(rp[top]["f"] / rp[0]["f"]) / math.log(rp[top]["ictrl_ua"] / rp[0]["ictrl_ua"])
     f_of = lambda i: rp[0]["f"] * (i / rp[0]["ictrl_ua"]) ** k_end
-    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0, f_est=0.8 * f_of(ring_i[j])))
-            for j in range(1, RING_PTS - 1)]
+    jobs = [("ring_%d" % j, "ring.sp", ring_par(ring_i[j] * 1e-6 / ratio8, ring_i[j], 0, f_est=0.92 * f_of(ring_i[j])))
+            for j in range(1, top)]
+    lg, hd = timed_runs(R, jobs)
+    logs.update(lg)
+    holds.update(hd)
+    for j in range(1, top):
+        rp[j] = ring_figures(R, "ring_%d" % j, logs["ring_%d" % j], hold=holds["ring_%d" % j], iop=IOP.get("ring_%d" % j))
+    rp = [rp[j] for j in range(RING_PTS)]
     chain = [("chain_0", vdd, R.temp), ("chain_vp", vdd + DV, R.temp), ("chain_vm", vdd - DV, R.temp),
              ("chain_tp", vdd, R.temp + DT), ("chain_tm", vdd, R.temp - DT)]
     r_, b_, k_ = FIX_CODE
     i_fix = (P["band_r%d_base_ua" % r_] + sum(P["band_r%d_b%d_ua" % (r_, i)] for i in range(8) if b_ >> i & 1)) * \
         (1 + P["therm_c%d_pct" % k_] / 100)
-    t_chain = 30e-12 + 10.5 / (0.8 * f_of(i_fix))
+    # the ring's f at i_fix (the whole chain: 0.4 % from it, CI run of 1f06505)
+    f_fix = math.exp(np.interp(math.log(i_fix), np.log([p["ictrl_ua"] for p in rp]), np.log([p["f"] for p in rp])))
+    t_chain = 30e-12 + RING_PER / (0.95 * f_fix)
+    jobs = []
     for name, v, tc in chain:
         jobs.append((name, "chain.sp", {"rngc": r_, "bandc": b_, "cnt": k_, "rcc": 128, "vddrun": v,
                                         "temprun": tc, "tstop": t_chain, "tmax": 2e-12, "thold": 0.0, "iua": i_fix}))
-    logs2, holds2 = spice_held(R, jobs)
-    logs.update(logs2)
-    holds.update(holds2)
-    for j in range(1, RING_PTS - 1):
-        rp[j] = ring_figures(R, "ring_%d" % j, logs["ring_%d" % j], hold=holds["ring_%d" % j])
-    rp = [rp[j] for j in range(RING_PTS)]
+    lg, hd = timed_runs(R, jobs, "chain.txt", 2)
+    logs.update(lg)
+    holds.update(hd)
     fch = {}
     for name, v, tc in chain:
-        a = R.wave(name, "chain.txt", 2, t_chain + holds[name])
+        a = R.wave(name, "chain.txt", 2, RUNPAR[name]["tstop"])
+        if name in IOP:
+            m = re.search(r"^ictrl_rel\s+(\S+)", logs[name], re.M)
+            if not m or not abs(float(m.group(1)) / IOP[name] - 1) < 5e-5:
+                fail("%s: ictrl at the release %s, %.6g A at the operating point"
+                     % (name, m.group(1) if m else "not in its log", IOP[name]))
         a = a[a[:, 0] > holds[name]]
         e = crossings(a[:, 0], a[:, 1], v / 2)
         try:
@@ -464,12 +490,14 @@ def characterise(R):
         f_ret.append(f_in)
     for k, ft in enumerate(f_ret):
         i = math.exp(np.interp(math.log(ft), ys, xs))
-        jobs.append(("ring_r%d" % k, "ring.sp", ring_par(i * 1e-6 / ratio8, i, 0, f_est=0.8 * ft)))
-        jobs.append(("ring_h%d" % k, "ring.sp", ring_par(i * 1e-6 / ratio8, i, 1, f_est=0.8 * ft)))
-    logs, holds = spice_held(R, jobs)
+        jobs.append(("ring_r%d" % k, "ring.sp", ring_par(i * 1e-6 / ratio8, i, 0, f_est=0.95 * ft)))
+        jobs.append(("ring_h%d" % k, "ring.sp", ring_par(i * 1e-6 / ratio8, i, 1, f_est=0.95 * ft)))
+    logs, holds = timed_runs(R, jobs)
     for k, ft in enumerate(f_ret):
-        rel = ring_figures(R, "ring_r%d" % k, logs["ring_r%d" % k], hold=holds["ring_r%d" % k])
-        hld = ring_figures(R, "ring_h%d" % k, logs["ring_h%d" % k], released=False, hold=holds["ring_h%d" % k])
+        rel = ring_figures(R, "ring_r%d" % k, logs["ring_r%d" % k], hold=holds["ring_r%d" % k],
+                           iop=IOP.get("ring_r%d" % k))
+        hld = ring_figures(R, "ring_h%d" % k, logs["ring_h%d" % k], released=False, hold=holds["ring_h%d" % k],
+                           iop=IOP.get("ring_h%d" % k))
         rp.append(rel)
         P["ring_retain_f%d_ghz" % k] = rel["f"] / 1e9
         P["ring_retain_pct%d" % k] = 100 * (hld["f"] / rel["f"] - 1)
@@ -498,6 +526,9 @@ def characterise(R):
 
 T_HOLD_UIC = 10e-9              # held start from zero where the held ring's operating point fails
                                 # (ictrl within 5e-5 in 2 ns: 6 ns at ff_cold, 8.5 ns at ss_cold; ring_figures checks it)
+T_PIN = 0.5e-9                  # held start from the reduced operating point: pinned to 0.21 ns, released at 0.52 ns
+F_RING_LOW = 1.45e9             # lower estimate of f at the DACs' lowest ictrl
+RING_PER = 9.0                  # ring and chain runs: periods at the run's lower estimate of f (9 rising edges used)
 
 
 def t_hold(iua):
@@ -509,36 +540,111 @@ def t_hold(iua):
 
 
 def ring_par(icomp, ictrl_ua, ret, thold=0.0, f_est=1.2e9):
-    return {"icomp": icomp, "ret": ret, "tstop": thold + 30e-12 + 10.5 / f_est, "thold": thold, "iua": ictrl_ua}
+    return {"icomp": icomp, "ret": ret, "tstop": thold + 30e-12 + RING_PER / f_est, "thold": thold, "iua": ictrl_ua}
 
 
 HELD = [False]
+IOP = {}                        # run: ictrl of its reduced operating point (A)
+RUNPAR = {}                     # run: the parameters it ran with
 
 
-def spice_held(R, jobs):
-    """R.spice, and each run whose operating point failed again from zero with a held start; after
-    one such failure every later run starts held (a failed operating point costs a minute)."""
-    if HELD[0]:
-        jobs = [(n, d, dict(p, thold=t_hold(p.get("iua")), tstop=p["tstop"] - p.get("thold", 0.0) + t_hold(p.get("iua"))))
-                for n, d, p in jobs]
-    logs = R.spice(jobs, soft=[j[0] for j in jobs])
-    again = [(n, d, dict(p, thold=t_hold(p.get("iua")), tstop=p["tstop"] + t_hold(p.get("iua"))))
-             for n, d, p in jobs if logs[n] is None]
-    if again:
-        HELD[0] = True
-        print("# held start from zero (operating point failed): %s" % ", ".join(j[0] for j in again))
-        logs.update(R.spice(again))
-    holds = {n: p.get("thold", 0.0) for n, d, p in jobs}
-    holds.update({n: p["thold"] for n, d, p in again})
+def pin_text(log):
+    """pin.inc from a reduced operating point's printed node voltages (device-internal nodes, named
+    with '#', excluded): each node held at its voltage through 0.01 S until 0.2 ns."""
+    k = log.find("ictrl_dc")
+    if k < 0:
+        return None
+    pins = re.findall(r"^([^\s#=]+) = (\S+)$", log[k:], re.M)
+    if not pins:
+        return None
+    out = ["Vpin pinon 0 pwl(0 1 200p 1 210p 0)"]
+    for j, (node, v) in enumerate(pins):
+        out.append("Bpin%d %s 0 i=0.01*v(pinon)*(v(%s)-(%s))" % (j, node, node, v))
+    return "\n".join(out)
+
+
+def held_job(R, name, deck, p):
+    """The job started held from the reduced operating point (the deck without divider and PHY
+    buffer, redop = 1), with that point's ictrl; where that point fails too, held from zero."""
+    op = R.spice([(name + "_op", deck, dict(p, redop=1, thold=0.0))], soft=[name + "_op"])[name + "_op"]
+    m = re.search(r"^ictrl_dc\s+(\S+)", op or "", re.M)
+    pins = pin_text(op or "")
+    if m and pins:
+        return (name, deck, dict(p, thold=T_PIN, tstop=p["tstop"] - p.get("thold", 0.0) + T_PIN, pin=pins)), \
+            float(m.group(1))
+    th = t_hold(p.get("iua"))
+    print("# %s: the reduced operating point failed too: held from zero for %.3g ns" % (name, th * 1e9))
+    return (name, deck, dict(p, thold=th, tstop=p["tstop"] - p.get("thold", 0.0) + th)), None
+
+
+def timed_runs(R, jobs, wave="ring.txt", ncols=7, need=9):
+    """spice_held, and each run with fewer than `need` rising fb edges after its release taken
+    again with twice its ringing time."""
+    logs, holds = spice_held(R, jobs)
+    short = []
+    for name, deck, p in jobs:
+        a = R.wave(name, wave, ncols)
+        e = crossings(a[:, 0], a[:, 1], p.get("vddrun", R.vdd) / 2)
+        if np.sum(e > holds[name] + 22.5e-12) < need:
+            short.append((name, deck, dict(p, tstop=2 * p["tstop"] - p.get("thold", 0.0))))
+    if short:
+        print("# %s: too few edges, taken again twice as long" % ", ".join(j[0] for j in short))
+        lg, hd = spice_held(R, short)
+        logs.update(lg)
+        holds.update(hd)
     return logs, holds
 
 
-def ring_figures(R, name, log, released=True, hold=0.0):
+def spice_held(R, jobs):
+    """R.spice NPROC jobs at a time from their operating points; after the first whose operating
+    point fails, that job and every later one start held (held_job): a failed operating point costs
+    10 s."""
+    logs, holds, held = {}, {}, []
+    for c in range(0, len(jobs), NPROC):
+        chunk, redo = jobs[c:c + NPROC], []
+        if not HELD[0]:
+            lgs = R.spice(chunk, soft=[j[0] for j in chunk])
+            for name, deck, p in chunk:
+                if lgs[name] is not None:
+                    logs[name], holds[name], RUNPAR[name] = lgs[name], p.get("thold", 0.0), p
+                else:
+                    redo.append((name, deck, p))
+            if redo:
+                HELD[0] = True
+                print("# %s: operating point failed; this and every later ring and chain run start held"
+                      % ", ".join(j[0] for j in redo))
+        else:
+            redo = list(chunk)
+        if not redo:
+            continue
+        hj = []
+        for name, deck, p in redo:
+            job, iop = held_job(R, name, deck, p)
+            hj.append(job)
+            IOP.pop(name, None)
+            if iop is not None:
+                IOP[name] = iop
+        logs.update(R.spice(hj))
+        for job in hj:
+            holds[job[0]], RUNPAR[job[0]] = job[2]["thold"], job[2]
+            held.append(job[0])
+    if held:
+        print("# held start: %s" % ", ".join(held))
+    return logs, holds
+
+
+def ring_figures(R, name, log, released=True, hold=0.0, iop=None):
     a = R.wave(name, "ring.txt", 7)
     t, fb, div, clk, fbx, clko, im = (a[:, c] for c in range(7))
     v2 = R.vdd / 2
     t_rel = hold + 22.5e-12
-    if hold > 0:
+    if hold > 0 and iop is not None:
+        # held start from the reduced operating point: ictrl at the release is that point's
+        i1 = np.interp(hold, t, im)
+        if not abs(i1 / iop - 1) < 5e-5:
+            R.fail("%s: ictrl %.6g A at the release, %.6g A at the operating point" % (name, i1, iop))
+        ictrl = abs(iop) * 1e6
+    elif hold > 0:
         # ictrl at the release, settled under the hold
         i1, i0 = np.interp(hold, t, im), np.interp(hold - 2e-9, t, im)
         if not abs(i1 / i0 - 1) < 5e-5:
@@ -564,6 +670,7 @@ def ring_figures(R, name, log, released=True, hold=0.0):
             xr, xf = crossings(t, fbx, v2), crossings(t, fbx, v2, False)
             cr, cf = crossings(t, clk, v2), crossings(t, clk, v2, False)
             kr, kf = crossings(t, clko, v2), crossings(t, clko, v2, False)
+            kr, kf = kr[kr > t_rel], kf[kf > t_rel]     # a held start's edges at time 0 are not the ring's
             rs = r[2:-2]
             fs = fl[(fl > r[2]) & (fl < r[-2])]
             out["obuf_rise_ps"] = 0.5e12 * (np.mean(delay_after(rs, xr, per / 2)) + np.mean(delay_after(kr, cr, per / 2)))
@@ -654,7 +761,8 @@ def bbpd_search(R):
         jobs = []
         for d in d0s:
             n[0] += 1
-            jobs.append(("bbpd_%02d" % n[0], {"tref": T_REF, "d0": d * 1e-12, "walk": 0, "ncyc": 2}))
+            # 1.9 reference periods: the second ref_clk rise decides, resolved within half a period
+            jobs.append(("bbpd_%02d" % n[0], {"tref": T_REF, "d0": d * 1e-12, "walk": 0, "ncyc": 0.9}))
         done = bbpd_robust(R, jobs)
         out = []
         for name, _ in jobs:
@@ -849,7 +957,7 @@ def build(R):
     d = os.path.join(R.run, "sim")
     os.makedirs(d, exist_ok=True)
     env = dict(os.environ, HOME=d, TMPDIR="/tmp")
-    r = subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    r = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                         inc, "--top-module", "tb_model", "--Mdir", os.path.join(d, "vl"), "-o", "tb_model"] + srcs,
                        capture_output=True, text=True, env=env)
     with open(os.path.join(d, "verilator_build.log"), "w") as f:
@@ -906,40 +1014,47 @@ def model_loop(R, pf, noisy):
     inv_total = 0
     cold = {"verilator": {}, "icarus": {}}
     scen = [("drift", 15), ("jump", 15), ("refloss", 8), ("stop", 15), ("nchange", 8), ("sleep", 15)]
-    for sim in ("verilator", "icarus"):
-        for n in N_ALL:
-            res = simulate(R, d, sim, "cold", n, pf)
-            inv_total += res["_inv"]
-            v = res["cold_us"][0][1]
-            cold[sim][n] = float(v) if v != "nan" else None
-            if res["_fails"]:
-                notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
-        for case, n in scen:
-            if sim == "icarus" and case in ICARUS_SKIP:
-                continue
-            res = simulate(R, d, sim, case, n, pf)
-            inv_total += res["_inv"]
-            if res["_fails"]:
-                notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
-            if case == "drift":
-                fig["%s_drift_rc_min" % sim] = int(res["drift_rc_min"][0][0])
-                fig["%s_drift_rc_max" % sim] = int(res["drift_rc_max"][0][0])
-                fig["%s_drift_lost_cycles" % sim] = int(res["drift_lost_cycles"][0][0])
-            if case == "jump" and "jump_drop_cycles" in res:
-                fig["%s_jump_drop_cycles" % sim] = int(res["jump_drop_cycles"][0][0])
-            if case == "refloss" and "holdover_ppm" in res:
-                fig["%s_holdover_ppm" % sim] = float(res["holdover_ppm"][0][0])
-    # cold start: the worst N, each simulator
-    worst = {}
-    for sim in cold:
+
+    def scenarios(sim, out):
+        """The cold starts and scenarios in one simulator; out takes its figures (a failed run
+        leaves its exit code under "_exit", its reason said by R.fail, for the main thread)."""
+        part, inv = {}, 0
         try:
-            worst[sim] = cold_start_time(cold[sim], N_ALL)
-        except ValueError as e:
-            worst[sim] = None
-            notes.append("cold start (%s): %s" % (sim, e))
-        for n in N_ALL:
-            if cold[sim].get(n) is not None:
-                fig["%s_cold_start_us_n%d" % (sim, n)] = cold[sim][n]
+            for n in N_ALL:
+                res = simulate(R, d, sim, "cold", n, pf)
+                inv += res["_inv"]
+                v = res["cold_us"][0][1]
+                cold[sim][n] = float(v) if v != "nan" else None
+                if res["_fails"]:
+                    out["notes"].append("%s: %d failed checks" % (res["_name"], res["_fails"]))
+            for case, n in scen:
+                if sim == "icarus" and case in ICARUS_SKIP:
+                    continue
+                res = simulate(R, d, sim, case, n, pf)
+                inv += res["_inv"]
+                if res["_fails"]:
+                    out["notes"].append("%s: %d failed checks" % (res["_name"], res["_fails"]))
+                if case == "drift":
+                    part["%s_drift_rc_min" % sim] = int(res["drift_rc_min"][0][0])
+                    part["%s_drift_rc_max" % sim] = int(res["drift_rc_max"][0][0])
+                    part["%s_drift_lost_cycles" % sim] = int(res["drift_lost_cycles"][0][0])
+                if case == "jump" and "jump_drop_cycles" in res:
+                    part["%s_jump_drop_cycles" % sim] = int(res["jump_drop_cycles"][0][0])
+                if case == "refloss" and "holdover_ppm" in res:
+                    part["%s_holdover_ppm" % sim] = float(res["holdover_ppm"][0][0])
+        except SystemExit as e:
+            out["_exit"] = e.code
+        out["fig"], out["inv"] = part, inv
+
+    # Icarus (the slower simulator) beside Verilator's scenarios and transfer runs: two
+    # single-threaded simulations at a time
+    outs = {sim: {"notes": []} for sim in cold}
+    it = threading.Thread(target=scenarios, args=("icarus", outs["icarus"]), daemon=True)
+    it.start()
+    scenarios("verilator", outs["verilator"])
+    if "_exit" in outs["verilator"]:
+        it.join()
+        sys.exit(outs["verilator"]["_exit"])
     # jitter transfer (Verilator): sinusoidal reference phase modulation, the noise sources on
     # ("all": the row's figure) and, informative, off ("quiet") and without the DACs ("nodacs")
     runs = [("quiet", pf, PM_AMP_PS)] + [(lab, f_, PM_AMP_NOISE_PS) for lab, f_ in noisy]
@@ -973,6 +1088,24 @@ def model_loop(R, pf, noisy):
             except (ValueError, OSError) as e:
                 print("# transfer (%s) N = %d: %s" % (lab, n, e))
                 bw[key] = None
+    it.join()
+    if "_exit" in outs["icarus"]:
+        sys.exit(outs["icarus"]["_exit"])
+    for sim in ("verilator", "icarus"):
+        fig.update(outs[sim]["fig"])
+        inv_total += outs[sim]["inv"]
+        notes += outs[sim]["notes"]
+    # cold start: the worst N, each simulator
+    worst = {}
+    for sim in cold:
+        try:
+            worst[sim] = cold_start_time(cold[sim], N_ALL)
+        except ValueError as e:
+            worst[sim] = None
+            notes.append("cold start (%s): %s" % (sim, e))
+        for n in N_ALL:
+            if cold[sim].get(n) is not None:
+                fig["%s_cold_start_us_n%d" % (sim, n)] = cold[sim][n]
     fig["_inv_total"] = inv_total
     fig["_cold"] = worst
     fig["_bw"] = {n: bw.get(("all", n)) for n in N_TRANSFER} if noisy else {n: None for n in N_TRANSFER}
@@ -981,7 +1114,7 @@ def model_loop(R, pf, noisy):
     return fig, notes
 
 
-def jitter_sources(R):
+def jitter_sources(R, log=lambda m: print("# jitter sources: %s" % m)):
     """The noise sources of model/jitter_budget.py at N = 8 (an estimate; open loop, ngspice at
     the corner), before the model loop: its spectra, and the model's noise parameters from them.
     One N only (the bench's 12-minute cap): N = 8, where the budget's tt runs gave the larger
@@ -994,7 +1127,7 @@ def jitter_sources(R):
     n = 8
     try:
         res = jitter_budget.estimate(os.path.join(R.run, "jitter_n%d" % n), R.header, R.netlist, R.vdd, n,
-                                     loop_transfer=None, log=lambda m: print("# jitter sources: %s" % m))
+                                     loop_transfer=None, log=log)
     except Exception as e:   # noqa: BLE001
         return None, None, "jitter budget at N = %d: %s" % (n, e)
     try:
@@ -1068,6 +1201,17 @@ def main():
     t0 = time.time()
     R = Run("model")
     R.setup()
+    # the jitter sources need only the corner's netlist: they run beside the characterisation
+    # (two single-threaded ngspice at a time), their log held and printed after it
+    jlog, jout = [], {}
+    jt = None
+    if not args.params_only:
+        def sources():
+            tj = time.time()
+            jout["res"] = jitter_sources(R, jlog.append)
+            jout["seconds"] = time.time() - tj
+        jt = threading.Thread(target=sources, daemon=True)
+        jt.start()
     P, info = characterise(R)
     for k in sorted(info):
         print("%s = %.6g" % (k, info[k]))
@@ -1078,7 +1222,10 @@ def main():
         shutil.copy(pf, args.params_only)
         return
     t1 = time.time()
-    jres, jpar, why_j = jitter_sources(R)
+    jt.join()
+    for m in jlog:
+        print("# jitter sources: %s" % m)
+    jres, jpar, why_j = jout.get("res") or (None, None, "the jitter sources' thread ended without a result")
     noisy = []
     if jres is not None:
         for lab in ("all", "nodacs"):
@@ -1088,7 +1235,8 @@ def main():
             write_params(f_, dict(P, **jpar[lab]), R.corner, "corner %s, SIGNOFF_DIR %s, noise sources on (%s)"
                          % (R.corner, R.run, lab))
             noisy.append((lab, f_))
-    print("jitter_sources_s = %.0f" % (time.time() - t1))
+    print("jitter_sources_s = %.0f" % jout.get("seconds", float("nan")))
+    print("jitter_sources_wait_s = %.0f" % (time.time() - t1))
     t1 = time.time()
     fig, notes = model_loop(R, pf, noisy)
     problems = list(notes)

@@ -20,6 +20,10 @@ N_CHECK = (9, 11, 13)          # whole-chain checks: between the f(ictrl) points
 PER_SEED = 2                   # periods averaged at a seed's thresholds (nominal: 4; the difference is printed)
 THERM_NOM = (0, 15)            # thermometer counts taken at each nominal landing, with the bracket and k_s
 BAND_PLOT = (0, 64, 128, 192, 255)
+# a range or band decision closer than this to its threshold (relative f) lies within the operating
+# points' own spread (KLU against Sparse: ictrl 2.5e-5 apart): its landing may move by a band step
+NEAR = 3e-5
+NEAR_LOG = []
 T_START = time.time()
 
 
@@ -172,7 +176,7 @@ def _nominal(sim, rule, ops):
     (ta, da, sa), (tm, dm, sm), (tb, db, sb) = tvs
     say("delta_bend_N%d_ps = %.3f" % (N_DELTA[1], (dm - (da + (db - da) * (tm - ta) / (tb - ta))) * 1e12))
     say("shift_bend_N%d_pct = %.4f" % (N_DELTA[1], 100 * (sm - (sa + (sb - sa) * (tm - ta) / (tb - ta)))))
-    res = search_all(sim, rule, ops, curve, delta, shift, g)
+    res = search_all(sim, rule, ops, curve, delta, shift, g, name="nominal")
     # S3: counts 0, 5, 10, 15, k_s and the landing's bracket (the plot interpolates between them), the band
     # step, the plot's band grid
     ex = [v[0] for v in ops.get([(rg, b, 0) for rg in range(4) for b in BAND_PLOT])]
@@ -244,7 +248,7 @@ def _nominal(sim, rule, ops):
                 pts=pts, delta=delta, shift=shift, fstar=fstar, ex=[curve.f(i) for i in ex])
 
 
-def search_all(sim, rule, ops, curve, delta, shift, g, seed_curve=None):
+def search_all(sim, rule, ops, curve, delta, shift, g, seed_curve=None, name=""):
     # the fine steps (words other than k_s) from ictrl at k_s times 1 + g per unit (g: this sample's
     # relative step of one count at rng 1 band 128): the rows take rng and band only, from range and
     # band steps that take an operating point at every code (the loop bench's search takes one at
@@ -259,6 +263,15 @@ def search_all(sim, rule, ops, curve, delta, shift, g, seed_curve=None):
                           preset=s.get("preset"), code=None, status="searched")
         except Unmeasured as e:
             res[n] = dict(rng=None, band=None, code=None, status="not measured", why="search: %s" % e)
+    steps = sorted(oracle.steps, key=lambda x: abs(x[3]))
+    if steps:
+        n, c, w, rel = steps[0]
+        say("# %s: closest range or band decision %+.1e of f from its threshold (N = %d, rng %d band %d, W %d)"
+            % (name, rel, n, c[0], c[1], w))
+    for n, c, w, rel in (x for x in steps if abs(x[3]) < NEAR):
+        NEAR_LOG.append((name, n))
+        say("# %s: N = %d, rng %d band %d decided %+.1e of f from its threshold, within the operating points'"
+            " spread" % (name, n, c[0], c[1], rel))
     return res
 
 
@@ -313,7 +326,7 @@ def _seed(sim, rule, name, seed, nom, ops):
     inner = [(i, f * ratio(i)) for i, f in nom["pts"] if i_min * 1.002 < i < i_max / 1.002
              and all(abs(math.log(i / c)) > 2e-3 for c in got)]
     curve = Curve(sp + inner)
-    res = search_all(sim, rule, ops, nc, nom["delta"], nom["shift"], g, curve)
+    res = search_all(sim, rule, ops, nc, nom["delta"], nom["shift"], g, curve, name=name)
     for n in NS:
         x = res[n]
         if x["status"] == "searched" and x["err"]:
@@ -399,6 +412,7 @@ def report(sim, rule, results, failed):
     for name, value in figures(done, len(SEEDS)):
         say("%s = %s" % (name, value) if not name.startswith("#") else name)
     say("landings_unreachable = %d" % len(unreach))
+    say("search_decisions_near = %d" % len(NEAR_LOG))
     say("samples_not_measured = %d" % (len(SEEDS) - len(done)))
     say("dc_ops = %d" % sim.n_ops)
     say("dc_ops_fallback = %d" % sum(sim.op_fallback[1:]))

@@ -62,10 +62,14 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - a long run falls back to acquisition (32 equal signs, not 24: 7 of 765 cycle-model runs dropped
        lock at 24 in the normal transient after the shift); loss of lock only from a pinned integral,
        the 256-cycle count or the reference monitor
-     - cycle model: 2 drops in 765 runs; ``logic`` R7 cases pass. Open: a 30 ps phase step or a +0.1 %
-       frequency step still falls back (the tracking gear holds about 0.2 unit of residual error);
-       the same mechanism drops lock after a shift with the integral half a unit low
-       (``doc/failures/model-ff-hot-n13-lock-drop.md``); ``review-R7`` in ``signoff/pending``
+     - cycle model: 2 drops in 765 runs; ``logic`` R7 cases pass. Third session: a 30 ps phase step
+       or a +0.1 % frequency step fell back (the tracking gear held about 0.2 unit of residual error;
+       ``doc/failures/model-ff-hot-n13-lock-drop.md``); mended by a tracking boost after 14 equal
+       signs (a 1-unit term toward bb, prop_l and 32/256 more integral until two sign changes, gear
+       and lock flag kept; ``rtl/loopfilter.sv``, ``doc/failures/rtl-tracking-residual-fallback.md``):
+       ``make -C rtl steps`` 0 fallbacks in 405 runs a step (194 to 405 before); ``logic`` steps case
+       0 cycles without lock; the model's ff_hot N = 13 drop is gone. The transistor check (``match``)
+       was not rerun: ``review-R7`` in ``signoff/pending``
    * - R8
      - a stopped reference blinds the lock detector and the stop path
      - high
@@ -88,8 +92,13 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        only what it needs, the tuning bench's operating-point ladder without ngspice's transient
        fallback (``doc/failures/loop-preroll-runtime.md``, ``tuning-op-fallback-cost.md``,
        ``match-runtime.md``)
-     - loop 522 to 571 s at tt (fits), 642 to 922 s at the other corners; tuning 570 to 1018 s;
-       model 479 to 661 s; match 2777 s (``review-R10``); ``.ci/run`` prints its total
+     - loop 521 to 611 s at tt, 532 to 737 s at the other corners (at a load of 6 to 7); tuning 941
+       to 1226 s (no shorter run kept its figures: ``doc/failures/tuning-runtime-numerical-floor.md``);
+       model (third session: one ngspice stream for the characterisation, the jitter sources beside
+       it, Icarus beside Verilator; ``doc/failures/modelbench-run-cap.md``) 389 to 457 s; the deck
+       costs 9 to 10 s a reference cycle whatever its options (``doc/failures/loop-deck-cost.md``),
+       so match takes 2777 s and the loop stays at 48 cycles (``review-R10``); ``.ci/run`` prints its
+       total
    * - R11
      - minimum-pulse margin was 2.2 ps
      - medium
@@ -140,15 +149,22 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        start 0.25 unit below the estimate (``doc/failures/rtl-acquisition-integral-overshoot.md``)
      - ``make -C rtl acq``: every landing error of +-5 units locks within 183 cycles; ``logic`` 105
        runs, 0 failures; ``loop`` at tt: lock 23 (N = 15) and 29 (N = 8; 26 before the bias core's
-       change) from starts 0.27 and 0.25 unit below the landing; ``model`` cold start within 3 us; the slow and fast corners start
-       up to several units off (``lock`` in ``signoff/pending``)
+       change) from starts 0.27 and 0.25 unit below the landing; ``model`` cold start within 3 us.
+       Third session: the search's offset D(N) corrected from the codes it finds (a slow corner needs
+       higher codes; ``rtl/bandsearch.sv``, ``doc/failures/rtl-search-offset-corners.md``): starts
+       within -0.54..+0.55 unit at ff_hot, ss_hot and ss_cold N = 8; ``logic`` sweep case: every start
+       of -5..+5 units at every N locks within 900 cycles (worst 130), ``make -C rtl acq`` worst 447;
+       by cycle 30 only starts within about -0.75..+0.5 unit, and no gear schedule of 47,553 tried
+       does better (``doc/failures/rtl-acquisition-range.md``): the lock row needs the search close
    * - 3-2
      - the lock row started from an oracle preset
      - high
      - ``loop`` starts from the search's codes (``benches/lib/searchcodes.py``, the RTL's search)
-     - ``loop``: start errors +0.43 (tt N = 15), -0.08 (tt N = 8), up to 7.27 units (ss_hot); the
-       step-size check failed: the landing moves 0.74 unit from 2 to 1 ps (``make lock-step``;
-       ``review-3-2``)
+     - ``loop``: start errors -0.27 (tt N = 15), -0.23 (tt N = 8), -0.54..+0.55 at ff_hot, ss_hot,
+       ss_cold N = 8 (third session). The step-size check fails: the bench's 4 ps step lands +4.16
+       units (N = 15) and +0.74 (N = 8) from 0.5 ps on fixed bands, the loop's landing 0.69 unit from
+       1 ps at N = 8; 0.1 unit needs about 0.8 / 1.55 ps at 3.7 / 2.3 times the iterations
+       (``doc/failures/loop-deck-cost.md``; ``review-3-2``)
    * - 3-3
      - TIE, spur and power measured on runs that never locked
      - medium
@@ -160,14 +176,16 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - no measurement had a test
      - medium
      - known-answer, both-order and garbled-input tests of every measurement
-     - ``python3 tests/run_meas.py`` (in ``make check``): 158 passed, 0 failed
+     - ``python3 tests/run_meas.py`` (in ``make check``): 199 passed, 0 failed (third session)
    * - 3-5
      - tuning aborted whole corners on one transient; the loop's preset search failed
      - high
      - held starts for every transient, shunt and from-zero retries, an unmeasurable sample or
        unreachable N printed as such (``benches/tuning.py``)
-     - ``tuning`` finishes at all five corners; ``loop`` still aborts at ss_cold (cycle 0, "Timestep
-       too small") and in ff_cold's search transient (``lock`` pending)
+     - ``tuning`` finishes at all five corners (over its cap at the cold corners); the loop's search
+       at ff_cold now reruns a held start that fails at the loop's step at half the step
+       (``doc/failures/loop-search-ff-cold-hold.md``) and gives codes; the loop then stops in its
+       latency run at ff_cold (``lock`` pending)
    * - 3-6
      - the ring's starving devices sit near weak inversion: one seed of eight runs 1.17 x
      - high
@@ -181,8 +199,9 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - bias with a self-biased Vgs/R2 branch (drift at fixed codes 6.5..9.4 % over the window, was
        about 23 %); recentring bank ``rcdac`` of 8 bits, LSB 0.95..0.97 unit, +-122 units; the logic
        steps rc by +-1 and the integral by -+1 unit on one edge (``rtl/recenter.sv``)
-     - ``model`` drift ramps over 0.665..0.735 V and -40..125 C: lock held at tt (rc 111..150), lost
-       for about 11,000 of 36,000 cycles at ss_hot and ff_hot; carry 127 to 128 moves the edges 7.1 ps
+     - ``model`` drift ramps over 0.665..0.735 V and -40..125 C: lock held at tt (rc 111..150); with
+       the tracking boost (third session) 0 cycles lost at tt, ss_hot, ss_cold and ff_cold (10,960,
+       20,647 and 1,923 before), 8,823 of 36,000 at ff_hot; carry 127 to 128 moves the edges 7.1 ps
        (``review-3-7``)
    * - 3-8
      - CI time: the fault reran the longest bench; ``minutes = 30`` hid the cap

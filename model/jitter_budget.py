@@ -31,7 +31,7 @@ loop_transfer (agreed form with benches/model.py), one of:
 Linearised bang-bang loop per reference cycle (z = exp(j 2 pi f / f_ref)):
   G(z) = z^-L K_bb (p_step/2 + u_step ki / (z - 1)) / (z - 1),  H = G / (1 + G),  1 - H = 1 / (1 + G).
 
-Call (benches/model.py, once a corner, 1.8 to 2 min at N = 15, 2.5 min at N = 8, one ngspice at a time):
+Call (benches/model.py, once a corner, about 1.5 min at N = 8, one ngspice at a time):
   estimate(run_dir, header, netlist, vdd, nmul, loop_transfer=None, codes=None) -> dict
   rj_ps, sources {ring, dacs, bbpd_refbuf, divider: share, rms_ps}, loop (which transfer was used),
   spectra (for benches/plot_jitter.py); codes = (rng, band, therm) at lock, else found by a DC search.
@@ -54,8 +54,9 @@ DECKS = os.path.join(ROOT, "benches", "jitter")
 F_REF = 300e6
 F_LO, F_HI = 10e3, 150e6
 NKICK = 50                  # kicks, 10 a node
-KICK_GAP = 2.5              # periods between kicks
+KICK_GAP = 2.0              # periods between kicks (a kick settles within one; 2.5 gave the same ISF, tt)
 NBIAS = 40                  # bias points a cycle
+KICK_TMAX = 2e-12           # kick transient's maximum step (1 ps: the same ISF within 0.3 %, ap and an within 0.05 %, tt)
 MIN_KICKS = 20
 KICK_SPAN = 3e-12           # s, a kick's pulse either side of its centre
 PARTS = r"_(1overf|corl|id|ig[a-z]*|r[dgs]|thermal|flicker|shot)$"   # a device's noise parts
@@ -469,7 +470,7 @@ def ring_isf(sp, vdd, ictrl, period, wave, log):
     steps = {"tkoff": tkoff, "tsa": tsa, "tsb": tsb, "tsc": tstop * 2, "dictrl": 0.05 * ictrl,
              "distn": 0.05 * ictrl / 2}
     log("  kick transient: %d kicks of %.2f aC, %.1f ns" % (NKICK, q * 1e18, tstop * 1e9))
-    a = ring_tran(sp, ictrl, T, tstop, kicks, steps)
+    a = ring_tran(sp, ictrl, T, tstop, kicks, steps, KICK_TMAX)
     t = a[:, 0]
     edges = {n: crossings(t, a[:, COLS[n]], vdd / 2) for n in RING_NODES}
     falls = {n: crossings(t, a[:, COLS[n]], vdd / 2, rising=False) for n in RING_NODES}
@@ -497,12 +498,16 @@ def ring_isf(sp, vdd, ictrl, period, wave, log):
     ap, an = np.linalg.solve(m, y)
     log("  kicks: T %.2f ps, fit residual %.1f fs, bias steps: ap %.3g /V, an %.3g /V" % (
         tfit * 1e12, rms * 1e15, ap, an))
-    # bias points: one period of the base segment, from a rising fb edge
-    e0 = fe[fe > t_base][0]
+    # bias points: one period of the base segment, from a rising fb edge, on the period run (1 ps
+    # steps, as the kick transient had before its 2 ps: the frozen points move with a tenth of a mV)
+    tw_ = wave[:, 0]
+    ew = {n: crossings(tw_, wave[:, COLS[n]], vdd / 2) for n in RING_NODES}
+    fw = {n: crossings(tw_, wave[:, COLS[n]], vdd / 2, rising=False) for n in RING_NODES}
+    e0 = ew["fb"][ew["fb"] > t_base][0]
     th = np.arange(NBIAS) / NBIAS
     tb = e0 + th * T
-    pts = {n: np.interp(tb, t, a[:, COLS[n]]) for n in ("fb", "n1", "n2", "n3", "n4", "vn", "vp")}
-    phase = {n: node_phase(edges[n], falls[n], tb) for n in RING_NODES}
+    pts = {n: np.interp(tb, tw_, wave[:, COLS[n]]) for n in ("fb", "n1", "n2", "n3", "n4", "vn", "vp")}
+    phase = {n: node_phase(ew[n], fw[n], tb) for n in RING_NODES}
     return {"kicks": res, "T": tfit, "rms": rms, "ap": ap, "an": an, "points": pts, "theta": th,
             "phase": phase, "q": q}
 

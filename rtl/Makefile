@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 MAKEFLAGS += --no-print-directory
 VFLAGS := --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style
 
-.PHONY: test lint yosys acq search delay clean
+.PHONY: test lint yosys acq steps search delay clean
 LOGS  := $(BUILD)/vl.log $(BUILD)/iv.log $(BUILD)/vlc.log $(BUILD)/ivc.log
 test: $(LOGS)
 	@grep -h "FAIL\|info:" $(LOGS) || true
@@ -52,6 +52,10 @@ $(BUILD)/acq.log: tb_acq.sv loopfilter.sv lockdet.sv
 	verilator $(VFLAGS) --top-module tb_acq --Mdir $(BUILD)/acq -o tb_acq saatick_pkg.sv loopfilter.sv lockdet.sv tb_acq.sv \
 	    > $(BUILD)/acq_build.log 2>&1
 	$(BUILD)/acq/tb_acq +range=5 > $@
+
+# the same cycle model in tracking: 30 ps phase and 0.1 % frequency steps, no fallback (review R7)
+steps: $(BUILD)/acq.log
+	$(BUILD)/acq/tb_acq +steps | grep "^steps:"
 
 # the band search as the tuning bench runs it (benches/lib/searchrtl.py), on a made-up ring
 search:

@@ -43,6 +43,18 @@ module bandsearch
     assign ks   = KS_TAB[4 * (n - 4'd8) +: 4];
     assign doff = DOFF_TAB[12 * (n - 4'd8) +: 12];
 
+    // the corner's share of D(N), from the codes found (saatick_pkg: X_TT_TAB, K_HI_TAB, K_LO_TAB)
+    logic signed [11:0] dx;
+    logic signed [17:0] corr_p;
+    logic signed [12:0] corr;
+    logic [4:0]         kc;
+    assign dx     = $signed(12'(RNG_STEP) * {10'd0, rng} + {4'd0, band})
+                  - $signed({2'b00, X_TT_TAB[10 * (n - 4'd8) +: 10]});
+    assign kc     = dx[11] ? K_LO_TAB[5 * (n - 4'd8) +: 5] : K_HI_TAB[5 * (n - 4'd8) +: 5];
+    assign corr_p = dx * $signed({1'b0, kc});
+    localparam logic signed [17:0] C_LO = 18'(CORR_LO), C_HI = 18'(CORR_HI);
+    assign corr   = (corr_p < C_LO) ? C_LO[12:0] : (corr_p > C_HI) ? C_HI[12:0] : corr_p[12:0];
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) sync <= 2'b00;
         else        sync <= {sync[0], reached};
@@ -133,7 +145,7 @@ module bandsearch
                         busy   <= 1'b0;
                         done   <= 1'b1;
                         cnt    <= c_after;
-                        preset <= psat({1'b0, c_after, 5'h10}, doff + ACQ_BELOW);
+                        preset <= psat({c_after, 5'h10}, doff + ACQ_BELOW, corr);
                     end else begin
                         step    <= nstep;
                         loading <= 1'b1;
@@ -162,12 +174,13 @@ module bandsearch
         end
     end
 
-    // word + 1/16 - (D(N) + the start offset), saturated to 0 .. 4095
-    function automatic logic [11:0] psat(input logic [12:0] a, input logic [11:0] b);
-        logic [12:0] d;
-        d = a - {1'b0, b};
-        if (a <= {1'b0, b}) return 12'd0;
-        if (d > 13'd4095)   return 12'hFFF;
+    // word + 1/16 - (D(N) + the corner's share + the start offset), saturated to 0 .. 4095
+    function automatic logic [11:0] psat(input logic [11:0] a, input logic [11:0] b,
+                                         input logic signed [12:0] c);
+        logic signed [15:0] d;
+        d = $signed({4'd0, a}) - $signed({4'd0, b}) - $signed({{3{c[12]}}, c});
+        if (d < 0)          return 12'd0;
+        if (d > 16'sd4095)  return 12'hFFF;
         return d[11:0];
     endfunction
 

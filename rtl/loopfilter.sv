@@ -12,6 +12,15 @@ module loopfilter #(
     parameter int unsigned HRUN  = 8,
     parameter int unsigned HRUN0 = 12,
     parameter logic [7:0]  KRUN  = 8'd16,
+    // tracking boost (R7): once bb kept its sign over HTRK cycles, thermometer term BA toward bb,
+    // prop_l if BL, integral step BKI a cycle more, until BN sign changes; BADJ to the integral
+    // when it ends
+    parameter int unsigned HTRK  = 14,
+    parameter logic [2:0]  BA    = 3'd1,
+    parameter logic        BL    = 1'b1,
+    parameter logic [7:0]  BKI   = 8'd32,
+    parameter logic [1:0]  BN    = 2'd2,
+    parameter logic [7:0]  BADJ  = 8'd0,
     // prop_l's mean (p_l / 2), handed to the integral when prop_l turns off
     parameter logic [7:0]  ADJ_L = 8'd84
 ) (
@@ -38,6 +47,7 @@ module loopfilter #(
     logic        bb_q, run_q;
     logic [1:0]  g, g_d;
     logic [1:0]  nc, nc_d;
+    logic        bst, bst_d;
     logic [4:0]  runlen, runlen_d;
     logic        en_s, en_l;
     logic        chg;
@@ -60,17 +70,32 @@ module loopfilter #(
         gear_d = gear;
         g_d    = g;
         nc_d   = nc;
+        bst_d  = bst;
         isum   = $signed({3'b000, integ});
         if (!run) begin
             gear_d = 1'b0;
             g_d    = 2'd0;
             nc_d   = 2'd0;
+            bst_d  = 1'b0;
         end else if (gear) begin
             isum = isum + toward({5'd0, ki_trk}, bb);
+            if (bst) isum = isum + toward(BKI, bb);
             if (fallback) begin
                 gear_d = 1'b0;
                 g_d    = 2'd0;
                 nc_d   = 2'd0;
+                bst_d  = 1'b0;
+            end else if (!bst && runlen_d > 5'(HTRK)) begin
+                bst_d = 1'b1;
+                nc_d  = 2'd0;
+            end else if (bst && chg) begin
+                if (nc + 2'd1 >= BN) begin
+                    bst_d = 1'b0;
+                    nc_d  = 2'd0;
+                    isum  = isum + $signed({7'd0, BADJ});
+                end else begin
+                    nc_d = nc + 2'd1;
+                end
             end
         end else begin
             isum = isum + toward(G_KI[8 * g +: 8], bb);
@@ -103,8 +128,8 @@ module loopfilter #(
         else                          integ_d = isum[11:0];
         if (load) integ_d = load_val;
         quiet_d = run && !gear_d && g_d == 2'd3 && G_A[9 +: 3] == 3'd0;
-        a_d     = (run && !gear_d) ? G_A[3 * g_d +: 3] : 3'd0;
-        l_d     = run && !gear_d && G_L[g_d];
+        a_d     = !run ? 3'd0 : !gear_d ? G_A[3 * g_d +: 3] : bst_d ? BA : 3'd0;
+        l_d     = run && (gear_d ? (bst_d && BL) : G_L[g_d]);
         // delta-sigma on the fraction, then the acquisition term, clamped to 0..15
         dsum = load ? 9'd0 : {1'b0, acc} + {1'b0, integ_d[7:0]};
         csum = $signed({3'b000, integ_d[11:8]}) + $signed({6'd0, dsum[8]});
@@ -124,6 +149,7 @@ module loopfilter #(
             gear   <= 1'b0;
             g      <= 2'd0;
             nc     <= 2'd0;
+            bst    <= 1'b0;
             runlen <= 5'd0;
             en_s   <= 1'b0;
             en_l   <= 1'b0;
@@ -137,6 +163,7 @@ module loopfilter #(
             gear   <= gear_d;
             g      <= g_d;
             nc     <= nc_d;
+            bst    <= bst_d;
             runlen <= runlen_d;
             en_s   <= run;
             en_l   <= l_d;

@@ -23,6 +23,21 @@ package saatick_pkg;
     // thresholds 14.19 and 12.46 against the landings 9.24 and 5.14), linear in N between
     localparam logic [95:0] DOFF_TAB = {12'd1874, 12'd1762, 12'd1645, 12'd1530,
                                         12'd1416, 12'd1363, 12'd1317, 12'd1265};
+    // D(N) at the corner: the search's latency term (delta + d_logic) / (W T u) grows at a slow
+    // corner (longer delays, smaller u), which also needs higher codes for the same N; so D is
+    // D(N) + k(N) (x - X_TT(N)) with x = RNG_STEP rng + band the codes found, k = K_HI above X_TT
+    // and K_LO below (1/256 unit a code, N = 8 at the LSB end), clamped to CORR_LO .. CORR_HI.
+    // Fit to the tuning bench's delta, s and u at the five corners (second session's runs):
+    // within 0.36 unit at N = 8, 11 and 15, where the tt table alone is 1.7 to 4.3 units off at
+    // the slow corners and 0.3 to 2.1 at the fast ones; X_TT the codes found at tt; RNG_STEP the
+    // band codes of one range step at tt (N = 11 to 12)
+    localparam int unsigned RNG_STEP = 104;
+    localparam logic [79:0] X_TT_TAB = {10'd358, 10'd324, 10'd287, 10'd252,
+                                        10'd212, 10'd169, 10'd128, 10'd88};
+    localparam logic [39:0] K_HI_TAB = {5'd18, 5'd17, 5'd17, 5'd16, 5'd16, 5'd16, 5'd15, 5'd15};
+    localparam logic [39:0] K_LO_TAB = {5'd11, 5'd10, 5'd8, 5'd7, 5'd6, 5'd6, 5'd7, 5'd7};
+    localparam int CORR_LO = -1024;
+    localparam int CORR_HI = 1536;
     // -s(N)/u(N): the ring runs s slower under retention (the retention stage's load); the
     // integral takes this at every stop in a running loop and gives it back at the release
     // (1/256 unit, signed, N = 8 at the LSB end; the tuning bench's tt table, s -0.078 .. -0.121 %,

@@ -32,11 +32,19 @@ module tb_acq;
     // preset word, initial error e0 (ps, div late > 0), L cycles; returns the lock cycle
     // (L + 1 if none): lock flag and tracking from there on, phase within +-10 ps of the mean
     // of the last 11 cycles
+    // a step in tracking at cycle kstep (< 0: none): phase dph (ps) and landing dcs (units);
+    // nfb counts the fallbacks from there on, nlow the cycles without lock
+    int  kstep = -1, nfb = 0, nlow = 0, nbst = 0;
+    real dph = 0.0, dcs = 0.0;
+
     task automatic loop_run(input real cstar, input real u, input real ps, input real pl,
                             input logic [11:0] preset, input real e0, input int L,
                             output int lc, output bit dropped);
         real e, fm, uf;
         bit  s;
+        nfb = 0;
+        nlow = 0;
+        nbst = 0;
         load = 1'b1; load_val = preset; run = 1'b0;
         bb = (e0 > off);
         repeat (2) begin
@@ -47,13 +55,22 @@ module tb_acq;
         run = 1'b1;                 // the loop filter's first running edge is cycle 0
         e = e0;
         for (int k = 0; k <= (L == 64 ? LHOLD : L); k++) begin
+            if (k == kstep) begin
+                e += dph;
+                cstar += dcs;
+            end
+            if (kstep >= 0 && k > kstep) begin
+                nfb += int'(fallback);
+                nlow += int'(!lock);
+                nbst += int'(u_lf.bst_d && !u_lf.bst);
+            end
             s = (e > off);          // the StrongARM samples at the rising edge
             clk = 1'b1; #1;
             ek[k] = e;
             ok[k] = lock && gear;
             uf = u * T / 2.0;
-            if (trace) $display("trace: %3d e %7.2f cnt %2d ps %0d pl %0d int %6.3f gear %0d g %0d lock %0d",
-                k, e, count_of(therm), prop_s, prop_l, real'(integ) / 256.0, gear, u_lf.g, lock);
+            if (trace) $display("trace: %3d e %7.2f cnt %2d ps %0d pl %0d int %6.3f gear %0d g %0d b %0d lock %0d",
+                k, e, count_of(therm), prop_s, prop_l, real'(integ) / 256.0, gear, u_lf.g, u_lf.bst, lock);
             e -= uf * (real'(count_of(therm)) - cstar + ps * real'(prop_s) + pl * real'(prop_l));
             #(T/2 - 1);
             clk = 1'b0; bb = s; #1; // the retiming flop, half a cycle later
@@ -93,13 +110,42 @@ module tb_acq;
         r = 5.0;
         if ($value$plusargs("range=%f", r)) ;
         if ($value$plusargs("off=%f", off)) ;
+        if ($test$plusargs("steps")) begin
+            // review R7: a 30 ps phase step (either sign) or a +-0.1 % frequency step at cycle 300
+            // of a locked run; no fallback and no cycle without lock allowed after it
+            int nbad, nstep, wlow, wfb, wbst;
+            string names[5] = '{"+30 ps", "-30 ps", "+0.1 %", "-0.1 %", "no step"};
+            $display("steps: R7 in tracking, landing error -1..+1 units, u = 0.089..0.127 %%, e0 = 85..115 ps, three fractions");
+            for (int t = 0; t < 5; t++) begin
+                nbad = 0; nstep = 0; wlow = 0; wfb = 0; wbst = 0;
+                for (int i = 0; i <= 8; i++) foreach (us[j]) foreach (e0s[m]) foreach (fr[q]) begin
+                    logic [11:0] pw;
+                    d = -1.0 + 0.25 * i;
+                    pw = 12'(int'((8.0 + fr[q]) * 256.0));
+                    kstep = 300;
+                    dph = (t == 0) ? 30.0 : (t == 1) ? -30.0 : 0.0;
+                    dcs = (t == 2) ? 0.001 / us[j] : (t == 3) ? -0.001 / us[j] : 0.0;
+                    loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], 900, lc, dr);
+                    nstep++;
+                    if (nfb > 0 || nlow > 0) nbad++;
+                    if (nlow > wlow) wlow = nlow;
+                    if (nfb > wfb) wfb = nfb;
+                    if (nbst > wbst) wbst = nbst;
+                end
+                $display("steps: %s: %0d of %0d runs fell back or lost the flag (worst: %0d fallbacks, %0d cycles without lock, %0d boosts in 600 cycles)",
+                         names[t], nbad, nstep, wfb, wlow, wbst);
+            end
+            $finish;
+        end
         if ($value$plusargs("d=%f", d)) begin
             real uu, ee, ff;
+            int  ll;
             trace = 1'b1;
             if (!$value$plusargs("u=%f", uu)) uu = 0.00108;
             if (!$value$plusargs("e0=%f", ee)) ee = 100.0;
             if (!$value$plusargs("fr=%f", ff)) ff = 0.0;
-            loop_run(8.0 + ff + d, uu, 0.33, 0.66, 12'(int'((8.0 + ff) * 256.0)), ee, 64, lc, dr);
+            if (!$value$plusargs("l=%d", ll)) ll = 64;
+            loop_run(8.0 + ff + d, uu, 0.33, 0.66, 12'(int'((8.0 + ff) * 256.0)), ee, ll, lc, dr);
             $display("lock cycle %0d", lc);
             $finish;
         end

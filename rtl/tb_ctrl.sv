@@ -108,12 +108,12 @@ module tb_ctrl;
     end
 
     // gears: acquisition steps in order 0, 1, 2, 3, then tracking; the step's thermometer term
-    // toward bb; prop_l off in tracking; tracking moves the integral by at most Ki (4/256) a
-    // cycle apart from the recentring steps
+    // toward bb; prop_l off in tracking outside a boost; tracking moves the integral by at most
+    // Ki (4/256) a cycle, Ki + 32/256 in a boost, apart from the recentring steps
     int gear_bad = 0, gseq_bad = 0, term_bad = 0, ki_bad = 0, gsteps = 0;
     logic [1:0]  g_prev = 2'd0;
     logic [11:0] i_prev;
-    logic        gear_prev = 1'b0;
+    logic        gear_prev = 1'b0, bst_prev = 1'b0;
     int          a_of [4] = '{4, 2, 1, 0};
     logic fb_n = 1'b0, su_n = 1'b0, sd_n = 1'b0, run_n = 1'b0, ff_n = 1'b0;
     always @(negedge ref_clk) begin
@@ -123,7 +123,7 @@ module tb_ctrl;
     always @(posedge ref_clk) begin
         #2;
         if (dut.lf_run && run_n) begin
-            if (gear && prop_l) gear_bad++;
+            if (gear && prop_l && !dut.u_lf.bst) gear_bad++;
             if (!gear) begin
                 int base, cnt;
                 if (dut.u_lf.g != g_prev && dut.u_lf.g != g_prev + 2'd1 && dut.u_lf.g != 2'd0) gseq_bad++;
@@ -139,9 +139,10 @@ module tb_ctrl;
                 end
             end
             if (gear && gear_prev && !su_n && !sd_n && !fb_n && !ff_n &&
-                (int'(integ) - int'(i_prev) > 4 || int'(i_prev) - int'(integ) > 4)) ki_bad++;
+                (int'(integ) - int'(i_prev) > (bst_prev ? 36 : 4) ||
+                 int'(i_prev) - int'(integ) > (bst_prev ? 36 : 4))) ki_bad++;
         end
-        g_prev = dut.u_lf.g; i_prev = integ; gear_prev = gear;
+        g_prev = dut.u_lf.g; i_prev = integ; gear_prev = gear; bst_prev = dut.u_lf.bst;
     end
 
     // thermometer changes only at rising edges of ref_clk (flops), and stays a thermometer
@@ -218,6 +219,22 @@ module tb_ctrl;
         check(cstar > 1.0 && cstar < 14.0, $sformatf("landing count %0.2f at rng %0d band %0d", cstar, rng, band));
         $display("info: search N = 8: rng %0d band %0d, landing %0.3f units, loop preset %0.3f (tb_osc's start latency and retention shift, not the table's)",
                  rng, band, cstar, real'(dut.u_bs.preset) / 256.0);
+        // the loop's start: the fine word + 1/16 - D(8) - ACQ_BELOW - the corner's share
+        // k (x - X_TT), x = 104 rng + band, clamped to -4 .. +6 units
+        begin
+            int x, k, cr, want;
+            x = 104 * int'(rng) + int'(band) - int'(saatick_pkg::X_TT_TAB[9:0]);
+            k = (x < 0) ? int'(saatick_pkg::K_LO_TAB[4:0]) : int'(saatick_pkg::K_HI_TAB[4:0]);
+            cr = x * k;
+            if (cr < -1024) cr = -1024;
+            if (cr > 1536) cr = 1536;
+            want = int'({dut.u_bs.cnt, 5'h10}) - int'(saatick_pkg::DOFF_TAB[11:0]) - int'(saatick_pkg::ACQ_BELOW) - cr;
+            if (want < 0) want = 0;
+            if (want > 4095) want = 4095;
+            check(int'(dut.u_bs.preset) == want,
+                  $sformatf("search preset %0d against %0d (word %0d, corner share %0d at x - X_TT = %0d)",
+                            dut.u_bs.preset, want, {dut.u_bs.cnt, 5'h00}, cr, x));
+        end
         div_ratio(256, r);
         check(r > 0.995 && r < 1.005, $sformatf("div at the reference rate in lock (ratio %0.4f)", r));
         check(therm_bad == 0, $sformatf("thermometer from flops, changes only at ref_clk edges (%0d bad)", therm_bad));
@@ -470,8 +487,8 @@ module tb_ctrl;
             end
         end
 
-        check(gear_bad == 0, $sformatf("prop_l never on in tracking (%0d cycles)", gear_bad));
-        check(ki_bad == 0, $sformatf("tracking moves the integral by at most 4/256 a cycle (%0d cycles over)", ki_bad));
+        check(gear_bad == 0, $sformatf("prop_l never on in tracking outside a boost (%0d cycles)", gear_bad));
+        check(ki_bad == 0, $sformatf("tracking moves the integral by at most 4/256 a cycle, 36/256 in a boost (%0d cycles over)", ki_bad));
         $display("%0d passed, %0d failed", npass, nfail);
         $finish;
     end

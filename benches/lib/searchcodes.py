@@ -465,26 +465,27 @@ class OpServer:
                                  "transient from zero did not settle)" % c)
 
 
-def ring_runs(sim, seed, tag, items, retain=False, chain=False):
+def ring_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
     t0 = time.time()
     try:
-        return _ring_runs(sim, seed, tag, items, retain, chain)
+        return _ring_runs(sim, seed, tag, items, retain, chain, from_zero)
     finally:
         sim.t_tran += time.time() - t0
 
 
-def _ring_runs(sim, seed, tag, items, retain=False, chain=False):
+def _ring_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
     """Transients released from a held start. items: dicts with i (ictrl target), fest (expected f,
     sizes the run), skip, per, and either count/icomp (the replica) or code (chain); p (divider
     modulus), ne (div edges needed, restart runs). Returns per item (ictrl read before release, time
-    and waveform columns) or an Unmeasured for the item; the ladder of TRAN_LADDER is taken in turn."""
+    and waveform columns) or an Unmeasured for the item; the ladder of TRAN_LADDER is taken in turn
+    (without its start from zero when from_zero is false)."""
     res = [None] * len(items)
     todo = list(range(len(items)))
     floor0 = sim.tran_floor
     for lv, (opts, uic) in enumerate(TRAN_LADDER):
         if not todo:
             break
-        if lv < sim.tran_floor:
+        if lv < sim.tran_floor or (uic and not from_zero):
             continue
         th = T_HOLD_UIC if uic else T_HOLD
         t0 = th + T_EDGE / 2
@@ -551,12 +552,12 @@ def _ring_runs(sim, seed, tag, items, retain=False, chain=False):
     return res
 
 
-def freq_runs(sim, seed, tag, items, retain=False, chain=False):
+def freq_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
     """f (mean of `per` periods after `skip`) for each item, with ictrl read before release; a run
     too short for its periods is redone once, sized by its own periods. Unmeasured for an item
     that no ladder step simulates."""
     out = [None] * len(items)
-    res = ring_runs(sim, seed, tag, items, retain, chain)
+    res = ring_runs(sim, seed, tag, items, retain, chain, from_zero)
     short = []
     for j, r in enumerate(res):
         if isinstance(r, Unmeasured):
@@ -571,7 +572,8 @@ def freq_runs(sim, seed, tag, items, retain=False, chain=False):
             out[j] = (r["ictrl"], 1.0 / p, e) if items[j].get("keep") else (r["ictrl"], 1.0 / p)
     if short:
         sim.log("# %s: %d run(s) too short for their periods; rerun" % (tag, len(short)))
-        again = ring_runs(sim, seed, tag + "r", [dict(items[j], fest=fr) for j, fr in short], retain, chain)
+        again = ring_runs(sim, seed, tag + "r", [dict(items[j], fest=fr) for j, fr in short], retain, chain,
+                          from_zero)
         for (j, _), r in zip(short, again):
             if isinstance(r, Unmeasured):
                 out[j] = r
@@ -585,14 +587,14 @@ def freq_runs(sim, seed, tag, items, retain=False, chain=False):
     return out
 
 
-def restart_runs(sim, tag, runs):
+def restart_runs(sim, tag, runs, from_zero=True):
     """Ring and divider released together under retention (as in a search step), nominal netlist.
     runs: (n, icomp, fest). The divider's first rise after release is its restart edge (edge 0);
     delta = t(1st counted edge) - N T_vco, with T_vco from the same run. Per run: (delta, T_vco,
     restart-edge latency, ictrl) or Unmeasured."""
     items = [dict(n=n, p=n - 8, icomp=ic, fest=fe, need=n + 2, margin=MARGIN_FIT) for n, ic, fe in runs]
     out = []
-    for (n, _, _), r in zip(runs, ring_runs(sim, None, tag, items, retain=True)):
+    for (n, _, _), r in zip(runs, ring_runs(sim, None, tag, items, retain=True, from_zero=from_zero)):
         if isinstance(r, Unmeasured):
             out.append(r)
             continue
@@ -628,6 +630,8 @@ class Oracle:
         # unit of the word's distance (g: relative ictrl step of one count), one operating point a band
         self.ks, self.g = ks, g
         self.calls = 0
+        # range and band steps: (n, code, w, f against the f that meets the window exactly, less 1)
+        self.steps = []
 
     def ictrl(self, code):
         r, b, k = code
@@ -650,7 +654,11 @@ class Oracle:
 
     def __call__(self, n, code, w):
         self.calls += 1
-        return self.margin(n, code, w) > 0
+        m = self.margin(n, code, w)
+        if self.ks is None or abs(code[2] - self.ks[n]) < 1e-9:
+            a = w * T_REF - self.delta[n] - self.d_logic
+            self.steps.append((n, code, w, m / (a - m)))
+        return m > 0
 
 
 class Rule:
@@ -724,22 +732,14 @@ def loop_codes(n, root, header, netlist, run, corner, vdd, log=print):
         items = [dict(icomp=c_lo, count=0, fest=1.2e9, skip=SETTLE_END, per=PER_END),
                  dict(icomp=coarse[1] / rep, count=K_REP, fest=2.0e9, skip=SETTLE, per=PER),
                  dict(icomp=c_hi, count=15, fest=3.0e9, skip=SETTLE_END, per=PER_END)]
-        pts = freq_runs(sim, None, "lc_c", items)
-        redo = [j for j, p in enumerate(pts) if isinstance(p, Unmeasured)]
-        if redo:
-            # the range ends only shape the curve away from N x 300 MHz: one that no ladder step runs
-            # at the loop's step is run at half of it (ff_cold, top code: doc/failures/loop-corner-aborts.md)
-            for j in redo:
-                log("# %s; rerun at half the step" % pts[j])
-            pts = [p for p in pts if not isinstance(p, Unmeasured)] + _need(
-                _half_step(freq_runs, sim, None, "lc_ch", [items[j] for j in redo]))
+        pts = _need(_held_or_half(freq_runs, log, sim, None, "lc_c", items))
         curve = Curve(pts)
         i_t = curve.inv(fstar)
-        pts += _need(freq_runs(sim, None, "lc_l", [dict(icomp=i_t / rep, fest=fstar, skip=SETTLE, per=PER,
-                                                        margin=MARGIN_FIT)]))
+        pts += _need(_held_or_half(freq_runs, log, sim, None, "lc_l", [
+            dict(icomp=i_t / rep, fest=fstar, skip=SETTLE, per=PER, margin=MARGIN_FIT)]))
         curve = Curve(pts)
         i_t = curve.inv(fstar)
-        d = _need(restart_runs(sim, "lc_d", [(n, i_t / rep, fstar)]))[0]
+        d = _need(_held_or_half(restart_runs, log, sim, "lc_d", [(n, i_t / rep, fstar)]))[0]
         delta = {n: d[0]}
         shift = (1.0 / d[1]) / curve.f(d[3]) - 1.0
         oracle = Oracle(ops, lambda _n, i: curve.f(i) * (1 + shift), delta, rule.d_logic)
@@ -756,6 +756,23 @@ def loop_codes(n, root, header, netlist, run, corner, vdd, log=print):
                     k_s=k_s, source=s["source"], run_s=time.time() - t_start)
     finally:
         ops.close()
+
+
+def _held_or_half(fn, log, sim, *args):
+    """fn's runs at the loop's step from held starts only; a run that none of them simulates is run at
+    half the step, its whole ladder (from zero last). At ff_cold the held starts at 4 ps stop after the
+    release ("Timestep too small", xosc.xring.xb.pd1) and the start from zero had not settled ictrl
+    within its 16 ns hold (doc/failures/loop-search-ff-cold-hold.md)."""
+    out = fn(sim, *args, from_zero=False)
+    redo = [j for j, p in enumerate(out) if isinstance(p, Unmeasured)]
+    if redo:
+        for j in redo:
+            log("# %s; rerun at half the step" % out[j])
+        tag, items = args[-2], args[-1]
+        again = _half_step(fn, sim, *(args[:-2] + (tag + "h", [items[j] for j in redo])))
+        for j, r in zip(redo, again):
+            out[j] = r
+    return out
 
 
 def _half_step(fn, *args):

@@ -236,7 +236,7 @@ module tb_logic;
 
         else if (case_name == "steps") begin
             // design review R7: the match bench's steps (30 ps phase, +0.1 % frequency) in tracking
-            // lock: no loss of lock, no re-search; a fallback may drop the flag, which must return
+            // lock: no fallback, no loss of lock, no re-search
             cold_start(n_mul, 3000, ok);
             if (ok) begin
                 int low;
@@ -247,7 +247,7 @@ module tb_logic;
                     if (lock !== 1'b1) low++;
                 end
                 $display("INFO %s: 30 ps phase step: lock low for %0d of 300 cycles", case_name, low);
-                check(lock === 1'b1, "no lock 300 cycles after a 30 ps reference phase step");
+                check(low == 0, $sformatf("lock low for %0d cycles after a 30 ps reference phase step", low));
                 ref_half = T_REF / 2.0 / 1.001;
                 low = 0;
                 for (int i = 0; i < 600; i++) begin
@@ -255,10 +255,64 @@ module tb_logic;
                     if (lock !== 1'b1) low++;
                 end
                 $display("INFO %s: +0.1 %% frequency step: lock low for %0d of 600 cycles", case_name, low);
-                check(lock === 1'b1, "no lock 600 cycles after a +0.1 % reference frequency step");
+                check(low == 0, $sformatf("lock low for %0d cycles after a +0.1 %% reference frequency step", low));
                 peek(A_STATUS, st);
                 check(st[ST_LOL] == 1'b0, $sformatf("loss of lock set by the steps (STATUS 0x%02h)", st));
                 check(state == 4'd3, $sformatf("left the loop state (state %0d)", state));
+            end
+        end
+
+        else if (case_name == "sweep") begin
+            // review 3-1: the loop from the search's range and band with its integral preset d
+            // units off the landing, d = -5..+5 (OVERRIDE): lock within the cold-start budget's
+            // 900 cycles of the release every time, held 100 cycles
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                real land, pv;
+                int n30, worst, lc;
+                logic [1:0] r0;
+                logic [7:0] b0;
+                string line;
+                r0 = rng; b0 = band;
+                land = code_landing(n_mul);
+                n30 = 0; worst = 0;
+                line = "";
+                for (int i = 0; i <= 10; i++) begin
+                    pv = land - 5.0 + real'(i);
+                    if (pv < 0.0) pv = 0.0;
+                    if (pv > 15.9375) pv = 15.9375;
+                    reg_write(A_BAND, b0);
+                    reg_write(A_THERM, 8'(int'(pv * 16.0)));
+                    // OVERRIDE acts on a change: off (the loop stops under retention), then on
+                    if (i > 0) reg_write(A_OVR, 8'h00);
+                    reg_write(A_OVR, {4'd0, r0, 2'b01});
+                    wait (u_ctrl.lf_run === 1'b0);
+                    wait (u_ctrl.lf_run === 1'b1);
+                    lc = 901;
+                    for (int k = 0; k <= 900; k++) begin
+                        @(posedge ref_clk);
+                        if (lock === 1'b1) begin
+                            lc = k;
+                            break;
+                        end
+                    end
+                    check(lc <= 900, $sformatf("N = %0d, preset %0.2f units from the landing: no lock within 900 cycles",
+                                               n_mul, pv - land));
+                    if (lc <= 900) begin
+                        hold_lock(100, held);
+                        check(held, $sformatf("N = %0d, preset %0.2f units from the landing: lock dropped within 100 cycles",
+                                              n_mul, pv - land));
+                    end
+                    if (lc <= 30) n30++;
+                    if (lc > worst) worst = lc;
+                    line = {line, $sformatf(" %0.1f:%0d", pv - land, lc)};
+                    if ($test$plusargs("verbose")) $display("INFO %s: preset %0.2f lock cycle %0d at %0.1f ns", case_name, pv - land, lc, $realtime / 1000.0);
+                end
+                $display("INFO %s: N = %0d landing %0.3f, lock cycle from the release by preset error:%s",
+                         case_name, n_mul, land, line);
+                $display("INFO %s: N = %0d locked by cycle 30 from %0d of 11 presets, worst %0d cycles",
+                         case_name, n_mul, n30, worst);
+                reg_write(A_OVR, 8'h00);
             end
         end
 

@@ -7,6 +7,7 @@
 * klu: a held-ring op that fails (ss_cold, ff_cold) fails in seconds, not a minute; same results
 
 .csparam thold_run={thold}
+.csparam redop_run={redop}
 .csparam tstop_run={tstop}
 .csparam tmax_run={tmax}
 .csparam temp_run={temprun}
@@ -51,15 +52,28 @@ Xosc vdd 0 ictrl rst clk_dis clk_retain fb clk_out osc
 Vp2 p2 0 0
 Vp1 p1 0 0
 Vp0 p0 0 0
+* redop = 1: the operating point without divider and PHY buffer (ss_cold, ff_cold: the whole deck's fails)
+.if (redop == 0)
 Xdiv vdd 0 fb p2 p1 p0 rst div divb divider
 Xphy 0 vdd clk_out phy_y BUFx12f_ASAP7_75t_R
+.endif
 Cphy clk_out 0 {2f*cscale}
+* held start from the reduced operating point: its node voltages pinned for 0.2 ns
+.include pin.inc
 .control
 set noaskquit
 set wr_singlescale
 option temp=$&temp_run
+if redop_run > 0
+  op
+  echo ictrl_dc $&i(Vim)
+  print all
+  quit
+end
 if thold_run > 0
   tran 1p $&tstop_run 0 $&tmax_run uic
+  meas tran irel find i(Vim) at=$&thold_run
+  echo ictrl_rel $&irel
 else
   tran 1p $&tstop_run 0 $&tmax_run
 end

@@ -15,7 +15,7 @@ def h_true(ph):
     return -5e4 + 6e4 * np.sin(2 * np.pi * ph)
 
 
-def synthetic_kicks(nkick=50, q=1e-19, parity=30e-15, sign=1.0):
+def synthetic_kicks(nkick=50, q=1e-19, parity=30e-15, sign=1.0, gap=3.0):
     """Five nodes, rising at 0.2 k T and falling half a period later; kicks of known h, each
     step taken at the phase the kick finds (after the steps before it)."""
     n = np.arange(200)
@@ -24,7 +24,7 @@ def synthetic_kicks(nkick=50, q=1e-19, parity=30e-15, sign=1.0):
     for s in range(nkick):
         j = s % 5
         ph = ((s // 5) / 10 + j / 50) % 1.0
-        tk = 10 * T + s * 3 * T + (0.2 * j + ph) * T
+        tk = 10 * T + s * gap * T + (0.2 * j + ph) * T
         kicks.append((tk, j, q))
         falls = edges[j][:-1] + 0.5 * np.diff(edges[j])
         d = sign * h_true(jb.node_phase(edges[j], falls, tk)[0]) * q
@@ -59,6 +59,14 @@ class Isf(unittest.TestCase):
         res, tfit, rms = jb.isf_from_edges(edges, falls, kicks, T * 1.001, T)
         self.assertAlmostEqual(tfit / T, 1.0, places=9)
         self.assertLess(rms, 1e-19)
+        for node, ph, h in res:
+            self.assertLess(abs(h - h_true(ph)), 2e-3 * 6e4, (node, ph, h))
+
+    def test_known_isf_at_the_budget_gap(self):
+        edges, falls, kicks = synthetic_kicks(gap=jb.KICK_GAP)
+        res, tfit, rms = jb.isf_from_edges(edges, falls, kicks, T, T)
+        self.assertLess(rms, 1e-19)
+        self.assertEqual(len(res), 50)
         for node, ph, h in res:
             self.assertLess(abs(h - h_true(ph)), 2e-3 * 6e4, (node, ph, h))
 

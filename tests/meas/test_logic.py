@@ -45,6 +45,30 @@ class Judge(unittest.TestCase):
         self.assertTrue(logic.judge("search", "\x00\x01 CASE search PASS\n"))
 
 
+class SweepSummary(unittest.TestCase):
+    L8 = "N = 8 locked by cycle 30 from 2 of 11 presets, worst 88 cycles"
+    L15 = "N = 15 locked by cycle 30 from 0 of 11 presets, worst 120 cycles"
+
+    def test_known_answer(self):
+        self.assertEqual(logic.sweep_summary([self.L8, "N = 8 landing 5.584, lock cycle ...", self.L15]),
+                         (2, 22, 120))
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(logic.sweep_summary([self.L15, self.L8])[2], 120)
+        self.assertEqual(logic.sweep_summary([self.L8, self.L15])[2], 120)
+
+    def test_no_sweep_lines(self):
+        self.assertEqual(logic.sweep_summary(["N = 8 clk_out 2.4 GHz"]), (0, 0, None))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(ValueError):
+            logic.sweep_summary(["N = 8 locked by cycle 30 from two of 11 presets, worst 88 cycles"])
+
+    def test_more_locked_than_presets_fails(self):
+        with self.assertRaises(ValueError):
+            logic.sweep_summary(["N = 8 locked by cycle 30 from 12 of 11 presets, worst 88 cycles"])
+
+
 class ScaledParams(unittest.TestCase):
     def test_ring_frequencies_scaled_and_nothing_else(self):
         with tempfile.TemporaryDirectory() as d:

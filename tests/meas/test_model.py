@@ -275,5 +275,89 @@ class NoiseParams(unittest.TestCase):
             mb.noise_params(f, ring, dacs, {"refbuf": 30.0}, 2.4e9)
 
 
+class FakeRun:
+    def __init__(self, run, vdd):
+        self.run, self.vdd = run, vdd
+
+    def fail(self, msg):
+        raise ValueError(msg)
+
+    wave = mb.Run.wave
+
+
+def synthetic_ring(path, spurious=False, im=55e-6, hold=0.5e-9, T=400e-12):
+    """ring.txt of a held start released at hold + 22.5 ps: fb a cosine from 0 after the release,
+    fbx 40 ps after fb, clko the inverse of fbx 10 ps later, clk_out 35 ps after clko; with
+    spurious, a clko pulse low from 0.1 ns (the uic start) whose rise clk_out follows 120 ps later."""
+    t = np.arange(0, 6e-9, 1e-12)
+    ts = hold + 50e-12
+
+    def osc(x, t0, per):
+        return np.where(x > t0, 0.35 - 0.35 * np.cos(2 * math.pi * (x - t0) / per), 0.0)
+    fb = osc(t, ts, T)
+    fbx = osc(t - 40e-12, ts, T)
+    clko = 0.7 - osc(t - 50e-12, ts, T)
+    clk = 0.7 - osc(t - 85e-12, ts, T)
+    if spurious:
+        clko = np.where((t > 0.1e-9) & (t < 0.15e-9), 0.0, clko)
+        clk = np.where((t > 0.135e-9) & (t < 0.27e-9), 0.0, clk)
+    div = osc(t, ts + 150e-12, 8 * T)
+    a = np.column_stack([t, fb, div, clk, fbx, clko, np.full(t.shape, im)])
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    np.savetxt(path, a)
+
+
+class RingFigures(unittest.TestCase):
+    def figures(self, **kw):
+        iop = kw.pop("iop", 55e-6)
+        with tempfile.TemporaryDirectory() as d:
+            synthetic_ring(os.path.join(d, "r", "ring.txt"), **kw)
+            return mb.ring_figures(FakeRun(d, 0.7), "r", "", hold=0.5e-9, iop=iop)
+
+    def test_known(self):
+        out = self.figures()
+        self.assertAlmostEqual(out["f"], 2.5e9, delta=2.5e9 * 1e-6)
+        self.assertAlmostEqual(out["obuf_rise_ps"], 37.5, delta=0.05)    # (40 + 35) / 2
+        self.assertAlmostEqual(out["obuf_fall_ps"], 37.5, delta=0.05)
+        self.assertAlmostEqual(out["clk_rise_ps"], 85.0, delta=0.05)     # from fb's fall
+        self.assertAlmostEqual(out["duty"], 0.5, delta=1e-3)
+        self.assertAlmostEqual(out["ictrl_ua"], 55.0)
+
+    def test_edges_before_release_left_out(self):
+        a, b = self.figures(), self.figures(spurious=True)
+        for k in ("obuf_rise_ps", "obuf_fall_ps", "clk_rise_ps", "clk_fall_ps"):
+            self.assertAlmostEqual(a[k], b[k], delta=1e-6, msg=k)
+
+    def test_ictrl_not_at_its_operating_point_fails(self):
+        with self.assertRaises(ValueError):
+            self.figures(iop=56e-6)
+        with self.assertRaises(ValueError):
+            self.figures(im=54.99e-6)
+
+    def test_too_few_edges_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            synthetic_ring(os.path.join(d, "r", "ring.txt"), T=2e-9)
+            with self.assertRaises(ValueError):
+                mb.ring_figures(FakeRun(d, 0.7), "r", "", hold=0.5e-9, iop=55e-6)
+
+
+class Pins(unittest.TestCase):
+    LOG = ("v(x) = 1.0\nictrl_dc 5.5E-05\nfb = 2.9e-08\nxosc.ictrl_n = 3.1e-01\n"
+           "n.xosc.xfbb.nn1#di = 4.0e-15\nvim#branch = -5.5e-05\n")
+
+    def test_known(self):
+        p = mb.pin_text(self.LOG)
+        lines = p.splitlines()
+        self.assertTrue(lines[0].startswith("Vpin pinon 0 pwl(0 1 200p"))
+        self.assertEqual(len(lines), 3)                 # fb and xosc.ictrl_n: not the '#' names, nor before ictrl_dc
+        self.assertIn("Bpin1 xosc.ictrl_n 0 i=0.01*v(pinon)*(v(xosc.ictrl_n)-(3.1e-01))", lines)
+        self.assertIn("(v(fb)-(2.9e-08))", lines[1])
+
+    def test_missing(self):
+        self.assertIsNone(mb.pin_text(""))
+        self.assertIsNone(mb.pin_text("Error: the operating point could not be simulated\n"))
+        self.assertIsNone(mb.pin_text("ictrl_dc 5.5E-05\n"))
+
+
 if __name__ == "__main__":
     unittest.main()

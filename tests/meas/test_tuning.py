@@ -373,3 +373,50 @@ class OpLadder(unittest.TestCase):
             sc.subprocess.Popen = orig
         for lv, lines in sent:
             self.assertIn("optran %d 1 1 0 0 0" % (0 if "noopiter" in sc.OP_LADDER[lv] else 1), lines)
+
+
+class LoopStepFallback(unittest.TestCase):
+    def run_fallback(self, bad):
+        calls, keep = [], sc.TMAX
+
+        def fn(sim, seed, tag, items, from_zero=True):
+            calls.append((tag, [it["i"] for it in items], from_zero, sc.TMAX))
+            return [Unmeasured("stopped") if sc.TMAX == 4e-12 and it["i"] in bad else (it["i"], 1e9) for it in items]
+        sc.TMAX = 4e-12
+        try:
+            out = sc._held_or_half(fn, lambda s: None, None, None, "lc_l", [dict(i=1), dict(i=2), dict(i=3)])
+            self.assertEqual(sc.TMAX, 4e-12)
+        finally:
+            sc.TMAX = keep
+        return out, calls
+
+    def test_held_starts_only_at_the_loop_step(self):
+        out, calls = self.run_fallback(set())
+        self.assertEqual(out, [(1, 1e9), (2, 1e9), (3, 1e9)])
+        self.assertEqual(calls, [("lc_l", [1, 2, 3], False, 4e-12)])
+
+    def test_failed_runs_at_half_the_step_with_the_whole_ladder(self):
+        out, calls = self.run_fallback({2})
+        self.assertEqual(out, [(1, 1e9), (2, 1e9), (3, 1e9)])
+        self.assertEqual(calls, [("lc_l", [1, 2, 3], False, 4e-12), ("lc_lh", [2], True, 2e-12)])
+
+
+class DecisionMargin(unittest.TestCase):
+    class Ops:
+        def get(self, codes):
+            return [(1e-4 * (1 + 1e-3 * c[1]), 1e-6) for c in codes]
+
+    def oracle(self):
+        # f = 2.4 GHz x (1 + 1e-4) at band 0, so that the window of 32 edges is met at 2.4 GHz
+        return sc.Oracle(self.Ops(), lambda n, i: 2.4e9 * (1 + 1e-4) * i / 1e-4, {8: 0.0}, 0.0, {8: 12}, 0.001)
+
+    def test_relative_distance_of_a_band_step(self):
+        o = self.oracle()
+        self.assertTrue(o(8, (0, 0, 12), 32))
+        self.assertEqual(len(o.steps), 1)
+        self.assertAlmostEqual(o.steps[0][3], 1e-4, delta=1e-9)
+
+    def test_fine_steps_not_recorded(self):
+        o = self.oracle()
+        o(8, (0, 0, 11.5), 32)
+        self.assertEqual(o.steps, [])

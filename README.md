@@ -28,44 +28,48 @@ a redesigned ring (review 3-6) and a recentring DAC (`rcdac`, review 3-7). Only 
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). Every figure below comes
 from a run through `signoff sim signoff/saatick.toml BENCH --corner C` on a copy of the tree, on a
-machine shared with other runs (issue 6, second session, 22:30 to 01:40 UTC, unless marked);
-`doc/datasheet.md` names each run. The CI run of `signoff run` repeats every bench at every corner
-under the 12-minute cap of each bench; what it cannot finish there is listed in `signoff/pending`.
+machine shared with other runs (issue 6, third session, 04:20 to 07:10 UTC on 23 Dec, unless
+marked); `doc/datasheet.md` names each run. The CI run of `signoff run` repeats every bench at every
+corner under the 12-minute cap of each bench; what it cannot finish there is listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| range_low (tuning.f_min_ghz) | <= 2.4 | 2.118 | 2.039 | 1.917 | 2.351 | 2.242 | met; tuning over its cap at tt, ss_cold, ff_cold, ff_hot |
-| range_high (tuning.f_max_ghz) | >= 4.5 | 6.285 | 5.548 | 5.378 | 6.926 | 6.873 | met; the same runs |
-| landing_low (tuning.code_min) | >= 3 | 3.795 | N = 15 unreachable (s106) | N = 15 unreachable (6 of 9) | 5.332 | 5.711 | open at ss (3 attempts) |
-| landing_high (tuning.code_max) | <= 12 | 11.995 | 14.43 | (not printed) | 12.022 | 11.698 | open at ss_cold, ff_cold |
-| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 29 (N = 8) | stops at cycle 0 (N = 15) | not run on this logic | search stops | not run on this logic | met at tt; open elsewhere |
-| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.39 (N = 8) | - | - | - | - | met at tt |
-| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -74.7 (N = 8) | - | - | - | - | met at tt |
+| range_low (tuning.f_min_ghz) | <= 2.4 | 1.96659 | 1.88237 | 1.80983 | 2.15634 | 2.10441 | met; tuning over its cap at tt, ss_cold, ff_cold |
+| range_high (tuning.f_max_ghz) | >= 4.5 | 6.31120 | 5.58882 | 5.37787 | 6.99939 | 6.86953 | met; the same runs |
+| landing_low (tuning.code_min) | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) | N = 15 unreachable (6 of 9) | 4.829 | 5.674 | open at ss (3 attempts) |
+| landing_high (tuning.code_max) | <= 12 | 10.530 | 14.43 | (not printed) | 10.804 | 12.865 | open at ss_cold, ff_hot |
+| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 29 (N = 8) | 34 (N = 8), not locked (N = 15) | 25 (N = 8), not locked (N = 15) | stops in its latency run | 22 (N = 8), 21 (N = 15) | met at tt, ff_hot; open elsewhere |
+| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.39 (N = 8) | 3.10 (N = 8) | 3.76 (N = 8) | - | 4.35 (N = 8), 3.11 (N = 15) | met where it locks |
+| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -74.7 (N = 8) | - | -73.5 (N = 8) | - | -79.9 (N = 8), -69.4 (N = 15) | met where it locks |
 | power (loop.power_mw) | <= 30 | 1.358 (N = 15) | | | | | met |
-| cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.275 | 2.315 | 2.308 | 2.302 | 2.318 | met |
+| cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.268 | 2.382 | 2.385 | 2.252 | 2.248 | met |
 | bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock |
-| random_jitter (model.rj_ps) | <= 5 | 22.16 (estimate; DACs 21.8) | 24.47 | 25.33 | 19.15 | 25.75 | open (2 attempts) |
+| random_jitter (model.rj_ps) | <= 5 | 22.42 (estimate; DACs about 96 %) | 22.79 | 25.02 | 20.07 | 24.21 | open (3 attempts) |
 | invariants (model.invariant_failures) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| match_phase_step, match_frequency_step | <= 20 % | 25.7, 61.5 (N = 8, run outside signoff, 46 min) | | | | | open, over the cap |
-| logic_bench (logic.failures) | 0 | 0 (105 runs, Verilator and Icarus) | | | | | met |
+| match_phase_step, match_frequency_step | <= 20 % | 25.7, 61.5 (N = 8, before the tracking boost, run outside signoff, 46 min) | | | | | open, over the cap |
+| logic_bench (logic.failures) | 0 | 0 (117 runs, Verilator and Icarus) | | | | | met |
 | runt_free, stops_low, flow_* | | not built yet (issues 7, 8) | | | | | open |
 
-Loop: tt on the final tree (N = 15: 542 s; N = 8: 562 s; N = 8 locked at 26 before the bias core's
-change), 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; the
-other corners ran on earlier logic (loop helper, `signoff/pending`). Tuning: all five corners
-(tuning helper's runs, its cap raised on its copies). Model: all five corners on the final tree
-(479 to 661 s). Match: the match helper's run outside signoff at tt (tree of 22:33). `doc/lock_tt.png` is the N = 15 lock transient (final
-tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt, `doc/phase_noise_tt.png` the
-phase-noise estimate by source (before the ring redesign, fallback loop transfer).
+Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; tt on the
+third session's logic: N = 8 lock 29 in the lead's run of the final tree (636 s), N = 15 lock 23 in
+the logic helper's run before the search's corner correction (611 s; the lead's run of the final
+tree stopped at the 12-minute cap at 150 of 180 ns, on a machine then about 1.6 times slower than at
+the CI run of 1f06505: its search took 65 s against 37 s), the other corners from the logic
+helper's runs on the same logic (benches/loop.py with signoff's header and netlist where the run
+passes the cap). Tuning: tt, ss_hot and ff_hot from the CI run of 1f06505, ss_cold and ff_cold from
+the tuning helper's runs with patience 2 (ss_hot's landings from the second session). Model: all
+five corners on the third session's tree (lead's runs, 389 to 457 s). Match: the match helper's run
+outside signoff at tt (tree of 22:33 on 22 Dec). `doc/lock_tt.png` is the N = 15 lock transient
+(second session's tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt,
+`doc/phase_noise_tt.png` the phase-noise estimate by source (before the ring redesign, fallback
+loop transfer).
 
-The full `.ci/run` on a clean clone of 1f06505 with an empty HOME (01:50 to 02:45 UTC, 3299 s):
-rtl self-check 158 passed; measurement tests 183 passed; `signoff run`: SIGNOFF OPEN, spec 5 of 21
-items passed (lock_typical, power, cold_start, invariants, logic_bench), faults 2 of 3 caught
-(bb_polarity_swap, logic_window_first_edge; circuit_prop_s_size is pending because bandwidth is not
-measured). Within the caps it measured: loop tt 23 / 29 (N = 15 / 8; 510, 473 s), ss_hot N = 8 29,
-ss_cold N = 8 32, ff_hot 48 (not locked, start 2.45 units off) / 30 (N = 15 / 8), ss_hot N = 15 not
-locked; ss_cold N = 15 stopped at cycle 0 and ff_cold's search failed; model at all five corners,
-ss_cold 714 s and ff_cold 710 s, close to the 720 s cap; tuning at tt (652 s) and ss_hot (558 s).
+The full `.ci/run` on a clean clone of the previous revision (1f06505, empty HOME, 3299 s locally)
+ended SIGNOFF OPEN there, but SIGNOFF FAIL on the CI machine (3873 s): its model bench ran past the
+12-minute cap at ss_cold and ff_cold (714 s and 710 s locally), so cold_start and invariants had no
+figure there. The model bench now runs in 389 to 457 s at tt and the hot corners and 400 / 413 s at
+ss_cold / ff_cold (`doc/failures/modelbench-run-cap.md`).
 
 ## Commands
 
@@ -122,7 +126,7 @@ and the error bit is set.
 | Parameter | Min | Typ | Max | Unit | Where measured |
 |---|---|---|---|---|---|
 | reference | | 300 | | MHz | specification |
-| output frequency | 2.4 | | 4.5 | GHz | N = 8..15; range 2.118 to 6.285 GHz worst seed at tt (`tuning`) |
+| output frequency | 2.4 | | 4.5 | GHz | N = 8..15; range 1.967 to 6.311 GHz worst seed at tt (`tuning`) |
 | thermometer unit | 0.079 | | 0.101 | % of f | `tuning` tt, N = 15 to 8 |
 | start latency delta(N) | 177.2 | | 216.7 | ps | `tuning` tt, N = 15 to 8 |
 | logic delay in the search (estimate) | 165 | 219 | 310 | ps | ff, tt, ss; `rtl/logic_delay.py` from the flow's Liberty |
@@ -130,9 +134,9 @@ and the error bit is set.
 | TIE, last 10 cycles | | 3.39 / 2.72 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
 | reference spur | | -74.7 / -73.4 | -35 | dBc | `loop` tt, N = 8 / 15 |
 | supply power (IP transistors) | | 1.358 | 30 | mW | `loop` tt, N = 15 |
-| cold start (model) | 2.275 | | 2.318 | µs | `model`, five corners (limit 3) |
-| jitter-transfer bandwidth (model, noise-free, informative) | 13.5 | | 23.0 | MHz | `model`, five corners (model helper); with the noise on, not measured |
-| random jitter (estimate) | 19.15 | | 25.75 | ps rms | `model`, five corners (limit 5) |
+| cold start (model) | 2.248 | | 2.385 | µs | `model`, five corners (limit 3) |
+| jitter-transfer bandwidth (model, noise-free, informative) | 7.6 | | 22.9 | MHz | `model`, five corners; with the noise on, not measured |
+| random jitter (estimate) | 20.07 | | 25.02 | ps rms | `model`, five corners (limit 5) |
 
 ## Status of views
 
@@ -140,10 +144,10 @@ and the error bit is set.
 |---|---|
 | Leaf cells (`cells/*.sp`, ngspice) | thirteen leaves: bias, banddac, tdac, rcdac, ringbias, csi, cgate, outbuf, refbuf, strongarm, retime, tspc23, divbuf; ring redesigned (review 3-6), rcdac new (3-7) |
 | Parents (`ring`, `osc`, `divider`, `saatick`) | built |
-| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 158 passed; Yosys synthesis clean; the flow is issue 8's |
+| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed; Yosys read clean; the flow is issue 8's |
 | Real-number models (`model/`) | every block, Verilator and Icarus, invariants counted |
-| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `loop` fits its cap at tt; `tuning` and `match` run over theirs; `glitch`, `flow` not built yet |
-| Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain, 2 of 3 attempts) |
+| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `loop` and `model` fit their caps at tt (`model` at every corner); `tuning` and `match` run over theirs; `glitch`, `flow` not built yet |
+| Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain; 3 attempts, the third not runnable in the benches' time) |
 | Layout | none (pre-layout on ASAP7; the doubled wire-load study stands in for layout, issue 7) |
 
 More: `doc/datasheet.md` (figures with their runs), `doc/design_review.rst` (every review finding

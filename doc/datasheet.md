@@ -1,6 +1,31 @@
 # saatick datasheet
 
-## Issue 6, second session (figures of this revision)
+## Issue 6, third session (figures of this revision)
+
+Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 04:20 to
+07:15 UTC on 23 Dec, on a machine shared by 3 to 10 simulations (run times are loaded ones).
+"lead" runs are on the committed tree; the helpers' runs on their copies with the same files
+("direct" = the bench run with signoff's header and netlist, no cap; run folders under /work/runs,
+not committed).
+
+| Bench, corner | Figures | Run |
+|---|---|---|
+| model tt, ss_cold, ss_hot, ff_cold, ff_hot | cold_start 2.268, 2.382, 2.385, 2.252, 2.248 us; invariant_failures 0 at each; rj 22.42, 22.79, 25.02, 20.07, 24.21 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on the model loop does not hold lock); noise-free bandwidth 20.9 / 7.6, 17.9 / 16.0, 22.9 / 15.1, 22.1 / 18.9, 22.7 / 19.2 MHz (N = 8 / 15); drift ramps: 0 cycles lost at tt, ss_cold, ss_hot, ff_cold, 8,823 of 36,000 at ff_hot | lead, 389, 400, 445, 413, 457 s |
+| loop tt N = 8 (final) | search rng 0, band 88; lock_cycle 29; TIE 3.394 ps; spur -74.73 dBc; power 1.113 mW | lead, 07:03, 636 s (search 59 s, loop 540 s against 37 s and 413 s in the CI run of 1f06505: the machine was slower) |
+| loop tt N = 15 (final) | search rng 2, band 151, preset 4.7969 (start -0.341 unit); stopped by the 12-minute cap at 150 of 180 ns (search 65 s against 37 s in the CI run of 1f06505) | lead, 07:03, 720 s |
+| loop tt N = 15, 8 (boost, before the search's corner correction at N = 15) | lock 23 / 29, TIE 2.716 / 3.394 ps, spur -73.38 / -74.73 dBc, starts -0.27 / -0.23 unit | logic helper, 611 s, 521 s |
+| loop ff_hot N = 15, 8 | lock 21 / 22; starts -0.26 / -0.54 unit; TIE 3.11 / 4.35 ps; spur -69.35 / -79.9 dBc | logic helper, direct, 737 s, 640 s |
+| loop ss_hot N = 8, ss_cold N = 8 | lock 25, 34 (start -0.02, +0.55 unit; ss_cold's fine word saturated at 15.875); TIE 3.76, 3.10 ps; spur -73.47 dBc (ss_hot) | logic helper, direct, 606 s, 717 s |
+| loop ss_hot, ss_cold N = 15 | not locked: the band the search picks cannot reach 4.5 GHz at any count (landing below 0) | logic helper, 532 s, 698 s |
+| loop ff_cold | the search gives codes (N = 8: rng 0, band 71, preset 8.371; N = 15: rng 1, band 220); the loop then stops in its latency run at 0.346 ns (4 ps step) | tuning helper |
+| tuning tt, ss_cold, ff_cold (patience 2) | tt identical to the CI run of 1f06505 (f_min 1.96659, f_max 6.31120 GHz, code_min 3.317, code_max 10.530); ss_cold f_min 1.88237, f_max 5.58882 GHz, 3 landings unreachable; ff_cold 2.15634, 6.99939 GHz, code_min 4.829, code_max 10.804 | tuning helper, 941, 1226, 1096 s |
+| step size (review 3-2) | fixed bands, landing against 0.5 ps: 4 / 2 / 1 ps +4.16 / +0.94 / +0.18 units (N = 15), +0.74 / +0.16 / +0.04 (N = 8); loop N = 8 at 1 ps: landing 8.461 against 9.148 at 4 ps, lock 29, TIE 3.30 ps; loop N = 15 at 1 ps: band 150 (151 at 4 ps), lock 27; 0.5 ps stops at cycle 30 | deck helper (doc/failures/loop-deck-cost.md) |
+| deck cost | 9 to 10 s a reference cycle at 4 ps; 77 % in the BSIM-CMG evaluation of 543 instances; KLU -5 %, reltol 1e-2 -5.5 % | deck helper |
+| random jitter, attempt 3 (not in the tree) | the chain before the tdac's always-on mirror at 64 x the current, the band DAC as 64 slices: rj 6.39 ps (tt), 6.82 ps (ss_hot) (estimates with the fallback loop); DC ictrl within 0.033 % at 8 codes a corner; the model bench's dc deck ran past the cap on it | jitter helper (doc/attempts/random_jitter-3.md) |
+| logic | failures 0 over 117 runs (sweep: 132 starts of -5..+5 units lock within 900 cycles, worst 130; steps: 0 cycles without lock) | lead, 294 s; 142 s with two simulator processes at a time |
+| rtl | `make -C rtl test` 160 passed; `make -C rtl acq` worst 447 cycles over +-5 units; `make -C rtl steps` 0 fallbacks in 405 runs a step | logic helper |
+
+## Issue 6, second session (superseded where the section above has the row)
 
 Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 22:30 to
 01:40 UTC, on a machine shared by 6 to 9 simulations (run times are loaded ones). "Final" is the

@@ -24,3 +24,8 @@ integral stepping toward bb after about 8 equal signs, as the acquisition's does
 error of half a unit is taken in about 10 cycles instead of a fallback; to be checked in
 `make -C rtl acq`, `logic`, the model's cold starts and drift ramps, and `loop` at tt. Reproduce: /work/runs/model2/vl/bc/vl/tb_model
 +params=/work/runs/model2/direct_ff_hot/params.txt +case=cold +n=13 (vl/bn: delays at 0).
+
+**Fix (issue 6, third session).** The tracking boost of rtl/loopfilter.sv
+(doc/failures/rtl-tracking-residual-fallback.md): the plain run-length step proposed above wound
+the integral up; the boost takes half a unit without a fallback. The model bench at ff_hot on that
+logic (logic helper's direct run, 674 s): the N = 13 cold start holds lock, invariant_failures 0.
