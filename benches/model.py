@@ -1202,7 +1202,7 @@ def main():
     R = Run("model")
     R.setup()
     # the jitter sources need only the corner's netlist: they run beside the characterisation
-    # (two single-threaded ngspice at a time), their log held and printed after it
+    # (at most three single-threaded ngspice at a time with its NPROC), their log held and printed after it
     jlog, jout = [], {}
     jt = None
     if not args.params_only:

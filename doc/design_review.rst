@@ -92,7 +92,8 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        only what it needs, the tuning bench's operating-point ladder without ngspice's transient
        fallback (``doc/failures/loop-preroll-runtime.md``, ``tuning-op-fallback-cost.md``,
        ``match-runtime.md``)
-     - loop 521 to 611 s at tt, 532 to 737 s at the other corners (at a load of 6 to 7); tuning 941
+     - loop 650 and 689 s at tt in the CI run of 4458bb6 (473 and 510 s in that of 1f06505 on a faster
+       machine), 684 to 718 s or over the cap at the other corners; tuning 941
        to 1226 s (no shorter run kept its figures: ``doc/failures/tuning-runtime-numerical-floor.md``);
        model (third session: one ngspice stream for the characterisation, the jitter sources beside
        it, Icarus beside Verilator; ``doc/failures/modelbench-run-cap.md``) 389 to 457 s; the deck
@@ -152,7 +153,8 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        change) from starts 0.27 and 0.25 unit below the landing; ``model`` cold start within 3 us.
        Third session: the search's offset D(N) corrected from the codes it finds (a slow corner needs
        higher codes; ``rtl/bandsearch.sv``, ``doc/failures/rtl-search-offset-corners.md``): starts
-       within -0.54..+0.55 unit at ff_hot, ss_hot and ss_cold N = 8; ``logic`` sweep case: every start
+       within -0.54..+0.55 unit at ff_hot, ss_hot and ss_cold N = 8 (tt N = 15: 0.07 unit lower, lock
+       23 -> 29 in the CI run of 4458bb6); ``logic`` sweep case: every start
        of -5..+5 units at every N locks within 900 cycles (worst 130), ``make -C rtl acq`` worst 447;
        by cycle 30 only starts within about -0.75..+0.5 unit, and no gear schedule of 47,553 tried
        does better (``doc/failures/rtl-acquisition-range.md``): the lock row needs the search close

@@ -39,9 +39,9 @@ corner under the 12-minute cap of each bench; what it cannot finish there is lis
 | range_high (tuning.f_max_ghz) | >= 4.5 | 6.31120 | 5.58882 | 5.37787 | 6.99939 | 6.86953 | met; the same runs |
 | landing_low (tuning.code_min) | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) | N = 15 unreachable (6 of 9) | 4.829 | 5.674 | open at ss (3 attempts) |
 | landing_high (tuning.code_max) | <= 12 | 10.530 | 14.43 | (not printed) | 10.804 | 12.865 | open at ss_cold, ff_hot |
-| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 29 (N = 8) | 34 (N = 8), not locked (N = 15) | 25 (N = 8), not locked (N = 15) | stops in its latency run | 22 (N = 8), 21 (N = 15) | met at tt, ff_hot; open elsewhere |
-| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.39 (N = 8) | 3.10 (N = 8) | 3.76 (N = 8) | - | 4.35 (N = 8), 3.11 (N = 15) | met where it locks |
-| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -74.7 (N = 8) | - | -73.5 (N = 8) | - | -79.9 (N = 8), -69.4 (N = 15) | met where it locks |
+| lock_typical, lock (loop.lock_cycle) | <= 30 | 29 (N = 15), 29 (N = 8) | 34 (N = 8), not locked (N = 15) | 25 (N = 8), not locked (N = 15) | stops in its latency run | 22 (N = 8), 21 (N = 15) | met at tt, ff_hot; open elsewhere |
+| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.62 (N = 15), 3.39 (N = 8) | 3.10 (N = 8) | 3.76 (N = 8) | - | 4.35 (N = 8), 3.11 (N = 15) | met where it locks |
+| spur (loop.spur_dbc) | <= -35 | -70.3 (N = 15), -74.7 (N = 8) | - | -73.5 (N = 8) | - | -79.9 (N = 8), -69.4 (N = 15) | met where it locks |
 | power (loop.power_mw) | <= 30 | 1.358 (N = 15) | | | | | met |
 | cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.268 | 2.382 | 2.385 | 2.252 | 2.248 | met |
 | bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock |
@@ -51,11 +51,10 @@ corner under the 12-minute cap of each bench; what it cannot finish there is lis
 | logic_bench (logic.failures) | 0 | 0 (117 runs, Verilator and Icarus) | | | | | met |
 | runt_free, stops_low, flow_* | | not built yet (issues 7, 8) | | | | | open |
 
-Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; tt on the
-third session's logic: N = 8 lock 29 in the lead's run of the final tree (636 s), N = 15 lock 23 in
-the logic helper's run before the search's corner correction (611 s; the lead's run of the final
-tree stopped at the 12-minute cap at 150 of 180 ns, on a machine then about 1.6 times slower than at
-the CI run of 1f06505: its search took 65 s against 37 s), the other corners from the logic
+Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; tt from
+the CI run of 4458bb6 (N = 15: start 0.34 unit below the landing, tracking and lock flag at cycle
+29, 689 s; N = 8: 650 s; the search's corner correction moved the N = 15 start 0.07 unit lower and
+the lock from 23 to 29, one cycle inside the row), the other corners from the logic
 helper's runs on the same logic (benches/loop.py with signoff's header and netlist where the run
 passes the cap). Tuning: tt, ss_hot and ff_hot from the CI run of 1f06505, ss_cold and ff_cold from
 the tuning helper's runs with patience 2 (ss_hot's landings from the second session). Model: all
@@ -65,11 +64,16 @@ outside signoff at tt (tree of 22:33 on 22 Dec). `doc/lock_tt.png` is the N = 15
 `doc/phase_noise_tt.png` the phase-noise estimate by source (before the ring redesign, fallback
 loop transfer).
 
-The full `.ci/run` on a clean clone of the previous revision (1f06505, empty HOME, 3299 s locally)
-ended SIGNOFF OPEN there, but SIGNOFF FAIL on the CI machine (3873 s): its model bench ran past the
-12-minute cap at ss_cold and ff_cold (714 s and 710 s locally), so cold_start and invariants had no
-figure there. The model bench now runs in 389 to 457 s at tt and the hot corners and 400 / 413 s at
-ss_cold / ff_cold (`doc/failures/modelbench-run-cap.md`).
+The full `.ci/run` on a clean clone of 4458bb6 with an empty HOME (07:22 to 08:12 UTC, 2999 s):
+rtl self-check 160 passed; measurement tests 199 passed; `signoff run`: SIGNOFF OPEN, spec 5 of 21
+items passed (lock_typical, power, cold_start, invariants, logic_bench), faults 2 of 3 caught
+(bb_polarity_swap: lock 48, not locked, at tt N = 8 and 15; logic_window_first_edge: 112
+failures; circuit_prop_s_size is pending because bandwidth is not measured). Within the caps: loop
+tt 29 / 29 (N = 15 / 8; 689 s, 650 s), ff_hot N = 8 22, ss_hot N = 8 25, ss_cold N = 8 34, ff_cold
+stopped in its latency run; model at all five corners in 298 to 404 s; tuning at ss_hot and ff_hot
+only (tt stopped at the cap). The tt loops' searches took 58 and 64 s against 37 s in the previous
+revision's CI run (the machine was slower in that part of the run), whose model bench (714 s and 710 s at ss_cold and ff_cold locally) ran past the
+12-minute cap on the CI machine and ended SIGNOFF FAIL there (3873 s).
 
 ## Commands
 
@@ -130,9 +134,9 @@ and the error bit is set.
 | thermometer unit | 0.079 | | 0.101 | % of f | `tuning` tt, N = 15 to 8 |
 | start latency delta(N) | 177.2 | | 216.7 | ps | `tuning` tt, N = 15 to 8 |
 | logic delay in the search (estimate) | 165 | 219 | 310 | ps | ff, tt, ss; `rtl/logic_delay.py` from the flow's Liberty |
-| tracking lock cycle | | 29 / 23 | 30 | cycles | `loop` tt, N = 8 / 15 |
-| TIE, last 10 cycles | | 3.39 / 2.72 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
-| reference spur | | -74.7 / -73.4 | -35 | dBc | `loop` tt, N = 8 / 15 |
+| tracking lock cycle | | 29 / 29 | 30 | cycles | `loop` tt, N = 8 / 15 |
+| TIE, last 10 cycles | | 3.39 / 2.62 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
+| reference spur | | -74.7 / -70.3 | -35 | dBc | `loop` tt, N = 8 / 15 |
 | supply power (IP transistors) | | 1.358 | 30 | mW | `loop` tt, N = 15 |
 | cold start (model) | 2.248 | | 2.385 | µs | `model`, five corners (limit 3) |
 | jitter-transfer bandwidth (model, noise-free, informative) | 7.6 | | 22.9 | MHz | `model`, five corners; with the noise on, not measured |

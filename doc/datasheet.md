@@ -13,6 +13,8 @@ not committed).
 | model tt, ss_cold, ss_hot, ff_cold, ff_hot | cold_start 2.268, 2.382, 2.385, 2.252, 2.248 us; invariant_failures 0 at each; rj 22.42, 22.79, 25.02, 20.07, 24.21 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on the model loop does not hold lock); noise-free bandwidth 20.9 / 7.6, 17.9 / 16.0, 22.9 / 15.1, 22.1 / 18.9, 22.7 / 19.2 MHz (N = 8 / 15); drift ramps: 0 cycles lost at tt, ss_cold, ss_hot, ff_cold, 8,823 of 36,000 at ff_hot | lead, 389, 400, 445, 413, 457 s |
 | loop tt N = 8 (final) | search rng 0, band 88; lock_cycle 29; TIE 3.394 ps; spur -74.73 dBc; power 1.113 mW | lead, 07:03, 636 s (search 59 s, loop 540 s against 37 s and 413 s in the CI run of 1f06505: the machine was slower) |
 | loop tt N = 15 (final) | search rng 2, band 151, preset 4.7969 (start -0.341 unit); stopped by the 12-minute cap at 150 of 180 ns (search 65 s against 37 s in the CI run of 1f06505) | lead, 07:03, 720 s |
+| loop tt N = 15, 8 (final, CI run of 4458bb6) | lock_cycle 29 / 29 (tracking and lock flag at 29 / 29); starts -0.341 / -0.229 unit; TIE 2.618 / 3.394 ps; spur -70.27 / -74.73 dBc; power 1.358 / 1.113 mW | local `.ci/run`, 689 s, 650 s |
+| loop, other corners (CI run of 4458bb6) | ff_hot N = 8 22 (718 s), ss_hot N = 8 25 (710 s), ss_cold N = 8 34 (684 s); ff_cold: codes found (starts -1.34 / +0.34 unit at N = 15 / 8), then 'Timestep too small' in the latency run; ss_cold, ss_hot, ff_hot N = 15 over the cap | local `.ci/run` |
 | loop tt N = 15, 8 (boost, before the search's corner correction at N = 15) | lock 23 / 29, TIE 2.716 / 3.394 ps, spur -73.38 / -74.73 dBc, starts -0.27 / -0.23 unit | logic helper, 611 s, 521 s |
 | loop ff_hot N = 15, 8 | lock 21 / 22; starts -0.26 / -0.54 unit; TIE 3.11 / 4.35 ps; spur -69.35 / -79.9 dBc | logic helper, direct, 737 s, 640 s |
 | loop ss_hot N = 8, ss_cold N = 8 | lock 25, 34 (start -0.02, +0.55 unit; ss_cold's fine word saturated at 15.875); TIE 3.76, 3.10 ps; spur -73.47 dBc (ss_hot) | logic helper, direct, 606 s, 717 s |
