@@ -8,7 +8,7 @@ N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock lock-step check tuning rtl-test meas-test plotdeps deps help
+.PHONY: lock lock-step check tuning params rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -54,6 +54,11 @@ tuning:
 	printf 'include = "$(CFG)"\npatience = 2\n' > build/tuning/cfg.toml
 	signoff sim build/tuning/cfg.toml tuning --corner tt --out build/tuning/tt | tee build/tuning_tt.txt
 	$(PY) benches/plot_tuning.py build/tuning/tt/spec/tuning/tt/tuning.json doc/tuning_tt.png
+
+# the model parameter files of the five corners (model/params/*.txt): the model bench's
+# characterisation under signoff, one corner at a time (131 to 198 s a corner on a quiet machine)
+params:
+	$(PY) model/params/generate.py
 
 rtl-test:
 	$(MAKE) -C rtl test

@@ -115,6 +115,25 @@ def sweep_summary(lines):
     return n30, tot, worst
 
 
+def search_summary(lines):
+    """(landings, worst lock time in us, the landing guard's band moves, summed) over the search
+    case's lines 'N = n lock at t us after reset, ... landing x units (..., guard g)'; a line it
+    cannot read fails."""
+    lands, worst, moved = [], None, 0
+    for l in lines:
+        if " us after reset" not in l:
+            continue
+        m = re.match(r"^N = \d+ lock at ([\d.]+) us after reset, rng \d+ band \d+ landing (-?[\d.]+) units "
+                     r"\(loop: integral [\d.]+, rc \d+, guard (\d)\)$", l)
+        if not m:
+            raise ValueError("unreadable search line: %r" % l)
+        t, x = float(m.group(1)), float(m.group(2))
+        lands.append(x)
+        worst = t if worst is None else max(worst, t)
+        moved += int(m.group(3))
+    return lands, worst, moved
+
+
 def build(sim, run, srcs):
     inc = "-I" + os.path.join(ROOT, "model")
     log = os.path.join(run, sim + "_build.log")
@@ -244,12 +263,18 @@ def main():
                 for l in by[sim]:
                     print("#   %s: %s" % (sim, l))
 
-    # landings of the search case (informative; judged per run)
-    lands = [float(m.group(1)) for (case, n, pname, seed), by in infos.items() if case == "search"
-             for l in by.get("icarus", []) for m in [re.search(r"landing ([-\d.]+) units", l)] if m]
-    if lands:
-        print("landing_min = %.3f" % min(lands))
-        print("landing_max = %.3f" % max(lands))
+    # landings, cold-start times and guard moves of the search case (informative; judged per run)
+    try:
+        lands, t_worst, moved = search_summary([l for (case, n, pname, seed), by in infos.items()
+                                                if case == "search" for l in by.get("icarus", [])])
+        if lands:
+            print("landing_min = %.3f" % min(lands))
+            print("landing_max = %.3f" % max(lands))
+            print("search_lock_us_max = %.3f" % t_worst)
+            print("search_guard_moves = %d" % moved)
+    except ValueError as e:
+        failures += 1
+        print("logic: search: FAIL: %s" % e)
     # review 3-1's sweep (informative; each run judged by its case): starts -5..+5 units off
     sw = [l for (case, n, pname, seed), by in infos.items() if case == "sweep" for l in by.get("verilator", [])]
     try:

@@ -107,23 +107,28 @@ def main():
     if len(sys.argv) > 1 and sys.argv[1] == "--steps":
         steps(sys.argv[2:])
         return
+    # every line reaches command.log as it is printed: a run stopped at the cap shows how far it got
+    sys.stdout.reconfigure(line_buffering=True)
     t_start = time.time()
+    phase = lambda what: print("# %s at %.0f s" % (what, time.time() - t_start))
     B = benchenv.Bench("loop")
     n = nmul_from_env(B)
     tmax = tmax_from_env(B)
     try:
         tl = transloop.TransLoop(B.root, B.header, B.netlist, B.run, B.corner, B.vdd, n, tmax)
-        print(tl.setup())
+        tl.setup_start()
     except (transloop.SimError, OSError) as e:
         B.fail(str(e))
+    phase("logic build for d_cosim started")
     print("loop_nmul = %d" % n)
     print("loop_target_ghz = %.4f" % (tl.f_t / 1e9))
     print("loop_tmax_ps = %.3f" % (tl.tmax * 1e12))
     print("# solver: %s" % (tl.solver or "sparse (ngspice's own)"))
     print("# rc: %s" % ("rc7..rc0 from the logic" if tl.has_rc else "no rc ports in cells/saatick.sp"))
 
-    # the start: the band search's codes at this corner and N (review 3-2)
+    # the start: the band search's codes at this corner and N (review 3-2), beside the logic's build
     t_s = time.time()
+    phase("band search started")
     c = search_codes(B, n, tl.tmax, lambda s: print("# search: %s" % s))
     print("search_rng = %d" % c["rng"])
     print("search_band = %d" % c["band"])
@@ -142,24 +147,35 @@ def main():
     codes = {"rng": int(c["rng"]), "band": int(c["band"]), "therm": therm4 / 16.0}
     if abs(codes["therm"] - c["start"]) > 1e-9:
         print("# the preset %.4f is written as %.4f (THERM is 4.4)" % (c["start"], codes["therm"]))
+    try:
+        print(tl.setup_wait())
+    except transloop.SimError as e:
+        B.fail(str(e))
+    phase("logic built")
 
-    # the release to div's first edge at those codes, then the loop: 100 ps, div late, at cycle 0;
-    # TIE, spur and power only in lock (review 3-3)
+    # the release to div's first edge at those codes, beside the loop run's held pre-roll, which
+    # waits for it at the edge before cycle 0; then the loop: 100 ps, div late, at cycle 0; TIE,
+    # spur and power only in lock (review 3-3)
+    hl = None
     try:
         t_l = time.time()
+        hl = tl.loop_start(codes, CYCLES)
+        phase("loop run started (held pre-roll)")
         lat = tl.latency(dict(codes, therm=int(math.floor(codes["therm"]))))
         print("release_to_div_ps = %.1f" % (lat * 1e12))
         print("ref_clk_lag_ps = %.1f" % (tl.ref_lag * 1e12))
         print("latency_run_s = %.0f" % (time.time() - t_l))
-        t_r = time.time()
-        t, w, t0, sched = tl.loop(codes, lat, CYCLES)
+        phase("latency measured; the loop run goes on from its hold")
+        t, w, t0, sched = tl.loop_finish(hl, lat)
         print("loop_cycle0_edge = %d" % sched["edge0"])
         print("loop_cycle0_ns = %.3f" % (t0 * 1e9))
-        print("loop_run_s = %.0f" % (time.time() - t_r))
+        print("loop_run_s = %.0f" % (time.time() - t_l))
+        phase("loop run done")
         for k, v in sorted(tl.stats.items()):
             print("loop_%s = %d" % (k, v))
         figures, info, notes, pc = loopmeas.analyse(t, w, t0, n, transloop.F_REF, B.vdd, CYCLES)
     except (transloop.SimError, loopmeas.MeasError, OSError) as e:
+        transloop.TransLoop.spice_kill(hl)
         B.fail(str(e))
     for k, v in info.items():
         if isinstance(v, str):

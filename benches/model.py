@@ -1198,6 +1198,8 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--params-only", metavar="FILE")
     args = ap.parse_args()
+    # under signoff (model/params/generate.py): the characterisation alone, params.txt in the run folder
+    only = os.environ.get("MODEL_CHARACTERISE_ONLY", "") == "1"
     t0 = time.time()
     R = Run("model")
     R.setup()
@@ -1205,7 +1207,7 @@ def main():
     # (at most three single-threaded ngspice at a time with its NPROC), their log held and printed after it
     jlog, jout = [], {}
     jt = None
-    if not args.params_only:
+    if not (args.params_only or only):
         def sources():
             tj = time.time()
             jout["res"] = jitter_sources(R, jlog.append)
@@ -1220,6 +1222,8 @@ def main():
     print("characterisation_s = %.0f" % (time.time() - t0))
     if args.params_only:
         shutil.copy(pf, args.params_only)
+    if args.params_only or only:
+        print("# characterisation only: no model loop, no jitter sources")
         return
     t1 = time.time()
     jt.join()

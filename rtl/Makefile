@@ -11,7 +11,7 @@ VFLAGS := --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style
 .PHONY: test lint yosys acq steps search delay clean
 LOGS  := $(BUILD)/vl.log $(BUILD)/iv.log $(BUILD)/vlc.log $(BUILD)/ivc.log
 test: $(LOGS)
-	@grep -h "FAIL\|info:" $(LOGS) || true
+	@grep -h "FAIL\|MISS\|info:" $(LOGS) || true
 	@awk '/ passed, .* failed/ {sub(/^[a-z]+: /, ""); p += $$1; f += $$3} END {printf "%d passed, %d failed\n", p, f; exit (f > 0 || p == 0)}' \
 	    $(LOGS)
 

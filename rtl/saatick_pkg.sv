@@ -19,25 +19,45 @@ package saatick_pkg;
     // D(N, W_FINE): the fine steps' threshold lies D above the landing (1/256 unit, 12 bits each,
     // N = 8 at the LSB end): the tuning bench's tt table for the redesigned cells (benches/tuning.py,
     // the run of doc/datasheet.md: D 4.81 .. 6.21 units) plus the loop bench's own offset at tt,
-    // 0.13 unit at N = 8 and 1.11 at N = 15 (the search and loop of its runs at 4 ps steps: the
-    // thresholds 14.19 and 12.46 against the landings 9.24 and 5.14), linear in N between
-    localparam logic [95:0] DOFF_TAB = {12'd1874, 12'd1762, 12'd1645, 12'd1530,
-                                        12'd1416, 12'd1363, 12'd1317, 12'd1265};
+    // 1.11 unit at N = 15 (thresholds 12.46 against the landing 5.14) and -0.10 at N = 8, linear in
+    // N between: N = 8's start at its landing instead of 0.23 below it, where the slew from 100 ps
+    // held count 13 one cycle past its crossing and locked at 29 (doc/failures/rtl-search-tt-start.md)
+    localparam logic [95:0] DOFF_TAB = {12'd1874, 12'd1754, 12'd1628, 12'd1505,
+                                        12'd1382, 12'd1321, 12'd1266, 12'd1206};
     // D(N) at the corner: the search's latency term (delta + d_logic) / (W T u) grows at a slow
     // corner (longer delays, smaller u), which also needs higher codes for the same N; so D is
-    // D(N) + k(N) (x - X_TT(N)) with x = RNG_STEP rng + band the codes found, k = K_HI above X_TT
-    // and K_LO below (1/256 unit a code, N = 8 at the LSB end), clamped to CORR_LO .. CORR_HI.
-    // Fit to the tuning bench's delta, s and u at the five corners (second session's runs):
-    // within 0.36 unit at N = 8, 11 and 15, where the tt table alone is 1.7 to 4.3 units off at
-    // the slow corners and 0.3 to 2.1 at the fast ones; X_TT the codes found at tt; RNG_STEP the
-    // band codes of one range step at tt (N = 11 to 12)
+    // D(N) + k(N) dz(x - X_TT(N)) with x = RNG_STEP rng + band the codes found, dz a dead zone of
+    // CORR_DZ codes either side (the tt codes of the tuning and loop benches differ by a code),
+    // k = K_HI above X_TT and K_LO below (1/256 unit a code, N = 8 at the LSB end), clamped to
+    // CORR_LO .. CORR_HI. Fit to the tuning bench's delta, s and u at the five corners (second
+    // session's runs) at N = 11 to 15; at N = 8 to the loop bench's starts (ff_hot and ss_hot of
+    // the third session, ss_cold of this one, against tt), N = 9 and 10 between; X_TT the codes
+    // found at tt; RNG_STEP the band codes of one range step at tt (N = 11 to 12)
     localparam int unsigned RNG_STEP = 104;
     localparam logic [79:0] X_TT_TAB = {10'd358, 10'd324, 10'd287, 10'd252,
                                         10'd212, 10'd169, 10'd128, 10'd88};
-    localparam logic [39:0] K_HI_TAB = {5'd18, 5'd17, 5'd17, 5'd16, 5'd16, 5'd16, 5'd15, 5'd15};
-    localparam logic [39:0] K_LO_TAB = {5'd11, 5'd10, 5'd8, 5'd7, 5'd6, 5'd6, 5'd7, 5'd7};
+    localparam logic [39:0] K_HI_TAB = {5'd18, 5'd17, 5'd17, 5'd16, 5'd16, 5'd16, 5'd16, 5'd16};
+    localparam logic [39:0] K_LO_TAB = {5'd11, 5'd10, 5'd8, 5'd7, 5'd6, 5'd7, 5'd8, 5'd10};
+    localparam int CORR_DZ = 2;
     localparam int CORR_LO = -1024;
     localparam int CORR_HI = 1536;
+    // landing guard: after the band steps, two steps at the words whose landing (word + 1/16 - D
+    // at the corner) is G_LO and G_HI (1/256 unit; the second at most W_TOP, count 15, above which
+    // the thermometer saturates): reached at the first, the landing lies below G_LO and the band
+    // moves one step down; not reached at the second, above G_HI (or above what count 15 reaches)
+    // and it moves one up; the same step
+    // then runs again, at most G_MOVES moves, all one way. The acquisition takes +-4 units from
+    // 100 ps by cycle 30 only with the landing a few units inside 0..15; the fine steps whose trial
+    // word the two settle take one cycle, so the guard costs 0 to 2 steps of 37 cycles and one a
+    // move (doc/failures/rtl-search-landing-guard.md)
+    localparam int G_LO = 768;
+    localparam int G_HI = 3072;
+    localparam int G_MOVES = 2;
+    localparam int W_TOP = 3840;
+    // a fine word at W_TOP (threshold at or above count 15, a move up refused) bounds the landing
+    // from below only: the start goes SAT_UP above that bound, half the share of a 2.5 to 3.5-unit
+    // band step above it (ss, N = 15: landings 1.2 and 1.5 units above the bound)
+    localparam int SAT_UP = 384;
     // -s(N)/u(N): the ring runs s slower under retention (the retention stage's load); the
     // integral takes this at every stop in a running loop and gives it back at the release
     // (1/256 unit, signed, N = 8 at the LSB end; the tuning bench's tt table, s -0.078 .. -0.121 %,

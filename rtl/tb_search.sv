@@ -29,6 +29,7 @@ module tb_search;
         if (!$value$plusargs("n=%d", n)) n = 4'd8;
         $display("PKG W %0d W_FINE %0d SETTLE %0d LOGIC_DELAY_PS %0d LOGIC_DELAY_SS_PS %0d LOGIC_DELAY_FF_PS %0d",
                  W, W_FINE, SETTLE, LOGIC_DELAY_PS, LOGIC_DELAY_SS_PS, LOGIC_DELAY_FF_PS);
+        $display("PKG G ACQ_BELOW %0d G_MOVES %0d G_LO %0d G_HI %0d", ACQ_BELOW, G_MOVES, G_LO, G_HI);
         for (int k = 8; k <= 15; k++)
             $display("PKG N %0d KS %0d DOFF %0d", k, KS_TAB[4 * (k - 8) +: 4], DOFF_TAB[12 * (k - 8) +: 12]);
         if ($value$plusargs("dec=%s", fname)) begin
@@ -72,7 +73,7 @@ module tb_search;
     initial word = 12'd0;
 
     always @(posedge clk) if (done) begin
-        $display("FINAL %0d %0d %0d %0d %0d", rng, band, {dut.cnt, 5'h00}, preset, err);
+        $display("FINAL %0d %0d %0d %0d %0d %0d", rng, band, {dut.cnt, 5'h00}, preset, err, dut.moves);
         $finish;
     end
     initial begin

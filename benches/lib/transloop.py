@@ -50,6 +50,9 @@ GO_FIRST = 6
 CYCLE0_MIN = 9
 DAC_SETTLE = 3e-9          # from the codes' edge to the ring's release
 T_END = 0.3e-9             # a loop run ends this long after ref_clk's edge at its last cycle
+LAG_MAX = 0.1e-9           # bound on ref_clk's lag behind the driver (49 to 57 ps measured): the loop
+                           # run is started before the latency run has measured it
+LAT_MAX = 2e-9             # bound on the release-to-div latency (185 to 283 ps measured), same reason
 
 SAVE = ["v(ref_clk)", "v(div)", "v(clk_out)", "v(a_lock)", "v(a_gear)", "v(a_cnt)", "v(a_int)",
         "v(a_rc)", "v(clk_retain)", "i(Vip)"]
@@ -132,6 +135,12 @@ class TransLoop:
 
     # ------------------------------------------------------------ set-up
     def setup(self):
+        self.setup_start()
+        return self.setup_wait()
+
+    def setup_start(self):
+        """Kit cells, then the logic's build for d_cosim started in the background (it needs no
+        codes: the band search runs beside it)."""
         os.makedirs(self.run, exist_ok=True)
         with open(os.path.join(self.run, ".spiceinit"), "w") as f:
             f.write("set ngbehavior=hsa\nset num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n"
@@ -140,11 +149,14 @@ class TransLoop:
                             "DFFLQNx1_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], capture_output=True, text=True)
         if r.returncode != 0:
             raise SimError("kit cells: %s" % r.stderr.strip())
-        r = subprocess.run(["bash", os.path.join(self.root, "benches/lib/cosim.sh"), self.run],
-                           capture_output=True, text=True)
-        if r.returncode != 0:
-            raise SimError("logic build for d_cosim: %s" % (r.stderr.strip() or r.stdout.strip()))
-        return r.stdout.strip()
+        self.build = subprocess.Popen(["bash", os.path.join(self.root, "benches/lib/cosim.sh"), self.run],
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+    def setup_wait(self):
+        out, err = self.build.communicate()
+        if self.build.returncode != 0:
+            raise SimError("logic build for d_cosim: %s" % (err.strip() or out.strip()))
+        return out.strip()
 
     # ------------------------------------------------------------ decks
     def render(self, tpl, **subs):
@@ -161,20 +173,49 @@ class TransLoop:
         return text
 
     def spice(self, name, text, tstop):
+        return self.spice_finish(self.spice_start(name, text))
+
+    def spice_start(self, name, text, pipe=False):
+        """ngspice on the deck in the background: batch, or with its commands on stdin (pipe)."""
         with open(os.path.join(self.run, name + ".sp"), "w") as f:
             f.write(text)
-        t0 = time.time()
-        with open(os.path.join(self.run, name + ".log"), "w") as log:
-            r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run, stdout=log, stderr=subprocess.STDOUT)
-        self.sim_s += time.time() - t0
+        log = open(os.path.join(self.run, name + ".log"), "w")
+        p = subprocess.Popen(["ngspice", "-p" if pipe else "-b", name + ".sp"], cwd=self.run, stdout=log,
+                             stderr=subprocess.STDOUT, stdin=subprocess.PIPE if pipe else subprocess.DEVNULL,
+                             text=True)
+        log.close()
+        return dict(name=name, proc=p, t0=time.time())
+
+    def spice_send(self, h, lines):
+        try:
+            h["proc"].stdin.write("".join(l + "\n" for l in lines))
+            h["proc"].stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass  # ngspice ended early: spice_finish reads why from its log
+
+    def spice_finish(self, h):
+        p, name = h["proc"], h["name"]
+        if p.stdin:
+            try:
+                p.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+        p.wait()
+        self.sim_s += time.time() - h["t0"]
         with open(os.path.join(self.run, name + ".log")) as f:
             log = f.read()
-        if r.returncode != 0:
-            raise SimError("ngspice exited %d on %s.sp (see %s.log)" % (r.returncode, name, name))
+        if p.returncode != 0:
+            raise SimError("ngspice exited %d on %s.sp (see %s.log)" % (p.returncode, name, name))
         for bad in ("Timestep too small", "simulation(s) aborted", "Error", "error:"):
             if bad in log:
                 raise SimError("%s.log says '%s'" % (name, bad))
         return log
+
+    @staticmethod
+    def spice_kill(h):
+        if h and h["proc"].poll() is None:
+            h["proc"].kill()
+            h["proc"].wait()
 
     def codes_lines(self, codes):
         """Constant code sources (latency run)."""
@@ -210,16 +251,27 @@ class TransLoop:
 
     # ------------------------------------------------------------ runs
     def latency(self, codes, tag="lat"):
+        return self.latency_finish(self.latency_start(codes, tag))
+
+    def latency_start(self, codes, tag="lat"):
         """At constant codes: the time from the release of ring_rst and div_rst to div's first
-        rising edge, and ref_clk's lag behind the reference driver's edge start (self.ref_lag)."""
+        rising edge, and ref_clk's lag behind the reference driver's edge start (self.ref_lag),
+        started in the background; latency_finish returns the latency."""
         t_rel = T_HOLD_LAT
         tstop = t_rel + 1.5e-9 + 2 / self.f_t
         edges = self.ref_edges(int(tstop / T_REF) + 2)
-        with open(os.path.join(self.run, "refsrc.inc"), "w") as f:
+        with open(os.path.join(self.run, "refsrc_%s.inc" % tag), "w") as f:
             f.write(ref_pwl(edges, self.vdd))
         text = self.render("latency.sp", CODES=self.codes_lines(codes), T_REL=t_rel, T_REL_END=t_rel + T_EDGE,
-                           TSTOP="%.6g" % tstop, TMAX="%.4g" % self.tmax, OUT=tag + ".txt")
-        self.spice(tag, text, tstop)
+                           REFSRC="refsrc_%s.inc" % tag, TSTOP="%.6g" % tstop, TMAX="%.4g" % self.tmax,
+                           OUT=tag + ".txt")
+        h = self.spice_start(tag, text)
+        h.update(t_rel=t_rel, tstop=tstop, edges=edges)
+        return h
+
+    def latency_finish(self, h):
+        self.spice_finish(h)
+        tag, t_rel, tstop, edges = h["name"], h["t_rel"], h["tstop"], h["edges"]
         a = loopmeas.read_wrdata(os.path.join(self.run, tag + ".txt"), 4, tstop)
         d = loopmeas.crossings(a[:, 0], a[:, 1], self.vdd / 2)
         d = d[d > t_rel]
@@ -236,12 +288,13 @@ class TransLoop:
         self.ref_lag = float(np.mean(lag))
         return float(d[0] - t_rel)
 
-    def schedule(self, lat, phase0=PHASE0):
+    def schedule(self, lat, phase0=PHASE0, lag=None):
         """Loop cycle 0 (a reference edge, counted from 1) and the edge G at which go is seen: the
         first edge at which the ring can be released so that div's first rising edge comes phase0
         after ref_clk's (div late), DAC_SETTLE after the codes reach the DACs."""
+        lag = self.ref_lag if lag is None else lag
         j = max(CYCLE0_MIN, GO_FIRST + GO_LEAD)
-        while T_CODES + (j - EDGE_CODES) * T_REF + self.ref_lag + phase0 - lat < T_CODES + DAC_SETTLE:
+        while T_CODES + (j - EDGE_CODES) * T_REF + lag + phase0 - lat < T_CODES + DAC_SETTLE:
             j += 1
         return j, j - GO_LEAD
 
@@ -255,22 +308,31 @@ class TransLoop:
     def loop(self, codes, lat, cycles=64, step=None, phase0=PHASE0, tag="loop"):
         """The loop from the preset codes (rng, band, therm; the logic's preset writer applies
         them), ring and divider released by the bench, phase0 of initial phase error. Returns
-        (t, waves, t0): t0 is cycle 0's ref_clk edge (50 % at ref_clk)."""
+        (t, waves, t0, schedule): t0 is cycle 0's ref_clk edge (50 % at ref_clk)."""
         if self.ref_lag is None:
             raise SimError("loop before latency: ref_clk's lag is not measured")
-        j, g = self.schedule(lat, phase0)
+        return self.loop_finish(self.loop_start(codes, cycles, step, phase0, tag), lat)
+
+    def loop_start(self, codes, cycles=64, step=None, phase0=PHASE0, tag="loop"):
+        """The loop run started before its release is known: ngspice runs the held pre-roll up to
+        the driver's start of the edge before cycle 0 (a corner of the reference, so the stop adds
+        no time point) and waits there; loop_finish, given the latency, sets the release and lets
+        it run on. Both parts of the schedule that need the latency and ref_clk's lag are taken at
+        their bounds (LAT_MAX, LAG_MAX) and checked in loop_finish."""
+        j, g = self.schedule(LAT_MAX, phase0, lag=0.0)
         n_edges = j + cycles + 2
         edges = self.ref_edges(n_edges, None if step is None else (j + step[0],) + tuple(step[1:]), pre=True)
-        with open(os.path.join(self.run, "refsrc.inc"), "w") as f:
+        with open(os.path.join(self.run, "refsrc_%s.inc" % tag), "w") as f:
             f.write(ref_pwl(edges, self.vdd))
-        # the ref_clk edge lags the driver's start by the refbuf and the pin's RC; it is measured in
-        # the run, and the release is timed from the driver: the lock row's 100 ps is taken from
-        # cycle 0's measured ref_clk edge (printed)
-        t_drv = edges[j]
-        t_rel = t_drv + self.ref_lag + phase0 - lat
         t_rstn, t_go = self.control_times(edges, g)
-        # the last edge the figures read is ref_clk's at cycle `cycles`: the run ends just past it
-        tstop = edges[j + cycles] + self.ref_lag + T_END
+        # the last edge the figures read is ref_clk's at cycle `cycles`: the run ends T_END past it
+        # at the longest lag
+        tstop = edges[j + cycles] + LAG_MAX + T_END
+        # the release's ramp is set at the hold: its PWL carries a corner at the end of the driver's
+        # rising edge before cycle 0 (a corner of the reference), from which ngspice takes its next
+        # corner as the next breakpoint; until then the release lies past the run's end
+        t_hold, t_hold_end = "%.9e" % edges[j - 1], "%.9e" % (edges[j - 1] + REF_EDGE)
+        t_far = tstop + 1e-9
         din_a = []
         for p in DIN:
             if p.startswith("pr_"):
@@ -298,19 +360,53 @@ class TransLoop:
         rc_src = [p for p in dout if p.startswith("rc")]
         rc_node = lambda p: p if p in self.ports else "a_" + p
         text = self.render(
-            "loop.sp", RC_TIE=rc_tie, T_REL="%.6e" % t_rel, T_REL_END="%.6e" % (t_rel + T_EDGE),
+            "loop.sp", RC_TIE=rc_tie, T_HOLD=t_hold, T_HOLD_END=t_hold_end,
+            T_REL="%.6e" % t_far, T_REL_END="%.6e" % (t_far + T_EDGE),
             T_RSTN_FALL="%.6e" % T_RSTN_FALL, T_RSTN_FALL_END="%.6e" % (T_RSTN_FALL + 10e-12),
             T_RSTN="%.6e" % t_rstn, T_RSTN_END="%.6e" % (t_rstn + 10e-12),
             T_GO="%.6e" % t_go, T_GO_END="%.6e" % (t_go + 10e-12),
             DIN_A=" ".join(din_a), DIN_D=" ".join("d_" + p for p in DIN), DOUT_D=" ".join("d_" + p for p in dout),
             DRIVE_D=" ".join("d_" + p for p in drive), DRIVE_A=" ".join(drive),
             OBS_D=" ".join("d_" + p for p in obs), OBS_A=" ".join("a_" + p for p in obs),
-            COSIM=self.cosim,
+            COSIM=self.cosim, REFSRC="refsrc_%s.inc" % tag,
             CNT_SUM="+".join("V(therm%d)" % k for k in range(15)),
             INT_SUM="+".join("%d*V(a_integ%d)" % (2 ** b, b) for b in range(12)),
             RC_SUM="+".join("%d*V(%s)" % (2 ** int(p[2:]), rc_node(p)) for p in rc_src) if rc_src else "%d*{vdd}" % RC_MID,
-            SAVE=" ".join(SAVE), TSTOP="%.6e" % tstop, TMAX="%.4g" % self.tmax, OUT=tag + ".txt")
-        log = self.spice(tag, text, tstop)
+            SAVE=" ".join(SAVE), TSTOP="%.6e" % tstop, TMAX="%.4g" % self.tmax)
+        h = self.spice_start(tag, text, pipe=True)
+        h.update(j=j, g=g, edges=edges, phase0=phase0, tstop=tstop, t_go=t_go, t_hold_end=t_hold_end)
+        return h
+
+    def loop_finish(self, h, lat):
+        """The release from the latency and ref_clk's lag, the rest of the loop run, its waves."""
+        tag, j, g, edges, phase0, tstop = h["name"], h["j"], h["g"], h["edges"], h["phase0"], h["tstop"]
+        try:
+            if self.ref_lag is None:
+                raise SimError("loop before latency: ref_clk's lag is not measured")
+            if not (0 <= self.ref_lag <= LAG_MAX and 0 <= lat <= LAT_MAX):
+                raise SimError("ref_clk's lag %.1f ps or the latency %.1f ps lies outside the bounds the loop "
+                               "run was started with (0..%.0f ps, 0..%.0f ps)"
+                               % (self.ref_lag * 1e12, lat * 1e12, LAG_MAX * 1e12, LAT_MAX * 1e12))
+            if self.schedule(lat, phase0) != (j, g):
+                raise SimError("the schedule at latency %.1f ps differs from the bound's" % (lat * 1e12))
+            # the ref_clk edge lags the driver's start by the refbuf and the pin's RC; it is measured in
+            # the latency run, and the release is timed from the driver: the lock row's 100 ps is taken
+            # from cycle 0's measured ref_clk edge (printed)
+            t_drv = edges[j]
+            t_rel = t_drv + self.ref_lag + phase0 - lat
+            if not t_rel > float(h["t_hold_end"]) + 10 * T_EDGE:
+                raise SimError("the release at %.4g s comes before the hold ends (%s s)" % (t_rel, h["t_hold_end"]))
+            pwl = "[ 0 %r %s %r %.6e %r %.6e 0 ]" % (self.vdd, h["t_hold_end"], self.vdd, t_rel, self.vdd,
+                                                     t_rel + T_EDGE)
+            self.spice_send(h, ["alter @vrst[pwl] = " + pwl, "alter @vdrst[pwl] = " + pwl, "delete all", "resume",
+                                "rusage traniter tranpoints accept rejected trantime",
+                                "wrdata %s.txt %s" % (tag, " ".join(SAVE)), "quit"])
+        except Exception:
+            self.spice_kill(h)
+            raise
+        log = self.spice_finish(h)
+        if "hold reached" not in log:
+            raise SimError("%s.log: the run never reached its hold" % tag)
         self.stats = {k: int(m.group(1)) for k, m in
                       (("timepoints", re.search(r"^Transient timepoints = (\d+)", log, re.M)),
                        ("rejected", re.search(r"^Rejected timepoints = (\d+)", log, re.M)),
@@ -321,7 +417,8 @@ class TransLoop:
         near = r[np.abs(r - t_drv - self.ref_lag) < T_REF / 4]
         if len(near) != 1:
             raise MeasError("%s: no single ref_clk edge at cycle 0 (driver edge %.4g s)" % (tag, t_drv))
-        return a[:, 0], w, float(near[0]), dict(edge0=j, g=g, t_rel=t_rel, t_go=t_go, tstop=tstop)
+        return a[:, 0], w, float(near[0]), dict(edge0=j, g=g, t_rel=t_rel, t_go=h["t_go"], tstop=tstop)
+
 
 def step_response(tl, codes, lat, kind, size, at_cycle, after=64, tag=None):
     """The loop from the preset codes (as the lock row: 100 ps, acquisition gear), a reference step

@@ -141,10 +141,13 @@ module tb_logic;
               nm, k_lock, state, st));
         if (!got) return;
         land = code_landing(nm);
-        $display("INFO %s: N = %0d lock at %0.3f us after reset, rng %0d band %0d landing %0.3f units (loop: integral %0.3f, rc %0d)",
-                 case_name, nm, (t_lock - t_rst) / 1.0e6, rng, band, land, real'(integ) / 256.0, rc);
-        if (case_name == "search")
+        $display("INFO %s: N = %0d lock at %0.3f us after reset, rng %0d band %0d landing %0.3f units (loop: integral %0.3f, rc %0d, guard %0d)",
+                 case_name, nm, (t_lock - t_rst) / 1.0e6, rng, band, land, real'(integ) / 256.0, rc, u_ctrl.u_bs.moves);
+        if (case_name == "search") begin
             check(land >= 3.0 && land <= 12.0, $sformatf("N = %0d: landing %0.3f outside 3..12", nm, land));
+            // the cold-start budget, search with the landing guard's steps included
+            check(t_lock - t_rst <= 3.0e6, $sformatf("N = %0d: lock %0.3f us after reset, over 3 us", nm, (t_lock - t_rst) / 1.0e6));
+        end
         hold_lock(200, held);
         check(held, $sformatf("N = %0d: lock dropped within 200 cycles of its rise", nm));
         $display("INFO %s: N = %0d loop code 200 cycles after lock %0.3f units", case_name, nm, landing());

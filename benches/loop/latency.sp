@@ -16,7 +16,7 @@ Vdis clk_dis 0 0
 Vret clk_retain 0 {vdd}
 
 * reference (it clocks the StrongARM, whose kickback reaches div) and the PHY's first buffer
-.include refsrc.inc
+.include @REFSRC@
 Rref refsrc ref_in {50*rscale}
 Cref ref_in 0 {10f*cscale}
 Vphy vphy 0 pwl(0 0 0.2n {vdd})

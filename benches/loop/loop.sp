@@ -13,15 +13,16 @@ Vlo lo 0 0
 Xip vip 0 @IP_PORTS@ saatick
 @RC_TIE@
 
-* the ring and the divider released by the bench (the phase of div's first edge), not by the logic
-Vrst ring_rst 0 pwl(0 {vdd} @T_REL@ {vdd} @T_REL_END@ 0)
-Vdrst div_rst 0 pwl(0 {vdd} @T_REL@ {vdd} @T_REL_END@ 0)
+* the ring and the divider released by the bench (the phase of div's first edge), not by the logic;
+* the release is set at the hold, once the latency run has measured it
+Vrst ring_rst 0 pwl(0 {vdd} @T_HOLD_END@ {vdd} @T_REL@ {vdd} @T_REL_END@ 0)
+Vdrst div_rst 0 pwl(0 {vdd} @T_HOLD_END@ {vdd} @T_REL@ {vdd} @T_REL_END@ 0)
 Vstop stop_req 0 0
 Vrstn rst_n 0 pwl(0 {vdd} @T_RSTN_FALL@ {vdd} @T_RSTN_FALL_END@ 0 @T_RSTN@ 0 @T_RSTN_END@ {vdd})
 Vgo go 0 pwl(0 0 @T_GO@ 0 @T_GO_END@ {vdd})
 
 * reference: 0 to vdd trapezoids, 50 ps edges, through 50 ohm with 10 fF at the pin
-.include refsrc.inc
+.include @REFSRC@
 Rref refsrc ref_in {50*rscale}
 Cref ref_in 0 {10f*cscale}
 
@@ -50,9 +51,9 @@ Brc a_rc 0 V = (@RC_SUM@)/{vdd}
 set noaskquit
 set wr_singlescale
 save @SAVE@
+* the hold: the rest comes on stdin (alter the release, resume, rusage, wrdata, quit)
+stop when time > @T_HOLD@
 tran 1p @TSTOP@ 0 @TMAX@ uic
-rusage traniter tranpoints accept rejected trantime
-wrdata @OUT@ @SAVE@
-quit
+echo hold reached
 .endc
 .end

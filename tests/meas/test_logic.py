@@ -69,6 +69,33 @@ class SweepSummary(unittest.TestCase):
             logic.sweep_summary(["N = 8 locked by cycle 30 from 12 of 11 presets, worst 88 cycles"])
 
 
+class SearchSummary(unittest.TestCase):
+    A = "N = 8 lock at 2.422 us after reset, rng 0 band 88 landing 5.584 units (loop: integral 5.250, rc 128, guard 0)"
+    B = "N = 15 lock at 2.915 us after reset, rng 2 band 213 landing 3.703 units (loop: integral 3.500, rc 128, guard 2)"
+
+    def test_known_answer(self):
+        self.assertEqual(logic.search_summary([self.A, "N = 8 clk_out 2.4 GHz (64 edges)", self.B]),
+                         ([5.584, 3.703], 2.915, 2))
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(logic.search_summary([self.B, self.A])[1], 2.915)
+        self.assertEqual(logic.search_summary([self.A, self.B])[1], 2.915)
+
+    def test_negative_landing_read(self):
+        self.assertEqual(logic.search_summary([self.A.replace("landing 5.584", "landing -1.250")])[0], [-1.25])
+
+    def test_no_search_lines(self):
+        self.assertEqual(logic.search_summary(["N = 8 clk_out 2.4 GHz"]), ([], None, 0))
+
+    def test_line_without_guard_fails(self):
+        with self.assertRaises(ValueError):
+            logic.search_summary([self.A.replace(", guard 0", "")])
+
+    def test_garbled_time_fails(self):
+        with self.assertRaises(ValueError):
+            logic.search_summary([self.A.replace("2.422", "2,422")])
+
+
 class ScaledParams(unittest.TestCase):
     def test_ring_frequencies_scaled_and_nothing_else(self):
         with tempfile.TemporaryDirectory() as d:

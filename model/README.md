@@ -60,22 +60,28 @@ decisions and jitter; default 1).
 Units are in the names: `_ps` picoseconds, `_ua` microamps, `_ghz` GHz, `_pct` percent, `_v`
 volts, `_c` degrees C, `_mv` per millivolt.
 
+The model bench (`benches/model.py`) measures every required name at the corner with the decks of
+`benches/model/` (last column below), on signoff's header and netlist, and writes `params.txt` in
+its run folder. The committed files `params/<corner>.txt` are those files, copied by
+`params/generate.py` (below). All currents are the ictrl the tdac delivers into the ring's bias
+head, as the decks measure it.
+
 ### Corner
-| name | unit | meaning |
-|---|---|---|
-| `vdd_v` | V | supply at which the file was measured (the drift slopes' origin) |
-| `temp_c` | C | temperature at which it was measured |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `vdd_v` | V | supply at which the file was measured (the drift slopes' origin) | signoff's corner (SIGNOFF_VDD) |
+| `temp_c` | C | temperature at which it was measured | signoff's corner (SIGNOFF_TEMP) |
 
 ### refbuf, strongarm, retime
-| name | unit | meaning |
-|---|---|---|
-| `refbuf_rise_ps` | ps | ref_in 50 % rising to ref_clk 50 % rising |
-| `refbuf_fall_ps` | ps | ref_in falling to ref_clk falling |
-| `bbpd_offset_ps` | ps | sampling instant after ref_clk's 50 % rise: div already high there (div early) gives outp = 1, bb = 0 |
-| `bbpd_meta_ps` | ps | half-width of the metastable window: a div edge within it of the sampling instant gives a random decision (seeded) |
-| `retime_rise_ps` | ps | ref_clk 50 % falling to bb 50 % rising |
-| `retime_fall_ps` | ps | ref_clk falling to bb falling |
-| `ref_rj_ps` | ps rms | optional, default 0: random jitter added to each ref_clk edge (refbuf and StrongARM input noise) |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `refbuf_rise_ps` | ps | ref_in 50 % rising to ref_clk 50 % rising | `bbpd.sp`, mean over the flip search's runs (ref_in through 50 ohm, 50 ps edges) |
+| `refbuf_fall_ps` | ps | ref_in falling to ref_clk falling | same |
+| `bbpd_offset_ps` | ps | sampling instant after ref_clk's 50 % rise: div already high there (div early) gives outp = 1, bb = 0 | `bbpd.sp`: the div phase at which the decision flips, searched in thirds down to 0.05 ps |
+| `bbpd_meta_ps` | ps | half-width of the metastable window: a div edge within it of the sampling instant gives a random decision (seeded) | `bbpd.sp`: decision time against ln(1/phase) extrapolated to the retiming flop's half period, at least the half-width of mixed decisions |
+| `retime_rise_ps` | ps | ref_clk 50 % falling to bb 50 % rising | `bbpd.sp` with the div phase walking 40 ps a cycle (runs bbrt_up) |
+| `retime_fall_ps` | ps | ref_clk falling to bb falling | same (bbrt_dn) |
+| `ref_rj_ps` | ps rms | optional, default 0: random jitter added to each ref_clk edge (refbuf and StrongARM input noise) | the jitter budget (Noise sources, below); not in the committed files |
 
 ### bias + banddac (the base current)
 The base current is ictrl at thermometer count 0, prop_s = prop_l = 0, rc = 128, at range r and
@@ -83,10 +89,14 @@ band code b, as a sum of bit currents (the banks are parallel unit cells):
 
     ibase(r, b) = band_r<r>_base_ua + sum over i of b[i] * band_r<r>_b<i>_ua
 
-| name | unit | meaning |
-|---|---|---|
-| `band_r<r>_base_ua` (r = 0..3) | uA | ictrl at band 0 in range r |
-| `band_r<r>_b<i>_ua` (r = 0..3, i = 0..7) | uA | ictrl added by band bit i alone in range r (measured as ictrl(2^i) - ictrl(0)) |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `band_r<r>_base_ua` (r = 0..3) | uA | ictrl at band 0 in range r | `dc.sp` operating point |
+| `band_r<r>_b<i>_ua` (r = 0..3, i = 0..7) | uA | ictrl added by band bit i alone in range r (measured as ictrl(2^i) - ictrl(0)) | `dc.sp` operating points |
+
+The sum of bits is the model's only approximation of the band DAC: whole codes (85, 170, 127, 129,
+63, 191 at range 1, `dc.sp`) lie up to 9.8 (ff_cold) to 12.9 (ss_hot) units of range 1's base from
+it, 10.7 at tt (the bench's informative `band_sum_of_bits_err_units`, runs of the committed files).
 
 ### tdac and rcdac (relative to the base: all units mirror icomp)
     ictrl = ibase * (1 + (therm_c<k>_pct + prop_s * prop_s_pct + prop_l * prop_l_pct + rc_pct(rc)) / 100)
@@ -94,16 +104,16 @@ band code b, as a sum of bit currents (the banks are parallel unit cells):
     rc_pct(rc) = rc_c0_pct * (128 - rc) / 128      for rc <= 128
                = rc_c255_pct * (rc - 128) / 127    for rc >  128
 
-| name | unit | meaning |
-|---|---|---|
-| `therm_c<k>_pct` (k = 0..15) | % of ibase | ictrl at count k over ictrl at count 0, minus 1 (`therm_c0_pct` = 0): the unit table |
-| `prop_s_pct` | % of ibase | ictrl step of prop_s |
-| `prop_l_pct` | % of ibase | ictrl step of prop_l |
-| `rc_c0_pct` | % of ibase | ictrl at rc = 0 against rc = 128 (negative) |
-| `rc_c255_pct` | % of ibase | ictrl at rc = 255 against rc = 128 (positive); LSB = rc_c255_pct / 127 |
-| `unit_tau_ps` | ps | time constant with which ictrl follows a code change (first order), at `unit_tau_ua` |
-| `unit_tau_ua` | uA | ictrl at which `unit_tau_ps` was measured |
-| `unit_tau_exp` | 1 | tau = unit_tau_ps * (unit_tau_ua / ictrl)^unit_tau_exp |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `therm_c<k>_pct` (k = 0..15) | % of ibase | ictrl at count k over ictrl at count 0, minus 1 (`therm_c0_pct` = 0): the unit table | `dc.sp`, range 1 band 128 |
+| `prop_s_pct` | % of ibase | ictrl step of prop_s | `dc.sp`, at count 8 |
+| `prop_l_pct` | % of ibase | ictrl step of prop_l | `dc.sp`, at count 8 |
+| `rc_c0_pct` | % of ibase | ictrl at rc = 0 against rc = 128 (negative) | `dc.sp` (the rcdac cell when the netlist has it, else `norcdac.inc`'s tie-off) |
+| `rc_c255_pct` | % of ibase | ictrl at rc = 255 against rc = 128 (positive); LSB = rc_c255_pct / 127 | same |
+| `unit_tau_ps` | ps | time constant with which ictrl follows a code change (first order), at `unit_tau_ua` | `tau.sp`: count 7 to 8, 63 % of the move, at range 0 band 0 |
+| `unit_tau_ua` | uA | ictrl at which `unit_tau_ps` was measured | `tau.sp`, same run |
+| `unit_tau_exp` | 1 | tau = unit_tau_ps * (unit_tau_ua / ictrl)^unit_tau_exp | `tau.sp`, from the runs at range 0 band 0 and range 3 band 255 |
 
 ### ring (ringbias + 4 csi + cgate, with the osc loads)
     ictrl_eff: ictrl through the first-order lag above
@@ -118,42 +128,45 @@ band code b, as a sum of bit currents (the banks are parallel unit cells):
     retain_pct(f): linear in f between (ring_retain_f0_ghz, ring_retain_pct0) and
                    (ring_retain_f1_ghz, ring_retain_pct1), held beyond
 
-| name | unit | meaning |
-|---|---|---|
-| `ring_npts` | count | number of (ictrl, f) points, 2 to 8 |
-| `ring_i<j>_ua` | uA | ictrl of point j (ascending) |
-| `ring_f<j>_ghz` | GHz | fb frequency of point j, retention released |
-| `ring_k` | 1 | d ln f / d ln ictrl above the last point |
-| `ring_duty` | 1 | fb high share of the period |
-| `ring_start_ps` | ps | fixed part of the start latency (release of ring_rst or clk_dis to fb's first 50 % rise) |
-| `ring_start_per` | 1 | part of the start latency proportional to the period |
-| `ring_retain_f0_ghz`, `ring_retain_pct0` | GHz, % | f under retention against released, at f0 |
-| `ring_retain_f1_ghz`, `ring_retain_pct1` | GHz, % | the same at f1 |
-| `drift_vdd_pct_mv` | % of f per mV | whole chain at fixed codes (bias, DACs, ring) |
-| `drift_temp_pct_c` | % of f per C | whole chain at fixed codes |
-| `ring_rj_ps` | ps rms | optional, default 0: random period jitter of fb, per period (independent per half period, each rms / sqrt 2) |
-| `ring_rj_ghz` | GHz | optional, default 0 (no scaling): f at which `ring_rj_ps` holds; at f the rms is ring_rj_ps sqrt(ring_rj_ghz / f) (white frequency noise) |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `ring_npts` | count | number of (ictrl, f) points, 2 to 8 | 8: six `ring.sp` runs spread in log ictrl over the DACs' range, two at the currents of 2.4 and 4.5 GHz |
+| `ring_i<j>_ua` | uA | ictrl of point j (ascending) | `ring.sp`: the tdac at count 8 fed with an ideal icomp, ictrl at the release |
+| `ring_f<j>_ghz` | GHz | fb frequency of point j, retention released | `ring.sp`, mean period of the edges after the release |
+| `ring_k` | 1 | d ln f / d ln ictrl above the last point | the last two points |
+| `ring_duty` | 1 | fb high share of the period | `ring.sp`, the point nearest 4.5 GHz |
+| `ring_start_ps` | ps | fixed part of the start latency (release of ring_rst or clk_dis to fb's first 50 % rise) | `ring.sp`: straight line through the eight points' first-rise latency against T |
+| `ring_start_per` | 1 | part of the start latency proportional to the period | same line's slope |
+| `ring_retain_f0_ghz`, `ring_retain_pct0` | GHz, % | f under retention against released, at f0 | `ring.sp` with the retention stage holding against released, at the 2.4 GHz current |
+| `ring_retain_f1_ghz`, `ring_retain_pct1` | GHz, % | the same at f1 | same, at the 4.5 GHz current |
+| `drift_vdd_pct_mv` | % of f per mV | whole chain at fixed codes (bias, DACs, ring) | `chain.sp` at range 1 band 128 count 8, supply +-10 mV |
+| `drift_temp_pct_c` | % of f per C | whole chain at fixed codes | `chain.sp`, same code, +-10 C |
+| `ring_rj_ps` | ps rms | optional, default 0: random period jitter of fb, per period (independent per half period, each rms / sqrt 2) | the jitter budget (below); not in the committed files |
+| `ring_rj_ghz` | GHz | optional, default 0 (no scaling): f at which `ring_rj_ps` holds; at f the rms is ring_rj_ps sqrt(ring_rj_ghz / f) (white frequency noise) | the jitter budget (below) |
+
+The model's f at the drift runs' code lies 0.16 to 0.36 % below the whole chain's (`chain.sp`
+nominal, ff_cold to ss_hot; the bench's informative `chain_model_err_pct`, runs of the committed files).
 
 ### retention stage (cgate) and outbuf
     clk_out rises: fb falls + outbuf_fall_ps + ret_rise_ps + outbuf_rise_ps
     clk_out falls: fb rises + outbuf_rise_ps + ret_fall_ps + outbuf_fall_ps
     (osc: fb -> outbuf copy -> retention cgate (inverting) -> outbuf -> clk_out)
 
-| name | unit | meaning |
-|---|---|---|
-| `ret_rise_ps` | ps | retention stage input 50 % falling to output 50 % rising (released) |
-| `ret_fall_ps` | ps | input rising to output falling |
-| `outbuf_rise_ps` | ps | outbuf input rising to output rising |
-| `outbuf_fall_ps` | ps | input falling to output falling |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `ret_rise_ps` | ps | retention stage input 50 % falling to output 50 % rising (released) | `ring.sp`: fb to clk_out less the two outbufs, mean over the points |
+| `ret_fall_ps` | ps | input rising to output falling | same |
+| `outbuf_rise_ps` | ps | outbuf input rising to output rising | `ring.sp`, both outbufs, mean over the points |
+| `outbuf_fall_ps` | ps | input falling to output falling | same |
 
 ### divider
-| name | unit | meaning |
-|---|---|---|
-| `div_dly_ps` | ps | fb 50 % rising to div 50 % rising (and falling), in steady counting |
-| `div_first_ps` | ps | fb rising to div rising for the first div edge after div_rst falls |
-| `div_setup_ps` | ps | an fb rise sooner than this after div_rst falls is not counted (the next one is the first edge) |
-| `div_low_cycles` | count | div low for this many fb periods, high for N - div_low_cycles (4 in cells/divider.sp) |
-| `div_rj_ps` | ps rms | optional, default 0: random jitter added to each div edge |
+| name | unit | meaning | measured by |
+|---|---|---|---|
+| `div_dly_ps` | ps | fb 50 % rising to div 50 % rising (and falling), in steady counting | `div.sp`, N = 8 from an ideal 200 ps clock through an outbuf |
+| `div_first_ps` | ps | fb rising to div rising for the first div edge after div_rst falls | `ring.sp`, the divider released with the ring, mean over the points |
+| `div_setup_ps` | ps | an fb rise sooner than this after div_rst falls is not counted (the next one is the first edge) | `div.sp`: release to the first fb rise, which must be counted (an upper bound of the setup: released 25 ps before the ideal clock's rise) |
+| `div_low_cycles` | count | div low for this many fb periods, high for N - div_low_cycles (4 in cells/divider.sp) | `div.sp` |
+| `div_rj_ps` | ps rms | optional, default 0: random jitter added to each div edge | the jitter budget (below); not in the committed files |
 
 ### Noise sources (model bench)
 The model bench (`benches/model.py`) runs `model/jitter_budget.py` at N = 8 before the model loop
@@ -173,6 +186,20 @@ runs are Verilator's), with it at 0 they are identical. `invariant_failures` cou
 and the noise-free transfer; the noise-on transfer runs' counts are printed apart
 (`invariant_failures_noise_<all|nodacs>_n<N>`).
 
+### Generating the committed files
+    python3 model/params/generate.py [CORNER ...] [--git REPO] [--out DIR]
+
+For each corner (default all five) it runs `MODEL_CHARACTERISE_ONLY=1 signoff sim
+signoff/saatick.toml model --corner C --out DIR/C` (the model bench's characterisation alone:
+signoff's rows of the bench are then not measured, which the generator does not judge), checks
+that the characterisation finished, that the file is the bench's for that corner and that every
+required name above is in it, and writes `params/C.txt`: its first line names the command, the
+commit whose `cells/` the tree holds (`--git REPO` when the tree is a copy without `.git`: its
+`cells/` must then equal the commit's file for file) and says the file is not to be edited by
+hand; then the bench's lines. It fails, writing nothing for that corner, when `cells/` differs from
+the commit or any check fails. About 2.5 to 3.5 minutes a corner on an idle machine (131 to 198 s
+of characterisation). `make params` runs it for the five corners.
+
 ## Invariants (inv_am, counted, never fatal)
 - (a) runt: every high and low clk_out pulse at least 45 % of 222.2 ps (100.0 ps).
 - (b) stop low: clk_out never high for more than 1000 ps; no clk_out rise once clk_retain has
@@ -186,33 +213,38 @@ At the end (`final`) each instance prints one line:
 
 ## Key parameters (the committed files)
 
-The files in `params/` are written from the block runs and the tuning bench named in their own
-comments (tt measured; the other corners partly estimated, each estimate labelled there), until
-the characterisation bench generates them. Figures below are read from those files (f from the
-models' equations at the code).
+Generated at the five corners from the cells of commit 5c8597b (`python3 model/params/generate.py
+--git /work/main`, params helper, 09:17 to 09:32 UTC on 23 Dec); f from the models' equations at the
+code. min and max over the five corners.
 
 | parameter | min | typ (tt) | max | unit | where measured |
 |---|---|---|---|---|---|
-| f at range 0, band 0, count 0 | 1.607 | 1.884 | 2.044 | GHz | tt: tuning bench nominal; others: ring block run x bias estimate |
-| f at range 3, band 255, count 15 | 6.155 | 7.704 | 8.971 | GHz | same |
-| base ictrl, range 0 band 0 | 7.03 | 9.97 | 13.68 | uA | cell ratios, bias.sp header (tt); estimate elsewhere |
-| thermometer unit | 0.113 | 0.125 | 0.149 | % of ictrl | tuning bench (tt), block run ratios |
-| prop_s / prop_l | 0.037 / 0.075 | 0.041 / 0.083 | 0.049 / 0.099 | % of ictrl | block run, op points |
-| div delay (fb to div) | 89 | 126 | 185 | ps | block run, each corner |
-| ref_clk fall to bb (rise) | 42.8 | 54.7 | 71.5 | ps | block run (tt, ss_cold, ff_hot) |
-| BBPD sampling offset | 7.67 | 7.67 | 7.67 | ps | block run, tt |
-| ring start latency | 13 ps + 0.22 T | | | | fitted to tuning's delta(N), tt |
-| drift at fixed codes | 0.111 %/mV, 0.089 %/C | | | | review 4 runs, tt |
+| f at range 0, band 0, count 0 | 1.547 (ss_cold) | 1.675 | 1.868 (ff_hot) | GHz | `dc.sp` + `ring.sp`; the tuning bench's nominal f_min 1.5465 (ss_cold), 1.6745 (tt), 1.7766 GHz (ff_cold) |
+| f at range 3, band 255, count 15 | 5.625 (ss_hot) | 6.669 | 7.496 (ff_cold) | GHz | same; tuning nominal f_max 5.8956 (ss_cold), 6.5922 (tt), 7.4127 GHz (ff_cold) |
+| f at range 1, band 128, count 8 | 3.073 (ss_cold) | 3.416 | 3.791 (ff_hot) | GHz | same |
+| base ictrl, range 0 band 0 | 55.1 | 73.6 | 106.4 | uA | `dc.sp` |
+| thermometer unit (count 15 / 15) | 0.0934 | 0.1022 | 0.1139 | % of ictrl | `dc.sp`; single steps 0.0918 to 0.1155 |
+| prop_s / prop_l | 0.0323 / 0.0629 | 0.0341 / 0.0675 | 0.0379 / 0.0758 | % of ictrl | `dc.sp` |
+| rcdac LSB | 0.923 | 0.943 | 0.957 | thermometer units | `dc.sp`; rc 0 / 255: -12.5 / +12.2 % at tt |
+| unit settling tau | 89 (ff_hot) | 112 at 74 uA | 172 (ss_cold) | ps | `tau.sp`, at range 0 band 0 |
+| div delay (fb to div) | 84.0 | 117.4 | 170.8 | ps | `div.sp` |
+| ref_clk fall to bb (rise) | 33.4 | 45.4 | 63.8 | ps | `bbpd.sp` |
+| BBPD sampling offset | 4.28 | 7.55 | 10.68 | ps | `bbpd.sp` |
+| ring start latency | 9.2 ps + 0.164 T | 12.2 ps + 0.157 T | 16.6 ps + 0.150 T | | `ring.sp`, fit over the eight points |
+| retention shift at 2.4 / 4.5 GHz | -0.146 / -0.171 | -0.083 / -0.116 | -0.039 / -0.085 | % of f | `ring.sp` |
+| drift at fixed codes, supply | 0.037 | 0.051 | 0.094 | % of f per mV | `chain.sp` |
+| drift at fixed codes, temperature | 0.015 | 0.015 | 0.091 | % of f per C | `chain.sp` |
 
 ## Status of views
 
 | view | status |
 |---|---|
 | models of every block (`*_am.sv`), `am_delay.svh`, `params.sv` | written; build and run in Verilator 5.046 and Icarus 13 with the same results (the logic bench compares them) |
-| parameter files `params/{tt,ss_cold,ss_hot,ff_cold,ff_hot}.txt` | written from cited block runs and labelled estimates; to be replaced by the characterisation bench's files |
-| logic bench `benches/logic.py`, `benches/logic/tb_logic.sv` | the logic's loops closed around these models in both simulators; `failures = N` |
-| rcdac | model only: the cell is not in `cells/` yet; its parameters are the contract's LSB of 1 unit |
-| jitter | `ring_rj_ps`, `ring_rj_ghz`, `ref_rj_ps`, `div_rj_ps` optional, 0 in the committed files; the model bench writes them from the jitter budget's sources (below) for its jitter-transfer runs |
+| parameter files `params/{tt,ss_cold,ss_hot,ff_cold,ff_hot}.txt` | generated by `params/generate.py` from the model bench's characterisation at each corner (cells of commit 5c8597b); not edited by hand |
+| band DAC | sum of bit currents; whole codes up to 9.8 to 12.9 units from it (above): not yet a per-code table |
+| rcdac | measured from the cell in the netlist (`dc.sp`): LSB 0.92 to 0.96 thermometer units |
+| jitter | `ring_rj_ps`, `ring_rj_ghz`, `ref_rj_ps`, `div_rj_ps` optional, 0 in the committed files; the model bench writes them from the jitter budget's sources (above) for its jitter-transfer runs |
+| logic bench on the generated files | failures 6 of 117 runs: the search case's landing below 3 units at ss_cold N = 13 (2.960), ss_cold N = 15 (1.831), ss_hot N = 15 (2.987), in both simulators (doc/failures/modelparams-ss-landing-low.md) |
 
 ## Logic bench
 
