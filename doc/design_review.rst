@@ -157,7 +157,12 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        23 -> 29 in the CI run of 4458bb6); ``logic`` sweep case: every start
        of -5..+5 units at every N locks within 900 cycles (worst 130), ``make -C rtl acq`` worst 447;
        by cycle 30 only starts within about -0.75..+0.5 unit, and no gear schedule of 47,553 tried
-       does better (``doc/failures/rtl-acquisition-range.md``): the lock row needs the search close
+       does better (``doc/failures/rtl-acquisition-range.md``): the lock row needs the search close to the landing.
+       Fourth session: a landing guard in the search (one band toward the middle when the predicted
+       landing leaves 3..12 units) and no corner correction at the tt codes
+       (``doc/failures/rtl-search-landing-guard.md``, ``rtl-search-tt-start.md``): ``loop`` tt 23 / 22
+       (N = 15 / 8), ss_hot N = 15 28, ss_cold N = 8 26, ff_hot 25 / 24 (lead's runs, 11:29 to
+       11:55 UTC on 23 Dec); ``logic`` 0 failures on the generated parameter files (``doc/attempts/lock-3.md``)
    * - 3-2
      - the lock row started from an oracle preset
      - high
@@ -221,4 +226,5 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - medium
      - ``tuning`` and ``loop`` drive the RTL's own search in Icarus with a decision oracle
        (``benches/lib/searchrtl.py``)
-     - ``tuning`` at five corners through the harness; ``make -C rtl search``
+     - ``tuning`` at five corners through the harness; ``make -C rtl search`` (6 passed, the guard's
+       moves among them, fourth session)

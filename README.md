@@ -27,10 +27,10 @@ a redesigned ring (review 3-6) and a recentring DAC (`rcdac`, review 3-7). Only 
 ## Results
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). Every figure below comes
-from a run through `signoff sim signoff/saatick.toml BENCH --corner C` on a copy of the tree, on a
-machine shared with other runs (issue 6, third session, 04:20 to 07:10 UTC on 23 Dec, unless
-marked); `doc/datasheet.md` names each run. The CI run of `signoff run` repeats every bench at every
-corner under the 12-minute cap of each bench; what it cannot finish there is listed in
+from a run through `signoff sim` on a copy of the tree, on a machine shared with other runs (issue 6,
+fourth session, 23 Dec, for lock, tie, spur, match and logic_bench; third session for the others,
+unless marked); `doc/datasheet.md` names each run. The CI run of `signoff run` repeats every bench at
+every corner under the 12-minute cap of each bench; what it cannot finish there is listed in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
@@ -39,41 +39,39 @@ corner under the 12-minute cap of each bench; what it cannot finish there is lis
 | range_high (tuning.f_max_ghz) | >= 4.5 | 6.31120 | 5.58882 | 5.37787 | 6.99939 | 6.86953 | met; the same runs |
 | landing_low (tuning.code_min) | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) | N = 15 unreachable (6 of 9) | 4.829 | 5.674 | open at ss (3 attempts) |
 | landing_high (tuning.code_max) | <= 12 | 10.530 | 14.43 | (not printed) | 10.804 | 12.865 | open at ss_cold, ff_hot |
-| lock_typical, lock (loop.lock_cycle) | <= 30 | 29 (N = 15), 29 (N = 8) | 34 (N = 8), not locked (N = 15) | 25 (N = 8), not locked (N = 15) | stops in its latency run | 22 (N = 8), 21 (N = 15) | met at tt, ff_hot; open elsewhere |
-| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.62 (N = 15), 3.39 (N = 8) | 3.10 (N = 8) | 3.76 (N = 8) | - | 4.35 (N = 8), 3.11 (N = 15) | met where it locks |
-| spur (loop.spur_dbc) | <= -35 | -70.3 (N = 15), -74.7 (N = 8) | - | -73.5 (N = 8) | - | -79.9 (N = 8), -69.4 (N = 15) | met where it locks |
+| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 22 (N = 8) | 26 (N = 8); N = 15 stops in its transient | 28 (N = 15); N = 8 25 (previous logic) | stops in its transient | 25 (N = 15), 24 (N = 8) | met at tt, ss_hot, ff_hot; open at ss_cold N = 15, ff_cold (3 attempts) |
+| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.55 (N = 8) | 2.75 (N = 8) | 2.09 (N = 15) | - | 2.72 (N = 15), 3.66 (N = 8) | met where it locks |
+| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -75.3 (N = 8) | -79.1 (N = 8) | -77.1 (N = 15) | - | -68.5 (N = 15), -82.0 (N = 8) | met where it locks |
 | power (loop.power_mw) | <= 30 | 1.358 (N = 15) | | | | | met |
 | cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.268 | 2.382 | 2.385 | 2.252 | 2.248 | met |
-| bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock |
+| bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock (2 attempts; blocked on random_jitter) |
 | random_jitter (model.rj_ps) | <= 5 | 22.42 (estimate; DACs about 96 %) | 22.79 | 25.02 | 20.07 | 24.21 | open (3 attempts) |
 | invariants (model.invariant_failures) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| match_phase_step, match_frequency_step | <= 20 % | 25.7, 61.5 (N = 8, before the tracking boost, run outside signoff, 46 min) | | | | | open, over the cap |
-| logic_bench (logic.failures) | 0 | 0 (117 runs, Verilator and Icarus) | | | | | met |
+| match_phase_step, match_frequency_step | <= 20 % | 49.3, 39.8 (N = 8, with the tracking boost, run outside signoff, 40 min) | | | | | open, over the cap |
+| logic_bench (logic.failures) | 0 | 0 (117 runs, Verilator and Icarus, generated parameter files) | | | | | met |
 | runt_free, stops_low, flow_* | | not built yet (issues 7, 8) | | | | | open |
 
-Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; tt from
-the CI run of 4458bb6 (N = 15: start 0.34 unit below the landing, tracking and lock flag at cycle
-29, 689 s; N = 8: 650 s; the search's corner correction moved the N = 15 start 0.07 unit lower and
-the lock from 23 to 29, one cycle inside the row), the other corners from the logic
-helper's runs on the same logic (benches/loop.py with signoff's header and netlist where the run
-passes the cap). Tuning: tt, ss_hot and ff_hot from the CI run of 1f06505, ss_cold and ff_cold from
-the tuning helper's runs with patience 2 (ss_hot's landings from the second session). Model: all
-five corners on the third session's tree (lead's runs, 389 to 457 s). Match: the match helper's run
-outside signoff at tt (tree of 22:33 on 22 Dec). `doc/lock_tt.png` is the N = 15 lock transient
-(second session's tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt,
+Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; the
+fourth session's logic (the search's landing guard) on the merged tree of bbe708d, lead's runs
+(11:29 to 11:55 UTC, 413 to 500 s on a quiet machine). ss_hot N = 8 was not rerun on this logic.
+Tuning: tt, ss_hot and ff_hot from the CI run of 1f06505, ss_cold and ff_cold from the tuning
+helper's runs with patience 2 (ss_hot's landings from the second session). Model: all five corners
+on the third session's tree (lead's runs, 389 to 457 s). Match: the deck helper's run outside
+signoff at tt (tree of 09:15 on 23 Dec). `doc/lock_tt.png` is the N = 15 lock transient (second
+session's tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt,
 `doc/phase_noise_tt.png` the phase-noise estimate by source (before the ring redesign, fallback
 loop transfer).
 
-The full `.ci/run` on a clean clone of 4458bb6 with an empty HOME (07:22 to 08:12 UTC, 2999 s):
-rtl self-check 160 passed; measurement tests 199 passed; `signoff run`: SIGNOFF OPEN, spec 5 of 21
-items passed (lock_typical, power, cold_start, invariants, logic_bench), faults 2 of 3 caught
-(bb_polarity_swap: lock 48, not locked, at tt N = 8 and 15; logic_window_first_edge: 112
-failures; circuit_prop_s_size is pending because bandwidth is not measured). Within the caps: loop
-tt 29 / 29 (N = 15 / 8; 689 s, 650 s), ff_hot N = 8 22, ss_hot N = 8 25, ss_cold N = 8 34, ff_cold
-stopped in its latency run; model at all five corners in 298 to 404 s; tuning at ss_hot and ff_hot
-only (tt stopped at the cap). The tt loops' searches took 58 and 64 s against 37 s in the previous
-revision's CI run (the machine was slower in that part of the run), whose model bench (714 s and 710 s at ss_cold and ff_cold locally) ran past the
-12-minute cap on the CI machine and ended SIGNOFF FAIL there (3873 s).
+The full `.ci/run` on a clean clone of bbe708d with an empty HOME (12:33 to 13:17 UTC on 23 Dec,
+2614 s, exit 0): rtl self-check 159 passed, 0 failed, one listed miss (Icarus, `rtl-tb-ctrl-pinned`
+in `signoff/pending`); measurement tests 210 passed; `signoff run`: SIGNOFF OPEN, spec 5 of 21 items
+passed (lock_typical, power, cold_start, invariants, logic_bench), faults 2 of 3 caught
+(circuit_prop_s_size is pending because bandwidth is not measured). Within the caps: loop tt 23 / 22
+(N = 15 / 8; 517 s, 468 s), ss_hot 28 / 30, ss_cold N = 8 26, ff_hot 25 / 24; ss_cold N = 15 and
+ff_cold stop in the transistor transient ('Timestep too small'); model at all five corners in 262 to
+400 s (cold_start 2.46 to 2.51 us, invariants 0); tuning finished at tt (686 s), ss_hot and ff_hot
+(code_max 11.018 at ff_hot, met since the search's guard), not at ss_cold and ff_cold. The rows
+above from lead's runs agree with it; where they differ, this run is the figure of record.
 
 ## Commands
 
@@ -86,7 +84,8 @@ the ASAP7 kit under `$PDK_ROOT` and the `signoff` command are part of the machin
 | `make check` | the tests: `make -C rtl test` (the logic's self-check in Verilator and Icarus), `python3 tests/run_meas.py` (the measurement tests, review 3-4) and `signoff run signoff/saatick.toml`, every row at every corner and the planted faults. |
 
 Also: `make tuning` (the `tuning` bench at tt and `doc/tuning_tt.png`; like `make lock`, it runs with `patience = 2`), `make lock-step` (the
-loop at maximum steps of 4, 2 and 1 ps, review 3-2), `make -C rtl acq` (the acquisition's cycle
+loop at maximum steps of 4, 1 and 0.5 ps, review 3-2), `make params` (the model's parameter files of
+the five corners, generated by the model bench's characterisation), `make -C rtl acq` (the acquisition's cycle
 model over landing errors of +-5 units), `make -C rtl yosys`, `python3 benches/logic.py`. A bench
 whose simulation fails exits non-zero with the reason; the sign-off then reports the row as not
 measured.

@@ -1,6 +1,27 @@
 # saatick datasheet
 
-## Issue 6, third session (figures of this revision)
+## Issue 6, fourth session (figures of this revision)
+
+Runs of 23 Dec, 09:15 to 12:00 UTC. "Lead" runs are `signoff sim build/cfg.toml BENCH --corner C`
+(`patience = 2`) on the merged tree of bbe708d in /work/runs/lead4, on a quiet machine (load 1 to 8).
+
+| Row | Figure | Run |
+|---|---|---|
+| lock (loop, N = 15 / 8) | tt 23 / 22; ss_hot 28 (N = 15); ss_cold 26 (N = 8); ff_hot 25 / 24 | lead, 11:29 to 11:37 (tt again 11:47 to 11:55 with the loop bench's overlap: 23 / 22, 454 s / 413 s) |
+| lock, not met | ss_cold N = 15: codes land at 5.12 units, the loop run stops at 20.04 ns ('Timestep too small'); ff_cold N = 8, 15: stops where a regenerative stage switches, also at 3 ps | lead, 11:31; deck helper, /work/runs/deck4/direct |
+| tie (ps) | tt 2.72 / 3.55; ss_hot N = 15 2.09; ss_cold N = 8 2.75; ff_hot 2.72 / 3.66 | lead, as lock |
+| spur (dBc) | tt -73.4 / -75.3; ss_hot N = 15 -77.1; ss_cold N = 8 -79.1; ff_hot -68.5 / -82.0 | lead, as lock |
+| power (mW, tt N = 15) | 1.358 | lead, 11:47 |
+| logic_bench | 0 failures, 117 runs, on the generated parameter files (landings 5.705 to 10.399 units, 8 guard moves); the planted logic_window_first_edge gives 112 | lead, 11:29 and 11:48 |
+| match (tt N = 8) | phase step 49.3 %, frequency step 39.8 % against 20 %; the tracking gear did not fall back; 2413 s | deck helper, `python3 benches/match.py` with signoff's header and netlist, no cap, tree of 09:15 |
+| model parameters | generated at all five corners (`make params`; characterisation 131 to 198 s a corner); model against the whole-chain deck -0.16 % (ff_cold) to -0.36 % (ss_hot) | params helper, 09:17 to 09:32 |
+| model bench, tt | cold_start 2.268 us, invariants 0, rj 22.42 ps (estimate), 245 s | params helper, 10:07 |
+
+The loop bench now builds the logic beside the band search and runs its latency run beside the held
+pre-roll (benches/lib/transloop.py): at tt N = 15 617 s against 689 s in the CI run of 4458bb6, with
+the same lock, TIE within 0.003 ps and spur within 0.05 dB (deck helper, 09:41 to 09:52, load 3 to 5).
+
+## Issue 6, third session (superseded where the section above has the row)
 
 Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 04:20 to
 07:15 UTC on 23 Dec, on a machine shared by 3 to 10 simulations (run times are loaded ones).

@@ -11,6 +11,7 @@ unchanged (start -0.229, lock 29).
 the acquisition schedule at N = 15: lock by cycle 30 holds only for starts within about -0.75 to
 +0.5 unit, and the tt starts sit near the slow end of that (doc/failures/rtl-acquisition-range.md).
 
-**Fix.** None yet. Candidates: ACQ_BELOW (the start 0.25 unit below the estimate) reduced by the
+**Fix.** A dead zone of 2 codes about X_TT and N = 8 started at its landing
+(doc/failures/rtl-search-tt-start.md): tt 23 / 22 (N = 15 / 8). Earlier candidates: Candidates: ACQ_BELOW (the start 0.25 unit below the estimate) reduced by the
 correction's tt share, or the correction's tt term set to zero at the tt codes; each needs the tt
 loop at N = 8 and 15, the logic bench and the model's cold starts again.

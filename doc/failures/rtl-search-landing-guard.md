@@ -20,7 +20,8 @@ above about 4.3.
 and the fine steps, with the same window and the corner's D (DOFF_TAB + the codes' correction):
 - The first loads the word whose landing is G_LO = 3 units. If it is reached, the landing lies
   below 3: the band moves one code down and the step runs again.
-- The second loads the word whose landing is G_HI = 12 units, at most 15.875. If it is not
+- The second loads the word whose landing is G_HI = 12 units, at most count 15 (W_TOP: the
+  thermometer clamps at 15 in rtl/loopfilter.sv, so a word above it measures nothing more). If it is not
   reached, the landing lies above 12 or above what the fine word can reach: the band moves one
   code up and the step runs again.
 - At most G_MOVES = 2 moves, all one way.
@@ -36,9 +37,12 @@ steps do: seq's ordering assertion is silent (`make -C rtl test`, logic bench).
 - The guard judges the landing from the corner's D. Where D is off (the logic bench's
   hand-written model sets, the behavioural ring of tb_osc), it moves bands the transistor corner
   would not.
-- Two moves at ss, N = 15 land at 4.7 and 5.1 units with the fine word saturated at 15.875. The
-  start is then 0.56 and 0.76 unit below the landing, because at those corners the measurable
-  window above G_LO is 1.3 units wide, less than a band step.
+- Two moves at ss, N = 15 land at 4.7 and 5.1 units with the fine word saturated. With the word
+  bounded at 15.875 the start was 0.56 and 0.76 unit below the landing (ss_hot N = 15 locked at 31,
+  the logic helper's run), because the measurable window above G_LO is 1.3 units wide, less than a
+  band step. Bounded at count 15 with the start SAT_UP = 1.5 units above the bound, ss_hot N = 15
+  starts 0.00 unit off and locks at 28 (lead's run, 11:29 UTC). This costs one Icarus case of
+  rtl/tb_ctrl.sv (integral pinned at 0), listed in signoff/pending (rtl-tb-ctrl-pinned).
 
 **Runs.**
 - `make -C rtl search`: searchrtl.py's guard checks on made-up threshold tables; 5 passed.

@@ -29,9 +29,14 @@ N = 15 had locked at 23 before the search's corner correction; N = 8 at 29 with 
 - The corner slopes at N = 8 are fitted to the loop bench's own starts of the third session
   rather than to the tuning bench's D:
   - ff_hot 0.31 unit lower than tt (x - X_TT = -33): K_LO(8) is 10, was 7;
-  - ss_hot 0.21 higher (+16) and ss_cold 0.78 higher (+33, fine word saturated): K_HI(8) is 22,
-    was 15.
-  - N = 9 and 10 lie between these and N = 11 (K_HI 19 and 17, K_LO 8 and 7).
+  - ss_hot and ss_cold higher: a first fit gave K_HI(8) = 22 from ss_cold's +0.78, but that start
+    came from the fine word saturating, not from an error in D (after the guard's move ss_cold N = 8
+    started 1.04 units low with it). The tree keeps K_HI(8) = 16, and a word at the thermometer's
+    top (count 15, where the loop filter clamps, not 15.875) sets the start SAT_UP = 1.5 units above
+    that bound (rtl-search-landing-guard.md).
+  - N = 9 and 10: K_HI 16 like N = 8, K_LO 8 and 7.
+- Loop runs of the tree with these (lead, merged tree of bbe708d, 11:29 to 11:55 UTC): tt 23 / 22
+  (N = 15 / 8), ss_cold N = 8 26 (start -0.29), ss_hot N = 15 28 (start 0.00), ff_hot 25 / 24.
 
 **Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=N`, on a copy of the tree
 (/work/runs/logic/t_tt, 09:27 UTC):
