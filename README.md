@@ -39,9 +39,9 @@ every corner under the 12-minute cap of each bench; what it cannot finish there 
 | range_high (tuning.f_max_ghz) | >= 4.5 | 6.31120 | 5.58882 | 5.37787 | 6.99939 | 6.86953 | met; the same runs |
 | landing_low (tuning.code_min) | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) | N = 15 unreachable (6 of 9) | 4.829 | 5.674 | open at ss (3 attempts) |
 | landing_high (tuning.code_max) | <= 12 | 10.530 | 14.43 | (not printed) | 10.804 | 12.865 | open at ss_cold, ff_hot |
-| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 22 (N = 8) | 26 (N = 8); N = 15 stops in its transient | 28 (N = 15); N = 8 25 (previous logic) | stops in its transient | 25 (N = 15), 24 (N = 8) | met at tt, ss_hot, ff_hot; open at ss_cold N = 15, ff_cold (3 attempts) |
-| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.55 (N = 8) | 2.75 (N = 8) | 2.09 (N = 15) | - | 2.72 (N = 15), 3.66 (N = 8) | met where it locks |
-| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -75.3 (N = 8) | -79.1 (N = 8) | -77.1 (N = 15) | - | -68.5 (N = 15), -82.0 (N = 8) | met where it locks |
+| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 22 (N = 8) | 26 (N = 8); N = 15 stops in its transient | 28 (N = 15), 30 (N = 8, CI run of bbe708d) | stops in its transient | 25 (N = 15), 24 (N = 8) | met at tt, ss_hot, ff_hot; open at ss_cold N = 15, ff_cold (3 attempts) |
+| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.55 (N = 8) | 2.75 (N = 8) | 2.09 (N = 15), 3.83 (N = 8) | - | 2.72 (N = 15), 3.66 (N = 8) | met where it locks |
+| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -75.3 (N = 8) | -79.1 (N = 8) | -77.1 (N = 15), -74.1 (N = 8) | - | -68.5 (N = 15), -82.0 (N = 8) | met where it locks |
 | power (loop.power_mw) | <= 30 | 1.358 (N = 15) | | | | | met |
 | cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.268 | 2.382 | 2.385 | 2.252 | 2.248 | met |
 | bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock (2 attempts; blocked on random_jitter) |
@@ -53,7 +53,7 @@ every corner under the 12-minute cap of each bench; what it cannot finish there 
 
 Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; the
 fourth session's logic (the search's landing guard) on the merged tree of bbe708d, lead's runs
-(11:29 to 11:55 UTC, 413 to 500 s on a quiet machine). ss_hot N = 8 was not rerun on this logic.
+(11:29 to 11:55 UTC, 413 to 500 s on a quiet machine); ss_hot N = 8 from the CI run of bbe708d.
 Tuning: tt, ss_hot and ff_hot from the CI run of 1f06505, ss_cold and ff_cold from the tuning
 helper's runs with patience 2 (ss_hot's landings from the second session). Model: all five corners
 on the third session's tree (lead's runs, 389 to 457 s). Match: the deck helper's run outside
