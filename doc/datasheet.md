@@ -7,7 +7,7 @@ Runs of 23 Dec, 09:15 to 12:00 UTC. "Lead" runs are `signoff sim build/cfg.toml 
 
 | Row | Figure | Run |
 |---|---|---|
-| lock (loop, N = 15 / 8) | tt 23 / 22; ss_hot 28 (N = 15); ss_cold 26 (N = 8); ff_hot 25 / 24 | lead, 11:29 to 11:37 (tt again 11:47 to 11:55 with the loop bench's overlap: 23 / 22, 454 s / 413 s) |
+| lock (loop, N = 15 / 8) | tt 23 / 22; ss_hot 28 (N = 15), 30 (N = 8, CI run of bbe708d, 589 s); ss_cold 26 (N = 8); ff_hot 25 / 24 | lead, 11:29 to 11:37 (tt again 11:47 to 11:55 with the loop bench's overlap: 23 / 22, 454 s / 413 s) |
 | lock, not met | ss_cold N = 15: codes land at 5.12 units, the loop run stops at 20.04 ns ('Timestep too small'); ff_cold N = 8, 15: stops where a regenerative stage switches, also at 3 ps | lead, 11:31; deck helper, /work/runs/deck4/direct |
 | tie (ps) | tt 2.72 / 3.55; ss_hot N = 15 2.09; ss_cold N = 8 2.75; ff_hot 2.72 / 3.66 | lead, as lock |
 | spur (dBc) | tt -73.4 / -75.3; ss_hot N = 15 -77.1; ss_cold N = 8 -79.1; ff_hot -68.5 / -82.0 | lead, as lock |

@@ -18,7 +18,8 @@ ss_hot N = 15 28 (start 0.00; was not locked); ss_cold N = 8 26 (was 34); ff_hot
 8). Not met: ss_cold N = 15, where the search now gives codes that land at 5.12 units but the loop
 run stops at 20.04 ns with 'Timestep too small'; ff_cold, where the loop stops the same way where a
 regenerative stage switches, also at a 3 ps step (deck helper; doc/failures/loop-ff-cold-newton-poison.md).
-ss_hot N = 8 was not rerun on this logic. The CI run of bbe708d repeats all ten under the cap.
+The CI run of bbe708d (`.ci/run` on a clean clone, 12:33 to 13:17 UTC) gives the same at every
+corner it ran, and ss_hot N = 8 30 (589 s): met, on the limit.
 
 **Why not met.** Not the logic: both misses stop in the transistor transient, a numerical failure
 of the deck at the cold corners that neither a held start, gear integration, an instant supply, a
