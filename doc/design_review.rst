@@ -68,8 +68,9 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        signs (a 1-unit term toward bb, prop_l and 32/256 more integral until two sign changes, gear
        and lock flag kept; ``rtl/loopfilter.sv``, ``doc/failures/rtl-tracking-residual-fallback.md``):
        ``make -C rtl steps`` 0 fallbacks in 405 runs a step (194 to 405 before); ``logic`` steps case
-       0 cycles without lock; the model's ff_hot N = 13 drop is gone. The transistor check (``match``)
-       was not rerun: ``review-R7`` in ``signoff/pending``
+       0 cycles without lock; the model's ff_hot N = 13 drop is gone. The transistor check (``match``,
+       deck helper's run outside signoff, tt N = 8, fourth session): no fallback after either step,
+       errors 49.3 % and 39.8 % against 20 %, over its cap: ``review-R7`` in ``signoff/pending``
    * - R8
      - a stopped reference blinds the lock detector and the stop path
      - high

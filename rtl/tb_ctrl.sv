@@ -28,25 +28,21 @@ module tb_ctrl;
     divmon udm (.ref_clk, .div(u_div), .rst_n, .div_rst(u_divrst), .wlen(6'd16), .reached(u_reached),
         .ref_lost(u_lost), .ref_lost_s(u_lost_s), .cnt_err_evt(u_err), .win_edge(u_wedge));
 
-    int npass = 0, nfail = 0;
-    task automatic check(input logic [31:0] ok, input string what);
-        if (ok != 0) npass++;
-        else begin
+    // listed: a case that fails and is listed in signoff/pending (key rtl-tb-ctrl-pinned), printed
+    // as a miss and counted apart, not a pass
+    int npass = 0, nfail = 0, nmiss = 0;
+    task automatic result(input logic [31:0] ok, input string what, input bit listed);
+        if (ok != 0)     npass++;
+        else if (listed) begin
+            nmiss++;
+            $display("MISS (listed in signoff/pending): %s (t = %0.1f ns)", what, $realtime / 1000.0);
+        end else begin
             nfail++;
             $display("FAIL: %s (t = %0.1f ns)", what, $realtime / 1000.0);
         end
     endtask
-
-    // a case that fails and is listed in signoff/pending (key rtl-tb-ctrl-pinned): printed as a miss,
-    // counted apart, not a pass
-    int nmiss = 0;
-    task automatic check_listed(input logic [31:0] ok, input string what);
-        if (ok != 0) npass++;
-        else begin
-            nmiss++;
-            $display("MISS (listed in signoff/pending): %s (t = %0.1f ns)", what, $realtime / 1000.0);
-        end
-    endtask
+    task automatic check(input logic [31:0] ok, input string what);        result(ok, what, 1'b0); endtask
+    task automatic check_listed(input logic [31:0] ok, input string what); result(ok, what, 1'b1); endtask
 
     // reference clock, stoppable
     bit ref_on = 1'b1;
