@@ -1,11 +1,11 @@
-# bandwidth, attempt 2 (issue 6): the same transfer after random_jitter's attempt 2
+# bandwidth, attempt 2: the same transfer after random_jitter's attempt 2
 
 **Row.** bandwidth (model.bandwidth_mhz <= 30 MHz with the noise sources on, worst N), all corners.
 
 **What was tried.** The chain's noise cut at its source: the bias core at 256 fins a cell
 (doc/attempts/random_jitter-2.md, in the tree since 1f06505), so that the ring's white frequency noise
-walks the phase less a reference cycle. The loop filter of that tree carries the third session's
-tracking boost (rtl/loopfilter.sv, made for review R7: after 14 equal signs a 1-unit term toward bb,
+walks the phase less a reference cycle. The loop filter of that tree carries the
+tracking boost of 4458bb6 (rtl/loopfilter.sv, made for review R7: after 14 equal signs a 1-unit term toward bb,
 prop_l on and 32/256 more integral). Same transfer case as attempt 1 (benches/model.py, 9 modulation
 frequencies, N = 8 and 15).
 
@@ -23,9 +23,8 @@ deterministic TIE against the tie row's 8 ps, so the loop is not the place to fo
 That is random_jitter's own limit (5 ps rms, 10 kHz to 150 MHz), whose attempt 3 (doc/attempts/
 random_jitter-3.md) reaches an estimated 6.39 ps but cannot yet run in the benches.
 
-**Runs.** `.ci/run` on a clean clone of 4458bb6 (07:22 to 08:12 UTC on 23 Dec), model bench at each
-corner: /work/cirun4/main/build/signoff/saatick/spec/model/<corner>/command.log.
+**Runs.** `.ci/run` on a clean clone of 4458bb6, the model bench's command.log at each corner.
 
 **Next.** Blocked on random_jitter: the row stays pending until the chain's noise falls (random_jitter
-has its three recorded attempts; by the developers' guide it waits until the whole specification is
+has its three recorded attempts; it waits until the whole specification is
 built).

@@ -3,11 +3,12 @@
 **Row.** landing_high (tuning.code_max <= 12), all corners, N = 8..15 over the nominal netlist and
 seeds s101..s108.
 
-**What was tried.** The same prototype as doc/attempts/landing_low-3.md (/work/runs/tuning2/
-landing.patch): W = 48 for the band and fine steps, W_RANGE = 16, k_s = 9, 10, 10, 10, 10, 11, 11,
+**What was tried.** The same prototype as doc/attempts/landing_low-3.md (a patch on the tree before commit 1f06505,
+not committed): W = 48 for the band and fine steps, W_RANGE = 16, k_s = 9, 10, 10, 10, 10, 11, 11,
 12 for N = 8..15 (N = 8 one lower than before: ff_cold's and tt's N = 8 landings reached 12.03).
 
-**Figures** (`signoff sim signoff/saatick.toml tuning --corner C`, /work/runs/tuning2/run_L_C):
+**Figures** (`signoff sim signoff/saatick.toml tuning --corner C`, copies of the tree before commit 1f06505 with
+the patch):
 
 | corner | code_max W = 32 (attempt 1) | code_max W = 48 | highest sample |
 |---|---|---|---|
@@ -36,5 +37,5 @@ fraction bit; not run).
 change misses it at four corners: do not merge it for landing_high. The band-DAC steps come first;
 then a decision whose offset does not grow as 1/u (the BBPD's, without the logic's 165 to 310 ps).
 
-**Run.** `signoff sim signoff/saatick.toml tuning --corner C` in /work/runs/tuning2/run_L_C (copies
-with the patch and the bench of this session; cap raised to 45 min on the copies only).
+**Run.** `signoff sim signoff/saatick.toml tuning --corner C` on copies of the tree before commit 1f06505
+with the patch and that tree's bench; cap raised to 45 min on the copies only).

@@ -2,8 +2,8 @@
 
 **What was tried.** The tuning bench with the band search of rtl/bandsearch.sv (W = 32, k_s =
 12, 11, 11, 11, 11, 10, 10, 10 for N = 8..15, the logic's delay estimates 219 / 310 / 165 ps at tt /
-ss / ff) driven through benches/lib/searchrtl.py, its decisions from the transistor ring (cells of
-17:55 and bias.sp of 18:11) at each corner over the nominal netlist and seeds s101..s108; every
+ss / ff) driven through benches/lib/searchrtl.py, its decisions from the transistor ring (the
+redesigned ring and bias cells of 4ea9220) at each corner over the nominal netlist and seeds s101..s108; every
 transient from a held start, with the fallbacks of doc/failures/tuning-cold-operating-point.md.
 
 **Figures.**
@@ -18,8 +18,8 @@ transient from a held start, with the fallbacks of doc/failures/tuning-cold-oper
 **Why.** The landing lies in [k_s - D, k_s - D + band step], D = ((delta + logic delay) / (W T_ref)
 - s) / u, and one k_s table holds every corner while D moves by several units between them (at the
 slow corners the unit u falls at high N: landing_low-1.md). The bench prints D per N at each corner
-(`preset_offset_N*_units`, with the logic's delay from this revision on).
+(`preset_offset_N*_units`, with the logic's delay from commit 4ea9220 on).
 
-**Run.** `signoff sim signoff/saatick.toml tuning --corner C` in /work/runs/tuning/final/tree_C
+**Run.** `signoff sim signoff/saatick.toml tuning --corner C` on copies of the tree of 4ea9220
 (`minutes` raised to 30 on those copies only, to get the figures past the 12-minute cap), command.log
 in build/signoff/saatick.sim.tuning/spec/tuning/C.

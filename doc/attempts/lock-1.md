@@ -1,4 +1,4 @@
-# lock, attempt 1 (issue 6, second session): the search's tt offset table at every corner
+# lock, attempt 1 (commit 1f06505): the search's tt offset table at every corner
 
 **Row.** lock (loop.lock_cycle <= 30: tracking lock from the band search's codes, a 100 ps phase
 error and the acquisition gear; the transistor loop bench, all five corners, N = 8 and 15).
@@ -8,7 +8,7 @@ rtl/saatick_pkg.sv, with ACQ_BELOW 0.25 unit), the acquisition gears of review 3
 steps toward bb when a slew lasts beyond 16 cycles) and the tracking gear with its 32-sign
 fallback; the loop bench at 48 reference cycles (review R10).
 
-**Figures** (`.ci/run` on a clean clone of 1f06505, local, /work/cirun3; start error = preset minus
+**Figures** (`.ci/run` on a clean clone of 1f06505; start error = preset minus
 the loop's landing, in units): tt 23 / 29 (N = 15 / 8; starts -0.27 / -0.23; 510 s, 473 s), met.
 ss_hot N = 8: 29 (start +0.92); ss_hot N = 15: not locked (band 214, "no thermometer count gives
 N x 300 MHz at this range and band"); ss_cold N = 8: 32 (start +2.48); ss_cold N = 15: the loop run

@@ -1,4 +1,4 @@
-# lock, attempt 2 (issue 6, third session): the search's offset corrected from its own codes
+# lock, attempt 2 (commit 4458bb6): the search's offset corrected from its own codes
 
 **Row.** lock (loop.lock_cycle <= 30, transistor loop bench, all five corners, N = 8 and 15).
 
@@ -10,12 +10,12 @@ and 32/256 more integral, until two sign changes; review R7). (3) In the loop be
 fails at the 4 ps step rerun at half the step (benches/lib/searchcodes.py), so ff_cold's search gives
 codes.
 
-**Figures** (`.ci/run` on a clean clone of 4458bb6, local, 07:22 to 08:12 UTC on 23 Dec, /work/cirun4):
+**Figures** (`.ci/run` on a clean clone of 4458bb6):
 tt 29 / 29 (N = 15 / 8; starts -0.34 / -0.23; 689 s, 650 s), met with one cycle to spare; ss_hot
 N = 8: 25 (start -0.02, 710 s); ss_cold N = 8: 34 (start +0.55, the fine word at its top 15.875;
 684 s); ff_hot N = 8: 22 (start -0.54, 718 s); ff_cold: both N stop in the loop's latency run
 ('Timestep too small' at xip.xbias.nd, 0.346 ns); ss_cold, ss_hot and ff_hot N = 15 were stopped at
-the 12-minute cap. The logic helper's direct runs of the same logic (benches/loop.py with signoff's
+the 12-minute cap. Direct runs of the same logic on the tree before that commit (benches/loop.py with signoff's
 header and netlist, no cap): ff_hot N = 15 21 (start -0.26, 737 s); ss_hot and ss_cold N = 15 not
 locked: the band the search picks cannot reach N x 300 MHz at any thermometer count.
 
@@ -27,4 +27,4 @@ finishes, at its cap.
 
 **Next** (attempt 3): a guard in the search that moves one band toward the middle when its predicted
 landing leaves the range the loop acquires from; the tt start margin; the bench's time outside the
-main run.
+loop run.

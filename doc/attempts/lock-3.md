@@ -1,4 +1,4 @@
-# lock, attempt 3 (issue 6, fourth session): a landing guard in the band search
+# lock, attempt 3 (commit bbe708d): a landing guard in the band search
 
 **Row.** lock (loop.lock_cycle <= 30, transistor loop bench, all five corners, N = 8 and 15).
 
@@ -12,13 +12,13 @@ starts at its landing (DOFF_TAB(8) 0.23 unit lower, N = 9 to 14 by a share;
 doc/failures/rtl-search-tt-start.md). (3) The loop bench builds the logic beside the search and
 runs the latency run beside the held pre-roll (benches/lib/transloop.py).
 
-**Figures** (lead's runs on the merged tree of bbe708d, `signoff sim` with patience 2, quiet machine,
-11:29 to 11:55 UTC on 23 Dec): tt 23 / 22 (N = 15 / 8; starts -0.27 / +0.00 unit; 454 s, 413 s);
+**Figures** (`signoff sim signoff/saatick.toml loop --corner C --at nmul=N` with patience 2 on the tree
+of bbe708d, quiet machine): tt 23 / 22 (N = 15 / 8; starts -0.27 / +0.00 unit; 454 s, 413 s);
 ss_hot N = 15 28 (start 0.00; was not locked); ss_cold N = 8 26 (was 34); ff_hot 25 / 24 (N = 15 /
 8). Not met: ss_cold N = 15, where the search now gives codes that land at 5.12 units but the loop
 run stops at 20.04 ns with 'Timestep too small'; ff_cold, where the loop stops the same way where a
-regenerative stage switches, also at a 3 ps step (deck helper; doc/failures/loop-ff-cold-newton-poison.md).
-The CI run of bbe708d (`.ci/run` on a clean clone, 12:33 to 13:17 UTC) gives the same at every
+regenerative stage switches, also at a 3 ps step (a direct run on the tree before commit bbe708d; doc/failures/loop-ff-cold-newton-poison.md).
+The CI run of bbe708d (`.ci/run` on a clean clone) gives the same at every
 corner it ran, and ss_hot N = 8 30 (589 s): met, on the limit.
 
 **Why not met.** Not the logic: both misses stop in the transistor transient, a numerical failure

@@ -1,4 +1,4 @@
-# random_jitter, attempt 1 (issue 6)
+# random_jitter, attempt 1 (cells of 4ea9220)
 
 **Tried.** The ring redesigned for overdrive and current (review 3-6: starving banks of 20 one-fin
 cells at 5..6 uA a fin, ictrl about 6x), the bias with a self-biased branch (review 3-7); no
@@ -9,8 +9,8 @@ filter on the DAC bias line.
 17.1 MHz). Before the redesign: 33.9 ps at N = 8, 23.8 at N = 15 (ring 8.3 ps at N = 15), with a
 linearised fallback loop.
 
-**Run.** `signoff sim signoff/saatick.toml model --corner tt` on a copy of the tree, 20:03 to 20:10
-UTC, run_time_s = 428 (model/jitter_budget.py inside the model bench).
+**Run.** `signoff sim signoff/saatick.toml model --corner tt` on a copy of the tree before commit
+4ea9220, run_time_s = 428 (model/jitter_budget.py inside the model bench).
 
 **Next.** The bias branch carries about 2.7 uA; its current noise passes unchanged through the
 band and thermometer mirrors into ictrl as white frequency noise, which the loop removes only

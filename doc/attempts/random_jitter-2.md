@@ -1,4 +1,4 @@
-# random_jitter, attempt 2 (issue 6)
+# random_jitter, attempt 2 (cells of 1f06505)
 
 **Where the noise was.** `.noise` of bias, banddac, tdac, rcdac and ringbias at the landing codes
 (range 0, band 89, thermometer 8, N = 8, tt; cells of 011120b), as the ring's fractional
@@ -17,7 +17,7 @@ current noise (about 2q/I) reaches ictrl unchanged, and the loop leaves y above 
 2. The whole chain before that mirror at 64x the current, same voltages (bias's core 256 fins a
    cell with R1, R2 / 256; bias's range banks, the band DAC and the tdac's input diode 64 fins a
    cell), rcdac's line and pass gates 4 fins, ringbias's mirror and NMOS diode 4 fins: DACs 3.9 ps,
-   ring 3.6, rj 5.34 ps at tt with the loop transfer of the 20:03 model run; 6.00 ps (DACs 4.34,
+   ring 3.6, rj 5.34 ps at tt with the loop transfer of a model run at tt on the tree before commit 4ea9220; 6.00 ps (DACs 4.34,
    ring 4.14) with the transfer of a model run with that ringbias (bandwidth 21.8 MHz: the 4-fin
    NMOS line sped the unit's settling, unit_tau_exp 0.40 to 0.52). Its operating
    point does not solve below about 0 C, and the model bench fails at tt on it
@@ -40,20 +40,18 @@ current noise (about 2q/I) reaches ictrl unchanged, and the loop leaves y above 
 **Figure.** Not met. Item 4 (the patch): rj_ps = 25.98 ps at ss_hot (N = 8; DACs 25.25, ring 6.06,
 divider 0.98, BBPD and refbuf 0.09; bandwidth 18.75 MHz; invariants 88 as on the cells of 011120b;
 against 35.25 ps on those cells in the same tree). At tt, merged into the project's tree with the
-model bench's noise-on transfer (`signoff sim signoff/saatick.toml model --corner tt`, 01:10 UTC,
-/work/runs/lead/jt): rj_ps = 22.16 ps (DACs 21.8 ps, 95.9 %), against 30.78 ps on the cells of
-011120b with the same bench (model-bench helper's run of 01:00); the loop at tt N = 15 on the same
+model bench's noise-on transfer (`signoff sim signoff/saatick.toml model --corner tt` on the tree before commit 1f06505): rj_ps = 22.16 ps (DACs 21.8 ps, 95.9 %), against 30.78 ps on the cells of
+011120b with the same bench (a run on the same tree with those cells); the loop at tt N = 15 on the same
 tree: lock 23, power 1.358 mW (was 0.524). Not run at ff_hot. Best figure
-of this attempt: item 2, 5.34 ps at tt (an estimate with the 20:03 loop transfer, not the model
+of this attempt: item 2, 5.34 ps at tt (an estimate with that stored loop transfer, not the model
 bench).
 
-**Runs.** `signoff sim signoff/saatick.toml model --corner C` on /work/runs/jitter2/tree, 00:00 to
-01:08 UTC (item 3: tt at 00:34, ss_hot at 00:42; item 4: ss_hot at 00:59, results copied to
-/work/runs/jitter2/result_*); the same on /work/runs/jitter2/base (cells of 011120b, the rest of
-the tree as /work/main at 22:29): 28.19 ps at tt (bandwidth 17.13 MHz), 35.25 ps at ss_hot
+**Runs.** `signoff sim signoff/saatick.toml model --corner C` on copies of the tree before commit 1f06505
+(item 3 at tt and ss_hot, item 4 at ss_hot); the same on a copy with the cells of 011120b and the
+rest of the tree as it stood after 011120b: 28.19 ps at tt (bandwidth 17.13 MHz), 35.25 ps at ss_hot
 (16.98 MHz, 88 invariant failures).
-Per-device noise: /work/runs/jitter2/s/dn.py, dnk.py (decks dn*.sp there). Item 2:
-/work/runs/jitter2/s/est_b.py (model/jitter_budget.py's estimate with a stored transfer).
+Per-device noise: scratch scripts dn.py, dnk.py (decks dn*.sp). Item 2: a scratch script est_b.py
+(model/jitter_budget.py's estimate with a stored transfer).
 
 **Next (attempt 3).** Item 4 costs 1.2 mA (0.83 mW at tt, 0.93 mW at ff_hot, chain at the top
 code). The row needs item 2 or more: the band DAC, bias's range banks and the

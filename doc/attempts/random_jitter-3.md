@@ -1,11 +1,11 @@
-# random_jitter, attempt 3 (issue 6)
+# random_jitter, attempt 3
 
 **Tried.** The chain before the tdac's always-on mirror at 64x the current, at the same densities
 and voltages: bias's range banks as 64-fin cells (pass gates, pull-downs and inverters 8 fins),
 the band DAC's mirror (input diode, always-on bank, bit banks) as 64 parallel slices of today's
 1-fin cells with its steering switches at 64x the fins and its inverters at 8, the tdac's input
 diode at 64 fins a cell; bias's core stays at 256 fins a cell (attempt 2), rcdac and ringbias
-unchanged (cells in /work/runs/jitter/tree/cells, patch /work/runs/jitter/attempt3_cells.patch).
+unchanged (a patch to the cells of the tree before commit 4458bb6, not committed).
 1. The operating point at -40 C. Bisected to the band DAC's PMOS mirror; one instance at 64x the
    fins or the cells fails at ss_cold and ff_cold with NaN at every node, and so does an exactly
    scaled deck (every device, rshunt, gmin and abstol at 8x), while separate 1x instances solve
@@ -36,12 +36,11 @@ bench (it cannot run this chain in its time), so not a row figure; the loop benc
 unit settling and power were not run. Power, from the DC currents at tt: iref 1.29 mA and icomp
 up to 1.47 mA at range 3, about 1.9 mW more than attempt 2 (1.358 mW at 4.5 GHz), an estimate.
 
-**Runs.** /work/runs/jitter/s: dcchk.py (cells cv1, the same sizes as the tree's: the DC table
+**Runs.** Scratch scripts on the tree before commit 4458bb6 (not kept): dcchk.py (cells cv1, the same sizes as the tree's: the DC table
 above), dn/dn.py (per-device `.noise`, dn/b0.* and dn/a3.*), est.py (jitter_budget.estimate
 on signoff's netlist of the model run with the three cells replaced: net_base.spice, net_a3o.spice;
-est_base_tt.log 06:06, est_a3o_tt.log 06:11, est_a3o_ss_hot.log 06:19, est_base_ss_hot.log
-06:22). Model bench: `signoff sim signoff/saatick.toml model
---corner tt` on /work/runs/jitter/tree, 05:27 to 05:40 UTC (/work/runs/jitter/model_tt_a3.log).
+at tt and ss_hot, base and attempt cells). Model bench: `signoff sim signoff/saatick.toml model
+--corner tt` on a copy of that tree with the attempt's cells.
 
 **Next (attempt 4).** Even with the chain's part at zero the ring gives 4.5 ps, so the row needs
 both: (a) the chain at 64x in a form the benches can run in time (one instance of a size that

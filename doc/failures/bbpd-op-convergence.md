@@ -21,6 +21,6 @@ reference and div sources) ramping from 0 to vdd in 0.2 ns; the first sampled re
 uic with a supply ramp (or .ic/.nodeset on the latches), and check that the run reached its stop
 time.
 
-**Runs that showed it.** In /work/scratch/bbpd with `ngspice -b`: e2.sp (tt, seed 102, vtmis 0.01,
+**Runs that showed it.** Scratch decks on the cells before commit da73498 (not kept), `ngspice -b`: e2.sp (tt, seed 102, vtmis 0.01,
 refbuf 3/3/2/6/5), op2c.sp (kit flop alone, CLK low fails, CLK high converges), coarse_tt.sp,
 f_tt_101_0.01_0.sp (rshunt, failed), uictest.sp (uic and ramp, runs).

@@ -17,6 +17,6 @@ start every cycle low and present the same load), then a NOR SR latch on their o
 active high). After the fix the decisions and decision times after an early and after a late cycle
 agree to 0.04 ps (three div times 0.4 ps apart). Cost: 4 devices.
 
-**Runs that showed it.** /work/scratch/bbpd/h_tt_2p.sp (before) and h_tt_2p_b.sp (after), tt,
-vtmis 0, `python3 hist.py tt 2e-12 49.2,49.6,50.0 NAME` in /work/scratch/bbpd (pattern
+**Runs that showed it.** Scratch decks on the cells before commit da73498 (not kept): h_tt_2p.sp (before) and h_tt_2p_b.sp (after), tt,
+vtmis 0, `python3 hist.py tt 2e-12 49.2,49.6,50.0 NAME` (pattern
 early, x, late, x per div time x); first seen as the non-monotonic bisection f_tt_101_0.0_{1,2}.

@@ -16,6 +16,6 @@ decision time grows as 15.8 -> 31.8 ps (about 2.8 ps per e-fold: a regenerating 
 nodes are at the rails by 100 ps. No late event on outp/outn. The sampling instant moved from
 12.3 ps to 7.7 ps after ref_clk (div 50 % crossing).
 
-**Runs that showed it.** In /work/scratch/bbpd: `python3 meta.py` (before: meta_tt.sp, now
+**Runs that showed it.** Scratch scripts on the cells before commit 5ddb656 (not kept): `python3 meta.py` (before: meta_tt.sp, now
 prefix/meta_tt.json), `python3 fixcheck.py` (after: fix_meta.sp and f_tt_101_0.0_*_fix.sp), tt,
 vtmis 0, max step 2 ps, trap.

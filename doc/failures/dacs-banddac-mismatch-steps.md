@@ -15,4 +15,4 @@ bias density it needed widened the corner spread (ff_hot lowest code 2.52 GHz > 
 Next: 4 to 8 cells a LSB in banks of at most ~700 cells (e.g. two instances per large bank), binary
 -> sub-binary from bit 1 on, and the bias top range at 24 parts to recover the span.
 
-**Run.** /work/scratch/dacs/meas.py tt 101..108 (run/meas_tt_*.json, summ.py), ends.py final8.json.
+**Run.** Scratch scripts on the cells before commit 5ddb656 (not kept): meas.py tt 101..108 (run/meas_tt_*.json, summ.py), ends.py final8.json.

@@ -12,4 +12,4 @@ rose at hot corners.
 always-on output; span needed fell to about 4.4x, and the chain spans min <= 2.2 GHz and
 max >= 5.0 GHz at all five corners (ends.py final.json).
 
-**Run.** /work/scratch/dacs/biasck.py and spread.py (first cells); ends.py final.json (final).
+**Run.** Scratch scripts on the cells before commit 5ddb656 (not kept): biasck.py and spread.py (first cells); ends.py final.json (final).

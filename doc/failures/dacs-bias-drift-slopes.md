@@ -17,6 +17,6 @@ tt process 6.5 % (code rng 2 band 150 count 8, 4.30 to 4.59 GHz) and 7.3 % (rng 
 about 60 to 105 units, inside rcdac's +-122 units (LSB 0.95 to 0.97 units). Supply still dominates:
 ictrl +0.21 % per mV against the ring's ideal +0.125.
 
-**Runs.** /work/runs/analog/w: `python3 chainf.py d_P_V_T P nom "2,150,8,128;0,80,8,128" V T` for
+**Runs.** Scratch block scripts on the tree before commit 4ea9220 (not kept): `python3 chainf.py d_P_V_T P nom "2,150,8,128;0,80,8,128" V T` for
 P = tt, ss_cold, ff_cold (process, rscale), V = 0.665, 0.735, T = -40, 125; first bias:
 `python3 chainf.py sv1|sv2|st1|st2 tt nom "2,180,8,128;0,105,8,128" 0.69|0.71 / 15|35`.

@@ -15,5 +15,5 @@ line (bias: the always-on bank's node sb; tdac: the unit-line diode's node nu); 
 current-steered (always on, PMOS to icomp or NMOS to vss); 2 cells a LSB, largest instance 790
 cells. After the fix every corner and seed solved from zero in the benches below, without nodeset.
 
-**Run.** /work/scratch/dacs/ends.py (run/ch_ends_ff_cold_0.sp), bisected with sed copies
+**Run.** Scratch scripts on the cells before commit 5ddb656 (not kept): ends.py (run/ch_ends_ff_cold_0.sp), bisected with sed copies
 run/t1.sp .. t10.sp; final: ends.py final.json and meas.py at all corners.

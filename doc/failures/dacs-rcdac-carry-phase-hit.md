@@ -14,5 +14,5 @@ is about Q_gate x (cells on / diode cells), whatever the line's decoupling or th
 off-going banks' gate charge returned to the line or drain-steered banks (not gate-switched, as the
 contract asks). The logic can keep the big carries rare (single steps, the integral re-stepped).
 
-**Runs.** /work/runs/analog/w: `CELLS=.../v/c1 python3 rchit.py h1 tt 2,180,8 127 128` (9.62 ps),
+**Runs.** Scratch block scripts on the tree before commit 4ea9220 (not kept): `CELLS=.../v/c1 python3 rchit.py h1 tt 2,180,8 127 128` (9.62 ps),
 `CELLS=.../v/c2 python3 rchit.py h2 tt 2,180,8 127 128` (7.13 ps), `CELLS=.../v/c3 ... 128 127` (6.02 ps).

@@ -19,6 +19,6 @@ cells in one instance).
 leaves the band DAC and the tdac's diode at 1 fin; the 64x chain is the noise figure attempt 3 can
 reach once its operating point solves (random_jitter-2.md).
 
-**Runs.** /work/runs/jitter2/s: dcchk.py, dcone.py with scale3.py .. scale6.py copies (cells
+**Runs.** Scratch scripts on the tree before commit 1f06505 (not kept): dcchk.py, dcone.py with scale3.py .. scale6.py copies (cells
 cz*, cv*, cw*, cy*, ct*, cu*); model bench `signoff sim signoff/saatick.toml model --corner tt` on
-/work/runs/jitter2/tree with those cells, 23:56 to 00:07 UTC (model_tt_b.log).
+a copy of that tree with those cells.

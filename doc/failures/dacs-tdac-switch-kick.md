@@ -16,5 +16,5 @@ together; the always-on mirror's line never sees the switching. Same bench, fina
 on-cycle charge is 81 to 85% of ideal (the rest is the ring head's own pole), off-cycle 93 to 94%,
 settle within 10% in about 0.6 ns.
 
-**Run.** /work/scratch/dacs/kick.py tt 40e-6 (first cells, run/k1.json) and kick.py tt 10e-6
+**Run.** Scratch scripts on the cells before commit 5ddb656 (not kept): kick.py tt 40e-6 (first cells, run/k1.json) and kick.py tt 10e-6
 (final topology); deck run/kick_tt.sp, trap, 1 ps max step, load = the ring's ringbias.

@@ -13,6 +13,6 @@ point (the same class of failure as doc/failures/bbpd-op-convergence.md).
 sets every cell's state within the first 0.5 ns. Every deck at every corner then ran to its stop time.
 The cells are unchanged.
 
-**Run that showed it.** Helper bench (scratch): the ss_cold N = 8, 4.5 GHz deck of the divider bench
+**Run that showed it.** A scratch divider bench on the cells before commit 5ddb656 (not kept): the ss_cold N = 8, 4.5 GHz deck of the divider bench
 driver (`python3 run.py ss_cold 8 4.5`); bisected by removing `Xdut` (converges) and the load
 devices (still fails).

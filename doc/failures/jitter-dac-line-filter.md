@@ -3,7 +3,7 @@
 **What broke.** A resistor (20 MOhm) and a capacitor (0.25 pF) between the tdac's input diode and
 its always-on mirror (the gate line that carries all the DAC chain's noise into ictrl), with a
 bypass switch for the band search, left the DAC share at 21.3 ps at tt (from 27.9; N = 8, the
-loop transfer of the 20:03 model run), 21.0 ps of it the resistor's own thermal noise.
+loop transfer of the model run at tt on the tree before commit 4ea9220), 21.0 ps of it the resistor's own thermal noise.
 
 **Cause.** kT/C. Below the filter's corner the gate line carries the resistor's 4kTR, which the
 mirror turns into relative current noise 4kTR (gm/I)^2 (gm/I about 24 /V): 2e-10 /Hz of y at
@@ -20,5 +20,5 @@ estimated (not simulated) at about 0.8 us.
 **Fix.** No filter: the branches before the last mirror carry more current instead (relative
 noise goes as 1/current; attempt 2, doc/attempts/random_jitter-2.md).
 
-**Runs.** /work/runs/jitter2/s: dn.py (per-device .noise of the chain, cells of 011120b),
+**Runs.** Scratch scripts on the tree before commit 1f06505 (not kept): dn.py (per-device .noise of the chain, cells of 011120b),
 dn2.py with the filtered tdac (dn2_tt.*), jit.py (the integral over the measured transfer).

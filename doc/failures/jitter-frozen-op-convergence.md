@@ -4,7 +4,7 @@
 div edge's path held) and the StrongARM in one circuit. At 6 of 20 points the operating point failed
 (`Transient op failed, timestep too small`, `trouble with node xdiv.xc0.rstb`), the following
 `.noise` aborted (`Too many iterations without convergence`), and the deck ran past its 400 s limit
-(run: `signoff sim signoff/saatick.toml jitter_budget --corner tt` in /work/runs/jitter/tree, 17:47 UTC).
+(run: `signoff sim signoff/saatick.toml jitter_budget --corner tt` on the tree before commit 4ea9220).
 A second cause: `.noise` needs its input source to carry `ac 1` (`Noise input source vfb has no AC
 value`).
 

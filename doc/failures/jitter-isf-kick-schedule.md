@@ -16,4 +16,4 @@ its list as an expression.
 **Fix.** (1) A round of five kicks lasts a whole number of periods (13), so a node's kicks advance by
 T/10 and the five nodes interleave at T/50 (50 phases). (2) The fit carries one alternating term a
 node and drops edges from 3 ps before a kick; residual 0.08 fs. (3) Bias points are written as
-`let p[i] = value`. Runs: model/jitter_budget.py --ring-only at tt, N = 15, /work/runs/jitter/dev1.
+`let p[i] = value`. Runs: model/jitter_budget.py --ring-only at tt, N = 15, on the tree before commit 4ea9220.

@@ -32,8 +32,8 @@ operating points solved from a start-up transient (changes to the decks, not the
 noise a device instead of more current (a lower gm/I at the same DC, which changes the chain's
 voltages and so the 0.1 % DC check).
 
-**Runs.** /work/runs/jitter/s: dcchk.py with chain.tpl (the chain's `.op` at 8 codes and five
+**Runs.** Scratch scripts on the tree before commit 4458bb6 (not kept): dcchk.py with chain.tpl (the chain's `.op` at 8 codes and five
 corners), bis.py, bis2.py, parts.py, kfull.py (bisection), t/m1.sp to m7.sp (band DAC alone,
 ideal iref), optsweep.py and optsweep2.py (options), nt.py (time and iterations, dc.sp's style with
-`reset`); model bench on /work/runs/jitter/tree, 05:27 to 05:40 UTC
-(/work/runs/jitter/model_tt_a3.log: "had not finished after 12 minutes").
+`reset`); model bench (`signoff sim signoff/saatick.toml model --corner tt`) on a copy of that tree
+with the attempt's cells: "had not finished after 12 minutes".

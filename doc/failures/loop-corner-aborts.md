@@ -22,12 +22,12 @@ stopped at the preset writer's go (all at the 4 ps maximum step).
    not move it (exp/ssl/qa.sp, qb.sp). With ngspice's own sparse solver in place of KLU the same
    deck runs through (qd.sp), and the whole ss_cold N = 15 run reaches its end (847 s); it does not
    lock, because the search's band reaches 4.5 GHz at no thermometer count (the search-offset
-   table, not the bench). KLU then stopped tt N = 15 at cycle 0 too, on the logic of 00:27 (20.064 ns,
+   table, not the bench). KLU then stopped tt N = 15 at cycle 0 too, on an interim logic of the tree before commit 1f06505 (20.064 ns,
    "singular matrix: check node xip.xrt.xff.n_6_12" and five more nodes of the kit flop in the
    retiming cell, then "cause unrecorded"). Fix (partial): the loop and latency decks take the
-   sparse solver at every corner (transloop.SOLVER). NOT fixed: on the logic of 00:27 (preset 2.625
+   sparse solver at every corner (transloop.SOLVER). NOT fixed: on that interim logic (preset 2.625
    units instead of 6.875) ss_cold N = 15 stops at the same 20.037 ns with the sparse solver and the
-   logic's outputs 20 ps late (00:44 run, /work/runs/loop2/results/main_sscold15). At that instant,
+   logic's outputs 20 ps late. At that instant,
    before ref_clk crosses and before the logic moves anything, clk_out (held high by retention)
    is kicked 6 mV above vdd; the cause is not found.
 
@@ -48,11 +48,11 @@ stopped at the preset writer's go (all at the 4 ps maximum step).
    stop at cycle 0. At a 3 ps or 2 ps maximum step the first edges pass (0.8 ns pieces). So the
    loop at ff_cold needs a smaller maximum step than the other corners, and the search with it
    (review 3-2): about 1.3 to 2 times the 4 ps run, over the cap. Not fixed; the bench fails there
-   with "lat.log says 'Timestep too small'" (tree of 22:52), and on the tree of 00:27 (another
+   with "lat.log says 'Timestep too small'" (the tree of 011120b with the bench's cuts), and on the interim tree (another
    operating-point ladder in searchcodes.py) already at the search's run at N x 300 MHz ("lc_l run 0,
    ladder step 3: stopped at 1.676e-08 s"): the ring at 4.5 GHz is itself on the edge at 4 ps there.
 
-6. *tt N = 15 on the logic of 00:27, cycle 0 (20.064 ns, 12.7 ps after ref_clk's edge, inside the
+6. *tt N = 15 on the interim logic, cycle 0 (20.064 ns, 12.7 ps after ref_clk's edge, inside the
    10 ps ramps of the codes the logic moves there), "cause unrecorded", with either solver.* The
    same place as doc/failures/loop-cosim-step-collapse.md, whose fix (the logic's outputs 5 ps after
    its inputs instead of 1 ps) no longer holds with the new start (preset 4.875 units). With the
@@ -60,5 +60,5 @@ stopped at the preset writer's go (all at the 4 ps maximum step).
    20 ps in benches/loop/loop.sp, still no slower than the kit's flops (20 to 50 ps from clock to
    output); the codes reach the DACs 15 ps later in a 3.33 ns cycle.
 
-**Runs.** /work/runs/loop2/exp (ngspice -b on the decks named), /work/runs/loop2/treeC and treeD
-(`signoff sim signoff/saatick.toml loop --corner ss_cold|ff_cold --at nmul=15`).
+**Runs.** `ngspice -b` on the scratch decks named (not kept) and `signoff sim signoff/saatick.toml loop
+--corner ss_cold|ff_cold --at nmul=15`, all on copies of the tree before commit 1f06505.

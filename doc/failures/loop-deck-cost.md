@@ -1,13 +1,13 @@
 # loop: the deck's cost a cycle cannot be halved from the deck, and a step-true step costs 2.3 to 3.7 times as much
 
-**What broke.** Issue 6, third session: the loop deck was to cost about 5 s a reference cycle, down from
+**What broke.** Before commit 4458bb6 the loop deck was to cost about 5 s a reference cycle, down from
 9 to 10 s, so that the 64-cycle run and the match bench could fit their caps. It was also to land within
 0.1 unit of a fine-step run (review 3-2). Neither the solver, the tolerances, the integration method,
 what is saved, nor the bridge moves the cost by more than a few per cent. At the 4 ps step the landing
 lies about 4.2 units (N = 15) and 0.7 unit (N = 8) from the 0.5 ps one.
 
-**Where the time goes.** Frozen tree of 04:20, tt, `signoff sim signoff/saatick.toml loop --corner tt
---at nmul=15` (and 8), /work/runs/deck/base:
+**Where the time goes.** A frozen copy of the tree before commit 4458bb6, tt, `signoff sim signoff/saatick.toml loop
+--corner tt --at nmul=15` (and 8):
 
 | N | loop run | time points | Newton iterations | per point | per iteration | per cycle |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ bound, devices with near-zero charges set it.
 | 15, 0.5 ps | 2, 150 | 3.937 | stopped at cycle 30 (loop-fine-step-collapse.md) | | | | | over 1.38 M at cycle 30 |
 | 8, 4 ps | 0, 88 | 9.225 | 9.148 | 29 | 3.39 ps | -74.7 dBc | 1.113 mW | 462 s, 165,893 |
 | 8, 1 ps | 0, 88 | 8.528 | 8.461 | 29 | 3.30 ps | -79.7 dBc | 1.113 mW | 1943 s, 539,504 |
-| 8, 0.5 ps | 0, 88 | 8.500 | stopped by hand in the loop run (it would have ended after 07:00) | | | | | |
+| 8, 0.5 ps | 0, 88 | 8.500 | stopped by hand in the loop run, which would not have ended before commit 4458bb6 | | | | | |
 
 At N = 8 the band holds. On the same codes the loop's landing moves by 0.69 unit from 1 ps to 4 ps,
 with the same lock cycle. At N = 15 the loop lands 0.085 (4 ps) and 0.094 unit (1 ps) above its own
@@ -107,8 +107,8 @@ trapezoidal rule's error on the ring's 10 ps edges slows the ring as the step sq
 At 64 cycles it would need about 240,000 iterations, about 670 s for the run alone. Review 3-2 is
 still unmet: 4 ps lands about 4.2 units (N = 15) and 0.7 unit (N = 8) from the 0.5 ps step. Only fewer
 devices evaluated at every point would cut the cost a cycle, for instance the divider and the
-thermometer DAC (222 of 543). That is the analog helper's to decide.
+thermometer DAC (222 of 543). That is a change to the cells.
 
-**Runs.** /work/runs/deck/base (b15, b8: the 4 ps bench; ls/N15_1ps, ls/N15_05ps, ls/N8_1ps,
-ls/N8_05ps), /work/runs/deck/exp (p0 to p3 with `rusage all` and p0.perf; ringf*.txt; lb4.txt,
-lb2.txt, lb15f.txt, lb8.txt), 04:22 to 06:04, with the machine's load at 1 to 8.
+**Runs.** On the frozen copy: the 4 ps bench at N = 15 and 8, `LOOP_TMAX` runs at 1 and 0.5 ps for
+N = 15 and 8, and scratch decks (p0 to p3 with `rusage all` and a perf profile; ring, bridge and
+solver variants), with the machine's load at 1 to 8.

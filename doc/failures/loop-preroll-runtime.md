@@ -1,11 +1,11 @@
-# loop: the bench still ran over its 12-minute cap (issue 6, second session)
+# loop: the bench still ran over its 12-minute cap
 
 **What broke.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=15` and `--at nmul=8`
-(tree of 22:30) were both stopped at the 12-minute cap, N = 15 at 222 ns of its 245 ns loop run and
+(a copy of the tree before commit 1f06505) were both stopped at the 12-minute cap, N = 15 at 222 ns of its 245 ns loop run and
 N = 8 at 240 ns, with about eight simulations sharing the machine.
 
 **Where the time goes.** The loop deck cut at 70 ns (cycle 0 at 30.3 ns), tt N = 15, `rusage all`
-(/work/runs/loop2/exp/e0.sp, e1.sp, e2.sp):
+(scratch decks e0.sp, e1.sp, e2.sp on the same tree):
 
 | | time points | rejected | Newton iterations | per point | analysis |
 |---|---|---|---|---|---|
@@ -40,14 +40,14 @@ The shunts, the shorter pre-roll and the earlier end together, tt N = 15 from th
 against the same deck without them, both with KLU, aligned at cycle 0 (exp/pre1, `python3
 tools/cmp2.py e1.txt pre1/loop.txt ...`): clk_out's edges within 0.12 ps over 36 ns of loop, f over
 the second half 1.9e-6 apart, div within 0.18 ps, the thermometer count, integral, recentring code,
-lock and gear identical. The whole tt N = 15 run with every cut (23:28-23:40) gave lock_cycle 44
-and 0.524 mW as the `make lock` run of 20:04 on the same logic and start (3.96 units above the
+lock and gear identical. The whole tt N = 15 run with every cut gave lock_cycle 44 and
+0.524 mW as the `make lock` run on the tree before commit 4ea9220 did, on the same logic and start (3.96 units above the
 landing), and TIE 2.65 against 2.84 ps.
 
 **Taken, then dropped.** KLU (`.option klu`): in the 70 ns piece 10 % fewer iterations and 14 % less
 time (factor and solve 11.1 s against 19.2 s), clk_out's edges within 0.09 ps over 40 ns of running
 ring and f within 5e-7 (a thermometer unit is about 1e-3); but it stopped loop runs at cycle 0 at
-ss_cold and, on the logic of 00:27, at tt (doc/failures/loop-corner-aborts.md). The runs in the
+ss_cold and, on an interim logic of the tree before commit 1f06505, at tt (doc/failures/loop-corner-aborts.md). The runs in the
 table below up to ff_hot used it; ss_cold used the sparse solver.
 
 **Not taken.** A longer maximum step (review 3-2: the landing already moves by 0.74 unit between 2
@@ -57,23 +57,23 @@ edges cut into ten pieces (same waveform, shorter steps around the BBPD's switch
 stop at cycle 0 and did not help ff_cold: dropped.
 
 **Still over.** The whole bench with these cuts (`signoff sim signoff/saatick.toml loop --corner C
---at nmul=N` in copies of the tree, eight to eleven simulations sharing the eight cores; logic of
-HEAD in the copies of 22:52, the lead's logic in those of 00:31):
+--at nmul=N` in copies of the tree, eight to eleven simulations sharing the eight cores; the logic
+of 011120b, or a later logic of the tree before commit 1f06505):
 
-| corner, N, copy | solver, logic delay | bench | search | loop run | time points | iterations |
+| corner, N, logic | solver, logic delay | bench | search | loop run | time points | iterations |
 |---|---|---|---|---|---|---|
-| tt, 15, 22:52 | KLU, 5 ps | 724 s | 39 s | 659 s | 59,650 | 240,876 |
-| tt, 8, 22:52 | KLU, 5 ps | 673 s | 39 s | 608 s | 59,662 | 217,240 |
-| ss_hot, 15, 22:52 | KLU, 5 ps | 808 s | 42 s | 740 s | 59,499 | 231,445 |
-| ss_hot, 8, 22:52 | KLU, 5 ps | 642 s | 35 s | 581 s | 59,688 | 212,710 |
-| ff_hot, 15, 22:52 | KLU, 5 ps | 922 s | 48 s | 849 s | 59,521 | 240,182 |
-| ff_hot, 8, 22:52 | KLU, 5 ps | 805 s | 52 s | 723 s | 59,519 | 215,776 |
-| ss_cold, 15, 22:52 | sparse, 5 ps | 847 s | 76 s | 744 s | 59,491 | 241,024 |
-| ss_cold, 8, 22:52 | sparse, 5 ps | 804 s | 105 s | 656 s | 59,641 | 222,232 |
-| tt, 8, 00:31 | KLU, 5 ps | 661 s | 43 s | 590 s | 59,651 | 217,106 |
-| tt, 15, 00:31 | sparse, 20 ps | 764 s | 38 s | 699 s | 59,734 | 241,153 |
+| tt, 15, 011120b | KLU, 5 ps | 724 s | 39 s | 659 s | 59,650 | 240,876 |
+| tt, 8, 011120b | KLU, 5 ps | 673 s | 39 s | 608 s | 59,662 | 217,240 |
+| ss_hot, 15, 011120b | KLU, 5 ps | 808 s | 42 s | 740 s | 59,499 | 231,445 |
+| ss_hot, 8, 011120b | KLU, 5 ps | 642 s | 35 s | 581 s | 59,688 | 212,710 |
+| ff_hot, 15, 011120b | KLU, 5 ps | 922 s | 48 s | 849 s | 59,521 | 240,182 |
+| ff_hot, 8, 011120b | KLU, 5 ps | 805 s | 52 s | 723 s | 59,519 | 215,776 |
+| ss_cold, 15, 011120b | sparse, 5 ps | 847 s | 76 s | 744 s | 59,491 | 241,024 |
+| ss_cold, 8, 011120b | sparse, 5 ps | 804 s | 105 s | 656 s | 59,641 | 222,232 |
+| tt, 8, later | KLU, 5 ps | 661 s | 43 s | 590 s | 59,651 | 217,106 |
+| tt, 15, later | sparse, 20 ps | 764 s | 38 s | 699 s | 59,734 | 241,153 |
 
-The runs of 17:47-18:02 (/work/runs/loop/tree, seven other simulations, older logic and codes) took
+The runs on the tree before commit 4ea9220 (seven other simulations, older logic and codes) took
 867 s (tt N = 15, 242,066 iterations at a 4.04 ps step) and 871 s (tt N = 8, 231,607). The
 iterations fell by 0.5 to 6 % (the shorter pre-roll and end); with the sparse solver, which the
 bench keeps, an iteration costs what it did; the rest of the difference is the machine's load, which

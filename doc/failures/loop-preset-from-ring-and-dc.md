@@ -6,7 +6,7 @@ did not lock: at N = 8 the phase error drifted late by about 3.9 ps a cycle in t
 ring's frequency was 0.07 % low (f_out 2.39833 GHz), and 24 equal signs sent it back to
 acquisition; N = 15 ended 0.09 % fast. The acquisition slopes put the real landing near 9.2 (N = 8).
 (Runs: `python3 benches/loop.py` through a local driver with the sign-off's header and netlist at
-tt, run folders /tmp/lt2/run8 and run15, 04:36.)
+tt, N = 8 and 15, on the tree before commit e1dca2f.)
 
 **Cause.** The logic's acquisition scheme needs the preset within about +-0.1 unit
 (doc/failures/rtl-acquisition-shift-rule.md). The ring behind the real DACs and the ring behind an

@@ -2,7 +2,7 @@
 
 **What broke.** With the preset from P4 (whole-IP runs, max step 2 ps) the N = 8 loop at tt
 settled in tracking with bb stuck at 'up', the phase drifting late by about 1 ps a cycle, and the
-lock flag never rose (phase error mean 21.6 ps; run 05:08, /tmp/lt2/run8). The acquisition
+lock flag never rose (phase error mean 21.6 ps; the same N = 8 run on the tree before commit e1dca2f). The acquisition
 slopes put the loop's own landing near 9.6 against the preset 9.09.
 
 **Cause.** The 64-cycle run uses a 4 ps maximum step (the bench's 12-minute cap); the same P4

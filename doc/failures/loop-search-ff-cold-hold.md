@@ -23,11 +23,11 @@ changes. At ff_cold the search's ring is then the 2 ps ring at those runs (f abo
 4 ps ring at tt), not the loop's own 4 ps ring.
 
 **Runs.** `loop_codes` called alone with the header and cells of the CI run's folders at the loop's
-4 ps (/work/runs/tuning/lc.py): ff_cold N = 8 rng 0, band 71, word 13.5, preset 8.371 units, landing
-8.495, 102 s (/work/runs/tuning/lc/ffc8; the tuning bench's nominal N = 8 at ff_cold: rng 0, band
+4 ps (a scratch script on the tree before commit 4458bb6): ff_cold N = 8 rng 0, band 71, word 13.5, preset 8.371 units, landing
+8.495, 102 s (the tuning bench's nominal N = 8 at ff_cold: rng 0, band
 71, landing 8.71); ff_cold N = 15 rng 1, band 220, word 10.5, preset 2.992, landing 5.792, 117 s
-(lc/ffc15; tuning: rng 1, band 220, 5.83); tt N = 15 rng 2, band 151, word 12.375, preset 4.8672,
-landing 5.138, the CI run's figures to the last digit (lc/tt15). `signoff sim ... loop --corner
-ff_cold --at nmul=8` (/work/runs/tuning/loop_ffc8): the search gives the same codes in 124 s and the
+(tuning: rng 1, band 220, 5.83); tt N = 15 rng 2, band 151, word 12.375, preset 4.8672,
+landing 5.138, the CI run's figures to the last digit. `signoff sim ... loop --corner
+ff_cold --at nmul=8` on the same tree: the search gives the same codes in 124 s and the
 bench goes on to its latency run, which stops at 0.346 ns ("Timestep too small", xip.xbias.nd): the
 loop deck's own 4 ps limit at ff_cold (loop-corner-aborts.md, item 5), not the search's.

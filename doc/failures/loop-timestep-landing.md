@@ -3,7 +3,7 @@
 **What broke.** Review 3-2 asks that the loop's step move the landing by under 0.1 unit. The ring's
 frequency depends on the maximum step of the trapezoidal integration far more than that. The
 oscillator with its loads (cells/osc.sp, the transistor divider, the PHY's buffer) at one ideal
-ictrl, tt, 6 ns runs (`/work/runs/loop/prof/ringstep.py`, 17:00):
+ictrl, tt, 6 ns runs (a scratch script on the tree before commit 4ea9220):
 
 | max step | 4 ps | 2 ps | 1 ps | 0.5 ps |
 |---|---|---|---|---|
@@ -26,8 +26,8 @@ landing still moves with the step: `make -j2 lock-step` records it. A step small
 unit (about 0.5 ps) costs about eight times the 4 ps run, which already exceeds the 12-minute cap
 (doc/failures/loop-runtime.md).
 
-**Recorded: `make -j2 lock-step N=15` at tt** (tree of 18:05, run in /work/runs/loop/tree_step,
-18:06-19:16; the search and the loop at each step; loop landing = the integral's mean over cycles
+**Recorded: `make -j2 lock-step N=15` at tt** (on the tree before commit 4ea9220;
+the search and the loop at each step; loop landing = the integral's mean over cycles
 54..63):
 
 | max step | rng, band | search landing | loop landing | lock_cycle | TIE | loop run |

@@ -1,9 +1,9 @@
 # match: the bench alone still runs about four times its 12-minute cap
 
 **What broke.** `signoff sim signoff/saatick.toml match --corner tt` with `python3 benches/match.py`
-(copy of /work/main rsynced 22:33, /work/runs/match2/treeA) was stopped at the 12-minute cap
-(22:34-22:46) in its first transistor run. Run outside signoff with the same environment
-(/work/runs/match2/dev/run.sh tt, 23:49 to 00:35), the bench took 2777 s (46 min).
+(a copy of the tree before commit 1f06505) was stopped at the 12-minute cap in its first transistor
+run. Run outside signoff with the same environment (`python3 benches/match.py` at tt on the same
+tree), the bench took 2777 s (46 min).
 
 **Where the time goes (tt, N = 8, one ngspice at a time, the machine shared with 6 to 8 other
 ngspice runs).**
@@ -25,6 +25,6 @@ transistor runs start at the chain's count and the model's lock phase instead of
 lock flag rose with the integral still 0.3 unit low (doc/failures/match-step-instant.md).
 
 **Not fixed.** Two transistor runs of at least 64 + 8 cycles after a settled lock cannot fit 12
-minutes at 9 s a cycle. What would: the deck at about 2.5 s a cycle (benches/lib/transloop.py, the loop
-helper's), and a preset writer that starts the logic in the tracking gear with the integral
+minutes at 9 s a cycle. What would: the deck at about 2.5 s a cycle (benches/lib/transloop.py),
+and a preset writer that starts the logic in the tracking gear with the integral
 loaded (rtl/saatick_cosim.sv), which removes the acquisition lock-in and about 40 cycles a run.

@@ -1,6 +1,6 @@
 # model bench: the characterisation stopped at ss_cold and ff_cold
 
-**What broke.** CI run of 20:16: at ss_cold the DC deck ended in a failed operating point
+**What broke.** The CI run of 4ea9220: at ss_cold the DC deck ended in a failed operating point
 (`dc.sp`, range 1, band 128, count 15: gmin and source stepping and the transient op failed,
 "singular matrix ... xtdac.t1g"); at ff_cold a BBPD run stopped with "Timestep too small ... trouble
 with node ref_in" (bbpd_06 in its second cycle, its rerun 0.01 ps later, bbpd_07, in its first).
@@ -22,7 +22,7 @@ about 7 s, not 55 s; ring_0 at tt 1.701189 against 1.701190 GHz with Sparse). Th
 hold follows ictrl (4 ns + 400 ns uA / ictrl, at most 10 ns; ring_figures still checks the
 settling), div edges before the release are dropped, and a stop time is compared to 1e-5.
 
-**Runs.** /work/runs/model2/exp: dc_<corner> (noopiter at the five corners), fc/sweep.sh (bbpd
+**Runs.** Scratch runs on the tree before commit 1f06505 (not kept): dc_<corner> (noopiter at the five corners), fc/sweep.sh (bbpd
 options at ff_cold), sc/d1 (dc retry), opt/ (ring op with KLU), run_ss_cold and run_ff_cold
 (`python3 benches/model.py --params-only`, the CI run's header and netlist): characterisation
 finishes, 568 s at ss_cold and 452 s at ff_cold with the machine loaded (8 to 10).

@@ -20,5 +20,5 @@ disable fork`, so a newer edge replaces the pending one (inertial delay) in both
 Irwin-Hall normal deviates of `am_params` replace `$dist_normal`, whose sequences differ between
 the two simulators (same seed: -377715, 435360 in Icarus; 471192, 144695 in Verilator).
 
-**Runs.** /work/runs/model/t1: f.sv, f2.sv, f4.sv (capture), f3.sv (intra-assignment delay),
+**Runs.** Scratch testbenches on the tree before commit 4ea9220 (not kept): f.sv, f2.sv, f4.sv (capture), f3.sv (intra-assignment delay),
 f5.sv (the fix: both simulators fire at 210.125, 312.5 and 321.0 ps), t.sv ($dist_normal).

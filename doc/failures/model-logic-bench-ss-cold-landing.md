@@ -2,7 +2,8 @@
 
 **What broke.** The logic bench's `search` case at ss_cold, N = 8, lands at 2.77 units (row
 landing_low: >= 3); every other N and corner lands between 3.05 and 7.47 (both simulators agree).
-Landings at N = 8..15 (Icarus = Verilator, clean tree of 17:30 UTC):
+Landings at N = 8..15 (Icarus = Verilator, a clean copy of the tree before commit
+4ea9220):
 tt 5.58 6.74 6.42 4.93 5.82 6.39 6.70 7.47; ss_cold 2.77 3.05 4.08 3.87 4.97 4.38 5.90 5.77;
 ss_hot 4.42 .. 6.36; ff_cold 4.60 .. 6.75; ff_hot 4.93 .. 7.40.
 
@@ -18,10 +19,10 @@ only as good as those lines.
 higher, as tuning's K0 does, or per-range offsets), or the characterisation bench's generated
 ss_cold file shows the estimate was pessimistic. The bench keeps the row's 3..12 check as it is.
 
-**Runs.** `python3 benches/logic.py --dir /work/runs/model/clean1` in /work/runs/model/tree (copy
-of /work/main at 17:30 UTC): failures = 2 (this case in Verilator and Icarus), 105 runs, 233 s.
+**Runs.** `python3 benches/logic.py` on a copy of the tree before commit 4ea9220, before the logic's
+preset change: failures = 2 (this case in Verilator and Icarus), 105 runs, 233 s.
 
-**After the logic's preset change (rtl of 18:16 UTC).** Same bench, copy of /work/main at 18:46 UTC
-(`python3 benches/logic.py --dir /work/runs/model/clean3`): failures = 0, 105 runs, 200 s; landings
+**After the logic's preset change.** The same bench on a later copy of the tree before commit 4ea9220:
+failures = 0, 105 runs, 200 s; landings
 4.08 to 8.77 units over N = 8..15 and the five committed parameter files (ss_cold 4.28 5.64 4.08
 6.55 7.38 6.56 5.90 5.77).

@@ -14,6 +14,7 @@ meaning). The same held for strongarm_am's decision inside the metastable window
 `am_params::next`, Irwin-Hall as before; strongarm: one step) that writes the block's `st`
 directly; the package tasks stay for the testbenches' own draws.
 
-**Runs.** /work/runs/model2/vl/dbg (Verilator, tt parameters of CI 20:16 plus ring_rj_ps 7.5):
+**Runs.** Verilator on the tree before commit 1f06505 (tt parameters of the CI run of 4ea9220 plus
+ring_rj_ps 7.5):
 before, stage 5 rise delay 15.477 ps every half period (49.813 - 6 x 5.723); after, 35.968, 48.357,
 34.608 ps ...

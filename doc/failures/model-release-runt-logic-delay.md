@@ -1,6 +1,6 @@
 # model: a 29.5 ps clk_out pulse at every retention release at ss_hot
 
-**What broke.** The model bench at ss_hot (CI run of 20:16) counted 88 invariant failures, one a
+**What broke.** The model bench at ss_hot (the CI run of 4ea9220) counted 88 invariant failures, one a
 run: `(a) high pulse of 29.526 ps` on clk_out at the retention release after each cold start,
 stop, N change and wake. tt and ff_hot counted none.
 
@@ -16,9 +16,9 @@ rest of `LOGIC_DELAY_PS`; the model bench did not.
 
 **Fix.** tb_model.sv takes the logic bench's delays (T_CQ = 50 ps on every output, div late by
 LOGIC_DELAY_PS - T_CQ). The release now lands 50 ps after fb's rise, after fbx (34.2 ps at ss_hot),
-and the first clk_out pulse is a whole one. The circuit's own requirement remains and is the
-lead's to keep: the clock-stop flop's clock-to-output (plus its wire) must exceed the outbuf copy's
-rise delay, 34.2 ps at ss_hot (26.0 ps at tt); the flow (issue 8) should check it.
+and the first clk_out pulse is a whole one. The circuit's own requirement remains and must be
+kept at the top level: the clock-stop flop's clock-to-output (plus its wire) must exceed the outbuf copy's
+rise delay, 34.2 ps at ss_hot (26.0 ps at tt); the flow should check it once it is run.
 
-**Runs.** /work/runs/model2/vl (build.sh, CI parameters of 20:16): cold start at ss_hot N = 8 and
+**Runs.** Verilator on the tree before commit 1f06505 (parameters of the CI run of 4ea9220): cold start at ss_hot N = 8 and
 15, invariant_failures 0 with the delays; before, 1 a run (CI sim logs).

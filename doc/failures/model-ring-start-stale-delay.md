@@ -12,5 +12,5 @@ of ring_rst reached the cgate before (or after: the order is the simulator's) th
 recomputes the delays from the present (lagged) ictrl; the lag starts from the first valid
 ictrl instead of 0, and its time constant is taken at the target current.
 
-**Runs.** /work/runs/model/t2 (tb.sv, Icarus and Verilator): before, `fb: 0 rises` in 20 ns after
+**Runs.** A scratch testbench on the tree before commit 4ea9220 (tb.sv, Icarus and Verilator): before, `fb: 0 rises` in 20 ns after
 release; after, 50 rises, f = 2.39234 GHz in both simulators.

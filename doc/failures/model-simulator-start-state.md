@@ -16,6 +16,6 @@ excluding the moves of that same instant (the reset's own). The bench gives ever
 reset a falling edge (rst_n 1, then 0 at 1 ps) in both simulators. (2) The reset case tests each
 output with its own `$isunknown`.
 
-**Runs.** /work/runs/model/t3 (tb_logic.sv, case search N = 8 tt, Verilator: invariant_failures = 3
-before, 0 after); /work/runs/model/lb1 (Icarus reset: 400 cycles flagged), /work/runs/model/t3
-(after: CASE reset: PASS).
+**Runs.** Scratch copies of tb_logic.sv on the tree before commit 4ea9220: case search N = 8 tt in Verilator
+(invariant_failures = 3 before, 0 after), the Icarus reset case (400 cycles flagged before; after,
+CASE reset: PASS).

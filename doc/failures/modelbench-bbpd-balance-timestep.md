@@ -5,7 +5,7 @@ transient (0.4 ps, then 1 ps a cycle, 40 to 100 cycles). At tt it stopped with "
 small ... trouble with node ref_in" in the cycle whose div edge lay within a few fs of the
 StrongARM's balance (ngspice exit code 0, the waveform ending early). Tighter tolerances
 (`gmin=1e-15 abstol=1e-13 vntol=1e-7`) let one case through and failed the next.
-(Runs: /work/runs/char/t1/bbpd.sp, b_a.sp, b_b.sp, b_c.sp at tt; dev run /work/runs/char/dev/tt/bbpd_a.)
+(Runs: scratch decks bbpd.sp, b_a.sp, b_b.sp, b_c.sp at tt and the model bench's bbpd run at tt, on the tree before commit 4ea9220.)
 
 **Cause.** A decision at exact balance regenerates from almost nothing; the solver's step falls
 to 1e-23 s. The circuit is not wrong (the loop bench's decisions lie ps away from balance).

@@ -3,7 +3,7 @@
 **What broke.** `div.sp` first released div_rst at 40 down to 0 ps before a clock rise, eight
 releases in one transient. ngspice stopped ("Timestep too small", trouble with node vrst#branch)
 at a release 24 ps before the rise, and again with releases 80 to 38 ps before it, at the clock
-edge following a release. (Runs: /work/runs/char/dev/tt/div, three attempts, tt.)
+edge following a release. (Runs: the model bench's divider run at tt, three attempts, on the tree before commit 4ea9220.)
 
 **Cause.** A release close to an input edge is a race in the TSPC cells; the several releases of
 one transient also put the sources' breakpoints close together. In the product the divider is

@@ -1,7 +1,7 @@
 # modelbench: the match bench does not fit its 12 minutes
 
-**What broke.** The match part at tt, N = 8 (dev run of `match_bench` in benches/model.py with the
-tt parameters of 18:25, /work/runs/char/devm/tt, started 18:59): the transistor run of the phase
+**What broke.** The match part at tt, N = 8 (`match_bench` of benches/model.py run alone, with tt
+parameters characterised on the tree before commit 4ea9220): the transistor run of the phase
 step (benches/lib/transloop.py step_response: the lock row's start, the step at loop cycle 40,
 64 cycles after, 113 reference cycles at a 4 ps maximum step) took about 17 minutes of one
 ngspice process (1140 s into the match part with the preset and latency runs); the frequency-step
@@ -9,12 +9,12 @@ run is as long. With the characterisation (3.5 minutes) and the model loop (1.5 
 bench takes about 40 minutes at tt against 12.
 
 **Cause.** About 9 s of wall time a reference cycle for the whole transistor IP with the logic
-in d_cosim, on a machine shared by other helpers' runs; 2 x 113 cycles.
+in d_cosim, on a machine shared with other runs; 2 x 113 cycles.
 
 **Not fixed.** What would fit: one lock-in shared by both steps is impossible in ngspice (no
 state save); a shorter lock-in needs the logic to start in the tracking gear from a preset (the
 cosim wrapper starts in acquisition); a larger maximum step was not tried against a 2 ps run
-(the brief's 1 ps criterion). The figure is measured but not inside the cap; the rows stay open.
+(the 1 ps criterion). The figure is measured but not inside the cap; the rows stay open.
 
 **Run's figure.** phase_step_err_pct = 62.0 at tt (worst 4-cycle window at cycles 58 to 61 after
 the step, an 18.6 ps gap where the transistor loop's phase error jumps by about 35 ps; over the

@@ -1,9 +1,9 @@
 # model bench: over its 12-minute cap at ss_cold and ff_cold
 
-**What broke.** The lead's local CI run of 1f06505: the model bench ran 714 s at ss_cold and 710 s
+**What broke.** The local CI run of 1f06505 (`.ci/run` on a clean clone): the model bench ran 714 s at ss_cold and 710 s
 at ff_cold (8 to 16 other simulations on the machine), on two threads (`NPROC = 2`), so
 `cold_start` and `invariants` had no value there. One thread, the same bench took 611 s at tt
-(base tree, 04:22, machine loaded by other helpers).
+(tree of 1f06505, machine loaded by other runs).
 
 **Cause.** At ss_cold and ff_cold the ring deck's operating point fails (NaN in gmin and source
 stepping; it converges without the divider and the PHY buffer, and the divider alone fails at
@@ -29,7 +29,7 @@ transient: 2 periods between kicks (50 kicks, the same ISF at tt), 2 ps maximum 
 0.3 %, ap and an within 0.05 %); its bias points come from the period run (1 ps steps), as they
 came from the kick transient's first periods. BBPD search runs: 1.9 reference periods (the same
 decision and phase). One ngspice at a time, Verilator with `-j 1`. Runs of the five
-corners, one thread, machine loaded by the other helpers (load 5 to 9, 4 to 6 other simulations):
+corners, one thread, machine loaded by other runs (load 5 to 9, 4 to 6 other simulations):
 557 to 668 s; the base tree at tt beside the new one ran over 12 minutes (killed by signoff).
 
 Tried and left: 25, 30, 40 kicks (ring S_y +26 %, +5 %, -13 % against 50: the ISF's sampling);
@@ -41,19 +41,18 @@ slopes (temperature 19 % off at the hot corners); the budget's ictrl search from
 stage 3's npi is singular, n3 at 0.1 mV, white noise 1.6e-17 A^2/Hz against 1e-24: rj 337 ps);
 KLU in dc.sp (20 % faster at tt, but at ss_cold band 2 of range 3 then fails with its retry too).
 
-**Runs.** /work/runs/speed: base_tt.log (base tree, one thread), exp_ssc and exp_tt (operating
-points, pins, steps), ana/isf_*.log (kicks and steps), ana/frz.py (the singular frozen point),
-base2_tt and fin_<corner> (`signoff sim signoff/saatick.toml model --corner C`, base and new
-tree side by side at tt).
+**Runs.** `signoff sim signoff/saatick.toml model --corner C` on the tree of 1f06505 (tt, one thread)
+and on copies of the tree before commit 4458bb6 at the five corners, the two trees side by side at tt; scratch runs
+of the operating points, pins and steps, the kicks, and the singular frozen point (not kept).
 
-**Lead's follow-up (same session).** On one thread the bench still ran 557 to 668 s, too close to
-the cap on the CI machine (the last CI run there was about 17 % slower than the lead's local one).
+**Follow-up, still before commit 4458bb6.** On one thread the bench still ran 557 to 668 s, too close to
+the cap on the CI machine (the last CI run there was about 17 % slower than the local one).
 The jitter sources need only the corner's netlist, so they now run in a thread beside the
 characterisation, the Icarus scenarios beside Verilator's scenarios and transfer runs, and the
 characterisation's runs two at a time again (spice_held in pairs, the held-start rule unchanged):
 at most three single-threaded ngspice at once. Figures unchanged (cold_start_us, rj_ps,
 invariant_failures identical at ss_cold and ff_cold between one and two streams). Run times
-(`signoff sim signoff/saatick.toml model --corner C`, /work/runs/lead3 and lead3b): one
+(`signoff sim signoff/saatick.toml model --corner C` on the tree before commit 4458bb6): one
 characterisation stream with the two threads 389 s (tt), 445 (ss_hot), 457 (ff_hot) at a load of
 6 to 8, 484 and 498 s (ss_cold, ff_cold) at a load of 3 to 4 before the Icarus thread, 571 s
 (ss_cold) at a load of 8 to 10; two streams 400 s (ss_cold) and 413 s (ff_cold) at a load of 4 to 6.

@@ -14,8 +14,10 @@ names (the generated ones six more ring points) and model/params.sv reports no m
 generated sets are the transistors' figures at the corner, and there the search's band choice
 leaves N = 13..15 low at the slow corners, as the tuning bench finds on the transistors:
 nominal landings (rng/band/count) at ss_cold N13 2/137/2.05, N14 2/172/0.69, N15 2/209/1.98
-(tuning helper's run r3_ss_cold, 05:48 UTC), at ss_hot N13 2/131/2.32, N14 2/169/1.88, N15
-2/213/0.31 (tuning run of 23:40 UTC on 22 Dec, the logic of that time), against the models'
+(`signoff sim signoff/saatick.toml tuning --corner ss_cold` with patience 2 on the tree before
+commit 4458bb6), at ss_hot N13 2/131/2.32, N14 2/169/1.88, N15
+2/213/0.31 (a tuning run on the tree before commit 1f06505, the logic of that
+tree), against the models'
 2/137/2.96, 2/170/5.01, 2/206/1.83 (ss_cold) and 2/131/3.97, 2/167/5.57, 2/207/2.99 (ss_hot).
 The bands agree within 6 codes and the models' f span with the tuning bench's nominal to 0.1 %
 at the lowest code (1.547 against 1.5465 GHz at ss_cold, 1.603 against 1.6019 at ss_hot). The
@@ -27,11 +29,9 @@ divider 146 ps against 117) reproduce the low landings at N = 13 and 15 but not 
 bench's N = 14 ones, so they differ from the transistor deck by up to 4.3 units there (ss_cold N = 14).
 
 **Fix.** None in the models or the files: this is the logic against the transistors' figures
-(pending row landing_low), for the band search (rtl/bandsearch.sv, saatick_pkg.sv, the logic
-helper's). The failing runs stay in the bench.
+(pending row landing_low), for the band search (rtl/bandsearch.sv, saatick_pkg.sv). The failing runs stay in the bench.
 
-**Runs.** Params helper, copies of /work/main at 09:15 UTC: `python3 model/params/generate.py
---git /work/main --out /work/runs/params/gen` (tt, then ss_cold, ss_hot, ff_cold, ff_hot; 131 to
-198 s of characterisation each); `signoff sim signoff/saatick.toml logic` in
-/work/runs/params/tree (generated files: failures 6, 117 s) and in /work/runs/params/base
-(hand-written files: failures 0, 126 s).
+**Runs.** Copies of the tree before commit bbe708d: `python3 model/params/generate.py --git DIR`,
+DIR a clone whose cells are those of 5c8597b (tt, then ss_cold, ss_hot, ff_cold, ff_hot; 131 to
+198 s of characterisation each); `signoff sim signoff/saatick.toml logic` with
+the generated files (failures 6, 117 s) and with the hand-written files (failures 0, 126 s).

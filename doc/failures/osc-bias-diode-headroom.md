@@ -11,7 +11,7 @@ tt); tens of uA need several times the fins, or a lower threshold.
 
 **Fix.** Diode slvt nfin=12 (2L stack), starving devices slvt nfin=6 (2L), so each stage mirrors
 ictrl/2; switch pair lvt nfin=4. 4.5 GHz now needs ~40 uA of ictrl at every corner, and port
-ictrl stays >= 0.25 V at 4.5 GHz (see /work/scratch/osc/ring_fI.md for the figures of the final sizes).
+ictrl stays >= 0.25 V at 4.5 GHz.
 
-**Run that showed it.** /work/scratch/osc/fi_tt.sp (`python3 mkfi.py tt 5e-6,20e-6,60e-6`),
+**Run that showed it.** Scratch deck fi_tt.sp on the cells before commit da73498 (`python3 mkfi.py tt 5e-6,20e-6,60e-6`),
 `ngspice -b fi_tt.sp`, tt: V(ictrl) = 0.271 / 0.092 / -0.221 V.

@@ -18,8 +18,8 @@ retention stage = clk_retain OR q2, with q2 = clk_retain delayed by two fb-clock
 DFFHQNx1_ASAP7_75t_R twice, QN of QN, rising edge of fb) and an OR2. The stop stays asynchronous
 (the OR passes the request at once; cgate is clean at any phase); the release then lands
 clk-to-Q after an fb rising edge, while fb is high for ~105 ps, and the first high pulse is a
-full fb low phase. Tried at tt, final sizes: /work/scratch/osc/st_retsync_tt.sp (`python3 mkstop.py retsync tt 37.6e-6 222.5e-12 16`): 16 stops and 16 releases, min pulse at the PHY buffer input 113.4 ps (51%), not_low_events 0. The top (lead) has to adopt it; the divider sees two more clock loads on fb.
+full fb low phase. Tried at tt, final sizes, in the scratch deck st_retsync_tt.sp (`python3 mkstop.py retsync tt 37.6e-6 222.5e-12 16`): 16 stops and 16 releases, min pulse at the PHY buffer input 113.4 ps (51%), not_low_events 0. The top level has to adopt it; the divider sees two more clock loads on fb.
 
-**Run that showed it.** /work/scratch/osc/st_ret_tt.sp (`python3 mkstop.py ret tt 40e-6 222.9e-12 16`),
+**Run that showed it.** Scratch deck st_ret_tt.sp on the cells before commit da73498 (`python3 mkstop.py ret tt 40e-6 222.9e-12 16`),
 `ngspice -b st_ret_tt.sp`, `python3 pulses.py st_ret_tt.sp ret_tt_0.dat 1 0.7 222.9e-12`, tt,
 first-cut sizes (starving nfin=4): min high pulse 69.6 ps near release, not_low_events 0.

@@ -22,7 +22,7 @@ temperature coefficient; or give the loop a way to move the band glitch-free (it
 under retention now); or widen the thermometer (more or larger units) at the cost of the dither
 row. Whichever is chosen, a bench should hold the drift (units per mV and per C) against the span.
 
-**Runs.** /work/scratch/review4 (tt, 25 and 35 C, vtmis 0): DAC operating points
+**Runs.** Scratch decks on the cells before commit e1dca2f, not kept (tt, 25 and 35 C, vtmis 0): DAC operating points
 `python3 t1_counts.py` (decks d_700_25.sp, d_693_25.sp, d_707_25.sp, d_665_25.sp, d_735_25.sp,
 d_700_35.sp: bias+banddac+tdac into ringbias, counts 0..15); ring transients `python3 t1_ring.py`
 (decks e_*.sp: osc + divider N = 15 + BUFx12f + 2 fF, ideal ictrl, 6 ns, trap, 1 ps max step);

@@ -15,7 +15,7 @@ same deck reaches in 0.5 ns from `uic` (doc/failures/div-op-convergence.md).
 **Fix.** No cell change (the four reset holders were removed again: they cost fins on the divider and
 did not cure it). The benches start held with the shunt ladder of doc/failures/tuning-cold-operating-point.md.
 
-**Runs.** /work/runs/analog/w: `python3 opck.py ss_cold 2.8e-6,10e-6,30e-6` (the tuning deck, fails),
+**Runs.** Scratch block scripts on the tree before commit 4ea9220 (not kept): `python3 opck.py ss_cold 2.8e-6,10e-6,30e-6` (the tuning deck, fails),
 `python3 opbis.py ss_cold biasonly|csi1|cg|ringonly|osc|div` (only div fails),
 `python3 opcell.py ss_cold t0|t2|t2p|db|divider` (tspc23 alone fails, divbuf solves),
 `OPT="rshunt=1e9 " python3 opbis.py ss_cold|ff_cold div` (solves).

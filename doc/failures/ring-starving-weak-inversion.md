@@ -17,6 +17,6 @@ cgate's devices 8x the first cut (32-fin pair), so 4.5 GHz now needs about 217 u
 same cell. Seed ratios of f at the N = 8, 11, 15 thresholds (tuning, tt): 0.969 to 1.023 over s101..s108
 (first cut 0.79 to 1.17). Ring + DACs + divider + outbuf at 4.5 GHz, tt: 0.55 mW.
 
-**Runs.** /work/runs/analog/w: `python3 ringf.py old tt 101|104 18.5e-6,37.6e-6` (first cut: 0.80x, 1.16x);
+**Runs.** Scratch block scripts on the tree before commit 4ea9220 (not kept): `python3 ringf.py old tt 101|104 18.5e-6,37.6e-6` (first cut: 0.80x, 1.16x);
 `CELLS=.../v/s8k20 python3 ringf.py s8k20 tt 101..104 100e-6,200e-6` (0.973 to 1.026);
-`signoff sim signoff/saatick.toml tuning --corner tt` on a copy of the tree (seed ratio lines).
+`signoff sim signoff/saatick.toml tuning --corner tt` on a copy of the tree before commit 4ea9220 (seed ratio lines).

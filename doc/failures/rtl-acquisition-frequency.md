@@ -1,6 +1,6 @@
 # rtl: the planned frequency acquisition cannot take a band step's landing error
 
-**What broke.** architecture.md's repair of review 3-1 (the phase-only acquisition of issue 5,
+**What broke.** architecture.md's repair of review 3-1 (the phase-only acquisition of 87227ef,
 plus the integral stepping 1/16 unit toward bb whenever a slew lasts beyond 16 cycles) never
 reached tracking lock in a 1000-cycle cycle model for a landing 2 units from the preset on either
 side, nor 3.3 units low (a band step); 3.3 units high took 103 to 140 cycles, 1 unit 64 to 93,
@@ -25,9 +25,9 @@ handed to the integral when it turns off; the lock window counts the last, quiet
 thermometer term). The slew term is +-4 units, not architecture.md's +-2 (R4 allows the gear
 rule to change; a +-2 slew from 115 ps takes 9 cycles of the 30).
 
-**Runs.** `make -C rtl acq` (Verilator, the cycle model around loopfilter and lockdet; table in
-the issue report): every landing error of +-5 units locks within 180 cycles (cold start budget
+**Runs.** `make -C rtl acq` (Verilator, the cycle model around loopfilter and lockdet, on the tree before commit 4ea9220;
+its table was not kept): every landing error of +-5 units locks within 180 cycles (cold start budget
 900); by cycle 30 over all of 85 to 115 ps and preset fractions 0, 0.33, 0.71 only in scattered
 cells of -1.75..+1.25 (28 of 205 cells); for the row's own case (100 ps, fraction 0) every u
-locks by cycle 30 for a landing error in -1.25..+0.5 units. The first table of this note: cycle
-model /work/runs/rtl/acq (m1.py, rules.py Arch), run folder of this issue.
+locks by cycle 30 for a landing error in -1.25..+0.5 units. The first table of this note comes from a
+scratch Python cycle model on the tree before commit 4ea9220 (m1.py, rules.py Arch), not kept.

@@ -1,10 +1,10 @@
 # rtl: the acquisition's second step moved the integral a unit away from an exact start
 
-**What broke.** The typical loop at N = 8 (CI run of 20:16, `signoff run`) started 0.07 unit from
+**What broke.** The typical loop at N = 8 (the CI run of 4ea9220, `signoff run`) started 0.07 unit from
 its landing and still locked only at cycle 31. In the second acquisition step (+-2 units, Ki 96/256
 a cycle) the integral fell from 9.25 to 8.125 in three cycles while bb kept the sign of the slew's
 phase overshoot, and the last steps (Ki 32 and 8 /256) took until cycle 30 to bring it back. At
-N = 15 (the `make lock` run of 20:04) the search's offset table of the cells before the ring
+N = 15 (the `make lock` run on the tree before commit 4ea9220) the search's offset table of the cells before the ring
 redesign left the start 3.96 units above the landing: lock at 44.
 
 **Cause.** Two. The integral step of the second acquisition step integrates the phase overshoot of
@@ -27,9 +27,9 @@ error of +-5 units locks within 183 cycles; the row's case (100 ps, preset fract
 to 30 for a landing 0.25 below to 0.75 unit above the start, and the worst over 85 to 115 ps and
 three preset fractions there is 33. The old gains gave the same worst (33) about their own start:
 the cycle model does not show a gain of the new gains alone. Transistors, tt, `signoff sim` on
-copies of the tree: N = 8 lock 26 (start 0.25 unit below the landing, 717 s; /work/runs/lead/loop_8)
+copies of the tree before commit 1f06505: N = 8 lock 26 (start 0.25 unit below the landing, 717 s)
 against 31 before, with the centring and the gains together; N = 15 lock 23 (start 0.27 below,
-loop helper's run on the logic of 00:31 and the lead's of 00:59), against 44. The first N = 15 run
+two runs on successive logic of that tree), against 44. The first N = 15 run
 of this code stopped at cycle 0 ("Timestep too small"; doc/failures/loop-corner-aborts.md, item 6,
 mended in the deck). On the final tree (the bias core at 256 fins as well) N = 8 locks at 29 and
-N = 15 at 23. The cycle-model searches are in /work/runs/lead/acq (not committed).
+N = 15 at 23. The cycle-model searches were scratch runs (not committed).

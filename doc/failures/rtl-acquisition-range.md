@@ -24,5 +24,5 @@ up is taken back; a faster integral winds up on that phase and overshoots.
 
 **Fix.** None in the gears: they stay as they were (the tracking boost of
 rtl-tracking-residual-fallback.md does not change acquisition). The start error is reduced in the
-search instead (rtl-search-offset-corners.md). Runs: /work/runs/logic/py (acq.py, rs.py),
-/work/runs/logic/x (RTL variants), not committed.
+search instead (rtl-search-offset-corners.md). Runs: scratch Python cycle models (acq.py,
+rs.py) and RTL variants on the tree before commit 4458bb6, not committed.

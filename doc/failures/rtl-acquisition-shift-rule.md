@@ -30,8 +30,8 @@ in tracking. Ki_acq, SETTLE and shift_adj are parameters (future GAINS register)
 7.398: shift 17, lock flag 26, lock_cycle 26, TIE 2.94 ps p-p over cycles 54..64. Icarus:
 identical cycles. Limit: preset 0.15 u low (7.25) gives lock_cycle 33; 0.15 u high (7.55)
 gives 25. The cycle model puts the margin at about +-0.1 u of preset error; the transistor
-`loop` bench must preset from its tuning runs to that accuracy, or the next issue adds a
+`loop` bench must preset from its tuning runs to that accuracy, or the logic needs a
 frequency-learning step (for instance the div-domain count it needs for loss of lock).
 
-**Issue 6.** Superseded: the search's fine steps and a frequency-learning acquisition replace the
+**Superseded** in commit 4ea9220: the search's fine steps and a frequency-learning acquisition replace the
 oracle preset (rtl-acquisition-frequency.md).

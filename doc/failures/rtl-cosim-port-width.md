@@ -16,5 +16,5 @@ first — while Icarus takes declaration order.
 dout_b (one C type, declared in alphabetical order), so d_cosim's output list is dout_a then
 dout_b in both simulators. The bit map is in the file header.
 
-**Run.** /work/scratch/rtl/t1/w.cir (44-bit, wrong therm); benches/behav/run.py with the
+**Run.** Scratch deck w.cir on the logic before commit da73498 (44-bit, wrong therm); benches/behav/run.py with the
 22+22 layout: Verilator and Icarus give identical cycles (lock_cycle 26 at N = 8 and 15).

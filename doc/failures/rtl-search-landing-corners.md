@@ -20,7 +20,7 @@ units at N = 8 put the fine steps' threshold above count 15.875, where the fine 
 and the loop starts up to a unit low. W = 64 would halve the latency's share of the spread but
 not the retention shift's, and costs 3.5 us of search.
 
-**Runs.** `python3 benches/logic.py --dir DIR` in copies of the project: /work/runs/rtl/logicrun3
-(K0 = 5: failures = 2, search N = 8 ss_cold), /work/runs/rtl/logicrun7 (K0 = 6 with the stop
+**Runs.** `python3 benches/logic.py` on copies of the tree before commit 4ea9220: K0 = 5
+(failures = 2, search N = 8 ss_cold), K0 = 6 (with the stop
 feed-forward of rtl-stop-retention-shift.md: 105 runs, failures = 0); the search's steps traced in
-Icarus (/work/runs/rtl/trace, tracer2.sv).
+Icarus with a scratch monitor (tracer2.sv).

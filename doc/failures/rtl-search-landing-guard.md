@@ -1,7 +1,7 @@
 # rtl: at the slow corners the band the search picks cannot reach 4.5 GHz
 
 **What broke.** The transistor loop at ss_hot and ss_cold, N = 15, never locked (CI run of
-4458bb6 and the third session's runs). The search left rng 2 band 214 (ss_hot) and band 211
+4458bb6 and the runs on the tree before that commit). The search left rng 2 band 214 (ss_hot) and band 211
 (ss_cold), whose fine words 10.25 and 10.125 lie below D there. At every thermometer count the
 ring ran above N x 300 MHz (landing below 0), and the preset saturated at 0.
 
@@ -38,10 +38,10 @@ steps do: seq's ordering assertion is silent (`make -C rtl test`, logic bench).
   hand-written model sets, the behavioural ring of tb_osc), it moves bands the transistor corner
   would not.
 - Two moves at ss, N = 15 land at 4.7 and 5.1 units with the fine word saturated. With the word
-  bounded at 15.875 the start was 0.56 and 0.76 unit below the landing (ss_hot N = 15 locked at 31,
-  the logic helper's run), because the measurable window above G_LO is 1.3 units wide, less than a
+  bounded at 15.875 the start was 0.56 and 0.76 unit below the landing (ss_hot N = 15 locked at 31 in a
+  run on the tree before commit bbe708d), because the measurable window above G_LO is 1.3 units wide, less than a
   band step. Bounded at count 15 with the start SAT_UP = 1.5 units above the bound, ss_hot N = 15
-  starts 0.00 unit off and locks at 28 (lead's run, 11:29 UTC). This costs one Icarus case of
+  starts 0.00 unit off and locks at 28 (`signoff sim` with patience 2 on the tree of bbe708d). This costs one Icarus case of
   rtl/tb_ctrl.sv (integral pinned at 0), listed in signoff/pending (rtl-tb-ctrl-pinned).
 
 **Runs.**
@@ -51,4 +51,4 @@ steps do: seq's ordering assertion is silent (`make -C rtl test`, logic bench).
 - Logic bench (`signoff sim signoff/saatick.toml logic`): failures 0, 117 runs. The guard moved
   5 of the 40 cold starts of the hand-written sets. Worst lock time after reset 2.632 us, was
   2.458.
-- Transistor loop: see the report of this session (signoff/pending row `lock`).
+- Transistor loop: signoff/pending, row `lock`.

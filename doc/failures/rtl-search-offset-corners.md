@@ -9,8 +9,8 @@ and no gear schedule takes that by cycle 30 (rtl-acquisition-range.md).
 **Cause.** D(N) = ((delta + d_logic) / (W T u) - s) / u's latency term: at ss the start latency
 and the logic's delay are longer (delta 210..271 ps against 178..215 at tt, d_logic 310 against
 219 ps) and the unit is smaller (0.058..0.063 % at N = 15 against 0.079), so the term grows from
-4.7 to 8.8 units at N = 15. From the tuning bench's delta, s and u of the second session
-(/work/runs/tuning/final, five corners, N = 8, 11, 15): D - D_tt = +1.75, +2.69, +4.27 (ss_cold),
+4.7 to 8.8 units at N = 15. From the tuning bench's delta, s and u on the tree of 1f06505
+(five corners, N = 8, 11, 15): D - D_tt = +1.75, +2.69, +4.27 (ss_cold),
 +0.99, +2.36, +4.27 (ss_hot), -0.26, -0.61, -1.72 (ff_cold), -1.11, -1.34, -2.10 (ff_hot).
 
 **Two-window count, judged again.** Counting W = 32 and W = 63 cancels the latency (c* = c63 -
@@ -24,12 +24,12 @@ transient of the loop bench, which already runs near its cap. Not taken.
 the same N a slow corner needs higher band and range codes. The search adds k(N) (x - X_TT(N)) to
 D(N), x = 104 rng + band, k = K_HI(N) (15..18 /256 unit a code) above the tt codes and K_LO(N)
 (6..11 /256) below, clamped to -4..+6 units. Fit to the same tuning data: the start left within
-0.37 unit of the landing at N = 8, 11, 15 at every corner (/work/runs/logic/py/corr.py). A
+0.37 unit of the landing at N = 8, 11, 15 at every corner (a scratch script, corr.py). A
 mismatch seed that moves the ring 3 % moves x by about 13 codes and the start by up to 0.9 unit.
 `make -C rtl test` checks the preset's arithmetic against the tables.
 
-**Runs.** Transistor loop (`benches/loop.py` on this tree, signoff's header and netlist of the
-corner; runs over the 12-minute cap run directly, /work/runs/logic/ldir_*): ff_hot N = 15 starts
+**Runs.** Transistor loop (`python3 benches/loop.py` on the tree before commit 4458bb6, signoff's header and
+netlist of the corner, run directly because they run over the 12-minute cap): ff_hot N = 15 starts
 0.26 unit above its landing (2.45 off before) and locks at 21 (48, not locked, before), TIE
 3.11 ps, spur -69.4 dBc; ff_hot N = 8 starts 0.54 below, lock 22 (30 before); ss_hot N = 8
 starts 0.02 unit off, lock 25 (29 before); ss_cold N = 8 0.55 unit above (fine word saturated at

@@ -26,7 +26,7 @@ N = 15 had locked at 23 before the search's corner correction; N = 8 at 29 with 
 - N = 8 starts at its landing: DOFF_TAB(8) is 0.23 unit lower, and N = 9..14 are lower by a
   share of that, linear in N down to none at 15. The slew then counts 13 with a 14 every fourth or
   fifth cycle, crosses a cycle earlier and overshoots about 10 ps instead of 22.
-- The corner slopes at N = 8 are fitted to the loop bench's own starts of the third session
+- The corner slopes at N = 8 are fitted to the loop bench's own starts on the tree of 4458bb6
   rather than to the tuning bench's D:
   - ff_hot 0.31 unit lower than tt (x - X_TT = -33): K_LO(8) is 10, was 7;
   - ss_hot and ss_cold higher: a first fit gave K_HI(8) = 22 from ss_cold's +0.78, but that start
@@ -35,10 +35,10 @@ N = 15 had locked at 23 before the search's corner correction; N = 8 at 29 with 
     top (count 15, where the loop filter clamps, not 15.875) sets the start SAT_UP = 1.5 units above
     that bound (rtl-search-landing-guard.md).
   - N = 9 and 10: K_HI 16 like N = 8, K_LO 8 and 7.
-- Loop runs of the tree with these (lead, merged tree of bbe708d, 11:29 to 11:55 UTC): tt 23 / 22
+- Loop runs of the tree with these (`signoff sim` with patience 2, tree of bbe708d): tt 23 / 22
   (N = 15 / 8), ss_cold N = 8 26 (start -0.29), ss_hot N = 15 28 (start 0.00), ff_hot 25 / 24.
 
-**Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=N`, on a copy of the tree
-(/work/runs/logic/t_tt, 09:27 UTC):
+**Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=N`, on a copy of
+the tree before commit bbe708d:
 - N = 15: start -0.271, shift 20, lock 23, TIE 2.716 ps, spur -73.38 dBc, 548 s.
 - N = 8: start +0.002, shift 22, lock 22 (29 before), TIE 3.574 ps, spur -74.76 dBc, 518 s.

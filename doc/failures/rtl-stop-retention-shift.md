@@ -1,8 +1,8 @@
 # rtl: clock stops in lock made the loop fall back
 
 **What broke.** The logic bench's `stop` case (16 stops and restarts at random phases in lock;
-N = 8, ss_cold models, seed 2) ended with the lock flag low when k_s(8) was 12 (run in this
-helper's copy of the tree); with k_s(8) = 11 it passed only by chance: the trace shows three
+N = 8, ss_cold models, seed 2) ended with the lock flag low when k_s(8) was 12 (run on a
+copy of the tree before commit 4ea9220); with k_s(8) = 11 it passed only by chance: the trace shows three
 32-cycle runs and fallbacks during the 16 stops, the flag back up at the final check.
 
 **Cause.** Under retention the ring runs slower (the retention stage's load; the models carry
@@ -20,7 +20,7 @@ corner (at ss_cold N = 8 it covers about 60 % of the models' shift), so runs and
 still occur there (two in the traced run, which now passes). rtl/tb_ctrl.sv checks the integral's
 step at a stop and a release.
 
-**Runs.** `python3 benches/logic.py --dir DIR` in copies of the project: /work/runs/rtl/logicrun6
-(k_s(8) = 12, no feed-forward: stop N = 8 ss_cold seed 2 failed in both simulators),
-/work/runs/rtl/logicrun7 (the fix: 105 runs, failures = 0); traces /work/runs/rtl/trace
-(tracer.sv, tracer3.sv, Icarus).
+**Runs.** `python3 benches/logic.py` on copies of the tree before commit 4ea9220: first with
+k_s(8) = 12 no feed-forward: stop N = 8 ss_cold seed 2 failed in both simulators),
+then with the fix (105 runs, failures = 0); traces with scratch monitors (tracer.sv, tracer3.sv,
+Icarus).

@@ -3,8 +3,8 @@
 **What broke.** With the search's landing guard and its start for a saturated fine word
 (rtl/bandsearch.sv, SAT_UP; doc/failures/rtl-search-landing-guard.md), `make -C rtl test` fails one
 case in Icarus: 'integral pinned at 0: loss of lock after 600 cycles' (no loss of lock). Verilator
-passes it, and the tree without the saturated-word start (logic helper's copy of 09:44 UTC) passes in
-both (lead's runs, /work/runs/lead4/tree and /work/runs/lead4/tc, 11:33 to 11:40 UTC on 23 Dec).
+passes it, and the tree without the saturated-word start (a copy of the tree before commit bbe708d) passes in
+both (`make -C rtl test` on that copy and on the tree of bbe708d).
 
 **Cause.** Not traced. The behavioural ring's search start moved (preset 4.414 against 3.031 units for
 the same codes, rng 0 band 149), so every later case of tb_ctrl runs from another state, and the two

@@ -28,7 +28,6 @@ and the row case 55 of 205 as before, lock drops after rising 2 -> 0, but the wo
 units rose from 183 to 447 cycles (landing 5 units above the start, u = 0.127 %; within the
 900-cycle budget): the boost keeps a loop with a large residual error in tracking where the
 fallback used to restart the acquisition. In steady tracking the boost does not widen the phase:
-worst 11-cycle phase p-p 5.9 ps with and without it (Python copy of the cycle model,
-/work/runs/logic/py). Logic bench `steps`
+worst 11-cycle phase p-p 5.9 ps with and without it (a scratch Python copy of the cycle model). Logic bench `steps`
 case now requires no cycle without lock after either step: lock low 0 of 300 and 0 of 600 cycles.
 Transistor loop at tt N = 15 with the boost: lock 23, TIE 2.716 ps, spur -73.38 dBc, as before.

@@ -1,6 +1,6 @@
 # tuning: ss_cold and ff_cold ended on one transient whose operating point failed
 
-**What broke.** The CI run of issue 5 ended the whole corner at ss_cold and ff_cold ("Timestep too
+**What broke.** The CI run on the tree before commit 913a2d0 ended the whole corner at ss_cold and ff_cold ("Timestep too
 small ... initial timepoint: trouble with node xosc.xring.xb.pd1", then `simulation wrote no
 nominal_c0.txt`). At ss_cold the DC deck's `.op` (gmin stepping at once, `noopiter`) also gave NaN
 at rng 3 band 255 therm 15 and at rng 1 band 128 therm 8, and the bench took its 24 ns settling
@@ -28,7 +28,7 @@ unmeasured: printed as such, its figures left out, the bench exits non-zero at t
 other samples. The 10 GOhm shunts move f by 0.012 % at 1.3 GHz at tt (period 747.459 ps against
 747.548 ps at 1 TOhm), 0.1 thermometer unit at the bottom of the range.
 
-**Runs.** /work/runs/tuning/exp (vA..vD.sp: the DC deck at ss_cold with and without `noopiter`;
+**Runs.** Scratch decks on the tree before commit 4ea9220, not kept (vA..vD.sp: the DC deck at ss_cold with and without `noopiter`;
 G, H, I, J.sp: the ring deck without divider and PHY buffer, without divider, without PHY buffer,
 whole; J10.sp, K.sp, L.sp: 10 GOhm and 1 GOhm shunts; Jff.sp: ff_cold; ns_tran.sp: nodesets;
 ft12.sp, ft10.sp: the shunts' effect on f at tt). After the fix: `signoff sim signoff/saatick.toml

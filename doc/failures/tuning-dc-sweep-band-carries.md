@@ -19,4 +19,4 @@ plot's grid; thermometer sweeps stay `dc` with continuation. (3) A failed `.op` 
 log and redone as a settling transient from zero (`uic`, 8 ns, accepted only when ictrl moved less
 than 1e-5 over its last quarter); the bench fails if that does not settle either.
 
-**Run.** /work/scratch/tuning/dbg (a0..a5, b1..b4, c1..c7, d1..d3), corner tt, dacs draft cells.
+**Run.** Scratch decks on the tree before commit 5ddb656, not kept (a0..a5, b1..b4, c1..c7, d1..d3), corner tt, dacs draft cells.

@@ -15,4 +15,4 @@ ever comes later than half a division cycle (a changed divider). The logic's win
 count the same way: 17 rising div edges from release, or 16 after the first. With that, delta(N) =
 t(edge W after restart) - W N T_vco is about 175 to 210 ps at tt (printed by the bench).
 
-**Run.** benches/tuning.py at tt through /work/scratch/tuning/drive.py (nom_s4.sp, nom_d*.txt).
+**Run.** benches/tuning.py at tt through a scratch driver on the tree before commit 5ddb656 (nom_s4.sp, nom_d*.txt).

@@ -3,7 +3,7 @@
 **What broke.** `signoff sim signoff/saatick.toml tuning --corner ff_cold` with the operating-point
 ladder of doc/failures/tuning-op-fallback-cost.md ended with `s107: NOT MEASURED: s107_c run 0,
 ladder step 2: ictrl not settled under the hold (-0.00283)`, so no figure was printed at ff_cold
-(run of 00:06, 1025 s; its folder /work/runs/tuning2/run_w_ff_cold was reused by the rerun below).
+(a run on the tree before commit 1f06505, 1025 s; its folder was reused by the rerun below).
 The same seed was measured in the run of doc/attempts/landing_high-1.md, whose icomp for this run
 was 6.919696 uA against 6.919694 uA now (the replica's ratio comes from the operating points, which
 now take KLU first).
@@ -15,9 +15,9 @@ small"); the settling transient from zero then aborts at 18 ns ("trouble with no
 vtherm0#branch") before ictrl settles. A convergence that hangs on the last digits of icomp.
 
 **Fix.** A third step in the transient ladder: 10 GOhm with KLU. On the failing deck alone
-(/work/runs/tuning2/tx: s107's run 0) it converges and reads ictrl 0.000125259 A; f of one seed's
+(s107's run 0, in a scratch copy) it converges and reads ictrl 0.000125259 A; f of one seed's
 three threshold runs at tt with KLU lies within 8e-7 of Sparse. The log counts it
 (`tran_fallback_klu`), and a corner whose held start needs it starts its later runs there.
 
-**Runs.** /work/runs/tuning2/tx (klu.sp, s12.sp), then `signoff sim signoff/saatick.toml tuning
---corner ff_cold` in /work/runs/tuning2/run_w_ff_cold (cap raised to 45 min on the copy).
+**Runs.** Scratch decks klu.sp and s12.sp, then `signoff sim signoff/saatick.toml tuning
+--corner ff_cold`, on a copy of the tree before commit 1f06505 (cap raised to 45 min on the copy).

@@ -17,6 +17,6 @@ or the code's own count and icomp at the range ends) and read ictrl at the DC po
 Replica against whole chain at the same current: +0.005 % (count 1), -0.001 % (count 8). After the
 fix the bench's check reads |interp_err_max_units| <= 0.12 (see the tuning run below).
 
-**Run.** Decks /work/scratch/tuning2/x_ideal.sp, x_dir.sp, x_rep2.sp (corner tt, nominal), against
-the first run's log /work/scratch/tuning_tt_run1.log; after the fix
+**Run.** Scratch decks x_ideal.sp, x_dir.sp, x_rep2.sp on the tree before commit e1dca2f (corner tt,
+nominal), against the log of the first `tuning` run on that tree; after the fix
 `signoff sim signoff/saatick.toml tuning --corner tt` (interp_err_max_units in its command.log).

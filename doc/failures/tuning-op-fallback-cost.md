@@ -2,7 +2,7 @@
 
 **What broke.** The tuning bench at ss_cold ran 1724 s (limit 720 s), seed s105 alone 538 s:
 9 of its operating points went to the 24 ns settling transient, each after about 40 s of failed
-`.op` attempts (`/work/runs/tuning2/base_ss_cold`, the code of /work/main at 22:30).
+`.op` attempts (the code of 011120b).
 
 **Cause.** Two things. (1) When gmin and source stepping fail, ngspice 45 tries an operating point
 by transient (its `optran`, on by default: 10 us in 100 ns steps), which ends here in "Timestep too
@@ -23,6 +23,6 @@ settling transient; its landings are unchanged (N = 10 still 14.43: doc/attempts
 once was tried and dropped: it took 6.5 s for 8 counts against 2.4 s as single points, and its
 second point lay up to 1.2e-4 from the single `.op`.
 
-**Runs.** `signoff sim signoff/saatick.toml tuning --corner ss_cold` (cap raised on the copy only):
-/work/runs/tuning2/base_ss_cold (before, 1724 s), /work/runs/tuning2/r1_ss_cold (after); the
-`.op` timings in /work/runs/tuning2/opexp (opexp.py, decks of those runs).
+**Runs.** `signoff sim signoff/saatick.toml tuning --corner ss_cold` (cap raised on the copy only)
+on the tree of 011120b (before, 1724 s) and on a copy of the tree before commit 1f06505 (after); the `.op`
+timings from a scratch script (opexp.py, decks of those runs).

@@ -17,5 +17,5 @@ u measured by this bench at tt on the nominal netlist (PRESET_TT in benches/tuni
 to 5.41, band steps <= 3.3 units nominal (seeds' landings reach about floor + 5). The bench prints D from each
 run's own delta, s and u (preset_offset_N*) next to the table's.
 
-**Run.** /work/scratch/tuning_tt_run1.log (before); `signoff sim signoff/saatick.toml tuning
+**Run.** The first `tuning` run at tt on the tree before commit e1dca2f (before); `signoff sim signoff/saatick.toml tuning
 --corner tt` (after; figures in its command.log).

@@ -2,7 +2,7 @@
 
 **What broke.** After doc/failures/tuning-op-fallback-cost.md and tuning-held-op-klu.md the bench
 runs (wall, user CPU) 570 s / 535 s at ss_hot, 727 / 647 at tt, 751 / 693 at ff_hot, 939 / 920 at
-ff_cold and 1044 / 942 at ss_cold on this session's shared machine (load 6 to 9 on 8 cores),
+ff_cold and 1044 / 942 at ss_cold on the tree before commit 1f06505, on a shared machine (load 6 to 9 on 8 cores),
 against a cap of 720 s in CI and an aim of 480 s alone.
 
 **Cause.** Its work, not its fallbacks. Per corner 57 ring transients (nominal 17, each seed 5) and
@@ -29,7 +29,6 @@ is decided by the DAC's structure (a steered bank only adds current; how many of
 trials this spares is not measured); or parallel ngspice runs in the bench (the contract says one
 thread).
 
-**Runs.** `signoff sim signoff/saatick.toml tuning --corner C` on copies (cap raised to 45 min on the
-copies only): /work/runs/tuning2/r1_tt, r1_ss_cold, run_w_ss_hot, run_w_ff_cold, run_w_ff_hot;
-before: /work/runs/tuning2/base_tt (773 s), base_ss_cold (1724 s); single points in
-/work/runs/tuning2/opexp.
+**Runs.** `signoff sim signoff/saatick.toml tuning --corner C` on copies of
+the tree before commit 1f06505 at the five corners (cap raised to 45 min on the copies only); before: the tree of
+011120b at tt (773 s) and ss_cold (1724 s); single points from a scratch script (opexp.py).

@@ -18,20 +18,21 @@ from their top-end ratio. Seeds take the four thermometer counts around the land
 search's own last point predicts (all 16 only where they miss). The interpolation check stays at
 |0.12| units or less (it was 0.92 before the replica fix, tuning-ideal-current-load.md).
 
-**Run.** /work/scratch/tuning_tt_run1.log (before); `signoff sim signoff/saatick.toml tuning
---corner tt` (after): run_time_s = 612.9 (10.2 min, under the 12-minute cap, 13 s over the 10-minute
+**Run.** The first `tuning` run at tt on the tree before commit e1dca2f (before); `signoff sim signoff/saatick.toml tuning
+--corner tt` on the tree of e1dca2f (after): run_time_s = 612.9 (10.2 min, under the 12-minute cap, 13 s over the 10-minute
 target; the seeds took 50 to 60 s each, the nominal netlist 200 s, with the machine shared).
 
-## Issue 6: five corners, the RTL search, the recentring bank
+## Five corners, the RTL search, the recentring bank
 
-**What broke.** The issue-5 bench took 591 to 696 s a corner in CI and ended ss_cold and ff_cold
-early; its tt run on this issue's shared machine (load 5 to 9 on 8 cores) was still in seed s107
-at 12 minutes once the cells grew the recentring bank (review 3-6/3-7, 17:55) and the search became
+**What broke.** The bench of 87227ef took 591 to 696 s a corner in the CI run on the tree before
+commit 913a2d0 and ended ss_cold and ff_cold early; on the tree before commit 4ea9220, on a shared
+machine (load 5 to 9 on 8 cores), its tt run was still in seed s107 at 12 minutes once the cells
+grew the recentring bank (review 3-6/3-7) and the search became
 the RTL's (17 steps with W = 32 and four fine steps, against 10).
 
 **Cause.** Per seed, about 100 DC operating points (0.2 to 0.5 s each under load: every `.op`
 steps gmin from scratch, and neither Newton from the previous code, nodesets nor fewer gmin steps
-helped: /work/runs/tuning/exp/pipetest*.py), and about 7.5 ns of ring transients at 3 to 4 s a
+helped, in scratch scripts pipetest*.py), and about 7.5 ns of ring transients at 3 to 4 s a
 simulated ns (the DAC replica on ictrl is 27 % of a ring deck's time: rlA.sp 10.5 s against rlB.sp
 7.7 s with an ideal sink, which reads f 0.05 to 0.11 % high and stays out).
 
@@ -46,11 +47,12 @@ needs the 10 GOhm shunts starts its later runs there. Added for accuracy: a thir
 seed (doc/failures/tuning-seed-ratio-two-points.md) and the nominal netlist back at every threshold
 (doc/failures/tuning-coarse-nominal-points.md).
 
-**Runs.** `signoff sim signoff/saatick.toml tuning --corner tt` in /work/runs/tuning/final/tree_tt:
+**Runs.** `signoff sim signoff/saatick.toml tuning --corner tt` on a copy of the tree before commit
+4ea9220:
 run_time_s = 717.8 (nominal 219 s, seeds 64 to 72 s) under load 6 to 9: at the 12-minute cap, not
 under it with margin. The slow corners run longer (ss_cold seeds 98 to 179 s before the operating
 points' 10 GOhm step replaced most settling transients). Final code, same load: tt 742.6 s, ff_hot 688.0 s; with the
 earlier operating-point ladder ss_hot 639.6 s, ff_cold 1121.7 s, ss_cold 1788.7 s (144 operating
 points off the first step, a failed `.op` costing up to 30 s; the ladder now tries 10 GOhm shunts
 second). Not met: the 7 to 8 minute aim, and the 12-minute cap at tt, ff_cold and ss_cold under
-this load (/work/runs/tuning/final, `minutes` raised to 30 on those copies only).
+this load (copies of the tree of 4ea9220 with `minutes` raised to 30 on those copies only).

@@ -12,4 +12,4 @@ all eight "seeds" would have been the same sample.
 1.74e-4 A on a stand-in DAC), and a deck with only the header's seed gives the header's sample.
 Every bench that loops over its own seeds needs the same order.
 
-**Run.** /work/scratch/tuning/t0 (e101.sp, e102.sp, e0.sp against g101.sp, g102.sp), corner tt.
+**Run.** Scratch decks on the tree before commit 5ddb656, not kept (e101.sp, e102.sp, e0.sp against g101.sp, g102.sp), corner tt.

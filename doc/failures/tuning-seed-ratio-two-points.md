@@ -17,5 +17,5 @@ the N = 11 point against the straight line through 8 and 15), so a seed that ben
 To pay for the extra run the seeds average 2 periods after 2 at their thresholds (nominal: 4); on
 the nominal netlist's own runs the two averages differ by at most 0.0071 % at tt (`per_seed_err_max_pct`).
 
-**Runs.** `signoff sim signoff/saatick.toml tuning --corner tt` (first run of this issue's bench,
-s101 decks) and /work/runs/tuning/exp/s101x.sp (s101 at the nominal thresholds of N = 9, 11, 13).
+**Runs.** `signoff sim signoff/saatick.toml tuning --corner tt` (the first run of the bench on the
+tree before commit 4ea9220, s101 decks) and a scratch deck s101x.sp (s101 at the nominal thresholds of N = 9, 11, 13).

@@ -12,10 +12,11 @@ it is the ring itself and its bias head (ringbias mirror into the starving devic
 offsets. The DAC span (bias range x1 to x2.37, band, thermometer) is fixed against the nominal ring
 and leaves no room below for a ring 17 % fast.
 
-**Fix (not in this bench; oscillator or bias owners).** Reduce the ring's spread at fixed ictrl
+**Fix (not in this bench; a change to the oscillator or bias cells).** Reduce the ring's spread at fixed ictrl
 (larger or more fins in the bias head and starving mirrors, which the offsets scale with) or extend
 the lowest range below x1 by the measured spread (about 0.8), then rerun. The bench reports it as it
 is: f_min_ghz, code_min and landing_N8/N9_code_lo.
 
-**Run.** `signoff sim signoff/saatick.toml tuning --corner tt` (command.log: `# s104:` line, ratio
+**Run.** `signoff sim signoff/saatick.toml tuning --corner tt` on the tree before commit e1dca2f
+(command.log: `# s104:` line, ratio
 1.17461 / 1.12340 at the thresholds of N = 8 / 15).
