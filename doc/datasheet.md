@@ -1,106 +1,110 @@
 # saatick datasheet
 
-## Issue 6, fourth session (figures of this revision)
+Every figure names its run by command, corner and commit. A figure comes from the schematic
+(transistors) unless its row names the model: the model bench's and the logic bench's figures come
+from the real-number models, with parameters characterised on the schematic at that corner. A
+"direct" run is the bench's script run with signoff's header and netlist and no cap. Run times
+are wall-clock times on a machine shared with other runs, so most are loaded ones.
 
-Runs of 23 Dec, 09:15 to 12:00 UTC. "Lead" runs are `signoff sim build/cfg.toml BENCH --corner C`
-(`patience = 2`) on the merged tree of bbe708d in /work/runs/lead4, on a quiet machine (load 1 to 8).
+## Runs on the tree of bbe708d (figures of this revision)
+
+Unless the row says otherwise, a run is `signoff sim build/cfg.toml BENCH --corner C`
+(`patience = 2`) on the tree of bbe708d, on a quiet machine (load 1 to 8), 23 Dec.
 
 | Row | Figure | Run |
 |---|---|---|
-| lock (loop, N = 15 / 8) | tt 23 / 22; ss_hot 28 (N = 15), 30 (N = 8, CI run of bbe708d, 589 s); ss_cold 26 (N = 8); ff_hot 25 / 24 | lead, 11:29 to 11:37 (tt again 11:47 to 11:55 with the loop bench's overlap: 23 / 22, 454 s / 413 s) |
-| lock, not met | ss_cold N = 15: codes land at 5.12 units, the loop run stops at 20.04 ns ('Timestep too small'); ff_cold N = 8, 15: stops where a regenerative stage switches, also at 3 ps | lead, 11:31; deck helper, /work/runs/deck4/direct |
-| tie (ps) | tt 2.72 / 3.55; ss_hot N = 15 2.09; ss_cold N = 8 2.75; ff_hot 2.72 / 3.66 | lead, as lock |
-| spur (dBc) | tt -73.4 / -75.3; ss_hot N = 15 -77.1; ss_cold N = 8 -79.1; ff_hot -68.5 / -82.0 | lead, as lock |
-| power (mW, tt N = 15) | 1.358 | lead, 11:47 |
-| logic_bench | 0 failures, 117 runs, on the generated parameter files (landings 5.705 to 10.399 units, 8 guard moves); the planted logic_window_first_edge gives 112 | lead, 11:29 and 11:48 |
-| match (tt N = 8) | phase step 49.3 %, frequency step 39.8 % against 20 %; the tracking gear did not fall back; 2413 s | deck helper, `python3 benches/match.py` with signoff's header and netlist, no cap, tree of 09:15 |
-| model parameters | generated at all five corners (`make params`; characterisation 131 to 198 s a corner); model against the whole-chain deck -0.16 % (ff_cold) to -0.36 % (ss_hot) | params helper, 09:17 to 09:32 |
-| model bench, tt | cold_start 2.268 us, invariants 0, rj 22.42 ps (estimate), 245 s | params helper, 10:07 |
+| lock (loop, N = 15 / 8) | tt 23 / 22; ss_hot 28 (N = 15), 30 (N = 8, CI run of bbe708d, 589 s); ss_cold 26 (N = 8); ff_hot 25 / 24 | bbe708d; tt again with the loop bench's overlap: 23 / 22, 454 s / 413 s |
+| lock, not met | ss_cold N = 15: codes land at 5.12 units, the loop run stops at 20.04 ns ('Timestep too small'); ff_cold N = 8, 15: stops where a regenerative stage switches, also at 3 ps | bbe708d; the 3 ps run direct, on the tree before commit bbe708d |
+| tie (ps) | tt 2.72 / 3.55; ss_hot N = 15 2.09; ss_cold N = 8 2.75; ff_hot 2.72 / 3.66 | as lock |
+| spur (dBc) | tt -73.4 / -75.3; ss_hot N = 15 -77.1; ss_cold N = 8 -79.1; ff_hot -68.5 / -82.0 | as lock |
+| power (mW, tt N = 15) | 1.358 | bbe708d, the tt run with the overlap |
+| logic_bench | 0 failures, 117 runs, on the generated parameter files (landings 5.705 to 10.399 units, 8 guard moves); the planted logic_window_first_edge gives 112 | bbe708d, clean and with the patch |
+| match (tt N = 8) | phase step 49.3 %, frequency step 39.8 % against 20 %; the tracking gear did not fall back; 2413 s | `python3 benches/match.py` with signoff's header and netlist, no cap, on the tree before commit bbe708d |
+| model parameters | generated at all five corners (`make params`; characterisation 131 to 198 s a corner); model against the whole-chain deck -0.16 % (ff_cold) to -0.36 % (ss_hot) | `make params` on the tree before commit bbe708d (cells of 5c8597b) |
+| model bench, tt | cold_start 2.268 us, invariants 0, rj 22.42 ps (estimate), 245 s | `signoff sim signoff/saatick.toml model --corner tt` on the tree before commit bbe708d |
 
 The loop bench now builds the logic beside the band search and runs its latency run beside the held
 pre-roll (benches/lib/transloop.py): at tt N = 15 617 s against 689 s in the CI run of 4458bb6, with
-the same lock, TIE within 0.003 ps and spur within 0.05 dB (deck helper, 09:41 to 09:52, load 3 to 5).
+the same lock, TIE within 0.003 ps and spur within 0.05 dB (a run on the tree before commit bbe708d,
+load 3 to 5).
 
-## Issue 6, third session (superseded where the section above has the row)
+## Runs on the tree of 4458bb6 (superseded where the section above has the row)
 
-Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 04:20 to
-07:15 UTC on 23 Dec, on a machine shared by 3 to 10 simulations (run times are loaded ones).
-"lead" runs are on the committed tree; the helpers' runs on their copies with the same files
-("direct" = the bench run with signoff's header and netlist, no cap; run folders under /work/runs,
-not committed).
-
-| Bench, corner | Figures | Run |
-|---|---|---|
-| model tt, ss_cold, ss_hot, ff_cold, ff_hot | cold_start 2.268, 2.382, 2.385, 2.252, 2.248 us; invariant_failures 0 at each; rj 22.42, 22.79, 25.02, 20.07, 24.21 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on the model loop does not hold lock); noise-free bandwidth 20.9 / 7.6, 17.9 / 16.0, 22.9 / 15.1, 22.1 / 18.9, 22.7 / 19.2 MHz (N = 8 / 15); drift ramps: 0 cycles lost at tt, ss_cold, ss_hot, ff_cold, 8,823 of 36,000 at ff_hot | lead, 389, 400, 445, 413, 457 s |
-| loop tt N = 8 (final) | search rng 0, band 88; lock_cycle 29; TIE 3.394 ps; spur -74.73 dBc; power 1.113 mW | lead, 07:03, 636 s (search 59 s, loop 540 s against 37 s and 413 s in the CI run of 1f06505: the machine was slower) |
-| loop tt N = 15 (final) | search rng 2, band 151, preset 4.7969 (start -0.341 unit); stopped by the 12-minute cap at 150 of 180 ns (search 65 s against 37 s in the CI run of 1f06505) | lead, 07:03, 720 s |
-| loop tt N = 15, 8 (final, CI run of 4458bb6) | lock_cycle 29 / 29 (tracking and lock flag at 29 / 29); starts -0.341 / -0.229 unit; TIE 2.618 / 3.394 ps; spur -70.27 / -74.73 dBc; power 1.358 / 1.113 mW | local `.ci/run`, 689 s, 650 s |
-| loop, other corners (CI run of 4458bb6) | ff_hot N = 8 22 (718 s), ss_hot N = 8 25 (710 s), ss_cold N = 8 34 (684 s); ff_cold: codes found (starts -1.34 / +0.34 unit at N = 15 / 8), then 'Timestep too small' in the latency run; ss_cold, ss_hot, ff_hot N = 15 over the cap | local `.ci/run` |
-| loop tt N = 15, 8 (boost, before the search's corner correction at N = 15) | lock 23 / 29, TIE 2.716 / 3.394 ps, spur -73.38 / -74.73 dBc, starts -0.27 / -0.23 unit | logic helper, 611 s, 521 s |
-| loop ff_hot N = 15, 8 | lock 21 / 22; starts -0.26 / -0.54 unit; TIE 3.11 / 4.35 ps; spur -69.35 / -79.9 dBc | logic helper, direct, 737 s, 640 s |
-| loop ss_hot N = 8, ss_cold N = 8 | lock 25, 34 (start -0.02, +0.55 unit; ss_cold's fine word saturated at 15.875); TIE 3.76, 3.10 ps; spur -73.47 dBc (ss_hot) | logic helper, direct, 606 s, 717 s |
-| loop ss_hot, ss_cold N = 15 | not locked: the band the search picks cannot reach 4.5 GHz at any count (landing below 0) | logic helper, 532 s, 698 s |
-| loop ff_cold | the search gives codes (N = 8: rng 0, band 71, preset 8.371; N = 15: rng 1, band 220); the loop then stops in its latency run at 0.346 ns (4 ps step) | tuning helper |
-| tuning tt, ss_cold, ff_cold (patience 2) | tt identical to the CI run of 1f06505 (f_min 1.96659, f_max 6.31120 GHz, code_min 3.317, code_max 10.530); ss_cold f_min 1.88237, f_max 5.58882 GHz, 3 landings unreachable; ff_cold 2.15634, 6.99939 GHz, code_min 4.829, code_max 10.804 | tuning helper, 941, 1226, 1096 s |
-| step size (review 3-2) | fixed bands, landing against 0.5 ps: 4 / 2 / 1 ps +4.16 / +0.94 / +0.18 units (N = 15), +0.74 / +0.16 / +0.04 (N = 8); loop N = 8 at 1 ps: landing 8.461 against 9.148 at 4 ps, lock 29, TIE 3.30 ps; loop N = 15 at 1 ps: band 150 (151 at 4 ps), lock 27; 0.5 ps stops at cycle 30 | deck helper (doc/failures/loop-deck-cost.md) |
-| deck cost | 9 to 10 s a reference cycle at 4 ps; 77 % in the BSIM-CMG evaluation of 543 instances; KLU -5 %, reltol 1e-2 -5.5 % | deck helper |
-| random jitter, attempt 3 (not in the tree) | the chain before the tdac's always-on mirror at 64 x the current, the band DAC as 64 slices: rj 6.39 ps (tt), 6.82 ps (ss_hot) (estimates with the fallback loop); DC ictrl within 0.033 % at 8 codes a corner; the model bench's dc deck ran past the cap on it | jitter helper (doc/attempts/random_jitter-3.md) |
-| logic | failures 0 over 117 runs (sweep: 132 starts of -5..+5 units lock within 900 cycles, worst 130; steps: 0 cycles without lock) | lead, 294 s; 142 s with two simulator processes at a time |
-| rtl | `make -C rtl test` 160 passed; `make -C rtl acq` worst 447 cycles over +-5 units; `make -C rtl steps` 0 fallbacks in 405 runs a step | logic helper |
-
-## Issue 6, second session (superseded where the section above has the row)
-
-Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 22:30 to
-01:40 UTC, on a machine shared by 6 to 9 simulations (run times are loaded ones). "Final" is the
-committed tree; "lead", "loop helper" etc. name whose run it was (run folders under /work/runs,
-not committed). All figures are from the schematic, except the model bench's, which come from
-the real-number model with parameters characterised on the schematic at that corner.
+Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on 23 Dec, on a machine shared by 3
+to 10 simulations. "4458bb6" in the run column is the committed tree, "before 4458bb6" a copy of
+the tree before that commit with the same files, "CI of 4458bb6" the local `.ci/run` on a clean
+clone of that commit.
 
 | Bench, corner | Figures | Run |
 |---|---|---|
-| loop tt N = 15 (final) | search rng 2, band 151, preset 4.87, landing 5.14 (start 0.27 unit below); gear shift 20, lock flag 23; lock_cycle 23; TIE 2.72 ps; spur -73.4 dBc; power 1.358 mW | lead, 01:10, 542 s (48 cycles, sparse solver) |
-| loop tt N = 8 (final) | search rng 0, band 88, preset 9.00; lock_cycle 29; TIE 3.39 ps; spur -74.7 dBc; power 1.113 mW | lead, 01:37, 562 s |
-| loop tt N = 15, 8 (before the bias core's change) | lock_cycle 23, 26; start 0.27, 0.25 unit below the landing; TIE 2.83, 3.59 ps; spur -71.5, -73.9 dBc; power 0.524, 0.279 mW | lead, 00:59, 571 s, 522 s |
-| loop, other corners (logic of 00:31 and before) | ss_cold N = 15 stops at cycle 0; ff_cold: the search's 4.5 GHz transient stops at 4 ps; on the logic before the session: ss_hot 25 (N = 8, start 1.05 units off) and not locked (N = 15, 7.27 off), ff_hot 30 / 35, ss_cold 45 (N = 8); runs 642 to 922 s | loop helper (doc/failures/loop-corner-aborts.md) |
-| tuning, five corners | f_min 2.118 (tt), 2.039 (ss_cold), 1.917 (ss_hot), 2.351 (ff_cold), 2.242 GHz (ff_hot); f_max 6.285, 5.548, 5.378, 6.926, 6.873 GHz; code_min 3.795 (tt), 5.332 (ff_cold), 5.711 (ff_hot), N = 15 unreachable at ss; code_max 11.995, 14.43, -, 12.022, 11.698; runs 719, 1018, 570, 939, 751 s | tuning helper (cap raised on its copies) |
-| tuning, search windows at W = 48 (not kept) | code_min 5.372 (tt), 3.673 (ss_cold), 3.258 (ss_hot), 5.276 (ff_cold), 6.716 (ff_hot); code_max 13.546, 14.658, 8.882, 12.177, 12.321 | tuning helper, doc/attempts/landing_low-3.md |
-| model tt, ss_cold, ss_hot, ff_cold, ff_hot (final) | cold_start 2.275, 2.315, 2.308, 2.302, 2.318 us; invariant_failures 0 at each; rj 22.16, 24.47, 25.33, 19.15, 25.75 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on, the model loop does not hold lock under the transfer's modulation) | lead, 479, 661, 522, 650, 488 s |
-| model, noise-free transfer (informative) | bandwidth 21.39 / 15.57 (tt), 17.06 / 13.50 (ss_hot), 19.45 / 15.06 (ss_cold), 20.24 / 18.48 (ff_cold), 22.97 / 19.52 MHz (ff_hot), N = 8 / 15 | model helper, direct runs, logic of 00:10 |
-| model, drift ramps | lock lost for 0 (tt), 10,960 (ss_hot), 20,647 (ss_cold), 1,923 (ff_cold), 11,766 (ff_hot) of 36,000 cycles | model helper |
-| match tt N = 8 | phase_step_err_pct 25.7, freq_step_err_pct 61.5 (model ring calibrated on the whole chain; 55.6, 59.0 uncalibrated); 2777 s | match helper, outside signoff, tree of 22:33 |
-| logic | failures 0 over 105 runs | lead, 01:25, 187 s |
-| rtl | `make -C rtl test` 158 passed; `make -C rtl acq`: every landing error of +-5 units locks within 183 cycles | lead |
+| model tt, ss_cold, ss_hot, ff_cold, ff_hot | cold_start 2.268, 2.382, 2.385, 2.252, 2.248 us; invariant_failures 0 at each; rj 22.42, 22.79, 25.02, 20.07, 24.21 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on the model loop does not hold lock); noise-free bandwidth 20.9 / 7.6, 17.9 / 16.0, 22.9 / 15.1, 22.1 / 18.9, 22.7 / 19.2 MHz (N = 8 / 15); drift ramps: 0 cycles lost at tt, ss_cold, ss_hot, ff_cold, 8,823 of 36,000 at ff_hot | 4458bb6, 389, 400, 445, 413, 457 s |
+| loop tt N = 8 (final) | search rng 0, band 88; lock_cycle 29; TIE 3.394 ps; spur -74.73 dBc; power 1.113 mW | 4458bb6, 636 s (search 59 s, loop 540 s against 37 s and 413 s in the CI run of 1f06505: the machine was slower) |
+| loop tt N = 15 (final) | search rng 2, band 151, preset 4.7969 (start -0.341 unit); stopped by the 12-minute cap at 150 of 180 ns (search 65 s against 37 s in the CI run of 1f06505) | 4458bb6, 720 s |
+| loop tt N = 15, 8 (final, CI run of 4458bb6) | lock_cycle 29 / 29 (tracking and lock flag at 29 / 29); starts -0.341 / -0.229 unit; TIE 2.618 / 3.394 ps; spur -70.27 / -74.73 dBc; power 1.358 / 1.113 mW | CI of 4458bb6, 689 s, 650 s |
+| loop, other corners (CI run of 4458bb6) | ff_hot N = 8 22 (718 s), ss_hot N = 8 25 (710 s), ss_cold N = 8 34 (684 s); ff_cold: codes found (starts -1.34 / +0.34 unit at N = 15 / 8), then 'Timestep too small' in the latency run; ss_cold, ss_hot, ff_hot N = 15 over the cap | CI of 4458bb6 |
+| loop tt N = 15, 8 (boost, before the search's corner correction at N = 15) | lock 23 / 29, TIE 2.716 / 3.394 ps, spur -73.38 / -74.73 dBc, starts -0.27 / -0.23 unit | before 4458bb6, 611 s, 521 s |
+| loop ff_hot N = 15, 8 | lock 21 / 22; starts -0.26 / -0.54 unit; TIE 3.11 / 4.35 ps; spur -69.35 / -79.9 dBc | before 4458bb6, direct, 737 s, 640 s |
+| loop ss_hot N = 8, ss_cold N = 8 | lock 25, 34 (start -0.02, +0.55 unit; ss_cold's fine word saturated at 15.875); TIE 3.76, 3.10 ps; spur -73.47 dBc (ss_hot) | before 4458bb6, direct, 606 s, 717 s |
+| loop ss_hot, ss_cold N = 15 | not locked: the band the search picks cannot reach 4.5 GHz at any count (landing below 0) | before 4458bb6, 532 s, 698 s |
+| loop ff_cold | the search gives codes (N = 8: rng 0, band 71, preset 8.371; N = 15: rng 1, band 220); the loop then stops in its latency run at 0.346 ns (4 ps step) | before 4458bb6 (doc/failures/loop-search-ff-cold-hold.md) |
+| tuning tt, ss_cold, ff_cold (patience 2) | tt identical to the CI run of 1f06505 (f_min 1.96659, f_max 6.31120 GHz, code_min 3.317, code_max 10.530); ss_cold f_min 1.88237, f_max 5.58882 GHz, 3 landings unreachable; ff_cold 2.15634, 6.99939 GHz, code_min 4.829, code_max 10.804 | 4458bb6 with `patience = 2`, 941, 1226, 1096 s |
+| step size (review 3-2) | fixed bands, landing against 0.5 ps: 4 / 2 / 1 ps +4.16 / +0.94 / +0.18 units (N = 15), +0.74 / +0.16 / +0.04 (N = 8); loop N = 8 at 1 ps: landing 8.461 against 9.148 at 4 ps, lock 29, TIE 3.30 ps; loop N = 15 at 1 ps: band 150 (151 at 4 ps), lock 27; 0.5 ps stops at cycle 30 | before 4458bb6, `LOOP_TMAX` runs (doc/failures/loop-deck-cost.md) |
+| deck cost | 9 to 10 s a reference cycle at 4 ps; 77 % in the BSIM-CMG evaluation of 543 instances; KLU -5 %, reltol 1e-2 -5.5 % | before 4458bb6 (doc/failures/loop-deck-cost.md) |
+| random jitter, attempt 3 (not in the tree) | the chain before the tdac's always-on mirror at 64 x the current, the band DAC as 64 slices: rj 6.39 ps (tt), 6.82 ps (ss_hot) (estimates with the fallback loop); DC ictrl within 0.033 % at 8 codes a corner; the model bench's dc deck ran past the cap on it | before 4458bb6, the attempt's cells (doc/attempts/random_jitter-3.md) |
+| logic | failures 0 over 117 runs (sweep: 132 starts of -5..+5 units lock within 900 cycles, worst 130; steps: 0 cycles without lock) | 4458bb6, 294 s; 142 s with two simulator processes at a time |
+| rtl | `make -C rtl test` 160 passed; `make -C rtl acq` worst 447 cycles over +-5 units; `make -C rtl steps` 0 fallbacks in 405 runs a step | before 4458bb6 |
 
-## Issue 6, first session (superseded where the section above has the row)
+## Runs on the tree of 1f06505 (superseded where the section above has the row)
 
-Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, on a
-machine shared by several runs (so run times are loaded ones). "Final" is the code committed at
-the end of that session (011120b).
+Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 22 to 23 Dec,
+on a machine shared by 6 to 9 simulations. "1f06505" in the run column is the committed tree
+("final" in the first column), "before 1f06505" an earlier copy of the tree before that commit.
 
 | Bench, corner | Figures | Run |
 |---|---|---|
-| loop tt N = 15 (final) | search rng 2, band 151, fine word 12.375, preset 9.10, landing 5.14 (start 3.96 units high); shift and lock flag 44; lock_cycle 44; TIE 2.84 ps; spur not measured (lock after cycle 32); power 0.524 mW; duty 50.18 %; narrowest pulse 110.4 ps (49.7 %); retention released at cycle 0.19 | `make lock` (patience 2), 20:04 UTC, 722 s (loop run 661 s) |
-| loop tt N = 15, 8 (code of 17:46, 17:57) | lock_cycle 28, 24; TIE 4.29, 2.90 ps; spur -55.3, -75.1 dBc; power 0.121, 0.277 mW | loop helper, 867 s, 871 s |
-| loop ff_hot N = 15, 8 (code of 18:58) | lock_cycle 26, 28; TIE 2.82, 4.60 ps; spur -68.8, -87.3 dBc | loop helper, 793 s, 662 s |
-| loop ss_hot N = 15 (18:58) | not locked in 64 cycles (start 7.27 units high); TIE, spur, power not measured | loop helper, 723 s |
-| loop ss_cold N = 15, ff_cold | aborted ("Timestep too small" at cycle 0; the search's transient at ff_cold) | loop helper |
-| loop step check tt N = 15 | landing 3.683 / 3.205 / 2.467 units at 4 / 2 / 1 ps (loop runs 728 / 1042 / 1898 s) | `make -j2 lock-step`, loop helper |
-| tuning, five corners | f_min 2.118 (tt), 2.039 (ss_cold), 1.917 (ss_hot), 2.351 (ff_cold), 2.242 GHz (ff_hot); f_max 6.285, 5.548, 5.378, 6.926, 6.873 GHz; code_min 3.79 (tt), 5.33 (ff_cold), 5.63 (ff_hot), N = 15 unreachable at ss; code_max 12.000, 14.43, -, 12.027, 11.69; run 743, 1789, 640, 1122, 688 s | tuning helper, final cells |
+| loop tt N = 15 (final) | search rng 2, band 151, preset 4.87, landing 5.14 (start 0.27 unit below); gear shift 20, lock flag 23; lock_cycle 23; TIE 2.72 ps; spur -73.4 dBc; power 1.358 mW | 1f06505, 542 s (48 cycles, sparse solver) |
+| loop tt N = 8 (final) | search rng 0, band 88, preset 9.00; lock_cycle 29; TIE 3.39 ps; spur -74.7 dBc; power 1.113 mW | 1f06505, 562 s |
+| loop tt N = 15, 8 (before the bias core's change) | lock_cycle 23, 26; start 0.27, 0.25 unit below the landing; TIE 2.83, 3.59 ps; spur -71.5, -73.9 dBc; power 0.524, 0.279 mW | before 1f06505, 571 s, 522 s |
+| loop, other corners (earlier logic of that tree) | ss_cold N = 15 stops at cycle 0; ff_cold: the search's 4.5 GHz transient stops at 4 ps; on the logic of 011120b: ss_hot 25 (N = 8, start 1.05 units off) and not locked (N = 15, 7.27 off), ff_hot 30 / 35, ss_cold 45 (N = 8); runs 642 to 922 s | before 1f06505 (doc/failures/loop-corner-aborts.md) |
+| tuning, five corners | f_min 2.118 (tt), 2.039 (ss_cold), 1.917 (ss_hot), 2.351 (ff_cold), 2.242 GHz (ff_hot); f_max 6.285, 5.548, 5.378, 6.926, 6.873 GHz; code_min 3.795 (tt), 5.332 (ff_cold), 5.711 (ff_hot), N = 15 unreachable at ss; code_max 11.995, 14.43, -, 12.022, 11.698; runs 719, 1018, 570, 939, 751 s | before 1f06505 (cap raised on the copies) |
+| tuning, search windows at W = 48 (not kept) | code_min 5.372 (tt), 3.673 (ss_cold), 3.258 (ss_hot), 5.276 (ff_cold), 6.716 (ff_hot); code_max 13.546, 14.658, 8.882, 12.177, 12.321 | before 1f06505 with the prototype patch, doc/attempts/landing_low-3.md |
+| model tt, ss_cold, ss_hot, ff_cold, ff_hot (final) | cold_start 2.275, 2.315, 2.308, 2.302, 2.318 us; invariant_failures 0 at each; rj 22.16, 24.47, 25.33, 19.15, 25.75 ps (estimates, DACs about 96 %); bandwidth not measured (with the noise on, the model loop does not hold lock under the transfer's modulation) | 1f06505, 479, 661, 522, 650, 488 s |
+| model, noise-free transfer (informative) | bandwidth 21.39 / 15.57 (tt), 17.06 / 13.50 (ss_hot), 19.45 / 15.06 (ss_cold), 20.24 / 18.48 (ff_cold), 22.97 / 19.52 MHz (ff_hot), N = 8 / 15 | before 1f06505, direct runs |
+| model, drift ramps | lock lost for 0 (tt), 10,960 (ss_hot), 20,647 (ss_cold), 1,923 (ff_cold), 11,766 (ff_hot) of 36,000 cycles | before 1f06505, direct runs |
+| match tt N = 8 | phase_step_err_pct 25.7, freq_step_err_pct 61.5 (model ring calibrated on the whole chain; 55.6, 59.0 uncalibrated); 2777 s | `python3 benches/match.py` outside signoff, before 1f06505 |
+| logic | failures 0 over 105 runs | 1f06505, 187 s |
+| rtl | `make -C rtl test` 158 passed; `make -C rtl acq`: every landing error of +-5 units locks within 183 cycles | 1f06505 |
+
+## Runs on the tree of 4ea9220 (superseded where the section above has the row)
+
+Runs through `signoff sim signoff/saatick.toml BENCH --corner C` on copies of the tree, 22 Dec, on
+a machine shared by several runs. "Final" is the code of 4ea9220 (011120b after it changed only
+README.md and signoff/pending); "before 4ea9220" is an earlier copy of the tree before that commit.
+
+| Bench, corner | Figures | Run |
+|---|---|---|
+| loop tt N = 15 (final) | search rng 2, band 151, fine word 12.375, preset 9.10, landing 5.14 (start 3.96 units high); shift and lock flag 44; lock_cycle 44; TIE 2.84 ps; spur not measured (lock after cycle 32); power 0.524 mW; duty 50.18 %; narrowest pulse 110.4 ps (49.7 %); retention released at cycle 0.19 | `make lock` (patience 2), final, 722 s (loop run 661 s) |
+| loop tt N = 15, 8 (interim code) | lock_cycle 28, 24; TIE 4.29, 2.90 ps; spur -55.3, -75.1 dBc; power 0.121, 0.277 mW | before 4ea9220, 867 s, 871 s |
+| loop ff_hot N = 15, 8 (a later interim code) | lock_cycle 26, 28; TIE 2.82, 4.60 ps; spur -68.8, -87.3 dBc | before 4ea9220, 793 s, 662 s |
+| loop ss_hot N = 15 (the same code) | not locked in 64 cycles (start 7.27 units high); TIE, spur, power not measured | before 4ea9220, 723 s |
+| loop ss_cold N = 15, ff_cold | aborted ("Timestep too small" at cycle 0; the search's transient at ff_cold) | before 4ea9220 |
+| loop step check tt N = 15 | landing 3.683 / 3.205 / 2.467 units at 4 / 2 / 1 ps (loop runs 728 / 1042 / 1898 s) | `make -j2 lock-step`, before 4ea9220 |
+| tuning, five corners | f_min 2.118 (tt), 2.039 (ss_cold), 1.917 (ss_hot), 2.351 (ff_cold), 2.242 GHz (ff_hot); f_max 6.285, 5.548, 5.378, 6.926, 6.873 GHz; code_min 3.79 (tt), 5.33 (ff_cold), 5.63 (ff_hot), N = 15 unreachable at ss; code_max 12.000, 14.43, -, 12.027, 11.69; run 743, 1789, 640, 1122, 688 s | final cells |
 | tuning tt preset table | delta(N) 216.7..177.2 ps, retention shift -0.078..-0.121 %, unit 0.1011..0.0793 % of f (N = 8..15) | the same tt run |
-| model tt (final) | cold_start 2.268 us (N = 8), bandwidth 17.13 MHz (N = 8; 16.57 at N = 15), invariant_failures 0, rj 28.19 ps estimate (DACs 27.9, ring 4.03, divider 0.27, BBPD + refbuf 0.06), drift ramps: lock held, rc 111..150; 4 % jump: lock dropped after 261 cycles; holdover +117.8 ppm; model f against the whole chain -0.23 % | 20:10 UTC, 428 s |
-| model ss_hot, ff_hot | cold_start 2.272, 2.265 us; bandwidth 16.98, 22.27 MHz; invariant_failures 88 (ss_hot: a 29.5 ps clk_out pulse at each retention release in the model), 0; drift: lock lost for about 11,000 of 36,000 cycles at both | model-bench helper, 282 s, 303 s |
-| match tt N = 8 | phase_step_err_pct 62.0, freq_step_err_pct 85.3; two transistor runs of about 17 minutes each | model-bench helper's dev run, not through signoff |
-| logic | failures 0 over 105 runs (Verilator and Icarus, five corner parameter sets); landings 4.08..8.77 units; with tests/faults/logic_window_first_edge.patch: failures 100 | `python3 benches/logic.py`, 185 s |
-| rtl | `make -C rtl test` 158 passed, 0 failed; `make -C rtl yosys` 2024 cells, 268 flops, no latches; `make -C rtl acq`: every landing error of +-5 units locks within 180 cycles, by cycle 30 for -1.25..+0.5 units at 100 ps | rtl helper |
-| ring (analog helper) | 4.5 GHz at about 217 uA of ictrl (tt); seed spread 0.969..1.023 of nominal; ring + DACs + divider + outbuf 0.55 mW at 4.5 GHz; f at fixed codes drifts 6.5 % (tt) to 9.4 % (ff) over the supply and temperature window; rcdac LSB 0.95..0.97 unit, +-12.5 % of ictrl; rc carry 127 to 128: edges 7.1 ps late, no runt | analog helper's block runs (/work/runs/analog/w, scratch) |
-| jitter, ring alone, tt (before the redesign) | 4.5 GHz: 0.98 ps rms cycle jitter, L(1 MHz) -66.7 dBc/Hz | jitter helper |
+| model tt (final) | cold_start 2.268 us (N = 8), bandwidth 17.13 MHz (N = 8; 16.57 at N = 15), invariant_failures 0, rj 28.19 ps estimate (DACs 27.9, ring 4.03, divider 0.27, BBPD + refbuf 0.06), drift ramps: lock held, rc 111..150; 4 % jump: lock dropped after 261 cycles; holdover +117.8 ppm; model f against the whole chain -0.23 % | final, 428 s |
+| model ss_hot, ff_hot | cold_start 2.272, 2.265 us; bandwidth 16.98, 22.27 MHz; invariant_failures 88 (ss_hot: a 29.5 ps clk_out pulse at each retention release in the model), 0; drift: lock lost for about 11,000 of 36,000 cycles at both | before 4ea9220, 282 s, 303 s |
+| match tt N = 8 | phase_step_err_pct 62.0, freq_step_err_pct 85.3; two transistor runs of about 17 minutes each | `match_bench` of benches/model.py run alone, not through signoff, before 4ea9220 |
+| logic | failures 0 over 105 runs (Verilator and Icarus, five corner parameter sets); landings 4.08..8.77 units; with tests/faults/logic_window_first_edge.patch: failures 100 | `python3 benches/logic.py`, final, 185 s |
+| rtl | `make -C rtl test` 158 passed, 0 failed; `make -C rtl yosys` 2024 cells, 268 flops, no latches; `make -C rtl acq`: every landing error of +-5 units locks within 180 cycles, by cycle 30 for -1.25..+0.5 units at 100 ps | before 4ea9220 |
+| ring (block runs) | 4.5 GHz at about 217 uA of ictrl (tt); seed spread 0.969..1.023 of nominal; ring + DACs + divider + outbuf 0.55 mW at 4.5 GHz; f at fixed codes drifts 6.5 % (tt) to 9.4 % (ff) over the supply and temperature window; rcdac LSB 0.95..0.97 unit, +-12.5 % of ictrl; rc carry 127 to 128: edges 7.1 ps late, no runt | scratch block runs before 4ea9220, not kept |
+| jitter, ring alone, tt (before the redesign) | 4.5 GHz: 0.98 ps rms cycle jitter, L(1 MHz) -66.7 dBc/Hz | before 4ea9220 |
 
-## First closed loop (issue 2, first-cut transistors; cells before the ring redesign)
+## First closed loop (87227ef, first-cut transistors; cells before the ring redesign)
 
-Every figure names the run that made it. "Block run" figures come from the block designers' own
-decks during this issue (not in the repository: they were scratch decks; the figure, corner and
-conditions are stated); "bench" figures come from the committed sign-off benches
-(`benches/tuning.py`, `benches/loop.py`) and are reproduced by the commands given.
+Every figure names the run that made it. "Block run" figures come from scratch decks on the cells
+of da73498 to 87227ef (not in the repository; the figure, corner and conditions are stated);
+"bench" figures come from the committed sign-off benches (`benches/tuning.py`, `benches/loop.py`)
+and are reproduced by the commands given.
 
 ## Whole loop (bench `loop`, tt)
 
@@ -119,13 +123,14 @@ conditions are stated); "bench" figures come from the committed sign-off benches
 | duty, narrowest pulse (cycles 32..63) | 50.6 %, 205.7 ps | 50.6 %, 109.3 ps (49.2 % of 222.2 ps) | |
 | bench run time | 773 s | 791 s | 12 min (R10) |
 
-Runs: N = 15 `make lock` (signoff sim ... loop --corner tt --at nmul=15), 05:27-05:40; N = 8 the
-same bench through a local driver with the sign-off's header and netlist, 05:11-05:24. The
+Runs, on the tree before commit 913a2d0: N = 15 `make lock` (signoff sim ... loop --corner tt
+--at nmul=15); N = 8 the same bench through a local driver with the sign-off's header and netlist. The
 64-cycle run uses a 4 ps maximum step; at that step the ring runs 0.06 % (2.4 GHz) to 0.26 %
 (4.5 GHz) slower than at 2 ps, which is why the preset counts differ from the 2 ps figures of
 `tuning` (doc/failures/loop-preset-timestep.md).
 
-Other corners, from the CI run of `signoff run` (2026-12-22, eight runs sharing the machine):
+Other corners, from a CI run of `signoff run` on the tree before commit 913a2d0 (eight runs sharing
+the machine):
 lock_cycle 26 (ss_cold N = 15), 34 (ss_cold N = 8, over 30), 22 and 25 (ss_hot N = 8, 15), 22
 (ff_hot N = 15); TIE 1.9 to 4.9 ps and spur -61.6 to -79.1 dBc where the runs finished; ff_cold
 (both N) and ff_hot N = 8 ended in the bench's preset search (listed in signoff/pending). The
@@ -135,8 +140,8 @@ fault 847 s; verdict SIGNOFF OPEN, lock_typical and power met, the planted polar
 
 ## Tuning (bench `tuning`, tt)
 
-Run: `signoff sim signoff/saatick.toml tuning --corner tt`, nominal netlist and seeds s101..s108,
-612.9 s.
+Run: `signoff sim signoff/saatick.toml tuning --corner tt` on the tree before commit e1dca2f, nominal
+netlist and seeds s101..s108, 612.9 s.
 
 | Figure | Value | Limit |
 |---|---|---|

@@ -19,7 +19,7 @@ search's own last point predicts (all 16 only where they miss). The interpolatio
 |0.12| units or less (it was 0.92 before the replica fix, tuning-ideal-current-load.md).
 
 **Run.** The first `tuning` run at tt on the tree before commit e1dca2f (before); `signoff sim signoff/saatick.toml tuning
---corner tt` on the tree of e1dca2f (after): run_time_s = 612.9 (10.2 min, under the 12-minute cap, 13 s over the 10-minute
+--corner tt` on the tree before commit e1dca2f (after): run_time_s = 612.9 (10.2 min, under the 12-minute cap, 13 s over the 10-minute
 target; the seeds took 50 to 60 s each, the nominal netlist 200 s, with the machine shared).
 
 ## Five corners, the RTL search, the recentring bank
