@@ -4,9 +4,8 @@ saatick review table
 Every finding of the design reviews: the review of the plan (R1 to R12), the second review (2-1 to
 2-4) and the review of the first loop (3-1 to 3-10), from *saatick design review of the plan*
 (``design-review.md``). Severity: **high** breaks a row of the specification, **medium** breaks it at
-some corners or seeds or hides a miss, **low** costs margin or time. A figure names its run; "issue-6
-runs" are the runs of this issue through ``signoff sim`` on copies of the tree, listed with their
-figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
+some corners or seeds or hides a miss, **low** costs margin or time. A figure names its run by command, corner
+and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +43,8 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - acquisition redesigned (3-1): slew of +-4 units, steps of +-2, +-1, 0 with the integral learning
        frequency; the slew term is +-4, not the plan's +-2 (a +-2 slew from 115 ps takes 9 of the 30
        cycles)
-     - ``make -C rtl acq`` (cycle model); ``loop`` (sparse solver, 48 cycles, 12-minute cap, second
-       session): lock_cycle 23 / 29 at tt (N = 15 / 8); the other corners in ``signoff/pending``
+     - ``make -C rtl acq`` (cycle model); ``loop`` (sparse solver, 48 cycles, 12-minute cap, tree of
+       1f06505): lock_cycle 23 / 29 at tt (N = 15 / 8); the other corners in ``signoff/pending``
    * - R5
      - TIE budget left little margin
      - medium
@@ -62,14 +61,14 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - a long run falls back to acquisition (32 equal signs, not 24: 7 of 765 cycle-model runs dropped
        lock at 24 in the normal transient after the shift); loss of lock only from a pinned integral,
        the 256-cycle count or the reference monitor
-     - cycle model: 2 drops in 765 runs; ``logic`` R7 cases pass. Third session: a 30 ps phase step
+     - cycle model: 2 drops in 765 runs; ``logic`` R7 cases pass. On the tree before commit 4458bb6 a 30 ps phase step
        or a +0.1 % frequency step fell back (the tracking gear held about 0.2 unit of residual error;
        ``doc/failures/model-ff-hot-n13-lock-drop.md``); mended by a tracking boost after 14 equal
        signs (a 1-unit term toward bb, prop_l and 32/256 more integral until two sign changes, gear
        and lock flag kept; ``rtl/loopfilter.sv``, ``doc/failures/rtl-tracking-residual-fallback.md``):
        ``make -C rtl steps`` 0 fallbacks in 405 runs a step (194 to 405 before); ``logic`` steps case
-       0 cycles without lock; the model's ff_hot N = 13 drop is gone. The transistor check (``match``,
-       deck helper's run outside signoff, tt N = 8, fourth session): no fallback after either step,
+       0 cycles without lock; the model's ff_hot N = 13 drop is gone. The transistor check (``python3
+       benches/match.py`` outside signoff, tt N = 8, on the tree before commit bbe708d): no fallback after either step,
        errors 49.3 % and 39.8 % against 20 %, over its cap: ``review-R7`` in ``signoff/pending``
    * - R8
      - a stopped reference blinds the lock detector and the stop path
@@ -83,11 +82,11 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - high
      - 16 stop and 16 restart phases at N = 15 and 8, power-up under retention, ordering assertion
      - ordering assertion in ``rtl/saatick_ctrl.sv`` and the model's ``inv_am`` counter (``logic``,
-       ``model``); the transistor ``glitch`` bench is issue 7's (pending)
+       ``model``); the transistor ``glitch`` bench is not built yet (pending)
    * - R10
      - verification exceeded its CI budget
      - medium
-     - caps: each bench 12 minutes (``minutes = 12``), glitch 5; second session: the loop's held
+     - caps: each bench 12 minutes (``minutes = 12``), glitch 5; in 1f06505 the loop's held
        pre-roll shortened, 1 TOhm shunts, its run ends after 48 reference cycles (TIE over the last
        10, spur from cycle 32; architecture.md plans 64), match moved to ``benches/match.py`` with
        only what it needs, the tuning bench's operating-point ladder without ngspice's transient
@@ -96,7 +95,7 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - loop 650 and 689 s at tt in the CI run of 4458bb6 (473 and 510 s in that of 1f06505 on a faster
        machine), 684 to 718 s or over the cap at the other corners; tuning 941
        to 1226 s (no shorter run kept its figures: ``doc/failures/tuning-runtime-numerical-floor.md``);
-       model (third session: one ngspice stream for the characterisation, the jitter sources beside
+       model (4458bb6: one ngspice stream for the characterisation, the jitter sources beside
        it, Icarus beside Verilator; ``doc/failures/modelbench-run-cap.md``) 389 to 457 s; the deck
        costs 9 to 10 s a reference cycle whatever its options (``doc/failures/loop-deck-cost.md``),
        so match takes 2777 s and the loop stays at 48 cycles (``review-R10``); ``.ci/run`` prints its
@@ -105,8 +104,8 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - minimum-pulse margin was 2.2 ps
      - medium
      - duty 50 +- 2 % after outbuf
-     - ``loop``: duty 50.3..50.7 %, narrowest pulse 109.5 ps at N = 15 (tt); the analog helper's runs:
-       48.7..51.5 % over 4 seeds at tt, 49.5..51.1 % at the five corners
+     - ``loop``: duty 50.3..50.7 %, narrowest pulse 109.5 ps at N = 15 (tt); scratch block runs on the
+       tree before commit 4ea9220: 48.7..51.5 % over 4 seeds at tt, 49.5..51.1 % at the five corners
    * - R12
      - the retiming flop named was the wrong edge and its polarity unstated
      - high
@@ -132,13 +131,13 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        (``rtl/clkstop.sv``)
      - ``make -C rtl test``: clk_retain moves only just after an fb rise, also without a reference;
        ``model``: 0 invariant failures at tt and ff_hot, 88 at ss_hot (a 29.5 ps pulse at each
-       retention release in the model: pending ``invariants``); transistor ``glitch`` bench in issue 7
+       retention release in the model: pending ``invariants``); transistor ``glitch`` bench not built yet
    * - 2-4
      - the band search ignores the logic's own delays
      - medium
      - W = 32; the logic's delay (release flop to the synchroniser's setup) estimated from the flow's
        ASAP7 Liberty, 219 ps tt, 310 ss, 165 ff (``rtl/logic_delay.py``), carried into k_s(N) and the
-       search's offset D(N); the routed figures come with the flow (issue 8)
+       search's offset D(N); the routed figures come with the flow, which is not run yet
      - ``make -C rtl delay`` checks the package value against the Liberty estimate; ``tuning`` and
        ``logic`` use it; planted fault ``logic_window_first_edge`` (``logic``: 100 failures against 0)
    * - 3-1
@@ -146,30 +145,30 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - high
      - seven fine steps of the integral word after the band search (to 1/8 unit, W = 32) and an
        acquisition that learns frequency (``rtl/loopfilter.sv``, ``doc/failures/rtl-acquisition-frequency.md``);
-       second session: Ki of the acquisition steps 64, 32, 8 /256, the run-length step after 8 equal
+       in 1f06505: Ki of the acquisition steps 64, 32, 8 /256, the run-length step after 8 equal
        signs (12 in the slew), the search's offset table DOFF_TAB for the redesigned cells and the
        start 0.25 unit below the estimate (``doc/failures/rtl-acquisition-integral-overshoot.md``)
      - ``make -C rtl acq``: every landing error of +-5 units locks within 183 cycles; ``logic`` 105
        runs, 0 failures; ``loop`` at tt: lock 23 (N = 15) and 29 (N = 8; 26 before the bias core's
        change) from starts 0.27 and 0.25 unit below the landing; ``model`` cold start within 3 us.
-       Third session: the search's offset D(N) corrected from the codes it finds (a slow corner needs
+       In 4458bb6 the search's offset D(N) corrected from the codes it finds (a slow corner needs
        higher codes; ``rtl/bandsearch.sv``, ``doc/failures/rtl-search-offset-corners.md``): starts
        within -0.54..+0.55 unit at ff_hot, ss_hot and ss_cold N = 8 (tt N = 15: 0.07 unit lower, lock
        23 -> 29 in the CI run of 4458bb6); ``logic`` sweep case: every start
        of -5..+5 units at every N locks within 900 cycles (worst 130), ``make -C rtl acq`` worst 447;
        by cycle 30 only starts within about -0.75..+0.5 unit, and no gear schedule of 47,553 tried
        does better (``doc/failures/rtl-acquisition-range.md``): the lock row needs the search close to the landing.
-       Fourth session: a landing guard in the search (one band toward the middle when the predicted
+       In bbe708d a landing guard in the search (one band toward the middle when the predicted
        landing leaves 3..12 units) and no corner correction at the tt codes
        (``doc/failures/rtl-search-landing-guard.md``, ``rtl-search-tt-start.md``): ``loop`` tt 23 / 22
-       (N = 15 / 8), ss_hot N = 15 28, ss_cold N = 8 26, ff_hot 25 / 24 (lead's runs, 11:29 to
-       11:55 UTC on 23 Dec); ``logic`` 0 failures on the generated parameter files (``doc/attempts/lock-3.md``)
+       (N = 15 / 8), ss_hot N = 15 28, ss_cold N = 8 26, ff_hot 25 / 24 (``signoff sim`` with
+       patience 2 on the tree of bbe708d); ``logic`` 0 failures on the generated parameter files (``doc/attempts/lock-3.md``)
    * - 3-2
      - the lock row started from an oracle preset
      - high
      - ``loop`` starts from the search's codes (``benches/lib/searchcodes.py``, the RTL's search)
      - ``loop``: start errors -0.27 (tt N = 15), -0.23 (tt N = 8), -0.54..+0.55 at ff_hot, ss_hot,
-       ss_cold N = 8 (third session). The step-size check fails: the bench's 4 ps step lands +4.16
+       ss_cold N = 8 (CI run of 4458bb6). The step-size check fails: the bench's 4 ps step lands +4.16
        units (N = 15) and +0.74 (N = 8) from 0.5 ps on fixed bands, the loop's landing 0.69 unit from
        1 ps at N = 8; 0.1 unit needs about 0.8 / 1.55 ps at 3.7 / 2.3 times the iterations
        (``doc/failures/loop-deck-cost.md``; ``review-3-2``)
@@ -184,7 +183,7 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - no measurement had a test
      - medium
      - known-answer, both-order and garbled-input tests of every measurement
-     - ``python3 tests/run_meas.py`` (in ``make check``): 199 passed, 0 failed (third session)
+     - ``python3 tests/run_meas.py`` (in ``make check``): 199 passed, 0 failed (tree of 4458bb6); 210 passed in the CI run of bbe708d
    * - 3-5
      - tuning aborted whole corners on one transient; the loop's preset search failed
      - high
@@ -208,7 +207,7 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
        about 23 %); recentring bank ``rcdac`` of 8 bits, LSB 0.95..0.97 unit, +-122 units; the logic
        steps rc by +-1 and the integral by -+1 unit on one edge (``rtl/recenter.sv``)
      - ``model`` drift ramps over 0.665..0.735 V and -40..125 C: lock held at tt (rc 111..150); with
-       the tracking boost (third session) 0 cycles lost at tt, ss_hot, ss_cold and ff_cold (10,960,
+       the tracking boost (4458bb6) 0 cycles lost at tt, ss_hot, ss_cold and ff_cold (10,960,
        20,647 and 1,923 before), 8,823 of 36,000 at ff_hot; carry 127 to 128 moves the edges 7.1 ps
        (``review-3-7``)
    * - 3-8
@@ -228,4 +227,4 @@ figures in ``doc/datasheet.md``. Open items are in ``signoff/pending``.
      - ``tuning`` and ``loop`` drive the RTL's own search in Icarus with a decision oracle
        (``benches/lib/searchrtl.py``)
      - ``tuning`` at five corners through the harness; ``make -C rtl search`` (6 passed, the guard's
-       moves among them, fourth session)
+       moves among them, tree of bbe708d)
