@@ -26,52 +26,53 @@ a redesigned ring (review 3-6) and a recentring DAC (`rcdac`, review 3-7). Only 
 
 ## Results
 
-Limits are the locked specification's (`signoff/saatick.limits.toml`). Every figure below comes
-from a run through `signoff sim` on a copy of the tree, on a machine shared with other runs (issue 6,
-fourth session, 23 Dec, for lock, tie, spur, match and logic_bench; third session for the others,
-unless marked); `doc/datasheet.md` names each run. The CI run of `signoff run` repeats every bench at
-every corner under the 12-minute cap of each bench; what it cannot finish there is listed in
-`signoff/pending`.
+Limits are the locked specification's (`signoff/saatick.limits.toml`). The figures of record come
+from the CI run of bbe708d: the full `.ci/run` on a clean clone of that commit with an empty HOME
+(2614 s, exit 0), whose tree equals 2455d0f apart from documents and one task of
+`rtl/tb_ctrl.sv`. The CI run repeats every bench at every corner under the 12-minute cap of each
+bench, and what it cannot finish there is listed in `signoff/pending`. Where it gave no figure,
+the table marks the run that did:
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
-|---|---|---|---|---|---|---|---|
-| range_low (tuning.f_min_ghz) | <= 2.4 | 1.96659 | 1.88237 | 1.80983 | 2.15634 | 2.10441 | met; tuning over its cap at tt, ss_cold, ff_cold |
-| range_high (tuning.f_max_ghz) | >= 4.5 | 6.31120 | 5.58882 | 5.37787 | 6.99939 | 6.86953 | met; the same runs |
-| landing_low (tuning.code_min) | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) | N = 15 unreachable (6 of 9) | 4.829 | 5.674 | open at ss (3 attempts) |
-| landing_high (tuning.code_max) | <= 12 | 10.530 | 14.43 | (not printed) | 10.804 | 12.865 | open at ss_cold, ff_hot |
-| lock_typical, lock (loop.lock_cycle) | <= 30 | 23 (N = 15), 22 (N = 8) | 26 (N = 8); N = 15 stops in its transient | 28 (N = 15), 30 (N = 8, CI run of bbe708d) | stops in its transient | 25 (N = 15), 24 (N = 8) | met at tt, ss_hot, ff_hot; open at ss_cold N = 15, ff_cold (3 attempts) |
-| tie (loop.tie_pp_ps) | <= 8 (5 stretch) | 2.72 (N = 15), 3.55 (N = 8) | 2.75 (N = 8) | 2.09 (N = 15), 3.83 (N = 8) | - | 2.72 (N = 15), 3.66 (N = 8) | met where it locks |
-| spur (loop.spur_dbc) | <= -35 | -73.4 (N = 15), -75.3 (N = 8) | -79.1 (N = 8) | -77.1 (N = 15), -74.1 (N = 8) | - | -68.5 (N = 15), -82.0 (N = 8) | met where it locks |
-| power (loop.power_mw) | <= 30 | 1.358 (N = 15) | | | | | met |
-| cold_start (model.cold_start_us) | <= 3 (1.5 stretch) | 2.268 | 2.382 | 2.385 | 2.252 | 2.248 | met |
-| bandwidth (model.bandwidth_mhz) | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock (2 attempts; blocked on random_jitter) |
-| random_jitter (model.rj_ps) | <= 5 | 22.42 (estimate; DACs about 96 %) | 22.79 | 25.02 | 20.07 | 24.21 | open (3 attempts) |
-| invariants (model.invariant_failures) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| match_phase_step, match_frequency_step | <= 20 % | 49.3, 39.8 (N = 8, with the tracking boost, run outside signoff, 40 min) | | | | | open, over the cap |
-| logic_bench (logic.failures) | 0 | 0 (117 runs, Verilator and Icarus, generated parameter files) | | | | | met |
-| runt_free, stops_low, flow_* | | not built yet (issues 7, 8) | | | | | open |
+- (a) `signoff sim signoff/saatick.toml tuning --corner C` with `patience = 2` on the tree of 4458bb6
+- (b) the tuning runs on the tree before commit 1f06505
+- (c) `signoff sim` with `patience = 2` on the tree of bbe708d
+- (d) `signoff sim signoff/saatick.toml model --corner C` on the tree of 4458bb6 (389 to 457 s)
 
-Loop: 48 reference cycles from the band search's codes, sparse solver, 4 ps maximum step; the
-fourth session's logic (the search's landing guard) on the merged tree of bbe708d, lead's runs
-(11:29 to 11:55 UTC, 413 to 500 s on a quiet machine); ss_hot N = 8 from the CI run of bbe708d.
-Tuning: tt, ss_hot and ff_hot from the CI run of 1f06505, ss_cold and ff_cold from the tuning
-helper's runs with patience 2 (ss_hot's landings from the second session). Model: all five corners
-on the third session's tree (lead's runs, 389 to 457 s). Match: the deck helper's run outside
-signoff at tt (tree of 09:15 on 23 Dec). `doc/lock_tt.png` is the N = 15 lock transient (second
-session's tree), `doc/tuning_tt.png` the range, band and landing sweeps at tt,
+The view column says whether a figure comes from the schematic (transistors) or the real-number
+model. `doc/datasheet.md` names every run.
+
+| Row | View | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|---|
+| range_low (tuning.f_min_ghz) | schematic | <= 2.4 | 1.96659 | 1.88237 (a) | 1.80983 | 2.15634 (a) | 2.10441 | met; tuning over its cap at ss_cold, ff_cold |
+| range_high (tuning.f_max_ghz) | schematic | >= 4.5 | 6.31120 | 5.58882 (a) | 5.37787 | 6.99939 (a) | 6.86953 | met; the same runs |
+| landing_low (tuning.code_min) | schematic | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) (a) | N = 15 unreachable on s103 (6 of 9 before the search's guard) | 4.829 (a) | 5.674 | open at ss (3 attempts) |
+| landing_high (tuning.code_max) | schematic | <= 12 | 10.112 | 14.43 (b) | not printed (one landing unreachable) | 10.804 (a) | 11.018 (12.865 before the search's guard) | open at ss_cold, not printed at ss_hot |
+| lock_typical, lock (loop.lock_cycle) | schematic | <= 30 | 23 (N = 15), 22 (N = 8) | 26 (N = 8); N = 15 stops in its transient | 28 (N = 15), 30 (N = 8) | stops in its transient | 25 (N = 15), 24 (N = 8) | met at tt, ss_hot, ff_hot; open at ss_cold N = 15, ff_cold (3 attempts) |
+| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.72 (N = 15), 3.55 (N = 8) | 2.75 (N = 8) | 2.09 (N = 15), 3.83 (N = 8) | - | 2.72 (N = 15), 3.66 (N = 8) | met where it locks |
+| spur (loop.spur_dbc) | schematic | <= -35 | -73.4 (N = 15), -75.3 (N = 8) | -79.1 (N = 8) | -77.1 (N = 15) (c), -74.1 (N = 8) | - | -68.5 (N = 15), -82.0 (N = 8) | met where it locks |
+| power (loop.power_mw) | schematic | <= 30 | 1.358 (N = 15) (c) | | | | | met |
+| cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.268 (d) | 2.382 (d) | 2.385 (d) | 2.252 (d) | 2.248 (d) | met; 2.46 to 2.51 at the five corners in the CI run |
+| bandwidth (model.bandwidth_mhz) | model | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock (2 attempts; blocked on random_jitter) |
+| random_jitter (model.rj_ps) | estimate: schematic noise, model loop | <= 5 | 22.86 (DACs about 96 %) | 22.96 | 25.29 | 20.82 | 22.41 | open (3 attempts) |
+| invariants (model.invariant_failures) | model | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| match_phase_step, match_frequency_step | model against schematic | <= 20 % | 49.3, 39.8 (N = 8, with the tracking boost; `python3 benches/match.py` outside signoff on the tree before commit bbe708d, 40 min) | | | | | open, over the cap |
+| logic_bench (logic.failures) | logic and model | 0 | 0 (117 runs, Verilator and Icarus, generated parameter files) | | | | | met |
+| runt_free, stops_low, flow_* | | | not built yet | | | | | open |
+
+The CI run's other figures: rtl self-check 159 passed, 0 failed, one listed miss (Icarus,
+`rtl-tb-ctrl-pinned` in `signoff/pending`); measurement tests 210 passed; `signoff run`: SIGNOFF
+OPEN, spec 5 of 21 items passed (lock_typical, power, cold_start, invariants, logic_bench), faults
+2 of 3 caught (circuit_prop_s_size is pending because bandwidth is not measured). Within the caps:
+loop tt 517 s and 468 s (N = 15 / 8); ss_cold N = 15 and ff_cold stop in the transistor transient
+('Timestep too small'); model at all five corners in 262 to 400 s (invariants 0); tuning finished
+at tt (686 s), ss_hot and ff_hot, not at ss_cold and ff_cold.
+
+The loop runs 48 reference cycles from the band search's codes, with the sparse solver and a 4 ps
+maximum step. The (c) runs on the tree of bbe708d took 413 to 500 s on a quiet machine and agree
+with the CI run wherever both have a figure. `doc/lock_tt.png` is the N = 15 lock transient (tree
+of 1f06505), `doc/tuning_tt.png` the range, band and landing sweeps at tt, and
 `doc/phase_noise_tt.png` the phase-noise estimate by source (before the ring redesign, fallback
 loop transfer).
-
-The full `.ci/run` on a clean clone of bbe708d with an empty HOME (12:33 to 13:17 UTC on 23 Dec,
-2614 s, exit 0): rtl self-check 159 passed, 0 failed, one listed miss (Icarus, `rtl-tb-ctrl-pinned`
-in `signoff/pending`); measurement tests 210 passed; `signoff run`: SIGNOFF OPEN, spec 5 of 21 items
-passed (lock_typical, power, cold_start, invariants, logic_bench), faults 2 of 3 caught
-(circuit_prop_s_size is pending because bandwidth is not measured). Within the caps: loop tt 23 / 22
-(N = 15 / 8; 517 s, 468 s), ss_hot 28 / 30, ss_cold N = 8 26, ff_hot 25 / 24; ss_cold N = 15 and
-ff_cold stop in the transistor transient ('Timestep too small'); model at all five corners in 262 to
-400 s (cold_start 2.46 to 2.51 us, invariants 0); tuning finished at tt (686 s), ss_hot and ff_hot
-(code_max 11.018 at ff_hot, met since the search's guard), not at ss_cold and ff_cold. The rows
-above from lead's runs agree with it; where they differ, this run is the figure of record.
 
 ## Commands
 
@@ -93,7 +94,7 @@ measured.
 ## Tools the project needs
 
 - `signoff` (`signoff help`): the project's sign-off command. It judges the rows of the locked
-  specification (`signoff/saatick.limits.toml`, an equal copy of the lead's lock) on the figures
+  specification (`signoff/saatick.limits.toml`, an unchanged copy of the locked limits) on the figures
   the benches print. Its last line is the verdict; only `SIGNOFF PASS` is signed off.
 - ngspice 45 with the ASAP7 BSIM-CMG model through OSDI, Verilator and Icarus (d_cosim and the
   model benches), Python 3 with numpy (benches) and matplotlib (plots).
@@ -126,20 +127,25 @@ and the error bit is set.
 
 ## Key parameters
 
-| Parameter | Min | Typ | Max | Unit | Where measured |
-|---|---|---|---|---|---|
-| reference | | 300 | | MHz | specification |
-| output frequency | 2.4 | | 4.5 | GHz | N = 8..15; range 1.967 to 6.311 GHz worst seed at tt (`tuning`) |
-| thermometer unit | 0.079 | | 0.101 | % of f | `tuning` tt, N = 15 to 8 |
-| start latency delta(N) | 177.2 | | 216.7 | ps | `tuning` tt, N = 15 to 8 |
-| logic delay in the search (estimate) | 165 | 219 | 310 | ps | ff, tt, ss; `rtl/logic_delay.py` from the flow's Liberty |
-| tracking lock cycle | | 29 / 29 | 30 | cycles | `loop` tt, N = 8 / 15 |
-| TIE, last 10 cycles | | 3.39 / 2.62 | 8 | ps p-p | `loop` tt, N = 8 / 15 |
-| reference spur | | -74.7 / -70.3 | -35 | dBc | `loop` tt, N = 8 / 15 |
-| supply power (IP transistors) | | 1.358 | 30 | mW | `loop` tt, N = 15 |
-| cold start (model) | 2.248 | | 2.385 | µs | `model`, five corners (limit 3) |
-| jitter-transfer bandwidth (model, noise-free, informative) | 7.6 | | 22.9 | MHz | `model`, five corners; with the noise on, not measured |
-| random jitter (estimate) | 20.07 | | 25.02 | ps rms | `model`, five corners (limit 5) |
+Typ is the typical corner. Min and max are taken over the corners and N where the figure was
+measured, unless the row names another spread.
+
+| Parameter | Min | Typ | Max | Limit | Unit | View | Run |
+|---|---|---|---|---|---|---|---|
+| reference | | 300 | | | MHz | | specification |
+| output frequency | 2.4 | | 4.5 | | GHz | | N = 8..15 |
+| lowest frequency, worst seed | 1.810 (ss_hot) | 1.967 | 2.104 (ff_hot) | <= 2.4 | GHz | schematic | `tuning`, CI run of bbe708d (tt, ss_hot, ff_hot) |
+| highest frequency, worst seed | 5.378 (ss_hot) | 6.311 | 6.870 (ff_hot) | >= 4.5 | GHz | schematic | `tuning`, CI run of bbe708d (tt, ss_hot, ff_hot) |
+| thermometer unit | 0.079 (N = 15) | | 0.101 (N = 8) | | % of f | schematic | `tuning` tt on the tree of 4ea9220 |
+| start latency delta(N) | 177.2 (N = 15) | | 216.7 (N = 8) | | ps | schematic | `tuning` tt on the tree of 4ea9220 |
+| logic delay in the search | 165 (ff) | 219 | 310 (ss) | | ps | estimate from the flow's ASAP7 Liberty | `rtl/logic_delay.py` |
+| tracking lock cycle | 22 (tt, N = 8) | 22 / 23 (N = 8 / 15) | 30 (ss_hot, N = 8) | <= 30 | cycles | schematic | `loop`, CI run of bbe708d (tt, ss_hot, ss_cold N = 8, ff_hot) |
+| TIE, last 10 cycles | 2.09 (ss_hot, N = 15) | 3.55 / 2.72 (N = 8 / 15) | 3.83 (ss_hot, N = 8) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of bbe708d, the same runs |
+| reference spur | -82.0 (ff_hot, N = 8) | -75.3 / -73.4 (N = 8 / 15) | -68.5 (ff_hot, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of bbe708d, the same runs |
+| supply power (IP transistors) | | 1.358 (N = 15) | | <= 30 | mW | schematic | `loop` tt, `signoff sim` with `patience = 2` on the tree of bbe708d |
+| cold start | 2.46 | | 2.51 | <= 3 (1.5 stretch) | µs | model | `model`, five corners, CI run of bbe708d |
+| jitter-transfer bandwidth, noise-free (informative) | 7.6 | | 22.9 | | MHz | model | `model`, five corners, tree of 4458bb6; the row (with the noise on, <= 30) is not measured |
+| random jitter (estimate) | 20.82 (ff_cold) | 22.86 | 25.29 (ss_hot) | <= 5 | ps rms | estimate from the schematic's device noise and the model's loop | `model`, five corners, CI run of bbe708d |
 
 ## Status of views
 
@@ -147,11 +153,11 @@ and the error bit is set.
 |---|---|
 | Leaf cells (`cells/*.sp`, ngspice) | thirteen leaves: bias, banddac, tdac, rcdac, ringbias, csi, cgate, outbuf, refbuf, strongarm, retime, tspc23, divbuf; ring redesigned (review 3-6), rcdac new (3-7) |
 | Parents (`ring`, `osc`, `divider`, `saatick`) | built |
-| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed; Yosys read clean; the flow is issue 8's |
+| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 159 passed and one listed miss in the CI run of bbe708d; Yosys read clean; the OpenROAD flow is not run yet |
 | Real-number models (`model/`) | every block, Verilator and Icarus, invariants counted |
-| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `loop` and `model` fit their caps at tt (`model` at every corner); `tuning` and `match` run over theirs; `glitch`, `flow` not built yet |
+| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `loop` and `model` fit their caps at tt (`model` at every corner); `tuning` runs over its cap at ss_cold and ff_cold, and `match` over its cap; `glitch`, `flow` not built yet |
 | Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain; 3 attempts, the third not runnable in the benches' time) |
-| Layout | none (pre-layout on ASAP7; the doubled wire-load study stands in for layout, issue 7) |
+| Layout | none (pre-layout on ASAP7; the doubled wire-load study, not run yet, stands in for layout) |
 
 More: `doc/datasheet.md` (figures with their runs), `doc/design_review.rst` (every review finding
 and its test), `doc/failures/` (each design failure, cause and fix), `doc/attempts/` (attempts at

@@ -9,8 +9,8 @@ and no gear schedule takes that by cycle 30 (rtl-acquisition-range.md).
 **Cause.** D(N) = ((delta + d_logic) / (W T u) - s) / u's latency term: at ss the start latency
 and the logic's delay are longer (delta 210..271 ps against 178..215 at tt, d_logic 310 against
 219 ps) and the unit is smaller (0.058..0.063 % at N = 15 against 0.079), so the term grows from
-4.7 to 8.8 units at N = 15. From the tuning bench's delta, s and u on the tree of 1f06505
-(five corners, N = 8, 11, 15): D - D_tt = +1.75, +2.69, +4.27 (ss_cold),
+4.7 to 8.8 units at N = 15. From the tuning bench's delta, s and u in the runs before commit
+1f06505 (five corners, N = 8, 11, 15): D - D_tt = +1.75, +2.69, +4.27 (ss_cold),
 +0.99, +2.36, +4.27 (ss_hot), -0.26, -0.61, -1.72 (ff_cold), -1.11, -1.34, -2.10 (ff_hot).
 
 **Two-window count, judged again.** Counting W = 32 and W = 63 cancels the latency (c* = c63 -
