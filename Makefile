@@ -19,7 +19,7 @@ plotdeps: deps
 	@$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install --quiet matplotlib
 
 # the typical-corner loop under the project's configuration (its 12-minute cap: 522 to 571 s at tt
-# with six to eight other simulations on the machine, second session of issue 6)
+# on the tree before commit 1f06505, with six to eight other simulations on the machine)
 lock:
 	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || (( $(N) < 8 || $(N) > 15 )); then \
 	  echo "make lock: N=$(N) is outside 8..15 (saatick multiplies the 300 MHz reference by N = 8 to 15); nothing was run or written" >&2; exit 2; fi

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # The logic's lag of the band-search decision beyond the ring's start latency (case 2-4), an
-# ESTIMATE from the flow's ASAP7 RVT Liberty until issue 8 routes the paths: release flop, inverter
+# ESTIMATE from the flow's ASAP7 RVT Liberty until the flow routes the paths: release flop, inverter
 # and buffer to ring_rst/div_rst, two div clock-tree buffers, window-counter flop and inverter,
 # setup of the synchroniser's first flop (the reference clock tree is common and cancels).
 # --check: fail unless rtl/saatick_pkg.sv's LOGIC_DELAY_PS equals the TT sum.

@@ -214,7 +214,7 @@ At the end (`final`) each instance prints one line:
 ## Key parameters (the committed files)
 
 Generated at the five corners from the cells of commit 5c8597b (`python3 model/params/generate.py
---git /work/main`, params helper, 09:17 to 09:32 UTC on 23 Dec); f from the models' equations at the
+--git DIR`, DIR a clone at 5c8597b, run on the tree before commit bbe708d); f from the models' equations at the
 code. min and max over the five corners.
 
 | parameter | min | typ (tt) | max | unit | where measured |
