@@ -22,5 +22,5 @@ tdac's headroom (ss_hot: K 0.71 from 150 to 220 uA, 0.55 from 220 to 300 uA; vct
 **Next.** Starving banks of 28 cells (ringbias 56/28) raise K at ss_hot to 0.78 / 0.63 and vctrl to
 0.30 V at 220 uA (tt 0.89 / 0.80): scratch block run on the tree before commit 4ea9220, `CELLS=.../v/k28 python3 ringf.py
 k28 ss_hot nom 150e-6,220e-6,300e-6`. It also raises f at a given ictrl by up to 8 % at ss_hot, so the
-bias needs about 8 % less current to keep range_low at ff_hot (2.24 GHz worst seed now); not installed
-for want of a tuning run at every corner before the deadline.
+bias needs about 8 % less current to keep range_low at ff_hot (2.24 GHz worst seed now); not installed,
+because no tuning run at every corner was made with it.

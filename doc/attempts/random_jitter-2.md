@@ -39,7 +39,7 @@ current noise (about 2q/I) reaches ictrl unchanged, and the loop leaves y above 
 
 **Figure.** Not met. Item 4 (the patch): rj_ps = 25.98 ps at ss_hot (N = 8; DACs 25.25, ring 6.06,
 divider 0.98, BBPD and refbuf 0.09; bandwidth 18.75 MHz; invariants 88 as on the cells of 011120b;
-against 35.25 ps on those cells in the same tree). At tt, merged into the project's tree with the
+against 35.25 ps on those cells in the same tree). At tt, in the project's tree with the
 model bench's noise-on transfer (`signoff sim signoff/saatick.toml model --corner tt` on the tree before commit 1f06505): rj_ps = 22.16 ps (DACs 21.8 ps, 95.9 %), against 30.78 ps on the cells of
 011120b with the same bench (a run on the same tree with those cells); the loop at tt N = 15 on the same
 tree: lock 23, power 1.358 mW (was 0.524). Not run at ff_hot. Best figure

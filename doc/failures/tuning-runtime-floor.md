@@ -26,8 +26,8 @@ rerun at any corner.
 **Next.** Decide a band step without an operating point where it cannot matter: a trial band whose
 bits are a superset of a code already above the threshold current (or a subset of one below it)
 is decided by the DAC's structure (a steered bank only adds current; how many of the search's
-trials this spares is not measured); or parallel ngspice runs in the bench (the contract says one
-thread).
+trials this spares is not measured); or parallel ngspice runs in the bench (the project runs one
+ngspice thread a simulation).
 
 **Runs.** `signoff sim signoff/saatick.toml tuning --corner C` on copies of
 the tree before commit 1f06505 at the five corners (cap raised to 45 min on the copies only); before: the tree of
