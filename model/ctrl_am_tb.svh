@@ -4,7 +4,7 @@
     logic [7:0]  reg_wdata = 8'd0;
     logic [7:0]  reg_rdata;
     logic [14:0] therm;
-    logic        prop_s, prop_l;
+    logic        prop_en_s, prop_en_l;
     logic [7:0]  rc;
     logic [1:0]  rng;
     logic [7:0]  band;
@@ -23,7 +23,7 @@
     localparam real T_CQ  = 50.0;
     localparam real T_DIV = real'(saatick_pkg::LOGIC_DELAY_PS) - T_CQ;
     logic [14:0] therm_a = '1;
-    logic        prop_s_a = 1'b0, prop_l_a = 1'b0;
+    logic        prop_en_s_a = 1'b0, prop_en_l_a = 1'b0;
     logic [7:0]  rc_a = 8'd128;
     logic [1:0]  rng_a = 2'd3;
     logic [7:0]  band_a = 8'hFF;
@@ -32,8 +32,8 @@
     logic        div_l = 1'b0;
 
     `AM_DELAY(d_therm, therm_a)
-    `AM_DELAY(d_ps, prop_s_a)
-    `AM_DELAY(d_pl, prop_l_a)
+    `AM_DELAY(d_ps, prop_en_s_a)
+    `AM_DELAY(d_pl, prop_en_l_a)
     `AM_DELAY(d_rc, rc_a)
     `AM_DELAY(d_rng, rng_a)
     `AM_DELAY(d_band, band_a)
@@ -44,8 +44,8 @@
     `AM_DELAY(d_dr, div_rst_a)
     `AM_DELAY(d_div, div_l)
     always @(therm)      `AM_SCHED(d_therm, therm, T_CQ)
-    always @(prop_s)     `AM_SCHED(d_ps, prop_s, T_CQ)
-    always @(prop_l)     `AM_SCHED(d_pl, prop_l, T_CQ)
+    always @(prop_en_s)  `AM_SCHED(d_ps, prop_en_s, T_CQ)
+    always @(prop_en_l)  `AM_SCHED(d_pl, prop_en_l, T_CQ)
     always @(rc)         `AM_SCHED(d_rc, rc, T_CQ)
     always @(rng)        `AM_SCHED(d_rng, rng, T_CQ)
     always @(band)       `AM_SCHED(d_band, band, T_CQ)
@@ -58,13 +58,13 @@
 
     saatick_ctrl u_ctrl (
         .ref_clk, .rst_n, .bb, .div(div_l), .fb, .stop_req, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-        .therm, .prop_s, .prop_l, .rc, .rng, .band, .p, .ring_rst, .clk_dis, .clk_retain, .div_rst,
+        .therm, .prop_en_s, .prop_en_l, .rc, .rng, .band, .p, .ring_rst, .clk_dis, .clk_retain, .div_rst,
         .lock, .gear, .integ, .state
     );
 
     saatick_am u_am (
-        .vdd, .vss, .ref_in, .clk_out, .rng(rng_a), .band(band_a), .therm(therm_a), .prop_s(prop_s_a),
-        .prop_l(prop_l_a), .rc(rc_a), .ring_rst(ring_rst_a), .clk_dis(clk_dis_a), .clk_retain(clk_retain_a),
+        .vdd, .vss, .ref_in, .clk_out, .rng(rng_a), .band(band_a), .therm(therm_a), .prop_en_s(prop_en_s_a),
+        .prop_en_l(prop_en_l_a), .rc(rc_a), .ring_rst(ring_rst_a), .clk_dis(clk_dis_a), .clk_retain(clk_retain_a),
         .div_rst(div_rst_a), .p(p_a), .ref_clk, .bb, .div, .fb, .temp
     );
 

@@ -7,8 +7,8 @@ module saatick_am (
     input  logic [1:0]  rng,
     input  logic [7:0]  band,
     input  logic [14:0] therm,
-    input  logic        prop_s,
-    input  logic        prop_l,
+    input  logic        prop_en_s,
+    input  logic        prop_en_l,
     input  logic [7:0]  rc,
     input  logic        ring_rst,
     input  logic        clk_dis,
@@ -24,6 +24,7 @@ module saatick_am (
     real  ibase, itdac, irc, ictrl, supply;
     real  ret_rise, ret_fall;
     logic sa_p, fbx, clko;
+    logic prop_s, prop_l;
 
     initial begin
         ret_rise = am_params::get("ret_rise_ps");
@@ -32,6 +33,10 @@ module saatick_am (
 
     assign ictrl  = itdac + irc;
     assign supply = vdd - vss;
+
+    // proportional units: kit AND2 cells, bb gated by the logic's enables
+    assign prop_s = bb & prop_en_s;
+    assign prop_l = bb & prop_en_l;
 
     // oscillator current: bias -> band DAC -> thermometer DAC (+ recentring bank) -> ring
     banddac_am u_band (.rng(rng), .band(band), .ibase_ua(ibase));

@@ -15,6 +15,7 @@ module lockdet (
     input  logic        ref_lost_now,
     input  logic        cnt_err_evt,
     input  logic        win_edge,
+    input  logic        div_rst,
     input  logic        auto_relock,
     output logic        lock,
     output logic        fallback,
@@ -28,7 +29,7 @@ module lockdet (
     logic [7:0] chist_d;
     logic [3:0] nchg;
     logic [4:0] pcnt;
-    logic       chg, pinned, win_lk, prev_ok, qual;
+    logic       chg, pinned, armed, prev_ok, qual;
 
     assign chg      = (bb ^ bb_q) & run_q;
     assign runlen_d = !run ? 6'd0 : chg ? 6'd1 : (runlen == 6'd63) ? runlen : runlen + 6'd1;
@@ -38,8 +39,8 @@ module lockdet (
         for (int i = 0; i < 8; i++) nchg = nchg + {3'd0, chist_d[i]};
     end
 
-    // loss of lock: integral pinned at an end for 16 cycles, a 256-cycle count off by >= 2
-    // while locked through the whole window, or the reference monitor
+    // loss of lock: integral pinned at an end for 16 cycles, a 256-cycle count off by >= 2 in a
+    // window that began with the loop running, or the reference monitor
     assign pinned  = run && (integ == 12'h000 || integ == 12'hFFF);
     assign lol_evt = run && ((pinned && pcnt == 5'd15) || (cnt_err_evt && prev_ok)
                              || (ref_lost && !ref_lost_q));
@@ -58,7 +59,7 @@ module lockdet (
             lock_q     <= 1'b0;
             after_fb   <= 1'b0;
             pcnt       <= 5'd0;
-            win_lk     <= 1'b0;
+            armed      <= 1'b0;
             prev_ok    <= 1'b0;
             ref_lost_q <= 1'b0;
         end else begin
@@ -79,12 +80,15 @@ module lockdet (
                 if (gear_d && tcnt >= (after_fb ? 4'd15 : 4'd7) && nchg >= {2'b00, min_chg})
                     lock_q <= 1'b1;
             end
-            // windows of the count check: lock held through the whole window
-            if (win_edge) begin
-                prev_ok <= win_lk && lock_q;
-                win_lk  <= lock_q;
-            end else begin
-                win_lk <= win_lk && lock_q;
+            // The count check runs whenever the loop runs, lock flag or not (4-10). A window that
+            // began before the loop started holds the release's settling, so its count is not
+            // judged (5-3).
+            if (!run || div_rst) begin
+                armed   <= 1'b0;
+                prev_ok <= 1'b0;
+            end else if (win_edge) begin
+                prev_ok <= armed;
+                armed   <= 1'b1;
             end
         end
     end

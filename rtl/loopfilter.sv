@@ -36,8 +36,8 @@ module loopfilter #(
     input  logic        step_dn,
     input  logic signed [12:0] ff_adj,
     output logic [14:0] therm,
-    output logic        prop_s,
-    output logic        prop_l,
+    output logic        prop_en_s,
+    output logic        prop_en_l,
     output logic        gear,
     output logic        gear_d,
     output logic        quiet_d,
@@ -49,7 +49,6 @@ module loopfilter #(
     logic [1:0]  nc, nc_d;
     logic        bst, bst_d;
     logic [4:0]  runlen, runlen_d;
-    logic        en_s, en_l;
     logic        chg;
     logic signed [14:0] isum;
     logic [11:0] integ_d;
@@ -151,8 +150,8 @@ module loopfilter #(
             nc     <= 2'd0;
             bst    <= 1'b0;
             runlen <= 5'd0;
-            en_s   <= 1'b0;
-            en_l   <= 1'b0;
+            prop_en_s <= 1'b0;
+            prop_en_l <= 1'b0;
         end else begin
             integ  <= integ_d;
             acc    <= dsum[7:0];
@@ -165,14 +164,9 @@ module loopfilter #(
             nc     <= nc_d;
             bst    <= bst_d;
             runlen <= runlen_d;
-            en_s   <= run;
-            en_l   <= l_d;
+            // proportional enables from flops: the analog top's AND2 gates bb with them
+            prop_en_s <= run;
+            prop_en_l <= l_d;
         end
     end
-
-    // proportional units: bb is the kit retiming flop's output (falling edge of ref_clk), the
-    // enables are flops of the rising edge; the AND sees one input move at a time, so no
-    // glitch, and bb reaches the units half a cycle after the sample (R4)
-    assign prop_s = bb & en_s;
-    assign prop_l = bb & en_l;
 endmodule

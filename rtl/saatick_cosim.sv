@@ -7,8 +7,8 @@
 //
 // din[28:0]                          dout_a[29:0]                 dout_b[29:0]
 //   28      ref_clk                    29..15  therm[14:0]          29..22  band[7:0]
-//   27      rst_n                      14      prop_s               21..14  rc[7:0]
-//   26      bb (1 = up)                13      prop_l               13      lock
+//   27      rst_n                      14      prop_en_s            21..14  rc[7:0]
+//   26      bb (1 = up)                13      prop_en_l            13      lock
 //   25      div                        12..11  rng[1:0]             12      gear (1 = tracking)
 //   24      fb                         10..8   p[2:0]               11..0   integ[11:0] (4.8)
 //   23      stop_req                   7       ring_rst
@@ -83,8 +83,8 @@ module saatick_cosim (
         .ref_clk, .rst_n, .bb(din[26]), .div(din[25]), .fb(din[24]), .stop_req(din[23]),
         .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
         .therm     (dout_a[29:15]),
-        .prop_s    (dout_a[14]),
-        .prop_l    (dout_a[13]),
+        .prop_en_s (dout_a[14]),
+        .prop_en_l (dout_a[13]),
         .rng       (dout_a[12:11]),
         .p         (dout_a[10:8]),
         .ring_rst  (dout_a[7]),

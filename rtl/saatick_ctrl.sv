@@ -15,8 +15,8 @@ module saatick_ctrl
     input  logic [7:0]  reg_wdata,
     output logic [7:0]  reg_rdata,
     output logic [14:0] therm,
-    output logic        prop_s,
-    output logic        prop_l,
+    output logic        prop_en_s,     // AND2 with bb in the analog top
+    output logic        prop_en_l,
     output logic [7:0]  rc,
     output logic [1:0]  rng,
     output logic [7:0]  band,
@@ -89,40 +89,45 @@ module saatick_ctrl
     assign lf_ld     = srch_busy ? srch_loading : lf_load;
     assign lf_ld_val = srch_busy ? srch_load : lf_load_val;
 
-    // clock stop in a running loop: the integral takes the retention shift -s/u at the stop
-    // (clk_retain seen high through its synchroniser) and gives it back at the release; the
-    // release that ends the search or the override is not one (its preset is the released code)
-    logic               stopped_q, comp_on;
+    // clock stop in a running loop: the integral takes the retention shift -s/u while the
+    // retention stage holds the output and gives it back at the release. The search's and the
+    // override's own release is not a stop (their preset is the released code), but a stop
+    // request that keeps clk_retain high past it is, however early it was raised (4-11).
+    // clk_retain follows retain_req within two ref_clk cycles, so a loop with retain_req low
+    // for four cycles and the stop still seen is running under a stop.
+    logic               comp_on, under_stop;
+    logic [3:0]         req_hist;
     logic signed [12:0] ff_adj;
     logic [11:0]        sret;
-    assign sret = SRET_TAB[12 * p +: 12];
+    assign sret       = SRET_TAB[12 * p +: 12];
+    assign under_stop = lf_run && stopped && req_hist == 4'd0;
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            stopped_q <= 1'b1;
-            comp_on   <= 1'b0;
+            comp_on  <= 1'b0;
+            req_hist <= 4'hF;
         end else begin
-            stopped_q <= stopped;
-            if (!lf_run) comp_on <= 1'b0;
-            else if (stopped && !stopped_q) comp_on <= 1'b1;
-            else if (!stopped && stopped_q) comp_on <= 1'b0;
+            req_hist <= {req_hist[2:0], retain_req};
+            if (!lf_run)                   comp_on <= 1'b0;
+            else if (under_stop)           comp_on <= 1'b1;
+            else if (!stopped && comp_on)  comp_on <= 1'b0;
         end
     end
     always_comb begin
         ff_adj = 13'sd0;
-        if (lf_run && stopped && !stopped_q) ff_adj = $signed({sret[11], sret});
-        if (lf_run && !stopped && stopped_q && comp_on) ff_adj = -$signed({sret[11], sret});
+        if (under_stop && !comp_on)           ff_adj = $signed({sret[11], sret});
+        if (lf_run && !stopped && comp_on)    ff_adj = -$signed({sret[11], sret});
     end
 
     loopfilter u_lf (
         .clk(ref_clk), .rst_n, .bb, .run(lf_run), .load(lf_ld), .load_val(lf_ld_val),
-        .fallback, .ki_trk, .step_up, .step_dn, .ff_adj, .therm, .prop_s, .prop_l, .gear, .gear_d,
+        .fallback, .ki_trk, .step_up, .step_dn, .ff_adj, .therm, .prop_en_s, .prop_en_l, .gear, .gear_d,
         .quiet_d, .integ
     );
 
     lockdet u_ld (
         .clk(ref_clk), .rst_n, .bb, .run(lf_run), .gear, .gear_d, .quiet_d, .integ,
         .run_max, .min_chg, .ref_lost(ref_lost_s), .ref_lost_now(ref_lost),
-        .cnt_err_evt, .win_edge, .auto_relock, .lock, .fallback, .lol_evt, .research_req
+        .cnt_err_evt, .win_edge, .div_rst, .auto_relock, .lock, .fallback, .lol_evt, .research_req
     );
 
     // recentring only in a settled loop: tracking with the lock flag up

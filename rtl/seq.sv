@@ -46,6 +46,9 @@ module seq (
     logic       change;      // a write that needs the codes to move
     logic       pend;        // such a write seen in a state that cannot act on it at once
 
+    // A state that reads the registers as it exits clears pend, except for a write landing on
+    // that same edge: the registers take it only after the edge, so it stays pending (4-9).
+
     assign state = st;
 
     // a write that changes N, enable or sleep, or OVERRIDE's apply bit or range
@@ -83,7 +86,7 @@ module seq (
                     full_codes  <= 1'b1;
                     if (t >= 3'd3 && retain_ack) begin
                         t    <= 3'd0;
-                        pend <= 1'b0;
+                        pend <= change;
                         if (!enable || sleep) begin
                             clk_dis <= 1'b1;
                             st      <= S_SLEEP;
@@ -156,7 +159,7 @@ module seq (
                     lf_run <= 1'b0;
                     if (retain_ack && t >= 3'd1) begin
                         t         <= 3'd0;
-                        pend      <= 1'b0;
+                        pend      <= change;
                         hold_ring <= 1'b1;
                         if (!enable || sleep) begin
                             st <= S_SLEEP;
@@ -172,7 +175,7 @@ module seq (
                     hold_ring <= 1'b1;
                     if (t >= 3'd1) clk_dis <= 1'b1;
                     if (enable && !sleep && t >= 3'd2) begin
-                        pend    <= 1'b0;
+                        pend    <= change;
                         clk_dis <= 1'b0;
                         t       <= 3'd0;
                         if (ovr) st <= S_OVR;

@@ -8,14 +8,16 @@ module tb_acq;
     logic        clk = 1'b0, rst_n = 1'b1, bb = 1'b0, run = 1'b0, load = 1'b0;
     logic [11:0] load_val = 12'h800;
     logic [14:0] therm;
-    logic        prop_s, prop_l, gear, gear_d, quiet_d, lock, fallback, lol_evt, research_req;
+    logic        prop_en_s, prop_en_l, prop_s, prop_l, gear, gear_d, quiet_d, lock, fallback, lol_evt, research_req;
     logic [11:0] integ;
 
     loopfilter u_lf (.clk, .rst_n, .bb, .run, .load, .load_val, .fallback, .ki_trk(3'd4),
-        .step_up(1'b0), .step_dn(1'b0), .ff_adj(13'sd0), .therm, .prop_s, .prop_l, .gear, .gear_d, .quiet_d, .integ);
+        .step_up(1'b0), .step_dn(1'b0), .ff_adj(13'sd0), .therm, .prop_en_s, .prop_en_l, .gear, .gear_d, .quiet_d, .integ);
+    assign prop_s = bb & prop_en_s;
+    assign prop_l = bb & prop_en_l;
     lockdet u_ld (.clk, .rst_n, .bb, .run, .gear, .gear_d, .quiet_d, .integ, .run_max(6'd32),
         .min_chg(2'd2), .ref_lost(1'b0), .ref_lost_now(1'b0), .cnt_err_evt(1'b0),
-        .win_edge(1'b0), .auto_relock(1'b0), .lock, .fallback, .lol_evt, .research_req);
+        .win_edge(1'b0), .div_rst(1'b0), .auto_relock(1'b0), .lock, .fallback, .lol_evt, .research_req);
 
     function automatic int count_of(input logic [14:0] t);
         int c = 0;
@@ -147,6 +149,39 @@ module tb_acq;
             if (!$value$plusargs("l=%d", ll)) ll = 64;
             loop_run(8.0 + ff + d, uu, 0.33, 0.66, 12'(int'((8.0 + ff) * 256.0)), ee, ll, lc, dr);
             $display("lock cycle %0d", lc);
+            $finish;
+        end
+        if ($test$plusargs("sign")) begin
+            // review 4-19: either sign of the start error, 100 to 130 ps, at landings 3 to 12
+            // (the search's guard band), the start 0, 0.25 or 0.5 unit below the landing
+            real ls, e0v[6] = '{-130.0, -115.0, -100.0, 100.0, 115.0, 130.0};
+            real dv[3] = '{0.0, 0.25, 0.5};
+            int  wl, we, ncell, n30s, nruns;
+            $display("sign: worst lock cycle over starts 0, 0.25, 0.5 unit below the landing, 64-cycle runs (99: none)");
+            $display("sign: columns u = 0.089 0.100 0.108 0.118 0.127 %% of f, div early (-100..-130 ps) / div late (+100..+130 ps)");
+            ncell = 0; n30s = 0; nruns = 0;
+            for (int i = 0; i <= 18; i++) begin
+                ls = 3.0 + 0.5 * i;
+                line = $sformatf("sign: landing %5.2f", ls);
+                for (int j = 0; j < 5; j++) begin
+                    wl = 0; we = 0;
+                    foreach (e0v[m]) foreach (dv[q]) begin
+                        logic [11:0] pw;
+                        pw = 12'(int'((ls - dv[q]) * 256.0));
+                        loop_run(ls, us[j], 0.33, 0.66, pw, e0v[m], 64, lc, dr);
+                        nruns++;
+                        if (lc > 64) lc = 99;
+                        if (e0v[m] < 0.0) we = (lc > we) ? lc : we;
+                        else              wl = (lc > wl) ? lc : wl;
+                    end
+                    line = {line, $sformatf("  %2d/%2d", we, wl)};
+                    ncell += 2;
+                    n30s += int'(we <= 30) + int'(wl <= 30);
+                end
+                $display("%s", line);
+            end
+            $display("acq: sign sweep (review 4-19): %0d of %0d cells (landing, u, sign) lock by cycle 30 (%0d runs)",
+                     n30s, ncell, nruns);
             $finish;
         end
         $display("acq: worst lock cycle over e0 = 85, 100, 115 ps and preset fractions 0, 0.33, 0.71;");

@@ -9,7 +9,7 @@ module tb_ctrl;
     logic [3:0]  reg_addr = 4'd0;
     logic [7:0]  reg_wdata = 8'd0, reg_rdata;
     logic [14:0] therm;
-    logic        prop_s, prop_l, ring_rst, clk_dis, clk_retain, div_rst, lock, gear;
+    logic        prop_en_s, prop_en_l, ring_rst, clk_dis, clk_retain, div_rst, lock, gear;
     logic [7:0]  rc, band;
     logic [1:0]  rng;
     logic [2:0]  p;
@@ -18,9 +18,9 @@ module tb_ctrl;
     logic        fb, div, bb;
 
     saatick_ctrl dut (.ref_clk, .rst_n, .bb, .div, .fb, .stop_req, .reg_we, .reg_addr,
-        .reg_wdata, .reg_rdata, .therm, .prop_s, .prop_l, .rc, .rng, .band, .p, .ring_rst,
+        .reg_wdata, .reg_rdata, .therm, .prop_en_s, .prop_en_l, .rc, .rng, .band, .p, .ring_rst,
         .clk_dis, .clk_retain, .div_rst, .lock, .gear, .integ, .state);
-    tb_osc osc (.ref_clk, .rng, .band, .therm, .prop_s, .prop_l, .rc, .ring_rst, .clk_dis,
+    tb_osc osc (.ref_clk, .rng, .band, .therm, .prop_en_s, .prop_en_l, .rc, .ring_rst, .clk_dis,
         .div_rst, .p, .clk_retain, .fb, .div, .bb);
 
     // second instances for unit checks of the count check and the loop filter's parts
@@ -111,7 +111,7 @@ module tb_ctrl;
         #2;
         $display("%0.1f: ph %0.1f bb %0d g %0d gear %0d lock %0d integ %0.3f cnt %0d ps %0d pl %0d lost %0d f %0.6f rc %0d ret %0d rclk %0d",
                  $realtime / 1000.0, t_div_r - ($realtime - 2.0), bb, dut.u_lf.g, gear, lock,
-                 real'(integ) / 256.0, count_of(therm), prop_s, prop_l, dut.ref_lost, osc.freq() / 1.0e9, rc, clk_retain, ref_clk);
+                 real'(integ) / 256.0, count_of(therm), osc.prop_s, osc.prop_l, dut.ref_lost, osc.freq() / 1.0e9, rc, clk_retain, ref_clk);
     end
 
     // gears: acquisition steps in order 0, 1, 2, 3, then tracking; the step's thermometer term
@@ -130,7 +130,7 @@ module tb_ctrl;
     always @(posedge ref_clk) begin
         #2;
         if (dut.lf_run && run_n) begin
-            if (gear && prop_l && !dut.u_lf.bst) gear_bad++;
+            if (gear && prop_en_l && !dut.u_lf.bst) gear_bad++;
             if (!gear) begin
                 int base, cnt;
                 if (dut.u_lf.g != g_prev && dut.u_lf.g != g_prev + 2'd1 && dut.u_lf.g != 2'd0) gseq_bad++;
@@ -158,6 +158,10 @@ module tb_ctrl;
     always @(posedge ref_clk) t_last_ref = $realtime;
     always @(therm) if (rst_n && $realtime > 200.0 && ($realtime - t_last_ref > 1.0 ||
                         therm != 15'((1 << count_of(therm)) - 1))) therm_bad++;
+
+    // proportional enables move only at ref_clk edges; bb gates them in the analog top
+    int en_bad = 0;
+    always @(prop_en_s or prop_en_l) if (rst_n && $realtime > 200.0 && $realtime - t_last_ref > 1.0) en_bad++;
 
     // clk_retain changes only just after a rising edge of fb, with fb high
     real t_last_fb;
@@ -206,7 +210,7 @@ module tb_ctrl;
               "reset: clk_retain, ring_rst and div_rst high");
         check(rng === 2'd3 && band === 8'hFF && therm === 15'h7FFF && rc === 8'd128,
               "reset: codes full (rng 3, band 255, thermometer 15), rc 128");
-        check(^{reg_rdata, therm, prop_s, prop_l, rc, rng, band, p, ring_rst, clk_dis, clk_retain,
+        check(^{reg_rdata, therm, prop_en_s, prop_en_l, rc, rng, band, p, ring_rst, clk_dis, clk_retain,
                 div_rst, lock, gear, integ, state} !== 1'bx, "reset: no unknown output");
         @(negedge ref_clk); rst_n = 1'b1;
         c = 0;
@@ -253,11 +257,8 @@ module tb_ctrl;
         check(dut.order_errors == 0, "ordering assertion silent through reset, search and release");
         check(ret_moves >= 1 && ret_bad == 0,
               $sformatf("clk_retain moves only just after fb rises (%0d moves, %0d bad)", ret_moves, ret_bad));
-        // prop outputs follow bb without a clock edge (half-cycle latency)
-        @(negedge ref_clk); #(T / 4.0);
-        force bb = ~bb; #2;
-        check(prop_s === bb, "prop_s follows bb between clock edges");
-        release bb; #2;
+        check(prop_en_s === 1'b1 && en_bad == 0,
+              $sformatf("proportional enables from flops, prop_en_s high in lock (%0d moves off a ref_clk edge)", en_bad));
 
         // ---------------------------------------------------------------- registers
         for (int a = 0; a < 7; a++) rd(4'(a), regs_before[a]);
@@ -443,7 +444,7 @@ module tb_ctrl;
         wr(4'd2, band); wr(4'd3, {integ[11:4]});
         wr(4'd6, {4'd0, rng, 2'b11});        // apply, hold
         cycles(12);
-        check(state == 4'd3 && !lock && !gear && !prop_s && !dut.lf_run, "OVERRIDE with hold: loop held at the preset");
+        check(state == 4'd3 && !lock && !gear && !prop_en_s && !dut.lf_run, "OVERRIDE with hold: loop held at the preset");
         check(!clk_retain, "OVERRIDE: retention released after the codes");
         wr(4'd6, {4'd0, rng, 2'b01});        // go
         wait_lock(400, c);

@@ -5,8 +5,8 @@ module tb_osc (
     input  logic [1:0]  rng,
     input  logic [7:0]  band,
     input  logic [14:0] therm,
-    input  logic        prop_s,
-    input  logic        prop_l,
+    input  logic        prop_en_s,
+    input  logic        prop_en_l,
     input  logic [7:0]  rc,
     input  logic        ring_rst,
     input  logic        clk_dis,
@@ -29,6 +29,11 @@ module tb_osc (
     real T_DIV = 100.0;        // fb rise to div rise, ps
     real T_BB = 55.0;          // ref_clk fall to bb, ps
     logic run_ok;
+    logic prop_s, prop_l;
+
+    // the analog top's AND2 cells
+    assign prop_s = bb & prop_en_s;
+    assign prop_l = bb & prop_en_l;
 
     function automatic real rfac(input logic [1:0] r);
         case (r)

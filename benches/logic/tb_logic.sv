@@ -398,9 +398,9 @@ module tb_logic;
                     logic [7:0]  rc0;
                     logic [11:0] in0;
                     logic        ps0, pl0;
-                    th0 = therm; rc0 = rc; in0 = integ; ps0 = prop_s; pl0 = prop_l;
+                    th0 = therm; rc0 = rc; in0 = integ; ps0 = prop_en_s; pl0 = prop_en_l;
                     f_out(32.0 * T_REF, f, e);
-                    check(therm === th0 && rc === rc0 && integ === in0 && prop_s === ps0 && prop_l === pl0,
+                    check(therm === th0 && rc === rc0 && integ === in0 && prop_en_s === ps0 && prop_en_l === pl0,
                           "codes moved in holdover");
                 end
                 check(e > 0 && f > f0 * 0.995 && f < f0 * 1.005,
@@ -555,13 +555,13 @@ module tb_logic;
             rst_n = 1'b1;
             for (int i = 0; i < 400; i++) begin
                 @(negedge ref_clk);
-                if ($isunknown(reg_rdata) || $isunknown(therm) || $isunknown(prop_s) || $isunknown(prop_l)
+                if ($isunknown(reg_rdata) || $isunknown(therm) || $isunknown(prop_en_s) || $isunknown(prop_en_l)
                     || $isunknown(rc) || $isunknown(rng) || $isunknown(band) || $isunknown(p)
                     || $isunknown(ring_rst) || $isunknown(clk_dis) || $isunknown(clk_retain)
                     || $isunknown(div_rst) || $isunknown(lock) || $isunknown(gear) || $isunknown(integ)
                     || $isunknown(state)) begin
                     if (unk < 5) $display("CHECK %s: unknown output at cycle %0d: rdata %b therm %b prop %b%b rc %b rng %b band %b p %b ctl %b%b%b%b lock %b gear %b integ %b state %b",
-                                          case_name, i, reg_rdata, therm, prop_s, prop_l, rc, rng, band, p,
+                                          case_name, i, reg_rdata, therm, prop_en_s, prop_en_l, rc, rng, band, p,
                                           ring_rst, clk_dis, clk_retain, div_rst, lock, gear, integ, state);
                     unk++;
                 end
@@ -582,7 +582,7 @@ module tb_logic;
             forever begin
                 @(posedge ref_clk);
                 $display("TRACE %0.1f st %0d rng %0d band %0d therm %h ps %b pl %b rc %0d gear %b lock %b integ %0d bb %b ret %b",
-                         $realtime / 1000.0, state, rng, band, therm, prop_s, prop_l, rc, gear, lock, integ, bb, clk_retain);
+                         $realtime / 1000.0, state, rng, band, therm, prop_en_s, prop_en_l, rc, gear, lock, integ, bb, clk_retain);
             end
         end
     end
