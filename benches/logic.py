@@ -34,7 +34,11 @@ RUNS = ([("search", n, c, 1, BOTH) for c in CORNERS for n in range(8, 16)] + [
     ("sleep", 11, "tt", 1, BOTH),
     ("regerr", 11, "tt", 1, BOTH),
     ("reset", 8, "tt", 1, ("icarus",)),
-])
+    ("stopheld", 15, "tt", 1, BOTH),
+    ("stopheld", 8, "tt", 1, BOTH),
+] + [("wexit_" + s, 8, "tt", 1, BOTH) for s in ("reset", "search", "release", "retain", "wake", "sleep", "ovr")]
+  + [("lolref_" + x, n, "tt", 1, BOTH) for x in ("p15", "m15", "p17", "m17") for n in (8, 15)]
+  + [("acqsign", n, c, 1, ("verilator",)) for c in CORNERS for n in (8, 15)])
 
 # a ring that cannot reach N x 300 MHz: slower than 2.4 GHz at the highest codes, or faster than
 # 4.5 GHz at the lowest (the tt file's ring points scaled)

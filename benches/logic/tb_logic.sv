@@ -111,16 +111,35 @@ module tb_logic;
         return u_am.u_ring.pf[j] * $exp(s * $ln(i_ua / u_am.u_ring.pi[j]));
     endfunction
 
+    // the model's supply and temperature drift, as a factor on f
+    function automatic real drift();
+        return 1.0 + get("drift_vdd_pct_mv") / 100.0 * 1000.0 * (vdd - get("vdd_v"))
+                   + get("drift_temp_pct_c") / 100.0 * (temp - get("temp_c"));
+    endfunction
+
+    // f at a thermometer position with its fraction, drift-free
+    function automatic real f_at_count(real x);
+        int k;
+        real c;
+        k = int'($floor(x));
+        if (k < 0) k = 0;
+        if (k > 14) k = 14;
+        c = u_am.u_tdac.c_pct[k] + (x - real'(k)) * (u_am.u_tdac.c_pct[k+1] - u_am.u_tdac.c_pct[k]);
+        return ring_f(u_am.ibase * (1.0 + c / 100.0));
+    endfunction
+
     function automatic real code_landing(int nm);
         real ft, f0, f1;
         int k;
-        ft = nm * 0.3;
+        ft = nm * 0.3 / drift();
         k = 0;
         while (k < 14 && ring_f(u_am.ibase * (1.0 + u_am.u_tdac.c_pct[k+1] / 100.0)) < ft) k++;
         f0 = ring_f(u_am.ibase * (1.0 + u_am.u_tdac.c_pct[k] / 100.0));
         f1 = ring_f(u_am.ibase * (1.0 + u_am.u_tdac.c_pct[k+1] / 100.0));
         return real'(k) + (ft - f0) / (f1 - f0);
     endfunction
+
+    bit auto_on = 0;
 
     // reset release, N written on the first edge, lock, landing and output frequency
     task automatic cold_start(input int nm, input int k_lock, output bit ok);
@@ -133,7 +152,7 @@ module tb_logic;
         #(5.0 * T_REF);
         rst_n = 1'b1;
         t_rst = $realtime;
-        reg_write(A_CTRL, EN | 8'(nm));
+        reg_write(A_CTRL, EN | (auto_on ? AUTO : 8'h00) | 8'(nm));
         wait_lock(k_lock, got);
         t_lock = $realtime;
         peek(A_STATUS, st);
@@ -158,6 +177,42 @@ module tb_logic;
         ok = got && held;
     endtask
 
+    // rising edges of ref_clk since the reset's release, and the state after each
+    int    ecount = 0;
+    int    st_at[0:40000];
+    always @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) ecount = 0;
+        else begin
+            ecount++;
+            #1;
+            if (ecount <= 40000) st_at[ecount] = int'(state);
+        end
+    end
+
+    // phase of div at each rising edge of ref_clk, ps after the StrongARM's sampling instant
+    // (positive: div late, bb = 1)
+    real t_ref_rise = 0.0, t_div_rise = 0.0, e_last = 0.0;
+    real e_at[0:40000];
+    always @(posedge u_am.div) t_div_rise = $realtime;
+    always @(posedge ref_clk) t_ref_rise = $realtime;
+    always @(negedge ref_clk) begin
+        e_last = t_div_rise - t_ref_rise - get("bbpd_offset_ps");
+        if (ecount <= 40000) e_at[ecount] = e_last;
+    end
+
+    // a register write landing on rising edge e (counted from the reset's release)
+    task automatic write_at(input int e, input logic [3:0] a, input logic [7:0] d);
+        while (ecount < e - 1) @(posedge ref_clk);
+        reg_write(a, d);
+    endtask
+
+    // first rising edge after `from` at which the state leaves s
+    function automatic int exit_edge(int s, int from);
+        for (int k = from + 1; k <= 40000; k++)
+            if (st_at[k-1] == s && st_at[k] != s) return k;
+        return -1;
+    endfunction
+
     // ------------------------------------------------------------------ cases
     initial begin
         bit ok, got, held;
@@ -177,11 +232,24 @@ module tb_logic;
         rst_n = 1'b0;
 
         if (case_name == "search") begin
-            // band search and lock from reset at one N
+            // band search and lock from reset at one N, auto-relock set; then an N change. No
+            // loss of lock over two count windows after either (review 5-3)
+            int nn;
+            auto_on = 1;
             cold_start(n_mul, 3000, ok);
+            hold_lock(520, held);
             peek(A_STATUS, st);
-            check(st[ST_SRCHERR] == 1'b0 && st[ST_REGERR] == 1'b0 && st[ST_LOL] == 1'b0,
-                  $sformatf("STATUS 0x%02h after lock", st));
+            check(st[ST_SRCHERR] == 1'b0 && st[ST_REGERR] == 1'b0 && st[ST_LOL] == 1'b0 && held,
+                  $sformatf("STATUS 0x%02h over 520 cycles after lock", st));
+            nn = (n_mul == 15) ? 8 : n_mul + 1;
+            reg_write(A_CTRL, EN | AUTO | 8'(nn));
+            cycles(4);
+            wait_lock(3000, got);
+            hold_lock(520, held);
+            peek(A_STATUS, st);
+            check(got && held && st[ST_LOL] == 1'b0 && p === 3'(nn - 8),
+                  $sformatf("N change %0d -> %0d: lock %0d, held %0d, STATUS 0x%02h", n_mul, nn, got, held, st));
+            $display("INFO %s: N = %0d -> %0d, auto-relock: loss of lock %0d", case_name, n_mul, nn, st[ST_LOL]);
         end
 
         else if (case_name == "exhaust") begin
@@ -543,6 +611,232 @@ module tb_logic;
                 check(lock === 1'b1, "lock lost over the refused writes");
                 peek(A_STATUS, st);
                 check(st[ST_REGERR] == 1'b0 && st[ST_LOL] == 1'b0, $sformatf("STATUS 0x%02h at the end", st));
+            end
+        end
+
+        else if (case_name.substr(0, 4) == "wexit") begin
+            // review 4-9: a CTRL write of N = 11 landing on the edge where a state exits, or 1 or
+            // 2 edges after it; the sequence to that state is replayed from reset each time
+            string target;
+            int s_tgt, e_exit, w1, e_sl, k_lock;
+            logic [7:0] cv;
+            bit  ovr_run;
+            target = case_name.substr(6, case_name.len() - 1);
+            s_tgt = (target == "reset") ? 0 : (target == "search") ? 1 : (target == "release") ? 2
+                  : (target == "retain") ? 4 : (target == "sleep") ? 5 : (target == "ovr") ? 6
+                  : (target == "wake") ? 8 : -1;
+            check(s_tgt >= 0, $sformatf("unknown state '%s'", target));
+            ovr_run = (target == "ovr");
+            e_exit = -1;
+            for (int k = -1; k <= 2 && s_tgt >= 0; k++) begin
+                // k = -1: the dry run that finds the exit edge. A replay resets from sleep, where
+                // the ring is stopped under retention, so the reset moves no code outside it.
+                if (k >= 0) begin
+                    reg_write(A_OVR, 8'h00);
+                    reg_write(A_CTRL, EN | SLEEP | 8'd8);
+                    for (int i = 0; i < 4000 && !(state == 4'd5 && clk_dis === 1'b1); i++) @(posedge ref_clk);
+                    cycles(20);
+                end
+                rst_n = 1'b0;
+                #(5.0 * T_REF);
+                @(negedge ref_clk);
+                rst_n = 1'b1;
+                if (k >= 0 && s_tgt <= 2) write_at(e_exit + k, A_CTRL, EN | 8'd11);
+                wait_lock(3000, got);
+                if (k < 0) check(got, "no lock at N = 8 from reset");
+                if (s_tgt >= 4) begin
+                    w1 = ecount + 20;
+                    if (target == "sleep") begin
+                        write_at(w1, A_CTRL, EN | SLEEP | 8'd8);
+                        while (state != 4'd5) @(posedge ref_clk);
+                        e_sl = ecount;
+                        write_at(e_sl + 1, A_CTRL, EN | 8'd8);
+                    end else if (ovr_run) begin
+                        write_at(w1, A_BAND, band);
+                        reg_write(A_THERM, 8'(integ >> 4));
+                        reg_write(A_OVR, {4'd0, rng, 2'b01});
+                    end else begin
+                        write_at(w1, A_CTRL, EN | 8'd15);
+                    end
+                    if (k >= 0) write_at(e_exit + k, A_CTRL, EN | 8'd11);
+                end
+                if (k < 0) begin
+                    // the dry run: the target's exit after the sequence's last write
+                    k_lock = (s_tgt <= 2) ? 0 : w1;
+                    cycles(4);
+                    wait_lock(4000, got);
+                    e_exit = exit_edge(s_tgt, k_lock);
+                    check(e_exit > 0, $sformatf("state %s never exited", target));
+                    $display("INFO %s: %s exits at edge %0d", case_name, target, e_exit);
+                    if (e_exit <= 0) break;
+                end else begin
+                    check(st_at[e_exit - 1] == s_tgt && (k > 0 || st_at[e_exit] != s_tgt),
+                          $sformatf("offset %0d: the replay left %s elsewhere than the dry run", k, target));
+                    if (ovr_run) begin
+                        // OVERRIDE keeps its N = 8 band: the write must reach p and CTRL
+                        cycles(400);
+                        got = 1;
+                    end else begin
+                        cycles(4);
+                        wait_lock(6000, got);
+                    end
+                    peek(A_CTRL, cv);
+                    peek(A_STATUS, st);
+                    check(cv == (EN | 8'd11) && p === 3'd3 && state == 4'd3,
+                          $sformatf("write of N = 11 %0d edges after %s's exit: CTRL 0x%02h, p %0d, state %0d", k, target, cv, p, state));
+                    check(st[ST_REGERR] == 1'b0, $sformatf("offset %0d: register error (STATUS 0x%02h)", k, st));
+                    if (!ovr_run) begin
+                        check(got, $sformatf("offset %0d: no lock after the write", k));
+                        if (got) begin
+                            f_out(64.0 * T_REF, f, e);
+                            check(f > 3.3 * (1.0 - 2.0e-4) && f < 3.3 * (1.0 + 2.0e-4),
+                                  $sformatf("offset %0d: clk_out %0.6f GHz, want 3.3", k, f));
+                        end
+                    end
+                    $display("INFO %s: offset %0d: CTRL 0x%02h p %0d lock %0d", case_name, k, cv, p, lock);
+                end
+            end
+        end
+
+        else if (case_name.substr(0, 5) == "lolref") begin
+            // review 4-10: after a fallback, the reference 1.5 or 1.7 % off: loss of lock by the
+            // 256-cycle count (lolref_p15, _m15, _p17, _m17)
+            real x;
+            x = ((case_name.substr(8, 9) == "15") ? 0.015 : 0.017) * ((case_name.substr(7, 7) == "m") ? -1.0 : 1.0);
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                int c, pin_run, pin_max;
+                ref_step = 600.0;
+                got = 0;
+                for (int i = 0; i < 200 && !got; i++) begin
+                    @(posedge ref_clk);
+                    got = (gear === 1'b0);
+                end
+                check(got, "no fallback after a 600 ps phase step");
+                ref_half = T_REF / 2.0 / (1.0 + x);
+                c = 0;
+                pin_run = 0;
+                pin_max = 0;
+                st = 8'h00;
+                while (c < 1500 && !st[ST_LOL]) begin
+                    @(posedge ref_clk);
+                    c++;
+                    pin_run = (integ === 12'hFFF || integ === 12'h000) ? pin_run + 1 : 0;
+                    if (pin_run > pin_max) pin_max = pin_run;
+                    peek(A_STATUS, st);
+                end
+                check(st[ST_LOL] == 1'b1, $sformatf("reference %0.1f %% after a fallback: no loss of lock in 1500 cycles (STATUS 0x%02h)", x * 100.0, st));
+                check(lock === 1'b0, "lock flag high with the reference off");
+                $display("INFO %s: reference %0.1f %%: loss of lock %0d cycles after the step (%s)", case_name, x * 100.0, c,
+                         (pin_max >= 16) ? "pinned integral" : "256-cycle count");
+            end
+        end
+
+        else if (case_name == "stopheld") begin
+            // review 4-11: a stop held through the cold start's search, then through an N change's;
+            // at each release the integral gives the retention shift back and clk_out starts at
+            // N x 300 MHz
+            int ns[2];
+            ns[0] = n_mul;
+            ns[1] = (n_mul == 15) ? 8 : 15;
+            stop_req = 1'b1;
+            rst_n = 1'b0;
+            #(5.0 * T_REF);
+            rst_n = 1'b1;
+            reg_write(A_CTRL, EN | 8'(ns[0]));
+            for (int i = 0; i < 2; i++) begin
+                int sret, d;
+                logic [11:0] i0;
+                if (i == 1) begin
+                    stop_req = 1'b1;
+                    cycles(20);
+                    reg_write(A_CTRL, EN | 8'(ns[1]));
+                    cycles(4);
+                end
+                wait_lock(3000, got);
+                check(got, $sformatf("N = %0d: no lock with the stop held", ns[i]));
+                hold_lock(100, held);
+                out_edges(20.0 * T_REF, e);
+                check(e == 0 && clk_out === 1'b0, $sformatf("N = %0d: clk_out ran under the held stop", ns[i]));
+                sret = int'($signed(saatick_pkg::SRET_TAB[12 * (ns[i] - 8) +: 12]));
+                i0 = integ;
+                stop_req = 1'b0;
+                wait (clk_retain === 1'b0);
+                cycles(4);
+                d = int'(integ) - int'(i0);
+                check(d + sret >= -24 && d + sret <= 24,
+                      $sformatf("N = %0d: the integral moved %0d/256 at the release, want %0d", ns[i], d, -sret));
+                f_out(16.0 * T_REF, f, e);
+                check(f > ns[i] * 0.3 * (1.0 - 3.0e-4) && f < ns[i] * 0.3 * (1.0 + 3.0e-4),
+                      $sformatf("N = %0d: clk_out %0.6f GHz over the first 16 cycles after the release", ns[i], f));
+                $display("INFO %s: N = %0d release: integral %0d/256 (table %0d), clk_out %0.1f ppm", case_name, ns[i], d,
+                         -sret, (f / (ns[i] * 0.3) - 1.0) * 1.0e6);
+                check(lock === 1'b1, $sformatf("N = %0d: lock dropped at the release", ns[i]));
+            end
+        end
+
+        else if (case_name == "acqsign") begin
+            // review 4-19: the loop from the OVERRIDE codes of the search's band, its integral
+            // ACQ_BELOW under the landing, with div 100 to 130 ps early or late at cycle 0 and
+            // the landing moved over 3..12 by the supply: lock by cycle 30
+            cold_start(n_mul, 3000, ok);
+            if (ok) begin
+                real ev[6], xl, pv, s_ps, e0m, slope;
+                logic [1:0] r0;
+                logic [7:0] b0;
+                int n30, worst, npt, lc, c0;
+                string line;
+                ev = '{-130.0, -115.0, -100.0, 100.0, 115.0, 130.0};
+                r0 = rng; b0 = band;
+                n30 = 0; worst = 0; npt = 0;
+                for (int i = 0; i <= 6; i++) begin
+                    xl = 3.0 + 1.5 * real'(i);
+                    vdd = get("vdd_v") + (n_mul * 0.3 / f_at_count(xl) - 1.0) * 100.0 / (get("drift_vdd_pct_mv") * 1000.0);
+                    line = "";
+                    foreach (ev[m]) begin
+                        pv = xl - real'(saatick_pkg::ACQ_BELOW) / 256.0;
+                        reg_write(A_BAND, b0);
+                        reg_write(A_THERM, 8'(int'(pv * 16.0)));
+                        if (npt > 0) reg_write(A_OVR, 8'h00);
+                        reg_write(A_OVR, {4'd0, r0, 2'b11});
+                        wait (state == 4'd3 && clk_retain === 1'b0);
+                        cycles(30);
+                        // cycle 0's sample is three edges after this one: move the reference so
+                        // that div sits ev[m] from it
+                        @(negedge ref_clk); #1;
+                        slope = e_last;
+                        @(negedge ref_clk); #1;
+                        slope = e_last - slope;
+                        c0 = ecount + 3;
+                        s_ps = e_last + 3.0 * slope - ev[m];
+                        s_ps = s_ps - T_REF * $floor(s_ps / T_REF);
+                        ref_step = s_ps;
+                        reg_write(A_OVR, {4'd0, r0, 2'b01});
+                        lc = 99;
+                        for (int k = 0; k < 64; k++) begin
+                            @(posedge ref_clk); #2;
+                            if (lock === 1'b1) begin
+                                lc = ecount - c0;
+                                break;
+                            end
+                        end
+                        e0m = e_at[c0 - 1];
+                        check(u_ctrl.lf_run === 1'b1 && e0m > ev[m] - 5.0 && e0m < ev[m] + 5.0,
+                              $sformatf("landing %0.1f: cycle 0 at %0.1f ps, want %0.0f", xl, e0m, ev[m]));
+                        check(lc <= 30, $sformatf("N = %0d, landing %0.1f (%0.3f), start %0.0f ps: lock at cycle %0d", n_mul, xl,
+                                                  code_landing(n_mul), ev[m], lc));
+                        if (lc <= 30) begin
+                            hold_lock(150, held);
+                            check(held, $sformatf("landing %0.1f, start %0.0f ps: lock dropped", xl, ev[m]));
+                        end
+                        n30 += int'(lc <= 30);
+                        if (lc > worst) worst = lc;
+                        npt++;
+                        line = {line, $sformatf(" %0d", lc)};
+                    end
+                    $display("INFO %s: N = %0d landing %0.1f, lock cycle at -130 -115 -100 +100 +115 +130 ps:%s", case_name, n_mul, xl, line);
+                end
+                $display("INFO %s: N = %0d locked by cycle 30 from %0d of %0d starts, worst %0d cycles", case_name, n_mul, n30, npt, worst);
             end
         end
 
