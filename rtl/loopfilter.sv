@@ -2,15 +2,17 @@
 `timescale 1ps/1ps
 module loopfilter #(
     // acquisition steps g = 3..0 (g0, the slew, at the LSB end), each left after G_N sign
-    // changes of bb: thermometer term toward bb (units), prop_l on, integral step (1/256 unit)
+    // changes of bb: thermometer term toward bb (units), prop_l on, integral step (1/256 unit).
+    // The slew does not learn, so the integral steps only after the first crossing (4-19)
     parameter logic [11:0] G_A   = {3'd0, 3'd1, 3'd2, 3'd4},
     parameter logic [3:0]  G_L   = 4'b1111,
     parameter logic [31:0] G_KI  = {8'd8, 8'd32, 8'd64, 8'd0},
     parameter logic [7:0]  G_N   = {2'd2, 2'd1, 2'd1, 2'd1},
-    // frequency acquisition: a further step toward bb once bb kept its sign over HRUN cycles
-    // (HRUN0 in the slew, which a 115 ps start error at 4 units of 0.089 % keeps 10 cycles)
+    // frequency acquisition: a further step toward bb once bb kept its sign over HRUN cycles,
+    // HRUN0 in the slew: a pure phase slew from 130 ps at the weakest slew (3 units at a
+    // landing of 3, u = 0.066 %) lasts 20 cycles
     parameter int unsigned HRUN  = 8,
-    parameter int unsigned HRUN0 = 12,
+    parameter int unsigned HRUN0 = 20,
     parameter logic [7:0]  KRUN  = 8'd16,
     // tracking boost (R7): once bb kept its sign over HTRK cycles, thermometer term BA toward bb,
     // prop_l if BL, integral step BKI a cycle more, until BN sign changes; BADJ to the integral
@@ -56,7 +58,8 @@ module loopfilter #(
     logic signed [6:0] csum;
     logic [3:0]  count_d;
     logic [2:0]  a_d;
-    logic        l_d;
+    logic [3:0]  head;
+    logic        l_d, slew_d;
 
     assign chg      = (bb ^ bb_q) & run_q;
     assign runlen_d = !run ? 5'd0 : chg ? 5'd1 : (runlen == 5'd31) ? runlen : runlen + 5'd1;
@@ -129,9 +132,18 @@ module loopfilter #(
         quiet_d = run && !gear_d && g_d == 2'd3 && G_A[9 +: 3] == 3'd0;
         a_d     = !run ? 3'd0 : !gear_d ? G_A[3 * g_d +: 3] : bst_d ? BA : 3'd0;
         l_d     = run && (gear_d ? (bst_d && BL) : G_L[g_d]);
-        // delta-sigma on the fraction, then the acquisition term, clamped to 0..15
+        // The term stays inside the thermometer, so it pulls equally hard both ways for any
+        // integral from 2 to 12 units, which covers landings 3 to 12 (review 4-19). Nearer an
+        // end it keeps 2 units, clipped on the outer side only, so the loop can still leave it.
+        head = (integ_d[11:8] <= 4'd7) ? integ_d[11:8] : (integ_d[11:8] >= 4'd14) ? 4'd0 : 4'd14 - integ_d[11:8];
+        if (head < 4'd2) head = 4'd2;
+        if ({1'b0, a_d} > head) a_d = head[2:0];
+        slew_d = run && !gear_d && g_d == 2'd0;
+        // delta-sigma on the fraction, then the term toward bb
         dsum = load ? 9'd0 : {1'b0, acc} + {1'b0, integ_d[7:0]};
         csum = $signed({3'b000, integ_d[11:8]}) + $signed({6'd0, dsum[8]});
+        // the slew steps from the integral's floor and ceiling, not through the delta-sigma
+        if (slew_d) csum = $signed({3'b000, integ_d[11:8]}) + $signed({6'd0, bb});
         csum = bb ? csum + $signed({4'd0, a_d}) : csum - $signed({4'd0, a_d});
         if (csum < 0)              count_d = 4'd0;
         else if (csum > 7'sd15)    count_d = 4'd15;

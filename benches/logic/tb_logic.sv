@@ -805,8 +805,9 @@ module tb_logic;
                         // that div sits ev[m] from it
                         @(negedge ref_clk); #1;
                         slope = e_last;
-                        @(negedge ref_clk); #1;
-                        slope = e_last - slope;
+                        repeat (8) @(negedge ref_clk);
+                        #1;
+                        slope = (e_last - slope) / 8.0;
                         c0 = ecount + 3;
                         s_ps = e_last + 3.0 * slope - ev[m];
                         s_ps = s_ps - T_REF * $floor(s_ps / T_REF);
