@@ -178,12 +178,13 @@ module tb_logic;
     endtask
 
     // rising edges of ref_clk since the reset's release, and the state after each
-    int    ecount = 0;
+    int    ecount = 0, we_edge = -1;
     int    st_at[0:40000];
     always @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) ecount = 0;
         else begin
             ecount++;
+            if (reg_we) we_edge = ecount;
             #1;
             if (ecount <= 40000) st_at[ecount] = int'(state);
         end
@@ -202,7 +203,10 @@ module tb_logic;
 
     // a register write landing on rising edge e (counted from the reset's release)
     task automatic write_at(input int e, input logic [3:0] a, input logic [7:0] d);
-        while (ecount < e - 1) @(posedge ref_clk);
+        while (ecount < e - 1) begin
+            @(posedge ref_clk);
+            #2;
+        end
         reg_write(a, d);
     endtask
 
@@ -615,10 +619,11 @@ module tb_logic;
         end
 
         else if (case_name.substr(0, 4) == "wexit") begin
-            // review 4-9: a CTRL write of N = 11 landing on the edge where a state exits, or 1 or
-            // 2 edges after it; the sequence to that state is replayed from reset each time
+            // review 4-9: a CTRL write of sleep with N = 11 landing on the edge where a state
+            // exits, or 1 or 2 edges after it, then a wake; the sequence to that state is replayed
+            // from reset each time. Sleep must be entered and the wake must lock at N = 11
             string target;
-            int s_tgt, e_exit, w1, e_sl, k_lock;
+            int s_tgt, e_exit, w1, e_sl, k_lock, w_extra, e_wake;
             logic [7:0] cv;
             bit  ovr_run;
             target = case_name.substr(6, case_name.len() - 1);
@@ -641,16 +646,40 @@ module tb_logic;
                 #(5.0 * T_REF);
                 @(negedge ref_clk);
                 rst_n = 1'b1;
-                if (k >= 0 && s_tgt <= 2) write_at(e_exit + k, A_CTRL, EN | 8'd11);
+                if (k >= 0 && s_tgt <= 2) begin
+                    write_at(e_exit + k, A_CTRL, EN | SLEEP | 8'd11);
+                    w_extra = we_edge;
+                end
                 wait_lock(3000, got);
                 if (k < 0) check(got, "no lock at N = 8 from reset");
                 if (s_tgt >= 4) begin
                     w1 = ecount + 20;
                     if (target == "sleep") begin
                         write_at(w1, A_CTRL, EN | SLEEP | 8'd8);
-                        while (state != 4'd5) @(posedge ref_clk);
+                        while (state != 4'd5) begin
+                            @(posedge ref_clk);
+                            #2;
+                        end
                         e_sl = ecount;
-                        write_at(e_sl + 1, A_CTRL, EN | 8'd8);
+                        if (k < 0 || e_exit + k > e_wake + 1) begin
+                            write_at(e_sl + 1, A_CTRL, EN | 8'd8);
+                            e_wake = we_edge;
+                        end else begin
+                            // the wake and the write on the next edge, back to back
+                            while (ecount < e_wake - 1) begin
+                                @(posedge ref_clk);
+                                #2;
+                            end
+                            @(negedge ref_clk);
+                            reg_addr  = A_CTRL;
+                            reg_wdata = EN | 8'd8;
+                            reg_we    = 1'b1;
+                            @(negedge ref_clk);
+                            reg_wdata = EN | SLEEP | 8'd11;
+                            @(negedge ref_clk);
+                            reg_we    = 1'b0;
+                            w_extra = we_edge;
+                        end
                     end else if (ovr_run) begin
                         write_at(w1, A_BAND, band);
                         reg_write(A_THERM, 8'(integ >> 4));
@@ -658,7 +687,10 @@ module tb_logic;
                     end else begin
                         write_at(w1, A_CTRL, EN | 8'd15);
                     end
-                    if (k >= 0) write_at(e_exit + k, A_CTRL, EN | 8'd11);
+                    if (k >= 0 && !(target == "sleep" && e_exit + k <= e_wake + 1)) begin
+                        write_at(e_exit + k, A_CTRL, EN | SLEEP | 8'd11);
+                        w_extra = we_edge;
+                    end
                 end
                 if (k < 0) begin
                     // the dry run: the target's exit after the sequence's last write
@@ -667,26 +699,35 @@ module tb_logic;
                     wait_lock(4000, got);
                     e_exit = exit_edge(s_tgt, k_lock);
                     check(e_exit > 0, $sformatf("state %s never exited", target));
-                    $display("INFO %s: %s exits at edge %0d", case_name, target, e_exit);
+                    $display("# %s: %s exits at edge %0d", case_name, target, e_exit);
                     if (e_exit <= 0) break;
                 end else begin
+                    check(w_extra == e_exit + k, $sformatf("offset %0d: the write landed at edge %0d, not %0d", k, w_extra, e_exit + k));
                     check(st_at[e_exit - 1] == s_tgt && (k > 0 || st_at[e_exit] != s_tgt),
                           $sformatf("offset %0d: the replay left %s elsewhere than the dry run", k, target));
+                    got = 0;
+                    for (int i = 0; i < 4000 && !got; i++) begin
+                        @(posedge ref_clk);
+                        got = (state == 4'd5 && clk_dis === 1'b1);
+                    end
+                    check(got, $sformatf("sleep written %0d edges after %s's exit: not entered (state %0d)", k, target, state));
+                    cycles(10);
+                    reg_write(A_CTRL, EN | 8'd11);
+                    cycles(4);
                     if (ovr_run) begin
                         // OVERRIDE keeps its N = 8 band: the write must reach p and CTRL
                         cycles(400);
                         got = 1;
                     end else begin
-                        cycles(4);
                         wait_lock(6000, got);
                     end
                     peek(A_CTRL, cv);
                     peek(A_STATUS, st);
                     check(cv == (EN | 8'd11) && p === 3'd3 && state == 4'd3,
-                          $sformatf("write of N = 11 %0d edges after %s's exit: CTRL 0x%02h, p %0d, state %0d", k, target, cv, p, state));
+                          $sformatf("offset %0d after %s's exit: CTRL 0x%02h, p %0d, state %0d after the wake", k, target, cv, p, state));
                     check(st[ST_REGERR] == 1'b0, $sformatf("offset %0d: register error (STATUS 0x%02h)", k, st));
                     if (!ovr_run) begin
-                        check(got, $sformatf("offset %0d: no lock after the write", k));
+                        check(got, $sformatf("offset %0d: no lock after the wake", k));
                         if (got) begin
                             f_out(64.0 * T_REF, f, e);
                             check(f > 3.3 * (1.0 - 2.0e-4) && f < 3.3 * (1.0 + 2.0e-4),
