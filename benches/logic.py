@@ -138,6 +138,22 @@ def search_summary(lines):
     return lands, worst, moved
 
 
+def acqsign_summary(lines):
+    """(starts locked by cycle 30, starts, worst lock cycle) over the acqsign case's lines
+    'N = n locked by cycle 30 from k of m starts, worst w cycles'; a line it cannot read fails."""
+    n30, tot, worst = 0, 0, None
+    for l in lines:
+        if " starts, worst " not in l:
+            continue
+        m = re.match(r"^N = (\d+) locked by cycle 30 from (\d+) of (\d+) starts, worst (\d+) cycles$", l)
+        if not m or int(m.group(2)) > int(m.group(3)):
+            raise ValueError("unreadable acqsign line: %r" % l)
+        n30 += int(m.group(2))
+        tot += int(m.group(3))
+        worst = int(m.group(4)) if worst is None else max(worst, int(m.group(4)))
+    return n30, tot, worst
+
+
 def build(sim, run, srcs):
     inc = "-I" + os.path.join(ROOT, "model")
     log = os.path.join(run, sim + "_build.log")
@@ -290,6 +306,17 @@ def main():
     except ValueError as e:
         failures += 1
         print("logic: sweep: FAIL: %s" % e)
+    # review 4-19: starts of either sign at landings 3 to 12 (each run judged by its case)
+    aq = [l for (case, n, pname, seed), by in infos.items() if case == "acqsign" for l in by.get("verilator", [])]
+    try:
+        n30, tot, worst = acqsign_summary(aq)
+        if tot:
+            print("acqsign_by_cycle_30 = %d" % n30)
+            print("acqsign_starts = %d" % tot)
+            print("acqsign_worst_cycles = %d" % worst)
+    except ValueError as e:
+        failures += 1
+        print("logic: acqsign: FAIL: %s" % e)
     print("runs = %d" % runs)
     print("run_time_s = %.0f" % (time.time() - t_start))
     print("failures = %d" % failures)

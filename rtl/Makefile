@@ -44,7 +44,8 @@ $(BUILD)/ivc.log: tb_cosim.sv $(WRAP) $(RTL)
 	@grep -q " passed, " $@ || echo "icarus: 0 passed, 1 failed (no result line)" >> $@
 
 # cycle model of acquisition around loopfilter and lockdet: landing error +-5 units, five units
-# u, initial error 85 to 115 ps, three preset fractions (review 3-1)
+# u, initial error 85 to 115 ps, three preset fractions (review 3-1); then either sign of a 100
+# to 130 ps error at landings 3 to 12 (review 4-19)
 acq: $(BUILD)/acq.log
 	@grep "^acq:" $(BUILD)/acq.log
 $(BUILD)/acq.log: tb_acq.sv loopfilter.sv lockdet.sv
@@ -52,6 +53,7 @@ $(BUILD)/acq.log: tb_acq.sv loopfilter.sv lockdet.sv
 	verilator $(VFLAGS) --top-module tb_acq --Mdir $(BUILD)/acq -o tb_acq saatick_pkg.sv loopfilter.sv lockdet.sv tb_acq.sv \
 	    > $(BUILD)/acq_build.log 2>&1
 	$(BUILD)/acq/tb_acq +range=5 > $@
+	$(BUILD)/acq/tb_acq +sign >> $@
 
 # the same cycle model in tracking: 30 ps phase and 0.1 % frequency steps, no fallback (review R7)
 steps: $(BUILD)/acq.log

@@ -184,44 +184,46 @@ module tb_acq;
                      n30s, ncell, nruns);
             $finish;
         end
-        $display("acq: worst lock cycle over e0 = 85, 100, 115 ps and preset fractions 0, 0.33, 0.71;");
-        $display("acq: '>64' rows give the lock cycle of a 1000-cycle run (cold-start budget 900)");
-        $display("acq: landing error d = landing - preset (units); columns u = 0.089 0.100 0.108 0.118 0.127 %% of f;");
-        $display("acq: after '|': the row's own case, e0 = 100 ps, preset fraction 0, lock cycle of the 64-cycle run");
-        for (int i = 0; i <= int'(r * 8.0); i++) begin
-            d = -r + 0.25 * i;
-            line = $sformatf("acq: d %5.2f", d);
-            rowline = "  | row case:";
-            for (int j = 0; j < 5; j++) begin
-                w30 = 0; wb = 0;
-                foreach (e0s[m]) foreach (fr[q]) begin
-                    logic [11:0] pw;
-                    pw = 12'(int'((8.0 + fr[q]) * 256.0));
-                    loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], 64, lc, dr);
-                    nrun++;
-                    if (dr && d > -2.01 && d < 2.01) ndrop++;
-                    if (lc > w30) w30 = lc;
-                    if (m == 1 && q == 0) begin
-                        rowline = {rowline, $sformatf(" %2d", lc > 64 ? 99 : lc)};
-                        if (lc <= 30) nrow++;
+        if (!$test$plusargs("sign") && !$test$plusargs("steps")) begin
+            $display("acq: worst lock cycle over e0 = 85, 100, 115 ps and preset fractions 0, 0.33, 0.71;");
+            $display("acq: '>64' rows give the lock cycle of a 1000-cycle run (cold-start budget 900)");
+            $display("acq: landing error d = landing - preset (units); columns u = 0.089 0.100 0.108 0.118 0.127 %% of f;");
+            $display("acq: after '|': the row's own case, e0 = 100 ps, preset fraction 0, lock cycle of the 64-cycle run");
+            for (int i = 0; i <= int'(r * 8.0); i++) begin
+                d = -r + 0.25 * i;
+                line = $sformatf("acq: d %5.2f", d);
+                rowline = "  | row case:";
+                for (int j = 0; j < 5; j++) begin
+                    w30 = 0; wb = 0;
+                    foreach (e0s[m]) foreach (fr[q]) begin
+                        logic [11:0] pw;
+                        pw = 12'(int'((8.0 + fr[q]) * 256.0));
+                        loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], 64, lc, dr);
+                        nrun++;
+                        if (dr && d > -2.01 && d < 2.01) ndrop++;
+                        if (lc > w30) w30 = lc;
+                        if (m == 1 && q == 0) begin
+                            rowline = {rowline, $sformatf(" %2d", lc > 64 ? 99 : lc)};
+                            if (lc <= 30) nrow++;
+                        end
+                        if (lc > 30) begin
+                            loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], LMAX, lc, dr);
+                            if (lc > wb) wb = lc;
+                        end
                     end
-                    if (lc > 30) begin
-                        loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], LMAX, lc, dr);
-                        if (lc > wb) wb = lc;
-                    end
+                    if (w30 <= 30)       begin line = {line, $sformatf(" %5d", w30)}; n30++; end
+                    else if (wb <= 900)  begin line = {line, $sformatf("  >64:%0d", wb)}; nbud++; end
+                    else                 begin line = {line, "  never"}; nfail++; end
                 end
-                if (w30 <= 30)       begin line = {line, $sformatf(" %5d", w30)}; n30++; end
-                else if (wb <= 900)  begin line = {line, $sformatf("  >64:%0d", wb)}; nbud++; end
-                else                 begin line = {line, "  never"}; nfail++; end
+                $display("%s%s", line, rowline);
             end
-            $display("%s%s", line, rowline);
+            $display("acq: cells by cycle 30: %0d, within 900 only: %0d, not in 900: %0d (%0d runs)",
+                     n30, nbud, nfail, nrun);
+            $display("acq: row case (e0 = 100 ps, preset fraction 0, 99 = over 64) by cycle 30: %0d of %0d",
+                     nrow, 5 * (int'(r * 8.0) + 1));
+            $display("acq: runs of d within +-2 units whose lock flag, once up, fell within %0d cycles: %0d",
+                     LHOLD, ndrop);
+            $finish;
         end
-        $display("acq: cells by cycle 30: %0d, within 900 only: %0d, not in 900: %0d (%0d runs)",
-                 n30, nbud, nfail, nrun);
-        $display("acq: row case (e0 = 100 ps, preset fraction 0, 99 = over 64) by cycle 30: %0d of %0d",
-                 nrow, 5 * (int'(r * 8.0) + 1));
-        $display("acq: runs of d within +-2 units whose lock flag, once up, fell within %0d cycles: %0d",
-                 LHOLD, ndrop);
-        $finish;
     end
 endmodule

@@ -96,6 +96,29 @@ class SearchSummary(unittest.TestCase):
             logic.search_summary([self.A.replace("2.422", "2,422")])
 
 
+class AcqsignSummary(unittest.TestCase):
+    L8 = "N = 8 locked by cycle 30 from 26 of 42 starts, worst 36 cycles"
+    L15 = "N = 15 locked by cycle 30 from 22 of 42 starts, worst 40 cycles"
+
+    def test_known_answer(self):
+        self.assertEqual(logic.acqsign_summary([self.L8, "N = 8 landing 3.0, lock cycle ...", self.L15]), (48, 84, 40))
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(logic.acqsign_summary([self.L15, self.L8])[2], 40)
+        self.assertEqual(logic.acqsign_summary([self.L8, self.L15])[2], 40)
+
+    def test_no_lines(self):
+        self.assertEqual(logic.acqsign_summary(["N = 8 clk_out 2.4 GHz"]), (0, 0, None))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(ValueError):
+            logic.acqsign_summary(["N = 8 locked by cycle 30 from many of 42 starts, worst 36 cycles"])
+
+    def test_more_locked_than_starts_fails(self):
+        with self.assertRaises(ValueError):
+            logic.acqsign_summary(["N = 8 locked by cycle 30 from 43 of 42 starts, worst 36 cycles"])
+
+
 class ScaledParams(unittest.TestCase):
     def test_ring_frequencies_scaled_and_nothing_else(self):
         with tempfile.TemporaryDirectory() as d:

@@ -18,3 +18,9 @@ lock, not lockdet missing a pinned integral. That is a reading of the logic, not
 and failures, and is listed in signoff/pending (rtl-tb-ctrl-pinned). Next: trace integ, rc and pcnt
 in Icarus over the 600 cycles; if the bank absorbs the step, the case needs a step beyond what the
 bank and the integral can follow, written as a new case beside this one.
+
+**Later.** With the proportional enables leaving the logic from flops and the AND2 in the
+behavioural ring (rtl/tb_osc.sv), `make -C rtl test` gives 160 passed, 0 failed and no miss in
+either simulator. The reference-loss case now relocks after 105 and 114 cycles (Verilator,
+Icarus), so every later case again starts from another state. This is not a trace. The case stays
+listed until integ, rc and pcnt have been followed through it.
