@@ -34,7 +34,11 @@ RUNS = ([("search", n, c, 1, BOTH) for c in CORNERS for n in range(8, 16)] + [
     ("sleep", 11, "tt", 1, BOTH),
     ("regerr", 11, "tt", 1, BOTH),
     ("reset", 8, "tt", 1, ("icarus",)),
-])
+    ("stopheld", 15, "tt", 1, BOTH),
+    ("stopheld", 8, "tt", 1, BOTH),
+] + [("wexit_" + s, 8, "tt", 1, BOTH) for s in ("reset", "search", "release", "retain", "wake", "sleep", "ovr")]
+  + [("lolref_" + x, n, "tt", 1, BOTH) for x in ("p15", "m15", "p17", "m17") for n in (8, 15)]
+  + [("acqsign", n, c, 1, ("verilator",)) for c in CORNERS for n in (8, 15)])
 
 # a ring that cannot reach N x 300 MHz: slower than 2.4 GHz at the highest codes, or faster than
 # 4.5 GHz at the lowest (the tt file's ring points scaled)
@@ -132,6 +136,22 @@ def search_summary(lines):
         worst = t if worst is None else max(worst, t)
         moved += int(m.group(3))
     return lands, worst, moved
+
+
+def acqsign_summary(lines):
+    """(starts locked by cycle 30, starts, worst lock cycle) over the acqsign case's lines
+    'N = n locked by cycle 30 from k of m starts, worst w cycles'; a line it cannot read fails."""
+    n30, tot, worst = 0, 0, None
+    for l in lines:
+        if " starts, worst " not in l:
+            continue
+        m = re.match(r"^N = (\d+) locked by cycle 30 from (\d+) of (\d+) starts, worst (\d+) cycles$", l)
+        if not m or int(m.group(2)) > int(m.group(3)):
+            raise ValueError("unreadable acqsign line: %r" % l)
+        n30 += int(m.group(2))
+        tot += int(m.group(3))
+        worst = int(m.group(4)) if worst is None else max(worst, int(m.group(4)))
+    return n30, tot, worst
 
 
 def build(sim, run, srcs):
@@ -286,6 +306,17 @@ def main():
     except ValueError as e:
         failures += 1
         print("logic: sweep: FAIL: %s" % e)
+    # review 4-19: starts of either sign at landings 3 to 12 (each run judged by its case)
+    aq = [l for (case, n, pname, seed), by in infos.items() if case == "acqsign" for l in by.get("verilator", [])]
+    try:
+        n30, tot, worst = acqsign_summary(aq)
+        if tot:
+            print("acqsign_by_cycle_30 = %d" % n30)
+            print("acqsign_starts = %d" % tot)
+            print("acqsign_worst_cycles = %d" % worst)
+    except ValueError as e:
+        failures += 1
+        print("logic: acqsign: FAIL: %s" % e)
     print("runs = %d" % runs)
     print("run_time_s = %.0f" % (time.time() - t_start))
     print("failures = %d" % failures)

@@ -8,14 +8,16 @@ module tb_acq;
     logic        clk = 1'b0, rst_n = 1'b1, bb = 1'b0, run = 1'b0, load = 1'b0;
     logic [11:0] load_val = 12'h800;
     logic [14:0] therm;
-    logic        prop_s, prop_l, gear, gear_d, quiet_d, lock, fallback, lol_evt, research_req;
+    logic        prop_en_s, prop_en_l, prop_s, prop_l, gear, gear_d, quiet_d, lock, fallback, lol_evt, research_req;
     logic [11:0] integ;
 
     loopfilter u_lf (.clk, .rst_n, .bb, .run, .load, .load_val, .fallback, .ki_trk(3'd4),
-        .step_up(1'b0), .step_dn(1'b0), .ff_adj(13'sd0), .therm, .prop_s, .prop_l, .gear, .gear_d, .quiet_d, .integ);
+        .step_up(1'b0), .step_dn(1'b0), .ff_adj(13'sd0), .therm, .prop_en_s, .prop_en_l, .gear, .gear_d, .quiet_d, .integ);
+    assign prop_s = bb & prop_en_s;
+    assign prop_l = bb & prop_en_l;
     lockdet u_ld (.clk, .rst_n, .bb, .run, .gear, .gear_d, .quiet_d, .integ, .run_max(6'd32),
         .min_chg(2'd2), .ref_lost(1'b0), .ref_lost_now(1'b0), .cnt_err_evt(1'b0),
-        .win_edge(1'b0), .auto_relock(1'b0), .lock, .fallback, .lol_evt, .research_req);
+        .win_edge(1'b0), .div_rst(1'b0), .auto_relock(1'b0), .lock, .fallback, .lol_evt, .research_req);
 
     function automatic int count_of(input logic [14:0] t);
         int c = 0;
@@ -149,44 +151,79 @@ module tb_acq;
             $display("lock cycle %0d", lc);
             $finish;
         end
-        $display("acq: worst lock cycle over e0 = 85, 100, 115 ps and preset fractions 0, 0.33, 0.71;");
-        $display("acq: '>64' rows give the lock cycle of a 1000-cycle run (cold-start budget 900)");
-        $display("acq: landing error d = landing - preset (units); columns u = 0.089 0.100 0.108 0.118 0.127 %% of f;");
-        $display("acq: after '|': the row's own case, e0 = 100 ps, preset fraction 0, lock cycle of the 64-cycle run");
-        for (int i = 0; i <= int'(r * 8.0); i++) begin
-            d = -r + 0.25 * i;
-            line = $sformatf("acq: d %5.2f", d);
-            rowline = "  | row case:";
-            for (int j = 0; j < 5; j++) begin
-                w30 = 0; wb = 0;
-                foreach (e0s[m]) foreach (fr[q]) begin
-                    logic [11:0] pw;
-                    pw = 12'(int'((8.0 + fr[q]) * 256.0));
-                    loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], 64, lc, dr);
-                    nrun++;
-                    if (dr && d > -2.01 && d < 2.01) ndrop++;
-                    if (lc > w30) w30 = lc;
-                    if (m == 1 && q == 0) begin
-                        rowline = {rowline, $sformatf(" %2d", lc > 64 ? 99 : lc)};
-                        if (lc <= 30) nrow++;
+        if ($test$plusargs("sign")) begin
+            // review 4-19: either sign of the start error, 100 to 130 ps, at landings 3 to 12
+            // (the search's guard band), the start 0, 0.25 or 0.5 unit below the landing
+            real ls, e0v[6] = '{-130.0, -115.0, -100.0, 100.0, 115.0, 130.0};
+            real dv[3] = '{0.0, 0.25, 0.5};
+            int  wl, we, ncell, n30s, nruns;
+            $display("sign: worst lock cycle over starts 0, 0.25, 0.5 unit below the landing, 64-cycle runs (99: none)");
+            $display("sign: columns u = 0.089 0.100 0.108 0.118 0.127 %% of f, div early (-100..-130 ps) / div late (+100..+130 ps)");
+            ncell = 0; n30s = 0; nruns = 0;
+            for (int i = 0; i <= 18; i++) begin
+                ls = 3.0 + 0.5 * i;
+                line = $sformatf("sign: landing %5.2f", ls);
+                for (int j = 0; j < 5; j++) begin
+                    wl = 0; we = 0;
+                    foreach (e0v[m]) foreach (dv[q]) begin
+                        logic [11:0] pw;
+                        pw = 12'(int'((ls - dv[q]) * 256.0));
+                        loop_run(ls, us[j], 0.33, 0.66, pw, e0v[m], 64, lc, dr);
+                        nruns++;
+                        if (lc > 64) lc = 99;
+                        if (e0v[m] < 0.0) we = (lc > we) ? lc : we;
+                        else              wl = (lc > wl) ? lc : wl;
                     end
-                    if (lc > 30) begin
-                        loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], LMAX, lc, dr);
-                        if (lc > wb) wb = lc;
-                    end
+                    line = {line, $sformatf("  %2d/%2d", we, wl)};
+                    ncell += 2;
+                    n30s += int'(we <= 30) + int'(wl <= 30);
                 end
-                if (w30 <= 30)       begin line = {line, $sformatf(" %5d", w30)}; n30++; end
-                else if (wb <= 900)  begin line = {line, $sformatf("  >64:%0d", wb)}; nbud++; end
-                else                 begin line = {line, "  never"}; nfail++; end
+                $display("%s", line);
             end
-            $display("%s%s", line, rowline);
+            $display("acq: sign sweep (review 4-19): %0d of %0d cells (landing, u, sign) lock by cycle 30 (%0d runs)",
+                     n30s, ncell, nruns);
+            $finish;
         end
-        $display("acq: cells by cycle 30: %0d, within 900 only: %0d, not in 900: %0d (%0d runs)",
-                 n30, nbud, nfail, nrun);
-        $display("acq: row case (e0 = 100 ps, preset fraction 0, 99 = over 64) by cycle 30: %0d of %0d",
-                 nrow, 5 * (int'(r * 8.0) + 1));
-        $display("acq: runs of d within +-2 units whose lock flag, once up, fell within %0d cycles: %0d",
-                 LHOLD, ndrop);
-        $finish;
+        if (!$test$plusargs("sign") && !$test$plusargs("steps")) begin
+            $display("acq: worst lock cycle over e0 = 85, 100, 115 ps and preset fractions 0, 0.33, 0.71;");
+            $display("acq: '>64' rows give the lock cycle of a 1000-cycle run (cold-start budget 900)");
+            $display("acq: landing error d = landing - preset (units); columns u = 0.089 0.100 0.108 0.118 0.127 %% of f;");
+            $display("acq: after '|': the row's own case, e0 = 100 ps, preset fraction 0, lock cycle of the 64-cycle run");
+            for (int i = 0; i <= int'(r * 8.0); i++) begin
+                d = -r + 0.25 * i;
+                line = $sformatf("acq: d %5.2f", d);
+                rowline = "  | row case:";
+                for (int j = 0; j < 5; j++) begin
+                    w30 = 0; wb = 0;
+                    foreach (e0s[m]) foreach (fr[q]) begin
+                        logic [11:0] pw;
+                        pw = 12'(int'((8.0 + fr[q]) * 256.0));
+                        loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], 64, lc, dr);
+                        nrun++;
+                        if (dr && d > -2.01 && d < 2.01) ndrop++;
+                        if (lc > w30) w30 = lc;
+                        if (m == 1 && q == 0) begin
+                            rowline = {rowline, $sformatf(" %2d", lc > 64 ? 99 : lc)};
+                            if (lc <= 30) nrow++;
+                        end
+                        if (lc > 30) begin
+                            loop_run(8.0 + fr[q] + d, us[j], 0.33, 0.66, pw, e0s[m], LMAX, lc, dr);
+                            if (lc > wb) wb = lc;
+                        end
+                    end
+                    if (w30 <= 30)       begin line = {line, $sformatf(" %5d", w30)}; n30++; end
+                    else if (wb <= 900)  begin line = {line, $sformatf("  >64:%0d", wb)}; nbud++; end
+                    else                 begin line = {line, "  never"}; nfail++; end
+                end
+                $display("%s%s", line, rowline);
+            end
+            $display("acq: cells by cycle 30: %0d, within 900 only: %0d, not in 900: %0d (%0d runs)",
+                     n30, nbud, nfail, nrun);
+            $display("acq: row case (e0 = 100 ps, preset fraction 0, 99 = over 64) by cycle 30: %0d of %0d",
+                     nrow, 5 * (int'(r * 8.0) + 1));
+            $display("acq: runs of d within +-2 units whose lock flag, once up, fell within %0d cycles: %0d",
+                     LHOLD, ndrop);
+            $finish;
+        end
     end
 endmodule
