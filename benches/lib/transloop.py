@@ -36,7 +36,7 @@ RC_MID = 128
 DIN = (["ref_clk", "rst_n", "bb", "div", "fb", "stop_req", "go", "srch", "pr_rng1", "pr_rng0"]
        + ["pr_band%d" % b for b in range(7, -1, -1)] + ["pr_p%d" % b for b in range(2, -1, -1)]
        + ["pr_int%d" % b for b in range(7, -1, -1)])
-DOUT_A = (["therm%d" % b for b in range(14, -1, -1)] + ["prop_s", "prop_l", "rng1", "rng0", "p2", "p1", "p0",
+DOUT_A = (["therm%d" % b for b in range(14, -1, -1)] + ["prop_en_s", "prop_en_l", "rng1", "rng0", "p2", "p1", "p0",
           "l_ring_rst", "l_div_rst", "clk_retain", "clk_dis"] + ["state%d" % b for b in range(3, -1, -1)])
 DOUT_B = (["band%d" % b for b in range(7, -1, -1)] + ["rc%d" % b for b in range(7, -1, -1)]
           + ["lock", "gear"] + ["integ%d" % b for b in range(11, -1, -1)])
@@ -223,7 +223,7 @@ class TransLoop:
         s = ["Vrng%d rng%d 0 %s" % (1 - i, 1 - i, lv(b)) for i, b in enumerate(bits(codes["rng"], 2))]
         s += ["Vband%d band%d 0 %s" % (7 - i, 7 - i, lv(b)) for i, b in enumerate(bits(codes["band"], 8))]
         s += ["Vtherm%d therm%d 0 %s" % (j, j, lv(j < codes["therm"])) for j in range(15)]
-        s += ["Vprs prop_s 0 0", "Vprl prop_l 0 0"]
+        s += ["Vprs prop_en_s 0 0", "Vprl prop_en_l 0 0"]
         s += ["Vp%d p%d 0 %s" % (2 - i, 2 - i, lv(b)) for i, b in enumerate(bits(self.nmul - 8, 3))]
         if self.has_rc:
             s += ["Vrc%d rc%d 0 %s" % (7 - i, 7 - i, lv(b)) for i, b in enumerate(bits(RC_MID, 8))]

@@ -13,11 +13,12 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 |---|---|---|
 | bias | rng1 rng0 iref | iref: bias sinks the reference current from banddac's input diode |
 | banddac | iref band7..band0 icomp | icomp: sourced into tdac's input diode |
-| tdac | icomp therm14..therm0 prop_s prop_l ictrl | ictrl: sunk from the ring's bias head |
+| tdac | icomp therm14..therm0 prop_s prop_l ictrl | ictrl: sunk from the ring's bias head; every unit switch breaks before it makes |
 | rcdac | icomp rc7..rc0 ictrl | recentring bank: mirrors icomp (tdac's input node), sinks into ictrl beside the tdac; LSB about one thermometer unit; mid-code 128 (rc7 = 1) during the search and at lock |
 | ringbias | ictrl ictrl_n ictrl_p | the ring's bias head: ictrl current to the two starving gate biases |
 | csi | in out ictrl_n ictrl_p | current-starved inverter |
-| cgate | in out en_n hold nc ictrl_n ictrl_p | gating latch; en_n = stop request, hold = forced hold (reset) |
+| cgate | in out en_n hold nc ictrl_n ictrl_p | gating latch; en_n = stop request, hold = forced hold (ring_rst in the ring, por in the retention stage) |
+| por | por | power-on reset: high while the supply rises, low about 2 ns after it is up (RC of 3 ns) |
 | ring (parent) | ictrl ring_rst clk_dis fb ictrl_n ictrl_p | ringbias + 4 csi + cgate; exports the starving biases for the retention stage |
 | outbuf | in out | CMOS taper into the PHY's first buffer |
 | refbuf | in out | receiver with hysteresis |
@@ -26,7 +27,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | tspc23 | in out mod_in mod_out p rst | TSPC 2/3 cell |
 | divbuf | in div divb | the divider's output buffer: full-swing div and its complement |
 | divider (parent) | in p2 p1 p0 rst div divb | three tspc23 |
-| saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches) |
+| saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches). prop_s and prop_l are made inside by kit AND2x2 cells (bb AND prop_en_s, prop_en_l); every other code from the logic passes a kit HB1xp67 buffer |
 
 ## Devices
 - `N<name> d g s b nmos_rvt|lvt|slvt / pmos_* l=20n nfin=K delvtrand={agauss(0,vtmis,1)}`, and a
@@ -41,16 +42,18 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
   capacitor `{VALUE*cscale}`.
 - Parameters supplied by `$SIGNOFF_HEADER`: vdd, rscale, cscale, cwire, cwire_osc (and the models,
   temperature). The OSDI model is loaded by the bench (`.spiceinit`: `osdi .../bsimcmg.osdi`).
-- Kit cells (`retime`'s DFFLQNx1_ASAP7_75t_R, the BUFx12f_ASAP7_75t_R load) are instantiated by name
+- Kit cells (`retime`'s DFFLQNx1_ASAP7_75t_R, the top's AND2x2_ASAP7_75t_R and HB1xp67_ASAP7_75t_R, the
+  BUFx12f_ASAP7_75t_R load) are instantiated by name
   (kit port order: VSS VDD then pins); benches extract them at run time from the kit's netlist with
-  `benches/lib/kitcells.py` into their run folder. Nothing of the kit is copied into the repository.
+  `benches/lib/kitcells.py` into their run folder, which adds every kit cell that `cells/*.sp`
+  instantiates. Nothing of the kit is copied into the repository.
 
 ## Current path
 bias -> banddac -> icomp -> tdac and rcdac, both sinking into ictrl -> ringbias -> the ring's
 starving devices (every stage carries ictrl/2). In `saatick.sp`:
 
-    Xtdac vdd vss icomp therm14 .. therm0 prop_s prop_l ictrl tdac
-    Xrc   vdd vss icomp rc7 rc6 rc5 rc4 rc3 rc2 rc1 rc0 ictrl rcdac
+    Xtdac vdd vss icomp therm14_buf .. therm0_buf prop_s prop_l ictrl tdac
+    Xrc   vdd vss icomp rc7_buf .. rc0_buf ictrl rcdac
 
 A DAC-chain deck adds rcdac on the same two nodes as the tdac (inside any ictrl meter) and holds
 rc at 128 (rc7 = vdd, rc6..rc0 = 0); the tdac's always-on mirror (522 cells) counts on rcdac's 128
