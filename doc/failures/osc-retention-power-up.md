@@ -1,0 +1,37 @@
+# osc: the retention stage gave a high clock on power-up
+
+**What broke.** The retention copy of cgate had its hold tied to vss. On a supply ramp nothing sets
+its latch. Before the logic's reset the ring may run and clk_retain may be low, so clk_out follows
+the ring as soon as the devices conduct. Once the reset sets clk_retain and ring_rst together, fb
+stops low before the stage can freeze on a high input, and the stage stays transparent with clk_out
+high. At ss_cold clk_out rose above 10 % of the supply at 1.05 ns (0.35 V) and stood at the full
+supply from 4 ns to the end of the run.
+
+**Fix.** A power-on reset cell (`cells/por.sp`) drives the retention stage's hold. An ideal RC
+(100 kOhm, 30 fF, both scaled with the corner) lags the supply, and one inverter with a low-threshold
+PMOS turns it into a hold that follows vdd while the supply rises. The hold falls when the RC node
+passes the inverter's threshold, about 2 ns after the supply is up. The hold pulls clk_out low
+whatever ictrl is, and leaves the latch in its frozen state (na high, nb high), so clk_retain keeps
+the output low after the release.
+
+The release must come after the logic's reset has set clk_retain and after the current chain
+delivers ictrl. If the reset came after the release, the ring could stop under a transparent
+retention stage as described above.
+
+**Test.** `make powerup` runs `benches/powerup.py` at ss_cold, ff_hot and tt. The whole analog IP
+is on a supply ramp from 0 to vdd in 2 ns. The logic's outputs stand at their reset values (full
+codes, rc 128) except clk_retain, ring_rst and div_rst, which are low until the reset sets them at
+2 ns, so the ring is free to run before that. The bench judges clk_out against 10 % of the supply
+from 0.35 V on, up to 20 ns, and requires the hold to be below 10 % of vdd at the end.
+
+| corner | clk_out max, % of supply | hold released | after the reset | ictrl settled | fb edges before the reset |
+|---|---|---|---|---|---|
+| ss_cold | 1.26 | 5.10 ns | 3.10 ns | 4.09 ns | 1 |
+| tt | 0.71 | 4.14 ns | 2.14 ns | 3.04 ns | 1 |
+| ff_hot | 0.34 | 3.37 ns | 1.37 ns | 2.39 ns | 3 |
+| ss_cold, hold tied low (2455d0f) | 100.5 | - | - | 4.09 ns | 1 |
+| tt, hold tied low (2455d0f) | 99.3 | - | - | 3.04 ns | 1 |
+
+**Runs.** `signoff sim build/powerup/cfg.toml powerup --corner CORNER` (the configuration that
+`make powerup` writes) on ae5003a, and on 2455d0f with the same bench files for the rows with the
+hold tied low.
