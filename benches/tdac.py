@@ -106,6 +106,7 @@ def main():
     switch += [("psn", "psf") if interlock else ("prop_s", "psb")]
     node = lambda n: "v(%s)" % n if n.startswith(("therm", "prop")) else "v(xtdac.%s)" % n
     probes = ["v(xtdac.ul)", "i(Vim)"] + [node(g) for g in gates] + [node(n) for pair in switch for n in pair]
+    probes += ["v(therm3)", "v(prop_s)"]
     with open(os.path.join(B.root, "benches/tdac/unitline.sp")) as f:
         text = f.read()
     for k, v in dict(HEADER=B.header, NETLIST=B.netlist, KIT=kit, STATIC="\n".join(st), DRIVE="\n".join(dr),
@@ -168,9 +169,24 @@ def main():
                 errors += 1
     print("unit_state_errors = %d" % errors)
     # the lower of a switch's two gate voltages at its worst moment, from the first toggle on
-    sw = a[t > T0 - 0.1e-9, 3 + len(gates):]
+    sw = a[t > T0 - 0.1e-9, 3 + len(gates):3 + len(gates) + 2 * len(switch)]
     overlap = max(float(np.max(np.minimum(sw[:, 2 * j], sw[:, 2 * j + 1]))) for j in range(len(switch)))
     print("switch_overlap_mv = %.1f" % (overlap * 1e3))
+
+    # SWITCH DELAYS
+    # code at half the supply to the mirror gate at half the unit line, unit 3 and prop_s
+    on_d, off_d = [], []
+    for code, gate in ((a[:, -2], g[:, 3]), (a[:, -1], g[:, 16])):
+        for rising, out in ((True, on_d), (False, off_d)):
+            for tc in loopmeas.crossings(t, code, vdd / 2, rising):
+                tg = loopmeas.crossings(t, gate, base / 2, rising)
+                tg = tg[tg > tc]
+                if tc > T0 - 0.1e-9 and len(tg):
+                    out.append(tg[0] - tc)
+    if not on_d or not off_d:
+        B.fail("no switch edges to time")
+    print("switch_on_delay_ps = %.1f" % (max(on_d) * 1e12))
+    print("switch_off_delay_ps = %.1f" % (max(off_d) * 1e12))
 
 
 if __name__ == "__main__":

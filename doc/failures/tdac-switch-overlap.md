@@ -23,20 +23,29 @@ gate is just on. The NOR's output stayed at 0.15 V, so the clamp never turned on
 stayed on for the rest of the run (24 unit states wrong). The inverted code now clears the pass
 gate whatever the PMOS does.
 
+We also tried a 7-device switch without the code inverter, in which the pull-down gate itself
+clears the pass gate and the NOR has no pull-down on the pass gate. It works, but the unit turns
+off 144 ps after its code at ss_cold against 31 ps to turn on, because the NOR's series PMOS starts
+from a gate near its threshold. That asymmetry would shorten or lengthen every proportional pulse
+with the corner, so we kept the inverter (10 devices, delays within 1.1 ps of each other).
+
 **Test.** `make tdac` runs `benches/tdac.py` at ss_cold on the band search's codes for N = 8 (rng 0,
 band 122, count 5). The bias, band DAC, tdac and rcdac drive the ring's bias head. The units toggle as
 the acquisition gears do, with bb moving on the falling edge and the thermometer term of 4, 2 and 1
-units moving on the rising edge. The codes pass kit HB1xp67 buffers and the proportional units
-kit AND2x2 gates, as in the top. The bench prints the unit line's largest excursion from its settled
-value, the mirror gates' states late in every half cycle and the switch overlap, which is the lower
-of a switch's two gate voltages at its worst moment.
+units moving on the rising edge. The codes pass kit HB1xp67 buffers and the proportional units kit AND2x2 gates, as in the top.
+The bench prints the unit line's largest excursion from its settled value, the mirror gates' states
+late in every half cycle, and the delays from the code to the mirror gate (unit 3 and prop_s). It
+also prints the switch overlap, the lower of a switch's two gate voltages at its worst moment. The
+overlap is a rough figure, because the pass device conducts only when its gate is a threshold above
+the mirror gate (about 0.6 V here).
 
-| tdac | drive | ul excursion, thermometer edges | ul excursion, prop edges | unit state errors | switch overlap |
-|---|---|---|---|---|---|
-| before (2455d0f) | ideal 10 ps edges | 29.3 mV | 13.7 mV | 0 | - |
-| before (2455d0f) | kit cells | 28.1 mV | 13.2 mV | 0 | 585 mV |
-| first interlock (not committed) | kit cells | 11.8 mV | 7.3 mV | 24 | 315 mV |
-| final (ae5003a) | kit cells | 16.0 mV | 7.3 mV | 0 | 50 mV |
+| tdac | drive | ul excursion, thermometer edges | ul excursion, prop edges | unit state errors | switch overlap | on delay | off delay |
+|---|---|---|---|---|---|---|---|
+| before (2455d0f) | ideal 10 ps edges | 29.3 mV | 13.7 mV | 0 | - | - | - |
+| before (2455d0f) | kit cells | 28.1 mV | 13.2 mV | 0 | 585 mV | 9.6 ps | 12.9 ps |
+| first interlock (not committed) | kit cells | 11.8 mV | 7.3 mV | 24 | 315 mV | - | - |
+| 7 devices, no inverter (not committed) | kit cells | 16.7 mV | 7.6 mV | 0 | 308 mV | 30.9 ps | 144 ps |
+| final (ae5003a) | kit cells | 16.0 mV | 7.3 mV | 0 | 50 mV | 33.4 ps | 32.3 ps |
 
 The unit line sits at 289 mV and ictrl at 89.2 uA in these runs. What is left of the excursion is the
 charge of the mirror gates that turn on, which the unit line supplies by design. At ff_hot the final
