@@ -46,7 +46,9 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
   BUFx12f_ASAP7_75t_R load) are instantiated by name
   (kit port order: VSS VDD then pins); benches extract them at run time from the kit's netlist with
   `benches/lib/kitcells.py` into their run folder, which adds every kit cell that `cells/*.sp`
-  instantiates. Nothing of the kit is copied into the repository.
+  instantiates and writes each flat with its parasitic resistors shorted (their time constants are
+  far below 0.01 ps, doc/failures/loop-deck-kit-parasitics.md). Nothing of the kit is copied into the
+  repository.
 
 ## Current path
 bias -> banddac -> icomp -> tdac and rcdac, both sinking into ictrl -> ringbias -> the ring's
