@@ -27,6 +27,19 @@ Each pair of rows ran side by side on the same machine (load about 7), so the ra
 absolute times do not. What is left, 1.47 times the old deck an iteration, follows the instance count:
 the 40 buffers (160 instances) and the switch logic of the tdac (102) are needed by the design.
 
+The loop bench itself, tt N = 15, `signoff sim` with patience 3 in a configuration in build/:
+
+| tree | loop run | iterations | per iteration | per reference period simulated | load | bench |
+|---|---|---|---|---|---|---|
+| 2455d0f | 548 s | 183,977 | 2.98 ms | 10.1 s | about 1 | 590 s |
+| ae5003a, kit as extracted | 1109 s | 182,772 | 6.07 ms | 20.5 s | about 7 | 1185 s |
+| c5fc1ee, kit cells reduced | 931 s | 182,850 | 5.09 ms | 17.2 s | about 10 | 1003 s |
+
+The run simulates 180.4 ns (54.1 reference periods). On a quiet machine the reduced deck should
+take about 1.47 times the old one, about 800 s for the loop run and 850 s for the bench, which is
+still over the bench's 12 minutes at 48 cycles and a 4 ps step.
+
 **Runs.** The `lat.sp` decks that `signoff sim signoff/saatick.toml loop --corner tt --at nmul=15`
 wrote on 2455d0f and on ae5003a, rerun by hand with `rusage`, with the kit cells of `kitcells.py`
-(c5fc1ee) and of `kitcells.py --full`.
+(c5fc1ee) and of `kitcells.py --full`. The loop rows: `signoff sim build/loopp/cfg.toml loop --corner
+tt --at nmul=15`, with `include = "signoff/saatick.toml"` and `patience = 3` in build/loopp/cfg.toml.
