@@ -26,12 +26,18 @@ from 0.35 V on, up to 20 ns, and requires the hold to be below 10 % of vdd at th
 
 | corner | clk_out max, % of supply | hold released | after the reset | ictrl settled | fb edges before the reset |
 |---|---|---|---|---|---|
+| tt | 0.72 | 4.14 ns | 2.14 ns | 3.04 ns | 1 |
 | ss_cold | 1.26 | 5.10 ns | 3.10 ns | 4.09 ns | 1 |
-| tt | 0.71 | 4.14 ns | 2.14 ns | 3.04 ns | 1 |
+| ss_hot | 0.42 | 5.36 ns | 3.36 ns | 2.80 ns | 1 |
+| ff_cold | 0.84 | 3.22 ns | 1.22 ns | 2.99 ns | 1 |
 | ff_hot | 0.34 | 3.37 ns | 1.37 ns | 2.39 ns | 3 |
-| ss_cold, hold tied low (2455d0f) | 100.5 | - | - | 4.09 ns | 1 |
 | tt, hold tied low (2455d0f) | 99.3 | - | - | 3.04 ns | 1 |
+| ss_cold, hold tied low (2455d0f) | 100.5 | - | - | 4.09 ns | 1 |
 
-**Runs.** `signoff sim build/powerup/cfg.toml powerup --corner CORNER` (the configuration that
-`make powerup` writes) on ae5003a, and on 2455d0f with the same bench files for the rows with the
-hold tied low.
+The hold is released after ictrl has settled at every corner, by 0.23 ns at ff_cold. The frozen latch
+does not need ictrl to stay low, because I6 is not starved and TG2 holds na high, so that margin is
+not a requirement.
+
+**Runs.** `make powerup` (tt, ss_cold, ff_hot) and `make powerup POWERUP_CORNERS="ss_hot ff_cold"`
+on 60f0e7a. The rows with the hold tied low ran `signoff sim build/powerup/cfg.toml powerup --corner
+CORNER` on 2455d0f with the same bench files (no por cell, no por figures).
