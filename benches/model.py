@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 
 import numpy as np
@@ -19,8 +18,7 @@ F_REF = 300e6
 T_REF = 1.0 / F_REF
 T_REF_PS = 1e12 / F_REF
 DECKS = os.path.join(HERE, "model")
-NPROC = 2       # two single-threaded ngspice side by side (on one thread the bench runs 557 to 668 s
-                # at a load of 5 to 9: doc/failures/modelbench-run-cap.md)
+NPROC = 1                       # one simulator process at a time inside signoff's parallel runs
 FIX_CODE = (1, 128, 8)          # rng, band, count of the drift runs
 DV, DT = 0.010, 10.0            # drift runs: supply and temperature steps either side
 DIV_REL = 25e-12               # the divider's release before a clock rise (its setup is below)
@@ -945,6 +943,8 @@ NOISE_FM = 10e6            # the white level of the frequency noise, taken near 
 # Icarus runs at about 0.3 us of loop a second: the 122 us drift run (and the transfer runs) take
 # Verilator only, inside the bench's time
 ICARUS_SKIP = ("drift",)
+WINDOW_CASES = (("stop", 15), ("nchange", 8))
+ACQ_RUNS = 60               # tb_model's acq case: landings 3..12, +-100, +-115, +-130 ps
 
 
 def build(R):
@@ -1006,55 +1006,74 @@ def simulate(R, d, sim, case, n, pf, extra=(), tag=""):
     return res
 
 
-def model_loop(R, pf, noisy):
+def model_loop(R, pf, noisy, P):
     """The scenarios on pf (noise sources at 0); the jitter transfer on each of noisy [(label,
-    file)], the model with the characterised noise sources on (jitter_sources)."""
+    file)], the model with the characterised noise sources on (jitter_sources). One simulation at
+    a time; every run's invariant failures are counted."""
     d = build(R)
     fig, notes = {}, []
     inv_total = 0
     cold = {"verilator": {}, "icarus": {}}
     scen = [("drift", 15), ("jump", 15), ("refloss", 8), ("stop", 15), ("nchange", 8), ("sleep", 15)]
 
-    def scenarios(sim, out):
-        """The cold starts and scenarios in one simulator; out takes its figures (a failed run
-        leaves its exit code under "_exit", its reason said by R.fail, for the main thread)."""
-        part, inv = {}, 0
-        try:
-            for n in N_ALL:
-                res = simulate(R, d, sim, "cold", n, pf)
-                inv += res["_inv"]
-                v = res["cold_us"][0][1]
-                cold[sim][n] = float(v) if v != "nan" else None
-                if res["_fails"]:
-                    out["notes"].append("%s: %d failed checks" % (res["_name"], res["_fails"]))
-            for case, n in scen:
-                if sim == "icarus" and case in ICARUS_SKIP:
-                    continue
-                res = simulate(R, d, sim, case, n, pf)
-                inv += res["_inv"]
-                if res["_fails"]:
-                    out["notes"].append("%s: %d failed checks" % (res["_name"], res["_fails"]))
-                if case == "drift":
-                    part["%s_drift_rc_min" % sim] = int(res["drift_rc_min"][0][0])
-                    part["%s_drift_rc_max" % sim] = int(res["drift_rc_max"][0][0])
-                    part["%s_drift_lost_cycles" % sim] = int(res["drift_lost_cycles"][0][0])
-                if case == "jump" and "jump_drop_cycles" in res:
-                    part["%s_jump_drop_cycles" % sim] = int(res["jump_drop_cycles"][0][0])
-                if case == "refloss" and "holdover_ppm" in res:
-                    part["%s_holdover_ppm" % sim] = float(res["holdover_ppm"][0][0])
-        except SystemExit as e:
-            out["_exit"] = e.code
-        out["fig"], out["inv"] = part, inv
+    def counted(res, label=None):
+        nonlocal inv_total
+        inv_total += res["_inv"]
+        if label:
+            fig["invariant_failures_%s" % label] = res["_inv"]
+        if res["_fails"]:
+            notes.append("%s: %d failed checks" % (res["_name"], res["_fails"]))
 
-    # Icarus (the slower simulator) beside Verilator's scenarios and transfer runs: two
-    # single-threaded simulations at a time
-    outs = {sim: {"notes": []} for sim in cold}
-    it = threading.Thread(target=scenarios, args=("icarus", outs["icarus"]), daemon=True)
-    it.start()
-    scenarios("verilator", outs["verilator"])
-    if "_exit" in outs["verilator"]:
-        it.join()
-        sys.exit(outs["verilator"]["_exit"])
+    # cold starts and scenarios, both simulators
+    for sim in ("verilator", "icarus"):
+        for n in N_ALL:
+            res = simulate(R, d, sim, "cold", n, pf)
+            counted(res)
+            v = res["cold_us"][0][1]
+            cold[sim][n] = float(v) if v != "nan" else None
+        for case, n in scen:
+            if sim == "icarus" and case in ICARUS_SKIP:
+                continue
+            res = simulate(R, d, sim, case, n, pf)
+            counted(res)
+            if case == "drift":
+                fig["%s_drift_rc_min" % sim] = int(res["drift_rc_min"][0][0])
+                fig["%s_drift_rc_max" % sim] = int(res["drift_rc_max"][0][0])
+                fig["%s_drift_lost_cycles" % sim] = int(res["drift_lost_cycles"][0][0])
+            if case == "jump" and "jump_drop_cycles" in res:
+                fig["%s_jump_drop_cycles" % sim] = int(res["jump_drop_cycles"][0][0])
+            if case == "refloss" and "holdover_ppm" in res:
+                fig["%s_holdover_ppm" % sim] = float(res["holdover_ppm"][0][0])
+
+    # the clock-stop flops' delay at both ends of its window
+    try:
+        lo, hi = retain_window(P)
+    except (KeyError, ValueError) as e:
+        R.fail("clock-stop window: %s" % e)
+    fig["retain_window_lo_ps"], fig["retain_window_hi_ps"] = lo, hi
+    for end, t_cq in (("lo", lo), ("hi", hi)):
+        for case, n in WINDOW_CASES:
+            res = simulate(R, d, "verilator", case, n, pf, ["+retain_cq=%.3f" % t_cq], tag="retain_" + end)
+            counted(res, "retain_%s_%s_n%d" % (end, case, n))
+
+    # acquisition from either sign of phase error at landings 3..12
+    acq = []
+    for n in N_TRANSFER:
+        res = simulate(R, d, "verilator", "acq", n, pf)
+        counted(res)
+        try:
+            acq += [(n, int(r[0]), float(r[1]), int(r[3])) for r in res.get("acq_run", [])]
+        except (ValueError, IndexError):
+            R.fail("%s: unreadable acq_run lines" % res["_name"])
+        if len(res.get("acq_run", [])) != ACQ_RUNS:
+            R.fail("%s: %d acquisition runs, %d expected" % (res["_name"], len(res.get("acq_run", [])), ACQ_RUNS))
+    late = [a for a in acq if a[3] > 30]
+    fig["acq_runs"] = len(acq)
+    fig["acq_late_runs"] = len(late)
+    fig["acq_worst_cycle"] = max(a[3] for a in acq)
+    for sign, label in ((1, "late"), (-1, "early")):
+        fig["acq_div_%s_late_runs" % label] = sum(1 for a in late if a[2] * sign > 0)
+
     # jitter transfer (Verilator): sinusoidal reference phase modulation, the noise sources on
     # ("all": the row's figure) and, informative, off ("quiet") and without the DACs ("nodacs")
     runs = [("quiet", pf, PM_AMP_PS)] + [(lab, f_, PM_AMP_NOISE_PS) for lab, f_ in noisy]
@@ -1066,11 +1085,8 @@ def model_loop(R, pf, noisy):
             res = simulate(R, d, "verilator", "transfer", n, pfile, ["+edges=%s" % ef, "+amp=%g" % amp],
                            tag=lab)
             tf_fails[key] = res["_fails"]
-            if lab == "quiet":
-                inv_total += res["_inv"]
-            else:
-                # with the noise on: said apart (the runs are for the transfer; white jitter's tails
-                # reach the 45 % pulse bound at N = 15)
+            inv_total += res["_inv"]
+            if lab != "quiet":
                 fig["invariant_failures_noise_%s_n%d" % (lab, n)] = res["_inv"]
             if res["_fails"]:
                 print("# %s: %d failed checks (lock lost under modulation)" % (res["_name"], res["_fails"]))
@@ -1088,13 +1104,7 @@ def model_loop(R, pf, noisy):
             except (ValueError, OSError) as e:
                 print("# transfer (%s) N = %d: %s" % (lab, n, e))
                 bw[key] = None
-    it.join()
-    if "_exit" in outs["icarus"]:
-        sys.exit(outs["icarus"]["_exit"])
-    for sim in ("verilator", "icarus"):
-        fig.update(outs[sim]["fig"])
-        inv_total += outs[sim]["inv"]
-        notes += outs[sim]["notes"]
+
     # cold start: the worst N, each simulator
     worst = {}
     for sim in cold:
@@ -1112,6 +1122,16 @@ def model_loop(R, pf, noisy):
     fig["_h"] = h_all
     fig["_tf_fails"] = tf_fails
     return fig, notes
+
+
+def retain_window(P):
+    """The window of fb's rise to clk_retain (ps) inside which the retention stage releases on a
+    high fbx at 4.5 GHz: after the outbuf copy's rise, before fb falls; 1 ps inside each end."""
+    lo = P["outbuf_rise_ps"] + 1.0
+    hi = P["ring_duty"] * 1e3 / 4.5 - 1.0
+    if not (math.isfinite(lo) and math.isfinite(hi) and 0 < lo < hi):
+        raise ValueError("retention window %.3g to %.3g ps" % (lo, hi))
+    return lo, hi
 
 
 def jitter_sources(R, log=lambda m: print("# jitter sources: %s" % m)):
@@ -1203,17 +1223,6 @@ def main():
     t0 = time.time()
     R = Run("model")
     R.setup()
-    # the jitter sources need only the corner's netlist: they run beside the characterisation
-    # (at most three single-threaded ngspice at a time with its NPROC), their log held and printed after it
-    jlog, jout = [], {}
-    jt = None
-    if not (args.params_only or only):
-        def sources():
-            tj = time.time()
-            jout["res"] = jitter_sources(R, jlog.append)
-            jout["seconds"] = time.time() - tj
-        jt = threading.Thread(target=sources, daemon=True)
-        jt.start()
     P, info = characterise(R)
     for k in sorted(info):
         print("%s = %.6g" % (k, info[k]))
@@ -1226,10 +1235,8 @@ def main():
         print("# characterisation only: no model loop, no jitter sources")
         return
     t1 = time.time()
-    jt.join()
-    for m in jlog:
-        print("# jitter sources: %s" % m)
-    jres, jpar, why_j = jout.get("res") or (None, None, "the jitter sources' thread ended without a result")
+    jout = jitter_sources(R)
+    jres, jpar, why_j = jout
     noisy = []
     if jres is not None:
         for lab in ("all", "nodacs"):
@@ -1239,10 +1246,9 @@ def main():
             write_params(f_, dict(P, **jpar[lab]), R.corner, "corner %s, SIGNOFF_DIR %s, noise sources on (%s)"
                          % (R.corner, R.run, lab))
             noisy.append((lab, f_))
-    print("jitter_sources_s = %.0f" % jout.get("seconds", float("nan")))
-    print("jitter_sources_wait_s = %.0f" % (time.time() - t1))
+    print("jitter_sources_s = %.0f" % (time.time() - t1))
     t1 = time.time()
-    fig, notes = model_loop(R, pf, noisy)
+    fig, notes = model_loop(R, pf, noisy, P)
     problems = list(notes)
     if why_j:
         problems.append("noise sources not characterised: %s" % why_j)
@@ -1271,9 +1277,11 @@ def main():
               % ("lost lock under modulation" if not held else "gave no -3 dB point",
                  ", ".join(str(n) for n in N_TRANSFER)))
     print("# model loop: Verilator and Icarus: cold start N = 8..15, jump, refloss, stop, nchange, sleep; "
-          "Verilator only: drift; all with the noise sources at 0. Jitter transfer (Verilator, N = %s): "
-          "noise sources on (all: ring and DACs, reference, divider; %g ps of reference phase modulation) for "
-          "bandwidth_mhz; informative: nodacs (without the DACs' noise), quiet (noise at 0, %g ps)"
+          "Verilator only: drift, stop and nchange at both ends of the clock-stop window, acquisition "
+          "(acq_*), all with the noise sources at 0; jitter transfer (Verilator, N = %s) with the noise "
+          "sources on (all: ring and DACs, reference, divider; %g ps of reference phase modulation) for "
+          "bandwidth_mhz, and informative without the DACs' noise (nodacs) and with none (quiet, %g ps); "
+          "invariant_failures counts every one of these runs"
           % (", ".join(str(n) for n in N_TRANSFER), PM_AMP_NOISE_PS, PM_AMP_PS))
     print("invariant_failures = %d" % fig["_inv_total"])
     print("model_loop_s = %.0f" % (time.time() - t1))

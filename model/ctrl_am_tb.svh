@@ -22,6 +22,8 @@
     // edge, div reaching the logic late by the rest of the search decision's lag (saatick_pkg)
     localparam real T_CQ  = 50.0;
     localparam real T_DIV = real'(saatick_pkg::LOGIC_DELAY_PS) - T_CQ;
+    real t_retain = T_CQ;       // fb rise to clk_retain (+retain_cq=PS)
+    initial void'($value$plusargs("retain_cq=%f", t_retain));
     logic [14:0] therm_a = '1;
     logic        prop_s_a = 1'b0, prop_l_a = 1'b0;
     logic [7:0]  rc_a = 8'd128;
@@ -52,7 +54,7 @@
     always @(p)          `AM_SCHED(d_p, p, T_CQ)
     always @(ring_rst)   `AM_SCHED(d_rr, ring_rst, T_CQ)
     always @(clk_dis)    `AM_SCHED(d_cd, clk_dis, T_CQ)
-    always @(clk_retain) `AM_SCHED(d_cr, clk_retain, T_CQ)
+    always @(clk_retain) `AM_SCHED(d_cr, clk_retain, t_retain)
     always @(div_rst)    `AM_SCHED(d_dr, div_rst, T_CQ)
     always @(div)        `AM_SCHED(d_div, div, T_DIV)
 

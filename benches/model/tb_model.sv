@@ -84,6 +84,17 @@ module tb_model;
         edges = n_out - n0;
     endtask
 
+    // phase error at the StrongARM at ref_clk's fall: div's last rise against ref_clk's last
+    // rise and the sampling offset (positive: div late)
+    real t_ref_rise = 0.0, t_div_rise = 0.0, sa_offset;
+    initial sa_offset = get("bbpd_offset_ps");
+    always @(posedge ref_clk) t_ref_rise = $realtime;
+    always @(posedge div)     t_div_rise = $realtime;
+    task automatic phase_err(output real e);
+        @(negedge ref_clk);
+        e = t_div_rise - t_ref_rise - sa_offset;
+    endtask
+
     // power-up: reset, N, lock flag; the time from the reset's release
     task automatic cold_start(input int nm, output bit got, output real t_us);
         real t_rst;
@@ -318,6 +329,72 @@ module tb_model;
             reg_write(A_CTRL, EN | AUTO | 8'(n_mul));
             wait_lock(3000, got);
             if (!got) bad("no lock after wake");
+        end
+
+        else if (case_name == "acq") begin
+            // lock from the search's range and band with the integral preset at landings 3..12
+            // and a phase error of either sign, 100 to 130 ps, at the loop's start
+            logic [1:0] r0;
+            logic [7:0] b0;
+            real f_l, e_now, e0, step, t_act;
+            int lc, late, runs, worst;
+            cold_start(n_mul, got, t_us);
+            if (!got) bad("no lock");
+            r0 = rng;
+            b0 = band;
+            late = 0; runs = 0; worst = 0;
+            for (int l = 3; l <= 12; l++) begin
+                for (int k = 0; k < 6; k++) begin
+                    real target;
+                    target = ((k % 2 == 0) ? 1.0 : -1.0) * (100.0 + 15.0 * real'(k / 2));
+
+                    // presets applied under retention, loop held
+                    reg_write(A_BAND, b0);
+                    reg_write(A_THERM, 8'(l * 16));
+                    reg_write(A_OVR, 8'h00);
+                    reg_write(A_OVR, {4'd0, r0, 2'b11});
+                    wait (state == 4'd3);
+                    cycles(20);
+
+                    // the reference scaled so that the preset gives N x f_ref
+                    if (k == 0) begin
+                        f_out(64.0 * T_REF, f_l);
+                        ref_scale = real'(n_mul) * 1000.0 / (f_l * T_REF);
+                        cycles(8);
+                    end
+
+                    // the reference's phase moved to the target, then the loop released
+                    t_act = T_REF * ref_scale;
+                    phase_err(e_now);
+                    step = e_now - target;
+                    while (step < -0.25 * t_act) step += t_act;
+                    while (step >= 0.75 * t_act) step -= t_act;
+                    ref_step = step;
+                    cycles(3);
+                    phase_err(e0);
+                    if (e0 > target + 5.0 || e0 < target - 5.0)
+                        bad($sformatf("landing %0d: start phase %0.1f ps, %0.1f ps wanted", l, e0, target));
+                    reg_write(A_OVR, {4'd0, r0, 2'b01});
+                    wait (u_ctrl.lf_run === 1'b1);
+                    lc = 1000;
+                    for (int i = 0; i < 1000; i++) begin
+                        @(posedge ref_clk);
+                        if (lock === 1'b1) begin
+                            lc = i;
+                            break;
+                        end
+                    end
+                    runs++;
+                    if (lc > 30) late++;
+                    if (lc > worst) worst = lc;
+                    $display("RESULT acq_run %0d %0.1f %0.2f %0d", l, target, e0, lc);
+                end
+            end
+            reg_write(A_OVR, 8'h00);
+            ref_scale = 1.0;
+            $display("RESULT acq_runs %0d", runs);
+            $display("RESULT acq_late %0d", late);
+            $display("RESULT acq_worst %0d", worst);
         end
 
         else bad($sformatf("unknown case '%s'", case_name));
