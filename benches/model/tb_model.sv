@@ -125,7 +125,7 @@ module tb_model;
             cold_start(n_mul, got, t_us);
             if (got) $display("RESULT cold_us %0d %0.4f", n_mul, t_us);
             else begin
-                $display("RESULT cold_us %0d nan", n_mul);
+                $display("RESULT cold_us %0d nolock %0.4f", n_mul, t_us);
                 bad($sformatf("N = %0d: no lock within 3000 cycles", n_mul));
             end
             hold_lock(100, held);
