@@ -182,8 +182,8 @@ the jitter transfer runs with it on (`bandwidth_mhz`), and, informative, without
 and with the noise at 0. The models carry no flicker noise. Each block draws from its own seeded
 stream (`+seed=N`): the ring once a half period, refbuf and divider once an edge, strongarm once a
 decision inside its window; with the noise on, Verilator and Icarus runs drift apart (the noise
-runs are Verilator's), with it at 0 they are identical. `invariant_failures` counts the scenarios
-and the noise-free transfer; the noise-on transfer runs' counts are printed apart
+runs are Verilator's), with it at 0 they are identical. `invariant_failures` counts every run of
+the bench, the noise-on transfer runs included; their own counts are also printed
 (`invariant_failures_noise_<all|nodacs>_n<N>`).
 
 ### Generating the committed files
@@ -210,6 +210,54 @@ of characterisation). `make params` runs it for the five corners.
   such change.
 At the end (`final`) each instance prints one line:
 `inv_am: <instance> invariant_failures = N runt = A stop_low = B order = C`.
+
+## Model bench runs
+
+`benches/model.py` runs one simulator process at a time: the characterisation's ngspice decks,
+then the jitter budget's, then the model runs below. Every run's invariant failures add up to
+`invariant_failures`.
+
+| run | simulators | N | noise | what it prints |
+|---|---|---|---|---|
+| cold | Verilator, Icarus | 8..15 | off | `cold_start_us` (worst N, either simulator) |
+| drift, jump, refloss, stop, nchange, sleep | Verilator, Icarus (drift Verilator only) | as `tb_model.sv` | off | scenario figures |
+| stop, nchange at both ends of the clock-stop window | Verilator | 15, 8 | off | `retain_window_lo_ps`, `retain_window_hi_ps`, `invariant_failures_retain_*` |
+| acq | Verilator | 8, 15 | off | `acq_runs`, `acq_late_runs`, `acq_worst_cycle` |
+| transfer (all, nodacs, quiet) | Verilator | 8 and 15 (nodacs 8) | on, on without the DACs, off | `bandwidth_mhz`, informative transfers |
+
+A cold start that does not lock within 3000 reference cycles is a result of the design, so
+`cold_start_us` is then printed as the time waited (a lower bound) and the row fails. Every other
+failed check of a run stops the bench with its reason.
+
+### Clock-stop window
+The three fb-clocked flops of `rtl/clkstop.sv` must move clk_retain while the retention stage's
+input (fbx, fb through the outbuf copy) is high. A release that lands while fbx is still low
+opens the stage at once and cuts the first clk_out pulse, as `doc/failures/model-release-runt-logic-delay.md`
+shows. The delay from fb's rise at the ring to clk_retain at the retention stage's en_n
+(clock-to-output of the third flop, the logic's clock tree and both wires) must therefore lie
+between fbx's rise and fb's fall at 4.5 GHz. The bench takes both ends from its own
+characterisation (`outbuf_rise_ps` and `ring_duty` x 222.2 ps), runs the stop and N-change cases
+1 ps inside each end (`+retain_cq=PS`, default 50 ps) and counts their invariants.
+
+| corner | fbx rises (ps) | fb falls at 4.5 GHz (ps) |
+|---|---|---|
+| tt | 26.0 | 108.1 |
+| ss_cold | 31.3 | 108.1 |
+| ss_hot | 34.2 | 110.0 |
+| ff_cold | 20.2 | 106.9 |
+| ff_hot | 22.5 | 108.5 |
+
+These are the committed parameter files. The flow must hold the path from fb to clk_retain
+between 35 ps and 105 ps at both the slow and the fast Liberty corner. Those two numbers cover
+every corner above with 0.8 ps and 1.9 ps to spare (`doc/failures/model-clkstop-window.md`).
+
+### Acquisition sweep (acq)
+The case starts from the band search's range and band at N and presets the integral at each
+landing from 3 to 12 units (OVERRIDE, loop held). The reference is scaled so that the preset
+gives exactly N x f_ref, its phase is moved so that div reaches the StrongARM 100, 115 or 130 ps
+late or early, and the loop is released. The lock cycle is counted from the loop's first cycle
+and a run counts as late when the lock flag rises after cycle 30. These 60 runs an N are
+informative (no row holds them). A start phase more than 5 ps from its target fails the case.
 
 ## Key parameters (the committed files)
 
