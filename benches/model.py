@@ -1078,12 +1078,10 @@ def model_loop(R, pf, noisy, P):
             R.fail("%s: unreadable acq_run lines" % res["_name"])
         if len(res.get("acq_run", [])) != ACQ_RUNS:
             R.fail("%s: %d acquisition runs, %d expected" % (res["_name"], len(res.get("acq_run", [])), ACQ_RUNS))
-    late = [a for a in acq if a[3] > 30]
-    fig["acq_runs"] = len(acq)
-    fig["acq_late_runs"] = len(late)
-    fig["acq_worst_cycle"] = max(a[3] for a in acq)
-    for sign, label in ((1, "late"), (-1, "early")):
-        fig["acq_div_%s_late_runs" % label] = sum(1 for a in late if a[2] * sign > 0)
+    try:
+        fig.update(acq_summary(acq))
+    except ValueError as e:
+        R.fail("acquisition sweep: %s" % e)
 
     # jitter transfer (Verilator): sinusoidal reference phase modulation, the noise sources on
     # ("all": the row's figure) and, informative, off ("quiet") and without the DACs ("nodacs")
@@ -1134,6 +1132,21 @@ def model_loop(R, pf, noisy, P):
     fig["_h"] = h_all
     fig["_tf_fails"] = tf_fails
     return fig, notes
+
+
+def acq_summary(runs, limit=30):
+    """The acquisition sweep's figures from its runs [(N, landing, start phase ps, lock cycle)]:
+    runs, late runs (lock after cycle limit), the worst cycle, late runs by the start's sign."""
+    if not runs:
+        raise ValueError("no acquisition runs")
+    for r in runs:
+        if len(r) != 4 or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in r) or r[3] < 0 \
+                or r[2] == 0:
+            raise ValueError("garbled acquisition run %r" % (r,))
+    late = [r for r in runs if r[3] > limit]
+    return {"acq_runs": len(runs), "acq_late_runs": len(late), "acq_worst_cycle": max(r[3] for r in runs),
+            "acq_div_late_late_runs": sum(1 for r in late if r[2] > 0),
+            "acq_div_early_late_runs": sum(1 for r in late if r[2] < 0)}
 
 
 def retain_window(P):

@@ -219,6 +219,39 @@ class ColdStart(unittest.TestCase):
             mb.cold_start_time({}, [8])
 
 
+class RetainWindow(unittest.TestCase):
+    def test_known(self):
+        lo, hi = mb.retain_window({"outbuf_rise_ps": 34.2, "ring_duty": 0.5})
+        self.assertAlmostEqual(lo, 35.2, delta=1e-9)
+        self.assertAlmostEqual(hi, 1e3 / 9.0 - 1.0, delta=1e-9)      # fb falls half a 4.5 GHz period on
+
+    def test_garbled(self):
+        with self.assertRaises(KeyError):
+            mb.retain_window({"outbuf_rise_ps": 30.0})
+        for P in ({"outbuf_rise_ps": 30.0, "ring_duty": 0.1}, {"outbuf_rise_ps": float("nan"), "ring_duty": 0.5},
+                  {"outbuf_rise_ps": -5.0, "ring_duty": 0.5}):
+            with self.assertRaises(ValueError):
+                mb.retain_window(P)
+
+
+class AcqSummary(unittest.TestCase):
+    RUNS = [(8, 3, 100.0, 27), (8, 3, -100.0, 31), (15, 12, -130.0, 45), (15, 12, 130.0, 30)]
+
+    def test_known_both_orders(self):
+        for runs in (self.RUNS, self.RUNS[::-1]):
+            a = mb.acq_summary(runs)
+            self.assertEqual(a["acq_runs"], 4)
+            self.assertEqual(a["acq_late_runs"], 2)            # 30 is in time, 31 is late
+            self.assertEqual(a["acq_worst_cycle"], 45)
+            self.assertEqual(a["acq_div_early_late_runs"], 2)
+            self.assertEqual(a["acq_div_late_late_runs"], 0)
+
+    def test_garbled(self):
+        for runs in ([], [(8, 3, 100.0)], [(8, 3, float("nan"), 20)], [(8, 3, 100.0, -1)], [(8, 3, 0.0, 20)]):
+            with self.assertRaises(ValueError):
+                mb.acq_summary(runs)
+
+
 class ModelF(unittest.TestCase):
     def params(self):
         P = {"ring_npts": 3, "ring_i0_ua": 10.0, "ring_f0_ghz": 2.0, "ring_i1_ua": 20.0, "ring_f1_ghz": 3.5,
