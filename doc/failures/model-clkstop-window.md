@@ -31,6 +31,18 @@ of the clkstop flops and clk_retain an output port:
 The wire from the logic's clk_retain port to the retention stage and from the ring to the
 logic's fb port must be added to the reported path, because the flow does not see them.
 
-**Runs.** `signoff sim signoff/saatick.toml model --corner C --out build/m1_C`: invariant
-failures 0 at both ends at tt (27.0 and 107.2 ps) and ss_hot (35.2 and 109.1 ps), the other
-corners in the report of the final runs.
+**What the model shows.** With the delay 1 ps inside each end, every corner counts 0 invariant
+failures in both cases (runs below). Outside the window the model is more forgiving than the
+cell. Its retention stage is an inertial gate, so an opening shorter than ret_rise before fbx
+rises is swallowed, and a late release only fails once the cut pulse drops under 100 ps. The stop
+case at N = 15 first fails at 145 ps (tt) and 154 ps (ss_hot) on the late side, and on the early
+side only at 0 ps at ss_hot, where outbuf_rise_ps exceeds ret_rise_ps. The lower end therefore
+rests on the transistor cell (`osc-retention-release-runt.md`), not on the model, and the glitch
+bench must check it.
+
+**Runs.** `signoff sim signoff/saatick.toml model --corner C --out build/m1_C` (tt, ss_hot,
+ff_cold) and `build/m2_C` (ss_cold, ff_hot): `invariant_failures_retain_{lo,hi}_{stop_n15,nchange_n8}`
+0 at all five corners, ends at 27.0 / 107.2 ps (tt), 35.2 / 109.1 (ss_hot), 21.2 / 105.9
+(ff_cold), 32.3 / 107.1 (ss_cold), 23.5 / 107.5 (ff_hot). Outside the window: the Verilator
+build of `benches/model/tb_model.sv` with the committed tt and ss_hot files, case stop, N = 15,
+`+retain_cq=` 0 to 200 ps.
