@@ -1163,7 +1163,7 @@ def jitter_sources(R, log=lambda m: print("# jitter sources: %s" % m)):
     """The noise sources of model/jitter_budget.py at N = 8 (an estimate; open loop, ngspice at
     the corner), before the model loop: its spectra, and the model's noise parameters from them.
     One N only, to keep the bench's time: N = 8, where the budget's tt runs gave the larger
-    figure (33.9 ps against 23.8 at N = 15, jitter helper's runs of issue 6)."""
+    figure (33.9 ps against 23.8 at N = 15, at tt)."""
     sys.path.insert(0, os.path.join(R.root, "model"))
     try:
         import jitter_budget

@@ -405,7 +405,7 @@ def ring_period(sp, vdd, ictrl, t_guess):
 
 def find_ictrl(sp, vdd, f_target, log):
     """ictrl for the ring at f_target (secant on log f against log ictrl; the ring is about linear)."""
-    # first guess from the ring of issue 6 (about 217 uA at 4.5 GHz, tt); a ring too slow to give
+    # first guess from the redesigned ring (about 217 uA at 4.5 GHz, tt); a ring too slow to give
     # its edges in the run is retried at twice the current, at most three times
     i0, f_pred = 217e-6 * f_target / 4.5e9, f_target
     pts = []

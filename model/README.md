@@ -261,9 +261,9 @@ informative (no row holds them). A start phase more than 5 ps from its target fa
 
 ## Key parameters (the committed files)
 
-Generated at the five corners from the cells of commit 5c8597b (`python3 model/params/generate.py
---git /work/main`, params helper, 09:17 to 09:32 UTC on 23 Dec); f from the models' equations at the
-code. min and max over the five corners.
+Generated at the five corners from the cells of commit 5c8597b (`python3 model/params/generate.py`
+on a copy of that commit); f from the models' equations at the code. min and max over the five
+corners.
 
 | parameter | min | typ (tt) | max | unit | where measured |
 |---|---|---|---|---|---|
