@@ -197,8 +197,8 @@ required name above is in it, and writes `params/C.txt`: its first line names th
 commit whose `cells/` the tree holds (`--git REPO` when the tree is a copy without `.git`: its
 `cells/` must then equal the commit's file for file) and says the file is not to be edited by
 hand; then the bench's lines. It fails, writing nothing for that corner, when `cells/` differs from
-the commit or any check fails. About 2.5 to 3.5 minutes a corner on an idle machine (131 to 198 s
-of characterisation). `make params` runs it for the five corners.
+the commit or any check fails. The characterisation takes 216 to 339 s a corner with one ngspice at
+a time. `make params` runs it for the five corners.
 
 ## Invariants (inv_am, counted, never fatal)
 - (a) runt: every high and low clk_out pulse at least 45 % of 222.2 ps (100.0 ps).
