@@ -255,8 +255,9 @@ every corner above with 0.8 ps and 1.9 ps to spare (`doc/failures/model-clkstop-
 The case starts from the band search's range and band at N and presets the integral at each
 landing from 3 to 12 units (OVERRIDE, loop held). The reference is scaled so that the preset
 gives exactly N x f_ref, its phase is moved so that div reaches the StrongARM 100, 115 or 130 ps
-late or early, and the loop is released. The lock cycle is counted from the loop's first cycle
-and a run counts as late when the lock flag rises after cycle 30. These 60 runs an N are
+late or early, and the loop is released. The lock cycle is the first reference edge, counted
+from 0 at the loop's first cycle, after which the testbench reads the lock flag high, and a run
+counts as late when that is after cycle 30. These 60 runs an N are
 informative (no row holds them). A start phase more than 5 ps from its target fails the case.
 
 ## Key parameters (the committed files)
