@@ -40,8 +40,8 @@ side only at 0 ps at ss_hot, where outbuf_rise_ps exceeds ret_rise_ps. The lower
 rests on the transistor cell (`osc-retention-release-runt.md`), not on the model, and the glitch
 bench must check it.
 
-**Runs.** `signoff sim signoff/saatick.toml model --corner C --out build/fin_C` on b300fbb, all
-five corners: `invariant_failures_retain_{lo,hi}_{stop_n15,nchange_n8}` 0 at all five corners, ends at 27.0 / 107.2 ps (tt), 35.2 / 109.1 (ss_hot), 21.2 / 105.9
+**Runs.** `signoff sim signoff/saatick.toml model --corner C --out build/fin_C` on b300fbb:
+`invariant_failures_retain_{lo,hi}_{stop_n15,nchange_n8}` 0 at all five corners, with the ends at 27.0 / 107.2 ps (tt), 35.2 / 109.1 (ss_hot), 21.2 / 105.9
 (ff_cold), 32.3 / 107.1 (ss_cold), 23.5 / 107.5 (ff_hot). Outside the window: the Verilator
 build of `benches/model/tb_model.sv` with the committed tt and ss_hot files, case stop, N = 15,
 `+retain_cq=` 0 to 200 ps.

@@ -1,9 +1,10 @@
 # model: clk_out pulses under 100 ps at N = 15 with the noise sources on
 
 **What broke.** Once `invariant_failures` counts every model run, the noise-on jitter-transfer
-run at N = 15 (`verilator_transfer_all_n15`) gives runt failures, so the invariants row fails:
-2 at tt (high pulses of 99.34 and 99.81 ps) and 45 at ss_hot (low pulses down to 99.17 ps).
-The same runs without the DACs' noise (`nodacs`, N = 8) and every noise-free run give none.
+run at N = 15 (`verilator_transfer_all_n15`) gives runt failures, so the invariants row fails at
+four corners: 2 at tt (high pulses of 99.34 and 99.81 ps), 3 at ss_cold, 45 at ss_hot (low pulses
+down to 99.17 ps) and 1 at ff_cold. ff_hot counts none. The same runs without the DACs' noise
+(`nodacs`, N = 8) and every noise-free run give none.
 
 **Cause.** The clk_out pulses at 4.5 GHz sit close to the 100.0 ps bound before any noise is
 added. From the run's own parameters, the high pulse is T (1 - ring_duty) + ret_fall - ret_rise
@@ -24,5 +25,5 @@ Without the DACs' part the rms is 0.55 ps and the margin is 20 sigma.
 DACs' noise (random_jitter's attempts), or with more pulse margin at 4.5 GHz (ring duty nearer
 50 % and equal retention-stage delays). The row stays failing and listed until then.
 
-**Runs.** `signoff sim signoff/saatick.toml model --corner tt --out build/m1_tt` and the same at
-ss_hot, on the tree of the commit that counts every run (sim logs `verilator_transfer_all_n15.log`).
+**Runs.** `signoff sim signoff/saatick.toml model --corner C --out build/fin_C` at the five
+corners on b300fbb (sim logs `verilator_transfer_all_n15.log`).
