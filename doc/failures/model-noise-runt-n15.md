@@ -2,8 +2,8 @@
 
 **What broke.** Once `invariant_failures` counts every model run, the noise-on jitter-transfer
 run at N = 15 (`verilator_transfer_all_n15`) gives runt failures, so the invariants row fails at
-four corners: 2 at tt (high pulses of 99.34 and 99.81 ps), 3 at ss_cold, 45 at ss_hot (low pulses
-down to 99.17 ps) and 1 at ff_cold. ff_hot counts none. The same runs without the DACs' noise
+four corners: 2 at tt (high pulses down to 99.51 ps), 3 at ss_cold (99.31 ps), 45 at ss_hot (low pulses
+down to 98.90 ps) and 1 at ff_cold (99.91 ps). ff_hot counts none. The same runs without the DACs' noise
 (`nodacs`, N = 8) and every noise-free run give none.
 
 **Cause.** The clk_out pulses at 4.5 GHz sit close to the 100.0 ps bound before any noise is
