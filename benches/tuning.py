@@ -3,26 +3,27 @@
 import json
 import math
 import os
+import resource
+import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import benchenv  # noqa: E402
 import searchcodes as sc  # noqa: E402
-from searchcodes import F_REF, NS, T_REF, Curve, Unmeasured, landing  # noqa: E402
+from searchcodes import F_REF, FIXED, HI, LO, NS, T_REF, Curve, Unmeasured, landing  # noqa: E402
 
 SEEDS = [("nominal", None)] + [("s%d" % n, n) for n in range(101, 109)]
-FIXED = (1, 128, 8)            # code at which the spread of f over corners is printed
 N_DELTA = (8, 11, 15)          # restart-latency runs, the seeds' threshold points
-# nominal f(ictrl) at every N's threshold: at three (8, 11, 15) the whole-chain check read -0.061 % at
-# N = 13 with the cells of 17:55 (doc/failures/tuning-coarse-nominal-points.md)
-N_CHECK = (9, 11, 13)          # whole-chain checks: between the f(ictrl) points (9, 13) and on one (11)
+N_CHECK = (9, 11, 13)          # whole-chain checks at the landing codes
 PER_SEED = 2                   # periods averaged at a seed's thresholds (nominal: 4; the difference is printed)
 THERM_NOM = (0, 15)            # thermometer counts taken at each nominal landing, with the bracket and k_s
 BAND_PLOT = (0, 64, 128, 192, 255)
 # a range or band decision closer than this to its threshold (relative f) lies within the operating
 # points' own spread (KLU against Sparse: ictrl 2.5e-5 apart): its landing may move by a band step
 NEAR = 3e-5
+# TUNING_SAMPLES=nominal leaves the seeds out (make search-tables: the tables need the nominal only)
+ONLY_NOMINAL = os.environ.get("TUNING_SAMPLES", "") == "nominal"
 NEAR_LOG = []
 T_START = time.time()
 
@@ -30,11 +31,6 @@ T_START = time.time()
 def say(s):
     print(s)
     sys.stdout.flush()
-
-
-def fest_low(i, i_min):
-    """run length only: 1.5 GHz at the lowest current, f ~ ictrl^0.75"""
-    return 1.5e9 * (i / i_min) ** 0.75
 
 
 def need(vals):
@@ -94,7 +90,7 @@ def main():
         say("ks_N%d = %d" % (n, ks[n]))
     results, failed = {}, []
     nom = None
-    for name, seed in SEEDS:
+    for name, seed in (SEEDS[:1] if ONLY_NOMINAL else SEEDS):
         t0 = time.time()
         p0 = (sim.n_ops, sim.t_ops, sum(sim.tran_level), sim.t_tran, sim.t_search)
         try:
@@ -133,32 +129,34 @@ def measure_nominal(sim, rule):
 
 
 def _nominal(sim, rule, ops):
-    (i_min, ic_min), (i_max, ic_max), (i_fx, ic_fx), (i_f0, _) = ops.get([(0, 0, 0), (3, 255, 15), FIXED,
-                                                                          FIXED[:2] + (0,)])
+    (i_min, _), (i_max, _), (i_fx, _), (i_f0, _) = ops.get([LO, HI, FIXED, FIXED[:2] + (0,)])
     g = (i_fx / i_f0 - 1) / FIXED[2]
     if not i_max > i_min:
         raise Unmeasured("ictrl at the highest codes (%.4g A) is not above the lowest (%.4g A)" % (i_max, i_min))
-    rep = i_fx / ic_fx  # ictrl/icomp of the DAC's output stage at count K_REP
-    # S2: the range ends (at their own count and icomp), one point below the top, then each N's threshold
-    mid = i_min ** 0.25 * i_max ** 0.75
-    items = [dict(icomp=ic_min, count=0, fest=fest_low(i_min, i_min), skip=sc.SETTLE_END, per=sc.PER_END),
-             dict(icomp=mid / rep, fest=fest_low(mid, i_min), skip=sc.SETTLE, per=sc.PER),
-             dict(icomp=ic_max, count=15, fest=fest_low(i_max, i_min), skip=sc.SETTLE_END, per=sc.PER_END)]
-    pts = need(sc.freq_runs(sim, None, "nominal_c", items))
-    curve = Curve(pts)
-    dnom = {n: sc.PRESET_TT[n][0] * 1e-12 for n in NS}
-    fstar = {n: rule.fstar(n, dnom[n]) for n in NS}
-    thr = need(sc.freq_runs(sim, None, "nominal_l", [dict(icomp=curve.inv(fstar[n]) / rep, fest=fstar[n],
+    # S2: the lowest, middle and highest codes on the whole chain; then the codes near the thresholds
+    # of N = 8, 11, 15 that a search on those three points finds, and of the other N from all six
+    pts, f_lo, f_fx, f_hi = sc.first_curve(sim, ops, None, "nominal_c")
+    near = sc.near_codes(rule, ops, Curve(pts), N_DELTA, g)
+    rest = [n for n in NS if n not in N_DELTA]
+    runs = {}
+    for tag, ns in (("nominal_l", N_DELTA), ("nominal_m", rest)):
+        if tag == "nominal_m":
+            near.update(sc.near_codes(rule, ops, Curve(pts), ns, g))
+        p, r = sc.chain_points(sim, ops, None, tag, [dict(code=near[n], fest=rule.fstar(n, sc.DELTA_GUESS),
                                                           skip=sc.SETTLE, per=sc.PER, keep=True, margin=sc.MARGIN_FIT)
-                                                     for n in NS]))
-    pts += [(i, f) for i, f, _ in thr]
+                                                     for n in ns])
+        pts += p
+        runs.update({n: (pi, ri) for n, pi, ri in zip(ns, p, r)})
     curve = Curve(pts)
+    fstar = {n: rule.fstar(n, sc.DELTA_GUESS) for n in NS}
     # the seeds' shorter average (PER_SEED periods) against PER on the same nominal runs
-    dev = [sc.period_avg(e, sc.SETTLE, sc.PER) / sc.period_avg(e, sc.SETTLE, PER_SEED) - 1 for _, _, e in thr]
+    dev = [sc.period_avg(r[2], sc.SETTLE, sc.PER) / sc.period_avg(r[2], sc.SETTLE, PER_SEED) - 1
+           for _, r in runs.values()]
     say("per_seed_err_max_pct = %.4f" % (100 * max(dev, key=abs)))
-    # S4: restart latency and f under retention at the thresholds of N = 8, 11, 15; linear in T_vco
-    d = need(sc.restart_runs(sim, "nominal_d", [(n, curve.inv(fstar[n]) / rep, fstar[n]) for n in N_DELTA]))
-    meas = {n: (x[1], x[0], (1.0 / x[1]) / curve.f(x[3]) - 1.0, x[2]) for n, x in zip(N_DELTA, d)}
+    # S4: restart latency and f under retention at the codes of N = 8, 11, 15, against f released at
+    # the same codes
+    d = need(sc.restart_runs(sim, "nominal_d", [(n, near[n], runs[n][0][1]) for n in N_DELTA]))
+    meas = {n: (x[1], x[0], (1.0 / x[1]) / runs[n][0][1] - 1.0, x[2]) for n, x in zip(N_DELTA, d)}
     # delta and the retention shift piecewise linear in T_vco through N = 8, 11, 15; the middle point's
     # distance from the straight line through the outer two is printed (the bend the fit follows)
     tvs = sorted((meas[n][0], meas[n][1], meas[n][2]) for n in N_DELTA)
@@ -216,18 +214,17 @@ def _nominal(sim, rule, ops):
         d_u = ((delta[n] + rule.d_logic) / (rule.w * T_REF) - shift[n]) / x["u"]  # D(N) with the logic's delays
         say("preset_offset_N%d_units = %.3f" % (n, d_u))
         say("landing_floor_N%d = %.3f" % (n, rule.ks[n] - d_u))
-        say("# preset table row N = %d: delta %.1f ps (ring and divider only), s %+.3f %%, u %.4f %%, D %.3f units"
-            " with the logic's %.0f ps (tt nominal is the table's run)"
+        say("# search table row N = %d: delta %.1f ps (ring and divider only), s %+.3f %%, u %.4f %%, D %.3f units"
+            " with the logic's %.0f ps"
             % (n, delta[n] * 1e12, 100 * shift[n], 100 * x["u"], d_u, rule.d_logic * 1e12))
-    # S5: the whole chain at the landing codes of N = 8, 11, 15 against f(ictrl)
+    # S5: the whole chain at the landing codes of N = 9, 11, 13 against the curve between its points
     chk = [n for n in N_CHECK if res[n]["code"] is not None]
     codes = {}
     for n in chk:
         km = sorted(res[n]["fk_meas"])
         codes[n] = (res[n]["rng"], res[n]["band"], min(km, key=lambda k: abs(k - res[n]["code"])))
     fd = sc.freq_runs(sim, None, "nominal_x", [dict(code=codes[n], fest=0.97 * res[n]["fk_meas"][codes[n][2]],
-                                                    skip=sc.SETTLE, per=sc.PER, margin=sc.MARGIN_FIT) for n in chk],
-                      chain=True)
+                                                    skip=sc.SETTLE, per=sc.PER, margin=sc.MARGIN_FIT) for n in chk])
     errs = []
     for n, v in zip(chk, fd):
         if isinstance(v, Unmeasured):
@@ -244,8 +241,10 @@ def _nominal(sim, rule, ops):
         say("interp_err_max_units = %.3f" % e[1])
     else:
         say("# interp_err_max: not measured (a direct check did not run or an N did not land)")
-    return dict(res=res, f_min=curve.f(i_min), f_max=curve.f(i_max), f_fixed=curve.f(i_fx), curve=curve,
-                pts=pts, delta=delta, shift=shift, fstar=fstar, ex=[curve.f(i) for i in ex])
+    return dict(res=res, f_min=f_lo, f_max=f_hi, f_fixed=f_fx, curve=curve, pts=pts, delta=delta, shift=shift,
+                fstar=fstar, near=near, f_code={near[n]: runs[n][0][1] for n in NS}, ex=[curve.f(i) for i in ex], ex_ictrl=ex,
+                offset={n: ((delta[n] + rule.d_logic) / (rule.w * T_REF) - shift[n]) / res[n]["u"]
+                        for n in NS if "u" in res[n]})
 
 
 def search_all(sim, rule, ops, curve, delta, shift, g, seed_curve=None, name=""):
@@ -285,37 +284,28 @@ def measure_seed(sim, rule, name, seed, nom):
 
 def _seed(sim, rule, name, seed, nom, ops):
     nc = nom["curve"]
-    (i_min, ic_min), (i_max, ic_max), (i_fx, ic_fx), (i_f0, _) = ops.get([(0, 0, 0), (3, 255, 15), FIXED,
-                                                                          FIXED[:2] + (0,)])
+    (i_min, _), (i_max, _), (i_fx, _), (i_f0, _) = ops.get([LO, HI, FIXED, FIXED[:2] + (0,)])
     g = (i_fx / i_f0 - 1) / FIXED[2]
-    rep = i_fx / ic_fx
-    nlo, nhi = nc.pts[0][0], nc.pts[-1][0]
+    # S2: the lowest and highest codes and the nominal netlist's codes near the thresholds of N = 8,
+    # 11, 15, on the whole chain; run lengths from the nominal f at the same codes
+    codes = [LO] + [nom["near"][n] for n in N_DELTA] + [HI]
+    fn = dict(nom["f_code"], **{LO: nom["f_min"], HI: nom["f_max"]})
+    items = [dict(code=c, fest=0.9 * fn[c], skip=sc.SETTLE_END if c in (LO, HI) else sc.SETTLE,
+                  per=sc.PER_END if c in (LO, HI) else PER_SEED, margin=sc.MARGIN_FIT) for c in codes]
+    sp, _ = sc.chain_points(sim, ops, seed, name + "_c", items)
+    # the seed's ratio to the nominal curve at its points inside the nominal data, linear in log
+    # ictrl between them and held beyond; the nominal points inside the seed's own range, times that
+    # ratio, give the curve its shape between the seed's points
+    lo_n, hi_n = nc.pts[0][0], nc.pts[-1][0]
+    rpts = sorted((math.log(i), f / nc.f(i)) for i, f in sp if lo_n <= i <= hi_n)
+    if len(rpts) < 2:
+        raise Unmeasured("fewer than two of the seed's points lie inside the nominal curve")
+    mid = [(math.log(i), f / nc.f(i)) for i, f in sp[1:4]]
+    (xa, ra), (xm, rm), (xb, rb) = mid
+    say("# %s: f ratio to nominal near the thresholds of N = 8, 11, 15: %.5f %.5f %.5f" % (name, ra, rm, rb))
+    say("seed_ratio_mid_dev_%s_pct = %.4f" % (name, 100 * (rm / (ra + (rb - ra) * (xm - xa) / (xb - xa)) - 1)))
 
-    def fnom(i):  # nominal f, extended beyond the nominal ends (run lengths only)
-        if i < nlo:
-            return nc.f(nlo) * (i / nlo) ** 0.9
-        return nc.f(nhi) * (i / nhi) ** 0.7 if i > nhi else nc.f(i)
-    # S2: the nominal thresholds of N = 8, 11, 15 first (run lengths from the nominal curve), then the
-    # seed's two range ends, their icomp corrected by the replica's measured offset (its ictrl against the
-    # target at the thresholds) so that the runs land on the DAC's own current at the end codes
-    cur = [nc.inv(nom["fstar"][n]) for n in N_DELTA]
-    thr = need(sc.freq_runs(sim, seed, name + "_c", [dict(icomp=i / rep, fest=0.9 * fnom(i), skip=sc.SETTLE,
-                                                           per=PER_SEED, margin=sc.MARGIN_FIT) for i in cur]))
-    q = sum(p[0] / i for p, i in zip(thr, cur)) / len(cur)
-    r8, r15 = thr[0][1] / fnom(thr[0][0]), thr[-1][1] / fnom(thr[-1][0])
-    ends = need(sc.freq_runs(sim, seed, name + "_t", [
-        dict(icomp=ic_max / q, count=15, fest=0.9 * r15 * fnom(i_max), skip=sc.SETTLE_END, per=sc.PER_END,
-             margin=sc.MARGIN_FIT),
-        dict(icomp=ic_min / q, count=0, fest=0.9 * r8 * fnom(i_min), skip=sc.SETTLE_END, per=sc.PER_END,
-             margin=sc.MARGIN_FIT)]))
-    sp = [ends[1]] + thr + [ends[0]]
-    (xa, ra), (xm, rm), (xb, rb) = [(math.log(i), f / nc.f(i)) for i, f in sp[1:4]]
-    dev = rm / (ra + (rb - ra) * (xm - xa) / (xb - xa)) - 1
-    say("# %s: f ratio to nominal at the thresholds of N = 8, 11, 15: %.5f %.5f %.5f" % (name, ra, rm, rb))
-    say("seed_ratio_mid_dev_%s_pct = %.4f" % (name, 100 * dev))
-    rpts = sorted((math.log(i), f / fnom(i)) for i, f in sp)
-
-    def ratio(i):  # linear in log ictrl between the seed's points, constant beyond them
+    def ratio(i):
         x = min(max(math.log(i), rpts[0][0]), rpts[-1][0])
         k = 0
         while k < len(rpts) - 2 and x > rpts[k + 1][0]:
@@ -323,7 +313,7 @@ def _seed(sim, rule, name, seed, nom, ops):
         (x0, r0), (x1, r1) = rpts[k], rpts[k + 1]
         return r0 + (r1 - r0) * (x - x0) / (x1 - x0)
     got = [p[0] for p in sp]
-    inner = [(i, f * ratio(i)) for i, f in nom["pts"] if i_min * 1.002 < i < i_max / 1.002
+    inner = [(i, f * ratio(i)) for i, f in nom["pts"] if i_min < i < i_max
              and all(abs(math.log(i / c)) > 2e-3 for c in got)]
     curve = Curve(sp + inner)
     res = search_all(sim, rule, ops, nc, nom["delta"], nom["shift"], g, curve, name=name)
@@ -345,12 +335,8 @@ def _seed(sim, rule, name, seed, nom, ops):
             x["status"] = "landed" if x["code"] is not None else "unreachable"
         except Unmeasured as e:
             x.update(code=None, status="not measured", why="landing: %s" % e)
-    for lab, i, j in (("lowest", i_min, 0), ("highest", i_max, -1)):
-        x = math.log(i / curve.pts[j][0])
-        if abs(x) > 0.02:
-            say("# %s: ictrl at the %s codes lies %.1f %% from the replica's read; f there by the end slope"
-                % (name, lab, 100 * x))
-    return dict(res=res, f_min=curve.f(i_min), f_max=curve.f(i_max), f_fixed=curve.f(i_fx))
+    return dict(res=res, f_min=sp[0][1], f_max=sp[-1][1], f_fixed=curve.f(i_fx))
+
 
 
 def figures(done, n_samples):
@@ -376,9 +362,23 @@ def figures(done, n_samples):
     return out
 
 
+def tree_commit(root):
+    """HEAD of the tree the bench runs on, marked when cells/, rtl/ or benches/ differ from it."""
+    try:
+        head = subprocess.run(["git", "-C", root, "rev-parse", "--short=7", "HEAD"], capture_output=True,
+                              text=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", root, "status", "--porcelain", "--", "cells", "rtl", "benches"],
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        return "unknown"
+    return (head or "unknown") + (" with changes" if dirty else "")
+
+
 def report(sim, rule, results, failed):
     done = {s: r for s, r in results.items() if r is not None}
     allm = len(done) == len(SEEDS)
+    if ONLY_NOMINAL:
+        say("# TUNING_SAMPLES=nominal: the seeds were not run, so the rows' figures are not printed")
     unreach = [(s, n, r["res"][n]["why"]) for s, r in done.items() for n in NS if r["res"][n]["status"] == "unreachable"]
     for s, n, why in unreach:
         say("# %s N = %d: UNREACHABLE: %s" % (s, n, why))
@@ -420,6 +420,7 @@ def report(sim, rule, results, failed):
     say("tran_fallback_shunt = %d" % sum(sim.tran_level[1:-1]))
     say("tran_fallback_klu = %d" % sim.tran_level[-2])
     say("tran_fallback_uic = %d" % sim.tran_level[-1])
+    say("chain_op_dev_max_pct = %.4f" % (100 * sim.op_dev))  # ictrl read by the transients against the .op's
     if nom and all("fk" in nom["res"][n] for n in NS):
         js = dict(corner=sim.corner, vdd=sim.vdd, ks={str(n): rule.ks[n] for n in NS}, band_plot=BAND_PLOT,
                   band_sweep={str(rg): nom["ex"][rg * len(BAND_PLOT):(rg + 1) * len(BAND_PLOT)] for rg in range(4)},
@@ -427,10 +428,16 @@ def report(sim, rule, results, failed):
                                         code=nom["res"][n]["code"], f_therm=nom["res"][n]["fk"]) for n in NS},
                   f_ictrl=sorted(nom["pts"]), delta_ps={str(n): nom["delta"][n] * 1e12 for n in NS},
                   seeds={s: {str(n): r["res"][n]["code"] for n in NS} for s, r in done.items()},
-                  search=rule.source)
+                  search=rule.source, commit=tree_commit(sim.root), w=rule.w, d_logic_ps=rule.d_logic * 1e12, band_grid_ictrl=nom["ex_ictrl"],
+                  table={str(n): dict(rng=nom["res"][n]["rng"], band=nom["res"][n]["band"],
+                                      offset=nom["offset"].get(n), u_pct=100 * nom["res"][n].get("u", float("nan")),
+                                      step=nom["res"][n].get("step"), delta_ps=nom["delta"][n] * 1e12,
+                                      shift_pct=100 * nom["shift"][n], k_s=rule.ks[n]) for n in NS})
         with open(os.path.join(sim.run, "tuning.json"), "w") as f:
             json.dump(js, f, indent=1)
     say("run_time_s = %.1f" % (time.time() - T_START))
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    say("cpu_time_s = %.1f" % sum(r.ru_utime + r.ru_stime for r in ru))
 
 
 if __name__ == "__main__":

@@ -24,28 +24,15 @@ SETTLE, PER = 2, 4                # periods skipped after release, periods avera
 SETTLE_END, PER_END = 1, 2        # the same at the range ends
 MARGIN = 1.5                      # periods a run goes on past the last one needed (f guessed)
 MARGIN_FIT = 0.5                  # the same where the expected f comes from a measured curve
-K_REP = 8                         # thermometer count of the replica in the ring decks
 RC_MID = 128                      # recentring bank during the search
 OP_TIMEOUT = 120                  # s, one operating point in the server
-W_DEFAULT = 16                    # window of the Python rule (architecture.md, bandsearch)
-K0 = 4.5                          # lowest landing the Python rule's preset aims at
-# The Python rule's preset table: per N the restart latency delta (ps), the retention shift s (%) and
-# the thermometer unit u (% of f), measured by benches/tuning.py at tt on the nominal netlist; the
-# search leaves f under retention just below W N / (W T_ref - delta), so the landing lies in
-# [k_s - D, k_s - D + band step], D = (delta / (W T_ref) - s) / u units
-PRESET_RUN = "benches/tuning.py at tt, nominal netlist (cells of issue 5)"
-PRESET_TT = {8: (230.9, -0.242, 0.1232), 9: (220.6, -0.177, 0.1188), 10: (212.3, -0.125, 0.1149),
-             11: (205.6, -0.082, 0.1113), 12: (199.9, -0.047, 0.1078), 13: (195.2, -0.017, 0.1047),
-             14: (191.1, 0.009, 0.1006), 15: (187.6, 0.031, 0.0944)}
+LO, HI = (0, 0, 0), (3, 255, 15)  # the lowest and highest codes: the range rows
+FIXED = (1, 128, 8)               # middle code of the first curve
+# first guess of the start latency, only to place the first runs near each N's threshold (the
+# measured delta is 178 to 215 ps at tt)
+DELTA_GUESS = 200e-12
 
 
-def preset_offset(n, w=W_DEFAULT):
-    d, s, u = PRESET_TT[n]
-    return (d * 1e-12 / (w * T_REF) - s / 100) / (u / 100)
-
-
-def k_s_table(n):
-    return math.ceil(K0 + preset_offset(n))
 # Tran ladder: rshunt 1 TOhm (0.7 pA a node); 10 GOhm where the held divider's operating point is singular
 # (cold corners: its stack nodes sit on leakage alone; f moves by 0.012 % at 1.3 GHz, tt); the same with KLU
 # (its held operating point converges where Sparse's does not: ff_cold s107 at icomp 6.92 uA; f within 8e-7
@@ -143,9 +130,8 @@ def worst(values, high):
 
 
 class Curve:
-    """f(ictrl): monotone cubic (PCHIP) in log f against log ictrl; extended by the end slopes
-    up to 10 % beyond the measured currents (a seed's replica reads its range ends a few % off the
-    DAC's own operating point)."""
+    """f(ictrl): monotone cubic (PCHIP) in log f against log ictrl through measured points. It is
+    never extended: an ictrl outside the points fails."""
 
     def __init__(self, pts):
         kept = []
@@ -176,12 +162,10 @@ class Curve:
         if not (i > 0 and math.isfinite(i)):
             raise Unmeasured("ictrl %r" % (i,))
         x = math.log(i)
-        if x < self.x[0] - 0.1 or x > self.x[-1] + 0.1:
-            raise Unmeasured("ictrl %.4g A lies outside the measured f(ictrl), %.4g to %.4g A"
+        if x < self.x[0] - 1e-12 or x > self.x[-1] + 1e-12:
+            raise Unmeasured("ictrl %.6g A lies outside the measured f(ictrl), %.6g to %.6g A"
                              % (i, self.pts[0][0], self.pts[-1][0]))
-        if x < self.x[0] or x > self.x[-1]:
-            j = 0 if x < self.x[0] else len(self.x) - 1
-            return math.exp(self.y[j] + self.m[j] * (x - self.x[j]))
+        x = min(max(x, self.x[0]), self.x[-1])
         k = 0
         while k < len(self.x) - 2 and x > self.x[k + 1]:
             k += 1
@@ -198,36 +182,6 @@ class Curve:
             else:
                 hi = mid
         return math.sqrt(lo * hi)
-
-
-# ---------------------------------------------------------------- the band search
-def python_search(n, k_s, reached):
-    """architecture.md 'bandsearch': rng1, rng0 (band 128), then band7..band0, each bit set
-    tentatively and cleared when the window is reached; the thermometer held at k_s."""
-    rng, band, trace = 0, 128, []
-    for bit in (1, 0):
-        c = (rng | 1 << bit, band, k_s)
-        r = reached(c)
-        trace.append((c, r))
-        if not r:
-            rng |= 1 << bit
-    band = 0
-    for bit in range(7, -1, -1):
-        c = (rng, band | 1 << bit, k_s)
-        r = reached(c)
-        trace.append((c, r))
-        if not r:
-            band |= 1 << bit
-    return dict(rng=rng, band=band, therm=k_s, trace=trace, preset=None, source="Python rule of architecture.md")
-
-
-def search_rule():
-    """The RTL's search through benches/lib/searchrtl.py when it is there, else the Python rule."""
-    try:
-        import searchrtl  # noqa: F401
-    except ImportError:
-        return None
-    return searchrtl
 
 
 # ---------------------------------------------------------------- simulation
@@ -265,6 +219,7 @@ class Sim:
             raise Unmeasured("cells/ring.sp must instantiate ringbias first (the DC decks reproduce its mismatch draws)")
         self.servers = []
         self.tran_floor = 0
+        self.op_dev = 0.0
         self.n_ops = 0
         self.op_fallback = [0] * (len(OP_LADDER) + 1)
         self.tran_level = [0] * len(TRAN_LADDER)
@@ -384,6 +339,8 @@ class OpServer:
     def _one(self, lv, code):
         try:
             if self.proc[lv] is None:
+                # one ngspice at a time: the server of another ladder step is stopped first
+                self.close()
                 self._start(lv)
             out = self._cmd(lv, self.sim.alters(code, self.prev[lv]) +
                             ["op", "let ic = vim#branch", "let icp = vic#branch", 'echo "ICTRL $&ic $&icp"',
@@ -465,20 +422,20 @@ class OpServer:
                                  "transient from zero did not settle)" % c)
 
 
-def ring_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
+def ring_runs(sim, seed, tag, items, from_zero=True):
     t0 = time.time()
     try:
-        return _ring_runs(sim, seed, tag, items, retain, chain, from_zero)
+        return _ring_runs(sim, seed, tag, items, from_zero)
     finally:
         sim.t_tran += time.time() - t0
 
 
-def _ring_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
-    """Transients released from a held start. items: dicts with i (ictrl target), fest (expected f,
-    sizes the run), skip, per, and either count/icomp (the replica) or code (chain); p (divider
-    modulus), ne (div edges needed, restart runs). Returns per item (ictrl read before release, time
-    and waveform columns) or an Unmeasured for the item; the ladder of TRAN_LADDER is taken in turn
-    (without its start from zero when from_zero is false)."""
+def _ring_runs(sim, seed, tag, items, from_zero=True):
+    """Transients of the whole chain released from a held start. items: dicts with code (rng, band,
+    count), fest (expected f, sizes the run), skip and per (periods), or need (periods, restart runs);
+    p (divider modulus), retain (retention stage holding). Returns per item (ictrl read before
+    release, time and waveform columns) or an Unmeasured for the item; the ladder of TRAN_LADDER is
+    taken in turn (without its start from zero when from_zero is false)."""
     res = [None] * len(items)
     todo = list(range(len(items)))
     floor0 = sim.tran_floor
@@ -489,33 +446,29 @@ def _ring_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True)
             continue
         th = T_HOLD_UIC if uic else T_HOLD
         t0 = th + T_EDGE / 2
-        ctl, stops, prev_k, prev_c = [], {}, 0, None
+        ctl, stops, prev_c, prev_p, prev_r = [], {}, None, 0, False
         for j in todo:
             it = items[j]
             need = it["need"] if "need" in it else it["skip"] + it["per"]
             tstop = float("%.5g" % (t0 + (need + it.get("margin", MARGIN)) / it["fest"]))
             stops[j] = tstop
-            if chain:
-                ctl += sim.alters(it["code"], prev_c)
-                prev_c = it["code"]
-            else:
-                k = it.get("count", K_REP)
-                ctl += ["alter vtherm%d = %g" % (m, sim.vdd * (m < k)) for m in range(15) if (m < k) != (m < prev_k)]
-                prev_k = k
-                ctl.append("alter iic dc = %.6e" % it["icomp"])
-            if "p" in it:
-                p = it["p"]
-                ctl += ["alter vp%d dc = %g" % (b, sim.vdd * (p >> b & 1)) for b in range(3)]
+            ctl += sim.alters(it["code"], prev_c)
+            prev_c = it["code"]
+            p = it.get("p", 0)
+            ctl += ["alter vp%d dc = %g" % (b, sim.vdd * (p >> b & 1)) for b in range(3)
+                    if (p >> b & 1) != (prev_p >> b & 1)]
+            prev_p = p
+            if bool(it.get("retain")) != prev_r:
+                prev_r = bool(it.get("retain"))
+                ctl.append("alter vret dc = %g" % (sim.vdd if prev_r else 0.0))
             ctl += ["tran %g %.5g 0 %g%s" % (TSTEP, tstop, TMAX, " uic" if uic else ""),
                     "meas tran ix find vim#branch at=%g" % (th - 1e-12),
                     "meas tran iy find vim#branch at=%g" % (0.75 * th),
                     'echo "ICTRL %d $&ix $&iy"' % j,
                     "wrdata %s_w%d_%d.txt v(fb) v(div)" % (tag, lv, j), "destroy all"]
-        tpl = "chaintran.sp" if chain else "ringtran.sp"
         name = "%s_t%d" % (tag, lv)
-        sim.spice(name, sim.render(tpl, seed, "ring transients", opts, ctl, THOLD="%g" % th,
-                                   TREL="%g" % (th + T_EDGE), RETAIN="{vdd}" if retain else "0",
-                                   ICOMP="%.6e" % (items[todo[0]].get("icomp", 1e-6))))
+        sim.spice(name, sim.render("chaintran.sp", seed, "chain transients", opts, ctl, THOLD="%g" % th,
+                                   TREL="%g" % (th + T_EDGE)))
         cur = {}
         with open(os.path.join(sim.run, name + ".log"), errors="replace") as f:
             for line in f:
@@ -552,12 +505,12 @@ def _ring_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True)
     return res
 
 
-def freq_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
+def freq_runs(sim, seed, tag, items, from_zero=True):
     """f (mean of `per` periods after `skip`) for each item, with ictrl read before release; a run
     too short for its periods is redone once, sized by its own periods. Unmeasured for an item
     that no ladder step simulates."""
     out = [None] * len(items)
-    res = ring_runs(sim, seed, tag, items, retain, chain, from_zero)
+    res = ring_runs(sim, seed, tag, items, from_zero)
     short = []
     for j, r in enumerate(res):
         if isinstance(r, Unmeasured):
@@ -572,8 +525,7 @@ def freq_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
             out[j] = (r["ictrl"], 1.0 / p, e) if items[j].get("keep") else (r["ictrl"], 1.0 / p)
     if short:
         sim.log("# %s: %d run(s) too short for their periods; rerun" % (tag, len(short)))
-        again = ring_runs(sim, seed, tag + "r", [dict(items[j], fest=fr) for j, fr in short], retain, chain,
-                          from_zero)
+        again = ring_runs(sim, seed, tag + "r", [dict(items[j], fest=fr) for j, fr in short], from_zero)
         for (j, _), r in zip(short, again):
             if isinstance(r, Unmeasured):
                 out[j] = r
@@ -589,12 +541,12 @@ def freq_runs(sim, seed, tag, items, retain=False, chain=False, from_zero=True):
 
 def restart_runs(sim, tag, runs, from_zero=True):
     """Ring and divider released together under retention (as in a search step), nominal netlist.
-    runs: (n, icomp, fest). The divider's first rise after release is its restart edge (edge 0);
+    runs: (n, code, fest). The divider's first rise after release is its restart edge (edge 0);
     delta = t(1st counted edge) - N T_vco, with T_vco from the same run. Per run: (delta, T_vco,
     restart-edge latency, ictrl) or Unmeasured."""
-    items = [dict(n=n, p=n - 8, icomp=ic, fest=fe, need=n + 2, margin=MARGIN_FIT) for n, ic, fe in runs]
+    items = [dict(p=n - 8, code=c, fest=fe, need=n + 2, margin=MARGIN_FIT, retain=True) for n, c, fe in runs]
     out = []
-    for (n, _, _), r in zip(runs, ring_runs(sim, None, tag, items, retain=True, from_zero=from_zero)):
+    for (n, _, _), r in zip(runs, ring_runs(sim, None, tag, items, from_zero=from_zero)):
         if isinstance(r, Unmeasured):
             out.append(r)
             continue
@@ -662,18 +614,13 @@ class Oracle:
 
 
 class Rule:
-    """The search's rule and its constants: the RTL's (rtl/bandsearch.sv through searchrtl, Icarus
-    built in workdir) when present, else the Python rule of architecture.md. d_logic: the logic's
-    own delays at the corner's process (the RTL's estimate from the kit's Liberty: the flow does not
-    route them yet)."""
+    """The RTL's search (rtl/bandsearch.sv through searchrtl, Icarus built in workdir) and its
+    constants. d_logic: the logic's own delays at the corner's process (the RTL's estimate from the
+    kit's Liberty: the flow does not route them yet)."""
 
     def __init__(self, corner, workdir):
-        self.rtl, self.wd = search_rule(), workdir
-        if self.rtl is None:
-            self.w, self.d_logic = W_DEFAULT, 0.0
-            self.source = "Python rule of architecture.md (benches/lib/searchrtl.py not found)"
-            self.ks = {n: k_s_table(n) for n in NS}
-            return
+        import searchrtl
+        self.rtl, self.wd = searchrtl, workdir
         os.makedirs(workdir, exist_ok=True)
         try:
             c = self.rtl.constants(workdir)
@@ -696,11 +643,6 @@ class Rule:
             oracle.ops.sim.t_search += time.time() - t0 - (oracle.ops.sim.t_ops - ops0)
 
     def _search(self, n, oracle):
-        if self.rtl is None:
-            s = python_search(n, self.ks[n], lambda c: oracle(n, c, self.w))
-            last = s["trace"][-1][1]
-            s["err"] = (s["band"] == 255 and not last) or (s["rng"] == 0 and s["band"] == 0 and last)
-            return s
         try:
             r = self.rtl.run_search(n, lambda rg, b, k, w: oracle(n, (rg, b, k), w), workdir=self.wd)
         except Unmeasured:
@@ -711,49 +653,81 @@ class Rule:
                     trace=[((rg, b, k), d) for _, rg, b, k, _, d in r["steps"]], source=self.source)
 
 
+# ---------------------------------------------------------------- f on the whole chain
+def chain_points(sim, ops, seed, tag, items, runner=None):
+    """f of the whole chain at each item's code, as points (ictrl of the code's operating point, f)
+    of a curve, so that the search and the landings read f at exactly the currents the operating
+    points give. The ictrl each transient reads before its release is compared with it
+    (sim.op_dev keeps the largest relative gap). Returns (points, runs) or raises Unmeasured."""
+    runs = (runner or freq_runs)(sim, seed, tag, items)
+    _need(runs)
+    pts = []
+    for it, r in zip(items, runs):
+        i = ops.get([it["code"]])[0][0]
+        sim.op_dev = max(sim.op_dev, abs(r[0] / i - 1))
+        pts.append((i, r[1]))
+    return pts, runs
+
+
+def first_curve(sim, ops, seed, tag, runner=None):
+    """The lowest, middle and highest codes on the whole chain: (points, f at LO, f at FIXED, f at HI)."""
+    (i_lo, _), (i_hi, _) = ops.get([LO, HI])
+    # run lengths for f about 10 % under the slow corners' (f rises about as ictrl^0.8)
+    items = [dict(code=LO, fest=1.4e9, skip=SETTLE_END, per=PER_END),
+             dict(code=FIXED, fest=2.8e9, skip=SETTLE, per=PER),
+             dict(code=HI, fest=1.4e9 * (i_hi / i_lo) ** 0.8, skip=SETTLE_END, per=PER_END)]
+    pts, _ = chain_points(sim, ops, seed, tag, items, runner)
+    return pts, pts[0][1], pts[1][1], pts[2][1]
+
+
+def near_codes(rule, ops, curve, ns, g):
+    """Codes near each N's threshold: the search on a first curve with the guessed latency and no
+    retention shift, so that the runs at them bracket the decisions of the real search."""
+    oracle = Oracle(ops, lambda n, i: curve.f(i), {n: DELTA_GUESS for n in ns}, rule.d_logic, rule.ks, g)
+    out = {}
+    for n in ns:
+        s = rule.search(n, oracle)
+        out[n] = (s["rng"], s["band"], rule.ks[n])
+    return out
+
+
 # ---------------------------------------------------------------- entry for the loop bench
 def loop_codes(n, root, header, netlist, run, corner, vdd, log=print):
-    """The codes the band search gives at N on the nominal netlist at this corner (for the loop bench).
-    Returns a dict: rng, band, therm (the thermometer count the search leaves), preset (the RTL's
-    integral preset, 4.8, when its search gives one), err (search error: no band reaches N),
-    landing (thermometer count with its fraction at which rng/band give N x 300 MHz, None when no
-    count does), delta_ps, shift_pct, w, d_logic_ps, k_s, source (RTL or Python rule), run_s.
-    Raises Unmeasured with the reason when a simulation fails."""
+    """The codes the band search gives at N on the nominal netlist at this corner (for the loop bench),
+    from f of the whole chain (bias, band DAC, tdac, rcdac at 128, ring, divider, loads) at the codes.
+    Returns a dict: rng, band, therm (the fine steps' word), preset (the RTL's integral preset, 4.8),
+    err (search error: no band reaches N), landing (thermometer count with its fraction at which
+    rng/band give N x 300 MHz, None when no count does), delta_ps, shift_pct, w, d_logic_ps, k_s,
+    source, run_s. Raises Unmeasured with the reason when a simulation fails."""
     t_start = time.time()
     sim = Sim(root, header, netlist, run, corner, vdd, log)
     ops = OpServer(sim, None, "lc")
     try:
-        (i_lo, c_lo), (i_hi, c_hi), (i_k, c_k) = ops.get([(0, 0, 0), (3, 255, 15), (1, 128, K_REP)])
-        rep = i_k / c_k
         rule = Rule(corner, os.path.join(run, "searchrtl"))
-        w, k_s = rule.w, rule.ks[n]
-        fstar = rule.fstar(n, PRESET_TT[n][0] * 1e-12)
-        coarse = [i_lo, (i_lo * i_hi) ** 0.5, i_hi]
-        items = [dict(icomp=c_lo, count=0, fest=1.2e9, skip=SETTLE_END, per=PER_END),
-                 dict(icomp=coarse[1] / rep, count=K_REP, fest=2.0e9, skip=SETTLE, per=PER),
-                 dict(icomp=c_hi, count=15, fest=3.0e9, skip=SETTLE_END, per=PER_END)]
-        pts = _need(_held_or_half(freq_runs, log, sim, None, "lc_c", items))
-        curve = Curve(pts)
-        i_t = curve.inv(fstar)
-        pts += _need(_held_or_half(freq_runs, log, sim, None, "lc_l", [
-            dict(icomp=i_t / rep, fest=fstar, skip=SETTLE, per=PER, margin=MARGIN_FIT)]))
-        curve = Curve(pts)
-        i_t = curve.inv(fstar)
-        d = _need(_held_or_half(restart_runs, log, sim, "lc_d", [(n, i_t / rep, fstar)]))[0]
+        (i_fx, _), (i_f0, _) = ops.get([FIXED, FIXED[:2] + (0,)])
+        g = (i_fx / i_f0 - 1) / FIXED[2]
+        runner = lambda *a, **k: _held_or_half(freq_runs, log, *a)
+        pts = first_curve(sim, ops, None, "lc_c", runner)[0]
+        code = near_codes(rule, ops, Curve(pts), [n], g)[n]
+        fstar = rule.fstar(n, DELTA_GUESS)
+        more, _ = chain_points(sim, ops, None, "lc_l", [dict(code=code, fest=fstar, skip=SETTLE, per=PER,
+                                                              margin=MARGIN_FIT)], runner)
+        curve = Curve(pts + more)
+        d = _need(_held_or_half(restart_runs, log, sim, "lc_d", [(n, code, fstar)]))[0]
         delta = {n: d[0]}
-        shift = (1.0 / d[1]) / curve.f(d[3]) - 1.0
+        shift = (1.0 / d[1]) / more[0][1] - 1.0
         oracle = Oracle(ops, lambda _n, i: curve.f(i) * (1 + shift), delta, rule.d_logic)
         s = rule.search(n, oracle)
         th = {k: ops.get([(s["rng"], s["band"], k)])[0][0] for k in (0, 15)}
         fk = {k: curve.f(i) for k, i in th.items()}
-        code = landing(fk, n * F_REF)
-        if code is not None:
-            lo = int(min(14, math.floor(code)))
+        land = landing(fk, n * F_REF)
+        if land is not None:
+            lo = int(min(14, math.floor(land)))
             fk.update({k: curve.f(ops.get([(s["rng"], s["band"], k)])[0][0]) for k in (lo, lo + 1)})
-            code = landing(fk, n * F_REF)
+            land = landing(fk, n * F_REF)
         return dict(rng=s["rng"], band=s["band"], therm=s["therm"], preset=s.get("preset"), err=bool(s.get("err")),
-                    landing=code, delta_ps=d[0] * 1e12, shift_pct=100 * shift, w=w, d_logic_ps=rule.d_logic * 1e12,
-                    k_s=k_s, source=s["source"], run_s=time.time() - t_start)
+                    landing=land, delta_ps=d[0] * 1e12, shift_pct=100 * shift, w=rule.w,
+                    d_logic_ps=rule.d_logic * 1e12, k_s=rule.ks[n], source=s["source"], run_s=time.time() - t_start)
     finally:
         ops.close()
 

@@ -9,6 +9,16 @@
 .include @ROOT@/cells/osc.sp
 .include @ROOT@/cells/divider.sp
 Vvdd vdd 0 {vdd}
+* the current chain first, in the order of the operating-point deck, so that a seed draws the
+* same offsets for every DAC device and then for the ring's bias head in both decks
+Xbias vdd 0 rng1 rng0 iref bias
+Xband vdd 0 iref band7 band6 band5 band4 band3 band2 band1 band0 icomp banddac
+Cw_iref iref 0 {cwire*cscale}
+Cw_icomp icomp 0 {cwire*cscale}
+Xtdac vdd 0 icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
++ therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl_d tdac
+@RCDAC@
+* held start: ring_rst and div_rst high while the bias settles, released together by one 5 ps edge
 Vrst rst 0 pwl(0 {vdd} @THOLD@ {vdd} @TREL@ 0)
 Vdis clk_dis 0 0
 Xosc vdd 0 ictrl rst clk_dis clk_retain fb clk_out osc
@@ -17,15 +27,9 @@ Vp2 p2 0 0
 Vp1 p1 0 0
 Vp0 p0 0 0
 Xdiv vdd 0 fb p2 p1 p0 rst div divb divider
+* the PHY's first buffer and its wire
 Xphy 0 vdd clk_out phy_y BUFx12f_ASAP7_75t_R
 Cphy clk_out 0 {2f*cscale}
-Xbias vdd 0 rng1 rng0 iref bias
-Xband vdd 0 iref band7 band6 band5 band4 band3 band2 band1 band0 icomp banddac
-Cw_iref iref 0 {cwire*cscale}
-Cw_icomp icomp 0 {cwire*cscale}
-Xtdac vdd 0 icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
-+ therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl_d tdac
-@RCDAC@
 Vim ictrl ictrl_d 0
 Vprs prop_s 0 0
 Vprl prop_l 0 0

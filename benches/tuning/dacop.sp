@@ -5,14 +5,14 @@
 .option method=trap @OPTS@
 .include @NETLIST@
 Vvdd vdd 0 {vdd}
-* the ring's bias head first: a seed draws its offsets as for the ring's own (ring.sp, first instance)
-Xrb vdd 0 ictrl ictrl_n ictrl_p ringbias
 Xbias vdd 0 rng1 rng0 iref bias
 Xband vdd 0 iref band7 band6 band5 band4 band3 band2 band1 band0 icomp_b banddac
 Vic icomp_b icomp 0
 Xtdac vdd 0 icomp therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0 prop_s prop_l ictrl_d tdac
 @RCDAC@
+* the ring's bias head after the chain, as the ring's first instance follows it in the transient deck
+Xrb vdd 0 ictrl ictrl_n ictrl_p ringbias
 Vim ictrl ictrl_d 0
 Vprs prop_s 0 0
 Vprl prop_l 0 0

@@ -134,6 +134,13 @@ class Interpolation(unittest.TestCase):
         with self.assertRaises(Unmeasured):
             c.f(30e-6)
 
+    def test_never_extended(self):
+        c = Curve([(10e-6, 2e9), (20e-6, 3e9)])
+        self.assertAlmostEqual(c.f(20e-6) / 3e9, 1.0, places=12)
+        for i in (9.99e-6, 20.01e-6):
+            with self.assertRaises(Unmeasured):
+                c.f(i)
+
     def test_nan_point_fails(self):
         with self.assertRaises(Unmeasured):
             Curve([(10e-6, float("nan")), (20e-6, 3e9)])
@@ -264,16 +271,6 @@ class LandingAtBand(unittest.TestCase):
 
 
 class Search(unittest.TestCase):
-    def test_python_rule_finds_the_band(self):
-        # f rises with the code; reached when f(code) >= target: the search keeps the highest slow code
-        def fcode(c):
-            r, b, _ = c
-            return 1.0 + 0.5 * r + 0.004 * b
-        s = sc.python_search(11, 9, lambda c: fcode(c) >= 1.9)
-        self.assertLess(fcode((s["rng"], s["band"], 9)), 1.9)
-        self.assertGreaterEqual(fcode((s["rng"], s["band"] + 1, 9)), 1.9)
-        self.assertEqual(s["therm"], 9)
-
     def test_oracle_threshold(self):
         class Ops:
             def get(self, codes):
@@ -294,6 +291,34 @@ class Search(unittest.TestCase):
         self.assertAlmostEqual(o.ictrl((0, 0, 9)), 10e-6 * (1 + 0.001 * 9), places=15)
         with self.assertRaises(Unmeasured):
             o.ictrl((0, 0, 16.5))
+
+
+class ChainPoints(unittest.TestCase):
+    """The curve's points take the operating point's ictrl at each code and the transient's f."""
+
+    class Sim:
+        op_dev = 0.0
+
+    def runner(self, got):
+        def run(sim, seed, tag, items):
+            return [(i, f) for i, f in got]
+        return run
+
+    def test_points_at_the_operating_points(self):
+        sim = self.Sim()
+        items = [dict(code=(0, 0, 0)), dict(code=(1, 3, 9))]
+        ops = FakeOps()
+        want = [x[0] for x in ops.get([(0, 0, 0), (1, 3, 9)])]
+        pts, _ = sc.chain_points(sim, ops, None, "t", items, self.runner([(want[0] * 1.001, 1.7e9),
+                                                                             (want[1] * 0.998, 2.9e9)]))
+        self.assertEqual(pts, [(want[0], 1.7e9), (want[1], 2.9e9)])
+        self.assertAlmostEqual(sim.op_dev, 0.002, places=9)
+
+    def test_a_failed_run_fails(self):
+        def run(sim, seed, tag, items):
+            return [(1e-5, 2e9), Unmeasured("stopped")]
+        with self.assertRaises(Unmeasured):
+            sc.chain_points(self.Sim(), FakeOps(), None, "t", [dict(code=(0, 0, 0)), dict(code=(0, 1, 0))], run)
 
 
 if __name__ == "__main__":
