@@ -8,7 +8,7 @@ N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock lock-step check tuning params rtl-test meas-test plotdeps deps help
+.PHONY: lock lock-step check tuning search-tables params rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -47,13 +47,17 @@ $(LS)/N$(N)_%ps.json:
 	  --out $(LS)/N$(N)_$*ps | tee $(LS)/N$(N)_$*ps.txt
 	cp $(LS)/N$(N)_$*ps/spec/loop/tt_nmul_$(N).0/lock.json $@   # no lock.json: the run failed
 
-# the tuning bench at tt (about 12 minutes, at or over its cap: patience = 2 in a configuration in build/)
+# the tuning bench at tt and its plot
 tuning:
 	@$(MAKE) --no-print-directory plotdeps
 	mkdir -p build/tuning
-	printf 'include = "$(CFG)"\npatience = 2\n' > build/tuning/cfg.toml
-	signoff sim build/tuning/cfg.toml tuning --corner tt --out build/tuning/tt | tee build/tuning_tt.txt
+	signoff sim $(CFG) tuning --corner tt --out build/tuning/tt | tee build/tuning_tt.txt
 	$(PY) benches/plot_tuning.py build/tuning/tt/spec/tuning/tt/tuning.json doc/tuning_tt.png
+
+# the band search's tables in rtl/saatick_pkg.sv from the tuning bench's nominal netlist at the five
+# corners, one corner at a time (5 to 8 minutes a corner)
+search-tables:
+	$(PY) benches/tuning/gen_pkg.py
 
 # the model parameter files of the five corners (model/params/*.txt): the model bench's
 # characterisation under signoff, one corner at a time (131 to 198 s a corner on a quiet machine)
