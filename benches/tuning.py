@@ -15,7 +15,7 @@ from searchcodes import F_REF, FIXED, HI, LO, NS, T_REF, Curve, Unmeasured, land
 
 SEEDS = [("nominal", None)] + [("s%d" % n, n) for n in range(101, 109)]
 N_DELTA = (8, 11, 15)          # restart-latency runs, the seeds' threshold points
-N_CHECK = (9, 11, 13)          # whole-chain checks at the landing codes
+N_CHECK = (9, 12, 15)          # whole-chain checks at the landing codes
 PER_SEED = 2                   # periods averaged at a seed's thresholds (nominal: 4; the difference is printed)
 THERM_NOM = (0, 15)            # thermometer counts taken at each nominal landing, with the bracket and k_s
 BAND_PLOT = (0, 64, 128, 192, 255)
@@ -217,7 +217,7 @@ def _nominal(sim, rule, ops):
         say("# search table row N = %d: delta %.1f ps (ring and divider only), s %+.3f %%, u %.4f %%, D %.3f units"
             " with the logic's %.0f ps"
             % (n, delta[n] * 1e12, 100 * shift[n], 100 * x["u"], d_u, rule.d_logic * 1e12))
-    # S5: the whole chain at the landing codes of N = 9, 11, 13 against the curve between its points
+    # S5: the whole chain at the landing codes of N = 9, 12, 15 against the curve between its points
     chk = [n for n in N_CHECK if res[n]["code"] is not None]
     codes = {}
     for n in chk:

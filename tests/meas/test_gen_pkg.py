@@ -38,7 +38,7 @@ class Fit(unittest.TestCase):
 
     def test_slopes_both_orders(self):
         for k_hi, k_lo in ((17, 8), (8, 17)):
-            t = gen_pkg.tables(self.data(k_hi, k_lo))
+            t = gen_pkg.tables_at(self.data(k_hi, k_lo), 104)
             r = t["rows"][8]
             self.assertEqual((r["k_hi"], r["k_lo"]), (k_hi, k_lo))
             self.assertEqual(r["ks"], 11)
@@ -48,8 +48,20 @@ class Fit(unittest.TestCase):
 
     def test_ks_change_moves_the_codes(self):
         # runs made with k_s = 8: the new k_s (11) is 3 units up, one band code at 3 units a code
-        t = gen_pkg.tables(self.data(17, 8, ks_run=8))
+        t = gen_pkg.tables_at(self.data(17, 8, ks_run=8), 104)
         self.assertEqual(t["rows"][8]["x_tt"], 149)
+
+    def test_range_step_from_the_corners(self):
+        # the slow corners found their codes in the next range, whose step is worth 95 band codes
+        out = {}
+        for c, rng, band in (("tt", 1, 180), ("ss_cold", 2, 150), ("ss_hot", 2, 120), ("ff_cold", 1, 140),
+                             ("ff_hot", 1, 120)):
+            dz = gen_pkg.dead(95 * (rng - 1) + band - 180)
+            d = 5.0 + dz * (12 if dz > 0 else 9) / 256.0
+            out[c] = run(c, {n: (rng, band, d, 3.0, 11) for n in range(8, 16)})
+        t = gen_pkg.tables(out)
+        self.assertEqual(t["rng_step"], 95)
+        self.assertLess(t["worst"], 0.01)
 
     def test_dead_zone(self):
         self.assertEqual([gen_pkg.dead(x) for x in (-5, -2, 0, 2, 3)], [-3, 0, 0, 0, 1])
@@ -75,7 +87,7 @@ class Load(unittest.TestCase):
 class Block(unittest.TestCase):
     def test_packing_n8_at_the_lsb(self):
         rows = {n: dict(ks=n - 4, doff=100 * n, x_tt=n, k_hi=1, k_lo=2) for n in range(8, 16)}
-        text = gen_pkg.block(dict(rng_step=104, rows=rows), "abc1234")
+        text = gen_pkg.block(dict(rng_step=104, rows=rows, worst=0.1), "abc1234")
         self.assertIn("KS_TAB = 32'hBA98_7654;", text)
         self.assertIn("{12'd1500, 12'd1400", text)
         self.assertTrue(text.startswith(gen_pkg.BEGIN) and text.rstrip().endswith(gen_pkg.END.strip()))
