@@ -253,7 +253,7 @@ def search_all(sim, rule, ops, curve, delta, shift, g, seed_curve=None, name="")
     # band steps that take an operating point at every code (the loop bench's search takes one at
     # every word)
     c = seed_curve or curve
-    oracle = sc.Oracle(ops, lambda n, i: c.f(i) * (1 + shift[n]), delta, rule.d_logic, rule.ks, g)
+    oracle = sc.Oracle(ops, lambda n, i: c.f(c.clamp(i)) * (1 + shift[n]), delta, rule.d_logic, rule.ks, g)
     res = {}
     for n in NS:
         try:
@@ -289,7 +289,8 @@ def _seed(sim, rule, name, seed, nom, ops):
     # S2: the lowest and highest codes and the nominal netlist's codes near the thresholds of N = 8,
     # 11, 15, on the whole chain; run lengths from the nominal f at the same codes
     codes = [LO] + [nom["near"][n] for n in N_DELTA] + [HI]
-    fn = dict(nom["f_code"], **{LO: nom["f_min"], HI: nom["f_max"]})
+    fn = dict(nom["f_code"])
+    fn.update({LO: nom["f_min"], HI: nom["f_max"]})
     items = [dict(code=c, fest=0.9 * fn[c], skip=sc.SETTLE_END if c in (LO, HI) else sc.SETTLE,
                   per=sc.PER_END if c in (LO, HI) else PER_SEED, margin=sc.MARGIN_FIT) for c in codes]
     sp, _ = sc.chain_points(sim, ops, seed, name + "_c", items)
@@ -336,7 +337,6 @@ def _seed(sim, rule, name, seed, nom, ops):
         except Unmeasured as e:
             x.update(code=None, status="not measured", why="landing: %s" % e)
     return dict(res=res, f_min=sp[0][1], f_max=sp[-1][1], f_fixed=curve.f(i_fx))
-
 
 
 def figures(done, n_samples):

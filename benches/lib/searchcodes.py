@@ -173,6 +173,11 @@ class Curve:
         h00, h10, h01, h11 = 2 * s**3 - 3 * s**2 + 1, s**3 - 2 * s**2 + s, -2 * s**3 + 3 * s**2, s**3 - s**2
         return math.exp(h00 * self.y[k] + h10 * hk * self.m[k] + h01 * self.y[k + 1] + h11 * hk * self.m[k + 1])
 
+    def clamp(self, i):
+        """i held inside the points: for a current estimated from a neighbouring code, which can
+        overshoot the extreme codes' own current by the estimate's error."""
+        return min(max(i, self.pts[0][0]), self.pts[-1][0])
+
     def inv(self, f):
         lo, hi = math.exp(self.x[0]), math.exp(self.x[-1])
         for _ in range(60):
@@ -683,7 +688,7 @@ def first_curve(sim, ops, seed, tag, runner=None):
 def near_codes(rule, ops, curve, ns, g):
     """Codes near each N's threshold: the search on a first curve with the guessed latency and no
     retention shift, so that the runs at them bracket the decisions of the real search."""
-    oracle = Oracle(ops, lambda n, i: curve.f(i), {n: DELTA_GUESS for n in ns}, rule.d_logic, rule.ks, g)
+    oracle = Oracle(ops, lambda n, i: curve.f(curve.clamp(i)), {n: DELTA_GUESS for n in ns}, rule.d_logic, rule.ks, g)
     out = {}
     for n in ns:
         s = rule.search(n, oracle)
