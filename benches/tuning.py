@@ -416,6 +416,7 @@ def report(sim, rule, results, failed):
     say("samples_not_measured = %d" % (len(SEEDS) - len(done)))
     say("dc_ops = %d" % sim.n_ops)
     say("dc_ops_fallback = %d" % sum(sim.op_fallback[1:]))
+    say("dc_ops_stray = %d" % sim.op_stray)
     say("tran_runs = %d" % sum(sim.tran_level))
     say("tran_fallback_shunt = %d" % sum(sim.tran_level[1:-1]))
     say("tran_fallback_klu = %d" % sim.tran_level[-2])

@@ -26,6 +26,7 @@ MARGIN = 1.5                      # periods a run goes on past the last one need
 MARGIN_FIT = 0.5                  # the same where the expected f comes from a measured curve
 RC_MID = 128                      # recentring bank during the search
 OP_TIMEOUT = 120                  # s, one operating point in the server
+ICOMP_TOL = 1e-3                  # icomp of one band at two counts (1e-5 apart when both converge alike)
 LO, HI = (0, 0, 0), (3, 255, 15)  # the lowest and highest codes: the range rows
 FIXED = (1, 128, 8)               # middle code of the first curve
 # first guess of the start latency, only to place the first runs near each N's threshold (the
@@ -225,6 +226,7 @@ class Sim:
         self.servers = []
         self.tran_floor = 0
         self.op_dev = 0.0
+        self.op_stray = 0
         self.n_ops = 0
         self.op_fallback = [0] * (len(OP_LADDER) + 1)
         self.tran_level = [0] * len(TRAN_LADDER)
@@ -375,6 +377,14 @@ class OpServer:
             order = list(range(self.start, len(OP_LADDER))) + list(range(self.start))
             for lv in order:
                 v = self._one(lv, c)
+                if v is not None and self._stray(c, v):
+                    # the band DAC's current does not depend on the count: a point whose icomp leaves
+                    # the band's other points is a second solution of the .op (ss_hot: icomp 3 % low
+                    # at one count), so the next ladder step is tried
+                    self.sim.log("# %s: .op of rng %d band %d therm %d at ladder step %d gave icomp %.5g A against"
+                                 " %.5g A at the band's other counts; next step" % ((self.tag,) + c + (lv, v[1], self._band_icomp(c))))
+                    self.sim.op_stray += 1
+                    v = None
                 if v is None:
                     self.fails[lv] += 1
                     if lv == self.start and self.fails[lv] >= 2 and lv < len(OP_LADDER) - 2:
@@ -395,6 +405,14 @@ class OpServer:
             self._settle(miss)
         self.sim.t_ops += time.time() - t0
         return [self.memo[c] for c in codes]
+
+    def _band_icomp(self, code):
+        same = [v[1] for c, v in self.memo.items() if c[:2] == code[:2] and c != code]
+        return sorted(same)[len(same) // 2] if same else None
+
+    def _stray(self, code, v):
+        ref = self._band_icomp(code)
+        return ref is not None and abs(v[1] / ref - 1) > ICOMP_TOL
 
     def _settle(self, miss):
         ctl = []

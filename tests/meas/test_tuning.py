@@ -375,6 +375,21 @@ class OpLadder(unittest.TestCase):
         self.assertEqual(srv.settled, [(1, 5, 3)])
         self.assertEqual(sorted(lv for _, lv in srv.tried), list(range(len(sc.OP_LADDER))))
 
+    def test_second_solution_takes_the_next_step(self):
+        # icomp 3 % low at one count of a band at step 0: the point is taken from step 1
+        srv = self.server({(0, 9, 5): {0, 1}, (0, 9, 6): {0, 1}})
+        srv.sim.op_stray = 0
+
+        def one(lv, code):
+            srv.tried.append((code, lv))
+            low = code == (0, 9, 6) and lv == 0
+            return [1e-4 * (1 + code[2] / 100.0), 0.97e-5 if low else 1e-5]
+        srv._one = one
+        srv.get([(0, 9, 5)])
+        self.assertEqual(srv.get([(0, 9, 6)])[0][1], 1e-5)
+        self.assertEqual([lv for c, lv in srv.tried if c == (0, 9, 6)], [0, 1])
+        self.assertEqual(srv.sim.op_stray, 1)
+
     def test_start_never_moves_to_the_last_step(self):
         srv = self.server({})
         srv.get([(0, b, 0) for b in range(10)])
