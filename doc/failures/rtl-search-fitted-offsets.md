@@ -34,7 +34,12 @@ settles at 8.08, so the start lay 0.78 unit below the loop's landing. That error
 thermometer count's own effect on f at rng 2 (tuning-count-dependence.md, 0.69 unit at the 2 ps
 step) plus about 0.1 unit from the loop deck's 4 ps step. The loop locked at cycle 29 with TIE
 2.407 ps and spur -72.1 dBc. The margin of one cycle is thin, and the count dependence is the
-next thing to mend. N = 8 is reported with its run.
+next thing to mend.
+
+At N = 8 the bench now starts div 100 ps early. The search gives rng 0 band 88 and a start of
+9.152, 0.14 unit above the loop's landing of 9.008, yet the shift and the lock flag came at cycle
+51 (lock row missed, spur not measured). With the start that close, the miss lies in the
+acquisition from a phase error of this sign (review 4-19), not in the tables (1722 s wall).
 
 **Runs.** `python3 benches/tuning/gen_pkg.py --runs DIR` on the nominal runs of the five corners
 (`TUNING_SAMPLES=nominal signoff sim signoff/saatick.toml tuning --corner C`, tree b9158c1). Loop:

@@ -20,9 +20,9 @@ transients took 38 s against 25 s for the same three runs.
 
 | Corner | Wall (s) | CPU (s) | Tree |
 |---|---|---|---|
-| tt | 860 | 821 | df7c2e5 |
+| tt | 860 | 817 | df7c2e5 |
 | ss_cold | 1300 | 1300 | 6445260 |
-| ss_hot | 956 (first run, two samples not measured) | 799 | df7c2e5 |
+| ss_hot | 956 (first run, two samples not measured) | 797 | df7c2e5 |
 | ff_hot | 716 | 704 | df7c2e5 |
 | ff_cold | not run in full (nominal only: 295 s) | | b9158c1 |
 
