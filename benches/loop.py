@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""loop: the whole transistor IP in its loop, the logic in d_cosim, at one corner and N."""
 import json
 import math
 import os
+import resource
 import sys
 import time
 
@@ -13,9 +13,7 @@ import benchenv  # noqa: E402
 import loopmeas  # noqa: E402
 import transloop  # noqa: E402
 
-# lock by 30, then TIE over the last 10 cycles and spur over 32 to the end: 48 cycles (architecture.md
-# plans 64; 48 keeps the bench inside its 12-minute cap, doc/failures/loop-preroll-runtime.md)
-CYCLES = 48
+CYCLES = loopmeas.RUN_CYCLES
 
 
 def nmul_from_env(B):
@@ -103,32 +101,58 @@ def steps(paths):
     sys.exit(0 if ok else 1)
 
 
+class Clock:
+    """Wall and CPU seconds of each step; CPU counts the bench and its finished child processes."""
+
+    def __init__(self):
+        self.t0 = self.t = time.time()
+        self.c0 = self.c = self.cpu()
+
+    @staticmethod
+    def cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+    def step(self, name):
+        t, c = time.time(), self.cpu()
+        print("%s_wall_s = %.0f" % (name, t - self.t))
+        print("%s_cpu_s = %.0f" % (name, c - self.c))
+        self.t, self.c = t, c
+
+    def total(self):
+        print("run_time_s = %.0f" % (time.time() - self.t0))
+        print("cpu_time_s = %.0f" % (self.cpu() - self.c0))
+
+
 def main():
     if len(sys.argv) > 1 and sys.argv[1] == "--steps":
         steps(sys.argv[2:])
         return
     # every line reaches command.log as it is printed: a run stopped at the cap shows how far it got
     sys.stdout.reconfigure(line_buffering=True)
-    t_start = time.time()
-    phase = lambda what: print("# %s at %.0f s" % (what, time.time() - t_start))
+    clock = Clock()
     B = benchenv.Bench("loop")
     n = nmul_from_env(B)
     tmax = tmax_from_env(B)
+    phase0 = transloop.phase0_for(n)
+    print("loop_nmul = %d" % n)
+    print("loop_cycles = %d" % CYCLES)
+    print("loop_phase0_ps = %+.0f" % (phase0 * 1e12))
+
+    # one process at a time: signoff runs the benches side by side, one core each
     try:
         tl = transloop.TransLoop(B.root, B.header, B.netlist, B.run, B.corner, B.vdd, n, tmax)
-        tl.setup_start()
+        print(tl.setup())
     except (transloop.SimError, OSError) as e:
         B.fail(str(e))
-    phase("logic build for d_cosim started")
-    print("loop_nmul = %d" % n)
+    clock.step("build")
     print("loop_target_ghz = %.4f" % (tl.f_t / 1e9))
     print("loop_tmax_ps = %.3f" % (tl.tmax * 1e12))
     print("# solver: %s" % (tl.solver or "sparse (ngspice's own)"))
     print("# rc: %s" % ("rc7..rc0 from the logic" if tl.has_rc else "no rc ports in cells/saatick.sp"))
 
-    # the start: the band search's codes at this corner and N (review 3-2), beside the logic's build
-    t_s = time.time()
-    phase("band search started")
+    # BAND SEARCH
     c = search_codes(B, n, tl.tmax, lambda s: print("# search: %s" % s))
     print("search_rng = %d" % c["rng"])
     print("search_band = %d" % c["band"])
@@ -140,43 +164,33 @@ def main():
     else:
         print("# search: no thermometer count gives N x 300 MHz at this range and band")
     print("# search: %s" % c.get("source", "?"))
-    print("search_run_s = %.0f" % (time.time() - t_s))
+    clock.step("search")
     therm4 = int(round(c["start"] * 16))
     if not 0 <= therm4 <= 255:
         B.fail("the search's preset %.3f lies outside the THERM register (0..15.94)" % c["start"])
     codes = {"rng": int(c["rng"]), "band": int(c["band"]), "therm": therm4 / 16.0}
     if abs(codes["therm"] - c["start"]) > 1e-9:
         print("# the preset %.4f is written as %.4f (THERM is 4.4)" % (c["start"], codes["therm"]))
-    try:
-        print(tl.setup_wait())
-    except transloop.SimError as e:
-        B.fail(str(e))
-    phase("logic built")
 
-    # the release to div's first edge at those codes, beside the loop run's held pre-roll, which
-    # waits for it at the edge before cycle 0; then the loop: 100 ps, div late, at cycle 0; TIE,
-    # spur and power only in lock (review 3-3)
-    hl = None
+    # LATENCY AND LOOP
     try:
-        t_l = time.time()
-        hl = tl.loop_start(codes, CYCLES)
-        phase("loop run started (held pre-roll)")
         lat = tl.latency(dict(codes, therm=int(math.floor(codes["therm"]))))
         print("release_to_div_ps = %.1f" % (lat * 1e12))
         print("ref_clk_lag_ps = %.1f" % (tl.ref_lag * 1e12))
-        print("latency_run_s = %.0f" % (time.time() - t_l))
-        phase("latency measured; the loop run goes on from its hold")
-        t, w, t0, sched = tl.loop_finish(hl, lat)
+        clock.step("latency")
+        t, w, t0, sched = tl.loop(codes, lat, CYCLES, phase0=phase0)
         print("loop_cycle0_edge = %d" % sched["edge0"])
         print("loop_cycle0_ns = %.3f" % (t0 * 1e9))
-        print("loop_run_s = %.0f" % (time.time() - t_l))
-        phase("loop run done")
+        clock.step("loop")
         for k, v in sorted(tl.stats.items()):
             print("loop_%s = %d" % (k, v))
+        pe0, _ = loopmeas.check_start(t, w, t0, transloop.F_REF, B.vdd, phase0)
+        print("phase_error_cycle0_ps = %+.2f" % (pe0 * 1e12))
         figures, info, notes, pc = loopmeas.analyse(t, w, t0, n, transloop.F_REF, B.vdd, CYCLES)
     except (transloop.SimError, loopmeas.MeasError, OSError) as e:
-        transloop.TransLoop.spice_kill(hl)
         B.fail(str(e))
+
+    # FIGURES
     for k, v in info.items():
         if isinstance(v, str):
             print("# %s: %s" % (k, v))
@@ -195,6 +209,7 @@ def main():
         print("%s = %.4g" % (k, v))
     with open(os.path.join(B.run, "lock.json"), "w") as f:
         json.dump({"corner": B.corner, "nmul": n, "cycles": CYCLES, "tmax_ps": tl.tmax * 1e12,
+                   "phase0_ps": phase0 * 1e12,
                    "phase_error_ps": [None if not np.isfinite(x) else x * 1e12 for x in pc["phase_error"]],
                    "lock": pc["lock"], "tracking": pc["tracking"],
                    "therm_count": [float(x) for x in pc["therm_count"]],
@@ -202,9 +217,11 @@ def main():
                    "rc": [float(x) for x in pc["rc"]] if "rc" in pc else None,
                    "preset": dict(codes, landing=c.get("landing")), "figures": figures,
                    "shift_cycle": info.get("shift_cycle"), "lock_flag_cycle": info.get("lock_flag_cycle"),
+                   "tie_window": [info["tie_first_cycle"], info["tie_last_cycle"]],
+                   "spur_window": [info["spur_first_cycle"], info["spur_last_cycle"]],
                    "notes": notes}, f, indent=1)
     print("simulation_s = %.0f" % tl.sim_s)
-    print("run_time_s = %.0f" % (time.time() - t_start))
+    clock.total()
 
 
 if __name__ == "__main__":

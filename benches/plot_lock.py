@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the loop bench's lock transient: phase error and codes against reference cycle.
-
-usage: plot_lock.py RUN/lock.json OUT.png
-Reads the lock.json that benches/loop.py writes in its run folder; makes doc/lock_tt.png.
-"""
 import json
 import sys
 
@@ -29,6 +24,10 @@ def main():
         a1.axvline(lc, color="C3", ls="--", lw=1, label="tracking lock, cycle %d" % lc)
     if d.get("shift_cycle") is not None:
         a1.axvline(d["shift_cycle"], color="C1", ls=":", lw=1, label="gear shift, cycle %d" % d["shift_cycle"])
+    for key, color, label in (("spur_window", "C4", "spur window"), ("tie_window", "C5", "TIE window")):
+        if d.get(key):
+            first, last = d[key]
+            a1.axvspan(first, last + 1, color=color, alpha=0.08, label="%s, cycles %d..%d" % (label, first, last))
     a1.set_ylabel("phase error (ps)")
     a1.grid(alpha=0.3)
     a1.legend(fontsize=7, loc="upper right")

@@ -1,11 +1,12 @@
-"""Measurements of the loop bench, as specification.md defines them."""
 import os
 
 import numpy as np
 
+RUN_CYCLES = 64     # the lock row's run, from cycle 0
 F_TOL = 1e-4        # output frequency within 1e-4 of N x f_ref for TIE, spur and power
-TIE_LAST = 10       # TIE over the run's last 10 reference cycles
-SPUR_FROM = 32      # spur, duty and pulses from cycle 32 to the run's end
+TIE_LAST = 10       # TIE over cycles 54..63
+SPUR_FROM = 32      # spur, duty and pulses over cycles 32..63
+START_TOL = 5e-12   # cycle 0's phase error within 5 ps of the run's own
 
 
 # garbled or missing input: the bench fails with the reason (an unlocked run is not an error:
@@ -232,6 +233,35 @@ def qualify(lc, lock, trk, window, f_out, f_target, f_tol=F_TOL):
     return True, ""
 
 
+def check_start(t, w, t0, f_ref, vdd, phase0, tol=START_TOL):
+    """Cycle 0 must start phase0 (div minus ref_clk, of its sign) within tol, in the acquisition
+    gear. Returns (phase error, gear) at cycle 0; a start off either raises MeasError."""
+    t_ref = 1.0 / f_ref
+    for k in ("ref_clk", "div", "gear"):
+        if k not in w:
+            raise MeasError("start: no %s waveform" % k)
+    if not (np.isfinite(phase0) and abs(phase0) < t_ref / 4 and tol > 0):
+        raise MeasError("start: phase error %r or tolerance %r" % (phase0, tol))
+    r = crossings(t, w["ref_clk"], vdd / 2)
+    r = r[np.abs(r - t0) < t_ref / 4]
+    if len(r) != 1:
+        raise MeasError("start: %d ref_clk edges near cycle 0, one needed" % len(r))
+    d = crossings(t, w["div"], vdd / 2)
+    pe = phase_errors(r, d, t_ref)[0]
+    if not np.isfinite(pe):
+        raise MeasError("start: no single div edge within half a reference period of cycle 0")
+    tm = r[0] + t_ref / 2
+    if tm > t[-1]:
+        raise MeasError("start: the run ends inside cycle 0")
+    gear = bool(np.interp(tm, t, w["gear"]) > vdd / 2)
+    if abs(pe - phase0) > tol:
+        raise MeasError("start: cycle 0 begins at %+.1f ps of phase error, not %+.0f +- %.0f ps (div %s)"
+                        % (pe * 1e12, phase0 * 1e12, tol * 1e12, "late" if phase0 > 0 else "early"))
+    if gear:
+        raise MeasError("start: cycle 0 is in the tracking gear, not the acquisition gear")
+    return float(pe), gear
+
+
 def analyse(t, w, t0, nmul, f_ref, vdd, cycles, tol=10e-12):
     """The loop run's figures from its waveforms. w: dict of series on t (ref_clk, div, clk_out,
     lock, gear, cnt, integ, i_vdd); t0 about cycle 0's ref_clk edge. Returns (figures, info,
@@ -239,8 +269,8 @@ def analyse(t, w, t0, nmul, f_ref, vdd, cycles, tol=10e-12):
     reasons a figure was not measured."""
     t_ref = 1.0 / f_ref
     f_t = nmul * f_ref
-    if not cycles >= SPUR_FROM + TIE_LAST:
-        raise MeasError("a run of %r cycles leaves no spur window after cycle %d" % (cycles, SPUR_FROM))
+    if cycles != RUN_CYCLES:
+        raise MeasError("a run of %r cycles: the lock row's run is %d" % (cycles, RUN_CYCLES))
     TIE_WINDOW = (cycles - TIE_LAST, cycles)
     SPUR_WINDOW = (SPUR_FROM, cycles)
     for k in ("ref_clk", "div", "clk_out", "lock", "gear", "cnt", "integ", "i_vdd"):
@@ -267,6 +297,8 @@ def analyse(t, w, t0, nmul, f_ref, vdd, cycles, tol=10e-12):
     if lost:
         notes.append("%d of %d cycles had no single div edge within half a reference period" % (lost, cycles))
     lc, pe_mean = lock_cycle(pe, lock, trk, tol, 10)
+    info["tie_first_cycle"], info["tie_last_cycle"] = TIE_WINDOW[0], TIE_WINDOW[1] - 1
+    info["spur_first_cycle"], info["spur_last_cycle"] = SPUR_WINDOW[0], SPUR_WINDOW[1] - 1
     info["shift_cycle"] = next((c for c in range(cycles) if trk[c]), None)
     info["lock_flag_cycle"] = next((c for c in range(cycles) if lock[c]), None)
     info["phase_error_cycle0_ps"] = pe[0] * 1e12

@@ -28,7 +28,8 @@ T_EDGE = 5e-12             # ring_rst and div_rst fall in 5 ps
 SOLVER = ""
 TMAX = 4e-12               # max step: 55 steps a period at 4.5 GHz (>= 50 for frequency); the
                            # search's decks fail to start at 7.6 ps, so every N runs at 4 ps
-PHASE0 = 100e-12           # initial phase error of the lock row, div late
+PHASE0 = 100e-12           # initial phase error of the lock row (size)
+N_EARLY = 11               # div starts early at N = 8..N_EARLY and late above
 T_HOLD_LAT = 6e-9          # latency run: the DACs settle from power-up with the ring held
 RC_MID = 128
 
@@ -61,6 +62,12 @@ WAVES = ["ref_clk", "div", "clk_out", "lock", "gear", "cnt", "integ", "rc", "clk
 
 class SimError(RuntimeError):
     pass
+
+
+def phase0_for(nmul):
+    """The lock row's start: div 100 ps early at N = 8 and late at N = 15, so both signs of the
+    acquisition are run at every corner."""
+    return -PHASE0 if nmul <= N_EARLY else PHASE0
 
 
 def solver_for(corner):

@@ -27,13 +27,13 @@ def bump_at(t, cycle):
 
 
 def run(nmul=8, f_out=None, div_locked=True, pe=2e-12, mod=0.4e-12, lock_from=20, gear_from=15,
-        lock_gap=None, i_vdd=-0.15e-3, bump=None):
+        lock_gap=None, i_vdd=-0.15e-3, bump=None, mod_from=0):
     """A synthetic loop run: ref_clk at 300 MHz, div 2 ps late and clk_out at N x 300 MHz with
     0.4 ps of timing modulation at 300 MHz (locked), or an output off frequency."""
     f_t = nmul * FR
     f_out = f_t if f_out is None else f_out
     t = np.arange(0, T0 + (CYC + 1.5) * TR, 1e-12)
-    tm = t - mod * np.sin(2 * np.pi * FR * (t - T0))
+    tm = t - mod * np.sin(2 * np.pi * FR * (t - T0)) * (t >= T0 + mod_from * TR)
     if bump is not None:
         tm -= bump_at(t, bump)
     w = {"ref_clk": square(FR * (t - T0)), "clk_out": square(f_out * (tm - T0 - pe))}
@@ -199,22 +199,27 @@ if __name__ == "__main__":
 
 
 class RunLength(unittest.TestCase):
-    """The loop bench's 48-cycle run: TIE over cycles 38..47, spur from 32; a 1 ps bump at cycle
-    40 counts in TIE, one at 36 does not; a run too short for a spur window fails."""
+    """The lock row's run is 64 cycles: TIE over 54..63 and spur over 32..63, printed with the
+    figures; a run of another length is refused."""
 
-    def test_48_cycles(self):
+    def test_windows(self):
         t, w = run(8)
-        base = lm.analyse(t, w, T0, 8, FR, VDD, 48)[0]
-        self.assertEqual(base["lock_cycle"], 20)
-        t, w = run(8, bump=40)
-        inside = lm.analyse(t, w, T0, 8, FR, VDD, 48)[0]
-        t, w = run(8, bump=36)
-        outside = lm.analyse(t, w, T0, 8, FR, VDD, 48)[0]
-        self.assertGreater(inside["tie_pp_ps"], base["tie_pp_ps"] + 0.5)
-        self.assertAlmostEqual(outside["tie_pp_ps"], base["tie_pp_ps"], delta=0.05)
-        self.assertAlmostEqual(base["spur_dbc"], 20 * math.log10(math.pi * 8 * FR * 0.4e-12), delta=0.5)
+        fig, info, _, _ = analyse(t, w)
+        self.assertEqual((info["tie_first_cycle"], info["tie_last_cycle"]), (54, 63))
+        self.assertEqual((info["spur_first_cycle"], info["spur_last_cycle"]), (32, 63))
+        # a 1 ps bump in cycle 55 counts in TIE and one in cycle 50 does not
+        t, w = run(8, bump=55)
+        self.assertGreater(analyse(t, w)[0]["tie_pp_ps"], fig["tie_pp_ps"] + 0.5)
+        t, w = run(8, bump=50)
+        self.assertAlmostEqual(analyse(t, w)[0]["tie_pp_ps"], fig["tie_pp_ps"], delta=0.05)
+        # the spur reads modulation from cycle 32 on as over the whole run, and less from cycle 40 on
+        t, w = run(8, mod_from=32)
+        self.assertAlmostEqual(analyse(t, w)[0]["spur_dbc"], fig["spur_dbc"], delta=1e-6)
+        t, w = run(8, mod_from=40)
+        self.assertLess(analyse(t, w)[0]["spur_dbc"], fig["spur_dbc"] - 0.5)
 
-    def test_too_short(self):
+    def test_other_lengths_fail(self):
         t, w = run(8)
-        with self.assertRaises(MeasError):
-            lm.analyse(t, w, T0, 8, FR, VDD, 41)
+        for n in (48, 63, 65):
+            with self.assertRaisesRegex(MeasError, "64"):
+                lm.analyse(t, w, T0, 8, FR, VDD, n)
