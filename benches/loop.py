@@ -184,8 +184,7 @@ def main():
         clock.step("loop")
         for k, v in sorted(tl.stats.items()):
             print("loop_%s = %d" % (k, v))
-        pe0, _ = loopmeas.check_start(t, w, t0, transloop.F_REF, B.vdd, phase0)
-        print("phase_error_cycle0_ps = %+.2f" % (pe0 * 1e12))
+        loopmeas.check_start(t, w, t0, transloop.F_REF, B.vdd, phase0)
         figures, info, notes, pc = loopmeas.analyse(t, w, t0, n, transloop.F_REF, B.vdd, CYCLES)
     except (transloop.SimError, loopmeas.MeasError, OSError) as e:
         B.fail(str(e))
