@@ -18,8 +18,8 @@ deps:
 plotdeps: deps
 	@$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install --quiet matplotlib
 
-# the typical-corner loop under the project's configuration (its 12-minute cap: 522 to 571 s at tt
-# with six to eight other simulations on the machine, second session of issue 6)
+# the typical-corner loop under the project's configuration: 64 reference cycles, about 15 to 16
+# minutes with three to five other simulations on the machine
 lock:
 	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || (( $(N) < 8 || $(N) > 15 )); then \
 	  echo "make lock: N=$(N) is outside 8..15 (saatick multiplies the 300 MHz reference by N = 8 to 15); nothing was run or written" >&2; exit 2; fi
@@ -30,9 +30,10 @@ lock:
 
 # review 3-2: the loop's landing (the integral's mean over the last 10 cycles) at the bench's 4 ps step
 # against 1 ps and the 0.5 ps reference; it must lie within 0.1 unit of the 0.5 ps run's (about 0.8 ps
-# at N = 15 and 1.55 ps at N = 8 would: doc/failures/loop-deck-cost.md). The 0.5 ps leg takes about
-# an hour and stops at cycle 30 at N = 15 today (doc/failures/loop-fine-step-collapse.md): a missing
-# run fails the check. A configuration in build/ adds only patience. `make -j2 lock-step`.
+# at N = 15 and 1.55 ps at N = 8 would: doc/failures/loop-deck-cost.md). Over 64 cycles the 1 ps leg
+# takes about an hour and the 0.5 ps leg two or more, and the 0.5 ps leg stopped at cycle 30 at N = 15
+# (doc/failures/loop-fine-step-collapse.md): a missing run fails the check. A configuration in build/
+# adds only patience. `make -j2 lock-step`.
 STEPS_PS ?= 4 1 0.5
 LS := build/lock_step
 lock-step: $(foreach s,$(STEPS_PS),$(LS)/N$(N)_$(s)ps.json)
