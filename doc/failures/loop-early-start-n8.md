@@ -18,5 +18,13 @@ took until cycle 30 to return to 9.25, and the gear shift came at cycle 50.
 **Fix.** In the logic, not the bench. Learning must act on a frequency error, never on a pure phase
 slew (rtl/loopfilter.sv). The bench keeps both signs so the row shows the fix at every corner.
 
+**Not fixed yet.** The loop filter of commit 912ba21 (the slew steps from the integral's floor and
+ceiling, no frequency step within a pure phase slew) passes the logic bench's sweep of both signs on
+the model, but on the transistors the tt N = 8 run did not lock in 64 cycles. The integral again
+fell from 9.25 to 6.25 units by cycle 12, the phase overshot to +56 ps at cycle 24, and the loop
+was still slewing back (-16 to +15 ps) at the run's end, with no gear shift. N = 15 (div late)
+locked at cycle 25 on the same tree.
+
 **Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=8` and `--at nmul=15` on
-commit a4d59e6 (64 cycles).
+commit a4d59e6 (64 cycles), and the same on commit 2098e41 (the logic of 912ba21 and the cells with
+kit gates and break-before-make switches).
