@@ -26,5 +26,5 @@ was still slewing back (-16 to +15 ps) at the run's end, with no gear shift. N =
 locked at cycle 25 on the same tree.
 
 **Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=8` and `--at nmul=15` on
-commit a4d59e6 (64 cycles), and the same on commit 2098e41 (the logic of 912ba21 and the cells with
+commit a4d59e6 (64 cycles), and the same on commit c0798b2 (the logic of 912ba21 and the cells with
 kit gates and break-before-make switches).
