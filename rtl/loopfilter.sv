@@ -46,7 +46,7 @@ module loopfilter #(
     output logic [11:0] integ
 );
     logic [7:0]  acc;
-    logic        bb_q, run_q;
+    logic        bb_q, run_q, run_qq;
     logic [1:0]  g, g_d;
     logic [1:0]  nc, nc_d;
     logic        bst, bst_d;
@@ -61,7 +61,11 @@ module loopfilter #(
     logic [3:0]  head;
     logic        l_d, slew_d;
 
-    assign chg      = (bb ^ bb_q) & run_q;
+    // The first decision after the loop starts can predate div's first edge (a ring released with
+    // the loop, or a divider restarted under retention), so a sign change counts only between two
+    // decisions taken while the loop ran; otherwise a stale "up" advances the gear at cycle 1 and
+    // the slew learns a frequency step from a pure phase error of the other sign.
+    assign chg      = (bb ^ bb_q) & run_q & run_qq;
     assign runlen_d = !run ? 5'd0 : chg ? 5'd1 : (runlen == 5'd31) ? runlen : runlen + 5'd1;
 
     function automatic logic signed [14:0] toward(input logic [7:0] k, input logic up);
@@ -157,6 +161,7 @@ module loopfilter #(
             therm  <= 15'h7FFF;
             bb_q   <= 1'b0;
             run_q  <= 1'b0;
+            run_qq <= 1'b0;
             gear   <= 1'b0;
             g      <= 2'd0;
             nc     <= 2'd0;
@@ -171,6 +176,7 @@ module loopfilter #(
             for (int i = 0; i < 15; i++) therm[i] <= (count_d > 4'(i));
             bb_q   <= bb;
             run_q  <= run;
+            run_qq <= run_q;
             gear   <= gear_d;
             g      <= g_d;
             nc     <= nc_d;
