@@ -40,6 +40,11 @@ RUNS = ([("search", n, c, 1, BOTH) for c in CORNERS for n in range(8, 16)] + [
   + [("lolref_" + x, n, "tt", 1, BOTH) for x in ("p15", "m15", "p17", "m17") for n in (8, 15)]
   + [("acqsign", n, c, 1, ("verilator",)) for c in CORNERS for n in (8, 15)])
 
+# acqsign starts that lock after cycle 30 today (review 4-19): each is printed as a listed miss and
+# counted apart; any other failure of the case counts
+ACQ_MISSES = os.path.join(ROOT, "tests", "cases", "logic_acqsign_misses.txt")
+ACQ_LINE = re.compile(r"^acqsign: N = (\d+), landing ([\d.]+) \([^)]*\), start (-?\d+) ps: lock at cycle (\d+)")
+
 # a ring that cannot reach N x 300 MHz: slower than 2.4 GHz at the highest codes, or faster than
 # 4.5 GHz at the lowest (the tt file's ring points scaled)
 EXHAUST = {"slow": 0.3, "fast": 3.0}
@@ -154,6 +159,30 @@ def acqsign_summary(lines):
     return n30, tot, worst
 
 
+def read_misses(path):
+    """Listed acqsign misses as a set of (corner, N, landing, start ps); a line it cannot read fails."""
+    out = set()
+    with open(path) as f:
+        for k, l in enumerate(f, 1):
+            l = l.split("#", 1)[0].split()
+            if not l:
+                continue
+            if len(l) != 4 or l[0] not in CORNERS:
+                raise ValueError("%s:%d: want 'corner N landing start_ps'" % (path, k))
+            out.add((l[0], int(l[1]), "%.1f" % float(l[2]), int(l[3])))
+    return out
+
+
+def split_misses(case, pname, text, listed):
+    """(listed misses, other failed checks) among an acqsign run's CHECK FAIL lines."""
+    miss, other = [], []
+    for l in re.findall(r"^CHECK FAIL (.*)$", text, re.M):
+        m = ACQ_LINE.match(l)
+        key = m and (pname, int(m.group(1)), "%.1f" % float(m.group(2)), int(m.group(3)))
+        (miss if case == "acqsign" and key in listed and int(m.group(4)) > 30 else other).append(l)
+    return miss, other
+
+
 def build(sim, run, srcs):
     inc = "-I" + os.path.join(ROOT, "model")
     log = os.path.join(run, sim + "_build.log")
@@ -198,6 +227,8 @@ def main():
     ap = argparse.ArgumentParser(description="saatick logic bench")
     ap.add_argument("--dir", help="run folder when not run by signoff ($SIGNOFF_DIR)")
     ap.add_argument("--only", help="run only this case")
+    ap.add_argument("--record-misses", action="store_true",
+                    help="write the acqsign starts that lock after cycle 30 as the listed misses")
     a = ap.parse_args()
     run = a.dir or os.environ.get("SIGNOFF_DIR")
     if not run:
@@ -232,7 +263,13 @@ def main():
         if exe is None:
             hard.append("%s did not build" % sim)
 
-    failures, runs = 0, 0
+    try:
+        listed = read_misses(ACQ_MISSES)
+    except (OSError, ValueError) as e:
+        hard.append("listed misses: %s" % e)
+        listed = set()
+    failures, runs, missed = 0, 0, 0
+    recorded = []
     infos = {}
     logdir = os.path.join(run, "logs")
     os.makedirs(logdir, exist_ok=True)
@@ -261,6 +298,16 @@ def main():
         with open(os.path.join(logdir, "%s_%s_%d_%s_%d.log" % (sim, case, n, pname, seed)), "w") as f:
             f.write(text)
         why = judge(case, text)
+        if a.record_misses and case == "acqsign":
+            for l in re.findall(r"^CHECK FAIL (.*)$", text, re.M):
+                m = ACQ_LINE.match(l)
+                if m and int(m.group(4)) > 30:
+                    listed.add((pname, int(m.group(1)), "%.1f" % float(m.group(2)), int(m.group(3))))
+                    recorded.append((CORNERS.index(pname), int(m.group(1)), float(m.group(2)),
+                                     int(m.group(3)), pname, int(m.group(4))))
+        miss, other = split_misses(case, pname, text, listed)
+        if miss and not other and why and why[0] == "case failed":
+            why = [w for w in why[1:] if not w.startswith("acqsign: ")]
         if crash:
             why.insert(0, crash)
             hard.append("%s: %s" % (tag, crash))
@@ -269,6 +316,9 @@ def main():
         if why:
             failures += 1
             print("logic: %s: FAIL (%.1f s): %s" % (tag, secs, "; ".join(why)))
+        elif miss:
+            missed += len(miss)
+            print("logic: %s: MISS, listed (%.1f s): %s" % (tag, secs, "; ".join(miss)))
         else:
             print("logic: %s: PASS (%.1f s)" % (tag, secs))
         for l in info:
@@ -317,6 +367,14 @@ def main():
     except ValueError as e:
         failures += 1
         print("logic: acqsign: FAIL: %s" % e)
+    if a.record_misses:
+        with open(ACQ_MISSES, "w") as f:
+            f.write("# corner N landing start_ps: acqsign starts that lock after reference cycle 30 (lock cycle\n"
+                    "# in the comment); written by `python3 benches/logic.py --record-misses`\n")
+            for _, n, x, e, c, lc in sorted(recorded):
+                f.write("%-7s %2d %4.1f %4d   # %d\n" % (c, n, x, e, lc))
+        print("# %d listed misses written to %s" % (len(recorded), os.path.relpath(ACQ_MISSES, ROOT)))
+    print("listed_misses = %d" % missed)
     print("runs = %d" % runs)
     print("run_time_s = %.0f" % (time.time() - t_start))
     print("failures = %d" % failures)

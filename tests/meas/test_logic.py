@@ -145,3 +145,39 @@ class ScaledParams(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ListedMisses(unittest.TestCase):
+    LATE = "CHECK FAIL acqsign: N = 8, landing 3.0 (3.012), start -130 ps: lock at cycle 33 at 3655.4 ns\n"
+    OTHER = "CHECK FAIL acqsign: landing 3.0, start -130 ps: lock dropped\n"
+
+    def read(self, text):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as f:
+            f.write(text)
+        try:
+            return logic.read_misses(f.name)
+        finally:
+            os.unlink(f.name)
+
+    def test_a_listed_start_is_a_miss(self):
+        listed = self.read("# corner N landing start\ntt 8 3.0 -130   # 33\n")
+        self.assertEqual(logic.split_misses("acqsign", "tt", self.LATE, listed), ([self.LATE[11:-1]], []))
+
+    def test_another_corner_or_start_is_a_failure(self):
+        for row in ("ss_hot 8 3.0 -130\n", "tt 8 3.0 130\n", "tt 15 3.0 -130\n", "tt 8 4.5 -130\n"):
+            miss, other = logic.split_misses("acqsign", "tt", self.LATE, self.read(row))
+            self.assertEqual((miss, len(other)), ([], 1), row)
+
+    def test_a_dropped_lock_is_never_a_miss(self):
+        listed = self.read("tt 8 3.0 -130\n")
+        miss, other = logic.split_misses("acqsign", "tt", self.LATE + self.OTHER, listed)
+        self.assertEqual((len(miss), len(other)), (1, 1))
+
+    def test_only_the_acqsign_case_has_misses(self):
+        listed = self.read("tt 8 3.0 -130\n")
+        self.assertEqual(logic.split_misses("sweep", "tt", self.LATE, listed)[0], [])
+
+    def test_a_garbled_list_fails(self):
+        for text in ("tt 8 3.0\n", "nokit 8 3.0 -130\n", "tt eight 3.0 -130\n"):
+            with self.assertRaises(ValueError):
+                self.read(text)
