@@ -24,6 +24,7 @@
 | 852f6be and 2098e41 (new cells) | ss_cold and ff_cold, N = 8 and 15 | the band search fails before the loop: its held starts' `.op` fails (trouble node xosc.xring.xb.pd1) and its start from zero at half the step does not settle ictrl within 16 ns (-0.00242 at ss_cold, -0.00033 at ff_cold) |
 | 2098e41, smallest deck (new cells, ff_cold N = 8 codes) | supply ramp of 0.2 ns and `uic` | stops at 0.346 ns (trouble node xip.xbias.nd) |
 | 2098e41, smallest deck | supply ramp of 2 ns and `uic` | passes the first reference edge, stops at the second (3.679 ns) |
+| 2098e41, the whole latency deck | 2 ps maximum step | runs its 8.33 ns through the release and the divider's first edges |
 | new cells with the tuning bench's rewritten search (df7c2e5), outside the project's history | ss_cold N = 15 | search rng 2, band 210, landing 1.228; cycle 0 at +100.3 ps; the loop run reaches its end with no step failure; not locked in 64 cycles (shift and lock flag at cycle 29, the last 10 cycles 15.4 ps p-p) |
 
 We bisected the solved start at ff_cold piece by piece at -40 C. The refbuf, the StrongARM with the
@@ -39,7 +40,8 @@ the supply ramp with `uic` stays as the loop deck's start.
   at cycle 0 is gone with the new cells. The run does not lock because the search lands the loop at
   1.2 units, below the landing row's 3, where the acquisition has no headroom downward.
 - At ff_cold the new cells still stop at the reference edges on the smallest deck, from either
-  supply ramp. A 2 ps step passes them, at about twice the run's cost.
+  supply ramp. A 2 ps step runs the whole latency deck, but the loop run would cost about twice as
+  much, and the search's ring would no longer be the loop's own (review 3-2).
 
 **Next.** Take the rewritten search, then rerun ff_cold N = 8 and 15 through the bench. At ss_cold
 the landing must come back inside 3..12 before the lock row can be judged there.
