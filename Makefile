@@ -18,8 +18,8 @@ deps:
 plotdeps: deps
 	@$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install --quiet matplotlib
 
-# the typical-corner loop under the project's configuration: 64 reference cycles, about 15 to 16
-# minutes with three to five other simulations on the machine
+# the typical-corner loop under the project's configuration: 64 reference cycles, 27 to 38 minutes
+# with five to nine other simulations on the machine
 lock:
 	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || (( $(N) < 8 || $(N) > 15 )); then \
 	  echo "make lock: N=$(N) is outside 8..15 (saatick multiplies the 300 MHz reference by N = 8 to 15); nothing was run or written" >&2; exit 2; fi

@@ -26,6 +26,7 @@
 | 2098e41, smallest deck | supply ramp of 2 ns and `uic` | passes the first reference edge, stops at the second (3.679 ns) |
 | 2098e41, the whole latency deck | 2 ps maximum step | runs its 8.33 ns through the release and the divider's first edges |
 | new cells with the tuning bench's rewritten search (df7c2e5), outside the project's history | ss_cold N = 15 | search rng 2, band 210, landing 1.228; cycle 0 at +100.3 ps; the loop run reaches its end with no step failure; not locked in 64 cycles (shift and lock flag at cycle 29, the last 10 cycles 15.4 ps p-p) |
+| the same | ff_cold N = 8 | search rng 0, band 71, landing 8.70; the latency run stops at 3.679 ns, at the second reference edge (trouble node xip.xbias.g0) |
 
 We bisected the solved start at ff_cold piece by piece at -40 C. The refbuf, the StrongARM with the
 retiming flop, and the DAC chain into the held oscillator each solve. The held divider alone does
@@ -43,8 +44,10 @@ the supply ramp with `uic` stays as the loop deck's start.
   supply ramp. A 2 ps step runs the whole latency deck, but the loop run would cost about twice as
   much, and the search's ring would no longer be the loop's own (review 3-2).
 
-**Next.** Take the rewritten search, then rerun ff_cold N = 8 and 15 through the bench. At ss_cold
-the landing must come back inside 3..12 before the lock row can be judged there.
+**Next.** At ff_cold the cells where Newton fails at the reference edges (refbuf's Schmitt stage,
+the StrongARM and the divider's first cell) must solve at 4 ps, or the bench needs a shorter step
+there and a longer cap. At ss_cold the landing must come back inside 3..12, and the search must start
+without an operating point that the new cells do not reach, before the lock row can be judged.
 
 **Runs.** `signoff sim signoff/saatick.toml loop --corner ss_cold --at nmul=15` and `--corner ff_cold
 --at nmul=8` on a4d59e6, and at both cold corners and both N on 852f6be and 2098e41. The smallest deck
