@@ -34,10 +34,24 @@ cut, because every remaining lever moves a figure or saves less than 5 %:
 - Tolerances save under 5 %, KLU stopped runs at cycle 0, and a longer step moves the landing
   (loop-deck-cost.md).
 
-**Result.** The bench's `minutes` is set from the worst run of the corner sweep (see the datasheet),
-and it is above the plan's 20 minutes. Only fewer devices evaluated at every point would bring it
-back, for instance plain wires on the static codes or a smaller divider and thermometer DAC.
+**Result.** The corner sweep on commits c0798b2 (tt) and 2098e41 (the others), which differ only in
+this bench's `minutes`, ran three of our simulations beside five to eight others:
+
+| Corner, N | search | latency | loop run | whole run, wall / CPU |
+|---|---|---|---|---|
+| tt, 15 | 110 s | 79 s | 2070 s | 2277 / 1916 s |
+| tt, 8 | 154 s | 85 s | 1845 s | 2104 / 1737 s |
+| ss_hot, 15 | 99 s | 41 s | 1639 s | 1793 / 1793 s |
+| ss_hot, 8 | 61 s | 39 s | 1519 s | 1627 / 1627 s |
+| ff_hot, 15 | 48 s | 34 s | 1697 s | 1791 / 1790 s |
+| ff_hot, 8 | 61 s | 36 s | 1356 s | 1462 / 1461 s |
+
+The cold corners stopped in the band search within minutes. The bench's `minutes` is 57, 1.5 times
+the longest run (2277 s), against the 20 minutes planned. Only fewer devices evaluated at every
+point would bring it back, for instance plain wires on the static codes or a smaller divider and
+thermometer DAC.
 
 **Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=15` and `--at nmul=8` on commit
-a4d59e6, and `signoff sim` of a configuration that includes signoff/saatick.toml with `patience = 3`,
-tt N = 15, on commit 852f6be.
+a4d59e6, `signoff sim` of a configuration that includes signoff/saatick.toml with `patience = 3`,
+tt N = 15, on commit 852f6be, and the sweep's `signoff sim signoff/saatick.toml loop --corner C --at
+nmul=N` at the hot corners and tt.
