@@ -3,7 +3,7 @@
 **What broke.** The lock row's run is 64 reference cycles (TIE over cycles 54..63, spur over
 32..63, review 4-1). The bench ran 48 cycles until now, so a loop that drifted off after cycle 47
 still passed. At 64 cycles and one simulator at a time (review 4-7), every run we made took 15 to
-27 minutes. The bench's `minutes` must be 1.5 times its worst measured time, and the plan allows 20
+38 minutes. The bench's `minutes` must be 1.5 times its worst measured time, and the plan allows 20
 for every bench except glitch.
 
 **Where the time goes.** The bench prints the wall and CPU time of each step. Runs of `signoff sim
@@ -29,8 +29,8 @@ about 40 to 55 s at tt, but it takes one core as signoff expects. Nothing in the
 cut, because every remaining lever moves a figure or saves less than 5 %:
 - The held pre-roll (cycle 0 at 20.05 ns, about 5 % of the iterations) was already shortened once
   (loop-preroll-runtime.md). Shortening it again changes how long the DACs settle before the release.
-- The latency run (26 to 47 s) sets cycle 0's phase error, which the start check holds to 5 ps.
-- The band search (49 to 145 s) is the product's own start (review 3-2).
+- The latency run (26 to 85 s) sets cycle 0's phase error, which the start check holds to 5 ps.
+- The band search (48 to 154 s) is the product's own start (review 3-2).
 - Tolerances save under 5 %, KLU stopped runs at cycle 0, and a longer step moves the landing
   (loop-deck-cost.md).
 
