@@ -3,7 +3,7 @@
 **What broke.** The lock row's run is 64 reference cycles (TIE over cycles 54..63, spur over
 32..63, review 4-1). The bench ran 48 cycles until now, so a loop that drifted off after cycle 47
 still passed. At 64 cycles and one simulator at a time (review 4-7), every run we made took 15 to
-27 minutes. The bench's `minutes` must be 1.5 times its worst measured time, and the plan allows 20
+38 minutes. The bench's `minutes` must be 1.5 times its worst measured time, and the plan allows 20
 for every bench except glitch.
 
 **Where the time goes.** The bench prints the wall and CPU time of each step. Runs of `signoff sim
@@ -29,15 +29,29 @@ about 40 to 55 s at tt, but it takes one core as signoff expects. Nothing in the
 cut, because every remaining lever moves a figure or saves less than 5 %:
 - The held pre-roll (cycle 0 at 20.05 ns, about 5 % of the iterations) was already shortened once
   (loop-preroll-runtime.md). Shortening it again changes how long the DACs settle before the release.
-- The latency run (26 to 47 s) sets cycle 0's phase error, which the start check holds to 5 ps.
-- The band search (49 to 145 s) is the product's own start (review 3-2).
+- The latency run (26 to 85 s) sets cycle 0's phase error, which the start check holds to 5 ps.
+- The band search (48 to 154 s) is the product's own start (review 3-2).
 - Tolerances save under 5 %, KLU stopped runs at cycle 0, and a longer step moves the landing
   (loop-deck-cost.md).
 
-**Result.** The bench's `minutes` is set from the worst run of the corner sweep (see the datasheet),
-and it is above the plan's 20 minutes. Only fewer devices evaluated at every point would bring it
-back, for instance plain wires on the static codes or a smaller divider and thermometer DAC.
+**Result.** The corner sweep on commits c0798b2 (tt) and 2098e41 (the others), which differ only in
+this bench's `minutes`, ran three of our simulations beside five to eight others:
+
+| Corner, N | search | latency | loop run | whole run, wall / CPU |
+|---|---|---|---|---|
+| tt, 15 | 110 s | 79 s | 2070 s | 2277 / 1916 s |
+| tt, 8 | 154 s | 85 s | 1845 s | 2104 / 1737 s |
+| ss_hot, 15 | 99 s | 41 s | 1639 s | 1793 / 1793 s |
+| ss_hot, 8 | 61 s | 39 s | 1519 s | 1627 / 1627 s |
+| ff_hot, 15 | 48 s | 34 s | 1697 s | 1791 / 1790 s |
+| ff_hot, 8 | 61 s | 36 s | 1356 s | 1462 / 1461 s |
+
+The cold corners stopped in the band search within minutes. The bench's `minutes` is 57, 1.5 times
+the longest run (2277 s), against the 20 minutes planned. Only fewer devices evaluated at every
+point would bring it back, for instance plain wires on the static codes or a smaller divider and
+thermometer DAC.
 
 **Runs.** `signoff sim signoff/saatick.toml loop --corner tt --at nmul=15` and `--at nmul=8` on commit
-a4d59e6, and `signoff sim` of a configuration that includes signoff/saatick.toml with `patience = 3`,
-tt N = 15, on commit 852f6be.
+a4d59e6, `signoff sim` of a configuration that includes signoff/saatick.toml with `patience = 3`,
+tt N = 15, on commit 852f6be, and the sweep's `signoff sim signoff/saatick.toml loop --corner C --at
+nmul=N` at the hot corners and tt.
