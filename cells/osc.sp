@@ -15,7 +15,7 @@
 * osc-retention-release-runt.md): the retention stage freezes cleanly at any phase, but a release
 * while its input is about to fall cuts the first high pulse (2.5 % of 222.2 ps at tt, phase 0.871).
 * clk_retain must therefore change only at a safe phase of fb, e.g. through flops clocked by fb, in
-* the clock-stop logic that the next issue builds.
+* the clock-stop logic (rtl/clkstop.sv).
 .subckt osc vdd vss ictrl ring_rst clk_dis clk_retain fb clk_out
 Xring vdd vss ictrl ring_rst clk_dis fb ictrl_n ictrl_p ring
 Xfbb vdd vss fb fbx outbuf

@@ -2,7 +2,8 @@ saatick review table
 ====================
 
 Every finding of the design reviews: the review of the plan (R1 to R12), the second review (2-1 to
-2-4) and the review of the first loop (3-1 to 3-10), from *saatick design review of the plan*
+2-4), the review of the first loop (3-1 to 3-16), the review of the logic, model and corners (4-1 to
+4-19) and the review of the revised plan (5-1 to 5-5), from *saatick design review of the plan*
 (``design-review.md``). Severity: **high** breaks a row of the specification, **medium** breaks it at
 some corners or seeds or hides a miss, **low** costs margin or time. A figure names its run by command, corner
 and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items are in ``signoff/pending``.
@@ -110,7 +111,7 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - the retiming flop named was the wrong edge and its polarity unstated
      - high
      - DFFLQNx1_ASAP7_75t_R, bb = QN
-     - planted swap ``tests/faults/bb_polarity_swap.patch`` on ``lock_typical``: the clean loop now
+     - planted swap ``tests/cases/faults/bb_polarity_swap.patch`` on ``lock_typical``: the clean loop now
        locks at tt within its cap (23 / 29 at N = 15 / 8), so the CI run judges the fault (README)
    * - 2-1
      - the loop cannot follow supply or temperature drift after lock (1.16 units/mV, 0.91 units/C)
@@ -228,3 +229,172 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
        (``benches/lib/searchrtl.py``)
      - ``tuning`` at five corners through the harness; ``make -C rtl search`` (6 passed, the guard's
        moves among them, tree of bbe708d)
+
+   * - 3-11
+     - random jitter about 23 ps at 4.5 GHz, the current chain in weak inversion
+     - high
+     - taken up by 4-14 (the noise redesign of the oscillator's current)
+     - ``model`` rj_ps 21.2 to 25.4 ps (estimates) at five corners; open (``random_jitter``)
+   * - 3-12
+     - the ring's bias head as single devices: ring sigma 10 % at fixed ictrl
+     - medium
+     - banks of unit cells (the ring redesign of 3-6)
+     - ``tuning`` seed spread 0.969..1.023 at tt (tree of 4ea9220)
+   * - 3-13
+     - ff_hot at the lowest code ran at 2.431 GHz
+     - high
+     - the bias's CTAT branch and the ring redesign
+     - ``tuning`` on the whole chain: f_min 2.038 GHz at ff_hot (tree of df7c2e5)
+   * - 3-14
+     - one seed gave 96 ps pulses (43.2 % of 222.2 ps) at ff_cold
+     - medium
+     - starving devices banked (3-6); every seed in the glitch bench
+     - open until the glitch bench is built (``runt_free``)
+   * - 3-15
+     - the cold-corner transients failed in the TSPC divider's operating point
+     - medium
+     - held starts from zero (3-5); the held divider has no DC path at -40 C
+       (``doc/failures/div-op-convergence.md``)
+     - ``tuning`` at ss_cold runs through its search on the whole chain; the loop at the cold corners
+       is open (``doc/attempts/lock-4.md``)
+   * - 3-16, 4-18
+     - an ideal bridge drove the proportional units; the tdac's unit switches made before they broke
+     - high
+     - prop_s and prop_l from kit AND2x2 gates on bb and the logic's enable flops (``prop_en_s``,
+       ``prop_en_l``); every other code through a kit HB1xp67 buffer; every tdac switch breaks before
+       it makes (cross-coupled interlock, ``cells/tdac.sp``)
+     - ``make tdac`` at ss_cold on the search's N = 8 codes: unit-line excursion 28.1 mV before, 16.0 mV
+       after (prop edges 13.2 to 7.3 mV), 0 unit-state errors; ``loop`` tt N = 15 / 8 locks at 29 / 32
+       on the merged tree; the deck costs 1.47 times as much an iteration
+       (``doc/failures/loop-deck-kit-parasitics.md``)
+   * - 4-1
+     - the loop run was 48 reference cycles, TIE over 38..47
+     - high
+     - 64 cycles, TIE over 54..63, spur over 32..63; ``loopmeas.analyse`` refuses any other length
+     - ``tests/meas/test_loop_analyse.py`` (run length); ``loop`` prints its windows
+   * - 4-2
+     - the lock row's start was not checked
+     - medium
+     - the run fails unless cycle 0 is 100 +- 5 ps of the run's sign in the acquisition gear
+       (``loopmeas.check_start``)
+     - ``tests/meas/test_loop_start.py`` on ``tests/cases/loop_start/`` (a good start passes; +107.9,
+       -99.1 of the wrong sign and -106.5 ps fail); ``loop`` tt cycle 0 at +100.7 and -99.4 ps
+   * - 4-3
+     - ``invariant_failures`` left out the noise-on model runs
+     - high
+     - every model run counted
+     - ``model`` at five corners: 2, 3, 45, 1, 0 (tt, ss_cold, ss_hot, ff_cold, ff_hot), all in the
+       noise-on N = 15 transfer runs (``doc/failures/model-noise-runt-n15.md``); open (``invariants``)
+   * - 4-4
+     - the range rows came from an ideal current into icomp and a curve extended 10 %
+     - high
+     - every frequency from a transient of the whole chain at the code; f_min and f_max at the extreme
+       codes; no replica, no extrapolation; the loop's start from the same chain
+     - ``tuning`` f_min 1.851 / 1.721 / 1.741 / 2.038 GHz and f_max 6.477 / 5.762 / 5.474 / 6.983 GHz
+       at tt / ss_cold / ss_hot / ff_hot (trees of df7c2e5 and 6445260)
+   * - 4-5
+     - the product RTL held offsets fitted to the loop bench's time-step error
+     - high
+     - the search tables generated from the tuning bench's nominal runs at five corners
+       (``benches/tuning/gen_pkg.py``, ``make search-tables``)
+     - ``loop`` tt N = 15 / 8: 29 / 32 without the fitted values (``doc/attempts/lock-5.md``)
+   * - 4-6
+     - the circuit fault aimed at bandwidth, which no run prints
+     - medium
+     - ``circuit_banddac_bit5_cells``: bit 5 of the band DAC built of 6 cells instead of 62, aimed at
+       cold_start
+     - ``model`` tt: cold_start 10.00 us against 2.48 us clean (faulted copy)
+   * - 4-7
+     - caps exceeded on a loaded machine; benches started several simulators at once
+     - medium
+     - one simulator process a bench run (loop, model, tuning); ``minutes`` from measured times
+     - measured: loop 1041 to 2277 s, tuning 716 to 1300 s, model 484 to 691 s; the loop's and
+       tuning's minutes exceed the plan's 20 (``doc/failures/loop-64-cycle-runtime.md``,
+       ``tuning-runtime-chain.md``); open (``review-R10``)
+   * - 4-8
+     - 105 files named the work's sessions, helpers, lead, issues or machine paths
+     - low
+     - runs named by command, corner and commit
+     - ``git grep -lIiE "/work/|/tmp/|lead's|helper|\bsessions?\b|\bissue [0-9]"`` lists no file but this table, whose row quotes the pattern
+   * - 4-9
+     - a register write on a state's exit edge was lost
+     - medium
+     - the write stays pending on the exit edge (``rtl/seq.sv``)
+     - logic bench ``wexit_*`` in seven states at 0, 1 and 2 edges (the old logic fails reset, retain
+       and sleep at offset 0)
+   * - 4-10, 5-3
+     - no loss of lock after a fallback with the reference 1.5 to 1.7 % off; a free-running count
+       window sees a release's settling
+     - medium
+     - the count check runs whenever the loop runs, on windows that begin after it starts
+       (``rtl/lockdet.sv``)
+     - logic bench ``lolref_{p,m}{15,17}`` at N = 8 and 15; ``search`` with auto-relock: no loss of lock
+       in 80 cold starts and N changes
+   * - 4-11
+     - a stop held through a search never handed the retention shift back
+     - medium
+     - the shift is taken whenever the loop runs with the stop seen, and given back at the release
+     - logic bench ``stopheld``: the integral moves -407 / -198 (1/256 unit) against -391 / -198 in the
+       table, clk_out -81 / +8 ppm at the release (620 ppm fast before)
+   * - 4-12
+     - the stop flops' delay window was unconstrained
+     - medium
+     - the model bench runs the invariants at both ends of the window; the flow must hold fb to
+       clk_retain between 35 and 105 ps (``doc/failures/model-clkstop-window.md``)
+     - ``model``: 0 invariant failures at both ends at five corners; the flow's constraint is open
+       (``clkstop-window``)
+   * - 4-13
+     - the match compared two loops stepped from different logic states
+     - high
+     - taken up by the noise redesign (match bench from the transistor run's logic state)
+     - open (``match_phase_step``, ``match_frequency_step``)
+   * - 4-14
+     - the current chain's noise: 21 to 25 ps, the model loop loses lock under its own noise
+     - high
+     - architecture.md's noise section (line filter, chain at 16 x, ring at 2 to 4 x)
+     - open (``random_jitter``, ``bandwidth``)
+   * - 4-15
+     - the band DAC's cells in weak inversion: the MSB carry is 9.7 units sigma
+     - high
+     - degenerated cells and a neighbouring-range retry, with the noise redesign
+     - open (``landing_low``, ``landing_high`` at ss_cold)
+   * - 4-16
+     - ringbias's 250 ohm resistor filters nothing and adds noise
+     - low
+     - removed, with the noise redesign
+     - open (``random_jitter``)
+   * - 4-17
+     - the retention stage's hold was tied low, so power-up low rested on leakage
+     - medium
+     - ``cells/por.sp`` drives the retention stage's hold from power-on reset
+     - ``make powerup`` on a 2 ns supply ramp: clk_out at most 0.34 to 1.26 % of the supply from 0.35 V
+       on at five corners (100.5 % at ss_cold before); the hold releases at 3.2 to 5.4 ns
+   * - 4-19
+     - from a phase error of the other sign frequency learning wound the integral down during the slew
+     - high
+     - the slew does not learn and keeps its term inside the thermometer; a sign change counts only
+       between two decisions taken while the loop ran
+       (``doc/failures/rtl-acquisition-either-sign.md``, ``rtl-acquisition-stale-first-decision.md``)
+     - ``loop`` tt: N = 15 (late) 29, N = 8 (early) 32, open; logic bench ``acqsign``: 228 of 420
+       starts by cycle 30, the rest listed misses (``tests/cases/logic_acqsign_misses.txt``);
+       ``doc/attempts/lock-5.md``
+   * - 5-1
+     - a proportional step of 1.5 x the walk gives a loop gain above 1
+     - high
+     - a net tracking step near 0.5 x the walk, with the noise redesign
+     - open (``bandwidth``)
+   * - 5-2
+     - a filter capacitor switched in from 0 V pushes cold start past 3 us
+     - high
+     - the capacitor held on a replica of the tdac's input diode, with the noise redesign
+     - open (no line filter yet)
+   * - 5-4
+     - fixed degeneration resistors cannot hold the band DAC's stack over a 3.1 x current spread
+     - medium
+     - degeneration switched with rng, or larger cells, with the noise redesign
+     - open (``landing_*``)
+   * - 5-5
+     - the 16 x chain in unchanged instances repeats a failed operating point at -40 C
+     - medium
+     - ``.op`` and ``.noise`` of the scaled chain at the cold corners first, from nodesets of the 1 x point
+     - open (with the noise redesign)

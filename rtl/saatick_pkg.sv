@@ -60,7 +60,7 @@ package saatick_pkg;
     localparam logic [11:0] ACQ_BELOW = 12'd64;
     // the logic's own lag of the search decision, ps (case 2-4): an ESTIMATE from the flow's
     // ASAP7 RVT Liberty (rtl/logic_delay.py: release flop, inverter and buffer, div tree, counter
-    // flop and inverter, synchroniser setup) at TT, SS and FF, until issue 8 routes the paths
+    // flop and inverter, synchroniser setup) at TT, SS and FF, until the flow routes the paths
     /* verilator lint_off UNUSEDPARAM */
     localparam int unsigned LOGIC_DELAY_PS    = 219;
     localparam int unsigned LOGIC_DELAY_SS_PS = 310;

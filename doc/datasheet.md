@@ -94,7 +94,7 @@ README.md and signoff/pending); "before 4ea9220" is an earlier copy of the tree 
 | model tt (final) | cold_start 2.268 us (N = 8), bandwidth 17.13 MHz (N = 8; 16.57 at N = 15), invariant_failures 0, rj 28.19 ps estimate (DACs 27.9, ring 4.03, divider 0.27, BBPD + refbuf 0.06), drift ramps: lock held, rc 111..150; 4 % jump: lock dropped after 261 cycles; holdover +117.8 ppm; model f against the whole chain -0.23 % | final, 428 s |
 | model ss_hot, ff_hot | cold_start 2.272, 2.265 us; bandwidth 16.98, 22.27 MHz; invariant_failures 88 (ss_hot: a 29.5 ps clk_out pulse at each retention release in the model), 0; drift: lock lost for about 11,000 of 36,000 cycles at both | before 4ea9220, 282 s, 303 s |
 | match tt N = 8 | phase_step_err_pct 62.0, freq_step_err_pct 85.3; two transistor runs of about 17 minutes each | `match_bench` of benches/model.py run alone, not through signoff, before 4ea9220 |
-| logic | failures 0 over 105 runs (Verilator and Icarus, five corner parameter sets); landings 4.08..8.77 units; with tests/faults/logic_window_first_edge.patch: failures 100 | `python3 benches/logic.py`, final, 185 s |
+| logic | failures 0 over 105 runs (Verilator and Icarus, five corner parameter sets); landings 4.08..8.77 units; with tests/cases/faults/logic_window_first_edge.patch: failures 100 | `python3 benches/logic.py`, final, 185 s |
 | rtl | `make -C rtl test` 158 passed, 0 failed; `make -C rtl yosys` 2024 cells, 268 flops, no latches; `make -C rtl acq`: every landing error of +-5 units locks within 180 cycles, by cycle 30 for -1.25..+0.5 units at 100 ps | before 4ea9220 |
 | ring (block runs) | 4.5 GHz at about 217 uA of ictrl (tt); seed spread 0.969..1.023 of nominal; ring + DACs + divider + outbuf 0.55 mW at 4.5 GHz; f at fixed codes drifts 6.5 % (tt) to 9.4 % (ff) over the supply and temperature window; rcdac LSB 0.95..0.97 unit, +-12.5 % of ictrl; rc carry 127 to 128: edges 7.1 ps late, no runt | scratch block runs before 4ea9220, not kept |
 | jitter, ring alone, tt (before the redesign) | 4.5 GHz: 0.98 ps rms cycle jitter, L(1 MHz) -66.7 dBc/Hz | before 4ea9220 |
