@@ -19,11 +19,8 @@
 .subckt osc vdd vss ictrl ring_rst clk_dis clk_retain fb clk_out
 Xring vdd vss ictrl ring_rst clk_dis fb ictrl_n ictrl_p ring
 Xfbb vdd vss fb fbx outbuf
-Xret vdd vss fbx clko clk_retain por ret_nc ictrl_n ictrl_p cgate
+Xret vdd vss fbx clko clk_retain vss ret_nc ictrl_n ictrl_p cgate
 Xout vdd vss clko clk_out outbuf
-* the retention stage holds clk_out low from power-on until the logic's reset sets clk_retain
-Xpor vdd vss por por
 Cw_fbx fbx vss {cwire_osc*cscale}
 Cw_clko clko vss {cwire_osc*cscale}
-Cw_por por vss {cwire_osc*cscale}
 .ends osc

@@ -54,3 +54,7 @@ cell gives 8.1 mV and 3.3 mV with no state errors and 81 mV of overlap.
 **Runs.** `signoff sim build/tdac/cfg.toml tdac --corner ss_cold` (the configuration that `make tdac`
 writes), on ae5003a and, for the rows marked before, on 2455d0f with the same bench files; the ideal
 drive with `--at drive=0`; ff_hot with `--corner ff_hot` on ae5003a.
+
+**Taken back.** The interlocked tdac left the oscillator's current chain without an operating point
+at -40 C, so it is not in the tree (`doc/failures/tdac-interlock-cold-op.md`). The switches are the
+make-before-break ones of 2455d0f again, with the kit drive of the top, and finding 4-18 stays open.
