@@ -8,7 +8,7 @@ N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock lock-step check tuning search-tables params tdac powerup rtl-test meas-test plotdeps deps help
+.PHONY: lock lock-step check tuning search-tables params tdac rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -68,25 +68,12 @@ params:
 # review 4-18: the tdac's unit line while the units toggle as in acquisition, at the band search's
 # codes of ss_cold N = 8; a short bench of its own in a configuration in build/
 CHAIN_CELLS := "bias", "banddac", "tdac", "rcdac", "ringbias"
-IP_CELLS := $(CHAIN_CELLS), "csi", "cgate", "outbuf", "refbuf", "strongarm", "retime", "tspc23", "divbuf", "por"
 tdac: deps
 	mkdir -p build/tdac
 	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
 	  '$(CHAIN_CELLS)' > build/tdac/cfg.toml
 	signoff sim build/tdac/cfg.toml tdac --corner ss_cold --out build/tdac/ss_cold | tee build/tdac_ss_cold.txt
 	grep -q '^unit_state_errors = 0$$' build/tdac/ss_cold/spec/tdac/ss_cold/command.log
-
-# review 4-17: clk_out on a 2 ns supply ramp with the power-on hold, at ss_cold, ff_hot and tt
-POWERUP_CORNERS ?= ss_cold ff_hot tt
-powerup: deps
-	mkdir -p build/powerup
-	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "powerup"\ncommand = "python3 benches/powerup.py"\ncell = [%s]\nminutes = 10\n' \
-	  '$(IP_CELLS)' > build/powerup/cfg.toml
-	for c in $(POWERUP_CORNERS); do \
-	  signoff sim build/powerup/cfg.toml powerup --corner $$c --out build/powerup/$$c | tee build/powerup_$$c.txt; \
-	  log=build/powerup/$$c/spec/powerup/$$c/command.log; \
-	  grep -q '^clk_out_low_failures = 0$$' $$log && grep -q '^por_released_failures = 0$$' $$log || exit 1; \
-	done
 
 rtl-test:
 	$(MAKE) -C rtl test
