@@ -261,12 +261,13 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - an ideal bridge drove the proportional units; the tdac's unit switches made before they broke
      - high
      - prop_s and prop_l from kit AND2x2 gates on bb and the logic's enable flops (``prop_en_s``,
-       ``prop_en_l``); every other code through a kit HB1xp67 buffer; every tdac switch breaks before
-       it makes (cross-coupled interlock, ``cells/tdac.sp``)
-     - ``make tdac`` at ss_cold on the search's N = 8 codes: unit-line excursion 28.1 mV before, 16.0 mV
-       after (prop edges 13.2 to 7.3 mV), 0 unit-state errors; ``loop`` tt N = 15 / 8 locks at 29 / 32
-       on the merged tree; the deck costs 1.47 times as much an iteration
-       (``doc/failures/loop-deck-kit-parasitics.md``)
+       ``prop_en_l``); every other code through a kit HB1xp67 buffer (``cells/saatick.sp``). A
+       break-before-make interlock on the 17 tdac switches was built and taken back: the chain had
+       no operating point at -40 C with it (``doc/failures/tdac-interlock-cold-op.md``)
+     - ``make tdac`` at ss_cold on the search's N = 8 codes: unit-line excursion 28.1 mV with the kit
+       drive and the present switches, 16.0 mV with the interlock, 0 unit-state errors
+       (``doc/failures/tdac-switch-overlap.md``); the drive through kit cells is in every loop run;
+       the switches are open (``review-4-18``)
    * - 4-1
      - the loop run was 48 reference cycles, TIE over 38..47
      - high
@@ -366,9 +367,10 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
    * - 4-17
      - the retention stage's hold was tied low, so power-up low rested on leakage
      - medium
-     - ``cells/por.sp`` drives the retention stage's hold from power-on reset
-     - ``make powerup`` on a 2 ns supply ramp: clk_out at most 0.34 to 1.26 % of the supply from 0.35 V
-       on at five corners (100.5 % at ss_cold before); the hold releases at 3.2 to 5.4 ns
+     - a power-on reset cell on the hold was built and taken back with the tdac's interlock
+       (``doc/failures/osc-retention-power-up.md``)
+     - with the cell, clk_out stayed at 0.34 to 1.26 % of the supply from 0.35 V on at five corners
+       on a 2 ns ramp (99.3 % at tt and 100.5 % at ss_cold without it); open (``review-4-17``)
    * - 4-19
      - from a phase error of the other sign frequency learning wound the integral down during the slew
      - high

@@ -44,7 +44,9 @@ CORNER` on 2455d0f with the same bench files (no por cell, no por figures).
 
 **Taken back.** The por cell and its bench (`benches/powerup.py`, `make powerup`, commit e16cb2e)
 are not in the tree. With the por cell in `osc`, the model bench's characterisation at tt stopped in
-its held start (ring_4: ictrl still moving at the release, 1e-4 in 2 ns), and no run separated the
-cell's share in that from the tdac's. The tree keeps the hold tied low, so at power-up clk_out
+its held start (ring_4: ictrl still moving at the release, 1e-4 in 2 ns). The same characterisation
+without the por cell, all else equal, finishes in 296 s, so the cell's RC node moves the held start's
+settling, which the bench judges to 1e-4. The cell comes back once the held start is shown to settle
+with it at every corner. The tree keeps the hold tied low, so at power-up clk_out
 follows the ring (99.3 % of the supply at tt, 100.5 % at ss_cold, rows above), and finding 4-17
 stays open in `signoff/pending`.
