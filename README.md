@@ -14,7 +14,8 @@ codes, every model run counts toward the invariants, and the search's tables are
 the tuning bench with no offset fitted to the loop bench. The proportional units are driven by kit
 AND2 gates on bb and the logic's enable flops, and every other code by a kit buffer. The logic keeps a register write on a state's exit
 edge, checks the reference count whenever the loop runs, and hands the retention shift back after
-a stop held through a search. Only `SIGNOFF PASS` from the sign-off command is signed off; today the verdict is
+a stop held through a search. On these definitions lock_typical is no longer met (N = 15 locks at
+cycle 31 and N = 8 gives no figure at tt), and the cold corners give no range or lock figure. Only `SIGNOFF PASS` from the sign-off command is signed off; today the verdict is
 `SIGNOFF OPEN`, and everything not met or not built yet is listed in `signoff/pending`.
 
 ```
@@ -30,52 +31,49 @@ a stop held through a search. Only `SIGNOFF PASS` from the sign-off command is s
 ## Results
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). The figures of record come
-from the CI run of bbe708d: the full `.ci/run` on a clean clone of that commit with an empty HOME
-(2614 s, exit 0), whose tree equals 2455d0f apart from documents and one task of
-`rtl/tb_ctrl.sv`. The CI run repeats every bench at every corner under the 12-minute cap of each
-bench, and what it cannot finish there is listed in `signoff/pending`. Where it gave no figure,
-the table marks the run that did:
-
-- (a) `signoff sim signoff/saatick.toml tuning --corner C` with `patience = 2` on the tree of 4458bb6
-- (b) the tuning runs on the tree before commit 1f06505
-- (c) `signoff sim` with `patience = 2` on the tree of bbe708d
-- (d) `signoff sim signoff/saatick.toml model --corner C` on the tree of 4458bb6 (389 to 457 s)
-
-The view column says whether a figure comes from the schematic (transistors) or the real-number
-model. `doc/datasheet.md` names every run.
+from the CI run of 08dff58: the full `.ci/run` on a clean clone of that commit with an empty HOME
+(4878 s). That tree equals the present one apart from documents, `signoff/pending`, the model
+bench's minutes and the logic bench's list of acqsign misses. The CI run repeats every bench at
+every corner under each bench's cap, and what is not met is listed in `signoff/pending`. The view
+column says whether a figure comes from the schematic (transistors) or the real-number model.
+`doc/datasheet.md` names every run.
 
 | Row | View | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|---|
-| range_low (tuning.f_min_ghz) | schematic | <= 2.4 | 1.96659 | 1.88237 (a) | 1.80983 | 2.15634 (a) | 2.10441 | met; tuning over its cap at ss_cold, ff_cold |
-| range_high (tuning.f_max_ghz) | schematic | >= 4.5 | 6.31120 | 5.58882 (a) | 5.37787 | 6.99939 (a) | 6.86953 | met; the same runs |
-| landing_low (tuning.code_min) | schematic | >= 3 | 3.317 | N = 14, 15 unreachable (s103, s106) (a) | N = 15 unreachable on s103 (6 of 9 before the search's guard) | 4.829 (a) | 5.674 | open at ss (3 attempts) |
-| landing_high (tuning.code_max) | schematic | <= 12 | 10.112 | 14.43 (b) | not printed (one landing unreachable) | 10.804 (a) | 11.018 (12.865 before the search's guard) | open at ss_cold, not printed at ss_hot |
-| lock_typical, lock (loop.lock_cycle) | schematic | <= 30 | 23 (N = 15), 22 (N = 8) | 26 (N = 8); N = 15 stops in its transient | 28 (N = 15), 30 (N = 8) | stops in its transient | 25 (N = 15), 24 (N = 8) | met at tt, ss_hot, ff_hot; open at ss_cold N = 15, ff_cold (3 attempts) |
-| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.72 (N = 15), 3.55 (N = 8) | 2.75 (N = 8) | 2.09 (N = 15), 3.83 (N = 8) | - | 2.72 (N = 15), 3.66 (N = 8) | met where it locks |
-| spur (loop.spur_dbc) | schematic | <= -35 | -73.4 (N = 15), -75.3 (N = 8) | -79.1 (N = 8) | -77.1 (N = 15) (c), -74.1 (N = 8) | - | -68.5 (N = 15), -82.0 (N = 8) | met where it locks |
-| power (loop.power_mw) | schematic | <= 30 | 1.358 (N = 15) (c) | | | | | met |
-| cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.268 (d) | 2.382 (d) | 2.385 (d) | 2.252 (d) | 2.248 (d) | met; 2.46 to 2.51 at the five corners in the CI run |
-| bandwidth (model.bandwidth_mhz) | model | <= 30 | not measured | not measured | not measured | not measured | not measured | open: with its noise the model loop does not hold lock (2 attempts; blocked on random_jitter) |
-| random_jitter (model.rj_ps) | estimate: schematic noise, model loop | <= 5 | 22.86 (DACs about 96 %) | 22.96 | 25.29 | 20.82 | 22.41 | open (3 attempts) |
-| invariants (model.invariant_failures) | model | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| match_phase_step, match_frequency_step | model against schematic | <= 20 % | 49.3, 39.8 (N = 8, with the tracking boost; `python3 benches/match.py` outside signoff on the tree before commit bbe708d, 40 min) | | | | | open, over the cap |
-| logic_bench (logic.failures) | logic and model | 0 | 0 (117 runs, Verilator and Icarus, generated parameter files) | | | | | met |
+| range_low (tuning.f_min_ghz) | schematic | <= 2.4 | 1.85143 | no figure | 1.74132 | no figure | 2.03806 | open at the cold corners |
+| range_high (tuning.f_max_ghz) | schematic | >= 4.5 | 6.47703 | no figure | 5.47410 | no figure | 6.98288 | open at the cold corners |
+| landing_low (tuning.code_min) | schematic | >= 3 | 5.210 | no figure (s106 N = 10 unreachable) | 3.066 | no figure | 6.260 | open at the cold corners |
+| landing_high (tuning.code_max) | schematic | <= 12 | 9.820 | no figure | 8.266 | no figure | 10.664 | open at the cold corners |
+| lock_typical, lock (loop.lock_cycle, N = 15 / 8) | schematic | <= 30 | 31 / no figure | not locked in 64 / 39 | 27 / 32 | no figure | 22 / 34 | open |
+| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.673 (N = 15) | 2.328 (N = 8) | 1.77 / 2.118 | no figure | 3.194 / 3.354 | met where measured |
+| spur (loop.spur_dbc) | schematic | <= -35 | -70.62 (N = 15) | no figure | -71.5 / -81.73 | no figure | -68.71 (N = 15) | met where measured |
+| power (loop.power_mw) | schematic | <= 30 | 1.357 (N = 15) | | | | | met |
+| cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.6250 | 2.6717 | 2.4450 | 2.4884 | 2.5350 | met (stretch missed) |
+| bandwidth (model.bandwidth_mhz) | model | <= 30 | not measured | not measured | not measured | not measured | not measured | open (blocked on random_jitter) |
+| random_jitter (model.rj_ps) | estimate: schematic noise, model loop | <= 5 | 22.52 | 23.05 | 24.81 | 21.27 | 21.44 | open (3 attempts) |
+| invariants (model.invariant_failures) | model | 0 | 0 | 3 | 45 | 0 | 0 | open: noise-on N = 15 runs |
+| match_phase_step, match_frequency_step | model against schematic | <= 20 % | no figure | over the cap | over the cap | no figure | over the cap | open |
+| logic_bench (logic.failures) | logic and model | 0 | 0, 193 listed misses (161 runs, 562 s; `python3 benches/logic.py --record-misses` on 4239d7b) | | | | | met with the acqsign tail listed (review 4-19); the CI run of 08dff58, on the earlier list, gave 3 |
 | runt_free, stops_low, flow_* | | | not built yet | | | | | open |
 
-The CI run's other figures: rtl self-check 159 passed, 0 failed, one listed miss (Icarus,
-`rtl-tb-ctrl-pinned` in `signoff/pending`); measurement tests 210 passed; `signoff run`: SIGNOFF
-OPEN, spec 5 of 21 items passed (lock_typical, power, cold_start, invariants, logic_bench), faults
-2 of 3 caught (circuit_prop_s_size is pending because bandwidth is not measured). Within the caps:
-loop tt 517 s and 468 s (N = 15 / 8); ss_cold N = 15 and ff_cold stop in the transistor transient
-('Timestep too small'); model at all five corners in 262 to 400 s (invariants 0); tuning finished
-at tt (686 s), ss_hot and ff_hot, not at ss_cold and ff_cold.
+At tt, N = 15 locks at cycle 31, one cycle over the row. At N = 8 (div 100 ps early) the loop
+run gives no figure at tt. The latency run on the search's codes stops 178 ps after the ring's
+release with "Timestep too small" (`doc/failures/loop-tt-n8-release-newton.md`). Where the early
+sign runs it locks late (32 to 39), so review 4-19 is still open (`doc/attempts/lock-5.md`,
+`lock-6.md`). At ss_cold N = 15 the search lands at 1.228 units and the loop does not lock. At
+ff_cold every loop run stops in its latency run. The tuning bench gives no range figure at the
+cold corners, because the held start of the chain does not settle on two or three seeds there.
 
-The loop runs 48 reference cycles from the band search's codes, with the sparse solver and a 4 ps
-maximum step. The (c) runs on the tree of bbe708d took 413 to 500 s on a quiet machine and agree
-with the CI run wherever both have a figure. `doc/lock_tt.png` is the N = 15 lock transient (tree
-of 1f06505), `doc/tuning_tt.png` the range, band and landing sweeps at tt, and
-`doc/phase_noise_tt.png` the phase-noise estimate by source (before the ring redesign, fallback
-loop transfer).
+The CI run's other figures: rtl self-check 160 passed, 0 failed; measurement tests 243 passed;
+`signoff run`: SIGNOFF FAIL before `signoff/pending` was brought to that run (spec 2 of 21 items
+passed, power and cold_start). Of the planted faults, the circuit fault printed cold_start 10.0 µs
+at all five corners but is not counted as caught (see `signoff/pending`). Run times with one
+ngspice a bench run and eight runs sharing eight cores: loop 1309 to 1569 s, tuning 874 to 1590 s,
+model 629 to 884 s, logic 459 s.
+
+`doc/lock_tt.png` is the N = 15 lock transient of that CI run, `doc/tuning_tt.png` the range, band
+and landing sweeps at tt, and `doc/phase_noise_tt.png` the phase-noise estimate by source (before
+the ring redesign, fallback loop transfer).
 
 ## Commands
 
@@ -139,18 +137,18 @@ measured, unless the row names another spread.
 |---|---|---|---|---|---|---|---|
 | reference | | 300 | | | MHz | | specification |
 | output frequency | 2.4 | | 4.5 | | GHz | | N = 8..15 |
-| lowest frequency, worst seed | 1.810 (ss_hot) | 1.967 | 2.104 (ff_hot) | <= 2.4 | GHz | schematic | `tuning`, CI run of bbe708d (tt, ss_hot, ff_hot) |
-| highest frequency, worst seed | 5.378 (ss_hot) | 6.311 | 6.870 (ff_hot) | >= 4.5 | GHz | schematic | `tuning`, CI run of bbe708d (tt, ss_hot, ff_hot) |
+| lowest frequency, worst seed | 1.741 (ss_hot) | 1.851 | 2.038 (ff_hot) | <= 2.4 | GHz | schematic | `tuning`, CI run of 08dff58 (tt, ss_hot, ff_hot) |
+| highest frequency, worst seed | 5.474 (ss_hot) | 6.477 | 6.983 (ff_hot) | >= 4.5 | GHz | schematic | `tuning`, CI run of 08dff58 (tt, ss_hot, ff_hot) |
 | thermometer unit | 0.079 (N = 15) | | 0.101 (N = 8) | | % of f | schematic | `tuning` tt on the tree of 4ea9220 |
 | start latency delta(N) | 177.2 (N = 15) | | 216.7 (N = 8) | | ps | schematic | `tuning` tt on the tree of 4ea9220 |
 | logic delay in the search | 165 (ff) | 219 | 310 (ss) | | ps | estimate from the flow's ASAP7 Liberty | `rtl/logic_delay.py` |
-| tracking lock cycle | 22 (tt, N = 8) | 22 / 23 (N = 8 / 15) | 30 (ss_hot, N = 8) | <= 30 | cycles | schematic | `loop`, CI run of bbe708d (tt, ss_hot, ss_cold N = 8, ff_hot) |
-| TIE, last 10 cycles | 2.09 (ss_hot, N = 15) | 3.55 / 2.72 (N = 8 / 15) | 3.83 (ss_hot, N = 8) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of bbe708d, the same runs |
-| reference spur | -82.0 (ff_hot, N = 8) | -75.3 / -73.4 (N = 8 / 15) | -68.5 (ff_hot, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of bbe708d, the same runs |
-| supply power (IP transistors) | | 1.358 (N = 15) | | <= 30 | mW | schematic | `loop` tt, `signoff sim` with `patience = 2` on the tree of bbe708d |
-| cold start | 2.46 | | 2.51 | <= 3 (1.5 stretch) | µs | model | `model`, five corners, CI run of bbe708d |
+| tracking lock cycle | 22 (ff_hot, N = 15) | 31 (N = 15) | 39 (ss_cold, N = 8) | <= 30 | cycles | schematic | `loop`, CI run of 08dff58 (tt N = 15, ss_hot, ss_cold N = 8, ff_hot) |
+| TIE, last 10 cycles | 1.77 (ss_hot, N = 15) | 2.673 (N = 15) | 3.354 (ff_hot, N = 8) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of 08dff58, the runs that lock |
+| reference spur | -81.73 (ss_hot, N = 8) | -70.62 (N = 15) | -68.71 (ff_hot, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of 08dff58, the runs that lock by cycle 32 |
+| supply power (IP transistors) | | 1.357 (N = 15) | | <= 30 | mW | schematic | `loop` tt, CI run of 08dff58 |
+| cold start | 2.445 (ss_hot) | 2.625 | 2.672 (ss_cold) | <= 3 (1.5 stretch) | µs | model | `model`, five corners, CI run of 08dff58 |
 | jitter-transfer bandwidth, noise-free (informative) | 7.6 | | 22.9 | | MHz | model | `model`, five corners, tree of 4458bb6; the row (with the noise on, <= 30) is not measured |
-| random jitter (estimate) | 20.82 (ff_cold) | 22.86 | 25.29 (ss_hot) | <= 5 | ps rms | estimate from the schematic's device noise and the model's loop | `model`, five corners, CI run of bbe708d |
+| random jitter (estimate) | 21.27 (ff_cold) | 22.52 | 24.81 (ss_hot) | <= 5 | ps rms | estimate from the schematic's device noise and the model's loop | `model`, five corners, CI run of 08dff58 |
 
 ## Status of views
 
@@ -158,9 +156,9 @@ measured, unless the row names another spread.
 |---|---|
 | Leaf cells (`cells/*.sp`, ngspice) | thirteen leaves: bias, banddac, tdac, rcdac, ringbias, csi, cgate, outbuf, refbuf, strongarm, retime, tspc23, divbuf; kit cells (AND2x2, HB1xp67, the retiming flop) extracted from the kit's netlist at run time |
 | Parents (`ring`, `osc`, `divider`, `saatick`) | built |
-| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 159 passed and one listed miss in the CI run of bbe708d; Yosys read clean; the OpenROAD flow is not run yet |
+| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed, 0 failed in the CI run of 08dff58; Yosys read clean; the OpenROAD flow is not run yet |
 | Real-number models (`model/`) | every block, Verilator and Icarus, invariants counted |
-| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `loop` and `model` fit their caps at tt (`model` at every corner); `tuning` runs over its cap at ss_cold and ff_cold, and `match` over its cap; `glitch`, `flow` not built yet |
+| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `tuning`, `loop`, `model` and `logic` finish within their minutes at every corner; `loop` stops at tt N = 8 and ff_cold, and `tuning` gives no range figure at the cold corners; `match` stops or passes its cap; `glitch`, `flow` not built yet |
 | Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain; 3 attempts, the third not runnable in the benches' time) |
 | Layout | none (pre-layout on ASAP7; the doubled wire-load study, not run yet, stands in for layout) |
 

@@ -6,7 +6,30 @@ from the real-number models, with parameters characterised on the schematic at t
 "direct" run is the bench's script run with signoff's header and netlist and no cap. Run times
 are wall-clock times on a machine shared with other runs, so most are loaded ones.
 
-## Runs on the tree of bbe708d (figures of this revision)
+## Runs on the tree of 08dff58 (figures of this revision)
+
+Unless the row says otherwise, a run is the CI run of 08dff58: `.ci/run` on a clean clone of that
+commit with an empty HOME, eight bench runs sharing eight cores, one ngspice a bench run (4878 s
+in all). Loop figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early), 64 cycles.
+
+| Row | Figure | Run |
+|---|---|---|
+| lock (loop, N = 15 / 8) | tt 31 / no figure; ss_hot 27 / 32; ss_cold not locked in 64 / 39; ff_hot 22 / 34 | CI run of 08dff58; loop 1309 to 1569 s |
+| lock, no figure | tt N = 8: the latency run on the codes rng 0, band 88 stops 178 ps after the ring's release ('Timestep too small'); with that run at 3 ps the loop run stops after its own release (19.87 ns); ff_cold N = 8 and 15: the latency run stops the same way | CI run of 08dff58; the 3 ps latency run on a copy of the tree of 4239d7b |
+| search landing (units) | tt 7.355 / 9.232; ss_hot 5.075 / 5.184; ss_cold 1.228 / 5.155; ff_cold 10.299 / 8.711; ff_hot 8.502 / 7.430 | CI run of 08dff58 |
+| tie (ps) | tt 2.673 (N = 15); ss_hot 1.77 / 2.118; ss_cold 2.328 (N = 8); ff_hot 3.194 / 3.354 | CI run of 08dff58 |
+| spur (dBc) | tt -70.62 (N = 15); ss_hot -71.5 / -81.73; ff_hot -68.71 (N = 15); not measured where tracking lock comes after cycle 32 | CI run of 08dff58 |
+| power (mW, tt N = 15) | 1.357 | CI run of 08dff58 |
+| range (tuning, worst seed) | f_min 1.85143 (tt), 1.74132 (ss_hot), 2.03806 GHz (ff_hot); f_max 6.47703, 5.47410, 6.98288 GHz; nominal at ss_cold 1.54645 / 5.89501 and ff_cold 1.77663 / 7.41217 GHz | CI run of 08dff58; tuning 874 to 1590 s |
+| landing (tuning) | code_min 5.210 (tt), 3.066 (ss_hot), 6.260 (ff_hot); code_max 9.820, 8.266, 10.664; ss_cold: s105 and s108 not measured (ictrl not settled under the hold), s106 N = 10 unreachable; ff_cold: s102, s104, s106 not measured | CI run of 08dff58 |
+| model bench | cold_start 2.625 (tt), 2.672 (ss_cold), 2.445 (ss_hot), 2.488 (ff_cold), 2.535 us (ff_hot); invariants 0, 3, 45, 0, 0 (all in the noise-on N = 15 run); rj 22.52, 23.05, 24.81, 21.27, 21.44 ps (estimates); drift 0 cycles lost except 9,917 at ff_hot | CI run of 08dff58; model 629 to 884 s |
+| match | tt: the latency run stops as the loop's at N = 8; ff_cold: a chain run stops ('Timestep too small'); ss_cold, ss_hot, ff_hot: the transistor deck ready after 374 to 559 s, then over the 12-minute cap | CI run of 08dff58 |
+| logic_bench | 0 failures and 193 listed acqsign misses (227 of 420 starts by cycle 30, worst 42), 161 runs, 562 s | `python3 benches/logic.py --record-misses` on the tree of 4239d7b (the parameter files of 08dff58) |
+| planted faults | circuit_banddac_bit5_cells: cold_start 10.0017 us at all five corners, but the faulted model bench exits 1 at four of them; the logic and polarity faults had no passing row to fail in this run | CI run of 08dff58 |
+| search tables, parameter files | generated on the cells of b43cb8c: `make search-tables` (nominal tuning runs at five corners, about 8 minutes; worst residual 0.60 units), `make params` (characterisation 353 to 469 s a corner) | commit 08dff58 |
+| acquisition, attempt 6 | gear 1's integral step 48/256: tt N = 15 31 (TIE 3.45 ps), logic acqsign 250 of 420; not taken into the tree | `doc/attempts/lock-6.md` |
+
+## Runs on the tree of bbe708d (superseded where the section above has the row)
 
 Unless the row says otherwise, a run is `signoff sim build/cfg.toml BENCH --corner C`
 (`patience = 2`) on the tree of bbe708d, on a quiet machine (load 1 to 8), 23 Dec.

@@ -37,3 +37,9 @@ Parameter searches over the gears (slew 3 to 7 units, the later terms, Ki, sign 
 prop_l a step, run lengths, with and without the headroom limit) in that cycle model reached at
 most 151 of 380 cells over both unit ranges, without the headroom limit. The kept design gives
 101 (72 and 29). The row stays open (doc/attempts/logic_bench-1.md).
+
+Attempt 6 (doc/attempts/lock-6.md) halved gear 1's integral step to 32/256, so that gears 1 and 2
+take back each other's overshoot with equal steps. The logic bench then gave 259 of 420 starts by
+cycle 30, but the transistor loop at tt, N = 15 missed the row after an earlier shift
+(doc/failures/rtl-tracking-creep-after-shift.md). Gear 1's step at 48/256 gave 250 of 420 and the
+tree's N = 15 figure (31); it was not taken into the tree, which keeps 64/256.

@@ -1,0 +1,32 @@
+# loop: tt N = 8 stops at the ring's release with the regenerated search tables
+
+**What broke.** With the search tables generated on this tree's cells, the band search at tt N = 8
+gives rng 0, band 88, nine thermometer units on and rc 128 (preset 9.156 units, landing 9.232). The
+latency run at these codes stops 178 ps after the release of ring_rst and div_rst ("Timestep too
+small", step 5e-24 s, trouble at xip.xbias.nd), so the lock row has no figure at tt N = 8. With the
+latency run alone at a 3 ps step (a copy of the bench), the loop run at 4 ps then stops in the same
+way just after its own release (19.87 ns, "cause unrecorded").
+
+**What the runs show** (`ngspice -b lat.sp` on a copy of the CI run's tt_nmul_8 folder, 36 s):
+- The bias nodes do not move (nd 0.21987 V to 7 digits from 1 ns to the stop). The trouble node is
+  the netlist's first node, as in `loop-ff-cold-newton-poison.md`, so the whole solution fails.
+- With the release 7 ps later the stop comes 7 ps later (6.1848 ns), so it follows the circuit's
+  own trajectory after the release.
+- At the stop the divider's second cell's clock falls at 57 mV/ps, the first cell's node xa rises
+  at 31 mV/ps, the retention stage's internal nodes sit up to 69 mV above the supply and the ring's
+  gating stage's internal node y2 reaches 82 mV below ground.
+- A 3 ps maximum step or the gear method runs the latency deck through. Neither is a fix: the
+  search and the tuning bench run at 4 ps with the trapezoidal rule, and the loop's landing moves
+  with the step (review 3-2).
+
+**Cause.** Not found. The same class of stop as at ff_cold: a Newton iterate at a regenerative edge
+(divider, gating latch, retention stage) leaves the range where the device model evaluates
+finitely. These codes are the first at tt to hit it.
+
+**Fix.** None yet. The cells whose internal nodes swing beyond the rails at the release (the
+divider's first cells and the ring's gating stage) need node capacitance or sizes that Newton
+follows at 4 ps at every corner. The lock row stays open at tt N = 8 until then.
+
+**Smallest deck.** The run folder's `lat.sp` (the analog IP alone at constant codes, 8.33 ns, 36 s
+on one thread), written by `signoff sim signoff/saatick.toml loop --corner tt --at nmul=8`, which
+stops there about three minutes in.
