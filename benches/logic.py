@@ -345,28 +345,19 @@ def main():
     except ValueError as e:
         failures += 1
         print("logic: search: FAIL: %s" % e)
-    # review 3-1's sweep (informative; each run judged by its case): starts -5..+5 units off
-    sw = [l for (case, n, pname, seed), by in infos.items() if case == "sweep" for l in by.get("verilator", [])]
-    try:
-        n30, tot, worst = sweep_summary(sw)
-        if tot:
-            print("sweep_by_cycle_30 = %d" % n30)
-            print("sweep_presets = %d" % tot)
-            print("sweep_worst_cycles = %d" % worst)
-    except ValueError as e:
-        failures += 1
-        print("logic: sweep: FAIL: %s" % e)
-    # review 4-19: starts of either sign at landings 3 to 12 (each run judged by its case)
-    aq = [l for (case, n, pname, seed), by in infos.items() if case == "acqsign" for l in by.get("verilator", [])]
-    try:
-        n30, tot, worst = acqsign_summary(aq)
-        if tot:
-            print("acqsign_by_cycle_30 = %d" % n30)
-            print("acqsign_starts = %d" % tot)
-            print("acqsign_worst_cycles = %d" % worst)
-    except ValueError as e:
-        failures += 1
-        print("logic: acqsign: FAIL: %s" % e)
+    # review 3-1's sweep (starts -5..+5 units off) and review 4-19's starts of either sign at
+    # landings 3 to 12: informative, each run judged by its case
+    for case, summary, names in (("sweep", sweep_summary, ("sweep_by_cycle_30", "sweep_presets", "sweep_worst_cycles")),
+                                 ("acqsign", acqsign_summary, ("acqsign_by_cycle_30", "acqsign_starts", "acqsign_worst_cycles"))):
+        lines = [l for (c, n, pname, seed), by in infos.items() if c == case for l in by.get("verilator", [])]
+        try:
+            counts = summary(lines)
+            if counts[1]:
+                for name, v in zip(names, counts):
+                    print("%s = %d" % (name, v))
+        except ValueError as e:
+            failures += 1
+            print("logic: %s: FAIL: %s" % (case, e))
     if a.record_misses:
         with open(ACQ_MISSES, "w") as f:
             f.write("# corner N landing start_ps: acqsign starts that lock after reference cycle 30 (lock cycle\n"
