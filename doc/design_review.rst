@@ -310,7 +310,8 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
        cold_start
      - CI run of 08dff58: cold_start 10.0017 us at all five corners against 2.445 to 2.672 clean,
        but the faulted model bench also fails its N = 8 checks and exits 1 at four corners, so
-       signoff does not count the catch; open (``saatick:faults:circuit_banddac_bit5_cells``)
+       signoff does not count the catch; 26 cells instead of 62 does the same at ff_hot and ss_hot
+       (copies of 4239d7b); open (``saatick:faults:circuit_banddac_bit5_cells``)
    * - 4-7
      - caps exceeded on a loaded machine; benches started several simulators at once
      - medium
