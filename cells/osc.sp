@@ -19,7 +19,11 @@
 .subckt osc vdd vss ictrl ring_rst clk_dis clk_retain fb clk_out
 Xring vdd vss ictrl ring_rst clk_dis fb ictrl_n ictrl_p ring
 Xfbb vdd vss fb fbx outbuf
-Xret vdd vss fbx clko clk_retain vss ret_nc ictrl_n ictrl_p cgate
+* The retention stage's hold is ring_rst, which the logic raises only under retention. With fb held
+* low from power-up the stage would otherwise stay transparent and put clk_out high until the ring's
+* first edge (review 4-17), and its first freeze after the release stopped the transient at tt N = 8
+* (doc/failures/loop-tt-n8-release-newton.md).
+Xret vdd vss fbx clko clk_retain ring_rst ret_nc ictrl_n ictrl_p cgate
 Xout vdd vss clko clk_out outbuf
 Cw_fbx fbx vss {cwire_osc*cscale}
 Cw_clko clko vss {cwire_osc*cscale}

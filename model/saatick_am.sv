@@ -47,7 +47,7 @@ module saatick_am (
     ring_am    u_ring (.ictrl_ua(ictrl), .ring_rst(ring_rst), .clk_dis(clk_dis), .clk_retain(clk_retain),
                        .vdd(supply), .temp(temp), .fb(fb));
     outbuf_am  u_fbb  (.in(fb), .out(fbx));
-    cgate_am   u_ret  (.in(fbx), .en_n(clk_retain), .hold(1'b0),
+    cgate_am   u_ret  (.in(fbx), .en_n(clk_retain), .hold(ring_rst),
                        .d_rise_ps(ret_rise), .d_fall_ps(ret_fall), .d_start_ps(ret_rise), .out(clko));
     outbuf_am  u_out  (.in(clko), .out(clk_out));
 
