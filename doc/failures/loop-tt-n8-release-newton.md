@@ -1,7 +1,7 @@
-# loop: tt N = 8 stops at the ring's release with the regenerated search tables
+# loop: tt N = 8 stopped at the ring's release: the retention stage's first freeze
 
-**What broke.** With the search tables generated on this tree's cells, the band search at tt N = 8
-gives rng 0, band 88, nine thermometer units on and rc 128 (preset 9.156 units, landing 9.232). The
+**What broke.** In the CI run of 08dff58 (search tables generated on the cells of b43cb8c), the
+band search at tt N = 8 gives rng 0, band 88, nine thermometer units on and rc 128 (preset 9.156 units, landing 9.232). The
 latency run at these codes stops 178 ps after the release of ring_rst and div_rst ("Timestep too
 small", step 5e-24 s, trouble at xip.xbias.nd), so the lock row has no figure at tt N = 8. With the
 latency run alone at a 3 ps step (a copy of the bench), the loop run at 4 ps then stops in the same
@@ -19,14 +19,17 @@ way just after its own release (19.87 ns, "cause unrecorded").
   search and the tuning bench run at 4 ps with the trapezoidal rule, and the loop's landing moves
   with the step (review 3-2).
 
-**Cause.** Not found. The same class of stop as at ff_cold: a Newton iterate at a regenerative edge
-(divider, gating latch, retention stage) leaves the range where the device model evaluates
-finitely. These codes are the first at tt to hit it.
+**Cause.** The retention stage. Its hold was tied to vss, so with fb held low from power-up the
+stage stayed transparent and clk_out sat at the supply under retention (review 4-17). The ring's
+release then gave the stage its first high input, and the transient stopped during that first
+freeze. With clk_retain low in the same deck (diagnostic only) the latency run goes through. With
+the divider held, or without the PHY's buffer, it stops at the same instant.
 
-**Fix.** None yet. The cells whose internal nodes swing beyond the rails at the release (the
-divider's first cells and the ring's gating stage) need node capacitance or sizes that Newton
-follows at 4 ps at every corner. The lock row stays open at tt N = 8 until then.
+**Fix.** The retention stage's hold is ring_rst (`cells/osc.sp`, and the same in the model). The
+logic raises ring_rst only under retention, so the stage is forced to its frozen state (clk_out
+low) while the ring is held, and the release sees no freeze. The latency deck then runs through,
+with clk_out below 0.1 mV from 0.3 ns on.
 
 **Smallest deck.** The run folder's `lat.sp` (the analog IP alone at constant codes, 8.33 ns, 36 s
-on one thread), written by `signoff sim signoff/saatick.toml loop --corner tt --at nmul=8`, which
-stops there about three minutes in.
+on one thread), as `signoff sim signoff/saatick.toml loop --corner tt --at nmul=8` wrote it on
+08dff58; that run stopped there about three minutes in.

@@ -50,3 +50,12 @@ settling, which the bench judges to 1e-4. The cell comes back once the held star
 with it at every corner. The tree keeps the hold tied low, so at power-up clk_out
 follows the ring (99.3 % of the supply at tt, 100.5 % at ss_cold, rows above), and finding 4-17
 stays open in `signoff/pending`.
+
+**Hold on ring_rst.** The retention stage's hold is now ring_rst (commit e66d6c3), which the logic
+raises only under retention and holds from its reset. From the reset on, the stage is forced to its
+frozen state whatever fb does, so clk_out no longer stands at the supply while the ring is held. In
+the loop bench's latency deck at tt (supply ramp of 0.2 ns, ring_rst and clk_retain high from the
+start) clk_out stays below 0.1 mV from 0.3 ns on, against the full supply from 0.3 ns to the
+release with the hold tied low. This covers the case after the logic's reset. The window before the
+reset, where the ring may run with clk_retain low, still needs the power-on reset, so finding 4-17
+stays open.
