@@ -300,9 +300,9 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - high
      - the search tables generated from the tuning bench's nominal runs at five corners
        (``benches/tuning/gen_pkg.py``, ``make search-tables``)
-     - ``loop`` tt without the fitted values: N = 15 locks at 31; N = 8 gives no figure, because the
-       latency run on the new tables' codes stops at the ring's release
-       (``doc/failures/loop-tt-n8-release-newton.md``; CI run of 08dff58); open (``lock_typical``)
+     - ``loop`` tt without the fitted values, tables and parameter files generated on the cells of
+       e66d6c3: N = 15 / 8 lock at 28 / 26 (``signoff sim`` on ef0fcf4); before the retention hold
+       the N = 8 run stopped at the ring's release (``doc/failures/loop-tt-n8-release-newton.md``)
    * - 4-6
      - the circuit fault aimed at bandwidth, which no run prints
      - medium
@@ -375,19 +375,22 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
    * - 4-17
      - the retention stage's hold was tied low, so power-up low rested on leakage
      - medium
-     - a power-on reset cell on the hold was built and taken back with the tdac's interlock
+     - the hold is ring_rst, which the logic raises only under retention (``cells/osc.sp``); a
+       power-on reset cell for the window before the logic's reset was built and taken back
        (``doc/failures/osc-retention-power-up.md``)
      - with the cell, clk_out stayed at 0.34 to 1.26 % of the supply from 0.35 V on at five corners
-       on a 2 ns ramp (99.3 % at tt and 100.5 % at ss_cold without it); open (``review-4-17``)
+       on a 2 ns ramp (99.3 % at tt and 100.5 % at ss_cold without it); with the hold on ring_rst
+       clk_out stays below 0.1 mV from 0.3 ns in the loop bench's latency deck at tt (the full supply
+       before); open for the window before the reset (``review-4-17``)
    * - 4-19
      - from a phase error of the other sign frequency learning wound the integral down during the slew
      - high
      - the slew does not learn and keeps its term inside the thermometer; a sign change counts only
        between two decisions taken while the loop ran
        (``doc/failures/rtl-acquisition-either-sign.md``, ``rtl-acquisition-stale-first-decision.md``)
-     - ``loop`` (CI run of 08dff58): the early sign locks at 32 (ss_hot), 34 (ff_hot) and 39
-       (ss_cold), and gives no figure at tt; N = 15 (late) 31 at tt; logic bench ``acqsign``: 227
-       of 420 starts by cycle 30, the rest listed misses (``tests/cases/logic_acqsign_misses.txt``);
+     - ``loop``: tt N = 8 (early) 26, N = 15 (late) 28 (ef0fcf4); in the CI run of 08dff58 the early
+       sign locked at 32 (ss_hot), 34 (ff_hot) and 39 (ss_cold); logic bench ``acqsign``: 224 of 420
+       starts by cycle 30, the rest listed misses (``tests/cases/logic_acqsign_misses.txt``);
        ``doc/attempts/lock-5.md``, ``lock-6.md``; open (``logic-acqsign``, ``lock``)
    * - 5-1
      - a proportional step of 1.5 x the walk gives a loop gain above 1
