@@ -284,31 +284,30 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - ``invariant_failures`` left out the noise-on model runs
      - high
      - every model run counted
-     - ``model`` at five corners: 0, 3, 45, 0, 0 (tt, ss_cold, ss_hot, ff_cold, ff_hot), all in the
-       noise-on N = 15 transfer runs (CI run of 08dff58; ``doc/failures/model-noise-runt-n15.md``);
+     - ``model`` at five corners: 1, 288, 44, 2, 0 (tt, ss_cold, ss_hot, ff_cold, ff_hot), all in the
+       noise-on N = 15 transfer runs (CI run of 156fecf; ``doc/failures/model-noise-runt-n15.md``);
        open (``invariants``)
    * - 4-4
      - the range rows came from an ideal current into icomp and a curve extended 10 %
      - high
      - every frequency from a transient of the whole chain at the code; f_min and f_max at the extreme
        codes; no replica, no extrapolation; the loop's start from the same chain
-     - ``tuning`` f_min 1.851 / 1.741 / 2.038 GHz and f_max 6.477 / 5.474 / 6.983 GHz at tt / ss_hot /
-       ff_hot (CI run of 08dff58); no figure at ss_cold and ff_cold, where the chain's held start
-       does not settle on two or three seeds; open there (``range_low``, ``range_high``)
+     - ``tuning`` f_min 1.851 / 1.721 / 1.741 / 1.998 / 2.038 GHz and f_max 6.477 / 5.762 / 5.474 /
+       7.239 / 6.983 GHz at tt / ss_cold / ss_hot / ff_cold / ff_hot (CI run of 156fecf)
    * - 4-5
      - the product RTL held offsets fitted to the loop bench's time-step error
      - high
      - the search tables generated from the tuning bench's nominal runs at five corners
        (``benches/tuning/gen_pkg.py``, ``make search-tables``)
      - ``loop`` tt without the fitted values, tables and parameter files generated on the cells of
-       e66d6c3: N = 15 / 8 lock at 28 / 26 (``signoff sim`` on ef0fcf4); before the retention hold
+       e66d6c3: N = 15 / 8 lock at 28 / 26 (CI run of 156fecf); before the retention hold
        the N = 8 run stopped at the ring's release (``doc/failures/loop-tt-n8-release-newton.md``)
    * - 4-6
      - the circuit fault aimed at bandwidth, which no run prints
      - medium
      - ``circuit_banddac_bit5_cells``: bit 5 of the band DAC built of 6 cells instead of 62, aimed at
        cold_start
-     - CI run of 08dff58: cold_start 10.0017 us at all five corners against 2.445 to 2.672 clean,
+     - CI runs of 08dff58 and 156fecf: cold_start 10.0017 us at all five corners against 2.45 to 2.67 clean,
        but the faulted model bench also fails its N = 8 checks and exits 1 at four corners, so
        signoff does not count the catch; 26 cells instead of 62 does the same at ff_hot and ss_hot
        (copies of 4239d7b); open (``saatick:faults:circuit_banddac_bit5_cells``)
@@ -316,9 +315,9 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - caps exceeded on a loaded machine; benches started several simulators at once
      - medium
      - one simulator process a bench run (loop, model, tuning); ``minutes`` from measured times
-     - CI run of 08dff58: loop 1309 to 1569 s, tuning 874 to 1590 s, model 629 to 884 s, logic
-       459 s, ``.ci/run`` 4878 s against 60 minutes; the loop's and tuning's minutes exceed the
-       plan's 20 (``doc/failures/loop-64-cycle-runtime.md``, ``tuning-runtime-chain.md``); open
+     - CI run of 156fecf: loop 739 to 878 s, tuning 562 to 992 s, model 451 to 612 s, logic 394 s,
+       ``.ci/run`` 3686 s against 60 minutes; the loop's and tuning's minutes exceed the plan's 20
+       (``doc/failures/loop-64-cycle-runtime.md``, ``tuning-runtime-chain.md``); open
        (``review-R10``)
    * - 4-8
      - 105 files named the work's sessions, helpers, lead, issues or machine paths
@@ -388,8 +387,8 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - the slew does not learn and keeps its term inside the thermometer; a sign change counts only
        between two decisions taken while the loop ran
        (``doc/failures/rtl-acquisition-either-sign.md``, ``rtl-acquisition-stale-first-decision.md``)
-     - ``loop``: tt N = 8 (early) 26, N = 15 (late) 28 (ef0fcf4); in the CI run of 08dff58 the early
-       sign locked at 32 (ss_hot), 34 (ff_hot) and 39 (ss_cold); logic bench ``acqsign``: 224 of 420
+     - ``loop`` (CI run of 156fecf): the early sign locks at 26 (tt), 30 (ff_hot), 33 (ss_hot) and 37
+       (ss_cold); logic bench ``acqsign``: 224 of 420
        starts by cycle 30, the rest listed misses (``tests/cases/logic_acqsign_misses.txt``);
        ``doc/attempts/lock-5.md``, ``lock-6.md``; open (``logic-acqsign``, ``lock``)
    * - 5-1

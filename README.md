@@ -14,8 +14,8 @@ codes, every model run counts toward the invariants, and the search's tables are
 the tuning bench with no offset fitted to the loop bench. The proportional units are driven by kit
 AND2 gates on bb and the logic's enable flops, and every other code by a kit buffer. The logic keeps a register write on a state's exit
 edge, checks the reference count whenever the loop runs, and hands the retention shift back after
-a stop held through a search. On these definitions lock_typical is no longer met (N = 15 locks at
-cycle 31 and N = 8 gives no figure at tt), and the cold corners give no range or lock figure. Only `SIGNOFF PASS` from the sign-off command is signed off; today the verdict is
+a stop held through a search. The retention stage is held by ring_rst, so clk_out stays low while
+the ring is held. Only `SIGNOFF PASS` from the sign-off command is signed off; today the verdict is
 `SIGNOFF OPEN`, and everything not met or not built yet is listed in `signoff/pending`.
 
 ```
@@ -31,45 +31,52 @@ cycle 31 and N = 8 gives no figure at tt), and the cold corners give no range or
 ## Results
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). The figures of record come
-from the CI run of 08dff58: the full `.ci/run` on a clean clone of that commit with an empty HOME
-(4878 s). That tree equals the present one apart from documents, `signoff/pending`, the model
-bench's minutes and the logic bench's list of acqsign misses. The CI run repeats every bench at
-every corner under each bench's cap, and what is not met is listed in `signoff/pending`. The view
-column says whether a figure comes from the schematic (transistors) or the real-number model.
-`doc/datasheet.md` names every run.
+from the CI run of 156fecf: the full `.ci/run` on a clean clone of that commit with an empty HOME
+(3686 s, exit 0). That tree equals the present one apart from documents and the text of
+`signoff/pending`. The CI run repeats every bench at every corner under each bench's cap, and
+what is not met is listed in `signoff/pending`. The view column says whether a figure comes from
+the schematic (transistors) or the real-number model. `doc/datasheet.md` names every run. Loop
+figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early).
 
 | Row | View | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|---|
-| range_low (tuning.f_min_ghz) | schematic | <= 2.4 | 1.85143 | no figure | 1.74132 | no figure | 2.03806 | open at the cold corners |
-| range_high (tuning.f_max_ghz) | schematic | >= 4.5 | 6.47703 | no figure | 5.47410 | no figure | 6.98288 | open at the cold corners |
-| landing_low (tuning.code_min) | schematic | >= 3 | 5.210 | no figure (s106 N = 10 unreachable) | 3.066 | no figure | 6.260 | open at the cold corners |
-| landing_high (tuning.code_max) | schematic | <= 12 | 9.820 | no figure | 8.266 | no figure | 10.664 | open at the cold corners |
-| lock_typical, lock (loop.lock_cycle, N = 15 / 8) | schematic | <= 30 | 31 / no figure | not locked in 64 / 39 | 27 / 32 | no figure | 22 / 34 | open |
-| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.673 (N = 15) | 2.328 (N = 8) | 1.77 / 2.118 | no figure | 3.194 / 3.354 | met where measured |
-| spur (loop.spur_dbc) | schematic | <= -35 | -70.62 (N = 15) | no figure | -71.5 / -81.73 | no figure | -68.71 (N = 15) | met where measured |
+| range_low (tuning.f_min_ghz) | schematic | <= 2.4 | 1.85137 | 1.72092 | 1.74127 | 1.99771 | 2.03800 | met |
+| range_high (tuning.f_max_ghz) | schematic | >= 4.5 | 6.47691 | 5.76156 | 5.47407 | 7.23934 | 6.98277 | met |
+| landing_low (tuning.code_min) | schematic | >= 3 | 5.239 | no figure (s106 N = 10 unreachable) | 3.070 | no figure (s102 N = 10, s106 N = 12 unreachable) | 6.272 | open at the cold corners |
+| landing_high (tuning.code_max) | schematic | <= 12 | 9.676 | no figure | 8.277 | no figure | 11.330 | open at the cold corners |
+| lock_typical (loop.lock_cycle) | schematic | <= 30 | 28 / 26 | | | | | met |
+| lock (loop.lock_cycle) | schematic | <= 30 | 28 / 26 | 31 / 37 | 26 / 33 | no figure | 61 / 30 | open |
+| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.814 / 2.702 | 16.27 / 2.702 | 2.158 / 3.367 | no figure | no figure / 3.936 | open |
+| spur (loop.spur_dbc) | schematic | <= -35 | -70.3 / -80.91 | -66.01 / no figure | -72.53 / no figure | no figure | no figure / -84.7 | met where measured |
 | power (loop.power_mw) | schematic | <= 30 | 1.357 (N = 15) | | | | | met |
-| cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.6250 | 2.6717 | 2.4450 | 2.4884 | 2.5350 | met (stretch missed) |
+| cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.6250 | 2.6617 | 2.4517 | 2.5017 | 2.4817 | met (stretch missed) |
 | bandwidth (model.bandwidth_mhz) | model | <= 30 | not measured | not measured | not measured | not measured | not measured | open (blocked on random_jitter) |
-| random_jitter (model.rj_ps) | estimate: schematic noise, model loop | <= 5 | 22.52 | 23.05 | 24.81 | 21.27 | 21.44 | open (3 attempts) |
-| invariants (model.invariant_failures) | model | 0 | 0 | 3 | 45 | 0 | 0 | open: noise-on N = 15 runs |
-| match_phase_step, match_frequency_step | model against schematic | <= 20 % | no figure | over the cap | over the cap | no figure | over the cap | open |
-| logic_bench (logic.failures) | logic and model | 0 | 0, 193 listed misses (161 runs, 562 s; `python3 benches/logic.py --record-misses` on 4239d7b) | | | | | met with the acqsign tail listed (review 4-19); the CI run of 08dff58, on the earlier list, gave 3 |
+| random_jitter (model.rj_ps) | estimate: schematic noise, model loop | <= 5 | 22.7 | 29.71 | 24.27 | 23.93 | 22.75 | open (3 attempts) |
+| invariants (model.invariant_failures) | model | 0 | 1 | 288 | 44 | 2 | 0 | open: noise-on N = 15 runs |
+| match_phase_step, match_frequency_step | model against schematic | <= 20 % | over the cap | over the cap | over the cap | no figure | over the cap | open |
+| logic_bench (logic.failures) | logic and model | 0 | 0, 196 listed acqsign misses (161 runs, 394 s) | | | | | met with the acqsign tail listed (review 4-19) |
 | runt_free, stops_low, flow_* | | | not built yet | | | | | open |
 
-At tt, N = 15 locks at cycle 31, one cycle over the row. At N = 8 (div 100 ps early) the loop
-run gives no figure at tt. The latency run on the search's codes stops 178 ps after the ring's
-release with "Timestep too small" (`doc/failures/loop-tt-n8-release-newton.md`). Where the early
-sign runs it locks late (32 to 39), so review 4-19 is still open (`doc/attempts/lock-5.md`,
-`lock-6.md`). At ss_cold N = 15 the search lands at 1.228 units and the loop does not lock. At
-ff_cold every loop run stops in its latency run. The tuning bench gives no range figure at the
-cold corners, because the held start of the chain does not settle on two or three seeds there.
+The retention stage is now held by ring_rst, which the logic raises only under retention. Before,
+the stage stayed transparent while the ring was held, so clk_out stood at the supply under
+retention and the stage's first freeze at the ring's release stopped the transient at tt N = 8
+(`doc/failures/loop-tt-n8-release-newton.md`). With the hold, the tt loop locks at 28 / 26 and the
+tuning bench measures every seed at the cold corners, so the range rows are met at all five.
+
+The loop is not yet robust at the other corners. At ss_cold N = 15 the search lands at 1.241 units,
+below landing_low's 3, and the loop tracks with 16.27 ps of TIE. At ff_hot N = 15 tracking lock
+comes at cycle 61 (22 on the tree of 08dff58, with the search landing 0.002 unit away), and the
+early sign locks at 30 to 37 outside tt (review 4-19, `doc/attempts/lock-5.md`, `lock-6.md`). At
+ff_cold the latency run still stops at the first reference edges
+(`doc/failures/loop-ff-cold-newton-poison.md`). Spur has no figure where tracking lock comes after
+cycle 32, the start of its window.
 
 The CI run's other figures: rtl self-check 160 passed, 0 failed; measurement tests 243 passed;
-`signoff run`: SIGNOFF FAIL before `signoff/pending` was brought to that run (spec 2 of 21 items
-passed, power and cold_start). Of the planted faults, the circuit fault printed cold_start 10.0 µs
-at all five corners but is not counted as caught (see `signoff/pending`). Run times with one
-ngspice a bench run and eight runs sharing eight cores: loop 1309 to 1569 s, tuning 874 to 1590 s,
-model 629 to 884 s, logic 459 s.
+`signoff run`: SIGNOFF OPEN, spec 6 of 21 items passed (range_low, range_high, lock_typical, power,
+cold_start, logic_bench), faults 2 of 3 caught (bb_polarity_swap, logic_window_first_edge; the
+circuit fault prints cold_start 10.0 µs at all five corners, but the faulted model bench exits 1 at
+four of them, see `signoff/pending`). Run times with one ngspice a bench run and eight runs sharing eight
+cores: loop 739 to 878 s, tuning 562 to 992 s, model 451 to 612 s, logic 394 s.
 
 `doc/lock_tt.png` is the N = 15 lock transient of that CI run, `doc/tuning_tt.png` the range, band
 and landing sweeps at tt, and `doc/phase_noise_tt.png` the phase-noise estimate by source (before
@@ -137,18 +144,18 @@ measured, unless the row names another spread.
 |---|---|---|---|---|---|---|---|
 | reference | | 300 | | | MHz | | specification |
 | output frequency | 2.4 | | 4.5 | | GHz | | N = 8..15 |
-| lowest frequency, worst seed | 1.741 (ss_hot) | 1.851 | 2.038 (ff_hot) | <= 2.4 | GHz | schematic | `tuning`, CI run of 08dff58 (tt, ss_hot, ff_hot) |
-| highest frequency, worst seed | 5.474 (ss_hot) | 6.477 | 6.983 (ff_hot) | >= 4.5 | GHz | schematic | `tuning`, CI run of 08dff58 (tt, ss_hot, ff_hot) |
+| lowest frequency, worst seed | 1.721 (ss_cold) | 1.851 | 2.038 (ff_hot) | <= 2.4 | GHz | schematic | `tuning`, five corners, CI run of 156fecf |
+| highest frequency, worst seed | 5.474 (ss_hot) | 6.477 | 7.239 (ff_cold) | >= 4.5 | GHz | schematic | `tuning`, five corners, CI run of 156fecf |
 | thermometer unit | 0.079 (N = 15) | | 0.101 (N = 8) | | % of f | schematic | `tuning` tt on the tree of 4ea9220 |
 | start latency delta(N) | 177.2 (N = 15) | | 216.7 (N = 8) | | ps | schematic | `tuning` tt on the tree of 4ea9220 |
 | logic delay in the search | 165 (ff) | 219 | 310 (ss) | | ps | estimate from the flow's ASAP7 Liberty | `rtl/logic_delay.py` |
-| tracking lock cycle | 22 (ff_hot, N = 15) | 31 (N = 15) | 39 (ss_cold, N = 8) | <= 30 | cycles | schematic | `loop`, CI run of 08dff58 (tt N = 15, ss_hot, ss_cold N = 8, ff_hot) |
-| TIE, last 10 cycles | 1.77 (ss_hot, N = 15) | 2.673 (N = 15) | 3.354 (ff_hot, N = 8) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of 08dff58, the runs that lock |
-| reference spur | -81.73 (ss_hot, N = 8) | -70.62 (N = 15) | -68.71 (ff_hot, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of 08dff58, the runs that lock by cycle 32 |
-| supply power (IP transistors) | | 1.357 (N = 15) | | <= 30 | mW | schematic | `loop` tt, CI run of 08dff58 |
-| cold start | 2.445 (ss_hot) | 2.625 | 2.672 (ss_cold) | <= 3 (1.5 stretch) | µs | model | `model`, five corners, CI run of 08dff58 |
+| tracking lock cycle | 26 (tt N = 8, ss_hot N = 15) | 28 / 26 (N = 15 / 8) | 61 (ff_hot, N = 15) | <= 30 | cycles | schematic | `loop`, CI run of 156fecf (ff_cold stops) |
+| TIE, last 10 cycles | 2.158 (ss_hot, N = 15) | 2.814 / 2.702 (N = 15 / 8) | 16.27 (ss_cold, N = 15) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of 156fecf, the runs that lock |
+| reference spur | -84.7 (ff_hot, N = 8) | -70.3 / -80.91 (N = 15 / 8) | -66.01 (ss_cold, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of 156fecf, the runs that lock by cycle 32 |
+| supply power (IP transistors) | | 1.357 (N = 15) | | <= 30 | mW | schematic | `loop` tt, CI run of 156fecf |
+| cold start | 2.452 (ss_hot) | 2.625 | 2.662 (ss_cold) | <= 3 (1.5 stretch) | µs | model | `model`, five corners, CI run of 156fecf |
 | jitter-transfer bandwidth, noise-free (informative) | 7.6 | | 22.9 | | MHz | model | `model`, five corners, tree of 4458bb6; the row (with the noise on, <= 30) is not measured |
-| random jitter (estimate) | 21.27 (ff_cold) | 22.52 | 24.81 (ss_hot) | <= 5 | ps rms | estimate from the schematic's device noise and the model's loop | `model`, five corners, CI run of 08dff58 |
+| random jitter (estimate) | 22.70 (tt) | 22.70 | 29.71 (ss_cold) | <= 5 | ps rms | estimate from the schematic's device noise and the model's loop | `model`, five corners, CI run of 156fecf |
 
 ## Status of views
 
@@ -156,9 +163,9 @@ measured, unless the row names another spread.
 |---|---|
 | Leaf cells (`cells/*.sp`, ngspice) | thirteen leaves: bias, banddac, tdac, rcdac, ringbias, csi, cgate, outbuf, refbuf, strongarm, retime, tspc23, divbuf; kit cells (AND2x2, HB1xp67, the retiming flop) extracted from the kit's netlist at run time |
 | Parents (`ring`, `osc`, `divider`, `saatick`) | built |
-| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed, 0 failed in the CI run of 08dff58; Yosys read clean; the OpenROAD flow is not run yet |
+| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed, 0 failed in the CI run of 156fecf; Yosys read clean; the OpenROAD flow is not run yet |
 | Real-number models (`model/`) | every block, Verilator and Icarus, invariants counted |
-| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `tuning`, `loop`, `model` and `logic` finish within their minutes at every corner; `loop` stops at tt N = 8 and ff_cold, and `tuning` gives no range figure at the cold corners; `match` stops or passes its cap; `glitch`, `flow` not built yet |
+| Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `tuning`, `loop`, `model` and `logic` finish within their minutes at every corner; `loop` stops at ff_cold; `match` stops at ff_cold and passes its cap elsewhere; `glitch`, `flow` not built yet |
 | Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain; 3 attempts, the third not runnable in the benches' time) |
 | Layout | none (pre-layout on ASAP7; the doubled wire-load study, not run yet, stands in for layout) |
 

@@ -6,7 +6,31 @@ from the real-number models, with parameters characterised on the schematic at t
 "direct" run is the bench's script run with signoff's header and netlist and no cap. Run times
 are wall-clock times on a machine shared with other runs, so most are loaded ones.
 
-## Runs on the tree of 08dff58 (figures of this revision)
+## Runs on the tree of 156fecf (figures of this revision)
+
+Unless the row says otherwise, a run is the CI run of 156fecf: `.ci/run` on a clean clone of that
+commit with an empty HOME, eight bench runs sharing eight cores, one ngspice a bench run. The
+retention stage is held by ring_rst, and the search tables and model parameter files are generated
+on the cells of e66d6c3. Loop figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early), 64
+cycles.
+
+| Row | Figure | Run |
+|---|---|---|
+| lock (loop) | tt 28 / 26; ss_cold 31 / 37; ss_hot 26 / 33; ff_hot 61 / 30; ff_cold: the latency run stops ('Timestep too small') at N = 8 and 15 | CI run of 156fecf; loop 739 to 878 s; tt the same in `signoff sim` on ef0fcf4 (1008 s and 970 s) |
+| search landing (units) | tt 7.366 / 9.281; ss_cold 1.241 / 5.192; ss_hot 5.084 / 5.199; ff_cold 12.799 / 9.403; ff_hot 8.504 / 7.428 | CI run of 156fecf |
+| tie (ps) | tt 2.814 / 2.702; ss_cold 16.27 / 2.702; ss_hot 2.158 / 3.367; ff_hot N = 8 3.936 | CI run of 156fecf |
+| spur (dBc) | tt -70.3 / -80.91; ss_cold N = 15 -66.01; ss_hot N = 15 -72.53; ff_hot N = 8 -84.7; not measured where tracking lock comes after cycle 32 | CI run of 156fecf |
+| power (mW, tt N = 15) | 1.357 | CI run of 156fecf |
+| range (tuning, worst seed) | f_min 1.85137 (tt), 1.72092 (ss_cold), 1.74127 (ss_hot), 1.99771 (ff_cold), 2.03800 GHz (ff_hot); f_max 6.47691, 5.76156, 5.47407, 7.23934, 6.98277 GHz | CI run of 156fecf; tuning 562 to 992 s |
+| landing (tuning) | code_min 5.239 (tt), 3.070 (ss_hot), 6.272 (ff_hot); code_max 9.676, 8.277, 11.330; ss_cold s106 N = 10 unreachable; ff_cold s102 N = 10 and s106 N = 12 unreachable | CI run of 156fecf |
+| model bench | cold_start 2.625 (tt), 2.662 (ss_cold), 2.452 (ss_hot), 2.502 (ff_cold), 2.482 us (ff_hot); invariants 1, 288, 44, 2, 0 (all in the noise-on N = 15 run); rj 22.7, 29.71, 24.27, 23.93, 22.75 ps (estimates); drift 0 cycles lost except 9,516 at ff_hot | CI run of 156fecf; model 451 to 612 s |
+| match | ff_cold: a chain run stops ('Timestep too small'); the other corners reach the transistor deck after 281 to 460 s and pass the 12-minute cap | CI run of 156fecf |
+| logic_bench | 0 failures and 196 listed acqsign misses (224 of 420 starts by cycle 30, worst 42), 161 runs, 394 s | CI run of 156fecf |
+| model parameter files | generated at all five corners (`make params`, characterisation 213 to 368 s a corner) | `python3 model/params/generate.py C` on e66d6c3 |
+| search tables | generated (`make search-tables`, nominal tuning runs at five corners); DOFF within 2/256 unit and one K_LO code of the tables of 08dff58 | `gen_pkg.py --runs` on the runs of 87c0607 |
+| retention hold, latency deck | clk_out below 0.1 mV from 0.3 ns under retention (the full supply from 0.3 ns to the release with the hold tied low); the deck runs through at tt N = 8 | `ngspice -b` on the tt_nmul_8 latency deck of the CI run of 08dff58, osc.sp with and without the hold |
+
+## Runs on the tree of 08dff58 (superseded where the section above has the row)
 
 Unless the row says otherwise, a run is the CI run of 08dff58: `.ci/run` on a clean clone of that
 commit with an empty HOME, eight bench runs sharing eight cores, one ngspice a bench run (4878 s
