@@ -28,7 +28,8 @@ the divider held, or without the PHY's buffer, it stops at the same instant.
 **Fix.** The retention stage's hold is ring_rst (`cells/osc.sp`, and the same in the model). The
 logic raises ring_rst only under retention, so the stage is forced to its frozen state (clk_out
 low) while the ring is held, and the release sees no freeze. The latency deck then runs through,
-with clk_out below 0.1 mV from 0.3 ns on.
+with clk_out below 0.1 mV from 0.3 ns on. In the CI run of 156fecf (tables and parameter files generated on the
+new cells) the loop at tt locks at 26 (N = 8) and 28 (N = 15).
 
 **Smallest deck.** The run folder's `lat.sp` (the analog IP alone at constant codes, 8.33 ns, 36 s
 on one thread), as `signoff sim signoff/saatick.toml loop --corner tt --at nmul=8` wrote it on
