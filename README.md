@@ -124,7 +124,7 @@ measured.
 | therm[14:0] | logic to analog | ref_clk, from flops | thermometer: count k turns on units 0..k-1 |
 | rc[7:0] | logic to analog | ref_clk, from flops | recentring DAC code, 128 at search and lock; steps of +-1 in tracking |
 | prop_en_s, prop_en_l | logic to analog | ref_clk, from flops | enables of the proportional units; a kit AND2 in the analog top turns unit x on when bb = 1 (up) and prop_en_x = 1, half a cycle after the sample |
-| ring_rst, div_rst, p[2:0] | logic to analog | under retention | ring hold, divider hold, N = 8 + p |
+| ring_rst, div_rst, p[2:0] | logic to analog | under retention | ring and retention-stage hold, divider hold, N = 8 + p |
 | clk_dis, clk_retain | logic to analog | fb-synchronised | ring stop (sleep), retention of clk_out |
 | ref_clk, bb, div, fb | analog to logic | - | reference clock, bang-bang decision (1 = up), divided and ring clocks |
 

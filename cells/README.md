@@ -17,7 +17,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | rcdac | icomp rc7..rc0 ictrl | recentring bank: mirrors icomp (tdac's input node), sinks into ictrl beside the tdac; LSB about one thermometer unit; mid-code 128 (rc7 = 1) during the search and at lock |
 | ringbias | ictrl ictrl_n ictrl_p | the ring's bias head: ictrl current to the two starving gate biases |
 | csi | in out ictrl_n ictrl_p | current-starved inverter |
-| cgate | in out en_n hold nc ictrl_n ictrl_p | gating latch; en_n = stop request, hold = forced hold (ring_rst in the ring, tied low in the retention stage) |
+| cgate | in out en_n hold nc ictrl_n ictrl_p | gating latch; en_n = stop request, hold = forced hold (ring_rst, in the ring and in the retention stage) |
 
 | ring (parent) | ictrl ring_rst clk_dis fb ictrl_n ictrl_p | ringbias + 4 csi + cgate; exports the starving biases for the retention stage |
 | outbuf | in out | CMOS taper into the PHY's first buffer |

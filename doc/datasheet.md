@@ -226,6 +226,8 @@ the next change to the oscillator cells.
   rise, shortest fb high pulse 104.1 ps (its normal 46.8 % duty). Forced hold (ring_rst) at 16
   phases: fb always low, but it can cut a high pulse (8.9 ps), so ring_rst moves only under
   retention (block runs, tt, vtmis 0).
+- The retention stage's hold is ring_rst (`cells/osc.sp`), so clk_out is low while the ring is
+  held (doc/failures/osc-retention-power-up.md).
 - The retention stage is fed through a copy of outbuf (`cells/osc.sp`): fed from fb directly it
   made the ring 17 to 18 % faster under retention (doc/failures/tuning-retention-load-shift.md);
   with the buffer the `tuning` bench measures -0.31 / -0.09 / +0.03 % at N = 8 / 11 / 15 (tt).
