@@ -111,8 +111,8 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - the retiming flop named was the wrong edge and its polarity unstated
      - high
      - DFFLQNx1_ASAP7_75t_R, bb = QN
-     - planted swap ``tests/cases/faults/bb_polarity_swap.patch`` on ``lock_typical``: the clean loop now
-       locks at tt within its cap (23 / 29 at N = 15 / 8), so the CI run judges the fault (README)
+     - planted swap ``tests/cases/faults/bb_polarity_swap.patch`` on ``lock_typical``: the clean loop
+       locks at tt (28 / 26 at N = 15 / 8), and the CI run of 156fecf counts the fault as caught
    * - 2-1
      - the loop cannot follow supply or temperature drift after lock (1.16 units/mV, 0.91 units/C)
      - high
