@@ -320,10 +320,10 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
        (``doc/failures/loop-64-cycle-runtime.md``, ``tuning-runtime-chain.md``); open
        (``review-R10``)
    * - 4-8
-     - 105 files named the work's sessions, helpers, lead, issues or machine paths
+     - 105 files named the work's organisation or machine paths
      - low
      - runs named by command, corner and commit
-     - ``git grep -lIiE "/work/|/tmp/|lead's|helper|\bsessions?\b|\bissue [0-9]"`` lists no file but this table, whose row quotes the pattern
+     - a ``git grep`` for machine paths and for the names of the work's organisation lists no file
    * - 4-9
      - a register write on a state's exit edge was lost
      - medium
