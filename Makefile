@@ -8,7 +8,7 @@ N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock lock-step check tuning search-tables params tdac rtl-test meas-test plotdeps deps help
+.PHONY: lock lock-step check tuning search-tables params tdac glitch glitch-seeds wireload rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -74,6 +74,52 @@ tdac: deps
 	  '$(CHAIN_CELLS)' > build/tdac/cfg.toml
 	signoff sim build/tdac/cfg.toml tdac --corner ss_cold --out build/tdac/ss_cold | tee build/tdac_ss_cold.txt
 	grep -q '^unit_state_errors = 0$$' build/tdac/ss_cold/spec/tdac/ss_cold/command.log
+
+# the glitch bench at tt (seed s101 at N = 15 and 8, as in the sign-off) and doc/glitch_tt.png
+glitch:
+	@$(MAKE) --no-print-directory plotdeps
+	mkdir -p build/glitch
+	signoff sim $(CFG) glitch --corner tt --out build/glitch/tt | tee build/glitch_tt.txt
+	$(PY) benches/plot_glitch.py build/glitch/tt/spec/glitch/tt doc/glitch_tt.png
+
+# the glitch bench's eight seeds at every corner, beyond what fits the sign-off's cap (about 15 to
+# 25 minutes a seed on one thread); a configuration in build/ adds only patience. `make -j5 glitch-seeds`
+GS := build/glitch_seeds
+glitch-seeds: $(foreach c,tt ss_cold ss_hot ff_cold ff_hot,$(GS)/$(c).txt)
+	@grep -H -E '^(min_pulse_pct|not_low_events|retain_delay_m..._ps) = ' $^
+
+$(GS)/%.txt:
+	mkdir -p $(GS)
+	printf 'include = "$(CFG)"\npatience = 12\n' > $(GS)/cfg_$*.toml
+	GLITCH_SEEDS=8 signoff sim $(GS)/cfg_$*.toml glitch --corner $* --out $(GS)/$* > $@ 2>&1 || true
+	cp $(GS)/$*/spec/glitch/$*/command.log $(GS)/$*_command.log
+
+# The wire-load study, the stand-in for layout: every corner bench at every corner with the ring's
+# and the retention stage's wire loads at their nominal value (nom, cwire_osc 0.15 fF) and doubled
+# (dbl, 0.3 fF), one run a target, so `make -j8 wireload` shares the cores. The logic bench reads
+# no netlist, so no wire load reaches it. benches/wireload.py writes doc/wireload.md from the runs.
+WL := build/wireload
+WL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+WL_BENCHES ?= tuning model match glitch
+cw_nom := 0.15e-15
+cw_dbl := 0.3e-15
+WL_RUNS := $(foreach l,nom dbl,$(foreach c,$(WL_CORNERS),$(foreach b,$(WL_BENCHES),$(WL)/$(l)/$(b)_$(c).txt) \
+             $(WL)/$(l)/loop_$(c)_N8.txt $(WL)/$(l)/loop_$(c)_N15.txt))
+wireload: $(WL_RUNS)
+	$(PY) benches/wireload.py $(WL) doc/wireload.md --commit $$(git rev-parse --short HEAD)
+
+define wl_rules
+$(WL)/$(1)/loop_%.txt:
+	mkdir -p $(WL)/$(1)
+	signoff sim $(CFG) loop --corner $$(firstword $$(subst _N, ,$$*)) --at nmul=$$(lastword $$(subst _N, ,$$*)) \
+	  --at cwire_osc=$(cw_$(1)) --out $(WL)/$(1)/loop_$$* > $$@ 2>&1 || true
+
+$(WL)/$(1)/%.txt:
+	mkdir -p $(WL)/$(1)
+	signoff sim $(CFG) $$(firstword $$(subst _, ,$$*)) --corner $$(patsubst $$(firstword $$(subst _, ,$$*))_%,%,$$*) \
+	  --at cwire_osc=$(cw_$(1)) --out $(WL)/$(1)/$$* > $$@ 2>&1 || true
+endef
+$(foreach l,nom dbl,$(eval $(call wl_rules,$(l))))
 
 rtl-test:
 	$(MAKE) -C rtl test

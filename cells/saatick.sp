@@ -68,7 +68,10 @@ Xb_rc0 vss vdd rc0 rc0_buf HB1xp67_ASAP7_75t_R
 Xb_p2 vss vdd p2 p2_buf HB1xp67_ASAP7_75t_R
 Xb_p1 vss vdd p1 p1_buf HB1xp67_ASAP7_75t_R
 Xb_p0 vss vdd p0 p0_buf HB1xp67_ASAP7_75t_R
-Xb_ring_rst vss vdd ring_rst ring_rst_buf HB1xp67_ASAP7_75t_R
+* ring_rst holds both gating stages (80 fins of gate: hold, AOI and pull-down in each). Behind
+* an HB1xp67 its edge took about 60 ps, and a hold raised while the ring ran at full codes stopped
+* the transient mid-edge (doc/failures/glitch-ring-hold-slow-edge.md); BUFx4f gives it a sharp edge.
+Xb_ring_rst vss vdd ring_rst ring_rst_buf BUFx4f_ASAP7_75t_R
 Xb_clk_dis vss vdd clk_dis clk_dis_buf HB1xp67_ASAP7_75t_R
 Xb_clk_retain vss vdd clk_retain clk_retain_buf HB1xp67_ASAP7_75t_R
 Xb_div_rst vss vdd div_rst div_rst_buf HB1xp67_ASAP7_75t_R
