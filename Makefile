@@ -8,7 +8,7 @@ N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock lock-step check tuning search-tables params tdac glitch glitch-seeds wireload rtl-test meas-test plotdeps deps help
+.PHONY: lock lock-step check tuning search-tables params tdac glitch glitch-seeds wireload crossings rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -120,6 +120,28 @@ $(WL)/$(1)/%.txt:
 	  --at cwire_osc=$(cw_$(1)) --out $(WL)/$(1)/$$* > $$@ 2>&1 || true
 endef
 $(foreach l,nom dbl,$(eval $(call wl_rules,$(l))))
+
+# Crossing runs, outside CI: each block's shortest bench once at the crossings that the
+# specification's ranges allow (0.665 to 0.735 V, -40 to 125 C): slow and cold at high supply, fast
+# and hot at low supply, the passives at the end opposite to the devices. tuning holds the chain and
+# the ring at their extreme codes, model every block's short characterisation and the model loop,
+# tdac the thermometer DAC's unit line. `make -j6 crossings`; the results are recorded in
+# doc/crossings.md.
+XC := build/crossings
+at_slowcold_hv := --corner ss_cold --at vdd=0.735 --at rscale=0.85 --at cscale=0.85
+at_fasthot_lv := --corner ff_hot --at vdd=0.665 --at rscale=1.15 --at cscale=1.15
+XC_RUNS := $(foreach x,slowcold_hv fasthot_lv,$(foreach b,tuning model tdac,$(XC)/$(b)_$(x).txt))
+crossings: $(XC_RUNS)
+	@grep -H -E '^row |FAIL' $^ || true
+
+$(XC)/cfg.toml:
+	mkdir -p $(XC)
+	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
+	  '$(CHAIN_CELLS)' > $@
+
+$(XC)/%.txt: $(XC)/cfg.toml
+	signoff sim $(XC)/cfg.toml $(firstword $(subst _, ,$*)) $(at_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*)) \
+	  --out $(XC)/$* > $@ 2>&1 || true
 
 rtl-test:
 	$(MAKE) -C rtl test

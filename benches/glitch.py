@@ -26,8 +26,9 @@ COUNT = 7              # thermometer count of the codes taken from the corner's 
 TMAX = 4e-12           # maximum step, as in the loop decks (55 steps a period at 4.5 GHz); at
                        # period/50 (4.44 ps at N = 15) a free-running tt run stopped ("Timestep too
                        # small") where 4 ps runs on (doc/failures/glitch-ring-hold-slow-edge.md)
-TMAX_CORNER = {"ff_cold": 2e-12}   # at ff_cold 4 ps stops the free-running ring as stage 5's I6
-                       # switches (doc/failures/glitch-ff-cold-newton.md); 2 ps runs on, at twice the cost
+TMAX_CORNER = {"ff_cold": 2e-12, "ff_hot": 2e-12}   # at the fast corners 4 ps stops the
+                       # free-running ring as stage 5's I6 switches (doc/failures/glitch-fast-corner-newton.md);
+                       # 2 ps runs on, at twice the cost
 HOLD = 5               # periods from a stop's arm edge to its restart's arm edge (three flops of fb,
                        # then a held window of about three periods)
 EVENT = 11             # periods from one stop's arm edge to the next (about six running periods)
@@ -185,7 +186,7 @@ class Run:
         self.kit = os.path.join(B.run, "kit.sp")
         self.total_s = 0.0
         self.bufs = top_buffers(os.path.join(B.root, "cells", "saatick.sp"))
-        missing = [k for k in CONTROLS + ["clk_retain"] if k not in self.bufs]
+        missing = [k for k in CONTROLS if k not in self.bufs]
         if missing:
             B.fail("cells/saatick.sp buffers no %s" % ", ".join(missing))
 
@@ -203,7 +204,11 @@ class Run:
 
     def deck(self, name, seed, tl, tstop, period, title):
         B, vdd = self.B, self.B.vdd
-        buffers = ["Xb_%s 0 vdd %s %s_b %s" % (k, k, k, self.bufs[k]) for k in CONTROLS + ["clk_retain"]]
+        buffers = ["Xb_%s 0 vdd %s %s_b %s" % (k, k, k, self.bufs[k]) for k in CONTROLS]
+        if "clk_retain" in self.bufs:
+            buffers.append("Xb_clk_retain 0 vdd clk_retain clk_retain_b %s" % self.bufs["clk_retain"])
+        else:
+            buffers.append("Vw_clk_retain clk_retain clk_retain_b 0")
         codes = [tl.pwl(k, vdd, k + "_b" if k in CODE_BITS else k) for k in CODE_BITS + CONTROLS + ["retain_req"]]
         codes.append("Vrst_n rst_n 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (T_RST - EDGE, T_RST))
         arms = sorted(tl.arms)

@@ -14,7 +14,7 @@ Xtdac vdd vss icomp therm14_buf therm13_buf therm12_buf therm11_buf therm10_buf 
 Xrc vdd vss icomp rc7_buf rc6_buf rc5_buf rc4_buf rc3_buf rc2_buf rc1_buf rc0_buf ictrl rcdac
 
 * OSCILLATOR AND OUTPUT
-Xosc vdd vss ictrl ring_rst_buf clk_dis_buf clk_retain_buf fb clk_out osc
+Xosc vdd vss ictrl ring_rst_buf clk_dis_buf clk_retain fb clk_out osc
 
 * FEEDBACK DIVIDER
 Xdiv vdd vss fb p2_buf p1_buf p0_buf div_rst_buf div divb divider
@@ -73,7 +73,10 @@ Xb_p0 vss vdd p0 p0_buf HB1xp67_ASAP7_75t_R
 * the transient mid-edge (doc/failures/glitch-ring-hold-slow-edge.md); BUFx4f gives it a sharp edge.
 Xb_ring_rst vss vdd ring_rst ring_rst_buf BUFx4f_ASAP7_75t_R
 Xb_clk_dis vss vdd clk_dis clk_dis_buf HB1xp67_ASAP7_75t_R
-Xb_clk_retain vss vdd clk_retain clk_retain_buf HB1xp67_ASAP7_75t_R
+* clk_retain has no buffer here: the clock-stop path's last flop (clocked by fb itself) drives the
+* retention stage's en_n (24 fins) directly, so that fb's rise to en_n stays inside the 35 to 105 ps
+* window at the slow corners; behind an HB1xp67 it took 139 to 157 ps there and cut the first
+* pulse after a restart (doc/failures/glitch-stop-path-delay.md).
 Xb_div_rst vss vdd div_rst div_rst_buf HB1xp67_ASAP7_75t_R
 
 * WIRE LOAD
@@ -122,6 +125,6 @@ Cw_rc0_buf rc0_buf vss {cwire*cscale}
 Cw_p2_buf p2_buf vss {cwire*cscale}
 Cw_p1_buf p1_buf vss {cwire*cscale}
 Cw_p0_buf p0_buf vss {cwire*cscale}
-Cw_clk_retain_buf clk_retain_buf vss {cwire*cscale}
+Cw_clk_retain clk_retain vss {cwire*cscale}
 Cw_div_rst_buf div_rst_buf vss {cwire*cscale}
 .ends saatick

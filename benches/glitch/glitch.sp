@@ -33,17 +33,18 @@ Xphy 0 vdd clk_out phy_y BUFx12f_ASAP7_75t_R
 Cphy clk_out 0 {2f*cscale}
 
 * CLOCK-STOP PATH
-* The logic's three fb-clocked flops (rtl/clkstop.sv), reset to clk_retain = 1, as kit cells behind
-* one buffer of fb's clock tree. The kit's flops give only QN, so the third flop takes the inverse
-* of s[1] on D and its QN is clk_retain itself: the inverter sits off the clock-to-output path.
-* The flow must keep the path from fb's rise to the retention stage between 35 and 105 ps
+* The logic's three fb-clocked flops (rtl/clkstop.sv), reset to clk_retain = 1, as kit cells. The
+* first two take fb through one buffer of a clock tree; the third is clocked by fb itself and its
+* QN drives the retention stage's en_n with no buffer (cells/saatick.sp). The kit's flops give only
+* QN, so the third flop takes the inverse of s[1] on D: the inverter sits off the clock-to-output
+* path. The flow must keep fb's rise to the retention stage between 35 and 105 ps
 * (doc/failures/model-clkstop-window.md); the bench prints this delay as built here.
 Xck 0 vdd fb fbk BUFx2_ASAP7_75t_R
 Xor 0 vdd retain_req stop_req req OR2x2_ASAP7_75t_R
 Xs1 0 vdd fbk req vdd rst_n s1n DFFASRHQNx1_ASAP7_75t_R
 Xs2 0 vdd fbk s1n rst_n vdd s2n DFFASRHQNx1_ASAP7_75t_R
 Xi3 0 vdd s2n s2i INVx1_ASAP7_75t_R
-Xs3 0 vdd fbk s2i rst_n vdd clk_retain DFFASRHQNx1_ASAP7_75t_R
+Xs3 0 vdd fb s2i rst_n vdd clk_retain DFFASRHQNx1_ASAP7_75t_R
 Cw_fbk fbk 0 {cwire*cscale}
 Cw_req req 0 {cwire*cscale}
 Cw_s1n s1n 0 {cwire*cscale}

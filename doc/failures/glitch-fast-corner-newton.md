@@ -1,9 +1,11 @@
-# glitch: at ff_cold the free-running ring stops the transient at a 4 ps step
+# glitch: at the fast corners the free-running ring stops the transient at a 4 ps step
 
 **What broke.** At ff_cold the glitch bench's first run (seed s101, N = 15, pass A) stopped 620 ps
 after the ring's release at its N = 15 codes ("Timestep too small", step 5e-24 s, trouble with node
 xbias.nd, 23.162 ns), with no control moving. An earlier form of the bench, which let the ring run
 one reference cycle at full codes, stopped in the same way 110 ps after that release (5.987 ns).
+At ff_hot pass A ran through at 4 ps, and pass B stopped in the same way at 20.389 ns, 1.2 ns into
+its stop sweep with the ring running at its N = 15 codes.
 
 **What the runs show** (copies of the run folder's deck, cut at 24 ns, one ngspice each):
 - Every step before the stop is the 4 ps maximum; then no step down to 5e-24 s converges. The
@@ -23,9 +25,9 @@ cold corner a Newton iterate at a regenerative edge (here I6 of the gating latch
 driving nb through the whole swing in 4 ps) leaves the range where the OSDI BSIM-CMG evaluates
 finitely, and every retry starts from it.
 
-**What the bench does.** It runs ff_cold at a 2 ps maximum step (`TMAX_CORNER` in
+**What the bench does.** It runs ff_cold and ff_hot at a 2 ps maximum step (`TMAX_CORNER` in
 `benches/glitch.py`) and the other corners at 4 ps. This is a step choice that lets the row be
-measured at ff_cold, not a fix: the circuit fix (a gating latch whose I6 edge Newton follows at
+measured at the fast corners, not a fix: the circuit fix (a gating latch whose I6 edge Newton follows at
 4 ps at ff_cold) changes the ring's load on fb, and so its tuning curves, the search's tables and
 the model's parameter files, which all have to be generated again; that is not done yet
 (`signoff/pending`, row `runt_free`).
