@@ -70,7 +70,7 @@ params:
 CHAIN_CELLS := "bias", "banddac", "tdac", "rcdac", "ringbias"
 tdac: deps
 	mkdir -p build/tdac
-	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
+	printf 'include = "$(CFG)"\npatience = 3\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
 	  '$(CHAIN_CELLS)' > build/tdac/cfg.toml
 	signoff sim build/tdac/cfg.toml tdac --corner ss_cold --out build/tdac/ss_cold | tee build/tdac_ss_cold.txt
 	grep -q '^unit_state_errors = 0$$' build/tdac/ss_cold/spec/tdac/ss_cold/command.log
@@ -97,7 +97,8 @@ $(GS)/%.txt:
 # The wire-load study, the stand-in for layout: every corner bench at every corner with the ring's
 # and the retention stage's wire loads at their nominal value (nom, cwire_osc 0.15 fF) and doubled
 # (dbl, 0.3 fF), one run a target, so `make -j8 wireload` shares the cores. The logic bench reads
-# no netlist, so no wire load reaches it. benches/wireload.py writes doc/wireload.md from the runs.
+# no netlist, so no wire load reaches it. The runs share the cores eight at a time, so a configuration
+# in build/ adds patience (3) to the project's; benches/wireload.py writes doc/wireload.md from them.
 WL := build/wireload
 WL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 WL_BENCHES ?= tuning model match glitch
@@ -106,19 +107,23 @@ cw_dbl := 0.3e-15
 WL_RUNS := $(foreach l,nom dbl,$(foreach c,$(WL_CORNERS),$(foreach b,$(WL_BENCHES),$(WL)/$(l)/$(b)_$(c).txt) \
              $(WL)/$(l)/loop_$(c)_N8.txt $(WL)/$(l)/loop_$(c)_N15.txt))
 wireload: $(WL_RUNS)
-	$(PY) benches/wireload.py $(WL) doc/wireload.md --commit $$(git rev-parse --short HEAD)
+	$(PY) benches/wireload.py $(WL) doc/wireload.md --commit $$(git rev-parse --short HEAD) --causes doc/wireload_causes.md
 
 define wl_rules
-$(WL)/$(1)/loop_%.txt:
+$(WL)/$(1)/loop_%.txt: $(WL)/cfg.toml
 	mkdir -p $(WL)/$(1)
-	signoff sim $(CFG) loop --corner $$(firstword $$(subst _N, ,$$*)) --at nmul=$$(lastword $$(subst _N, ,$$*)) \
+	signoff sim $(WL)/cfg.toml loop --corner $$(firstword $$(subst _N, ,$$*)) --at nmul=$$(lastword $$(subst _N, ,$$*)) \
 	  --at cwire_osc=$(cw_$(1)) --out $(WL)/$(1)/loop_$$* > $$@ 2>&1 || true
 
-$(WL)/$(1)/%.txt:
+$(WL)/$(1)/%.txt: $(WL)/cfg.toml
 	mkdir -p $(WL)/$(1)
-	signoff sim $(CFG) $$(firstword $$(subst _, ,$$*)) --corner $$(patsubst $$(firstword $$(subst _, ,$$*))_%,%,$$*) \
+	signoff sim $(WL)/cfg.toml $$(firstword $$(subst _, ,$$*)) --corner $$(patsubst $$(firstword $$(subst _, ,$$*))_%,%,$$*) \
 	  --at cwire_osc=$(cw_$(1)) --out $(WL)/$(1)/$$* > $$@ 2>&1 || true
 endef
+$(WL)/cfg.toml:
+	mkdir -p $(WL)
+	printf 'include = "$(CFG)"\npatience = 3\n' > $@
+
 $(foreach l,nom dbl,$(eval $(call wl_rules,$(l))))
 
 # Crossing runs, outside CI: each block's shortest bench once at the crossings that the
@@ -136,7 +141,7 @@ crossings: $(XC_RUNS)
 
 $(XC)/cfg.toml:
 	mkdir -p $(XC)
-	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
+	printf 'include = "$(CFG)"\npatience = 3\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
 	  '$(CHAIN_CELLS)' > $@
 
 $(XC)/%.txt: $(XC)/cfg.toml

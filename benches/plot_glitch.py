@@ -66,7 +66,7 @@ def main():
         top = ax[0][col]
         top.plot(x, w["fb"][m], color="0.7", lw=0.8, label="fb")
         top.plot(x, w["clk_out"][m], color="C0", lw=1.2, label="clk_out")
-        top.plot(x, w["clk_retain_b"][m], color="C3", lw=0.8, ls="--", label="clk_retain (buffered)")
+        top.plot(x, w["clk_retain_b"][m], color="C3", lw=0.8, ls="--", label="clk_retain (as the retention stage sees it)")
         top.plot(x, w["stop_req"][m], color="C2", lw=0.8, ls=":", label="stop_req")
         top.set_title("worst %s: %s, narrowest pulse %.1f ps (%.1f %%)"
                       % (kind, os.path.basename(f)[:-4], 1e12 * width, 100 * width / gm.T_MIN), fontsize=8)

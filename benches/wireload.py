@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/wireload.md, the doubled wire-load study, from the runs of `make wireload`.
 
-usage: wireload.py RUNS OUT.md --commit HASH
+usage: wireload.py RUNS OUT.md --commit HASH [--causes FILE]
 
 RUNS holds nom/ and dbl/ (cwire_osc 0.15 fF and 0.3 fF), one `signoff sim` output a file:
 BENCH_CORNER.txt, and loop_CORNER_N8.txt / loop_CORNER_N15.txt. Every row of the locked limits
@@ -10,6 +10,7 @@ row without a figure says why, in the run's own words. The runs are named by com
 the commit whose cells and benches they ran.
 """
 import argparse
+import glob
 import os
 import re
 import sys
@@ -50,7 +51,26 @@ def fmt(x):
     return "%.4g" % x
 
 
-def cell(res, name):
+def bench_reason(folder, figure):
+    """The bench's own words for a figure it did not print: its '# ...: not printed: WHY' line in
+    the run folder's command.log, with the seeds and N whose landing is unreachable."""
+    for log in sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "command.log"))):
+        why, where = None, []
+        with open(log) as f:
+            for line in f:
+                m = re.match(r"^# ([a-z_, ]+): not printed: (.*)$", line.strip())
+                if m and figure in [x.strip() for x in m.group(1).split(",")]:
+                    why = m.group(2)
+                m = re.match(r"^# (s\d+): f_min .* landing \(rng/band/code\) (.*), \d+ s$", line.strip())
+                if m:
+                    where += ["%s N = %s" % (m.group(1), x.split(":")[0][1:])
+                              for x in m.group(2).split() if x.endswith("/unreachable")]
+        if why:
+            return why + (" (%s)" % ", ".join(where) if where else "")
+    return None
+
+
+def cell(res, name, folder=None, figure=None):
     """A figure with its state, or the reason it has none."""
     if res is None:
         return "no run", None
@@ -58,6 +78,9 @@ def cell(res, name):
         return "no row printed", None
     status, val, text = res[name]
     if val is None:
+        own = bench_reason(folder, figure) if folder and figure and "was printed" in text else None
+        if own:
+            return "no figure (%s)" % own.replace("|", "/"), None
         reason = re.sub(r"^\d+ of \d+ runs gave no value: at [^,]*, ", "", text.split("; see ")[0])
         reason = re.sub(r" \(only: .*", "", reason).replace("|", "/")
         return "no figure (%s)" % (reason if len(reason) <= 140 else reason[:137] + "..."), None
@@ -71,11 +94,13 @@ def main():
     ap.add_argument("out")
     ap.add_argument("--commit", required=True, help="the commit whose cells and benches the runs ran")
     ap.add_argument("--limits", default="signoff/saatick.limits.toml")
+    ap.add_argument("--causes", help="a hand-written file of the causes, appended as it stands")
     a = ap.parse_args()
     with open(a.limits, "rb") as f:
         specs = tomllib.load(f)["spec"]
     lines = []
     moves = []
+    vanished = []
     for s in specs:
         bench = s["figure"].split(".")[0]
         limit = ("<= %s" % s["max"]) if "max" in s else (">= %s" % s["min"])
@@ -91,8 +116,11 @@ def main():
             for n in nmuls:
                 stem = "%s_%s" % (bench, c) + ("_N%d" % n if n is not None else "")
                 res = {k: parse(os.path.join(a.runs, k, stem + ".txt")) for k in ("nom", "dbl")}
-                tn, vn = cell(res["nom"], s["name"])
-                td, vd = cell(res["dbl"], s["name"])
+                fig = s["figure"].split(".", 1)[1]
+                tn, vn = cell(res["nom"], s["name"], os.path.join(a.runs, "nom", stem), fig)
+                td, vd = cell(res["dbl"], s["name"], os.path.join(a.runs, "dbl", stem), fig)
+                if vd is None and vn is not None and res["dbl"] is not None and not s.get("stretch"):
+                    vanished.append((s["name"], c, n))
                 move = ""
                 if vn is not None and vd is not None:
                     d = margin(s, vd) - margin(s, vn)
@@ -110,20 +138,27 @@ def main():
         f.write("On ASAP7 nothing analog is drawn; this study stands in for layout. Every net of the ring and\n"
                 "of the retention stage carries `cwire_osc`: 0.15 fF at nominal (the limits' value at every\n"
                 "corner) and 0.3 fF doubled. Each figure is a run of\n"
-                "`signoff sim signoff/saatick.toml BENCH --corner C --at cwire_osc=X` (loop: also `--at nmul=N`)\n"
-                "on the cells and benches of commit %s; the Runs column names the output file under\n"
+                "`signoff sim build/wireload/cfg.toml BENCH --corner C --at cwire_osc=X` (loop: also `--at nmul=N`;\n"
+                "the configuration includes signoff/saatick.toml and adds only patience = 3, as the runs share\n"
+                "the cores eight at a time) on the cells and benches of commit %s; the Runs column names the output file under\n"
                 "`build/wireload/nom/` and `build/wireload/dbl/`. The margin's move is the doubled margin minus\n"
                 "the nominal one, in the row's unit (positive: more margin). A figure marked missed misses\n"
                 "the locked limit; 'no figure' quotes the run's reason.\n\n" % a.commit)
         f.write("Rows whose margin is lost at doubled loads (met at nominal, missed doubled): %s.\n\n"
                 % (", ".join("%s at %s%s" % (m[0], m[1], "" if m[2] is None else " N = %d" % m[2]) for m in lost)
                    or "none among the figures both columns have"))
+        f.write("Rows with a figure at nominal and none doubled: %s.\n\n"
+                % (", ".join("%s at %s%s" % (m[0], m[1], "" if m[2] is None else " N = %d" % m[2]) for m in vanished)
+                   or "none"))
         f.write("Rows missed at nominal and met doubled: %s.\n\n"
                 % (", ".join("%s at %s%s" % (m[0], m[1], "" if m[2] is None else " N = %d" % m[2]) for m in gained)
                    or "none"))
         f.write("| Row | Limit | Corner | Nominal (0.15 fF) | Doubled (0.3 fF) | Margin move | Runs |\n")
         f.write("|---|---|---|---|---|---|---|\n")
         f.write("\n".join(lines) + "\n")
+        if a.causes:
+            with open(a.causes) as g:
+                f.write("\n## Causes (hand-written, from %s)\n\n" % a.causes + g.read())
     print("wrote %s: %d lines, %d figure pairs, %d margins lost" % (a.out, len(lines), len(moves), len(lost)))
     return 0
 

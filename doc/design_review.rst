@@ -83,7 +83,12 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - high
      - 16 stop and 16 restart phases at N = 15 and 8, power-up under retention, ordering assertion
      - ordering assertion in ``rtl/saatick_ctrl.sv`` and the model's ``inv_am`` counter (``logic``,
-       ``model``); the transistor ``glitch`` bench is not built yet (pending)
+       ``model``); ``glitch`` on transistors (``benches/glitch.py``, seed s101, N = 15 and 8, the
+       clock-stop path's three flops as kit cells; nominal runs of ``make wireload`` on 3e2be4a):
+       narrowest pulse 49.69 % (ss_cold) to 51.05 % (ss_hot) of 222.2 ps, every stop, restart, N
+       change and sleep held low at five corners; 4 counts at ss_cold and ff_cold on the supply ramp
+       (4-17, ``stops_low`` pending). The stop path first ran through a clk_retain buffer and cut
+       restarts to 31.7 % at ss_hot (``doc/failures/glitch-stop-path-delay.md``)
    * - R10
      - verification exceeded its CI budget
      - medium
@@ -100,13 +105,16 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
        it, Icarus beside Verilator; ``doc/failures/modelbench-run-cap.md``) 389 to 457 s; the deck
        costs 9 to 10 s a reference cycle whatever its options (``doc/failures/loop-deck-cost.md``),
        so match takes 2777 s and the loop stays at 48 cycles (``review-R10``); ``.ci/run`` prints its
-       total
+       total. ``glitch`` (3e2be4a): 1015 to 1969 s a corner with eight runs sharing eight cores, cap
+       50 minutes, against the 5 planned; the eight-seed sweep is not run (``review-R10``)
    * - R11
      - minimum-pulse margin was 2.2 ps
      - medium
      - duty 50 +- 2 % after outbuf
      - ``loop``: duty 50.3..50.7 %, narrowest pulse 109.5 ps at N = 15 (tt); scratch block runs on the
-       tree before commit 4ea9220: 48.7..51.5 % over 4 seeds at tt, 49.5..51.1 % at the five corners
+       tree before commit 4ea9220: 48.7..51.5 % over 4 seeds at tt, 49.5..51.1 % at the five corners.
+       On 3e2be4a the loop gives 50.6 % at tt N = 8 but ``glitch`` 53.11 to 54.10 % on clk_out at
+       the five corners, with the same outbuf and load; open (``review-R11``)
    * - R12
      - the retiming flop named was the wrong edge and its polarity unstated
      - high
@@ -349,8 +357,9 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - medium
      - the model bench runs the invariants at both ends of the window; the flow must hold fb to
        clk_retain between 35 and 105 ps (``doc/failures/model-clkstop-window.md``)
-     - ``model``: 0 invariant failures at both ends at five corners; the flow's constraint is open
-       (``clkstop-window``)
+     - ``model``: 0 invariant failures at both ends at five corners; ``glitch`` on 3e2be4a (the
+       last flop clocked by fb, clk_retain unbuffered): 56.9 ps (ff_cold) to 105.8 ps (ss_hot) at
+       N = 15, no runt; the flow's constraint is open (``clkstop-window``)
    * - 4-13
      - the match compared two loops stepped from different logic states
      - high
@@ -380,7 +389,9 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - with the cell, clk_out stayed at 0.34 to 1.26 % of the supply from 0.35 V on at five corners
        on a 2 ns ramp (99.3 % at tt and 100.5 % at ss_cold without it); with the hold on ring_rst
        clk_out stays below 0.1 mV from 0.3 ns in the loop bench's latency deck at tt (the full supply
-       before); open for the window before the reset (``review-4-17``)
+       before); open for the window before the reset (``review-4-17``): ``glitch`` on 3e2be4a puts
+       clk_out at 0.083 V (ss_cold) and 0.080 V (ff_cold) on its 2 ns ramp with the logic in reset
+       (``doc/failures/glitch-power-up-cold-ramp.md``)
    * - 4-19
      - from a phase error of the other sign frequency learning wound the integral down during the slew
      - high

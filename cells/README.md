@@ -27,7 +27,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | tspc23 | in out mod_in mod_out p rst | TSPC 2/3 cell |
 | divbuf | in div divb | the divider's output buffer: full-swing div and its complement |
 | divider (parent) | in p2 p1 p0 rst div divb | three tspc23 |
-| saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches). prop_s and prop_l are made inside by kit AND2x2 cells (bb AND prop_en_s, prop_en_l); every other code from the logic passes a kit HB1xp67 buffer |
+| saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches). prop_s and prop_l are made inside by kit AND2x2 cells (bb AND prop_en_s, prop_en_l); every other code from the logic passes a kit HB1xp67 buffer, except ring_rst (a BUFx4f for a sharp hold edge, doc/failures/glitch-ring-hold-slow-edge.md) and clk_retain (no buffer: the clock-stop path's last flop drives the retention stage, doc/failures/glitch-stop-path-delay.md) |
 
 ## Devices
 - `N<name> d g s b nmos_rvt|lvt|slvt / pmos_* l=20n nfin=K delvtrand={agauss(0,vtmis,1)}`, and a
@@ -42,8 +42,8 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
   capacitor `{VALUE*cscale}`.
 - Parameters supplied by `$SIGNOFF_HEADER`: vdd, rscale, cscale, cwire, cwire_osc (and the models,
   temperature). The OSDI model is loaded by the bench (`.spiceinit`: `osdi .../bsimcmg.osdi`).
-- Kit cells (`retime`'s DFFLQNx1_ASAP7_75t_R, the top's AND2x2_ASAP7_75t_R and HB1xp67_ASAP7_75t_R, the
-  BUFx12f_ASAP7_75t_R load) are instantiated by name
+- Kit cells (`retime`'s DFFLQNx1_ASAP7_75t_R, the top's AND2x2_ASAP7_75t_R, HB1xp67_ASAP7_75t_R and
+  BUFx4f_ASAP7_75t_R, the BUFx12f_ASAP7_75t_R load, the glitch deck's clock-stop flops) are instantiated by name
   (kit port order: VSS VDD then pins); benches extract them at run time from the kit's netlist with
   `benches/lib/kitcells.py` into their run folder, which adds every kit cell that `cells/*.sp`
   instantiates and writes each flat with its parasitic resistors shorted (their time constants are

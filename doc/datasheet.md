@@ -6,7 +6,29 @@ from the real-number models, with parameters characterised on the schematic at t
 "direct" run is the bench's script run with signoff's header and netlist and no cap. Run times
 are wall-clock times on a machine shared with other runs, so most are loaded ones.
 
-## Runs on the tree of 156fecf (figures of this revision)
+## Runs on the tree of 3e2be4a (clock-stop invariants, wire loads, crossings)
+
+The top's ring_rst is driven by a BUFx4f and clk_retain by the clock-stop path's last flop with no
+buffer (`doc/failures/glitch-ring-hold-slow-edge.md`, `glitch-stop-path-delay.md`). Unless the row
+says otherwise, a run is a nominal run of `make wireload` on the cells and benches of 3e2be4a:
+`signoff sim build/wireload/cfg.toml BENCH --corner C --at cwire_osc=0.15e-15` (loop: also `--at
+nmul=N`), where the configuration includes `signoff/saatick.toml` and adds only patience = 3,
+eight runs sharing eight cores. The doubled column of each row is in `doc/wireload.md`.
+
+| Row | Figure | Run |
+|---|---|---|
+| runt_free (glitch, % of 222.2 ps) | 50.59 (tt), 49.69 (ss_cold), 51.05 (ss_hot), 50.10 (ff_cold), 50.51 (ff_hot); seed s101, N = 15 and 8: 16 stop phases with restarts at (7k mod 16)/16, an 11-step 1 ps sweep across the worst phase, power-up at full codes under retention, N change 8 -> 15 -> 8, sleep and wake | glitch, 1015 to 1969 s a corner (ff at a 2 ps step) |
+| stops_low (glitch) | 0 (tt, ss_hot, ff_hot); 4 (ss_cold, ff_cold), each on the supply ramp: clk_out 0.083 V at 1.153 ns (ss_cold), 0.080 V at 0.993 ns (ff_cold) against 10 % of vdd (`doc/failures/glitch-power-up-cold-ramp.md`) | glitch |
+| fb to clk_retain (glitch deck) | N = 15: 74.8 to 78.7 ps (tt), 93.0 to 98.2 (ss_cold), 98.1 to 105.8 (ss_hot), 56.9 to 58.9 (ff_cold), 60.4 to 62.9 (ff_hot); N = 8 up to 116.7 ps (ss_hot) | glitch, waveforms read again with `benches/lib/glitchmeas.py` |
+| duty of clk_out (glitch, 16-phase runs) | 53.36 / 54.10 (tt), 53.16 / 53.57 (ss_cold), 54.01 / 53.89 (ss_hot), 53.11 / 53.83 (ff_cold), 53.43 / 54.08 % (ff_hot), N = 15 / 8; the loop bench gives 50.6 % at tt N = 8 (review-R11) | glitch; loop |
+| lock (loop) | tt 30 / 31; ss_cold 31 / 36; ss_hot 26 / 36; ff_hot 23 / 33; ff_cold: the latency run stops ('Timestep too small') at N = 8 and 15 | loop |
+| tie (ps) | tt 2.908 / 3.913; ss_cold 16.24 / 2.49; ss_hot 2.331 / 3.595; ff_hot 2.95 / 3.35 | loop |
+| spur (dBc) | tt -72.23 / -82.15; ss_cold N = 15 -62.61; ss_hot N = 15 -73; ff_hot N = 15 -68.56; not measured at N = 8 outside tt (tracking lock after cycle 32) | loop |
+| power (mW) | tt 1.357 / 1.113 | loop |
+| lock at tt N = 8 by ring_rst's buffer | BUFx4f 31, HB1xp67 27 (`doc/failures/loop-ring-rst-buffer-lock.md`) | `signoff sim` with patience 3 on copies of 3e2be4a, tt N = 8 |
+| crossings | `doc/crossings.md`: at ss_cold, 0.735 V, 0.85 the tuning and model benches stop; at ff_hot, 0.665 V, 1.15 tuning meets its four rows (landing_high 11.822) | `make crossings` on 3e2be4a |
+
+## Runs on the tree of 156fecf (superseded where the section above has the row)
 
 Unless the row says otherwise, a run is the CI run of 156fecf: `.ci/run` on a clean clone of that
 commit with an empty HOME, eight bench runs sharing eight cores, one ngspice a bench run. The

@@ -30,8 +30,16 @@ finitely, and every retry starts from it.
 measured at the fast corners, not a fix: the circuit fix (a gating latch whose I6 edge Newton follows at
 4 ps at ff_cold) changes the ring's load on fb, and so its tuning curves, the search's tables and
 the model's parameter files, which all have to be generated again; that is not done yet
-(`signoff/pending`, row `runt_free`).
+(`signoff/pending`, key `wireload`).
 
 **Smallest deck.** The bench's `s101_n15_a.sp` as `signoff sim` wrote it at ff_cold (with a test
 configuration that adds the glitch bench to `signoff/saatick.toml`), cut at 24 ns, with the XSPICE
 stop generator replaced by a 0 V source: 90 s on one thread to the stop.
+
+**Again at tt with doubled wire loads.** In the doubled runs of `make wireload` on 3e2be4a
+(`--at cwire_osc=0.3e-15`), the tt run's N = 8 pass B stopped at 95.891 ns ('Timestep too small',
+step 5e-24 s, "cause unrecorded") at the 4 ps step, 28 ps after the retention-release request of
+the N change's second step (8 -> 15: the ring released at 92.53 ns under retention at the N = 15
+codes, retain_req falling at 95.863 ns). The N = 15 runs and the N = 8 pass A gave figures
+(narrowest pulse 51.78 % at N = 15). The run gives no figure for runt_free or stops_low at tt
+doubled; its deck is `s101_n8_b.sp` of that run folder, not cut down yet.
