@@ -31,9 +31,10 @@ the ring is held. Only `SIGNOFF PASS` from the sign-off command is signed off; t
 ## Results
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). The figures of record come
-from the CI run of 156fecf: the full `.ci/run` on a clean clone of that commit with an empty HOME
-(3686 s, exit 0). That tree equals the present one apart from documents and the text of
-`signoff/pending`. The CI run repeats every bench at every corner under each bench's cap, and
+from the CI run of e02da3a: the full `.ci/run` on a clean clone of that commit with an empty HOME
+(6174 s). That tree equals the present one apart from documents and `signoff/pending`. The tuning and
+model figures equal those of the CI run of 156fecf (their cells did not change); the loop and
+glitch figures are the same as the nominal runs of `make wireload` on 3e2be4a. The CI run repeats every bench at every corner under each bench's cap, and
 what is not met is listed in `signoff/pending`. The view column says whether a figure comes from
 the schematic (transistors) or the real-number model. `doc/datasheet.md` names every run. Loop
 figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early).
@@ -44,10 +45,10 @@ figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early).
 | range_high (tuning.f_max_ghz) | schematic | >= 4.5 | 6.47691 | 5.76156 | 5.47407 | 7.23934 | 6.98277 | met |
 | landing_low (tuning.code_min) | schematic | >= 3 | 5.239 | no figure (s106 N = 10 unreachable) | 3.070 | no figure (s102 N = 10, s106 N = 12 unreachable) | 6.272 | open at the cold corners |
 | landing_high (tuning.code_max) | schematic | <= 12 | 9.676 | no figure | 8.277 | no figure | 11.330 | open at the cold corners |
-| lock_typical (loop.lock_cycle) | schematic | <= 30 | 28 / 26 | | | | | met |
-| lock (loop.lock_cycle) | schematic | <= 30 | 28 / 26 | 31 / 37 | 26 / 33 | no figure | 61 / 30 | open |
-| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.814 / 2.702 | 16.27 / 2.702 | 2.158 / 3.367 | no figure | no figure / 3.936 | open |
-| spur (loop.spur_dbc) | schematic | <= -35 | -70.3 / -80.91 | -66.01 / no figure | -72.53 / no figure | no figure | no figure / -84.7 | met where measured |
+| lock_typical (loop.lock_cycle) | schematic | <= 30 | 30 / 31 | | | | | open: N = 8 (ring_rst's buffer, `doc/failures/loop-ring-rst-buffer-lock.md`) |
+| lock (loop.lock_cycle) | schematic | <= 30 | 30 / 31 | 31 / 36 | 26 / 36 | no figure | 23 / 33 | open |
+| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.908 / 3.913 | 16.24 / 2.49 | 2.331 / 3.595 | no figure | 2.95 / 3.35 | open |
+| spur (loop.spur_dbc) | schematic | <= -35 | -72.23 / -82.15 | -62.61 / no figure | -73 / no figure | no figure | -68.56 / no figure | met where measured |
 | power (loop.power_mw) | schematic | <= 30 | 1.357 (N = 15) | | | | | met |
 | cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.6250 | 2.6617 | 2.4517 | 2.5017 | 2.4817 | met (stretch missed) |
 | bandwidth (model.bandwidth_mhz) | model | <= 30 | not measured | not measured | not measured | not measured | not measured | open (blocked on random_jitter) |
@@ -66,9 +67,8 @@ retention and the stage's first freeze at the ring's release stopped the transie
 tuning bench measures every seed at the cold corners, so the range rows are met at all five.
 
 The loop is not yet robust at the other corners. At ss_cold N = 15 the search lands at 1.241 units,
-below landing_low's 3, and the loop tracks with 16.27 ps of TIE. At ff_hot N = 15 tracking lock
-comes at cycle 61 (22 on the tree of 08dff58, with the search landing 0.002 unit away), and the
-early sign locks at 30 to 37 outside tt (review 4-19, `doc/attempts/lock-5.md`, `lock-6.md`). At
+below landing_low's 3, and the loop tracks with 16.24 ps of TIE. The early sign (N = 8) locks at
+31 to 36 at every corner where the loop runs (review 4-19, `doc/attempts/lock-5.md`, `lock-6.md`). At
 ff_cold the latency run still stops at the first reference edges
 (`doc/failures/loop-ff-cold-newton-poison.md`). Spur has no figure where tracking lock comes after
 cycle 32, the start of its window.
@@ -90,14 +90,15 @@ clk_out around the worst stop and the worst restart at tt. Figures: the runs of 
 `doc/datasheet.md`; the doubled wire-load study in `doc/wireload.md`; the crossings in
 `doc/crossings.md`.
 
-The CI run's other figures: rtl self-check 160 passed, 0 failed; measurement tests 243 passed;
-`signoff run`: SIGNOFF OPEN, spec 6 of 21 items passed (range_low, range_high, lock_typical, power,
-cold_start, logic_bench), faults 2 of 3 caught (bb_polarity_swap, logic_window_first_edge; the
-circuit fault prints cold_start 10.0 µs at all five corners, but the faulted model bench exits 1 at
-four of them, see `signoff/pending`). Run times with one ngspice a bench run and eight runs sharing eight
-cores: loop 739 to 878 s, tuning 562 to 992 s, model 451 to 612 s, logic 394 s.
+The CI run's other figures: rtl self-check 160 passed, 0 failed; measurement tests 253 passed;
+`signoff run`: SIGNOFF OPEN, spec 6 of 21 items passed (range_low, range_high, power, cold_start,
+runt_free, logic_bench); faults 1 of 3 caught (logic_window_first_edge; bb_polarity_swap can catch
+nothing while lock_typical fails without it, and the circuit fault's model bench exits 1 at four
+corners, see `signoff/pending`). That run ended SIGNOFF FAIL (exit 1) because bb_polarity_swap was
+not yet listed in `signoff/pending`; the present tree lists it, and its own CI run has not been made. Run times with one ngspice a bench run and eight runs sharing
+eight cores: loop 1040 to 1278 s, glitch 1073 to 2055 s of simulation; the whole run took 6174 s.
 
-`doc/lock_tt.png` is the N = 15 lock transient of that CI run, `doc/tuning_tt.png` the range, band
+`doc/lock_tt.png` is the N = 15 lock transient of the CI run of 156fecf, `doc/tuning_tt.png` the range, band
 and landing sweeps at tt, and `doc/phase_noise_tt.png` the phase-noise estimate by source (before
 the ring redesign, fallback loop transfer).
 

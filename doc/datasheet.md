@@ -13,7 +13,8 @@ buffer (`doc/failures/glitch-ring-hold-slow-edge.md`, `glitch-stop-path-delay.md
 says otherwise, a run is a nominal run of `make wireload` on the cells and benches of 3e2be4a:
 `signoff sim build/wireload/cfg.toml BENCH --corner C --at cwire_osc=0.15e-15` (loop: also `--at
 nmul=N`), where the configuration includes `signoff/saatick.toml` and adds only patience = 3,
-eight runs sharing eight cores. The doubled column of each row is in `doc/wireload.md`.
+eight runs sharing eight cores. The CI run of e02da3a (the same cells and benches) gave the same
+loop and glitch figures at every corner. The doubled column of each row is in `doc/wireload.md`.
 
 | Row | Figure | Run |
 |---|---|---|
