@@ -70,7 +70,7 @@ params:
 CHAIN_CELLS := "bias", "banddac", "tdac", "rcdac", "ringbias"
 tdac: deps
 	mkdir -p build/tdac
-	printf 'include = "$(CFG)"\npatience = 3\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
+	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "tdac"\ncommand = "python3 benches/tdac.py"\ncell = [%s]\nminutes = 10\n' \
 	  '$(CHAIN_CELLS)' > build/tdac/cfg.toml
 	signoff sim build/tdac/cfg.toml tdac --corner ss_cold --out build/tdac/ss_cold | tee build/tdac_ss_cold.txt
 	grep -q '^unit_state_errors = 0$$' build/tdac/ss_cold/spec/tdac/ss_cold/command.log

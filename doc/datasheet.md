@@ -20,7 +20,7 @@ loop and glitch figures at every corner. The doubled column of each row is in `d
 |---|---|---|
 | runt_free (glitch, % of 222.2 ps) | 50.59 (tt), 49.69 (ss_cold), 51.05 (ss_hot), 50.10 (ff_cold), 50.51 (ff_hot); seed s101, N = 15 and 8: 16 stop phases with restarts at (7k mod 16)/16, an 11-step 1 ps sweep across the worst phase, power-up at full codes under retention, N change 8 -> 15 -> 8, sleep and wake | glitch, 1015 to 1969 s a corner (ff at a 2 ps step) |
 | stops_low (glitch) | 0 (tt, ss_hot, ff_hot); 4 (ss_cold, ff_cold), each on the supply ramp: clk_out 0.083 V at 1.153 ns (ss_cold), 0.080 V at 0.993 ns (ff_cold) against 10 % of vdd (`doc/failures/glitch-power-up-cold-ramp.md`) | glitch |
-| fb to clk_retain (glitch deck) | N = 15: 74.8 to 78.7 ps (tt), 93.0 to 98.2 (ss_cold), 98.1 to 105.8 (ss_hot), 56.9 to 58.9 (ff_cold), 60.4 to 62.9 (ff_hot); N = 8 up to 116.7 ps (ss_hot) | glitch, waveforms read again with `benches/lib/glitchmeas.py` |
+| fb to clk_retain (glitch deck) | N = 15: 74.8 to 78.7 ps (tt), 93.0 to 98.2 (ss_cold), 98.1 to 105.8 (ss_hot), 56.9 to 58.9 (ff_cold), 60.4 to 62.9 (ff_hot); N = 8 up to 116.7 ps (ss_hot) | glitch prints `retain_delay_min_ps` and `retain_delay_max_ps` over all its runs (56.9 to 116.7 ps over the five corners); the split by N comes from the run folders' waveforms passed through `judge()` of `benches/glitch.py` by a short script that is not kept in the repository |
 | duty of clk_out (glitch, 16-phase runs) | 53.36 / 54.10 (tt), 53.16 / 53.57 (ss_cold), 54.01 / 53.89 (ss_hot), 53.11 / 53.83 (ff_cold), 53.43 / 54.08 % (ff_hot), N = 15 / 8; the loop bench gives 50.6 % at tt N = 8 (review-R11) | glitch; loop |
 | lock (loop) | tt 30 / 31; ss_cold 31 / 36; ss_hot 26 / 36; ff_hot 23 / 33; ff_cold: the latency run stops ('Timestep too small') at N = 8 and 15 | loop |
 | tie (ps) | tt 2.908 / 3.913; ss_cold 16.24 / 2.49; ss_hot 2.331 / 3.595; ff_hot 2.95 / 3.35 | loop |

@@ -21,7 +21,7 @@ later. Why the loop's acquisition turns on that 22 ps is not known yet; the earl
 locks late at the other corners (review 4-19, `signoff/pending` key lock).
 
 **Why the BUFx4f stays.** The glitch bench with the HB1xp67 on ring_rst (the same tree, tt) puts
-clk_out at 0.102 V on the supply ramp, over 10 % of vdd, in both N = 15 runs, where the BUFx4f
+clk_out at 0.102 V on the supply ramp, over 10 % of vdd, in both N = 15 runs (the run was stopped after them), where the BUFx4f
 holds it at 0 counts at tt; and the HB1xp67's slow edge stopped the glitch transient
 (`glitch-ring-hold-slow-edge.md`). Going back would trade a stop and a held-low failure at tt for
 four cycles of lock.
