@@ -129,6 +129,8 @@ def top_buffers(path):
             w = line.split()
             if len(w) == 6 and w[0].lower().startswith("xb_"):
                 bufs[w[0][3:]] = w[5]
+            elif len(w) == 5 and w[4].lower() == "por":
+                bufs["por"] = w[3][:-4] if w[3].endswith("_buf") else w[3]
     return bufs
 
 
@@ -205,6 +207,8 @@ class Run:
     def deck(self, name, seed, tl, tstop, period, title):
         B, vdd = self.B, self.B.vdd
         buffers = ["Xb_%s 0 vdd %s %s_b %s" % (k, k, k, self.bufs[k]) for k in CONTROLS]
+        if "por" in self.bufs:
+            buffers.append("Xpor vdd 0 %s_b por" % self.bufs["por"])
         if "clk_retain" in self.bufs:
             buffers.append("Xb_clk_retain 0 vdd clk_retain clk_retain_b %s" % self.bufs["clk_retain"])
         else:

@@ -72,6 +72,11 @@ Xb_p0 vss vdd p0 p0_buf HB1xp67_ASAP7_75t_R
 * an HB1xp67 its edge took about 60 ps, and a hold raised while the ring ran at full codes stopped
 * the transient mid-edge (doc/failures/glitch-ring-hold-slow-edge.md); BUFx4f gives it a sharp edge.
 Xb_ring_rst vss vdd ring_rst ring_rst_buf BUFx4f_ASAP7_75t_R
+* Below a supply of about 0.4 V no kit cell drives its reset value, and at the cold corners the
+* ring and outbuf put clk_out above 10 % of vdd on a supply ramp (doc/failures/
+* glitch-power-up-cold-ramp.md, review 4-17); the power-on hold pulls ring_rst_buf to the supply
+* until the supply is up, whatever the logic drives.
+Xpor vdd vss ring_rst_buf por
 Xb_clk_dis vss vdd clk_dis clk_dis_buf HB1xp67_ASAP7_75t_R
 * clk_retain has no buffer here: the clock-stop path's last flop (clocked by fb itself) drives the
 * retention stage's en_n (24 fins) directly, so that fb's rise to en_n stays inside the 35 to 105 ps

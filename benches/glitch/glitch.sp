@@ -54,9 +54,9 @@ Cw_ret clk_retain 0 {cwire*cscale}
 
 * LOGIC OUTPUTS
 * The logic's flops at the reference rate, as the sequencer moves them. The controls and
-* clk_retain pass the top's own buffers (the cells named in cells/saatick.sp); the codes are
-* sources with 10 ps edges, as in the tuning decks, because they move only under retention with
-* the ring held.
+* clk_retain pass the top's own buffers (the cells named in cells/saatick.sp), and ring_rst the
+* top's power-on hold (por); the codes are sources with 10 ps edges, as in the tuning decks, because
+* they move only under retention with the ring held.
 @BUFFERS@
 @CODES@
 
