@@ -8,7 +8,7 @@ N ?= 15
 PY ?= python3
 CFG := signoff/saatick.toml
 
-.PHONY: lock lock-step check tuning search-tables params tdac glitch glitch-seeds wireload crossings rtl-test meas-test plotdeps deps help
+.PHONY: lock lock-step check tuning search-tables params tdac por glitch glitch-seeds wireload crossings rtl-test meas-test plotdeps deps help
 help:
 	@sed -n '2,5p' Makefile
 
@@ -74,6 +74,22 @@ tdac: deps
 	  '$(CHAIN_CELLS)' > build/tdac/cfg.toml
 	signoff sim build/tdac/cfg.toml tdac --corner ss_cold --out build/tdac/ss_cold | tee build/tdac_ss_cold.txt
 	grep -q '^unit_state_errors = 0$$' build/tdac/ss_cold/spec/tdac/ss_cold/command.log
+
+# review 4-17: the power-on hold (cells/por.sp) at the five corners: its release and re-arm levels
+# swept in DC, and the hold line on supply ramps of 0.2 ns, 2 ns and 1 us; a bench of its own in a
+# configuration in build/ (`make -j5 por`)
+POR := build/por
+por: $(foreach c,tt ss_cold ss_hot ff_cold ff_hot,$(POR)/$(c).txt)
+	@! grep -H FAIL $^
+	@grep -H -E '^[a-z_0-9.]+ = ' $(patsubst %.txt,%_command.log,$^)
+
+$(POR)/cfg.toml:
+	mkdir -p $(POR)
+	printf 'include = "$(CFG)"\n\n[[bench]]\nname = "por"\ncommand = "python3 benches/por.py"\ncell = ["por"]\nminutes = 5\n' > $@
+
+$(POR)/%.txt: $(POR)/cfg.toml
+	signoff sim $(POR)/cfg.toml por --corner $* --out $(POR)/$* > $@ 2>&1 || true
+	cp $(POR)/$*/spec/por/$*/command.log $(POR)/$*_command.log
 
 # the glitch bench at tt (seed s101 at N = 15 and 8, as in the sign-off) and doc/glitch_tt.png
 glitch:

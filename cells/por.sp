@@ -1,15 +1,14 @@
 * por: power-on hold. Pulls the ring's hold line (ring_rst behind its kit buffer) to the supply while
 * the supply is below the level at which kit cells drive their reset values, and lets go once it is
-* above, with hysteresis, so that a droop in operation does not stop the ring.
+* above.
 * Ports: vdd vss hold
 *   hold   open-drain pull-up onto the hold line, beside its kit buffer
 * a = vdd less one NMOS threshold; inv1 turns when a passes about half the supply, inv2 drives the
-* pull-up's gate. Release 0.37 to 0.55 V rising over the five corners (DC), re-armed below about
-* 0.3 V; 1.2 to 1.7 uA at the nominal supply, most of it inv1 under a mid-level a.
+* pull-up's gate. No hysteresis: with a feedback device from b to a the release's regenerative edge
+* stopped transients at two corners (doc/failures/por-hysteresis-snap.md).
 .subckt por vdd vss hold
 Nd vdd vdd a vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; low threshold: a = vdd - 0.2 V, so release comes near 0.5 V, well below the supply
 R1 a vss {500k*rscale} ; about 1 uA through the diode
-Nf a b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; hysteresis: once released (b low) it lifts a, re-armed only near 0.3 V
 N1p b a vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)} ; regular threshold on both: trip near half the supply
 N1n b a vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,vtmis,1)}
 Cb b vdd {2f*cscale} ; b follows a fast supply ramp while the detector's devices are still off
