@@ -87,7 +87,8 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
        clock-stop path's three flops as kit cells; nominal runs of ``make wireload`` on 3e2be4a):
        narrowest pulse 49.69 % (ss_cold) to 51.05 % (ss_hot) of 222.2 ps, every stop, restart, N
        change and sleep held low at five corners; 4 counts at ss_cold and ff_cold on the supply ramp
-       (4-17, ``stops_low`` pending). The stop path first ran through a clk_retain buffer and cut
+       (4-17), none at any corner on 8434314 with the power-on hold (``signoff sim
+       signoff/saatick.toml glitch --corner C``). The stop path first ran through a clk_retain buffer and cut
        restarts to 31.7 % at ss_hot (``doc/failures/glitch-stop-path-delay.md``)
    * - R10
      - verification exceeded its CI budget
@@ -383,15 +384,15 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
    * - 4-17
      - the retention stage's hold was tied low, so power-up low rested on leakage
      - medium
-     - the hold is ring_rst, which the logic raises only under retention (``cells/osc.sp``); a
-       power-on reset cell for the window before the logic's reset was built and taken back
-       (``doc/failures/osc-retention-power-up.md``)
-     - with the cell, clk_out stayed at 0.34 to 1.26 % of the supply from 0.35 V on at five corners
-       on a 2 ns ramp (99.3 % at tt and 100.5 % at ss_cold without it); with the hold on ring_rst
-       clk_out stays below 0.1 mV from 0.3 ns in the loop bench's latency deck at tt (the full supply
-       before); open for the window before the reset (``review-4-17``): ``glitch`` on 3e2be4a puts
-       clk_out at 0.083 V (ss_cold) and 0.080 V (ff_cold) on its 2 ns ramp with the logic in reset
-       (``doc/failures/glitch-power-up-cold-ramp.md``)
+     - the hold is ring_rst, which the logic raises only under retention (``cells/osc.sp``); for the
+       window before the logic's reset, a power-on hold in the top pulls ring_rst_buf to the supply
+       while the supply is below 0.38 to 0.55 V (``cells/por.sp``; an RC cell in ``osc`` was built and
+       taken back first, ``doc/failures/osc-retention-power-up.md``,
+       ``glitch-power-up-cold-ramp.md``)
+     - ``glitch`` on 8434314 (seed s101, N = 15 and 8, power-up on a 2 ns ramp with the logic in
+       reset): no stop not held at any of the five corners, where 3e2be4a put clk_out at 0.083 V
+       (ss_cold) and 0.080 V (ff_cold); ``make por``: release levels and the hold on 0.2 ns, 2 ns and
+       1 us ramps at five corners; clk_out on a 0.2 ns ramp is not judged by any bench
    * - 4-19
      - from a phase error of the other sign frequency learning wound the integral down during the slew
      - high

@@ -18,6 +18,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | ringbias | ictrl ictrl_n ictrl_p | the ring's bias head: ictrl current to the two starving gate biases |
 | csi | in out ictrl_n ictrl_p | current-starved inverter |
 | cgate | in out en_n hold nc ictrl_n ictrl_p | gating latch; en_n = stop request, hold = forced hold (ring_rst, in the ring and in the retention stage) |
+| por | hold | power-on hold: an open-drain pull-up on ring_rst_buf while the supply is below 0.38 to 0.55 V (DC, five corners, `make por`), off above; about 1 uA |
 
 | ring (parent) | ictrl ring_rst clk_dis fb ictrl_n ictrl_p | ringbias + 4 csi + cgate; exports the starving biases for the retention stage |
 | outbuf | in out | CMOS taper into the PHY's first buffer |
@@ -27,7 +28,7 @@ no devices, and are `.include`d by the benches after `$SIGNOFF_NETLIST`.
 | tspc23 | in out mod_in mod_out p rst | TSPC 2/3 cell |
 | divbuf | in div divb | the divider's output buffer: full-swing div and its complement |
 | divider (parent) | in p2 p1 p0 rst div divb | three tspc23 |
-| saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches). prop_s and prop_l are made inside by kit AND2x2 cells (bb AND prop_en_s, prop_en_l); every other code from the logic passes a kit HB1xp67 buffer, except ring_rst (a BUFx4f for a sharp hold edge, doc/failures/glitch-ring-hold-slow-edge.md) and clk_retain (no buffer: the clock-stop path's last flop drives the retention stage, doc/failures/glitch-stop-path-delay.md) |
+| saatick (top parent) | see the file | the whole analog IP; the logic is outside (d_cosim in benches). prop_s and prop_l are made inside by kit AND2x2 cells (bb AND prop_en_s, prop_en_l); every other code from the logic passes a kit HB1xp67 buffer, except ring_rst (a BUFx4f for a sharp hold edge, doc/failures/glitch-ring-hold-slow-edge.md, with por pulling its output to the supply on a supply ramp) and clk_retain (no buffer: the clock-stop path's last flop drives the retention stage, doc/failures/glitch-stop-path-delay.md) |
 
 ## Devices
 - `N<name> d g s b nmos_rvt|lvt|slvt / pmos_* l=20n nfin=K delvtrand={agauss(0,vtmis,1)}`, and a

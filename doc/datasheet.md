@@ -6,6 +6,27 @@ from the real-number models, with parameters characterised on the schematic at t
 "direct" run is the bench's script run with signoff's header and netlist and no cap. Run times
 are wall-clock times on a machine shared with other runs, so most are loaded ones.
 
+## Runs on the trees of 2d13d87 and 8434314 (the power-on hold)
+
+The top gains a power-on hold on ring_rst_buf (`cells/por.sp`): a supply-level detector whose
+pull-up holds the ring and the retention stage while the supply is too low for the kit cells to
+drive their reset values (review 4-17). The glitch runs are `signoff sim signoff/saatick.toml glitch
+--corner C` on 8434314, five runs sharing eight cores with one loop run; the loop run is `signoff
+sim signoff/saatick.toml loop --corner tt` on 2d13d87 (the same cell with a hysteresis device that
+8434314 removed, `doc/failures/por-hysteresis-snap.md`; at the loop's release the hold is off in
+both forms, so only its drain on ring_rst_buf reaches the loop).
+
+| Row | Figure | Run |
+|---|---|---|
+| stops_low (glitch) | 0 at all five corners, the supply ramp included (4 at ss_cold and ff_cold on 3e2be4a, without the hold) | glitch on 8434314 |
+| runt_free (glitch, % of 222.2 ps) | 50.58 (tt), 49.68 (ss_cold), 51.05 (ss_hot), 50.10 (ff_cold), 50.52 (ff_hot) | glitch on 8434314, 1192 to 1207 s of simulation at tt and the slow corners, 2160 to 2208 s at the fast ones (2 ps step) |
+| fb to clk_retain (glitch, all runs) | 74.8 to 89.9 ps (tt), 93.0 to 115.7 (ss_cold), 98.1 to 116.7 (ss_hot), 56.9 to 68.8 (ff_cold), 60.4 to 69.8 (ff_hot) | glitch on 8434314 (`retain_delay_min_ps`, `retain_delay_max_ps`) |
+| lock_typical (loop) | 30 / 31 (N = 15 / 8): N = 8 still missed | loop tt on 2d13d87 |
+| tie, spur, power at tt | 3.183 / 3.868 ps, -75.44 / -82.49 dBc, 1.358 / 1.114 mW | loop tt on 2d13d87 |
+| por: release level, supply rising (DC) | 0.480 (tt), 0.550 (ss_cold), 0.440 (ss_hot), 0.500 (ff_cold), 0.380 V (ff_hot); back on at the next 5 mV step down | `make por` on 8434314 |
+| por: current at the nominal supply | 1.099 (tt), 0.744 (ss_cold), 1.182 (ss_hot), 1.195 (ff_cold), 1.841 uA (ff_hot) | `make por` |
+| por: hold line's largest lag behind the supply from 0.3 V to the release, 10 fF on it | 0.2 ns ramp 76.60 to 95.96 %; 2 ns ramp 4.49 (ff_hot) to 58.48 % (ss_cold); 1 us ramp 0.01 to 0.02 % | `make por` |
+
 ## Runs on the tree of 3e2be4a (clock-stop invariants, wire loads, crossings)
 
 The top's ring_rst is driven by a BUFx4f and clk_retain by the clock-stop path's last flop with no

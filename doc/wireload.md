@@ -180,4 +180,6 @@ tt the doubled run stops in its N = 8 pass B at 95.891 ns, 28 ps after the reten
 request of the N change to 15 ('Timestep too small'; `doc/failures/glitch-fast-corner-newton.md`),
 so tt has no glitch figure doubled (51.78 % at N = 15 before the stop). stops_low keeps its 4
 counts on the supply ramp at ss_cold and gives 0 at ff_cold doubled, where the ramp's bump stays
-under 10 % of vdd (`doc/failures/glitch-power-up-cold-ramp.md`).
+under 10 % of vdd (`doc/failures/glitch-power-up-cold-ramp.md`). The power-on hold that
+mends the ramp (`cells/por.sp`, commit 8434314) came after these runs; neither column has been run
+with it.

@@ -19,9 +19,22 @@ leans high. At 1.10 to 1.15 ns ring_rst takes over and every node snaps to the h
 (clk_out below 3 mV from 1.23 ns). Nothing in the IP drives clk_out low while the logic's own
 cells cannot yet drive their reset values: this is the window of review 4-17.
 
-**Fix, not made here.** The power-on reset cell of `doc/failures/osc-retention-power-up.md` (an RC
-behind an inverter with a low-threshold PMOS, holding the retention stage while the supply rises)
-kept clk_out at 1.26 % of the supply at ss_cold and 0.84 % at ff_cold on the same ramp. It was taken
-back because the model bench's held start did not settle with it; putting it back changes the
-oscillator under every bench, so it waits until the model's held start is mended. The case stays
-in the bench; `stops_low` stays open at ss_cold and ff_cold (`signoff/pending`).
+**Fix.** A power-on hold in the top (`cells/por.sp`, `Xpor` in `cells/saatick.sp`, commits 2d13d87
+and 8434314) pulls ring_rst_buf to the supply while the supply is below a detector's level, so the
+ring and the retention stage are held whatever the kit cells drive. The detector is an LVT NMOS
+diode into 500 kOhm, compared by an RVT inverter with about half the supply; an SLVT inverter drives
+a 4-fin SLVT PMOS pull-up on the hold line; 2 fF from inv1's output to vdd and from the pull-up's
+gate to vss keep the pull-up on while a fast ramp leaves the detector's devices behind. It lets go
+at 0.38 (ff_hot) to 0.55 V (ss_cold) in DC and draws 0.74 to 1.84 uA at the nominal supply (`make
+por` on 8434314, `doc/failures/por-hysteresis-snap.md` for its first form). Unlike the RC cell of
+`osc-retention-power-up.md` it does not sit in `osc`, so the model and tuning benches' held starts
+do not see it, and it has no time constant to settle: its state follows the supply's level.
+
+A scratch copy of the ss_cold N = 15 deck cut to 2.5 ns (as above, with the cell) keeps clk_out at
+5.3 mV (0.8 % of vdd) from a supply of 0.35 V on, against 0.083 V without it. The glitch bench on
+8434314 (`signoff sim signoff/saatick.toml glitch --corner C`, seed s101) counts no stop not held at
+any corner; its runs are listed with the row in `doc/datasheet.md`.
+
+**Limits of the fix.** On the loop bench's 0.2 ns ramp the hold line lags the supply by 77 to
+96 % while the supply passes 0.3 V (`make por`, 10 fF on the hold line), and no bench judges
+clk_out on so fast a ramp. On a 1 us ramp the hold line follows the supply to 0.02 %.

@@ -59,3 +59,7 @@ start) clk_out stays below 0.1 mV from 0.3 ns on, against the full supply from 0
 release with the hold tied low. This covers the case after the logic's reset. The window before the
 reset, where the ring may run with clk_retain low, still needs the power-on reset, so finding 4-17
 stays open.
+
+**The hold comes back in the top.** The window before the logic's reset is now covered by a power-on
+hold on ring_rst_buf in the top, a supply-level detector with no time constant
+(`glitch-power-up-cold-ramp.md`); `osc` and the benches that use it alone are unchanged.
