@@ -115,7 +115,8 @@ and commit; ``doc/datasheet.md`` lists the runs with their figures. Open items a
      - ``loop``: duty 50.3..50.7 %, narrowest pulse 109.5 ps at N = 15 (tt); scratch block runs on the
        tree before commit 4ea9220: 48.7..51.5 % over 4 seeds at tt, 49.5..51.1 % at the five corners.
        On 3e2be4a the loop gives 50.6 % at tt N = 8 but ``glitch`` 53.11 to 54.10 % on clk_out at
-       the five corners, with the same outbuf and load; open (``review-R11``)
+       the five corners, with the same outbuf and load; not the glitch bench's mismatch (53.35 % at
+       tt N = 8 with vtmis 0 in a scratch copy of its deck on 8434314); open (``review-R11``)
    * - R12
      - the retiming flop named was the wrong edge and its polarity unstated
      - high

@@ -15,7 +15,8 @@ the tuning bench with no offset fitted to the loop bench. The proportional units
 AND2 gates on bb and the logic's enable flops, and every other code by a kit buffer. The logic keeps a register write on a state's exit
 edge, checks the reference count whenever the loop runs, and hands the retention shift back after
 a stop held through a search. The retention stage is held by ring_rst, so clk_out stays low while
-the ring is held. Only `SIGNOFF PASS` from the sign-off command is signed off; today the verdict is
+the ring is held, and a power-on hold in the top (`cells/por.sp`) holds ring_rst_buf at the supply
+until the supply is high enough for the logic's cells to drive it. Only `SIGNOFF PASS` from the sign-off command is signed off; today the verdict is
 `SIGNOFF OPEN`, and everything not met or not built yet is listed in `signoff/pending`.
 
 ```
@@ -24,18 +25,19 @@ the ring is held. Only `SIGNOFF PASS` from the sign-off command is signed off; t
                                        ▲ div, divb                          │   preset path
  bias ─iref(rng)─► banddac ─icomp─► tdac+rcdac ─ictrl─► ring (ringbias, 4×csi, cgate) ─fb─┬─► divider (3×tspc23, divbuf)
   ▲ rng[1:0]        ▲ band[7:0]      ▲ therm[14:0], rc[7:0], bb AND prop_en_s/l (kit AND2)  │     ▲ p[2:0] div_rst
-                                                   ▲ ring_rst clk_dis               └─► outbuf ─► cgate (retention) ─► outbuf ─► clk_out
+                                                   ▲ ring_rst+por clk_dis           └─► outbuf ─► cgate (retention) ─► outbuf ─► clk_out
   codes from the logic through kit buffers                                                          ▲ clk_retain         (PHY's first buffer)
 ```
 
 ## Results
 
 Limits are the locked specification's (`signoff/saatick.limits.toml`). The figures of record come
-from the CI run of e02da3a: the full `.ci/run` on a clean clone of that commit with an empty HOME
-(6174 s). That tree equals the present one apart from documents and `signoff/pending`. The tuning and
-model figures equal those of the CI run of 156fecf (their cells did not change); the loop and
-glitch figures are the same as the nominal runs of `make wireload` on 3e2be4a. The CI run repeats every bench at every corner under each bench's cap, and
-what is not met is listed in `signoff/pending`. The view column says whether a figure comes from
+from the CI run of fe9c03d: the full `.ci/run` on a clean clone of that commit with an empty HOME
+(7289 s, exit 0). That tree equals the present one apart from documents, `signoff/pending` and the
+glitch bench's cap (50 minutes then, 61 now, 1.5 times its longest run there). The tuning and model
+figures equal those of the CI run of 156fecf (their cells did not change). The CI run repeats every
+bench at every corner under each bench's cap, and what is not met is listed in `signoff/pending`.
+The view column says whether a figure comes from
 the schematic (transistors) or the real-number model. `doc/datasheet.md` names every run. Loop
 figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early).
 
@@ -47,17 +49,17 @@ figures are N = 15 (div 100 ps late) / N = 8 (div 100 ps early).
 | landing_high (tuning.code_max) | schematic | <= 12 | 9.676 | no figure | 8.277 | no figure | 11.330 | open at the cold corners |
 | lock_typical (loop.lock_cycle) | schematic | <= 30 | 30 / 31 | | | | | open: N = 8 (ring_rst's buffer, `doc/failures/loop-ring-rst-buffer-lock.md`) |
 | lock (loop.lock_cycle) | schematic | <= 30 | 30 / 31 | 31 / 36 | 26 / 36 | no figure | 23 / 33 | open |
-| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 2.908 / 3.913 | 16.24 / 2.49 | 2.331 / 3.595 | no figure | 2.95 / 3.35 | open |
-| spur (loop.spur_dbc) | schematic | <= -35 | -72.23 / -82.15 | -62.61 / no figure | -73 / no figure | no figure | -68.56 / no figure | met where measured |
-| power (loop.power_mw) | schematic | <= 30 | 1.357 (N = 15) | | | | | met |
+| tie (loop.tie_pp_ps) | schematic | <= 8 (5 stretch) | 3.184 / 3.897 | 15.78 / 2.472 | 2.338 / 3.596 | no figure | 2.947 / 3.346 | open |
+| spur (loop.spur_dbc) | schematic | <= -35 | -74.75 / -82.08 | -62.64 / no figure | -73.58 / no figure | no figure | -68.53 / no figure | met where measured |
+| power (loop.power_mw) | schematic | <= 30 | 1.358 (N = 15) | | | | | met |
 | cold_start (model.cold_start_us) | model | <= 3 (1.5 stretch) | 2.6250 | 2.6617 | 2.4517 | 2.5017 | 2.4817 | met (stretch missed) |
 | bandwidth (model.bandwidth_mhz) | model | <= 30 | not measured | not measured | not measured | not measured | not measured | open (blocked on random_jitter) |
 | random_jitter (model.rj_ps) | estimate: schematic noise, model loop | <= 5 | 22.7 | 29.71 | 24.27 | 23.93 | 22.75 | open (3 attempts) |
 | invariants (model.invariant_failures) | model | 0 | 1 | 288 | 44 | 2 | 0 | open: noise-on N = 15 runs |
 | match_phase_step, match_frequency_step | model against schematic | <= 20 % | over the cap | over the cap | over the cap | no figure | over the cap | open |
 | logic_bench (logic.failures) | logic and model | 0 | 0, 196 listed acqsign misses (161 runs, 394 s) | | | | | met with the acqsign tail listed (review 4-19) |
-| runt_free (glitch.min_pulse_pct) | schematic | >= 45 | 50.59 | 49.69 | 51.05 | 50.10 | 50.51 | met (seed s101; runs below) |
-| stops_low (glitch.not_low_events) | schematic | <= 0 | 0 | 4 | 0 | 4 | 0 | open: the supply ramp at the cold corners (review 4-17) |
+| runt_free (glitch.min_pulse_pct) | schematic | >= 45 | 50.58 | 49.68 | 51.05 | 50.10 | 50.52 | met (seed s101; runs below) |
+| stops_low (glitch.not_low_events) | schematic | <= 0 | 0 | 0 | 0 | 0 | 0 | met (the power-on hold, review 4-17) |
 | flow_* | | | not run yet | | | | | open |
 
 The retention stage is now held by ring_rst, which the logic raises only under retention. Before,
@@ -77,26 +79,29 @@ The clock-stop invariants run on transistors (`glitch`: the chain, the oscillato
 retention stage and output buffer, the divider, the PHY's first buffer and the clock-stop path's
 three flops as kit cells; seed s101 at N = 15 and 8). The narrowest pulse of clk_out over 16 stop
 and restart phases, a 1 ps sweep across the worst one, the N change 8 -> 15 -> 8, sleep and wake
-and power-up is 49.69 % (ss_cold) to 51.05 % (ss_hot) of 222.2 ps, and every stop and restart
-holds low at all five corners. Only the supply ramp fails, at the cold corners: before the
-logic's cells drive their reset values, clk_out rises to 0.083 V at ss_cold and 0.080 V at
-ff_cold, over 10 % of vdd (review 4-17, `doc/failures/glitch-power-up-cold-ramp.md`). The last
-clock-stop flop is clocked by fb and drives the retention stage unbuffered, so fb's rise to
-clk_retain stays within 56.9 to 105.8 ps at N = 15; behind a buffer it cut restarts to 31.7 % at
-ss_hot (`doc/failures/glitch-stop-path-delay.md`). The ring hold's BUFx4f, which keeps the ramp
-low at tt and the glitch transient running, moved the typical lock at N = 8 from 26 to 31
+and power-up is 49.68 % (ss_cold) to 51.05 % (ss_hot) of 222.2 ps, and every stop, restart and
+power-up holds low at all five corners. The power-up holds because of a power-on hold in the top
+(`cells/por.sp`): a supply-level detector whose pull-up keeps ring_rst_buf at the supply until the
+supply passes 0.38 (ff_hot) to 0.55 V (ss_cold), whatever the logic's cells drive. Without it,
+clk_out rose to 0.083 V at ss_cold and 0.080 V at ff_cold on the 2 ns ramp, over 10 % of vdd
+(review 4-17, `doc/failures/glitch-power-up-cold-ramp.md`); `make por` gives its release levels
+and its hold on 0.2 ns, 2 ns and 1 us ramps. The last clock-stop flop is clocked by fb and drives
+the retention stage unbuffered: fb's rise to clk_retain takes 56.9 to 116.7 ps over all runs at
+both N (the split by N, from 3e2be4a, under clkstop-window in `signoff/pending`); behind a buffer it cut restarts to 31.7 % at ss_hot
+(`doc/failures/glitch-stop-path-delay.md`). The ring hold's BUFx4f, which keeps the glitch
+transient running, moved the typical lock at N = 8 from 26 to 31
 (`doc/failures/loop-ring-rst-buffer-lock.md`), so lock_typical is open. `doc/glitch_tt.png` shows
-clk_out around the worst stop and the worst restart at tt. Figures: the runs of 3e2be4a in
-`doc/datasheet.md`; the doubled wire-load study in `doc/wireload.md`; the crossings in
-`doc/crossings.md`.
+clk_out around the worst stop and the worst restart at tt (run on 3e2be4a, before the power-on
+hold). Figures: `doc/datasheet.md`; the doubled wire-load study in `doc/wireload.md` (3e2be4a,
+before the hold); the crossings in `doc/crossings.md`.
 
-The CI run's other figures: rtl self-check 160 passed, 0 failed; measurement tests 253 passed;
-`signoff run`: SIGNOFF OPEN, spec 6 of 21 items passed (range_low, range_high, power, cold_start,
-runt_free, logic_bench); faults 1 of 3 caught (logic_window_first_edge; bb_polarity_swap can catch
-nothing while lock_typical fails without it, and the circuit fault's model bench exits 1 at four
-corners, see `signoff/pending`). That run ended SIGNOFF FAIL (exit 1) because bb_polarity_swap was
-not yet listed in `signoff/pending`; the present tree lists it, and its own CI run has not been made. Run times with one ngspice a bench run and eight runs sharing
-eight cores: loop 1040 to 1278 s, glitch 1073 to 2055 s of simulation; the whole run took 6174 s.
+The CI run's other figures: rtl self-check 160 passed, 0 failed; measurement tests 253 passed, 0
+failed; `signoff run`: SIGNOFF OPEN, spec 7 of 21 items passed (range_low, range_high, power,
+cold_start, runt_free, stops_low, logic_bench); faults 1 of 3 caught (logic_window_first_edge;
+bb_polarity_swap can catch nothing while lock_typical fails without it, and the circuit fault's
+model bench exits 1 at four corners, both listed in `signoff/pending`). Run times with one ngspice
+a bench run and eight runs sharing eight cores: loop 1262 to 1508 s, tuning 867 to 1508 s, model
+599 to 876 s, glitch 1448 to 2426 s, logic 541 s, faults 1821 s; the whole run took 7289 s.
 
 `doc/lock_tt.png` is the N = 15 lock transient of the CI run of 156fecf, `doc/tuning_tt.png` the range, band
 and landing sweeps at tt, and `doc/phase_noise_tt.png` the phase-noise estimate by source (before
@@ -114,7 +119,8 @@ the ASAP7 kit under `$PDK_ROOT` and the `signoff` command are part of the machin
 
 Also: `make tuning` (the `tuning` bench at tt and `doc/tuning_tt.png`), `make search-tables` (the
 search's tables in `rtl/saatick_pkg.sv` from the tuning bench's nominal runs at five corners),
-`make tdac` (the tdac's unit line under switching, review 4-18), `make glitch` (the `glitch`
+`make tdac` (the tdac's unit line under switching, review 4-18), `make -j5 por` (the power-on
+hold's release levels and its hold on three supply ramps at five corners, review 4-17), `make glitch` (the `glitch`
 bench at tt and `doc/glitch_tt.png`), `make -j5 glitch-seeds` (the glitch bench's eight seeds at
 every corner, beyond the sign-off's cap; not run yet), `make -j8 wireload` (every corner bench at
 every corner at nominal and doubled `cwire_osc`, then `doc/wireload.md`), `make -j6 crossings`
@@ -174,10 +180,12 @@ measured, unless the row names another spread.
 | thermometer unit | 0.079 (N = 15) | | 0.101 (N = 8) | | % of f | schematic | `tuning` tt on the tree of 4ea9220 |
 | start latency delta(N) | 177.2 (N = 15) | | 216.7 (N = 8) | | ps | schematic | `tuning` tt on the tree of 4ea9220 |
 | logic delay in the search | 165 (ff) | 219 | 310 (ss) | | ps | estimate from the flow's ASAP7 Liberty | `rtl/logic_delay.py` |
-| tracking lock cycle | 26 (tt N = 8, ss_hot N = 15) | 28 / 26 (N = 15 / 8) | 61 (ff_hot, N = 15) | <= 30 | cycles | schematic | `loop`, CI run of 156fecf (ff_cold stops) |
-| TIE, last 10 cycles | 2.158 (ss_hot, N = 15) | 2.814 / 2.702 (N = 15 / 8) | 16.27 (ss_cold, N = 15) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of 156fecf, the runs that lock |
-| reference spur | -84.7 (ff_hot, N = 8) | -70.3 / -80.91 (N = 15 / 8) | -66.01 (ss_cold, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of 156fecf, the runs that lock by cycle 32 |
-| supply power (IP transistors) | | 1.357 (N = 15) | | <= 30 | mW | schematic | `loop` tt, CI run of 156fecf |
+| tracking lock cycle | 23 (ff_hot, N = 15) | 30 / 31 (N = 15 / 8) | 36 (ss_cold and ss_hot, N = 8) | <= 30 | cycles | schematic | `loop`, CI run of fe9c03d (ff_cold stops) |
+| TIE, last 10 cycles | 2.338 (ss_hot, N = 15) | 3.184 / 3.897 (N = 15 / 8) | 15.78 (ss_cold, N = 15) | <= 8 (5 stretch) | ps p-p | schematic | `loop`, CI run of fe9c03d, the runs that lock |
+| reference spur | -82.08 (tt, N = 8) | -74.75 / -82.08 (N = 15 / 8) | -62.64 (ss_cold, N = 15) | <= -35 | dBc | schematic | `loop`, CI run of fe9c03d, the runs that lock by cycle 32 |
+| supply power (IP transistors) | | 1.358 (N = 15) | | <= 30 | mW | schematic | `loop` tt, CI run of fe9c03d |
+| narrowest clk_out pulse (stops, restarts, N change, sleep, power-up) | 49.68 (ss_cold) | 50.58 | 51.05 (ss_hot) | >= 45 | % of 222.2 ps | schematic | `glitch`, seed s101, CI run of fe9c03d |
+| power-on hold release, supply rising | 0.380 (ff_hot) | 0.480 | 0.550 (ss_cold) | | V | schematic | `make por` on 8434314 (DC) |
 | cold start | 2.452 (ss_hot) | 2.625 | 2.662 (ss_cold) | <= 3 (1.5 stretch) | µs | model | `model`, five corners, CI run of 156fecf |
 | jitter-transfer bandwidth, noise-free (informative) | 7.6 | | 22.9 | | MHz | model | `model`, five corners, tree of 4458bb6; the row (with the noise on, <= 30) is not measured |
 | random jitter (estimate) | 22.70 (tt) | 22.70 | 29.71 (ss_cold) | <= 5 | ps rms | estimate from the schematic's device noise and the model's loop | `model`, five corners, CI run of 156fecf |
@@ -186,9 +194,9 @@ measured, unless the row names another spread.
 
 | View | State |
 |---|---|
-| Leaf cells (`cells/*.sp`, ngspice) | thirteen leaves: bias, banddac, tdac, rcdac, ringbias, csi, cgate, outbuf, refbuf, strongarm, retime, tspc23, divbuf; kit cells (AND2x2, HB1xp67, the retiming flop) extracted from the kit's netlist at run time |
+| Leaf cells (`cells/*.sp`, ngspice) | fourteen leaves: bias, banddac, tdac, rcdac, ringbias, csi, cgate, outbuf, refbuf, strongarm, retime, tspc23, divbuf, por; kit cells (AND2x2, HB1xp67, BUFx4f, the retiming flop) extracted from the kit's netlist at run time |
 | Parents (`ring`, `osc`, `divider`, `saatick`) | built |
-| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed, 0 failed in the CI run of 156fecf; Yosys read clean; the OpenROAD flow is not run yet |
+| Logic (`rtl/`) | seq, bandsearch, divmon, loopfilter, lockdet, clkstop, recenter, regs, top and cosim wrapper; self-check 160 passed, 0 failed in the CI run of fe9c03d; Yosys read clean; the OpenROAD flow is not run yet |
 | Real-number models (`model/`) | every block, Verilator and Icarus, invariants counted |
 | Benches | `tuning`, `loop`, `model`, `match`, `logic` built; `tuning`, `loop`, `model` and `logic` finish within their minutes at every corner; `loop` stops at ff_cold; `match` stops at ff_cold and passes its cap elsewhere; `glitch` built (seed s101; its eight-seed sweep not run; over the 5 minutes a corner planned); `flow` not built yet |
 | Jitter budget (`model/jitter_budget.py`) | built; estimate over the row (the DACs' bias chain; 3 attempts, the third not runnable in the benches' time) |

@@ -14,7 +14,11 @@ drive their reset values (review 4-17). The glitch runs are `signoff sim signoff
 --corner C` on 8434314, five runs sharing eight cores with one loop run; the loop run is `signoff
 sim signoff/saatick.toml loop --corner tt` on 2d13d87 (the same cell with a hysteresis device that
 8434314 removed, `doc/failures/por-hysteresis-snap.md`; at the loop's release the hold is off in
-both forms, so only its drain on ring_rst_buf reaches the loop).
+both forms, so only its drain on ring_rst_buf reaches the loop). The CI run of fe9c03d (the same cells and
+benches as 8434314) gave the same glitch figures at every corner and the same lock cycles at tt (TIE 3.184 / 3.897 ps,
+spur -74.75 / -82.08 dBc), with 1448 to 2426 s a glitch corner; its loop figures at the other corners: lock 31 / 36 (ss_cold),
+26 / 36 (ss_hot), 23 / 33 (ff_hot), ff_cold stops in the latency run; TIE 15.78 / 2.472, 2.338 /
+3.596, 2.947 / 3.346 ps; spur (N = 15) -62.64, -73.58, -68.53 dBc.
 
 | Row | Figure | Run |
 |---|---|---|
