@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """por: the power-on hold's release and re-arm levels (DC) and its hold on supply ramps."""
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -23,25 +22,9 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     B = benchenv.Bench("por")
     vdd = B.vdd
-    os.makedirs(B.run, exist_ok=True)
-    with open(os.path.join(B.run, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n"
-                % os.environ.get("PDK_ROOT", "/opt/pdk"))
-    with open(os.path.join(B.root, "benches/por/por.sp")) as f:
-        text = f.read()
-    for k, v in dict(TITLE=B.corner, HEADER=B.header, NETLIST=B.netlist).items():
-        text = text.replace("@%s@" % k, v)
-    with open(os.path.join(B.run, "por.sp"), "w") as f:
-        f.write(text)
-    with open(os.path.join(B.run, "por.log"), "w") as log:
-        p = subprocess.run(["ngspice", "-b", "por.sp"], cwd=B.run, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(B.run, "por.log")) as f:
-        log = f.read()
-    if p.returncode != 0:
-        B.fail("ngspice exited %d (por.log)" % p.returncode)
-    for bad in ("Timestep too small", "simulation(s) aborted", "Error", "error:"):
-        if bad in log:
-            B.fail("por.log says '%s'" % bad)
+    B.spiceinit()
+    B.deck("por/por.sp", "por", dict(TITLE=B.corner, HEADER=B.header, NETLIST=B.netlist))
+    B.ngspice("por")
     try:
         up = np.loadtxt(os.path.join(B.run, "up.txt"))
         down = np.loadtxt(os.path.join(B.run, "down.txt"))

@@ -65,10 +65,7 @@ def main():
     rng, band, count = param(B, "rng", RNG), param(B, "band", BAND), param(B, "count", COUNT)
     kit_drive = param(B, "drive", 1)
     vdd = B.vdd
-    os.makedirs(B.run, exist_ok=True)
-    with open(os.path.join(B.run, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n"
-                % os.environ.get("PDK_ROOT", "/opt/pdk"))
+    B.spiceinit()
     kit = os.path.join(B.run, "kit.sp")
     r = subprocess.run([sys.executable, os.path.join(B.root, "benches/lib/kitcells.py"), kit,
                         "HB1xp67_ASAP7_75t_R", "AND2x2_ASAP7_75t_R"], capture_output=True, text=True)
@@ -107,22 +104,10 @@ def main():
     node = lambda n: "v(%s)" % n if n.startswith(("therm", "prop")) else "v(xtdac.%s)" % n
     probes = ["v(xtdac.ul)", "i(Vim)"] + [node(g) for g in gates] + [node(n) for pair in switch for n in pair]
     probes += ["v(therm3)", "v(prop_s)"]
-    with open(os.path.join(B.root, "benches/tdac/unitline.sp")) as f:
-        text = f.read()
-    for k, v in dict(HEADER=B.header, NETLIST=B.netlist, KIT=kit, STATIC="\n".join(st), DRIVE="\n".join(dr),
-                     SAVE=" ".join(probes), TSTOP="%.6e" % tstop, T_RAMP="%.3g" % T_RAMP, TMAX="%.3g" % TMAX, OUT="ul.txt").items():
-        text = text.replace("@%s@" % k, v)
-    with open(os.path.join(B.run, "unitline.sp"), "w") as f:
-        f.write(text)
-    with open(os.path.join(B.run, "unitline.log"), "w") as log:
-        p = subprocess.run(["ngspice", "-b", "unitline.sp"], cwd=B.run, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(B.run, "unitline.log")) as f:
-        text = f.read()
-    if p.returncode != 0:
-        B.fail("ngspice exited %d (unitline.log)" % p.returncode)
-    for bad in ("Timestep too small", "simulation(s) aborted", "Error", "error:"):
-        if bad in text:
-            B.fail("unitline.log says '%s'" % bad)
+    B.deck("tdac/unitline.sp", "unitline", dict(
+        HEADER=B.header, NETLIST=B.netlist, KIT=kit, STATIC="\n".join(st), DRIVE="\n".join(dr), SAVE=" ".join(probes),
+        TSTOP="%.6e" % tstop, T_RAMP="%.3g" % T_RAMP, TMAX="%.3g" % TMAX, OUT="ul.txt"))
+    B.ngspice("unitline")
 
     # EXCURSION
     try:
